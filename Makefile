@@ -1,0 +1,100 @@
+# urchin-slices: ECL/CML slice library for IHP SG13G2.
+#   make        build the library: generator, every laid-out cell (GDS, LEF, PNG), DRC, LVS, status
+#   make test   the tests: C++ unit tests, generator honesty, DRC/LVS and their damaged copies, benches
+TOP   := $(abspath .)
+BUILD := $(TOP)/build
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+KIT   := $(PDK_ROOT)/ihp-sg13g2
+export PDK_ROOT PYTHON_EXE
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
+VENV  := $(TOP)/.venv
+PY    := $(VENV)/bin/python
+GEN   := $(BUILD)/gen/urchin-gen
+SHELL := /bin/bash
+
+# Cells laid out by the generator so far (the rest are schematic-level only, see sim/sim.mk).
+LAYOUT_CELLS := ecl_dlatch_lo ecl_dlatch_hi
+
+.SECONDARY:
+.PHONY: all library cells drc lvs png status test check-kit reference readme clean
+all: library
+library: status
+
+include sim/sim.mk
+
+check-kit:
+	@test -f $(KIT)/libs.tech/klayout/tech/drc/run_drc.py || { echo "make: no IHP SG13G2 kit at PDK_ROOT=$(PDK_ROOT)" >&2; exit 2; }
+	@test -x $(PYTHON_EXE) || { echo "make: PYTHON_EXE=$(PYTHON_EXE) is not an executable Python with klayout" >&2; exit 2; }
+
+# --- tools -------------------------------------------------------------------------
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+GEN_SRC := $(wildcard gen/src/*.cpp gen/include/urchin/*.h gen/tests/*.cpp) gen/CMakeLists.txt
+$(GEN): $(VENV)/.done $(GEN_SRC)
+	cmake -S gen -B $(BUILD)/gen -DCMAKE_BUILD_TYPE=Release \
+	  -DZ3_WHEEL_DIR=$$($(PY) -c "import z3,os;print(os.path.dirname(z3.__file__))") > $(BUILD)/gen.cmake.log
+	$(MAKE) -C $(BUILD)/gen --no-print-directory -j2 > $(BUILD)/gen.make.log || { cat $(BUILD)/gen.make.log; exit 1; }
+
+# --- kit facts, measured, never typed --------------------------------------------------
+$(BUILD)/rules.json: flow/rules.py | check-kit
+	@mkdir -p $(BUILD)
+	python3 flow/rules.py $@
+
+LAYOUT_CDL := $(foreach c,$(LAYOUT_CELLS),$(BUILD)/netlist/$(c).cdl)
+$(BUILD)/netlist/%.cdl: $(BUILD)/netlist/%.spice ;
+
+$(BUILD)/footprints.json: $(GEN) $(LAYOUT_CDL) flow/klayout/footprints.py | check-kit
+	specs=$$(for c in $(LAYOUT_CELLS); do $(GEN) specs --netlist $(BUILD)/netlist/$$c.cdl --cell $$c || exit 1; done | sort -u | paste -sd';'); \
+	klayout -zz -rd specs="$$specs" -rd out=$@ -r flow/klayout/footprints.py
+
+# --- cells -----------------------------------------------------------------------------
+
+# Solve, check and write the generator's views; the KLayout script then places the PCells.
+$(BUILD)/cells/%/gen.txt: $(GEN) $(BUILD)/netlist/%.cdl $(BUILD)/rules.json $(BUILD)/footprints.json tech/template.json
+	@mkdir -p $(@D)
+	$(GEN) build --cell $* --netlist $(BUILD)/netlist/$*.cdl --rules $(BUILD)/rules.json \
+	  --footprints $(BUILD)/footprints.json --template tech/template.json --out $(@D) > $@.tmp
+	@cat $@.tmp; mv $@.tmp $@
+
+$(BUILD)/cells/%/gds.stamp: $(BUILD)/cells/%/gen.txt
+	klayout -zz -r $(@D)/$*.place.py
+	@touch $@
+
+$(BUILD)/cells/%/drc.json: $(BUILD)/cells/%/gds.stamp flow/drc.py
+	$(PYTHON_EXE) flow/drc.py $(@D)/$*.gds $* $(@D)/drc $@ || test -f $@
+
+$(BUILD)/cells/%/lvs.json: $(BUILD)/cells/%/gds.stamp flow/lvs.py
+	$(PYTHON_EXE) flow/lvs.py $(@D)/$*.gds $(BUILD)/netlist/$*.cdl $* $(@D)/lvs $@ || test -f $@
+
+$(BUILD)/cells/%/png.stamp: $(BUILD)/cells/%/gds.stamp flow/klayout/png.py
+	klayout -zz -rd gds=$(@D)/$*.gds -rd png=$(@D)/$*.png -r flow/klayout/png.py
+	@touch $@
+
+cells: $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/gds.stamp)
+drc:   $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/drc.json)
+lvs:   $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/lvs.json)
+png:   $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/png.stamp)
+
+status: drc lvs png
+	@python3 flow/status.py $(BUILD) $(LAYOUT_CELLS)
+
+# --- docs --------------------------------------------------------------------------------
+# The reference papers, copied by command with their index: never retyped.
+reference:
+	mkdir -p docs/reference
+	cp -p ../shared/reference/* docs/reference/
+
+# The README's template section is generated from tech/template.json.
+readme:
+	python3 flow/template_doc.py --write README.md
+
+# --- tests -------------------------------------------------------------------------------
+test: library
+	@bash tests/run.sh
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,55 @@
+#!/usr/bin/env python3
+"""Run the kit's DRC (full deck, --no_density) on one GDS and count the errors by rule.
+
+usage: drc.py GDS TOPCELL RUN_DIR OUT.json   (run with $PYTHON_EXE, which has klayout)
+Exit 0 when clean, 1 on violations, 2 when the check could not run.
+"""
+import glob
+import json
+import os
+import subprocess
+import sys
+
+
+def fail(msg, code=2):
+    sys.stderr.write(f"drc: {msg}\n")
+    sys.exit(code)
+
+
+def main():
+    if len(sys.argv) != 5:
+        fail("usage: drc.py GDS TOPCELL RUN_DIR OUT.json")
+    gds, top, run_dir, out = sys.argv[1:]
+    kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout")
+    deck = os.path.join(kit, "tech", "drc", "run_drc.py")
+    if not os.path.isfile(deck):
+        fail(f"the kit's run_drc.py is missing (PDK_ROOT={os.environ.get('PDK_ROOT')!r})")
+    if not os.path.isfile(gds):
+        fail(f"no layout {gds}")
+    import klayout.rdb as rdb
+    os.makedirs(run_dir, exist_ok=True)
+    for old in glob.glob(os.path.join(run_dir, "*.lyrdb")):
+        os.remove(old)
+    # The full (maximal) deck: --disable_extra_rules and --table would skip rules such as M1.c1.
+    cmd = [sys.executable, deck, f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}", "--no_density"]
+    with open(os.path.join(run_dir, "drc.log"), "w") as log:
+        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, check=False)
+    dbs = glob.glob(os.path.join(run_dir, "*_full.lyrdb"))
+    if len(dbs) != 1:
+        fail(f"{top}: the DRC run left no report (see {run_dir}/drc.log)")
+    db = rdb.ReportDatabase("")
+    db.load(dbs[0])
+    by_rule = {}
+    for item in db.each_item():
+        name = db.category_by_id(item.category_id()).name()
+        by_rule[name] = by_rule.get(name, 0) + 1
+    errors = sum(by_rule.values())
+    with open(out + ".tmp", "w") as f:
+        json.dump({"cell": top, "errors": errors, "by_rule": dict(sorted(by_rule.items()))}, f, indent=1)
+    os.replace(out + ".tmp", out)
+    rules = ", ".join(f"{k} x{v}" for k, v in sorted(by_rule.items()))
+    print(f"{top}: DRC {errors} error(s)" + (f" ({rules})" if rules else ""))
+    sys.exit(1 if errors else 0)
+
+
+main()

@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+"""Print one row per laid-out cell: size, devices, DRC errors, LVS result, solve time.
+
+usage: status.py BUILD_DIR CELL...   (reads BUILD_DIR/cells/<cell>/{gen.txt,drc.json,lvs.json})
+Exit 1 when a cell is missing a result or is not clean.
+"""
+import json
+import os
+import re
+import sys
+
+GEN = re.compile(r": (\d+) sites x (\d+) tracks \(([\d.]+) x ([\d.]+) um\), (\d+) devices, solved in ([\d.]+) s")
+
+
+def read_json(path):
+    try:
+        with open(path) as f:
+            return json.load(f)
+    except (OSError, ValueError):
+        return None
+
+
+def main():
+    if len(sys.argv) < 3:
+        sys.exit("usage: status.py BUILD_DIR CELL...")
+    build, cells = sys.argv[1], sys.argv[2:]
+    head = f"{'cell':<18} {'sites x tracks':>14} {'um2':>8} {'devices':>7} {'DRC':>5} {'LVS':>5} {'solve s':>8}"
+    print(head)
+    print("-" * len(head))
+    bad = 0
+    for c in cells:
+        d = os.path.join(build, "cells", c)
+        gen = None
+        try:
+            gen = GEN.search(open(os.path.join(d, "gen.txt")).read())
+        except OSError:
+            pass
+        drc, lvs = read_json(os.path.join(d, "drc.json")), read_json(os.path.join(d, "lvs.json"))
+        size = f"{gen.group(1)} x {gen.group(2)}" if gen else "-"
+        area = f"{float(gen.group(3)) * float(gen.group(4)):.1f}" if gen else "-"
+        devs = gen.group(5) if gen else "-"
+        solve = gen.group(6) if gen else "-"
+        drc_s = str(drc["errors"]) if drc else "-"
+        lvs_s = lvs["result"] if lvs else "-"
+        if not gen or not drc or not lvs or drc["errors"] or lvs["result"] != "PASS":
+            bad += 1
+        print(f"{c:<18} {size:>14} {area:>8} {devs:>7} {drc_s:>5} {lvs_s:>5} {solve:>8}")
+    sys.exit(1 if bad else 0)
+
+
+main()

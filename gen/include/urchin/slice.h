@@ -1,0 +1,87 @@
+// A slice: the cell's devices sorted into the template's rows, solved by the SMT model
+// (slice_model.cpp) and drawn (slice_layout.cpp).
+#pragma once
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+#include "urchin/footprint.h"
+#include "urchin/geom.h"
+#include "urchin/netlist.h"
+#include "urchin/rules.h"
+#include "urchin/slice_template.h"
+
+namespace urchin {
+
+enum class Row { Npn, Upper, Lower };  // npn row in the middle, GND-side and VEE-side rows
+enum class Side { Up, Down, Either };   // which routing channel a terminal's stub goes to
+
+// One Metal2 stub: a vertical wire from a device terminal to its net's track (or a rail).
+struct StubSpec {
+  int device;             // index into Slice::devices
+  std::string terminal;
+  std::string net;
+  Side side;
+  int column_offset_up, column_offset_down;  // from the device's column, per side
+  enum class End { Track, GndRail, BiasLine } end = End::Track;
+  bool via_at_device;     // false where the terminal is already on Metal2 (npn emitter)
+};
+
+struct PlacedDevice {
+  const Device* dev;
+  const Footprint* fp;
+  Row row;
+  Coord origin_y;         // fixed for row devices; relative offset for the npn row
+  Coord column_anchor_x;  // footprint x that sits on the device's Metal2 column
+};
+
+struct Slice {
+  std::string name;
+  const Subckt* netlist;
+  std::vector<PlacedDevice> devices;
+  std::vector<StubSpec> stubs;
+  std::vector<std::string> nets;  // routed signal nets (not rails), sorted
+  static Slice classify(const Subckt& sc, const FootprintLib& lib, const SliceTemplate& t);
+};
+
+// The solved values, everything else follows from them.
+struct Solution {
+  int sites = 0;
+  int npn_row_k = 0;                       // npn row centre y = k * track_pitch / 2
+  std::vector<int> column;                 // per device
+  std::vector<bool> stub_up;               // per stub
+  std::map<std::string, int> track_up, track_down;
+  std::map<std::string, std::pair<int, int>> span_up, span_down;  // columns lo, hi
+  std::map<std::string, int> feed;         // feedthrough column where a net uses both channels
+  std::map<std::string, bool> seg_up, seg_down;
+};
+
+struct SolveOptions {
+  std::optional<int> sites;  // fix the width instead of minimising it
+  unsigned seed = 0;
+};
+
+struct SolveResult {
+  bool sat = false;
+  Solution sol;
+  std::vector<std::string> core;  // names of the constraints in the unsat core
+  double seconds = 0;
+};
+
+SolveResult solve_slice(const Slice& s, const SliceTemplate& t, const SliceRules& r,
+                        const SolveOptions& opt);
+
+struct Drawing {
+  std::vector<Shape> shapes;   // the generator's own shapes
+  std::vector<Label> labels;
+  struct Instance { std::string device; std::map<std::string, std::string> params; Coord x, y; std::string name; };
+  std::vector<Instance> instances;  // kit PCells, placed by the KLayout script
+  std::vector<Shape> device_metal;  // PCell Metal1/Metal2 with their nets (for checks, OBS)
+  Coord width = 0, height = 0;
+  std::vector<std::string> pins;    // signal pins (Metal2)
+};
+
+Drawing draw_slice(const Slice& s, const Solution& sol, const SliceTemplate& t, const SliceRules& r);
+
+}  // namespace urchin

@@ -1,0 +1,64 @@
+#include "urchin/rules.h"
+
+#include <boost/property_tree/json_parser.hpp>
+#include <boost/property_tree/ptree.hpp>
+#include <cstdio>
+
+#include "urchin/error.h"
+
+namespace urchin {
+
+std::string nm_to_um(Coord nm) {
+  char buf[64];
+  std::snprintf(buf, sizeof buf, "%.3f", static_cast<double>(nm) / 1000.0);
+  std::string s(buf);
+  while (!s.empty() && s.back() == '0') s.pop_back();
+  if (!s.empty() && s.back() == '.') s.pop_back();
+  return s == "-0" ? "0" : s;
+}
+
+Rules Rules::load(const std::string& path) {
+  namespace pt = boost::property_tree;
+  pt::ptree tree;
+  try {
+    pt::read_json(path, tree);
+  } catch (const std::exception&) {
+    throw Error("cannot read the kit rules file " + path + " (run `make` to extract it from the kit)");
+  }
+  Rules r;
+  for (const auto& kv : tree.get_child("drc_rules")) {
+    auto v = kv.second.get_value_optional<double>();  // a few entries are switches, not lengths
+    if (v) r.um_[kv.first] = *v;
+  }
+  return r;
+}
+
+Coord Rules::nm(const std::string& rule) const {
+  auto it = um_.find(rule);
+  if (it == um_.end()) throw Error("kit rule " + rule + " is missing from the rules file");
+  return um_to_nm(it->second);
+}
+
+SliceRules SliceRules::from(const Rules& r) {
+  SliceRules s{};
+  s.m1_width = r.nm("M1_a");
+  s.m1_space = r.nm("M1_b");
+  s.m2_width = r.nm("Mn_a");
+  s.m2_space = r.nm("Mn_b");
+  s.m2_area_nm2 = static_cast<double>(r.nm("M2_d")) * 1.0e6 / 1000.0;  // um^2 -> nm^2
+  s.via1_size = r.nm("V1_a");
+  s.via1_space = r.nm("V1_b");
+  s.via1_encl = r.nm("V1_c");
+  s.via1_endcap = r.nm("V1_c1");
+  s.m2_via_encl = r.nm("M2_c");
+  s.m2_via_endcap = r.nm("M2_c1");
+  s.act_space = r.nm("Act_b");
+  s.psd_space = r.nm("pSD_b");
+  s.salblock_space = r.nm("Sal_b");
+  s.trans_poly = r.nm("npnG2_d1");
+  s.trans_sal = r.nm("npnG2_d2");
+  s.trans_cont = r.nm("npnG2_e");
+  return s;
+}
+
+}  // namespace urchin

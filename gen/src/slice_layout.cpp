@@ -1,0 +1,165 @@
+// Drawing a solved slice: rails, bias line, stubs, vias, channel segments, feedthroughs,
+// pin shapes and labels; and where each kit PCell goes.
+#include <algorithm>
+
+#include "urchin/error.h"
+#include "urchin/slice.h"
+
+namespace urchin {
+namespace {
+
+class Painter {
+ public:
+  Painter(const SliceTemplate& t, const SliceRules& r, Drawing& d) : t_(t), r_(r), d_(d) {}
+
+  void rect(const char* layer, Rect r, const std::string& net) { d_.shapes.push_back({layer, "drawing", r, net}); }
+
+  // Via1 with its Metal2 pad; the pad takes the endcap across the stub (M2.c1) so that a
+  // neighbouring column keeps Mn.b, the Metal1 below brings its own V1.c/V1.c1 enclosure.
+  void via1(Coord x, Coord y, const std::string& net) {
+    Coord h = r_.via1_size / 2;
+    rect("Via1", {x - h, y - h, x + h, y + h}, net);
+    rect("Metal2", {x - h - r_.m2_via_endcap, y - h - r_.m2_via_encl, x + h + r_.m2_via_endcap, y + h + r_.m2_via_encl}, net);
+  }
+
+  void m2_vertical(Coord x, Coord ya, Coord yb, const std::string& net) {
+    Coord ext = r_.via1_size / 2 + r_.m2_via_encl;
+    rect("Metal2", {x - t_.m2_wire / 2, std::min(ya, yb) - ext, x + t_.m2_wire / 2, std::max(ya, yb) + ext}, net);
+  }
+
+  void m1_track(Coord xa, Coord xb, Coord y, Coord width, const std::string& net) {
+    Coord ext = r_.via1_size / 2 + r_.via1_endcap;
+    rect("Metal1", {std::min(xa, xb) - ext, y - width / 2, std::max(xa, xb) + ext, y + width / 2}, net);
+  }
+
+ private:
+  const SliceTemplate& t_;
+  const SliceRules& r_;
+  Drawing& d_;
+};
+
+// Which net each PCell terminal carries, in the footprint's terminal names.
+std::string terminal_net(const PlacedDevice& p, const std::string& term) {
+  const Device& d = *p.dev;
+  if (d.model == "npn13G2") return d.net(term);
+  if (d.model == "ptap1") return d.net("P");
+  std::string a = d.net("P"), b = d.net("M");
+  bool a_rail = (a == "GND" || a == "VEE");
+  std::string rail = a_rail ? a : b, other = a_rail ? b : a;
+  if (p.row == Row::Upper) return term == "hi" ? rail : other;
+  return term == "lo" ? rail : other;
+}
+
+// Two pieces of one net closer than the layer's spacing are joined across the gap (via
+// pads of one net in neighbouring columns): the deck's space rule ignores nets.
+void bridge_gaps(std::vector<Shape>& shapes, const char* layer, Coord space, Coord min_overlap) {
+  std::vector<Shape> add;
+  for (std::size_t i = 0; i < shapes.size(); ++i)
+    for (std::size_t j = 0; j < shapes.size(); ++j) {
+      const Shape &a = shapes[i], &b = shapes[j];
+      if (i == j || a.layer != layer || b.layer != layer || a.net != b.net || a.purpose != "drawing" || b.purpose != "drawing") continue;
+      Coord gap_x = b.r.x0 - a.r.x1, y0 = std::max(a.r.y0, b.r.y0), y1 = std::min(a.r.y1, b.r.y1);
+      if (gap_x > 0 && gap_x < space && y1 - y0 >= min_overlap) add.push_back({layer, "drawing", {a.r.x0, y0, b.r.x1, y1}, a.net});
+      Coord gap_y = b.r.y0 - a.r.y1, x0 = std::max(a.r.x0, b.r.x0), x1 = std::min(a.r.x1, b.r.x1);
+      if (gap_y > 0 && gap_y < space && x1 - x0 >= min_overlap) add.push_back({layer, "drawing", {x0, a.r.y0, x1, b.r.y1}, a.net});
+    }
+  std::sort(add.begin(), add.end(), [](const Shape& a, const Shape& b) { return a.r < b.r; });
+  add.erase(std::unique(add.begin(), add.end(), [](const Shape& a, const Shape& b) { return a.r == b.r && a.net == b.net; }), add.end());
+  shapes.insert(shapes.end(), add.begin(), add.end());
+}
+
+}  // namespace
+
+Drawing draw_slice(const Slice& s, const Solution& sol, const SliceTemplate& t, const SliceRules& r) {
+  Drawing d;
+  d.width = sol.sites * t.site_width;
+  d.height = t.height();
+  Painter paint(t, r, d);
+  const Coord H = d.height, W = d.width, yn = sol.npn_row_k * (t.track_pitch / 2);
+
+  // Rails: each cell carries its half; abutting rows complete them.
+  paint.rect("Metal1", {0, 0, W, t.rail_half()}, "VEE");
+  paint.rect("Metal1", {0, H - t.rail_half(), W, H}, "GND");
+  Coord yb = t.track_y(t.bias_track);
+  paint.rect("Metal1", {0, yb - t.bias_width / 2, W, yb + t.bias_width / 2}, t.bias_net);
+  d.labels.push_back({"Metal1", t.site_width / 2, t.rail_half() / 2, "VEE"});
+  d.labels.push_back({"Metal1", t.site_width / 2, H - t.rail_half() / 2, "GND"});
+  d.labels.push_back({"Metal1", t.site_width / 2, yb, t.bias_net});
+
+  // Kit devices and their terminal metal.
+  for (std::size_t i = 0; i < s.devices.size(); ++i) {
+    const PlacedDevice& p = s.devices[i];
+    Coord x = t.column_x(sol.column[i]) - p.column_anchor_x;
+    Coord y = p.row == Row::Npn ? yn : p.origin_y;
+    d.instances.push_back({p.dev->model, p.dev->pcell_params(), x, y, p.dev->name});
+    for (const auto& [term, shapes] : p.fp->terminals)
+      for (const auto& [layer, box] : shapes)
+        d.device_metal.push_back({layer, "drawing", box.moved(x, y), terminal_net(p, term)});
+  }
+
+  // Stubs.
+  for (std::size_t k = 0; k < s.stubs.size(); ++k) {
+    const StubSpec& st = s.stubs[k];
+    const PlacedDevice& p = s.devices[st.device];
+    bool up = sol.stub_up[k];
+    int col = sol.column[st.device] + (up ? st.column_offset_up : st.column_offset_down);
+    Coord x = t.column_x(col);
+    Coord y_dev;
+    Coord yoff = p.row == Row::Npn ? yn : p.origin_y;
+    if (st.via_at_device) {
+      Rect b = p.fp->terminal(st.terminal, "Metal1").second;
+      y_dev = yoff + (b.y0 + b.y1) / 2;
+      paint.via1(x, y_dev, st.net);
+    } else {
+      // Leave the emitter strip from inside it, so the stub and the strip are one shape.
+      Rect b = p.fp->terminal(st.terminal, "Metal2").second;
+      y_dev = yoff + (up ? b.y1 - t.m2_wire : b.y0 + t.m2_wire);
+    }
+    Coord y_end;
+    switch (st.end) {
+      case StubSpec::End::GndRail: y_end = H - t.rail_half() / 2; break;
+      case StubSpec::End::BiasLine: y_end = yb; break;
+      default: y_end = t.track_y(up ? sol.track_up.at(st.net) : sol.track_down.at(st.net));
+    }
+    paint.m2_vertical(x, y_dev, y_end, st.net);
+    bool seg = up ? (sol.seg_up.count(st.net) && sol.seg_up.at(st.net)) : (sol.seg_down.count(st.net) && sol.seg_down.at(st.net));
+    if (st.end != StubSpec::End::Track || seg) paint.via1(x, y_end, st.net);
+  }
+
+  // Channel segments and feedthroughs.
+  for (const auto& [net, seg] : sol.seg_up)
+    if (seg) paint.m1_track(t.column_x(sol.span_up.at(net).first), t.column_x(sol.span_up.at(net).second),
+                            t.track_y(sol.track_up.at(net)), t.m1_wire, net);
+  for (const auto& [net, seg] : sol.seg_down)
+    if (seg) paint.m1_track(t.column_x(sol.span_down.at(net).first), t.column_x(sol.span_down.at(net).second),
+                            t.track_y(sol.track_down.at(net)), t.m1_wire, net);
+  for (const auto& [net, col] : sol.feed) {
+    Coord x = t.column_x(col), ya = t.track_y(sol.track_down.at(net)), yb2 = t.track_y(sol.track_up.at(net));
+    paint.m2_vertical(x, ya, yb2, net);
+    paint.via1(x, ya, net);
+    paint.via1(x, yb2, net);
+  }
+
+  bridge_gaps(d.shapes, "Metal2", r.m2_space, r.m2_width);
+  bridge_gaps(d.shapes, "Metal1", r.m1_space, r.m1_width);
+
+  // Signal pins: all Metal2 of a port net is its pin; the label sits on its longest piece.
+  for (const std::string& port : s.netlist->ports) {
+    if (port == "GND" || port == "VEE" || port == t.bias_net) continue;
+    const Shape* longest = nullptr;
+    std::vector<Shape> pins;
+    for (const Shape& sh : d.shapes)
+      if (sh.layer == "Metal2" && sh.net == port) {
+        pins.push_back({"Metal2", "pin", sh.r, port});
+        if (!longest || sh.r.height() > longest->r.height()) longest = &sh;
+      }
+    if (!longest) throw Error(s.name + ": pin " + port + " has no Metal2 shape");
+    Label l{"Metal2", (longest->r.x0 + longest->r.x1) / 2, (longest->r.y0 + longest->r.y1) / 2, port};
+    d.shapes.insert(d.shapes.end(), pins.begin(), pins.end());
+    d.labels.push_back(l);
+    d.pins.push_back(port);
+  }
+  return d;
+}
+
+}  // namespace urchin

@@ -1,0 +1,39 @@
+#include "urchin/slice_template.h"
+
+#include <boost/property_tree/json_parser.hpp>
+#include <boost/property_tree/ptree.hpp>
+
+#include "urchin/error.h"
+
+namespace urchin {
+
+SliceTemplate SliceTemplate::load(const std::string& path) {
+  namespace pt = boost::property_tree;
+  pt::ptree t;
+  try {
+    pt::read_json(path, t);
+  } catch (const std::exception&) {
+    throw Error("cannot read the slice template " + path);
+  }
+  SliceTemplate s{};
+  try {
+    s.track_pitch = um_to_nm(t.get<double>("m1_track_pitch_um"));
+    s.site_width = um_to_nm(t.get<double>("site_width_um"));
+    s.height_tracks = t.get<int>("height_tracks");
+    s.rail_half_tracks = t.get<int>("rail_half_width_tracks");
+    s.bias_track = t.get<int>("bias_track");
+    s.bias_net = t.get<std::string>("bias_net");
+    s.bias_width = um_to_nm(t.get<double>("bias_width_um"));
+    s.m1_wire = um_to_nm(t.get<double>("wire_width_um.Metal1"));
+    s.m2_wire = um_to_nm(t.get<double>("wire_width_um.Metal2"));
+    s.pin_min_m3_tracks = t.get<int>("pin_min_m3_tracks");
+    s.m3_pitch = um_to_nm(t.get<double>("m3_track_pitch_um"));
+    s.tap_pitch_sites = t.get<int>("tap_pitch_sites");
+  } catch (const pt::ptree_error& e) {
+    throw Error("slice template " + path + ": " + e.what());
+  }
+  if (s.site_width % 480 != 0) throw Error("slice template: the site must be a multiple of 0.48 um");
+  return s;
+}
+
+}  // namespace urchin

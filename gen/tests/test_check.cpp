@@ -1,0 +1,67 @@
+// The Boost.Polygon check: a legal case passes, each illegal case reports its exact rule.
+#include <cstdio>
+#include <string>
+#include <vector>
+
+#include "urchin/check.h"
+
+using namespace urchin;
+
+static int failures = 0;
+
+static void expect(bool ok, const std::string& what) {
+  std::printf("%s: %s\n", ok ? "ok  " : "FAIL", what.c_str());
+  if (!ok) ++failures;
+}
+
+static SliceRules rules() {
+  SliceRules r{};
+  r.m1_width = 160; r.m1_space = 180; r.m2_width = 200; r.m2_space = 210; r.m2_area_nm2 = 144000;
+  r.via1_size = 190; r.via1_space = 220; r.via1_encl = 10; r.via1_endcap = 50;
+  r.m2_via_encl = 5; r.m2_via_endcap = 50;
+  return r;
+}
+
+static bool has(const std::vector<Violation>& v, const std::string& rule) {
+  for (const auto& x : v)
+    if (x.rule == rule) return true;
+  return false;
+}
+
+int main() {
+  SliceRules r = rules();
+  // Two Metal2 wires exactly Mn.b apart: legal.
+  std::vector<Shape> legal = {{"Metal2", "drawing", {0, 0, 200, 1000}, "A"},
+                              {"Metal2", "drawing", {410, 0, 610, 1000}, "B"}};
+  expect(check_geometry(legal, {}, r).empty(), "Metal2 at Mn.b passes");
+  // 5 nm closer: Mn.b.
+  std::vector<Shape> close = legal;
+  close[1].r = close[1].r.moved(-5, 0);
+  expect(has(check_geometry(close, {}, r), "Mn.b"), "Metal2 5 nm inside Mn.b is caught as Mn.b");
+  // Same net touching: no spacing error.
+  std::vector<Shape> same = {{"Metal2", "drawing", {0, 0, 200, 1000}, "A"}, {"Metal2", "drawing", {100, 0, 300, 1000}, "A"}};
+  expect(check_geometry(same, {}, r).empty(), "one net overlapping itself passes");
+  // One net in two pieces closer than Mn.b: the deck sees a space error, so must we.
+  std::vector<Shape> split = {{"Metal2", "drawing", {0, 0, 290, 1000}, "A"}, {"Metal2", "drawing", {480, 0, 770, 1000}, "A"}};
+  expect(has(check_geometry(split, {}, r), "Mn.b"), "one net in two pieces 0.19 apart is caught as Mn.b");
+  // Metal2 too narrow.
+  std::vector<Shape> narrow = {{"Metal2", "drawing", {0, 0, 150, 1000}, "A"}};
+  expect(has(check_geometry(narrow, {}, r), "Mn.a"), "narrow Metal2 is caught as Mn.a");
+  // A Metal2 scrap below the area rule.
+  std::vector<Shape> tiny = {{"Metal2", "drawing", {0, 0, 200, 300}, "A"}};
+  expect(has(check_geometry(tiny, {}, r), "M2.d"), "small Metal2 is caught as M2.d");
+  // Via1 with Metal1 endcap on one side only: V1.c1.
+  std::vector<Shape> via = {{"Via1", "drawing", {0, 0, 190, 190}, "A"},
+                            {"Metal1", "drawing", {-50, -10, 240, 200}, "A"},
+                            {"Metal2", "drawing", {-50, -5, 240, 800}, "A"}};
+  expect(check_geometry(via, {}, r).empty(), "via with endcaps passes");
+  via[1].r = {-20, -10, 240, 200};
+  expect(has(check_geometry(via, {}, r), "V1.c1"), "via missing a Metal1 endcap is caught as V1.c1");
+  // A device's own shapes are not checked against each other, but against ours they are.
+  std::vector<Shape> dev = {{"Metal1", "drawing", {0, 0, 500, 240}, "C"}, {"Metal1", "drawing", {0, 300, 500, 540}, "B"}};
+  expect(check_geometry({}, dev, r).empty(), "device-internal spacing is the kit's business");
+  std::vector<Shape> ours = {{"Metal1", "drawing", {0, 400, 500, 640}, "X"}};
+  expect(has(check_geometry(ours, dev, r), "M1.b"), "own Metal1 too near a device terminal is caught as M1.b");
+  std::printf("%d failed\n", failures);
+  return failures ? 1 : 0;
+}

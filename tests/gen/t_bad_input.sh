@@ -1,0 +1,24 @@
+#!/usr/bin/env bash
+# Bad input: one clear line, non-zero exit, nothing written.
+source "$(dirname "$0")/../lib.sh"
+expect_error() {  # expect_error WHAT PATTERN CMD...
+  local what=$1 pat=$2; shift 2
+  set +e; "$@" > "$WORK/out" 2> "$WORK/err"; local rc=$?; set -e
+  [ "$rc" -ne 0 ] || die "$what: accepted"
+  [ "$(wc -l < "$WORK/err")" -eq 1 ] || die "$what: error is not one line: $(cat "$WORK/err")"
+  grep -q "$pat" "$WORK/err" || die "$what: unexpected message: $(cat "$WORK/err")"
+  ok "$what: $(cat "$WORK/err")"
+}
+C=$TOP/tests/cases/netlist
+common=(--rules "$BUILD/rules.json" --footprints "$BUILD/footprints.json" --template "$TOP/tech/template.json")
+expect_error "malformed netlist" "malformed.cdl:3" "$GEN" build --cell bad --netlist "$C/malformed.cdl" "${common[@]}" --out "$WORK/o1"
+expect_error "missing cell" "no .subckt nosuch" "$GEN" build --cell nosuch --netlist "$BUILD/netlist/ecl_dlatch_lo.cdl" "${common[@]}" --out "$WORK/o2"
+expect_error "missing netlist" "cannot read netlist" "$GEN" build --cell x --netlist "$WORK/none.cdl" "${common[@]}" --out "$WORK/o3"
+expect_error "bad width" "whole number" "$GEN" build --cell ecl_dlatch_lo --netlist "$BUILD/netlist/ecl_dlatch_lo.cdl" "${common[@]}" --out "$WORK/o4" --sites ten
+expect_error "resistor off the rails" "touches neither GND nor VEE" "$GEN" build --cell floating_r --netlist "$TOP/tests/cases/netlist/floating_r.cdl" "${common[@]}" --out "$WORK/o5"
+expect_error "missing kit (rules)" "no IHP SG13G2 kit" env PDK_ROOT=/nonexistent python3 "$TOP/flow/rules.py" "$WORK/rules.json"
+# make adds its own "*** Error" line after ours: the first line must be the reason.
+set +e; env PDK_ROOT=/nonexistent make -s -C "$TOP" check-kit > /dev/null 2> "$WORK/err"; rc=$?; set -e
+[ "$rc" -ne 0 ] && head -1 "$WORK/err" | grep -q "no IHP SG13G2 kit at PDK_ROOT=/nonexistent" || die "make without a kit: $(cat "$WORK/err")"
+ok "missing kit (make): $(head -1 "$WORK/err")"
+for o in o1 o2 o3 o4 o5 rules.json; do [ ! -e "$WORK/$o" ] || die "$o was written"; done

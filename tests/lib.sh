@@ -1,0 +1,17 @@
+# Shared by the test scripts: paths and a few assertions.
+TOP=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+BUILD=$TOP/build
+GEN=$BUILD/gen/urchin-gen
+: "${PDK_ROOT:=/opt/pdk}" "${PYTHON_EXE:=/opt/eda/bin/python3}"
+export PDK_ROOT PYTHON_EXE KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
+WORK=$BUILD/tests/$(basename "$0" .sh)
+rm -rf "$WORK"; mkdir -p "$WORK"
+
+die() { echo "FAIL: $*"; exit 1; }
+ok() { echo "ok: $*"; }
+gen_build() {  # gen_build CELL OUTDIR [extra args]: the generator as make runs it
+  local cell=$1 out=$2; shift 2
+  "$GEN" build --cell "$cell" --netlist "$BUILD/netlist/$cell.cdl" --rules "$BUILD/rules.json" \
+    --footprints "$BUILD/footprints.json" --template "$TOP/tech/template.json" --out "$out" "$@"
+}
+LATCHES="ecl_dlatch_lo ecl_dlatch_hi"
