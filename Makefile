@@ -12,12 +12,16 @@ VENV  := $(TOP)/.venv
 PY    := $(VENV)/bin/python
 GEN   := $(BUILD)/gen/urchin-gen
 SHELL := /bin/bash
+# The kit's PCell library writes preprocessed modules into $TMPDIR under fixed names:
+# every KLayout run gets a private one, so parallel runs do not race.
+KLAYOUT = mkdir -p $(@D)/.tmp && TMPDIR=$(@D)/.tmp klayout
 
 # Cells laid out by the generator so far (the rest are schematic-level only, see sim/sim.mk).
-LAYOUT_CELLS := ecl_dlatch_lo ecl_dlatch_hi
+LAYOUT_CELLS := ecl_dlatch_lo ecl_dlatch_hi ecl_msdff ecl_tsdff ecl_div2 ecl_spare_latch \
+                ecl_databuf ecl_clkbuf ecl_biasref ecl_tap ecl_fill ecl_tiebias
 
 .SECONDARY:
-.PHONY: all library cells drc lvs png status test check-kit reference readme clean
+.PHONY: all library cells drc lvs png array status test check-kit reference readme clean
 all: library
 library: status
 
@@ -49,7 +53,7 @@ $(BUILD)/netlist/%.cdl: $(BUILD)/netlist/%.spice ;
 
 $(BUILD)/footprints.json: $(GEN) $(LAYOUT_CDL) flow/klayout/footprints.py | check-kit
 	specs=$$(for c in $(LAYOUT_CELLS); do $(GEN) specs --netlist $(BUILD)/netlist/$$c.cdl --cell $$c || exit 1; done | sort -u | paste -sd';'); \
-	klayout -zz -rd specs="$$specs" -rd out=$@ -r flow/klayout/footprints.py
+	$(KLAYOUT) -zz -rd specs="$$specs" -rd out=$@ -r flow/klayout/footprints.py
 
 # --- cells -----------------------------------------------------------------------------
 
@@ -61,7 +65,7 @@ $(BUILD)/cells/%/gen.txt: $(GEN) $(BUILD)/netlist/%.cdl $(BUILD)/rules.json $(BU
 	@cat $@.tmp; mv $@.tmp $@
 
 $(BUILD)/cells/%/gds.stamp: $(BUILD)/cells/%/gen.txt
-	klayout -zz -r $(@D)/$*.place.py
+	$(KLAYOUT) -zz -r $(@D)/$*.place.py
 	@touch $@
 
 $(BUILD)/cells/%/drc.json: $(BUILD)/cells/%/gds.stamp flow/drc.py
@@ -71,7 +75,7 @@ $(BUILD)/cells/%/lvs.json: $(BUILD)/cells/%/gds.stamp flow/lvs.py
 	$(PYTHON_EXE) flow/lvs.py $(@D)/$*.gds $(BUILD)/netlist/$*.cdl $* $(@D)/lvs $@ || test -f $@
 
 $(BUILD)/cells/%/png.stamp: $(BUILD)/cells/%/gds.stamp flow/klayout/png.py
-	klayout -zz -rd gds=$(@D)/$*.gds -rd png=$(@D)/$*.png -r flow/klayout/png.py
+	$(KLAYOUT) -zz -rd gds=$(@D)/$*.gds -rd png=$(@D)/$*.png -r flow/klayout/png.py
 	@touch $@
 
 cells: $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/gds.stamp)
@@ -79,8 +83,23 @@ drc:   $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/drc.json)
 lvs:   $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/lvs.json)
 png:   $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/png.stamp)
 
-status: drc lvs png
-	@python3 flow/status.py $(BUILD) $(LAYOUT_CELLS)
+# The abutment array: every cell, both row orientations, rails shared; DRC and LVS.
+ARRAY := $(BUILD)/array
+$(ARRAY)/gds.stamp: $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/gds.stamp) flow/klayout/array.py
+	$(KLAYOUT) -zz -rd cells="$(LAYOUT_CELLS)" -rd build=$(BUILD) -rd out=$(@D)/ecl_array.gds \
+	  -rd netlist=$(@D)/ecl_array.cdl -rd template=tech/template.json -r flow/klayout/array.py
+	@touch $@
+$(ARRAY)/drc.json: $(ARRAY)/gds.stamp flow/drc.py
+	$(PYTHON_EXE) flow/drc.py $(@D)/ecl_array.gds ecl_array $(@D)/drc $@ || test -f $@
+$(ARRAY)/lvs.json: $(ARRAY)/gds.stamp flow/lvs.py
+	$(PYTHON_EXE) flow/lvs.py $(@D)/ecl_array.gds $(@D)/ecl_array.cdl ecl_array $(@D)/lvs $@ || test -f $@
+$(ARRAY)/png.stamp: $(ARRAY)/gds.stamp flow/klayout/png.py
+	$(KLAYOUT) -zz -rd gds=$(@D)/ecl_array.gds -rd png=$(@D)/ecl_array.png -rd width=3000 -r flow/klayout/png.py
+	@touch $@
+array: $(ARRAY)/drc.json $(ARRAY)/lvs.json $(ARRAY)/png.stamp
+
+status: drc lvs png array
+	@python3 flow/status.py $(BUILD) $(LAYOUT_CELLS) ecl_array
 
 # --- docs --------------------------------------------------------------------------------
 # The reference papers, copied by command with their index: never retyped.
@@ -93,7 +112,7 @@ readme:
 	python3 flow/template_doc.py --write README.md
 
 # --- tests -------------------------------------------------------------------------------
-test: library
+test: library sim
 	@bash tests/run.sh
 
 clean:

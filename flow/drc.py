@@ -32,8 +32,11 @@ def main():
         os.remove(old)
     # The full (maximal) deck: --disable_extra_rules and --table would skip rules such as M1.c1.
     cmd = [sys.executable, deck, f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}", "--no_density"]
+    # A private TMPDIR: the kit's PCell library writes fixed-name files there.
+    env = dict(os.environ, TMPDIR=os.path.join(run_dir, ".tmp"))
+    os.makedirs(env["TMPDIR"], exist_ok=True)
     with open(os.path.join(run_dir, "drc.log"), "w") as log:
-        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, check=False)
+        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, check=False, env=env)
     dbs = glob.glob(os.path.join(run_dir, "*_full.lyrdb"))
     if len(dbs) != 1:
         fail(f"{top}: the DRC run left no report (see {run_dir}/drc.log)")

@@ -17,7 +17,20 @@ def fail(msg, code=2):
     sys.exit(code)
 
 
-def verdict(lvsdb_path):
+SUBSTRATE = "sub!"  # the kit's global substrate net (xschem sg13g2_pr/sub.sym)
+
+
+def globals_of(netlist):
+    """Nets declared .GLOBAL in a SPICE/CDL netlist, lower case."""
+    out = set()
+    for line in open(netlist):
+        t = line.split()
+        if t and t[0].lower() == ".global":
+            out.update(n.lower() for n in t[1:])
+    return out
+
+
+def verdict(lvsdb_path, global_nets=()):
     import klayout.db as kdb
     lvs = kdb.LayoutVsSchematic()
     lvs.read(lvsdb_path)
@@ -34,9 +47,23 @@ def verdict(lvsdb_path):
             continue
         if cp.status() not in ok:
             problems.append(f"circuit {name} does not match")
+        matched_nets = {np_.second().name.lower() for np_ in xref.each_net_pair(cp)
+                        if np_.second() is not None and np_.first() is not None and np_.status() in ok}
         for pp in xref.each_pin_pair(cp):
+            if pp.first() is not None and pp.second() is not None:
+                # KLayout pairs pins by topology; a label on the wrong net pairs with the
+                # wrong schematic pin, which is a failure.
+                if pp.first().name().lower() != pp.second().name().lower() and pp.first().name():
+                    problems.append(f"layout pin {pp.first().name()} matched to schematic pin {pp.second().name()}")
+                continue
             if pp.first() is None or pp.second() is None:
                 pin = pp.first() or pp.second()
+                # The one exception: the schematic's global substrate becomes a pin that the
+                # layout cannot label (the substrate has no text layer). Accepted only when it
+                # is declared .GLOBAL, is the kit's sub!, and its net matched a layout net.
+                name = pin.name().lower()
+                if (pp.first() is None and name == SUBSTRATE and name in global_nets and name in matched_nets):
+                    continue
                 problems.append(f"pin {pin.name()} on one side only")
         for np_ in xref.each_net_pair(cp):
             if np_.status() not in ok:
@@ -49,6 +76,23 @@ def verdict(lvsdb_path):
     if circuits == 0:
         problems.append("no circuits compared")
     return problems
+
+
+def device_lines(path, subckt=None):
+    """Device lines of a SPICE/CDL netlist (of one .subckt when named)."""
+    count, inside = 0, subckt is None
+    for line in open(path):
+        t = line.split()
+        if not t or t[0].startswith("*"):
+            continue
+        head = t[0].lower()
+        if head == ".subckt":
+            inside = subckt is None or (len(t) > 1 and t[1] == subckt)
+        elif head == ".ends":
+            inside = subckt is None
+        elif inside and not head.startswith("."):
+            count += 1
+    return count
 
 
 def main():
@@ -67,11 +111,20 @@ def main():
     if os.path.exists(db):
         os.remove(db)
     cmd = [sys.executable, deck, f"--layout={gds}", f"--netlist={netlist}", f"--topcell={top}", f"--run_dir={run_dir}"]
+    # A private TMPDIR: the kit's PCell library writes fixed-name files there.
+    env = dict(os.environ, TMPDIR=os.path.join(run_dir, ".tmp"))
+    os.makedirs(env["TMPDIR"], exist_ok=True)
     with open(os.path.join(run_dir, "lvs.log"), "w") as log:
-        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, check=False)
+        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, check=False, env=env)
     if not os.path.isfile(db):
         fail(f"{top}: LVS left no database (see {run_dir}/lvs.log)")
-    problems = verdict(db)
+    problems = verdict(db, globals_of(netlist))
+    if problems == ["no circuits compared"]:
+        # A cell without devices (fill): KLayout compares nothing. It passes only if the
+        # schematic has no devices and the layout extracts none.
+        extracted = os.path.join(run_dir, f"{top}_extracted.cir")
+        if device_lines(netlist, top) == 0 and os.path.isfile(extracted) and device_lines(extracted) == 0:
+            problems = []
     result = "PASS" if not problems else "FAIL"
     with open(out + ".tmp", "w") as f:
         json.dump({"cell": top, "result": result, "problems": problems[:50]}, f, indent=1)

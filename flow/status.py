@@ -29,7 +29,7 @@ def main():
     print("-" * len(head))
     bad = 0
     for c in cells:
-        d = os.path.join(build, "cells", c)
+        d = os.path.join(build, "cells", c) if c != "ecl_array" else os.path.join(build, "array")
         gen = None
         try:
             gen = GEN.search(open(os.path.join(d, "gen.txt")).read())
@@ -42,7 +42,7 @@ def main():
         solve = gen.group(6) if gen else "-"
         drc_s = str(drc["errors"]) if drc else "-"
         lvs_s = lvs["result"] if lvs else "-"
-        if not gen or not drc or not lvs or drc["errors"] or lvs["result"] != "PASS":
+        if (not gen and c != "ecl_array") or not drc or not lvs or drc["errors"] or lvs["result"] != "PASS":
             bad += 1
         print(f"{c:<18} {size:>14} {area:>8} {devs:>7} {drc_s:>5} {lvs_s:>5} {solve:>8}")
     sys.exit(1 if bad else 0)

@@ -5,7 +5,8 @@ GEN=$BUILD/gen/urchin-gen
 : "${PDK_ROOT:=/opt/pdk}" "${PYTHON_EXE:=/opt/eda/bin/python3}"
 export PDK_ROOT PYTHON_EXE KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 WORK=$BUILD/tests/$(basename "$0" .sh)
-rm -rf "$WORK"; mkdir -p "$WORK"
+rm -rf "$WORK"; mkdir -p "$WORK/.tmp"
+export TMPDIR=$WORK/.tmp  # the kit's PCell library writes fixed-name files there
 
 die() { echo "FAIL: $*"; exit 1; }
 ok() { echo "ok: $*"; }
@@ -15,3 +16,4 @@ gen_build() {  # gen_build CELL OUTDIR [extra args]: the generator as make runs 
     --footprints "$BUILD/footprints.json" --template "$TOP/tech/template.json" --out "$out" "$@"
 }
 LATCHES="ecl_dlatch_lo ecl_dlatch_hi"
+CELLS=$(sed -n "/^LAYOUT_CELLS/,/[^\\]$/p" "$TOP/Makefile" | sed "s/LAYOUT_CELLS :=//; s/\\\\//" | tr -s " \n" " ")

@@ -35,7 +35,17 @@ struct LayerRules {
   const char* name;       // deck rule prefix
   Coord width, space;
   double area_nm2;
+  Coord wide_space = 0, wide_width = 0, wide_run = 0;  // the .e rule: wide metal, long parallel run
 };
+
+// Required space between two pieces: the .e value where one is wider than wide_width and
+// they run side by side for more than wide_run.
+Coord required_space(const Rect& a, const Rect& b, const LayerRules& lr) {
+  if (lr.wide_space == 0) return lr.space;
+  bool wide = std::min(a.width(), a.height()) > lr.wide_width || std::min(b.width(), b.height()) > lr.wide_width;
+  Coord run_x = std::min(a.x1, b.x1) - std::max(a.x0, b.x0), run_y = std::min(a.y1, b.y1) - std::max(a.y0, b.y0);
+  return wide && std::max(run_x, run_y) > lr.wide_run ? std::max(lr.space, lr.wide_space) : lr.space;
+}
 
 // Width on the generator's own rectangles; spacing between merged shapes (connected
 // polygons), whatever their nets: the deck's space rules do not know about nets either.
@@ -70,11 +80,11 @@ void check_width_space(const std::vector<Item>& items, const LayerRules& lr, std
       if (!a.own && !b.own) continue;
       for (const Rect& ra : a.rects)
         for (const Rect& rb : b.rects) {
-          Coord d = distance(ra, rb);
-          if (d < lr.space) {
-            out.push_back({std::string(lr.name) + ".b", std::string(lr.name) + ".b space " + nm_to_um(d) + " < " +
-                                                             nm_to_um(lr.space) + " between " + a.net + " " + box_um(ra) +
-                                                             " and " + b.net + " " + box_um(rb)});
+          Coord d = distance(ra, rb), need = required_space(ra, rb, lr);
+          if (d < need) {
+            std::string rule = std::string(lr.name) + (need > lr.space ? ".e" : ".b");
+            out.push_back({rule, rule + " space " + nm_to_um(d) + " < " + nm_to_um(need) + " between " + a.net + " " +
+                                     box_um(ra) + " and " + b.net + " " + box_um(rb)});
             goto next_pair;
           }
         }
@@ -126,9 +136,10 @@ std::vector<Violation> check_geometry(const std::vector<Shape>& own, const std::
     if (s.purpose == "drawing") layer[s.layer].push_back({s.r, s.net, true, -1});
   for (const Shape& s : device) layer[s.layer].push_back({s.r, s.net, false, 0});
   std::vector<Violation> out;
-  check_width_space(layer["Metal1"], {"M1", r.m1_width, r.m1_space, 0}, out);
-  check_width_space(layer["Metal2"], {"Mn", r.m2_width, r.m2_space, r.m2_area_nm2}, out);
+  check_width_space(layer["Metal1"], {"M1", r.m1_width, r.m1_space, 0, r.m1_wide_space, r.m1_wide_width, r.m1_wide_run}, out);
+  check_width_space(layer["Metal2"], {"Mn", r.m2_width, r.m2_space, r.m2_area_nm2, r.m2_wide_space, r.m2_wide_width, r.m2_wide_run}, out);
   check_area(layer["Metal2"], {"M2", r.m2_width, r.m2_space, r.m2_area_nm2}, out);
+  check_area(layer["Metal1"], {"M1", r.m1_width, r.m1_space, r.m1_area_nm2}, out);
   for (const Item& v : layer["Via1"])
     if (v.r.width() != r.via1_size || v.r.height() != r.via1_size)
       out.push_back({"V1.a", "V1.a via size " + box_um(v.r)});

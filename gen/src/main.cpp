@@ -82,7 +82,7 @@ int cmd_build(const std::map<std::string, std::string>& a) {
   SliceRules rules = SliceRules::from(Rules::load(need(a, "rules")));
   FootprintLib lib = FootprintLib::load(need(a, "footprints"));
   SliceTemplate tpl = SliceTemplate::load(need(a, "template"));
-  Slice slice = Slice::classify(sc, lib, tpl);
+  Slice slice = Slice::classify(sc, lib, tpl, rules);
   SolveOptions opt;
   if (a.count("sites")) opt.sites = to_int(a.at("sites"), "sites");
   if (a.count("seed")) opt.seed = static_cast<unsigned>(to_int(a.at("seed"), "seed"));

@@ -94,7 +94,20 @@ bool Subckt::has_port(const std::string& p) const {
   return std::find(ports.begin(), ports.end(), p) != ports.end();
 }
 
-Subckt read_subckt(const std::string& path, const std::string& cell) {
+namespace {
+
+struct Instance {
+  std::string name, cell;
+  std::vector<std::string> nets;
+  std::string where;
+};
+
+struct RawCell {
+  Subckt sc;                    // ports and primitive devices
+  std::vector<Instance> insts;  // subcircuit instances, flattened on demand
+};
+
+std::map<std::string, RawCell> read_cells(const std::string& path) {
   std::ifstream in(path);
   if (!in) throw Error("cannot read netlist " + path);
   // Join continuation lines first, remembering where each logical line started.
@@ -107,36 +120,45 @@ Subckt read_subckt(const std::string& path, const std::string& cell) {
     else
       lines.emplace_back(no, raw);
   }
-  Subckt sc;
-  bool inside = false, found = false;
+  std::map<std::string, RawCell> cells;
+  RawCell* cur = nullptr;
   for (const auto& [no, line] : lines) {
     std::istringstream ss(line);
     std::vector<std::string> tok;
     for (std::string t; ss >> t;) tok.push_back(t);
     if (tok.empty() || tok[0][0] == '*') continue;
     std::string head = lower(tok[0]);
-    auto where = [&, no = no]() { return path + ":" + std::to_string(no); };
+    std::string where = path + ":" + std::to_string(no);
     if (head == ".subckt") {
-      if (tok.size() < 2) throw Error(where() + ": .subckt without a name");
-      inside = tok[1] == cell;
-      if (inside) {
-        found = true;
-        sc.name = cell;
-        for (std::size_t i = 2; i < tok.size() && tok[i].find('=') == std::string::npos; ++i)
-          sc.ports.push_back(tok[i]);
-      }
+      if (tok.size() < 2) throw Error(where + ": .subckt without a name");
+      cur = &cells[tok[1]];
+      cur->sc.name = tok[1];
+      for (std::size_t i = 2; i < tok.size() && tok[i].find('=') == std::string::npos; ++i) cur->sc.ports.push_back(tok[i]);
       continue;
     }
-    if (!inside) continue;
-    if (head == ".ends") break;
-    if (head[0] == '.') continue;
+    if (head == ".ends") {
+      cur = nullptr;
+      continue;
+    }
+    if (!cur || head[0] == '.') continue;
     // Device line: name nets... model [value] params...; the model is the first known name.
-    Device d;
-    d.name = tok[0];
     std::size_t mi = 1;
     while (mi < tok.size() && !terminal_order().count(canonical_model(tok[mi]))) ++mi;
-    if (mi == tok.size())
-      throw Error(where() + ": " + tok[0] + " uses no device this library places (hierarchical or unknown)");
+    if (mi == tok.size()) {
+      if (head[0] != 'x' || tok.size() < 3)
+        throw Error(where + ": " + tok[0] + " uses no device this library places");
+      Instance x{tok[0], "", {}, where};
+      std::vector<std::string> rest;
+      for (std::size_t i = 1; i < tok.size(); ++i)
+        if (tok[i].find('=') == std::string::npos) rest.push_back(tok[i]);
+      x.cell = rest.back();
+      rest.pop_back();
+      x.nets = rest;
+      cur->insts.push_back(x);
+      continue;
+    }
+    Device d;
+    d.name = tok[0];
     d.model = canonical_model(tok[mi]);
     // The nets come first; a resistor's value and $SUB=... may follow them before the model.
     const auto& order = terminal_order().at(d.model);
@@ -147,25 +169,64 @@ Subckt read_subckt(const std::string& path, const std::string& cell) {
       if (!value) nets.push_back(tok[i]);
     }
     if (nets.size() != order.size())
-      throw Error(where() + ": " + d.name + " has " + std::to_string(nets.size()) + " nets, " +
-                  d.model + " needs " + std::to_string(order.size()));
+      throw Error(where + ": " + d.name + " has " + std::to_string(nets.size()) + " nets, " + d.model + " needs " +
+                  std::to_string(order.size()));
     for (std::size_t i = 0; i < order.size(); ++i) d.nets[order[i]] = nets[i];
     for (std::size_t i = 1; i < tok.size(); ++i) {
       auto eq = tok[i].find('=');
       if (eq == std::string::npos || tok[i][0] == '$') continue;
-      std::string key = tok[i].substr(0, eq), val = tok[i].substr(eq + 1);
       try {
-        d.params[key] = spice_number(val);
+        d.params[tok[i].substr(0, eq)] = spice_number(tok[i].substr(eq + 1));
       } catch (const Error&) {
         // Non-numeric parameters (expressions) are not geometry: ignore them.
       }
     }
     // xschem's CDL names npn instances "QQ1", resistors "RR1": strip the doubled letter.
     if (d.name.size() > 2 && std::toupper(d.name[0]) == std::toupper(d.name[1])) d.name = d.name.substr(1);
-    sc.devices.push_back(d);
+    cur->sc.devices.push_back(d);
   }
-  if (!found) throw Error("netlist " + path + " has no .subckt " + cell);
-  if (sc.devices.empty()) throw Error("netlist " + path + ": .subckt " + cell + " has no devices");
+  return cells;
+}
+
+// Devices of `cell` with instance paths "XM/Q1" and internal nets "XM/XN"; ports map to
+// the parent's nets.
+void flatten(const std::map<std::string, RawCell>& cells, const std::string& cell, const std::string& prefix,
+             const std::map<std::string, std::string>& bind, std::vector<Device>& out, int depth) {
+  if (depth > 16) throw Error("netlist: subcircuit nesting too deep at " + cell);
+  const RawCell& rc = cells.at(cell);
+  auto net_of = [&](const std::string& n) {
+    auto it = bind.find(n);
+    return it != bind.end() ? it->second : prefix + n;
+  };
+  for (Device d : rc.sc.devices) {
+    d.name = prefix + d.name;
+    for (auto& [term, net] : d.nets) net = net_of(net);
+    out.push_back(d);
+  }
+  for (const Instance& x : rc.insts) {
+    auto it = cells.find(x.cell);
+    if (it == cells.end()) throw Error(x.where + ": " + x.name + " instantiates " + x.cell + ", which the netlist does not define");
+    if (it->second.sc.ports.size() != x.nets.size())
+      throw Error(x.where + ": " + x.name + " has " + std::to_string(x.nets.size()) + " nets, " + x.cell + " has " +
+                  std::to_string(it->second.sc.ports.size()) + " ports");
+    std::map<std::string, std::string> child;
+    for (std::size_t i = 0; i < x.nets.size(); ++i) child[it->second.sc.ports[i]] = net_of(x.nets[i]);
+    flatten(cells, x.cell, prefix + x.name + "/", child, out, depth + 1);
+  }
+}
+
+}  // namespace
+
+Subckt read_subckt(const std::string& path, const std::string& cell) {
+  auto cells = read_cells(path);
+  auto it = cells.find(cell);
+  if (it == cells.end()) throw Error("netlist " + path + " has no .subckt " + cell);
+  Subckt sc;
+  sc.name = cell;
+  sc.ports = it->second.sc.ports;
+  std::map<std::string, std::string> bind;
+  for (const auto& p : sc.ports) bind[p] = p;
+  flatten(cells, cell, "", bind, sc.devices, 0);
   return sc;
 }
 

@@ -43,6 +43,13 @@ SliceRules SliceRules::from(const Rules& r) {
   SliceRules s{};
   s.m1_width = r.nm("M1_a");
   s.m1_space = r.nm("M1_b");
+  s.m1_area_nm2 = static_cast<double>(r.nm("M1_d")) * 1.0e6 / 1000.0;
+  s.m1_wide_space = r.nm("M1_e");
+  s.m1_wide_width = r.nm("M1_e_w");
+  s.m1_wide_run = r.nm("M1_e_cr");
+  s.m2_wide_space = r.nm("Mn_e");
+  s.m2_wide_width = r.nm("Mn_e_w");
+  s.m2_wide_run = r.nm("Mn_e_cr");
   s.m2_width = r.nm("Mn_a");
   s.m2_space = r.nm("Mn_b");
   s.m2_area_nm2 = static_cast<double>(r.nm("M2_d")) * 1.0e6 / 1000.0;  // um^2 -> nm^2

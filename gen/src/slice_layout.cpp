@@ -1,6 +1,7 @@
 // Drawing a solved slice: rails, bias line, stubs, vias, channel segments, feedthroughs,
 // pin shapes and labels; and where each kit PCell goes.
 #include <algorithm>
+#include <cmath>
 
 #include "urchin/error.h"
 #include "urchin/slice.h"
@@ -27,9 +28,17 @@ class Painter {
     rect("Metal2", {x - t_.m2_wire / 2, std::min(ya, yb) - ext, x + t_.m2_wire / 2, std::max(ya, yb) + ext}, net);
   }
 
+  // A channel segment; a one-column segment is lengthened to M1.d's area.
   void m1_track(Coord xa, Coord xb, Coord y, Coord width, const std::string& net) {
     Coord ext = r_.via1_size / 2 + r_.via1_endcap;
-    rect("Metal1", {std::min(xa, xb) - ext, y - width / 2, std::max(xa, xb) + ext, y + width / 2}, net);
+    Coord x0 = std::min(xa, xb) - ext, x1 = std::max(xa, xb) + ext;
+    Coord need = static_cast<Coord>(std::ceil(r_.m1_area_nm2 / static_cast<double>(width) / 10.0)) * 10;
+    if (x1 - x0 < need) {
+      Coord grow = (need - (x1 - x0) + 19) / 20 * 10;  // on the 5 nm grid, both ends alike
+      x0 -= grow;
+      x1 += grow;
+    }
+    rect("Metal1", {x0, y - width / 2, x1, y + width / 2}, net);
   }
 
  private:
@@ -44,7 +53,8 @@ std::string terminal_net(const PlacedDevice& p, const std::string& term) {
   if (d.model == "npn13G2") return d.net(term);
   if (d.model == "ptap1") return d.net("P");
   std::string a = d.net("P"), b = d.net("M");
-  bool a_rail = (a == "GND" || a == "VEE");
+  bool a_rail = (a == "GND" || a == "VEE"), b_rail = (b == "GND" || b == "VEE");
+  if (!a_rail && !b_rail) return term == "lo" ? a : b;  // a floating resistor
   std::string rail = a_rail ? a : b, other = a_rail ? b : a;
   if (p.row == Row::Upper) return term == "hi" ? rail : other;
   return term == "lo" ? rail : other;
@@ -92,6 +102,12 @@ Drawing draw_slice(const Slice& s, const Solution& sol, const SliceTemplate& t, 
     Coord x = t.column_x(sol.column[i]) - p.column_anchor_x;
     Coord y = p.row == Row::Npn ? yn : p.origin_y;
     d.instances.push_back({p.dev->model, p.dev->pcell_params(), x, y, p.dev->name});
+    // A tap sits Act.b/2 above the edge; its pSD is carried down to the edge so that pSD
+    // meets the mirrored row's instead of facing it closer than pSD.b.
+    if (p.dev->model == "ptap1") {
+      Rect psd = p.fp->layer_bbox("pSD").moved(x, y);
+      if (psd.y0 > 0) paint.rect("pSD", {psd.x0, 0, psd.x1, psd.y0}, "");
+    }
     for (const auto& [term, shapes] : p.fp->terminals)
       for (const auto& [layer, box] : shapes)
         d.device_metal.push_back({layer, "drawing", box.moved(x, y), terminal_net(p, term)});
@@ -140,6 +156,21 @@ Drawing draw_slice(const Slice& s, const Solution& sol, const SliceTemplate& t, 
     paint.via1(x, yb2, net);
   }
 
+  // Drops: a rail or bias net leaves its channel track for its line.
+  for (const auto& [net, col] : sol.drop) {
+    Coord x = t.column_x(col), y_track, y_line;
+    if (net == "GND") {
+      y_track = t.track_y(sol.track_up.at(net));
+      y_line = H - t.rail_half() / 2;
+    } else {
+      y_track = t.track_y(sol.track_down.at(net));
+      y_line = net == "VEE" ? t.rail_half() / 2 : yb;
+    }
+    paint.m2_vertical(x, y_track, y_line, net);
+    paint.via1(x, y_track, net);
+    paint.via1(x, y_line, net);
+  }
+
   bridge_gaps(d.shapes, "Metal2", r.m2_space, r.m2_width);
   bridge_gaps(d.shapes, "Metal1", r.m1_space, r.m1_width);
 
@@ -158,6 +189,11 @@ Drawing draw_slice(const Slice& s, const Solution& sol, const SliceTemplate& t, 
     d.shapes.insert(d.shapes.end(), pins.begin(), pins.end());
     d.labels.push_back(l);
     d.pins.push_back(port);
+    for (const Device& dev : s.netlist->devices)
+      if (dev.model == "npn13G2" && (dev.net("C") == port || dev.net("E") == port)) {
+        d.outputs.push_back(port);
+        break;
+      }
   }
   return d;
 }

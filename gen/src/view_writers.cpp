@@ -50,9 +50,7 @@ std::string lef_text(const std::string& cell, const Drawing& d, const SliceTempl
   o << "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
     << "MACRO " << cell << "\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  FOREIGN " << cell << " 0 0 ;\n"
     << "  SIZE " << um(d.width) << " BY " << um(d.height) << " ;\n  SYMMETRY X ;\n  SITE " << site << " ;\n";
-  std::set<std::string> outputs;
-  for (const auto& sh : d.device_metal)
-    if (sh.layer == "Metal2") outputs.insert(sh.net);  // an npn emitter strip: a follower output
+  std::set<std::string> outputs(d.outputs.begin(), d.outputs.end());
   for (const std::string& pin : d.pins) {
     o << "  PIN " << pin << "\n    DIRECTION " << (outputs.count(pin) ? "OUTPUT" : "INPUT")
       << " ;\n    USE SIGNAL ;\n    PORT\n      LAYER Metal2 ;\n";

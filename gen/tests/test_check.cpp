@@ -16,7 +16,8 @@ static void expect(bool ok, const std::string& what) {
 
 static SliceRules rules() {
   SliceRules r{};
-  r.m1_width = 160; r.m1_space = 180; r.m2_width = 200; r.m2_space = 210; r.m2_area_nm2 = 144000;
+  r.m1_width = 160; r.m1_space = 180; r.m1_area_nm2 = 90000;
+  r.m1_wide_space = 220; r.m1_wide_width = 300; r.m1_wide_run = 1000; r.m2_width = 200; r.m2_space = 210; r.m2_area_nm2 = 144000;
   r.via1_size = 190; r.via1_space = 220; r.via1_encl = 10; r.via1_endcap = 50;
   r.m2_via_encl = 5; r.m2_via_endcap = 50;
   return r;
@@ -50,9 +51,17 @@ int main() {
   // A Metal2 scrap below the area rule.
   std::vector<Shape> tiny = {{"Metal2", "drawing", {0, 0, 200, 300}, "A"}};
   expect(has(check_geometry(tiny, {}, r), "M2.d"), "small Metal2 is caught as M2.d");
+  // A Metal1 stub of one via's size: M1.d.
+  std::vector<Shape> stub = {{"Metal1", "drawing", {0, 0, 290, 240}, "A"}};
+  expect(has(check_geometry(stub, {}, r), "M1.d"), "a Metal1 scrap is caught as M1.d");
+  // A wide Metal1 plate 0.2 um beside a wire over 2 um: M1.e (0.22), though M1.b (0.18) holds.
+  std::vector<Shape> wide = {{"Metal1", "drawing", {0, 0, 3000, 1000}, "A"}, {"Metal1", "drawing", {0, 1200, 3000, 1440}, "B"}};
+  expect(has(check_geometry(wide, {}, r), "M1.e"), "a wire 0.2 um beside a wide plate is caught as M1.e");
+  wide[1].r = wide[1].r.moved(0, 20);
+  expect(check_geometry(wide, {}, r).empty(), "the same wire at 0.22 um passes");
   // Via1 with Metal1 endcap on one side only: V1.c1.
   std::vector<Shape> via = {{"Via1", "drawing", {0, 0, 190, 190}, "A"},
-                            {"Metal1", "drawing", {-50, -10, 240, 200}, "A"},
+                            {"Metal1", "drawing", {-50, -10, 400, 200}, "A"},
                             {"Metal2", "drawing", {-50, -5, 240, 800}, "A"}};
   expect(check_geometry(via, {}, r).empty(), "via with endcaps passes");
   via[1].r = {-20, -10, 240, 200};

@@ -15,7 +15,7 @@ expect_error "malformed netlist" "malformed.cdl:3" "$GEN" build --cell bad --net
 expect_error "missing cell" "no .subckt nosuch" "$GEN" build --cell nosuch --netlist "$BUILD/netlist/ecl_dlatch_lo.cdl" "${common[@]}" --out "$WORK/o2"
 expect_error "missing netlist" "cannot read netlist" "$GEN" build --cell x --netlist "$WORK/none.cdl" "${common[@]}" --out "$WORK/o3"
 expect_error "bad width" "whole number" "$GEN" build --cell ecl_dlatch_lo --netlist "$BUILD/netlist/ecl_dlatch_lo.cdl" "${common[@]}" --out "$WORK/o4" --sites ten
-expect_error "resistor off the rails" "touches neither GND nor VEE" "$GEN" build --cell floating_r --netlist "$TOP/tests/cases/netlist/floating_r.cdl" "${common[@]}" --out "$WORK/o5"
+expect_error "collector on VEE" "Q1.C on VEE is not supported" "$GEN" build --cell vee_collector --netlist "$TOP/tests/cases/netlist/vee_collector.cdl" "${common[@]}" --out "$WORK/o5"
 expect_error "missing kit (rules)" "no IHP SG13G2 kit" env PDK_ROOT=/nonexistent python3 "$TOP/flow/rules.py" "$WORK/rules.json"
 # make adds its own "*** Error" line after ours: the first line must be the reason.
 set +e; env PDK_ROOT=/nonexistent make -s -C "$TOP" check-kit > /dev/null 2> "$WORK/err"; rc=$?; set -e

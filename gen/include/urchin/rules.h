@@ -21,6 +21,9 @@ class Rules {
 // The rules the slice model encodes, each bound to its deck name.
 struct SliceRules {
   Coord m1_width, m1_space;        // M1.a, M1.b
+  double m1_area_nm2;              // M1.d, in nm^2
+  Coord m1_wide_space, m1_wide_width, m1_wide_run;  // M1.e: space where a wire wider than M1_e_w runs beside another longer than M1_e_cr
+  Coord m2_wide_space, m2_wide_width, m2_wide_run;  // Mn.e (Metal2)
   Coord m2_width, m2_space;        // Mn.a, Mn.b (Metal2)
   double m2_area_nm2;              // M2.d, in nm^2
   Coord via1_size, via1_space;     // V1.a, V1.b

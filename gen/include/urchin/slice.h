@@ -42,7 +42,7 @@ struct Slice {
   std::vector<PlacedDevice> devices;
   std::vector<StubSpec> stubs;
   std::vector<std::string> nets;  // routed signal nets (not rails), sorted
-  static Slice classify(const Subckt& sc, const FootprintLib& lib, const SliceTemplate& t);
+  static Slice classify(const Subckt& sc, const FootprintLib& lib, const SliceTemplate& t, const SliceRules& r);
 };
 
 // The solved values, everything else follows from them.
@@ -54,6 +54,7 @@ struct Solution {
   std::map<std::string, int> track_up, track_down;
   std::map<std::string, std::pair<int, int>> span_up, span_down;  // columns lo, hi
   std::map<std::string, int> feed;         // feedthrough column where a net uses both channels
+  std::map<std::string, int> drop;         // column where a rail or bias net leaves its track for its line
   std::map<std::string, bool> seg_up, seg_down;
 };
 
@@ -80,6 +81,7 @@ struct Drawing {
   std::vector<Shape> device_metal;  // PCell Metal1/Metal2 with their nets (for checks, OBS)
   Coord width = 0, height = 0;
   std::vector<std::string> pins;    // signal pins (Metal2)
+  std::vector<std::string> outputs; // signal pins driven by the cell (on an npn collector or emitter)
 };
 
 Drawing draw_slice(const Slice& s, const Solution& sol, const SliceTemplate& t, const SliceRules& r);

@@ -1,0 +1,13 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=A}
+C {iopin.sym} -400 -380 0 0 {name=p2 lab=GND}
+C {iopin.sym} -400 -360 0 0 {name=p3 lab=VEE}
+C {sg13g2_pr/sub.sym} -400 -300 0 0 {name=lsub lab=sub!}
+C {sg13g2_pr/dantenna.sym} 0 0 0 0 {name=D1 model=dantenna spiceprefix=X l=0.78u w=0.78u}
+C {lab_pin.sym} 0 30 0 0 {name=l1 sig_type=std_logic lab=VEE}
+C {lab_pin.sym} 0 -30 0 0 {name=l2 sig_type=std_logic lab=A}

@@ -1,0 +1,19 @@
+* tb_ecl_antenna: antenna diode: reverse leakage with A at GND
+* Template filled by sim/run.py: corner sections, the netlist under test (schematic
+* or extracted), the sources, the transient and the saved vectors.
+.lib cornerHBT.lib {{HBT}}
+.lib cornerRES.lib {{RES}}
+.lib cornerDIO.lib dio_tt
+.include {{NETLIST}}
+.option method=gear reltol=1e-4
+VVEE VEE 0 {{VEE}}
+{{STIM}}
+XDUT A 0 VEE ecl_antenna
+VA A 0 0
+{{EXTRA}}
+{{TRAN}}
+.control
+run
+{{SAVE}}
+.endc
+.end

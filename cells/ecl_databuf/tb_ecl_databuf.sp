@@ -1,0 +1,17 @@
+* tb_ecl_databuf: data buffer: levels and polarity
+* Template filled by sim/run.py: corner sections, the netlist under test (schematic
+* or extracted), the sources, the transient and the saved vectors.
+.lib cornerHBT.lib {{HBT}}
+.lib cornerRES.lib {{RES}}
+.include {{NETLIST}}
+.option method=gear reltol=1e-4
+VVEE VEE 0 {{VEE}}
+{{STIM}}
+XDUT A AN Y YN 0 VEE ecl_databuf
+{{EXTRA}}
+{{TRAN}}
+.control
+run
+{{SAVE}}
+.endc
+.end

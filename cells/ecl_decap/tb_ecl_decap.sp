@@ -1,0 +1,19 @@
+* tb_ecl_decap: decap: C between GND and VEE from a 1 GHz AC point
+* Template filled by sim/run.py: corner sections, the netlist under test (schematic
+* or extracted), the sources, the transient and the saved vectors.
+.lib cornerHBT.lib {{HBT}}
+.lib cornerRES.lib {{RES}}
+.lib cornerCAP.lib {{CAP}}
+.include {{NETLIST}}
+.option method=gear reltol=1e-4
+VVEE VEE 0 {{VEE}} AC 1
+{{STIM}}
+XDUT 0 VEE ecl_decap
+{{EXTRA}}
+{{TRAN}}
+.control
+run
+let ci = imag(i(vvee))
+{{SAVE}}
+.endc
+.end

@@ -1,0 +1,16 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VBIAS}
+C {iopin.sym} -400 -380 0 0 {name=p2 lab=GND}
+C {iopin.sym} -400 -360 0 0 {name=p3 lab=VEE}
+C {sg13g2_pr/sub.sym} -400 -300 0 0 {name=lsub lab=sub!}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=5e-07 l=4e-06 model=rppd body=sub! spiceprefix=X b=0 m=1 value=2195}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=VBIAS}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=VEE}
+C {sg13g2_pr/ptap1.sym} 160 0 0 0 {name=T1 model=ptap1 spiceprefix=X w=0.78e-6 l=0.78e-6}
+C {lab_pin.sym} 160 -30 0 0 {name=l3 sig_type=std_logic lab=VEE}
+C {sg13g2_pr/sub.sym} 160 30 0 0 {name=l4 lab=sub!}

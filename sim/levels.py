@@ -1,0 +1,40 @@
+"""Supply, signal levels, limits and bench settings: the one place they are typed.
+README.md (Supply and levels) states the same numbers and why."""
+VEE = -2.7            # V, single negative supply, GND = 0
+VBIAS = -1.57         # V, tail base bias (ecl_biasref: -1.573 typ, -1.570 wcs)
+VBIAS_TOL = 0.05      # V, biasref check
+VCE_LIMIT = 1.60      # V, npn13G2 BVceo target / model vce_max: every npn, every instant
+# signal levels (single-ended; differential swing 2x): D/DN at the CML collector (Q/QN)
+# level, CK/CKN one follower step lower, buffer inputs at the 50 ohm terminations
+SWING_IN = 0.40       # V per side -> 800 mVp-p differential, as in the paper
+D_CM = -0.20          # V, mid of 0 / -0.4 (CML collector level)
+CK_CM = -1.08         # V, one VBE below D/DN (ecl_clkbuf output)
+IN_CM = -0.20         # V, 0 / -0.4 at the 50 ohm terminations of the buffers
+TERM_TOL = 0.04      # V, input swing with the 50 ohm source and termination
+LEVEL_TOL = 0.10      # V, buffer output mid level vs the level the slices expect
+MIN_INTERNAL_SWING = 0.30   # V differential p-p, divider "locked" needs at least this
+SWING_50_MV = (340, 460)    # mVp-p differential across 2 x 50 ohm (stated 400 nominal in supply.md)
+OUTBUF_MA = 8.0             # ecl_outbuf tail: 4 x the 2 mA latch tail
+OUTBUF_TOL = 0.15
+# bench settings
+F_LOGIC = 10e9        # Hz clock for the model comparison benches
+N_LOGIC = 24          # clock cycles
+SKIP_CYC = 2          # cycles before the state is defined by the data
+TR_FRAC = 0.1         # input edge time as a fraction of the bit/clock period
+TSTEP_PS = 0.5
+N_DIVRATE = 40        # input cycles per divider rate trial
+DIV_SEARCH = (40.0, 200.0)  # GHz, bounded binary search
+DIV_MIN_GHZ = {"typ": 80.0, "wcs": 70.0}
+RATE_DEMUX = 10e9
+N_DEMUX_BITS = 36
+DEMUX_STEPS_PER_BIT = 50
+SKIP_DEMUX = 3        # divided-clock periods before comparing
+DEMUX_SEARCH = (10.0, 80.0)  # Gb/s
+SEARCH_STEPS = 5
+# companions
+TAP_OHM = (150.0, 400.0)     # ptap1 0.78 x 0.78 um: 262.8 ohm in the kit model
+DECAP_F = 150e-15            # cap_cmim 10 x 10 um, stated value (AC check)
+DECAP_TOL = 0.15
+TIE_TOL = 0.05
+SPARE_MA = 2.0               # the latch tail alone (no followers in the CML latch)
+SPARE_TOL = 0.25

@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+"""Write the xschem schematics (.sch) and cell symbols (.sym) of the ECL slices.
+
+The .sch files under cells/ are the LVS references; this script is how they were
+written (device-by-device, every pin tied to a net label, no wires), so a change of a
+size or a net is made here and re-run. Standard library only; deterministic output.
+  python3 sim/schgen.py            # rewrite cells/*/*.sch and *.sym
+"""
+import os, re, sys
+
+TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KITSYM = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/xschem/sg13g2_pr")
+
+# ---- chosen sizes (see README.md, Supply and levels; picked by simulation) -------------------
+# rppd: R = 70e-6/w + 260*l/(w+6n)  (typ, 260 ohm/sq; head resistance 70 ohm*um)
+RL = dict(w=2.0e-6, l=1.27e-6)   # collector load   ~200 ohm typ -> 400 mV at 2 mA (Imax 2.4 mA)
+RT = dict(w=2.0e-6, l=0.5e-6)    # tail degeneration ~100 ohm
+RF = dict(w=1.2e-6, l=3.44e-6)   # follower pull-down (under a diode) ~800 ohm -> ~1 mA (Imax 1.44 mA)
+RTIE = dict(w=0.5e-6, l=4.0e-6)  # ecl_tiebias ~2.2 kohm (microamps)
+RREF = dict(w=2.0e-6, l=2.2e-6)   # bias reference resistor (under a diode) ~350 ohm -> 2 mA
+
+
+# the substrate: one global net for the whole design, the kit's own name (sg13g2_pr/sub.sym)
+SUBNET = "sub!"
+
+
+def rppd_ohm(w, l, rsh=260.0):
+    return 70.0e-6 / w + rsh * l / (w + 6.0e-9)
+
+
+def kit_pins(sym):
+    """Pin name -> (x, y) centre, from the kit symbol's B 5 boxes."""
+    pins = {}
+    path = sym if os.path.isabs(sym) else os.path.join(KITSYM, sym)
+    for line in open(path):
+        m = re.match(r"B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", line)
+        if m:
+            x1, y1, x2, y2 = map(float, m.groups()[:4])
+            pins[m.group(5)] = ((x1 + x2) / 2, (y1 + y2) / 2)
+    if not pins:
+        sys.exit("schgen: no pins found in %s" % path)
+    return pins
+
+
+class Sch:
+    def __init__(self, name, ports):
+        self.name, self.ports, self.lines, self.n = name, ports, [], 0
+        self.x, self.y = 0, 0
+
+    def _lab(self, x, y, net):
+        self.n += 1
+        if net == SUBNET:
+            # the kit's global substrate label (type=label, global=true): xschem writes
+            # .GLOBAL sub! and every instance of every cell shares the one substrate net
+            self.lines.append("C {sg13g2_pr/sub.sym} %g %g 0 0 {name=l%d lab=%s}" % (x, y, self.n, net))
+        else:
+            self.lines.append("C {lab_pin.sym} %g %g 0 0 {name=l%d sig_type=std_logic lab=%s}" % (x, y, self.n, net))
+
+    def place(self, sym, symfile, attrs, conn):
+        x, y = self.x, self.y
+        self.x += 160
+        if self.x > 1600:
+            self.x, self.y = 0, self.y + 160
+        pins = kit_pins(symfile)
+        a = " ".join("%s=%s" % kv for kv in attrs)
+        self.lines.append("C {%s} %d %d 0 0 {%s}" % (sym, x, y, a))
+        for p, net in conn.items():
+            px, py = pins[p]
+            self._lab(x + px, y + py, net)
+
+    def npn(self, name, c, b, e, s=SUBNET, nx=1):
+        self.place("sg13g2_pr/npn13G2.sym", "npn13G2.sym",
+                   [("name", name), ("model", "npn13G2"), ("spiceprefix", "X"), ("Nx", "%d" % nx)],
+                   dict(C=c, B=b, E=e, S=s))
+
+    def res(self, name, p, m, sz, body=SUBNET):
+        # value is written out as a number so the CDL line reads plainly for LVS
+        self.place("sg13g2_pr/rppd.sym", "rppd.sym",
+                   [("name", name), ("w", "%g" % sz["w"]), ("l", "%g" % sz["l"]), ("model", "rppd"),
+                    ("body", body), ("spiceprefix", "X"), ("b", "0"), ("m", "1"),
+                    ("value", "%.4g" % rppd_ohm(sz["w"], sz["l"]))],
+                   dict(P=p, M=m))
+
+    def ptap(self, name, p="VEE", m=SUBNET):
+        # kit LVS extracts ptap1 as P = tie (metal, VEE), N = substrate region (sub!)
+        self.place("sg13g2_pr/ptap1.sym", "ptap1.sym",
+                   [("name", name), ("model", "ptap1"), ("spiceprefix", "X"), ("w", "0.78e-6"), ("l", "0.78e-6")],
+                   dict(P=p, M=m))
+
+    def ntap(self, name, p, m):
+        self.place("sg13g2_pr/ntap1.sym", "ntap1.sym",
+                   [("name", name), ("model", "ntap1"), ("spiceprefix", "X"), ("w", "0.78e-6"), ("l", "0.78e-6")],
+                   dict(P=p, M=m))
+
+    def cmim(self, name, top, bot, w, l):
+        self.place("sg13g2_pr/cap_cmim.sym", "cap_cmim.sym",
+                   [("name", name), ("model", "cap_cmim"), ("spiceprefix", "X"), ("w", "%g" % w), ("l", "%g" % l), ("m", "1")],
+                   dict(c0=top, c1=bot))
+
+    def dant(self, name, a, k):
+        self.place("sg13g2_pr/dantenna.sym", "dantenna.sym",
+                   [("name", name), ("model", "dantenna"), ("spiceprefix", "X"), ("l", "0.78u"), ("w", "0.78u")],
+                   dict(d0=a, d1=k))
+
+    def sub(self, name, cell, conn):
+        symf = os.path.join(TOP, "cells", cell, cell + ".sym")
+        self.place("%s/%s.sym" % (cell, cell), symf, [("name", name)], conn)
+
+    def text(self):
+        hdr = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+        # ports in the fixed pin order, one iopin each (order = subckt pin order)
+        body = []
+        for i, p in enumerate(self.ports):
+            body.append("C {iopin.sym} -400 %d 0 0 {name=p%d lab=%s}" % (i * 20 - 400, i + 1, p))
+        # one substrate label in every schematic, connected or not: xschem writes
+        # .GLOBAL sub! only for the schematic it netlists at the top, so a cell built of
+        # sub-cells alone (ecl_msdff, ecl_div2, ...) needs its own
+        body.append("C {sg13g2_pr/sub.sym} -400 %d 0 0 {name=lsub lab=%s}" % (len(self.ports) * 20 - 360, SUBNET))
+        return "\n".join(hdr + body + self.lines) + "\n"
+
+
+def symbol(name, ports):
+    """Box symbol whose B 5 pin boxes carry the pin order (sim_pinnumber)."""
+    h = 20 * len(ports) + 20
+    out = ["v {xschem version=3.4.5 file_version=1.2}", "G {}",
+           "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}",
+           "V {}", "S {}", "E {}",
+           "P 4 5 -80 -20 80 -20 80 %d -80 %d -80 -20 {}" % (h - 20, h - 20)]
+    for i, p in enumerate(ports):
+        y = 20 * i
+        out.append("B 5 -102.5 %g -97.5 %g {name=%s dir=inout sim_pinnumber=%d}" % (y - 2.5, y + 2.5, p, i + 1))
+        out.append("L 4 -100 %d -80 %d {}" % (y, y))
+        out.append("T {%s} -75 %d 0 0 0.2 0.2 {}" % (p, y - 6))
+    out.append("T {%s} -60 %d 0 0 0.25 0.25 {}" % (name, h - 15))
+    return "\n".join(out) + "\n"
+
+
+LATCH_PINS = "D DN CK CKN Q QN VBIAS GND VEE".split()
+
+
+def latch(name, transparent_on):
+    """CML latch (series gating, data/hold pairs at the collector level, clock pair one
+    VBE lower). No followers: Q/QN are the collector nodes."""
+    s = Sch(name, LATCH_PINS)
+    on, off = ("CKN", "CK") if transparent_on == "low" else ("CK", "CKN")
+    # data pair: D high pulls QN down, Q (no current) stays at GND: Q follows D
+    s.npn("Q1", "QN", "D", "ED")
+    s.npn("Q2", "Q", "DN", "ED")
+    # hold pair, cross-coupled at the collector level: Q high keeps QN low
+    s.npn("Q3", "QN", "Q", "EH")
+    s.npn("Q4", "Q", "QN", "EH")
+    # clock pair on the lower level: the transparent phase steers the tail to the data pair
+    s.npn("Q5", "ED", on, "ET")
+    s.npn("Q6", "EH", off, "ET")
+    # tail: npn current source, base VBIAS, emitter degeneration RT to VEE
+    s.npn("Q7", "ET", "VBIAS", "ETR")
+    s.res("RT", "ETR", "VEE", RT)
+    s.res("RL1", "GND", "QN", RL)
+    s.res("RL2", "GND", "Q", RL)
+    s.ptap("T1")
+    return s
+
+
+def write(cell, sch, ports):
+    d = os.path.join(TOP, "cells", cell)
+    os.makedirs(d, exist_ok=True)
+    with open(os.path.join(d, cell + ".sym"), "w") as f:
+        f.write(symbol(cell, ports))
+    if sch is not None:
+        with open(os.path.join(d, cell + ".sch"), "w") as f:
+            f.write(sch.text())
+
+
+def main(which=None):
+    cells = {}
+    cells["ecl_dlatch_lo"] = lambda: latch("ecl_dlatch_lo", "low")
+    cells["ecl_dlatch_hi"] = lambda: latch("ecl_dlatch_hi", "high")
+    import schgen_more  # the composite and companion cells
+    schgen_more.add(cells, sys.modules[__name__])
+    for c, fn in cells.items():
+        if which and c not in which:
+            continue
+        s = fn()
+        write(c, s, s.ports)
+
+
+if __name__ == "__main__":
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    main(sys.argv[1:] or None)

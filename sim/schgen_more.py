@@ -1,0 +1,173 @@
+"""Composite, buffer, bias and companion cells for sim/schgen.py."""
+
+
+def add(cells, g):
+    Sch, RL, RT, RF, RREF = g.Sch, g.RL, g.RT, g.RF, g.RREF
+    RTERM = dict(w=8.0e-6, l=1.27e-6)  # 50 ohm input termination (~50 ohm typ), 8 mA at -0.4 V
+    RTD = dict(w=2.0e-6, l=3.2e-6)     # databuf tail resistor ~450 ohm: 0.9 V -> 2 mA
+    NXO = 4                            # ecl_outbuf: 8 mA = 4 emitters x 2 mA (ICmax 3.5 mA each)
+    RLO = dict(w=8.0e-6, l=1.27e-6)    # ecl_outbuf back-termination ~50 ohm, Imax 9.6 mA
+    RTO = dict(w=8.0e-6, l=0.5e-6)     # ecl_outbuf tail degeneration ~25 ohm = RT / 4
+    LP = g.LATCH_PINS
+
+    def lat(s, name, kind, d, dn, ck, ckn, q, qn):
+        s.sub(name, "ecl_dlatch_" + kind,
+              dict(D=d, DN=dn, CK=ck, CKN=ckn, Q=q, QN=qn, VBIAS="VBIAS", GND="GND", VEE="VEE"))
+
+    def pulldown(s, tag, e):
+        # emitter-follower pull-down: a diode-connected npn then a resistor to VEE. The
+        # diode takes one VBE of the 1.6 V from the output to VEE, so a resistor of
+        # l <= 4 um stays inside the rppd Imax (1.2 mA per um of width); no npn terminal
+        # touches VEE.
+        s.npn("QP" + tag, e, e, e + "D")
+        s.res("RF" + tag, e + "D", "VEE", RF)
+
+    def clock_follower(s, tag, b, e):
+        # one emitter-follower step down from the CML (collector) level to the clock
+        # level; collector on GND (a base at GND with the collector one VBE lower would
+        # saturate), VCE = GND - (0 .. -0.4 V - VBE) <= 1.3 V
+        s.npn("QL" + tag, "GND", b, e)
+        pulldown(s, tag, e)
+
+    def msdff():
+        s = Sch("ecl_msdff", LP)
+        lat(s, "XM", "lo", "D", "DN", "CK", "CKN", "M", "MN")   # master open while CK low
+        lat(s, "XS", "hi", "M", "MN", "CK", "CKN", "Q", "QN")   # slave open while CK high: rising edge
+        return s
+
+    def tsdff():
+        s = Sch("ecl_tsdff", LP)
+        lat(s, "XA", "hi", "D", "DN", "CK", "CKN", "A", "AN")   # open while CK high
+        lat(s, "XB", "lo", "A", "AN", "CK", "CKN", "B", "BN")   # samples at the falling edge
+        lat(s, "XC", "hi", "B", "BN", "CK", "CKN", "Q", "QN")   # re-times to the rising edge
+        return s
+
+    def div2():
+        s = Sch("ecl_div2", "CK CKN Q QN VBIAS GND VEE".split())
+        lat(s, "XM", "lo", "QN", "Q", "CK", "CKN", "M", "MN")   # slave QN fed back to master D
+        lat(s, "XS", "hi", "M", "MN", "CK", "CKN", "Q", "QN")
+        return s
+
+    def demux12():
+        s = Sch("ecl_demux12", "D DN CK CKN Q1 Q1N Q2 Q2N CKD CKDN VBIAS GND VEE".split())
+        s.sub("XT", "ecl_div2", dict(CK="CK", CKN="CKN", Q="H", QN="HN", VBIAS="VBIAS", GND="GND", VEE="VEE"))
+        # divided clock down one follower step to the clock level (paper: one EF stage)
+        clock_follower(s, "1", "H", "CKD")
+        clock_follower(s, "2", "HN", "CKDN")
+        s.sub("XD1", "ecl_msdff", dict(D="D", DN="DN", CK="CKD", CKN="CKDN", Q="O1", QN="O1N",
+                                       VBIAS="VBIAS", GND="GND", VEE="VEE"))
+        s.sub("XD2", "ecl_tsdff", dict(D="D", DN="DN", CK="CKD", CKN="CKDN", Q="O2", QN="O2N",
+                                       VBIAS="VBIAS", GND="GND", VEE="VEE"))
+        # 50 ohm output drivers: CH1 = Q1/Q1N, CH2 = Q2/Q2N
+        s.sub("XB1", "ecl_outbuf", dict(A="O1", AN="O1N", Y="Q1", YN="Q1N", VBIAS="VBIAS", GND="GND", VEE="VEE"))
+        s.sub("XB2", "ecl_outbuf", dict(A="O2", AN="O2N", Y="Q2", YN="Q2N", VBIAS="VBIAS", GND="GND", VEE="VEE"))
+        s.ptap("T1")
+        return s
+
+    def databuf():
+        s = Sch("ecl_databuf", "A AN Y YN GND VEE".split())
+        s.res("RA", "GND", "A", RTERM)     # 50 ohm to GND: a CML driver lands at 0 / -0.4 V
+        s.res("RAN", "GND", "AN", RTERM)
+        # one CML stage (re-amplifies to the slices' collector level, 0 / -0.4 V); tail =
+        # diode-connected npn + resistor to VEE (the cell has no VBIAS pin)
+        s.npn("Q1", "YN", "A", "E")
+        s.npn("Q2", "Y", "AN", "E")
+        s.npn("QT", "E", "E", "ED")
+        s.res("RT", "ED", "VEE", RTD)
+        s.res("RL1", "GND", "YN", RL)
+        s.res("RL2", "GND", "Y", RL)
+        s.ptap("T1")
+        return s
+
+    def clkbuf():
+        s = Sch("ecl_clkbuf", "A AN Y YN GND VEE".split())
+        s.res("RA", "GND", "A", RTERM)
+        s.res("RAN", "GND", "AN", RTERM)
+        # one follower step: 0 / -0.4 V at the terminations -> one VBE lower at Y/YN,
+        # the level of the latches' clock pairs
+        clock_follower(s, "1", "A", "Y")
+        clock_follower(s, "2", "AN", "YN")
+        s.ptap("T1")
+        return s
+
+    def outbuf():
+        s = Sch("ecl_outbuf", "A AN Y YN VBIAS GND VEE".split())
+        # CML 50 ohm driver: pair with 50 ohm back-termination loads to GND; inputs at the
+        # collector level of a slice. The pair's common emitter is one VBE (diode QD)
+        # above the tail collector, like the clock pair in a latch, so the tail VCE stays
+        # that of a latch tail (~0.6 V) instead of -VBIAS (~1.6 V).
+        s.npn("Q1", "YN", "A", "E", nx=NXO)
+        s.npn("Q2", "Y", "AN", "E", nx=NXO)
+        s.npn("QD", "E", "E", "ET", nx=NXO)
+        s.npn("QT", "ET", "VBIAS", "ETR", nx=NXO)
+        s.res("RT", "ETR", "VEE", RTO)
+        s.res("RL1", "GND", "YN", RLO)
+        s.res("RL2", "GND", "Y", RLO)
+        s.ptap("T1")
+        return s
+
+    def biasref():
+        s = Sch("ecl_biasref", "VBIAS GND VEE".split())
+        # diode-connected copy of a tail: same npn, same RT, so each tail mirrors
+        # I = (GND - VBE - VBIAS) / RREF ~ 2 mA
+        s.npn("QR", "GND", "GND", "VR")   # one VBE off the 1.6 V: RREF (l <= 4 um) within Imax
+        s.res("RREF", "VR", "VBIAS", RREF)
+        s.npn("Q1", "VBIAS", "VBIAS", "ER")
+        s.res("RT", "ER", "VEE", RT)
+        s.ptap("T1")
+        return s
+
+    def tap():
+        s = Sch("ecl_tap", "GND VEE".split())
+        s.ptap("T1")
+        return s
+
+    def decap():
+        s = Sch("ecl_decap", "GND VEE".split())
+        s.cmim("C1", "GND", "VEE", 10e-6, 10e-6)
+        return s
+
+    def fill():
+        return Sch("ecl_fill", "GND VEE VBIAS".split())
+
+    def tiebias():
+        s = Sch("ecl_tiebias", "VBIAS GND VEE".split())
+        # a resistor, not a short: keeps VBIAS and VEE two nets for LVS, and holds an
+        # unused rail segment at VEE so any tail on it is off
+        s.res("R1", "VBIAS", "VEE", g.RTIE)
+        s.ptap("T1")
+        return s
+
+    def antenna():
+        s = Sch("ecl_antenna", "A GND VEE".split())
+        s.dant("D1", "VEE", "A")   # anode = substrate (VEE), cathode = the gate-side net
+        return s
+
+    def spare():
+        s = Sch("ecl_spare_latch", "Q QN VBIAS GND VEE".split())
+        # the CML latch, flat, inputs tied so the state is defined and held:
+        #   D = GND (data high), DN = its own QN (low): Q high (GND), QN low (-0.4 V);
+        #   transparent-phase clock transistor Q5 diode-connected (base = collector ED):
+        #   it takes the whole tail and puts ET one VBE below ED, the level a real
+        #   clock sets; hold-phase clock transistor Q6 base on VBIAS (~0.2 V below ET:
+        #   off). The latch is permanently transparent with D = 1.
+        s.npn("Q1", "QN", "GND", "ED")
+        s.npn("Q2", "Q", "QN", "ED")
+        s.npn("Q3", "QN", "Q", "EH")
+        s.npn("Q4", "Q", "QN", "EH")
+        s.npn("Q5", "ED", "ED", "ET")
+        s.npn("Q6", "EH", "VBIAS", "ET")
+        s.npn("Q7", "ET", "VBIAS", "ETR")
+        s.res("RT", "ETR", "VEE", RT)
+        s.res("RL1", "GND", "QN", RL)
+        s.res("RL2", "GND", "Q", RL)
+        s.ptap("T1")
+        return s
+
+    # order matters: a cell's symbol must exist before a parent places it
+    for n, f in [("ecl_msdff", msdff), ("ecl_tsdff", tsdff), ("ecl_div2", div2),
+                 ("ecl_outbuf", outbuf), ("ecl_demux12", demux12), ("ecl_databuf", databuf), ("ecl_clkbuf", clkbuf),
+                 ("ecl_biasref", biasref), ("ecl_tap", tap), ("ecl_decap", decap),
+                 ("ecl_fill", fill), ("ecl_tiebias", tiebias), ("ecl_antenna", antenna),
+                 ("ecl_spare_latch", spare)]:
+        cells[n] = f

@@ -25,13 +25,38 @@ an rpath), never Debian's z3. Defaults: `PDK_ROOT=/opt/pdk`,
 
 Outputs go to `build/` (never committed): `build/cells/<cell>/` holds `<cell>.gds`,
 `<cell>.lef`, `<cell>.png`, the generator's own shapes `<cell>.own.gds`, the placement
-script `<cell>.place.py`, and the DRC/LVS results. `make status` prints:
+script `<cell>.place.py`, and the DRC/LVS results; `build/array/` the abutment array.
+`make status` prints (this machine, 8 cores):
 
 ```
 cell               sites x tracks      um2 devices   DRC   LVS  solve s
-ecl_dlatch_lo            119 x 36    863.7      15     0  PASS     0.57
-ecl_dlatch_hi            119 x 36    863.7      15     0  PASS     0.56
+ecl_dlatch_lo             93 x 40    750.0      11     0  PASS     0.19
+ecl_dlatch_hi             93 x 40    750.0      11     0  PASS     0.19
+ecl_msdff                184 x 40   1483.8      22     0  PASS     1.29
+ecl_tsdff                275 x 40   2217.6      33     0  PASS     5.76
+ecl_div2                 184 x 40   1483.8      22     0  PASS     1.16
+ecl_spare_latch           93 x 40    750.0      11     0  PASS     0.21
+ecl_databuf               51 x 40    411.3       9     0  PASS     0.10
+ecl_clkbuf                54 x 40    435.5       9     0  PASS     0.16
+ecl_biasref               28 x 40    225.8       5     0  PASS     0.05
+ecl_tap                    3 x 40     24.2       1     0  PASS     0.00
+ecl_fill                   1 x 40      8.1       0     0  PASS     0.00
+ecl_tiebias                6 x 40     48.4       2     0  PASS     0.01
+ecl_array                       -        -       -     0  PASS        -
 ```
+
+The abutment array (`make array`) places every laid-out cell in three rows: R0, a
+mirrored row sharing the GND rail with it, and R0 again sharing the VEE rail; the kit's
+full DRC runs on it and LVS compares it against a netlist of the same instances
+(`build/array/ecl_array.cdl`, written with the array). Pin texts are left out of the
+array's copies of the cells, since flat extraction would make each one a top-level pin;
+the rails and bias lines carry labels of their own.
+
+Not laid out yet (schematic level only, see the notes on the issues): `ecl_outbuf` (its
+Nx = 4 npn13G2 reach the CDL as `m=4` through the kit's xschem symbol, while the layout
+extracts `Nx=4`), `ecl_demux12` (the flat model of 61 npn13G2 does not solve in time; it
+needs composition from its solved slices), `ecl_decap` (cap_cmim sits on Metal5/TopMetal1,
+above the generator's Metal1/Metal2), `ecl_antenna`.
 
 Other targets: `make netlist` (schematics to `build/netlist/<cell>.spice` and `.cdl`),
 `make sim` (schematic-level benches, see below), `make reference` (copies the reference
@@ -46,7 +71,8 @@ Everything about a cell is found by its name:
 |---|---|
 | schematic (the LVS reference, hand-drawn in xschem with the kit's symbols) | `cells/<cell>/<cell>.sch` |
 | Verilog behavioural model | `cells/<cell>/<cell>.v` |
-| SPICE bench | `cells/<cell>/tb_<cell>.sp`, run by `sim/run.py` |
+| SPICE bench | `cells/<cell>/tb_<cell>.sp`, run by `sim/run.py` (`make sim`; table in `build/sim/`, short copy in `reports/sim_schematic.md`) |
+| schematic source | the `.sch` files are written by `sim/schgen.py` / `sim/schgen_more.py`; edit there and rerun |
 | layout recipe | the generator reads devices, nets and parameters from the schematic's CDL netlist; rows and routing are solved (see below) |
 | laid-out views and results | `build/cells/<cell>/` |
 
@@ -61,11 +87,108 @@ write the views.
 
 ### Adding a cell
 
-1. Draw `cells/<cell>/<cell>.sch` with the kit's symbols and the library's pin names, and
-   add the cell to `SIM_CELLS` in `sim/sim.mk` with its bench.
+1. Describe its schematic in `sim/schgen.py` (the kit's symbols, the library's pin names,
+   the substrate on the kit's global `sub!`), write `cells/<cell>/<cell>.v` and
+   `cells/<cell>/tb_<cell>.sp`, and add the cell to `SIM_CELLS` in `sim/sim.mk`.
 2. Add it to `LAYOUT_CELLS` in the Makefile. The generator places it if its devices fit the
-   template (npn13G2 in the middle row, resistors hanging from GND or standing on VEE,
-   ptap1 on VEE); otherwise it stops with one line naming the device it has no place for.
+   template: npn13G2 (any Nx) in the middle row with no terminal on VEE; resistors hanging
+   from GND, standing on VEE, or floating in the VEE row between two other nets (heads wide
+   enough for two stubs); ptap1 tying the substrate to VEE. Otherwise it stops with one
+   line naming the device it has no place for. Hierarchical schematics are flattened; each
+   instance's npn13G2 stay together in the row, in schematic order.
+
+## Supply and levels
+
+One negative supply, GND = 0 V on top, **VEE = -2.7 V**. Every slice is a CML
+(current-mode logic) series-gated current switch: the **data pair and the hold pair on
+the upper level, driven at the collector level** (0 / -0.4 V), the **clock pair one VBE
+lower**, one npn13G2 tail current source under them (base on the shared bias rail VBIAS,
+emitter degenerated by RT to VEE) and 200 ohm resistor loads to GND. There are no
+emitter followers inside a latch: Q/QN are the collector nodes and drive the next
+latch's D/DN directly. Followers appear only where a signal must reach the clock level
+(ecl_clkbuf, the DEMUX's divided clock). The 50 ohm outputs have their own driver,
+ecl_outbuf. npn13G2 Nx = 1 everywhere except ecl_outbuf (Nx = 4). Substrate pins (npn S,
+rppd body, ptap1 substrate side) on the one global net `sub!` (the kit's
+`sg13g2_pr/sub.sym`; `.GLOBAL sub!` in both netlists), so every instance of every cell
+shares the single substrate, as in the layout; each cell ties it to VEE with one ptap1. All resistors are rppd (260 ohm/sq typ, 286 wcs),
+l <= 4 um, each with one terminal on GND, VEE or VBIAS, each within the kit PCell's Imax
+(1.2 mA per um of width, `rppdG2_ipspec` in the kit's sg13g2_tech.json).
+
+Figures: schematic level, ngspice, `hbt_typ/res_typ` and `hbt_wcs/res_wcs`, 27 C
+(`make sim`, reports/sim_schematic.md).
+
+| quantity | value | how it was set (measured typ / wcs) |
+|---|---|---|
+| VEE | -2.7 V | the stack is VBE (clock pair) + VBE (tail, degenerated): tail VCE min 0.54 V typ, 0.54 V wcs over every transient of the latch bench (0.50 V is where the tail starts to saturate) |
+| VBIAS | -1.57 V (ecl_biasref: -1.573 typ, -1.570 wcs) | diode-connected copy of the tail with the same RT; reference current (GND - VBE - VBIAS) / RREF, RREF under a diode so its 0.7 V fits an l <= 4 um resistor |
+| tail current | 2.02 mA typ, 1.79 mA wcs (latch I(VEE)) | RREF rppd w = 2 um, l = 2.2 um (~320 ohm) |
+| RT (tail degeneration) | rppd w = 2 um, l = 0.5 um, 100 ohm | 0.2 V drop: mirrors VBIAS without eating headroom; 1.0 mA/um |
+| RL (loads) | rppd w = 2 um, l = 1.27 um, 200 ohm typ | 0.40 V per side at the collectors; 1.0 mA/um |
+| logic swing | 0 / -0.40 V per side; 0.80 Vp-p differential (0.81 typ, 0.78 wcs measured across the 10 GHz latch bench) | D/DN and Q/QN share this level |
+| CK/CKN level | -0.87 / -1.27 V (mid -1.07 typ, -1.09 wcs at the ecl_clkbuf output) | one follower step below D/DN |
+| follower current | 0.95 mA typ, 0.84 mA wcs per follower (clkbuf I(VEE) 1.89 / 1.68 mA for two) | pull-down = diode-connected npn + rppd w = 1.2 um, l = 3.44 um (~800 ohm) to VEE |
+| buffer inputs (A/AN) | 0 / -0.4 V at the 50 ohm terminations | 800 mVp-p differential, as in the paper; rppd w = 8 um (8 mA at -0.4 V) |
+| current per latch | 2.02 mA typ, 1.79 mA wcs | tail only |
+| output swing across 2 x 50 ohm | **400 mVp-p differential nominal; bench window 340..460** (ecl_outbuf 404 typ / 370 wcs, DEMUX CH1/CH2 404 / 370) | ecl_outbuf: 8 mA into 50 ohm back-termination || 50 ohm load: 2 x 8 mA x 25 ohm |
+| VCE limit | **1.6 V, every npn, every instant** | see below |
+
+### Why the VCE limit is 1.6 V
+
+npn13G2 BVceo is 1.4 V minimum / 1.6 V target (process spec), BVcbo 3.8 / 4.8 V, and the
+kit's VBIC model carries `vce_max = 1.6 V`. An npn in these circuits sees its base driven
+from a low impedance, so it would survive somewhat above BVceo (BVcer), but the kit gives
+no figure for that; 1.6 V is the highest value the kit itself states, so the benches hold
+every npn, in every bench, at every time point of every transient, to 1.6 V. The worst
+seen is 1.47 V (the clock pair of the divider, below).
+
+### VCE per device group (latch bench at 10 GHz, max over the transient, typ / wcs)
+
+| group | VCE max | VCE min |
+|---|---|---|
+| data pair Q1/Q2 | 1.08 / 1.10 V | 0.29 / 0.32 V |
+| hold pair Q3/Q4 | 0.97 / 0.99 V | 0.18 / 0.19 V |
+| clock pair Q5/Q6 | 1.43 / 1.45 V (1.47 V in the divider) | 0.72 / 0.73 V |
+| tail Q7 | 0.70 / 0.70 V | 0.54 / 0.54 V |
+| clock followers (ecl_clkbuf, DEMUX CKD) | 1.26 / 1.28 V | 0.89 V |
+| follower pull-down diodes | 0.89 / 0.90 V (= VBE) | |
+| ecl_outbuf pair / diode / tail | 1.06 / 0.93 / 0.65 V | tail 0.50 / 0.49 V |
+
+The data pair's off device holds VCE = VBE + (its base level - its collector level),
+about 1.1 V; the highest stress is the clock pair's off device, whose collector (the
+emitters of the idle upper pair) floats up to one small-current VBE below GND while its
+emitter sits one VBE below the clock high level. The previous ECL latch (data and hold
+pairs driven from followers) held 1.8-2.15 V there, above BVceo.
+
+The clock followers have their collectors on GND: their bases sit at the CML level
+(0 / -0.4 V), so a collector rail one VBE below GND would forward-bias their
+base-collector junctions by ~0.9 V; on GND they hold at most 1.28 V.
+
+### Output driver (ecl_outbuf)
+
+Differential pair Q1/Q2 (Nx = 4, 2 mA per emitter at full current; ICmax 3.5 mA per
+emitter), 50 ohm back-termination loads RL1/RL2 (rppd w = 8 um, l = 1.27 um, 50 ohm,
+1.0 mA/um), tail QT (Nx = 4, base VBIAS) with RT = 25 ohm (rppd w = 8 um, l = 0.5 um):
+4 x the latch tail, 8.1 mA typ, 7.2 mA wcs. A diode-connected npn QD (Nx = 4) sits between
+the pair's common emitter and the tail collector, in the place of a latch's clock pair:
+without it the tail would hold VCE = -VBIAS = 1.57 V (measured 1.56 V), with it 0.65 V.
+Inputs A/AN at the collector level of a slice. Each output loaded by 50 ohm to GND (the
+bench's 2 x 50 ohm; CML outputs sit near GND, so an AC-style termination to GND is the
+DC-coupled equivalent): Y high 0 V, Y low -0.20 V, **404 mVp-p differential settled typ,
+370 wcs** (461 / 437 mVp-p including the edge overshoot with the bench's ideal 10 ps
+input edges). Unloaded (50 ohm back-termination only) the swing doubles to 0.4 V per side.
+
+The 1:2 DEMUX drives CH1 (Q1/Q1N) and CH2 (Q2/Q2N) through two ecl_outbuf; every DEMUX
+bench run (pattern, model comparison, swing, maximum rate) has each output loaded by
+50 ohm to GND.
+
+### Spare latch (ecl_spare_latch)
+
+The CML latch, flat, with its inputs tied: D = GND (data high), DN = its own QN (low),
+the transparent-phase clock transistor Q5 diode-connected (base on its collector ED: it
+carries the whole tail and puts ET one VBE below ED, where a real clock would), the
+hold-phase clock transistor Q6 with its base on VBIAS (about 0.2 V below ET: off). It is
+permanently transparent with D = 1: Q = GND, QN = -0.40 V, I(VEE) = one tail (2.02 mA typ,
+1.78 mA wcs). DC test: Q within 50 mV of GND, Q-QN > 150 mV, current 2.0 mA +- 25 %.
 
 ## Slice template
 
@@ -75,7 +198,7 @@ One source of truth, `tech/template.json`, read by the generator
 <!-- template:begin (generated by flow/template_doc.py) -->
 | item | value |
 |---|---|
-| slice height | 36 Metal1 tracks of 0.42 um = 15.12 um |
+| slice height | 40 Metal1 tracks of 0.42 um = 16.80 um |
 | site | 0.48 um (Metal2 track pitch); cell widths are whole sites |
 | GND rail | Metal1, top edge, 0.42 um inside each cell (rail 0.84 um when rows abut) |
 | VEE rail | Metal1, bottom edge, same width; the substrate (ptap1) ties to it |
@@ -91,7 +214,10 @@ substrate rings merged at a pitch of TRANS half-width + ring half-width + Act.b;
 channel; the GND row (load resistors hanging from the rail); GND rail. Each device
 terminal leaves on a Metal2 stub (collector up, base down, emitter up or down as its net
 needs) to a Metal1 track of its net; a net on both channels crosses the npn row on a
-Metal2 feedthrough clear of every emitter strip.
+Metal2 feedthrough clear of every emitter strip; a net on GND, VEE or VBIAS reached by
+routing drops from its track to its line. Activ and pSD keep half their spacing from
+the cell's side edges and a tap's pSD is carried to the bottom edge, so any two cells
+abut in any orientation.
 
 ## The generator's honesty
 
@@ -105,4 +231,11 @@ Metal2 feedthrough clear of every emitter strip.
   (counted, not timed): the same source gives the same bytes (GDS, script, LEF).
 - DRC is the kit's `run_drc.py --no_density` with the full (maximal) deck; LVS is the
   kit's `run_lvs.py`, whose verdict is read from the lvsdb cross-reference (it exits 0
-  on a mismatch), with a pin present on one side only counted as a failure.
+  on a mismatch): every circuit, net and device must match, a pin present on one side
+  only fails, and a layout pin paired with a schematic pin of another name fails (KLayout
+  pairs pins by topology, so a label on the wrong net would otherwise pass). One
+  exception, stated here: the kit's global substrate `sub!` becomes a schematic pin that
+  no layout can label (the substrate has no text layer); it is accepted only when the
+  netlist declares it `.GLOBAL`, and its net matched.
+- The kit's PCell library writes preprocessed modules into `$TMPDIR` under fixed names;
+  every KLayout run here gets a private `TMPDIR`, or parallel runs race.
