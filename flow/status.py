@@ -12,6 +12,30 @@ import sys
 GEN = re.compile(r": (\d+) sites x (\d+) tracks \(([\d.]+) x ([\d.]+) um\), (\d+) devices, solved in ([\d.]+) s")
 
 
+# The kit CMOS cell of the same function, for the area comparison (issue: cells vs kit).
+KIT_CMOS = {"ecl_dlatch_lo": "sg13g2_dlhq_1", "ecl_dlatch_hi": "sg13g2_dlhq_1", "ecl_spare_latch": "sg13g2_dlhq_1",
+            "ecl_msdff": "sg13g2_dfrbp_1", "ecl_databuf": "sg13g2_buf_1", "ecl_clkbuf": "sg13g2_buf_1",
+            "ecl_tiebias": "sg13g2_tielo", "ecl_fill": "sg13g2_fill_1", "ecl_decap": "sg13g2_decap_4",
+            "ecl_antenna": "sg13g2_antennanp"}
+
+
+def kit_areas():
+    """Macro areas (um2) from the kit's standard-cell LEF, measured, not typed."""
+    lef = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef",
+                       "sg13g2_stdcell.lef")
+    areas, macro = {}, None
+    try:
+        for line in open(lef):
+            t = line.split()
+            if len(t) >= 2 and t[0] == "MACRO":
+                macro = t[1]
+            elif macro and len(t) >= 4 and t[0] == "SIZE":
+                areas[macro] = float(t[1]) * float(t[3])
+    except OSError:
+        pass
+    return areas
+
+
 def read_json(path):
     try:
         with open(path) as f:
@@ -24,7 +48,9 @@ def main():
     if len(sys.argv) < 3:
         sys.exit("usage: status.py BUILD_DIR CELL...")
     build, cells = sys.argv[1], sys.argv[2:]
-    head = f"{'cell':<18} {'sites x tracks':>14} {'um2':>8} {'devices':>7} {'DRC':>5} {'LVS':>5} {'solve s':>8}"
+    kit = kit_areas()
+    head = (f"{'cell':<18} {'sites x tracks':>14} {'um2':>8} {'devices':>7} {'DRC':>5} {'LVS':>5} {'solve s':>8}"
+            f"  {'kit CMOS cell (um2)':<24}")
     print(head)
     print("-" * len(head))
     bad = 0
@@ -44,7 +70,9 @@ def main():
         lvs_s = lvs["result"] if lvs else "-"
         if (not gen and c != "ecl_array") or not drc or not lvs or drc["errors"] or lvs["result"] != "PASS":
             bad += 1
-        print(f"{c:<18} {size:>14} {area:>8} {devs:>7} {drc_s:>5} {lvs_s:>5} {solve:>8}")
+        cm = KIT_CMOS.get(c)
+        cmos = f"{cm} ({kit[cm]:.1f})" if cm in kit else "-"
+        print(f"{c:<18} {size:>14} {area:>8} {devs:>7} {drc_s:>5} {lvs_s:>5} {solve:>8}  {cmos:<24}")
     sys.exit(1 if bad else 0)
 
 

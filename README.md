@@ -26,23 +26,24 @@ an rpath), never Debian's z3. Defaults: `PDK_ROOT=/opt/pdk`,
 Outputs go to `build/` (never committed): `build/cells/<cell>/` holds `<cell>.gds`,
 `<cell>.lef`, `<cell>.png`, the generator's own shapes `<cell>.own.gds`, the placement
 script `<cell>.place.py`, and the DRC/LVS results; `build/array/` the abutment array.
-`make status` prints (this machine, 8 cores):
+`make status` prints (this machine, 8 cores; the last column is the kit's CMOS cell of the
+same function, area from the kit's LEF):
 
 ```
-cell               sites x tracks      um2 devices   DRC   LVS  solve s
-ecl_dlatch_lo             93 x 40    750.0      11     0  PASS     0.19
-ecl_dlatch_hi             93 x 40    750.0      11     0  PASS     0.19
-ecl_msdff                184 x 40   1483.8      22     0  PASS     1.29
-ecl_tsdff                275 x 40   2217.6      33     0  PASS     5.76
-ecl_div2                 184 x 40   1483.8      22     0  PASS     1.16
-ecl_spare_latch           93 x 40    750.0      11     0  PASS     0.21
-ecl_databuf               51 x 40    411.3       9     0  PASS     0.10
-ecl_clkbuf                54 x 40    435.5       9     0  PASS     0.16
-ecl_biasref               28 x 40    225.8       5     0  PASS     0.05
-ecl_tap                    3 x 40     24.2       1     0  PASS     0.00
-ecl_fill                   1 x 40      8.1       0     0  PASS     0.00
-ecl_tiebias                6 x 40     48.4       2     0  PASS     0.01
-ecl_array                       -        -       -     0  PASS        -
+cell               sites x tracks      um2 devices   DRC   LVS  solve s  kit CMOS cell (um2)
+ecl_dlatch_lo             93 x 40    750.0      11     0  PASS     0.15  sg13g2_dlhq_1 (30.8)
+ecl_dlatch_hi             93 x 40    750.0      11     0  PASS     0.14  sg13g2_dlhq_1 (30.8)
+ecl_msdff                184 x 40   1483.8      22     0  PASS     0.85  sg13g2_dfrbp_1 (52.6)
+ecl_tsdff                275 x 40   2217.6      33     0  PASS     4.10  -
+ecl_div2                 184 x 40   1483.8      22     0  PASS     0.78  -
+ecl_spare_latch           93 x 40    750.0      11     0  PASS     0.17  sg13g2_dlhq_1 (30.8)
+ecl_databuf               51 x 40    411.3       9     0  PASS     0.08  sg13g2_buf_1 (7.3)
+ecl_clkbuf                54 x 40    435.5       9     0  PASS     0.10  sg13g2_buf_1 (7.3)
+ecl_biasref               28 x 40    225.8       5     0  PASS     0.04  -
+ecl_tap                    3 x 40     24.2       1     0  PASS     0.00  -
+ecl_fill                   1 x 40      8.1       0     0  PASS     0.00  sg13g2_fill_1 (1.8)
+ecl_tiebias                6 x 40     48.4       2     0  PASS     0.00  sg13g2_tielo (7.3)
+ecl_array                       -        -       -     0  PASS        -  -
 ```
 
 The abutment array (`make array`) places every laid-out cell in three rows: R0, a
