@@ -18,7 +18,7 @@ KLAYOUT = mkdir -p $(@D)/.tmp && TMPDIR=$(@D)/.tmp klayout
 
 # Cells laid out by the generator so far (the rest are schematic-level only, see sim/sim.mk).
 LAYOUT_CELLS := ecl_dlatch_lo ecl_dlatch_hi ecl_msdff ecl_tsdff ecl_div2 ecl_spare_latch \
-                ecl_databuf ecl_clkbuf ecl_biasref ecl_tap ecl_fill ecl_tiebias
+                ecl_databuf ecl_clkbuf ecl_outbuf ecl_biasref ecl_tap ecl_fill ecl_tiebias
 
 .SECONDARY:
 .PHONY: all library cells drc lvs png array status test check-kit reference readme clean

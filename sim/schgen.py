@@ -70,9 +70,13 @@ class Sch:
             self._lab(x + px, y + py, net)
 
     def npn(self, name, c, b, e, s=SUBNET, nx=1):
-        self.place("sg13g2_pr/npn13G2.sym", "npn13G2.sym",
-                   [("name", name), ("model", "npn13G2"), ("spiceprefix", "X"), ("Nx", "%d" % nx)],
-                   dict(C=c, B=b, E=e, S=s))
+        attrs = [("name", name), ("model", "npn13G2"), ("spiceprefix", "X"), ("Nx", "%d" % nx)]
+        if nx > 1:
+            # The kit symbol's lvs_format writes Nx as "m=@Nx", which the kit's own LVS
+            # reader takes as a multiplier of Nx=1 devices while the layout extracts Nx=4 m=1:
+            # for multi-emitter devices the CDL line states Nx itself.
+            attrs.append(("lvs_format", '"Q@name @pinlist @model le=900e-9 we=70.0n Nx=@Nx m=1"'))
+        self.place("sg13g2_pr/npn13G2.sym", "npn13G2.sym", attrs, dict(C=c, B=b, E=e, S=s))
 
     def res(self, name, p, m, sz, body=SUBNET):
         # value is written out as a number so the CDL line reads plainly for LVS

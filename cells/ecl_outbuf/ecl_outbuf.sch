@@ -12,22 +12,22 @@ C {iopin.sym} -400 -320 0 0 {name=p5 lab=VBIAS}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=GND}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=VEE}
 C {sg13g2_pr/sub.sym} -400 -220 0 0 {name=lsub lab=sub!}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4 lvs_format="Q@name @pinlist @model le=900e-9 we=70.0n Nx=@Nx m=1"}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=YN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=A}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=E}
 C {sg13g2_pr/sub.sym} 20 0 0 0 {name=l4 lab=sub!}
-C {sg13g2_pr/npn13G2.sym} 160 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 160 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4 lvs_format="Q@name @pinlist @model le=900e-9 we=70.0n Nx=@Nx m=1"}
 C {lab_pin.sym} 180 -30 0 0 {name=l5 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 140 0 0 0 {name=l6 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 180 30 0 0 {name=l7 sig_type=std_logic lab=E}
 C {sg13g2_pr/sub.sym} 180 0 0 0 {name=l8 lab=sub!}
-C {sg13g2_pr/npn13G2.sym} 320 0 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 320 0 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=4 lvs_format="Q@name @pinlist @model le=900e-9 we=70.0n Nx=@Nx m=1"}
 C {lab_pin.sym} 340 -30 0 0 {name=l9 sig_type=std_logic lab=E}
 C {lab_pin.sym} 300 0 0 0 {name=l10 sig_type=std_logic lab=E}
 C {lab_pin.sym} 340 30 0 0 {name=l11 sig_type=std_logic lab=ET}
 C {sg13g2_pr/sub.sym} 340 0 0 0 {name=l12 lab=sub!}
-C {sg13g2_pr/npn13G2.sym} 480 0 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 480 0 0 0 {name=QT model=npn13G2 spiceprefix=X Nx=4 lvs_format="Q@name @pinlist @model le=900e-9 we=70.0n Nx=@Nx m=1"}
 C {lab_pin.sym} 500 -30 0 0 {name=l13 sig_type=std_logic lab=ET}
 C {lab_pin.sym} 460 0 0 0 {name=l14 sig_type=std_logic lab=VBIAS}
 C {lab_pin.sym} 500 30 0 0 {name=l15 sig_type=std_logic lab=ETR}

@@ -109,9 +109,9 @@ int cmd_build(const std::map<std::string, std::string>& a) {
                   {cell + ".place.py", klayout_script(cell, d, cell + ".own.gds", cell + ".gds")},
                   {cell + ".lef", lef_text(cell, d, tpl, kSite)}});
   char buf[256];
-  std::snprintf(buf, sizeof buf, "%s: %d sites x %d tracks (%s x %s um), %zu devices, solved in %.2f s\n", cell.c_str(),
-                res.sol.sites, tpl.height_tracks, nm_to_um(d.width).c_str(), nm_to_um(d.height).c_str(),
-                slice.devices.size(), res.seconds);
+  std::snprintf(buf, sizeof buf, "%s: %d sites x %d tracks (%s x %s um), %zu devices, solved in %.2f s%s\n",
+                cell.c_str(), res.sol.sites, tpl.height_tracks, nm_to_um(d.width).c_str(), nm_to_um(d.height).c_str(),
+                slice.devices.size(), res.seconds, res.proven_minimal ? "" : " (width not proven minimal)");
   std::cout << buf;
   return 0;
 }

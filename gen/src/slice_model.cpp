@@ -19,6 +19,7 @@ namespace {
 constexpr int kWireSteps = 40;              // wire-length descent steps after the width is found
 constexpr int kMaxExtraSites = 200;         // widths tried above the slot chain's bound
 constexpr unsigned kStepRlimit = 20000000;  // z3 resource units per descent step (work, not time)
+constexpr unsigned kProbeRlimit = 60000000; // z3 resource units per width probe
 
 bool verbose() { return std::getenv("URCHIN_VERBOSE") != nullptr; }
 double elapsed(std::chrono::steady_clock::time_point t0) {
@@ -479,12 +480,19 @@ SolveResult Model::solve(const SolveOptions& opt) {
   } else {
     // The narrowest width: up from the slot chain's bound, one site at a time, each a plain
     // satisfiability check (cheaper than an optimising search over all widths).
+    // Each probe has a fixed resource budget; a probe that runs out counts as "not
+    // found" and the search moves on, so the width is then not proven minimal (said so).
+    z3::params probe(ctx_);
+    probe.set("rlimit", kProbeRlimit);
+    sv.set(probe);
     for (sites = lower_bound_; sites <= lower_bound_ + kMaxExtraSites; ++sites) {
       sv.push();
       sv.add(W_ == sites);
-      if (sv.check() == z3::sat) break;
+      z3::check_result r = sv.check();
+      if (r == z3::sat) break;
+      if (r == z3::unknown) res.proven_minimal = false;
       sv.pop();
-      if (verbose()) std::fprintf(stderr, "%s: %d sites UNSAT\n", s_.name.c_str(), sites);
+      if (verbose()) std::fprintf(stderr, "%s: %d sites %s\n", s_.name.c_str(), sites, r == z3::unsat ? "UNSAT" : "not found");
     }
     if (sites > lower_bound_ + kMaxExtraSites)
       throw Error(s_.name + ": no slice up to " + std::to_string(sites - 1) + " sites satisfies the template");

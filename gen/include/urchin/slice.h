@@ -67,6 +67,7 @@ struct SolveResult {
   bool sat = false;
   Solution sol;
   std::vector<std::string> core;  // names of the constraints in the unsat core
+  bool proven_minimal = true;      // every narrower width was refuted, not just given up on
   double seconds = 0;
 };
 

@@ -31,18 +31,19 @@ same function, area from the kit's LEF):
 
 ```
 cell               sites x tracks      um2 devices   DRC   LVS  solve s  kit CMOS cell (um2)
-ecl_dlatch_lo             93 x 40    750.0      11     0  PASS     0.15  sg13g2_dlhq_1 (30.8)
-ecl_dlatch_hi             93 x 40    750.0      11     0  PASS     0.14  sg13g2_dlhq_1 (30.8)
-ecl_msdff                184 x 40   1483.8      22     0  PASS     0.85  sg13g2_dfrbp_1 (52.6)
-ecl_tsdff                275 x 40   2217.6      33     0  PASS     4.10  -
-ecl_div2                 184 x 40   1483.8      22     0  PASS     0.78  -
-ecl_spare_latch           93 x 40    750.0      11     0  PASS     0.17  sg13g2_dlhq_1 (30.8)
-ecl_databuf               51 x 40    411.3       9     0  PASS     0.08  sg13g2_buf_1 (7.3)
-ecl_clkbuf                54 x 40    435.5       9     0  PASS     0.10  sg13g2_buf_1 (7.3)
-ecl_biasref               28 x 40    225.8       5     0  PASS     0.04  -
-ecl_tap                    3 x 40     24.2       1     0  PASS     0.00  -
+ecl_dlatch_lo             93 x 40    750.0      11     0  PASS     0.36  sg13g2_dlhq_1 (30.8)
+ecl_dlatch_hi             93 x 40    750.0      11     0  PASS     0.19  sg13g2_dlhq_1 (30.8)
+ecl_msdff                184 x 40   1483.8      22     0  PASS     2.32  sg13g2_dfrbp_1 (52.6)
+ecl_tsdff                275 x 40   2217.6      33     0  PASS     7.08  -
+ecl_div2                 184 x 40   1483.8      22     0  PASS     1.24  -
+ecl_spare_latch           93 x 40    750.0      11     0  PASS     0.51  sg13g2_dlhq_1 (30.8)
+ecl_databuf               51 x 40    411.3       9     0  PASS     0.23  sg13g2_buf_1 (7.3)
+ecl_clkbuf                54 x 40    435.5       9     0  PASS     0.13  sg13g2_buf_1 (7.3)
+ecl_outbuf                99 x 40    798.3       8     0  PASS     0.23  -
+ecl_biasref               28 x 40    225.8       5     0  PASS     0.09  -
+ecl_tap                    3 x 40     24.2       1     0  PASS     0.01  -
 ecl_fill                   1 x 40      8.1       0     0  PASS     0.00  sg13g2_fill_1 (1.8)
-ecl_tiebias                6 x 40     48.4       2     0  PASS     0.00  sg13g2_tielo (7.3)
+ecl_tiebias                6 x 40     48.4       2     0  PASS     0.01  sg13g2_tielo (7.3)
 ecl_array                       -        -       -     0  PASS        -  -
 ```
 
@@ -53,11 +54,15 @@ full DRC runs on it and LVS compares it against a netlist of the same instances
 array's copies of the cells, since flat extraction would make each one a top-level pin;
 the rails and bias lines carry labels of their own.
 
-Not laid out yet (schematic level only, see the notes on the issues): `ecl_outbuf` (its
-Nx = 4 npn13G2 reach the CDL as `m=4` through the kit's xschem symbol, while the layout
-extracts `Nx=4`), `ecl_demux12` (the flat model of 61 npn13G2 does not solve in time; it
-needs composition from its solved slices), `ecl_decap` (cap_cmim sits on Metal5/TopMetal1,
-above the generator's Metal1/Metal2), `ecl_antenna`.
+Not laid out yet (schematic level only, see the notes on the issues): `ecl_demux12` (the
+flat model of 61 npn13G2 finds no solution within its probe budget; it needs composition
+from its solved slices with the nets between them on Metal3), `ecl_decap` (cap_cmim sits
+on Metal5/TopMetal1, above the generator's Metal1/Metal2), `ecl_antenna` (dantenna).
+
+The kit's xschem npn13G2 symbol writes Nx into the CDL as `m=@Nx`, which the kit's LVS
+reader takes as a multiplier of Nx = 1 devices while the layout extracts Nx = 4, m = 1;
+`sim/schgen.py` gives multi-emitter instances (ecl_outbuf) their own `lvs_format` that
+states `Nx=@Nx m=1`. No kit file is changed.
 
 Other targets: `make netlist` (schematics to `build/netlist/<cell>.spice` and `.cdl`),
 `make sim` (schematic-level benches, see below), `make reference` (copies the reference
