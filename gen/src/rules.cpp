@@ -41,6 +41,7 @@ Coord Rules::nm(const std::string& rule) const {
 
 SliceRules SliceRules::from(const Rules& r) {
   SliceRules s{};
+  s.grid = r.nm("grid");
   s.m1_width = r.nm("M1_a");
   s.m1_space = r.nm("M1_b");
   s.m1_area_nm2 = static_cast<double>(r.nm("M1_d")) * 1.0e6 / 1000.0;

@@ -73,7 +73,7 @@ void add_tap(Slice& s, int idx, const SliceTemplate& t, const SliceRules& r) {
   if (p.dev->net("P") != kVee) throw Error(s.name + ": " + p.dev->name + " (ptap1) must tie the substrate to VEE");
   p.row = Row::Lower;
   // Act.b across the abutment: the tap's Activ keeps half the spacing from the cell edge.
-  p.origin_y = (r.act_space / 2 + 4) / 5 * 5 - p.fp->layer_bbox("Activ").y0;
+  p.origin_y = r.on_grid(r.act_space / 2) - p.fp->layer_bbox("Activ").y0;
   const Rect m1 = p.fp->terminal("P", "Metal1").second;
   p.column_anchor_x = (m1.x0 + m1.x1) / 2;
   if (m1.y0 + p.origin_y > t.rail_half()) throw Error(s.name + ": " + p.dev->name + " misses the VEE rail");

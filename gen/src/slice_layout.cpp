@@ -32,9 +32,9 @@ class Painter {
   void m1_track(Coord xa, Coord xb, Coord y, Coord width, const std::string& net) {
     Coord ext = r_.via1_size / 2 + r_.via1_endcap;
     Coord x0 = std::min(xa, xb) - ext, x1 = std::max(xa, xb) + ext;
-    Coord need = static_cast<Coord>(std::ceil(r_.m1_area_nm2 / static_cast<double>(width) / 10.0)) * 10;
+    Coord need = static_cast<Coord>(std::ceil(r_.m1_area_nm2 / static_cast<double>(width)));
     if (x1 - x0 < need) {
-      Coord grow = (need - (x1 - x0) + 19) / 20 * 10;  // on the 5 nm grid, both ends alike
+      Coord grow = r_.on_grid((need - (x1 - x0) + 1) / 2);  // both ends alike, on the grid
       x0 -= grow;
       x1 += grow;
     }

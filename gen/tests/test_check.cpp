@@ -16,6 +16,7 @@ static void expect(bool ok, const std::string& what) {
 
 static SliceRules rules() {
   SliceRules r{};
+  r.grid = 5;
   r.m1_width = 160; r.m1_space = 180; r.m1_area_nm2 = 90000;
   r.m1_wide_space = 220; r.m1_wide_width = 300; r.m1_wide_run = 1000; r.m2_width = 200; r.m2_space = 210; r.m2_area_nm2 = 144000;
   r.via1_size = 190; r.via1_space = 220; r.via1_encl = 10; r.via1_endcap = 50;

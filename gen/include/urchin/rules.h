@@ -20,6 +20,8 @@ class Rules {
 
 // The rules the slice model encodes, each bound to its deck name.
 struct SliceRules {
+  Coord grid;                      // the manufacturing grid ("grid" in the deck's JSON)
+  Coord on_grid(Coord v) const { return (v + grid - 1) / grid * grid; }  // rounded up
   Coord m1_width, m1_space;        // M1.a, M1.b
   double m1_area_nm2;              // M1.d, in nm^2
   Coord m1_wide_space, m1_wide_width, m1_wide_run;  // M1.e: space where a wire wider than M1_e_w runs beside another longer than M1_e_cr
