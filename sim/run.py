@@ -455,9 +455,10 @@ def div_rate_ok(b, fin, tag):
     return ok, "period error %.1f%%, phase spread %.3f T, swing %.0f mVpp" % (err_per * 100, spread, amp * 1e3), w
 
 
-def search(lo, hi, ok_at, steps):
-    """Highest passing value in [lo, hi]; lo must pass (else None)."""
-    if not ok_at(lo):
+def search(lo, hi, ok_at, steps, lo_ok=None):
+    """Highest passing value in [lo, hi]; lo must pass (else None). lo_ok: the verdict at
+    lo when a run already made gives it (not simulated again)."""
+    if not (ok_at(lo) if lo_ok is None else lo_ok):
         return None
     if ok_at(hi):
         return hi
@@ -603,7 +604,9 @@ def demux_bench(b):
         if w2:
             b.vce(w2, "rate")
         return bool(r)
-    rmax = search(L.DEMUX_SEARCH[0], L.DEMUX_SEARCH[1], ok_at, L.SEARCH_STEPS)
+    # The 10 Gb/s run above is the search's lower end: its verdict is reused, not rerun.
+    lo_ok = bool(ok) if L.DEMUX_SEARCH[0] * 1e9 == L.RATE_DEMUX else None
+    rmax = search(L.DEMUX_SEARCH[0], L.DEMUX_SEARCH[1], ok_at, L.DEMUX_SEARCH_STEPS, lo_ok)
     b.r["figures"]["fmax_GHz"] = round(rmax, 1) if rmax else 0
     b.check("demux_max_rate", rmax is not None, "highest passing rate %s Gb/s" % ("%.1f" % rmax if rmax else "none"))
     return ok
