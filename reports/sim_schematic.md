@@ -12,7 +12,8 @@ monitor; swing = differential p-p of Q-QN over the transient (latches, unloaded,
 overshoot included); DEMUX and ecl_outbuf: settled differential swing across
 2 x 50 ohm (peak including overshoot in "other"); t CK/D->Q = median delay from the last
 input crossing to the Q-QN crossing at 10 GHz clock; max = divider input GHz (bounded
-binary search 40..200 GHz, 5 GHz steps) or DEMUX Gb/s (10..80 Gb/s, loaded); worst VCE
+binary search 40..200 GHz, 5 GHz steps) or DEMUX Gb/s (10..80 Gb/s, loaded, 3 steps:
+8.75 Gb/s resolution); worst VCE
 over every npn, every time point, every transient of the bench (limit 1.60 V).
 
 | cell | corner | pass | func | swing mVpp | I(VEE) mA | t CK/D->Q ps | max GHz|Gb/s | worst VCE V | other |
@@ -21,14 +22,14 @@ over every npn, every time point, every transient of the bench (limit 1.60 V).
 | ecl_dlatch_lo | wcs | PASS | ok | 859 | 1.79 | 3.5 | - | 1.462 | - |
 | ecl_dlatch_hi | typ | PASS | ok | 897 | 2.02 | 4.1 | - | 1.445 | - |
 | ecl_dlatch_hi | wcs | PASS | ok | 853 | 1.79 | 4.8 | - | 1.444 | - |
-| ecl_msdff | typ | PASS | ok | 905 | 4.05 | 4.3 | - | 1.463 | - |
-| ecl_msdff | wcs | PASS | ok | 858 | 3.58 | 5.1 | - | 1.462 | - |
-| ecl_tsdff | typ | PASS | ok | 913 | 6.07 | 4.3 | - | 1.445 | - |
-| ecl_tsdff | wcs | PASS | ok | 871 | 5.36 | 5.0 | - | 1.444 | - |
-| ecl_div2 | typ | PASS | ok | 815 | 4.05 | 4.9 | 125.0 | 1.465 | - |
-| ecl_div2 | wcs | PASS | ok | 775 | 3.58 | 5.8 | 100.0 | 1.465 | - |
-| ecl_demux12 | typ | PASS | ok | 404 | 32.19 | - | 73.4 | 1.327 | swing50_Q2_mVpp=404 peak50_Q1_mVpp=423 |
-| ecl_demux12 | wcs | PASS | ok | 370 | 28.47 | - | 60.3 | 1.34 | swing50_Q2_mVpp=370 peak50_Q1_mVpp=385 |
+| ecl_msdff | typ | PASS | ok | 900 | 4.05 | 4.3 | - | 1.463 | - |
+| ecl_msdff | wcs | PASS | ok | 853 | 3.58 | 5.1 | - | 1.463 | - |
+| ecl_tsdff | typ | PASS | ok | 912 | 6.07 | 4.3 | - | 1.445 | - |
+| ecl_tsdff | wcs | PASS | ok | 870 | 5.36 | 5.0 | - | 1.444 | - |
+| ecl_div2 | typ | PASS | ok | 816 | 4.05 | 4.9 | 120.0 | 1.465 | - |
+| ecl_div2 | wcs | PASS | ok | 776 | 3.58 | 5.8 | 100.0 | 1.465 | - |
+| ecl_demux12 | typ | PASS | ok | 404 | 32.19 | - | 71.2 | 1.321 | swing50_Q2_mVpp=404 peak50_Q1_mVpp=425 |
+| ecl_demux12 | wcs | PASS | ok | 369 | 28.47 | - | 53.8 | 1.334 | swing50_Q2_mVpp=369 peak50_Q1_mVpp=386 |
 | ecl_outbuf | typ | PASS | ok | 404 | 8.11 | - | - | 1.063 | peak_diff_mVpp=461 |
 | ecl_outbuf | wcs | PASS | ok | 370 | 7.16 | - | - | 1.074 | peak_diff_mVpp=437 |
 | ecl_databuf | typ | PASS | ok | 820 | 1.89 | - | - | 1.06 | out_mid_V=-0.192 |
@@ -58,8 +59,8 @@ over every npn, every time point, every transient of the bench (limit 1.60 V).
 - Every logic function matches its Verilog model bit for bit at both corners (latches,
   MS-DFF, TS-DFF, divider, ecl_outbuf, buffers, 1:2 DEMUX at 10 Gb/s with its outputs
   loaded: CH1 011011..., CH2 010010..., seen as rotations).
-- Divide-by-2: 125 GHz (typ) and 100 GHz (wcs) input, above the 80 / 70 GHz required.
-- 1:2 DEMUX, outputs loaded by 2 x 50 ohm: 73.4 Gb/s (typ), 60.3 Gb/s (wcs) highest
+- Divide-by-2: 120 GHz (typ) and 100 GHz (wcs) input (5 GHz steps), above the 80 / 70 GHz required.
+- 1:2 DEMUX, outputs loaded by 2 x 50 ohm: 71.2 Gb/s (typ), 53.8 Gb/s (wcs) (8.75 Gb/s resolution; a finer search found 73.4 / 60.3) highest
   passing rate; 404 / 370 mVp-p differential across 2 x 50 ohm (stated 400, window
   340..460); 32.2 / 28.5 mA from VEE (two 8 mA output drivers included).
 - ecl_outbuf: 8.11 / 7.16 mA, 404 / 370 mVp-p settled across 2 x 50 ohm.
