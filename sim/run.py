@@ -630,13 +630,7 @@ def outbuf_bench(b):
     if err:
         b.check("sim", False, err)
         return False
-    t = w["time"]
-    samples = [k * T + 0.8 * T for k in range(n)]
-    got = [["1" if interp(t, w["v(Y)"], s) > interp(t, w["v(YN)"], s) else "0"] for s in samples]
-    ref = run_icarus(b.cell, os.path.join(b.out, "func"), {"A": "AN"}, [(x, "A", v) for x, v in ev],
-                     samples, [("Y", "YN")])
-    bad = [i for i in range(len(samples)) if ref[i] != got[i]]
-    b.check("vs_verilog", not bad, "%d samples, %d mismatches" % (len(samples), len(bad)))
+    t, samples, bad = buffer_vs_model(b, w, ev, T, n)
     d = [a - c for a, c in zip(w["v(Y)"], w["v(YN)"])]
     sw = settled_swing(t, d, samples[1:])
     dd = [x for tt, x in zip(t, d) if tt > T]
@@ -656,6 +650,18 @@ def outbuf_bench(b):
 
 
 
+def buffer_vs_model(b, w, ev, T, n):
+    """Sample Y-YN once per bit (80 % into the bit) and compare with the Verilog model."""
+    t = w["time"]
+    samples = [k * T + 0.8 * T for k in range(n)]
+    got = [["1" if interp(t, w["v(Y)"], s) > interp(t, w["v(YN)"], s) else "0"] for s in samples]
+    ref = run_icarus(b.cell, os.path.join(b.out, "func"), {"A": "AN"}, [(x, "A", v) for x, v in ev],
+                     samples, [("Y", "YN")])
+    bad = [i for i in range(len(samples)) if ref[i] != got[i]]
+    b.check("vs_verilog", not bad, "%d samples, %d mismatches" % (len(samples), len(bad)))
+    return t, samples, bad
+
+
 def buf_bench(b):
     """Buffer: 800 mVpp differential into A/AN, Y/YN levels and polarity vs the model."""
     T = 1.0 / L.F_LOGIC
@@ -670,13 +676,7 @@ def buf_bench(b):
     if err:
         b.check("sim", False, err)
         return False
-    t = w["time"]
-    samples = [k * T + 0.8 * T for k in range(n)]
-    got = [["1" if interp(t, w["v(Y)"], s) > interp(t, w["v(YN)"], s) else "0"] for s in samples]
-    ref = run_icarus(b.cell, os.path.join(b.out, "func"), {"A": "AN"}, [(x, "A", v) for x, v in ev],
-                     samples, [("Y", "YN")])
-    bad = [i for i in range(len(samples)) if ref[i] != got[i]]
-    b.check("vs_verilog", not bad, "%d samples, %d mismatches" % (len(samples), len(bad)))
+    t, samples, bad = buffer_vs_model(b, w, ev, T, n)
     ahi = max(w["v(A)"][i] for i in range(len(t)) if t[i] > T)
     alo = min(w["v(A)"][i] for i in range(len(t)) if t[i] > T)
     b.r["figures"]["in_swing_mV"] = round((ahi - alo) * 1e3)
