@@ -32,7 +32,7 @@ COMPOSED_CELLS := ecl_demux12
 LAYOUT_CELLS := $(SLICE_CELLS) $(COMPOSED_CELLS)
 
 .SECONDARY:
-.PHONY: all library list-cells cells drc lvs png array status test check-kit reference readme clean
+.PHONY: all library list-cells list-composed cells drc lvs png array status test check-kit reference readme clean
 all: library
 library: status liberty
 
@@ -116,6 +116,8 @@ array: $(ARRAY)/drc.json $(ARRAY)/lvs.json $(ARRAY)/png.stamp
 
 list-cells:
 	@echo $(LAYOUT_CELLS)
+list-composed:
+	@echo $(COMPOSED_CELLS)
 
 status: drc lvs png array
 	@python3 flow/status.py $(BUILD) $(LAYOUT_CELLS) ecl_array

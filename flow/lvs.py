@@ -8,6 +8,7 @@ one side only is a failure. Exit 0 on PASS, 1 on FAIL, 2 when LVS could not run.
 """
 import json
 import os
+import re
 import subprocess
 import sys
 
@@ -95,6 +96,32 @@ def device_lines(path, subckt=None):
     return count
 
 
+def schematic_pins(path, subckt):
+    """The pin names of one .subckt of a SPICE/CDL netlist (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", open(path).read())
+    for line in text.splitlines():
+        t = line.split()
+        if len(t) > 1 and t[0].lower() == ".subckt" and t[1] == subckt:
+            return [p for p in t[2:] if "=" not in p]
+    fail(f"no .subckt {subckt} in {path}")
+
+
+def wiring_pin_problems(gds, top, pins):
+    """The wiring's own nets against the schematic's pins (flow/klayout/wiring.py)."""
+    import klayout.db as kdb
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "klayout"))
+    import wiring
+    ly = kdb.Layout()
+    ly.read(gds)
+    cell = ly.cell(top)
+    if cell is None:
+        fail(f"no cell {top} in {gds}")
+    try:
+        return wiring.pin_problems(ly, cell, pins, ignore=(SUBSTRATE,))
+    except wiring.WiringError as e:
+        fail(str(e))
+
+
 def main():
     if len(sys.argv) != 6:
         fail("usage: lvs.py GDS NETLIST TOPCELL RUN_DIR OUT.json")
@@ -120,11 +147,16 @@ def main():
         fail(f"{top}: LVS left no database (see {run_dir}/lvs.log)")
     problems = verdict(db, globals_of(netlist))
     if problems == ["no circuits compared"]:
-        # A cell without devices (fill): KLayout compares nothing. It passes only if the
-        # schematic has no devices and the layout extracts none.
+        # A cell without devices (fill): KLayout compares nothing, so its verdict says nothing
+        # about pins or shorts. It passes only if the schematic has no devices, the layout
+        # extracts none, and the wiring's own nets carry the schematic's pins one to one.
         extracted = os.path.join(run_dir, f"{top}_extracted.cir")
-        if device_lines(netlist, top) == 0 and os.path.isfile(extracted) and device_lines(extracted) == 0:
-            problems = []
+        problems = []
+        if device_lines(netlist, top) != 0:
+            problems.append("the layout extracts no circuit but the schematic has devices")
+        if not os.path.isfile(extracted) or device_lines(extracted) != 0:
+            problems.append("the layout's extracted netlist is missing or holds devices")
+        problems += wiring_pin_problems(gds, top, schematic_pins(netlist, top))
     result = "PASS" if not problems else "FAIL"
     with open(out + ".tmp", "w") as f:
         json.dump({"cell": top, "result": result, "problems": problems[:50]}, f, indent=1)

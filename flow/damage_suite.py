@@ -1,0 +1,395 @@
+#!/usr/bin/env python3
+"""The damage suite: every damage class on every laid-out cell, and which check caught it.
+
+usage: damage_suite.py [--cells "A B ..."] [--jobs N] [--out DIR]   (after `make`)
+
+Each class makes a damaged copy of a cell's views and runs the check that must fail on it:
+  a1 spacing, shape moved   one Metal1 shape moved to 2 grid steps below M1_b from its
+                            nearest other-net neighbour             -> the kit DRC reports M1.b
+  a2 spacing, rule lowered  the cell rebuilt by the generator from a copy of the rules with
+                            one spacing constant halved; the first constant (in CONSTANTS
+                            order) whose lowering changes the solved shapes -> the kit DRC
+                            reports that constant's rule
+  b  lone via removed       the only cut(s) joining one node        -> LVS fails
+  c  inputs swapped         data/clock, input/output or true/complement labels
+                            exchanged where the function changes      -> LVS fails
+  d  inner node cut         the Metal1/Metal2 of a net with no pin split in two -> LVS fails
+  e  LEF pin moved          one pin's LEF rectangles 0.5 um off its shape -> the LEF check
+                            names the pin
+  f  Liberty delay halved   the CK->Q (A->Y) cell_rise table the re-simulation checks, halved
+                            -> the re-simulation fails
+  g  rails shorted          a Metal1 strap across GND, VBIAS and VEE -> LVS fails
+A class that cannot apply to a cell says why (a filler has no inputs). The originals are
+clean (make's DRC/LVS results, the LEF check and the Liberty re-simulation are rerun here on
+the undamaged views first). Writes DIR/damage.json and DIR/damage.md; exit 1 when any damage
+is not caught or any original is not clean, 2 when the suite cannot run.
+"""
+import argparse
+import concurrent.futures as cf
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(TOP, "build")
+PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+TECH_LEF = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
+
+CLASSES = [("a1", "spacing, shape moved"), ("a2", "spacing, rule lowered"), ("b", "lone via removed"),
+           ("c", "inputs swapped"), ("d", "inner node cut"), ("e", "LEF pin moved"),
+           ("f", "Liberty delay halved"), ("g", "rails shorted")]
+# Solver spacing constants and the kit DRC rules that police them, in the order tried.
+# Constants the model takes the larger of (pSD_b and EXTB_b set the edge keep) go together.
+CONSTANTS = [(("Mn_b",), r"M[2-5]\.b"), (("M1_b",), r"M1\.b"), (("Act_b",), r"Act\.b"), (("V1_b",), r"V1\.b"),
+             (("Vn_b",), r"V[2-4]\.b"), (("pSD_b", "EXTB_b"), r"(pSD|EXTB)\.b"), (("Sal_b",), r"Sal\.b"),
+             (("TV1_b",), r"TV1\.b"), (("TM1_b",), r"TM1\.b"), (("Mim_b",), r"MIM\.b"),
+             (("M1_e",), r"M1\.e"), (("Mn_e",), r"M[2-5]\.e"),
+             (("Act_b", "pSD_b", "EXTB_b"), r"(Act|pSD|EXTB)\.b")]
+# Label pairs whose exchange changes the function, in the order tried.
+SWAPS = [("D", "CK"), ("A", "Y"), ("CK", "Q"), ("Q", "QN")]
+RAILS = ("GND", "VEE", "VBIAS")
+
+
+class Suite:
+    def __init__(self, out):
+        self.out = out
+        self.rules = json.load(open(os.path.join(BUILD, "rules.json")))
+        self.env = dict(os.environ, DRC_THREADS="1", OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE",
+                        KLAYOUT_PATH=os.path.join(KIT, "libs.tech", "klayout"))
+
+    # --- tools -----------------------------------------------------------------------
+    def run(self, cmd, work, log):
+        os.makedirs(work, exist_ok=True)
+        env = dict(self.env, TMPDIR=os.path.join(work, ".tmp"))
+        os.makedirs(env["TMPDIR"], exist_ok=True)
+        p = subprocess.run(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=env, cwd=work)
+        with open(os.path.join(work, log), "w") as f:
+            f.write(p.stdout)
+        return p.returncode, p.stdout.strip()
+
+    def damage(self, cell, gds, op, work, tag):
+        out = os.path.join(work, f"{cell}.{tag}.gds")  # the kit LVS names its files up to the first dot
+        rc, text = self.run([PYTHON_EXE, os.path.join(TOP, "flow", "klayout", "damage.py"),
+                             f"gds={gds}", f"out={out}", f"cell={cell}", f"op={op}"], work, f"damage.{tag}.log")
+        return (out, text.splitlines()[-1] if text else "") if rc == 0 else (None, text.splitlines()[-1] if text else "")
+
+    def drc(self, cell, gds, work, tag):
+        js = os.path.join(work, f"drc.{tag}.json")
+        self.run([PYTHON_EXE, os.path.join(TOP, "flow", "drc.py"), gds, cell, os.path.join(work, f"drc.{tag}"), js],
+                 work, f"drc.{tag}.log")
+        return json.load(open(js)) if os.path.exists(js) else None
+
+    def lvs(self, cell, gds, work, tag):
+        js = os.path.join(work, f"lvs.{tag}.json")
+        self.run([PYTHON_EXE, os.path.join(TOP, "flow", "lvs.py"), gds, cdl(cell), cell,
+                  os.path.join(work, f"lvs.{tag}"), js], work, f"lvs.{tag}.log")
+        return json.load(open(js)) if os.path.exists(js) else None
+
+    def lvs_class(self, cell, op, work, tag):
+        gds, what = self.damage(cell, views(cell, "gds"), op, work, tag)
+        if gds is None:
+            return na_or_error(what)
+        r = self.lvs(cell, gds, work, tag)
+        if r is None:
+            return error(f"LVS did not run on the damaged copy ({what})")
+        if r["result"] == "FAIL":
+            order = ("net ", "device ", "one net", "pin ", "layout pin", "a label")
+            named = sorted(r["problems"], key=lambda p: next((i for i, k in enumerate(order) if p.startswith(k)), 9))
+            return caught(f"LVS: {named[0]}", what)
+        return missed(f"LVS PASS on the damaged copy ({what})")
+
+    # --- classes -----------------------------------------------------------------------
+    def a1(self, cell, work):
+        space = self.rules["drc_rules"]["M1_b"]
+        gds, what = self.damage(cell, views(cell, "gds"), f"squeeze:Metal1,{space}", work, "a1")
+        if gds is None:
+            return na_or_error(what)
+        r = self.drc(cell, gds, work, "a1")
+        if r is None:
+            return error("DRC did not run")
+        hit = [k for k in r["by_rule"] if re.fullmatch(r"M1\.b", k)]
+        return caught(f"DRC: {', '.join(hit)}", what) if hit else missed(f"DRC reported {r['by_rule']} ({what})")
+
+    def a2(self, cell, work):
+        if devices(cell) == 0:
+            return na("no solved shapes: a filler's width comes from its name, its shapes are the template's rails")
+        tried = []
+        for names, rule in CONSTANTS:
+            if any(n not in self.rules["drc_rules"] for n in names):
+                continue
+            const = "+".join(names)
+            d = os.path.join(work, f"a2_{const}")
+            os.makedirs(d, exist_ok=True)
+            rules = json.loads(json.dumps(self.rules))
+            grid = rules["drc_rules"]["grid"]
+            deck = {n: rules["drc_rules"][n] for n in names}
+            for n in names:
+                rules["drc_rules"][n] = round(deck[n] / 2 / grid) * grid
+            lowered = ", ".join(f"{n} {deck[n]} -> {rules['drc_rules'][n]:g} um" for n in names)
+            rp = os.path.join(d, "rules.json")
+            json.dump(rules, open(rp, "w"), indent=1, sort_keys=True)
+            cmd = [os.path.join(BUILD, "gen", "urchin-gen"), "build", "--cell", cell, "--netlist", cdl(cell),
+                   "--rules", rp, "--footprints", os.path.join(BUILD, "footprints.json"),
+                   "--template", os.path.join(TOP, "tech", "template.json"), "--out", d]
+            if composed(cell):
+                cmd += ["--cells", os.path.join(BUILD, "cells")]
+            rc, text = self.run(cmd, d, "gen.log")
+            if rc == 4:  # the generator's own Boost.Polygon check, which reads the other constants
+                first = text.splitlines()[-1] if text else ""
+                return caught(f"generator check: {first.split('first: ')[-1]} ({const} halved)", lowered)
+            if rc != 0:
+                return error(f"the generator failed with {lowered}: {text.splitlines()[-1] if text else rc}")
+            if all(same_file(views(cell, ext), os.path.join(d, f"{cell}.{ext}")) for ext in ("own.gds", "place.py")):
+                tried.append(f"{const} unused")
+                continue
+            rc, text = self.run(["klayout", "-zz", "-r", os.path.join(d, f"{cell}.place.py")], d, "place.log")
+            if rc != 0:
+                return error(f"placing the PCells failed with {const} lowered")
+            # Spacings kept for abutment only show between neighbours: the DRC runs on the
+            # lowered cell abutted on four sides.
+            gds, made = self.damage(cell, os.path.join(d, f"{cell}.gds"), "abut", d, "abut")
+            if gds is None:
+                return error(f"could not abut the lowered cell: {made}")
+            r = self.drc(f"{cell}_abut", gds, d, "a2")
+            if r is None:
+                return error("DRC did not run")
+            hit = [k for k in r["by_rule"] if re.fullmatch(rule, k)]
+            what = lowered + (f" (tried first: {', '.join(tried)})" if tried else "")
+            if hit:
+                return caught(f"DRC: {', '.join(hit)} ({const} halved)", what)
+            tried.append(f"{const} used but DRC clean")
+        return missed("no solver constant whose lowering the solution uses and the DRC reports: " + "; ".join(tried))
+
+    def b(self, cell, work):
+        return self.lvs_class(cell, "drop-via", work, "b")
+
+    def c(self, cell, work):
+        pins = signal_pins(cell)
+        pair = next((p for p in SWAPS if p[0] in pins and p[1] in pins), None)
+        if pair is None:
+            sig = ", ".join(pins) or "none"
+            return na(f"no two signal pins whose exchange changes the function (signal pins: {sig})")
+        return self.lvs_class(cell, f"swap-labels:{pair[0]},{pair[1]}", work, "c")
+
+    def d(self, cell, work):
+        return self.lvs_class(cell, "cut-inner", work, "d")
+
+    def e(self, cell, work):
+        lef = views(cell, "lef")
+        text = open(lef).read()
+        pins = re.findall(r"^  PIN (\S+)$", text, re.M)
+        sig = sorted(p for p in pins if p not in RAILS)
+        name = (sig or sorted(pins))[0]
+        body = re.search(r"(  PIN %s\n.*?\n  END %s\n)" % (re.escape(name), re.escape(name)), text, re.S).group(1)
+        dx, dy = (0.5, 0.0) if sig else (0.0, -1.0)  # a rail pin moves off its rail, into the row
+
+        def shift(m):
+            v = [float(m.group(i)) for i in range(1, 5)]
+            return "RECT %.3f %.3f %.3f %.3f ;" % (v[0] + dx, v[1] + dy, v[2] + dx, v[3] + dy)
+        moved = re.sub(r"RECT (\S+) (\S+) (\S+) (\S+) ;", shift, body)
+        os.makedirs(work, exist_ok=True)
+        bad = os.path.join(work, f"{cell}.e.lef")
+        open(bad, "w").write(text.replace(body, moved))
+        what = f"pin {name} moved by {dx},{dy} um"
+        rc, out = self.run([PYTHON_EXE, os.path.join(TOP, "flow", "openroad", "lef_check.py"), TECH_LEF,
+                            os.path.join(TOP, "tech", "template.json"), os.path.join(work, "lef.e.json"), bad,
+                            views(cell, "gds")], work, "lef.e.log")
+        line = next((ln.strip() for ln in out.splitlines() if ln.strip().startswith(f"{name}: LEF rect")), None)
+        if rc == 1 and line and "is not on net" in line:
+            return caught("LEF check: " + line.split(" (")[0] + " ... not on its net's metal", what)
+        return missed(f"LEF check exit {rc} ({what})")
+
+    def f(self, cell, work):
+        spec = liberty_cells().get(cell)
+        if spec is None:
+            return na("no Liberty view (composed cells are timed as a netlist of library cells)" if composed(cell)
+                      else "no Liberty view: not a logic cell")
+        if spec["kind"] in ("const", "supply"):
+            return na(f"no timing arc in its Liberty view ({'constant outputs' if spec['kind'] == 'const' else 'a supply'})")
+        lib = os.path.join(BUILD, "lib", "urchin_slices_typ.lib")
+        rel = "CK" if "CK" in spec["ins"] else "A"
+        os.makedirs(work, exist_ok=True)
+        halved = os.path.join(work, "halved.lib")
+        open(halved, "w").write(halve(open(lib).read(), cell, spec["out"][0], rel))
+        what = f"{rel}->{spec['out'][0]} cell_rise halved"
+        rc, out = self.run([sys.executable, os.path.join(TOP, "sim", "liberty.py"), "arc", "--cell", cell,
+                            "--corner", "typ", "--netlist", os.path.join(BUILD, "pex", cell, f"{cell}.pex.spice"),
+                            "--lib", halved, "--out", work], work, "arc.f.log")
+        if rc == 1 and out.endswith("FAIL"):
+            return caught("re-simulation: " + out.splitlines()[-1].split(": ", 1)[1], what)
+        return missed(f"re-simulation exit {rc}: {out.splitlines()[-1] if out else ''} ({what})")
+
+    def g(self, cell, work):
+        return self.lvs_class(cell, "short-rails", work, "g")
+
+    # --- originals ---------------------------------------------------------------------
+    def originals(self, cell, work):
+        """The undamaged views pass the same checks (make ran DRC and LVS; the LEF check runs here)."""
+        problems = []
+        d = os.path.join(BUILD, "cells", cell)
+        for f, ok in (("drc.json", lambda r: r["errors"] == 0), ("lvs.json", lambda r: r["result"] == "PASS")):
+            p = os.path.join(d, f)
+            if not os.path.exists(p) or not ok(json.load(open(p))):
+                problems.append(f"{f} missing or not clean")
+        rc, _ = self.run([PYTHON_EXE, os.path.join(TOP, "flow", "openroad", "lef_check.py"), TECH_LEF,
+                          os.path.join(TOP, "tech", "template.json"), os.path.join(work, "lef.json"),
+                          views(cell, "lef"), views(cell, "gds")], work, "lef.log")
+        if rc != 0:
+            problems.append("the undamaged LEF fails the LEF check")
+        return problems
+
+
+# --- helpers ---------------------------------------------------------------------------
+def views(cell, ext):
+    return os.path.join(BUILD, "cells", cell, f"{cell}.{ext}")
+
+
+def cdl(cell):
+    return os.path.join(BUILD, "netlist", f"{cell}.cdl")
+
+
+def make_list(target):
+    return subprocess.run(["make", "-s", "--no-print-directory", "-C", TOP, target],
+                          capture_output=True, text=True).stdout.split()
+
+
+_COMPOSED = []
+
+
+def composed(cell):
+    if not _COMPOSED:
+        _COMPOSED.extend(make_list("list-composed") or ["-"])
+    return cell in _COMPOSED
+
+
+def devices(cell):
+    m = re.search(r"(\d+) devices", open(os.path.join(BUILD, "cells", cell, "gen.txt")).read())
+    return int(m.group(1)) if m else 0
+
+
+def signal_pins(cell):
+    for line in open(cdl(cell)):
+        if line.startswith("*.PININFO"):
+            return [p.split(":")[0] for p in line.split()[1:] if p.split(":")[0] not in RAILS]
+    return []
+
+
+def same_file(a, b):
+    return os.path.exists(b) and open(a, "rb").read() == open(b, "rb").read()
+
+
+_LIB = {}
+
+
+def liberty_cells():
+    if not _LIB:
+        sys.path.insert(0, os.path.join(TOP, "sim"))
+        import liberty
+        _LIB.update(liberty.CELLS)
+    return _LIB
+
+
+def halve(text, cell, pin, related):
+    """The Liberty text with one cell_rise table (cell, pin, related pin) halved."""
+    c = text.index(f"cell ({cell})")
+    g = text.index("cell_rise (", text.index(f'related_pin : "{related}"', text.index(f"pin ({pin})", c)))
+    a, b = text.index("values (", g), text.index(");", g)
+    half = re.sub(r"\d+\.\d+", lambda m: "%.2f" % (float(m.group(0)) / 2), text[a:b])
+    return text[:a] + half + text[b:]
+
+
+def caught(by, what):
+    return {"status": "caught", "by": by, "what": what}
+
+
+def missed(why):
+    return {"status": "NOT CAUGHT", "by": why, "what": ""}
+
+
+def na(why):
+    return {"status": "n/a", "by": why, "what": ""}
+
+
+def error(why):
+    return {"status": "ERROR", "by": why, "what": ""}
+
+
+def na_or_error(text):
+    """damage.py says why it could not make the damage: a class that does not apply, stated."""
+    why = text.replace("damage: ", "")
+    if "every net is a pin" in why or "no lone via, no contact" in why:
+        return na(why)
+    return error(f"could not make the damage: {why}")
+
+
+def table(cells, results):
+    head = "| cell | " + " | ".join(f"{k} {name}" for k, name in CLASSES) + " |"
+    lines = [head, "|" + "---|" * (len(CLASSES) + 1)]
+    for c in cells:
+        row = []
+        for k, _ in CLASSES:
+            r = results[c][k]
+            row.append(r["by"] if r["status"] == "caught" else f"{r['status']}: {r['by']}")
+        lines.append(f"| {c} | " + " | ".join(x.replace("|", "/") for x in row) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--cells")
+    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--out", default=os.path.join(BUILD, "damage"))
+    a = ap.parse_args()
+    for need in (os.path.join(BUILD, "rules.json"), os.path.join(BUILD, "gen", "urchin-gen")):
+        if not os.path.exists(need):
+            sys.exit(f"damage_suite: {need} is missing (run make first)")
+    cells = a.cells.split() if a.cells else make_list("list-cells")
+    composed(cells[0] if cells else "")
+    if not cells:
+        sys.exit("damage_suite: no cells")
+    shutil.rmtree(a.out, ignore_errors=True)
+    os.makedirs(a.out)
+    s = Suite(a.out)
+    results = {c: {} for c in cells}
+    originals = {}
+    with cf.ThreadPoolExecutor(max_workers=max(1, a.jobs)) as pool:
+        futs = {}
+        for c in cells:
+            futs[pool.submit(s.originals, c, os.path.join(a.out, c, "original"))] = (c, None)
+            for k, _ in CLASSES:
+                futs[pool.submit(getattr(s, k), c, os.path.join(a.out, c, k))] = (c, k)
+        for f in cf.as_completed(futs):
+            c, k = futs[f]
+            try:
+                r = f.result()
+            except Exception as e:  # a crash of the suite itself is an error in the table
+                r = error(f"{type(e).__name__}: {e}") if k else [f"{type(e).__name__}: {e}"]
+            if k is None:
+                originals[c] = r
+            else:
+                results[c][k] = r
+    md = table(cells, results)
+    with open(os.path.join(a.out, "damage.json"), "w") as f:
+        json.dump({"cells": results, "originals": originals}, f, indent=1, sort_keys=True)
+    with open(os.path.join(a.out, "damage.md"), "w") as f:
+        f.write(md)
+    print(md)
+    bad = [(c, k, r) for c in cells for k, r in sorted(results[c].items()) if r["status"] in ("NOT CAUGHT", "ERROR")]
+    bad_orig = [(c, p) for c in cells for p in originals.get(c, ["not checked"])]
+    for c, k, r in bad:
+        print(f"damage_suite: {c} {k}: {r['status']}: {r['by']}")
+    for c, p in bad_orig:
+        print(f"damage_suite: {c} original: {p}")
+    counts = {st: sum(1 for c in cells for r in results[c].values() if r["status"] == st)
+              for st in ("caught", "n/a", "NOT CAUGHT", "ERROR")}
+    print("damage_suite: %d cells x %d classes: %s" % (len(cells), len(CLASSES),
+                                                       ", ".join(f"{v} {k}" for k, v in counts.items())))
+    sys.exit(1 if bad or bad_orig else 0)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,53 @@
+#!/usr/bin/env bash
+# The damage suite (flow/damage_suite.py): every damage class on every laid-out cell is caught
+# by its check, or the table says why the class cannot apply; the originals are clean. The
+# table is kept in build/damage/damage.md (CI prints it at the end of its run).
+# Also: the suite's verdict itself can fail (an undamaged "damage" is reported NOT CAUGHT),
+# and the device-less LVS path catches a label moved off its rail.
+source "$(dirname "$0")/../lib.sh"
+out=$BUILD/damage
+set +e
+python3 "$TOP/flow/damage_suite.py" --out "$out" > "$WORK/suite.log" 2>&1; rc=$?
+set -e
+cat "$WORK/suite.log"
+[ "$rc" -eq 0 ] || die "the damage suite found damage not caught (exit $rc)"
+n=$(echo $CELLS | wc -w)
+python3 - "$out/damage.json" "$n" <<'PY' || die "the damage table is incomplete"
+import json, sys
+d = json.load(open(sys.argv[1]))["cells"]
+assert len(d) == int(sys.argv[2]), f"{len(d)} cells in the table, {sys.argv[2]} laid out"
+for c, row in d.items():
+    assert len(row) == 8, (c, sorted(row))
+    for k, r in row.items():
+        assert r["status"] in ("caught", "n/a"), (c, k, r)
+        assert r["by"], (c, k)
+# every class is caught on at least one cell, and the logic cells take every class but f's exceptions
+for k in ("a1", "a2", "b", "c", "d", "e", "f", "g"):
+    assert any(row[k]["status"] == "caught" for row in d.values()), k
+for c in ("ecl_dlatch_lo", "ecl_msdff", "ecl_div2", "ecl_demux12"):
+    assert all(r["status"] == "caught" for k, r in d[c].items() if k != "f" or c != "ecl_demux12"), c
+print("table complete:", len(d), "cells x 8 classes")
+PY
+ok "every damage caught or stated not applicable"
+# the verdict can fail: an undamaged copy (a pin text moved by nothing) is NOT CAUGHT
+python3 - "$WORK/self" <<PY || die "the suite's verdict cannot fail"
+import sys
+sys.path.insert(0, "$TOP/flow")
+import damage_suite as ds
+s = ds.Suite(sys.argv[1])
+r = s.lvs_class("ecl_dlatch_lo", "move-label:D,0,0", sys.argv[1], "self")
+assert r["status"] == "NOT CAUGHT", r
+print("undamaged copy:", r["status"], r["by"])
+PY
+ok "an undamaged copy is reported NOT CAUGHT"
+# device-less LVS: a filler's pin text moved off its line fails, the original passes
+gds=$BUILD/cells/ecl_fill/ecl_fill.gds
+klayout -zz -rd gds="$gds" -rd out="$WORK/ecl_fill.moved.gds" -rd cell=ecl_fill -rd op=move-label:VBIAS,0,3 \
+  -r "$TOP/flow/klayout/damage.py" || die "could not move the label"
+set +e
+"$PYTHON_EXE" "$TOP/flow/lvs.py" "$WORK/ecl_fill.moved.gds" "$BUILD/netlist/ecl_fill.cdl" ecl_fill "$WORK/lvs" "$WORK/lvs.json"; rc=$?
+set -e
+[ "$rc" -eq 1 ] && grep -q "pin VBIAS" "$WORK/lvs.json" || die "a filler with its VBIAS text off the line passed LVS"
+"$PYTHON_EXE" "$TOP/flow/lvs.py" "$gds" "$BUILD/netlist/ecl_fill.cdl" ecl_fill "$WORK/lvs0" "$WORK/lvs0.json" \
+  || die "the original filler fails LVS"
+ok "device-less LVS: label off its line caught, original passes"
