@@ -32,7 +32,7 @@ COMPOSED_CELLS := ecl_demux12
 LAYOUT_CELLS := $(SLICE_CELLS) $(COMPOSED_CELLS)
 
 .SECONDARY:
-.PHONY: all library list-cells list-composed cells drc lvs png array status test check-kit reference readme clean
+.PHONY: all library list-cells list-composed figures release cells drc lvs png array status test check-kit reference readme clean
 all: library
 library: status liberty
 
@@ -132,8 +132,20 @@ reference:
 readme:
 	python3 flow/template_doc.py --write README.md
 
+# --- figures and release ---------------------------------------------------------------------
+# The targets the library states (tech/targets.json) beside what the build measured; a
+# target with no measurement yet is not met. reports/figures.md is the committed copy
+# (make views refreshes it); CI prints the rows not met at the end of every run.
+figures: status sim-pex
+	python3 flow/figures.py table
+# No release while any figure is not met; then the views and reports, packed.
+release: figures liberty
+	python3 flow/figures.py release
+	mkdir -p $(BUILD)/release
+	tar --sort=name --mtime=@0 --owner=0 --group=0 -czf $(BUILD)/release/urchin_slices.tar.gz lib reports README.md
+
 # --- tests -------------------------------------------------------------------------------
-test: library sim pex sim-pex
+test: library sim pex sim-pex figures
 	@bash tests/run.sh
 
 clean:

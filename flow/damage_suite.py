@@ -341,7 +341,7 @@ def table(cells, results):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--cells")
-    ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     ap.add_argument("--out", default=os.path.join(BUILD, "damage"))
     a = ap.parse_args()
     for need in (os.path.join(BUILD, "rules.json"), os.path.join(BUILD, "gen", "urchin-gen")):

@@ -28,6 +28,7 @@ $(LIB_DIR)/urchin_slices.lef: $(BUILD)/block/site.lef $(foreach c,$(LAYOUT_CELLS
 
 .PHONY: liberty views
 liberty: $(foreach k,$(LIB_CORNERS),$(LIB_DIR)/urchin_slices_$(k).lib) $(LIB_DIR)/urchin_slices.lef
-views: liberty
+views: liberty figures
 	mkdir -p $(TOP)/lib
+	cp $(BUILD)/figures/figures.md $(TOP)/reports/figures.md
 	cp $(foreach k,$(LIB_CORNERS),$(LIB_DIR)/urchin_slices_$(k).lib) $(LIB_DIR)/urchin_slices.lef $(TOP)/lib/

@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+"""The list of figures not yet met: every target the library states (tech/targets.json)
+beside the value the build measured, and whether it is met.
+
+usage: figures.py table   [--build B] [--md F] [--json F]   write the table (build/figures/)
+       figures.py unmet   [--build B]                       print the rows not met (CI's last words)
+       figures.py release [--build B]                       exit 1 naming every row not met
+       figures.py compare [--build B] --committed F         the committed table equals the
+                                                            regenerated one (volatile values aside)
+A measurement that does not exist yet (a cell not built, an extraction not written) is a row
+not met, never a skipped one. Measurements are read from the build, never typed here.
+"""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+
+TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(TOP, "sim"))
+import levels as L  # noqa: E402
+
+
+def die(msg, code=2):
+    sys.stderr.write(f"figures: {msg}\n")
+    sys.exit(code)
+
+
+def load_targets(path):
+    try:
+        t = json.load(open(path))["targets"]
+    except (OSError, ValueError, KeyError) as e:
+        die(f"cannot read the targets {path}: {e}")
+    ids = [r["id"] for r in t]
+    if len(set(ids)) != len(ids):
+        die(f"{path}: duplicate target ids")
+    return t
+
+
+def limit_of(row):
+    """The target: a number, a [lo, hi] window, or a constant of sim/levels.py ('NAME.key')."""
+    if "target" in row:
+        return row["target"]
+    name, _, key = row["limit"].partition(".")
+    if not hasattr(L, name):
+        die(f"target {row['id']}: sim/levels.py has no {name}")
+    v = getattr(L, name)
+    return v[key] if key else v
+
+
+def bench_figures(build, m):
+    p = os.path.join(build, m["dir"], f"{m['cell']}_{m['corner']}", "result.json")
+    if not os.path.exists(p):
+        return None, f"not measured (no {os.path.relpath(p, build)})"
+    r = json.load(open(p))
+    if not r.get("pass"):
+        return None, f"bench FAILED ({os.path.relpath(p, build)})"
+    return r.get("figures", {}), None
+
+
+GEN = re.compile(r"(\d+) sites x (\d+) tracks \(([\d.]+) x ([\d.]+) um\), (\d+) devices, solved in ([\d.]+) s")
+
+
+def gen_line(build, cell):
+    p = os.path.join(build, "cells", cell, "gen.txt")
+    m = GEN.search(open(p).read()) if os.path.exists(p) else None
+    return m
+
+
+def make_list(target):
+    return subprocess.run(["make", "-s", "--no-print-directory", "-C", TOP, target],
+                          capture_output=True, text=True).stdout.split()
+
+
+def measure(build, row):
+    """(value, note): value None when there is no measurement; note says why or how."""
+    m = row["measure"]
+    kind = m["kind"]
+    if kind == "bench":
+        f, why = bench_figures(build, m)
+        if f is None:
+            return None, why
+        if m["key"] not in f:
+            return None, f"the bench reports no {m['key']}"
+        return f[m["key"]], ""
+    if kind == "energy":
+        f, why = bench_figures(build, m)
+        if f is None:
+            return None, why
+        if not f.get("fmax_GHz") or "i_vee_mA" not in f:
+            return None, "the bench reports no top rate or current"
+        # mW / (Gb/s) = pJ/bit; the supply current includes the output drivers' tails
+        return round(f["i_vee_mA"] * abs(L.VEE) / f["fmax_GHz"], 3), \
+            f"{f['i_vee_mA']} mA x {abs(L.VEE)} V / {f['fmax_GHz']} Gb/s"
+    if kind == "area":
+        g = gen_line(build, m["cell"])
+        if g is None:
+            return None, f"not measured ({m['cell']} not built)"
+        return round(float(g.group(3)) * float(g.group(4)), 1), f"{g.group(1)} sites"
+    if kind == "solve":
+        composed = set(make_list("list-composed"))
+        times = []
+        for c in make_list("list-cells"):
+            if c in composed:
+                continue
+            g = gen_line(build, c)
+            if g is None:
+                return None, f"not measured ({c} not built)"
+            times.append((float(g.group(6)), c))
+        if not times:
+            return None, "no slice built"
+        t, c = max(times)
+        return t, c
+    if kind == "ci":
+        # the last full, passing .ci/run on the stated cores (it copies its record there)
+        for p in (os.path.join(TOP, "reports", "ci_time.json"),):
+            if os.path.exists(p):
+                r = json.load(open(p))
+                if r.get("cores", 0) > m["cores"]:
+                    return None, f"{r['seconds']:.0f} s measured on {r['cores']} cores, not {m['cores']}"
+                return round(r["seconds"]), f"{r['cores']} cores, {os.path.relpath(p, TOP)}"
+        return None, "not measured (no reports/ci_time.json: a passing .ci/run writes it)"
+    die(f"target {row['id']}: unknown measurement kind {kind}")
+
+
+def judge(row, value):
+    lim = limit_of(row)
+    if value is None:
+        return False
+    op = row["op"]
+    if op == ">=":
+        return value >= lim
+    if op == "<=":
+        return value <= lim
+    if op == "within":
+        return lim[0] <= value <= lim[1]
+    die(f"target {row['id']}: unknown op {op}")
+
+
+def fmt_target(row):
+    lim = limit_of(row)
+    if row["op"] == "within":
+        return f"{lim[0]}..{lim[1]} {row['unit']}"
+    return f"{row['op']} {lim} {row['unit']}"
+
+
+def rows(build, targets):
+    out = []
+    for t in targets:
+        v, note = measure(build, t)
+        out.append({"id": t["id"], "what": t["what"], "target": fmt_target(t),
+                    "measured": "-" if v is None else f"{v} {t['unit']}", "note": note,
+                    "met": judge(t, v), "source": t["source"], "volatile": bool(t.get("volatile"))})
+    return out
+
+
+def markdown(rs):
+    lines = ["# Figures the library states, and where they stand",
+             "",
+             "Generated by `make figures` (flow/figures.py) from tech/targets.json and the build's "
+             "measurements. A row with no measurement is not met. CI prints the rows not met at the end "
+             "of every run; `make release` refuses while any row is not met.",
+             "",
+             "| id | figure | target | measured | met | how measured | source |",
+             "|---|---|---|---|---|---|---|"]
+    for r in rs:
+        lines.append(f"| {r['id']} | {r['what']} | {r['target']} | {r['measured']} | "
+                     f"{'yes' if r['met'] else '**no**'} | {r['note'] or '-'} | {r['source']} |")
+    unmet = sum(not r["met"] for r in rs)
+    lines += ["", f"{len(rs)} figures, {len(rs) - unmet} met, {unmet} not met.", ""]
+    return "\n".join(lines)
+
+
+def parse_md(text):
+    out = {}
+    for line in text.splitlines():
+        t = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(t) == 7 and t[0] not in ("id", "---"):
+            out[t[0]] = t
+    return out
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cmd", choices=("table", "unmet", "release", "compare"))
+    ap.add_argument("--build", default=os.path.join(TOP, "build"))
+    ap.add_argument("--targets", default=os.path.join(TOP, "tech", "targets.json"))
+    ap.add_argument("--md")
+    ap.add_argument("--json")
+    ap.add_argument("--committed")
+    a = ap.parse_args()
+    rs = rows(a.build, load_targets(a.targets))
+    unmet = [r for r in rs if not r["met"]]
+    if a.cmd == "table":
+        md = a.md or os.path.join(a.build, "figures", "figures.md")
+        js = a.json or os.path.join(a.build, "figures", "figures.json")
+        os.makedirs(os.path.dirname(md), exist_ok=True)
+        for path, text in ((md, markdown(rs)), (js, json.dumps(rs, indent=1) + "\n")):
+            open(path + ".tmp", "w").write(text)
+            os.replace(path + ".tmp", path)
+        print(f"figures: {len(rs)} targets, {len(unmet)} not met -> {md}")
+    elif a.cmd == "unmet":
+        print(f"Figures not yet met ({len(unmet)} of {len(rs)}, tech/targets.json):")
+        for r in unmet:
+            print(f"  NOT MET {r['id']}: {r['what']}: target {r['target']}, measured {r['measured']}"
+                  + (f" ({r['note']})" if r["note"] else ""))
+    elif a.cmd == "release":
+        if unmet:
+            die("no release while figures are not met: " + ", ".join(r["id"] for r in unmet), 1)
+        print(f"figures: all {len(rs)} targets met")
+    else:
+        if not a.committed or not os.path.exists(a.committed):
+            die(f"no committed table {a.committed}")
+        old, new = parse_md(open(a.committed).read()), parse_md(markdown(rs))
+        diff = []
+        for k in sorted(set(old) | set(new)):
+            if k not in old or k not in new:
+                diff.append(f"{k}: only in the {'regenerated' if k in new else 'committed'} table")
+                continue
+            vol = next(r["volatile"] for r in rs if r["id"] == k)
+            cols = [i for i in range(7) if not (vol and i in (3, 5))]
+            if [old[k][i] for i in cols] != [new[k][i] for i in cols]:
+                diff.append(f"{k}: committed {' | '.join(old[k])} / regenerated {' | '.join(new[k])}")
+        if diff:
+            die("the committed table differs from the regenerated one (make figures, then copy "
+                "build/figures/figures.md to reports/): " + "; ".join(diff), 1)
+        print(f"figures: the committed table equals the regenerated one ({len(new)} rows)")
+
+
+if __name__ == "__main__":
+    main()

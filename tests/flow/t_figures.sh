@@ -1,0 +1,49 @@
+#!/usr/bin/env bash
+# The list of figures not yet met (flow/figures.py, tech/targets.json, reports/figures.md):
+# the committed table equals the regenerated one; a missing measurement is a row not met,
+# never a skipped one; `release` refuses naming the rows not met and passes when all are met;
+# a changed committed table and a target made unreachable are caught.
+source "$(dirname "$0")/../lib.sh"
+F="python3 $TOP/flow/figures.py"
+$F compare --committed "$TOP/reports/figures.md" || die "reports/figures.md differs from the regenerated table"
+ok "committed table equals the regenerated one"
+total=$(python3 -c "import json;print(len(json.load(open('$TOP/tech/targets.json'))['targets']))")
+# no measurements at all: every row is printed as not met
+mkdir -p "$WORK/empty"
+n=$($F unmet --build "$WORK/empty" | grep -c "^  NOT MET ")
+[ "$n" -eq "$total" ] || die "with no build, $n of $total rows printed as not met"
+ok "no measurement: all $total rows not met"
+# release refuses, naming every row not met
+set +e; msg=$($F release 2>&1); rc=$?; set -e
+unmet=$($F unmet | grep -c "^  NOT MET " || true)
+if [ "$unmet" -gt 0 ]; then
+  [ "$rc" -eq 1 ] || die "release did not refuse with $unmet rows not met (exit $rc)"
+  for id in $($F unmet | sed -n 's/^  NOT MET \([^:]*\):.*/\1/p'); do
+    grep -q "$id" <<< "$msg" || die "release did not name $id"
+  done
+  ok "release refuses, naming the $unmet rows not met"
+fi
+# release passes on targets that are all met (the met rows of the real list)
+python3 - "$TOP/tech/targets.json" "$BUILD/figures/figures.json" "$WORK/met.json" <<'PY'
+import json, sys
+t = json.load(open(sys.argv[1])); met = {r["id"] for r in json.load(open(sys.argv[2])) if r["met"]}
+assert met, "no met row to test with"
+t["targets"] = [r for r in t["targets"] if r["id"] in met]
+json.dump(t, open(sys.argv[3], "w"))
+PY
+$F release --targets "$WORK/met.json" || die "release refused a list whose rows are all met"
+ok "release passes when every row is met"
+# a met row made unreachable is not met, and the committed table then differs
+python3 - "$TOP/tech/targets.json" "$BUILD/figures/figures.json" "$WORK/hard.json" <<'PY'
+import json, sys
+t = json.load(open(sys.argv[1])); met = [r["id"] for r in json.load(open(sys.argv[2])) if r["met"]]
+row = next(r for r in t["targets"] if r["id"] == met[0])
+row.pop("limit", None); row["op"] = ">="; row["target"] = 1e9
+json.dump(t, open(sys.argv[3], "w"))
+print(met[0])
+PY
+id=$(python3 -c "import json;print([r['id'] for r in json.load(open('$BUILD/figures/figures.json')) if r['met']][0])")
+$F unmet --targets "$WORK/hard.json" | grep -q "NOT MET $id:" || die "an unreachable target on $id is reported met"
+set +e; $F compare --targets "$WORK/hard.json" --committed "$TOP/reports/figures.md" > /dev/null 2>&1; rc=$?; set -e
+[ "$rc" -eq 1 ] || die "a table with $id flipped compares equal (exit $rc)"
+ok "an unreachable target is not met and the committed table no longer compares equal"
