@@ -26,9 +26,16 @@ $(LIB_DIR)/urchin_slices.lef: $(BUILD)/block/site.lef $(foreach c,$(LAYOUT_CELLS
 	@mkdir -p $(@D)
 	python3 $(TOP)/flow/lef_merge.py $< $@ $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).lef)
 
+# The netlist views: every cell's Verilog model (power pins behind USE_POWER_PINS), CDL and SPICE.
+LIB_NETLIST_VIEWS := $(LIB_DIR)/urchin_slices.v $(LIB_DIR)/urchin_slices.cdl $(LIB_DIR)/urchin_slices.spice
+$(LIB_DIR)/urchin_slices.v: $(SIM_NETLISTS) $(wildcard $(TOP)/cells/*/*.v) $(TOP)/flow/lib_views.py
+	@mkdir -p $(@D)
+	python3 $(TOP)/flow/lib_views.py --cells "$(SIM_CELLS)" --netlists $(NETLIST_DIR) --out $(@D)
+$(LIB_DIR)/urchin_slices.cdl $(LIB_DIR)/urchin_slices.spice: $(LIB_DIR)/urchin_slices.v ;
+
 .PHONY: liberty views
-liberty: $(foreach k,$(LIB_CORNERS),$(LIB_DIR)/urchin_slices_$(k).lib) $(LIB_DIR)/urchin_slices.lef
+liberty: $(foreach k,$(LIB_CORNERS),$(LIB_DIR)/urchin_slices_$(k).lib) $(LIB_DIR)/urchin_slices.lef $(LIB_NETLIST_VIEWS)
 views: liberty figures
 	mkdir -p $(TOP)/lib
 	cp $(BUILD)/figures/figures.md $(TOP)/reports/figures.md
-	cp $(foreach k,$(LIB_CORNERS),$(LIB_DIR)/urchin_slices_$(k).lib) $(LIB_DIR)/urchin_slices.lef $(TOP)/lib/
+	cp $(foreach k,$(LIB_CORNERS),$(LIB_DIR)/urchin_slices_$(k).lib) $(LIB_DIR)/urchin_slices.lef $(LIB_NETLIST_VIEWS) $(TOP)/lib/

@@ -155,7 +155,7 @@ w/l), the coupling capacitance between nets and each net's capacitance to the su
 **extracted** netlist at typ and wcs (`sim/liberty.py`, recipes per cell in its `CELLS`
 table; make fragment `sim/liberty.mk`) and writes `build/lib/urchin_slices_<corner>.lib`.
 It also writes `build/lib/urchin_slices.lef`: our SITE (`urchin_slice`, 0.48 x 16.8 um)
-and every laid-out cell's macro. The committed copies in `lib/` must be byte-equal to these
+and every laid-out cell's macro. It also writes the netlist views `build/lib/urchin_slices.v` (every cell's Verilog model, its power pins GND/VEE/VBIAS behind `ifdef USE_POWER_PINS`, connected through in composed cells), `urchin_slices.cdl` (the LVS netlists) and `urchin_slices.spice` (the simulation netlists), each subcircuit once (`flow/lib_views.py`). The committed copies in `lib/` must be byte-equal to these
 (`make views` refreshes them; `tests/views/t_liberty.sh` fails otherwise). How a differential cell becomes Liberty:
 
 - a pair (D/DN, CK/CKN, A/AN in; Q/QN, Y/YN out) is driven and measured as one signal, the
