@@ -32,6 +32,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 
 TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BUILD = os.path.join(TOP, "build")
@@ -44,11 +45,13 @@ CLASSES = [("a1", "spacing, shape moved"), ("a2", "spacing, rule lowered"), ("b"
            ("f", "Liberty delay halved"), ("g", "rails shorted")]
 # Solver spacing constants and the kit DRC rules that police them, in the order tried.
 # Constants the model takes the larger of (pSD_b and EXTB_b set the edge keep) go together.
-CONSTANTS = [(("Mn_b",), r"M[2-5]\.b"), (("M1_b",), r"M1\.b"), (("Act_b",), r"Act\.b"), (("V1_b",), r"V1\.b"),
-             (("Vn_b",), r"V[2-4]\.b"), (("pSD_b", "EXTB_b"), r"(pSD|EXTB)\.b"), (("Sal_b",), r"Sal\.b"),
-             (("TV1_b",), r"TV1\.b"), (("TM1_b",), r"TM1\.b"), (("Mim_b",), r"MIM\.b"),
-             (("M1_e",), r"M1\.e"), (("Mn_e",), r"M[2-5]\.e"),
-             (("Act_b", "pSD_b", "EXTB_b"), r"(Act|pSD|EXTB)\.b")]
+# An edge keep only shows between neighbours: those are checked on the cell abutted on four
+# sides; the others on the cell alone first, abutted when the cell alone is clean.
+CONSTANTS = [(("Mn_b",), r"M[2-5]\.b", False), (("pSD_b", "EXTB_b"), r"(pSD|EXTB)\.b", True),
+             (("M1_b",), r"M1\.b", False), (("Act_b",), r"Act\.b", False), (("V1_b",), r"V1\.b", False),
+             (("Vn_b",), r"V[2-4]\.b", False), (("Sal_b",), r"Sal\.b", False), (("TV1_b",), r"TV1\.b", False),
+             (("TM1_b",), r"TM1\.b", False), (("Mim_b",), r"MIM\.b", False), (("M1_e",), r"M1\.e", False),
+             (("Mn_e",), r"M[2-5]\.e", False), (("Act_b", "pSD_b", "EXTB_b"), r"(Act|pSD|EXTB)\.b", True)]
 # Label pairs whose exchange changes the function, in the order tried.
 SWAPS = [("D", "CK"), ("A", "Y"), ("CK", "Q"), ("Q", "QN")]
 RAILS = ("GND", "VEE", "VBIAS")
@@ -118,7 +121,7 @@ class Suite:
         if devices(cell) == 0:
             return na("no solved shapes: a filler's width comes from its name, its shapes are the template's rails")
         tried = []
-        for names, rule in CONSTANTS:
+        for names, rule, edge in CONSTANTS:
             if any(n not in self.rules["drc_rules"] for n in names):
                 continue
             const = "+".join(names)
@@ -149,15 +152,22 @@ class Suite:
             rc, text = self.run(["klayout", "-zz", "-r", os.path.join(d, f"{cell}.place.py")], d, "place.log")
             if rc != 0:
                 return error(f"placing the PCells failed with {const} lowered")
-            # Spacings kept for abutment only show between neighbours: the DRC runs on the
-            # lowered cell abutted on four sides.
-            gds, made = self.damage(cell, os.path.join(d, f"{cell}.gds"), "abut", d, "abut")
-            if gds is None:
-                return error(f"could not abut the lowered cell: {made}")
-            r = self.drc(f"{cell}_abut", gds, d, "a2")
-            if r is None:
-                return error("DRC did not run")
-            hit = [k for k in r["by_rule"] if re.fullmatch(rule, k)]
+            hit = []
+            if not edge:
+                r = self.drc(cell, os.path.join(d, f"{cell}.gds"), d, "a2")
+                if r is None:
+                    return error("DRC did not run")
+                hit = [k for k in r["by_rule"] if re.fullmatch(rule, k)]
+            if not hit:
+                # A spacing kept for abutment only shows between neighbours: the lowered cell
+                # abutted on four sides.
+                gds, made = self.damage(cell, os.path.join(d, f"{cell}.gds"), "abut", d, "abut")
+                if gds is None:
+                    return error(f"could not abut the lowered cell: {made}")
+                r = self.drc(f"{cell}_abut", gds, d, "a2_abut")
+                if r is None:
+                    return error("DRC did not run")
+                hit = [k + " (abutted)" for k in r["by_rule"] if re.fullmatch(rule, k)]
             what = lowered + (f" (tried first: {', '.join(tried)})" if tried else "")
             if hit:
                 return caught(f"DRC: {', '.join(hit)} ({const} halved)", what)
@@ -326,6 +336,13 @@ def na_or_error(text):
     return error(f"could not make the damage: {why}")
 
 
+def timed(fn, cell, work):
+    t0 = time.monotonic()
+    r = fn(cell, work)
+    r["seconds"] = round(time.monotonic() - t0, 1)
+    return r
+
+
 def table(cells, results):
     head = "| cell | " + " | ".join(f"{k} {name}" for k, name in CLASSES) + " |"
     lines = [head, "|" + "---|" * (len(CLASSES) + 1)]
@@ -361,7 +378,7 @@ def main():
         for c in cells:
             futs[pool.submit(s.originals, c, os.path.join(a.out, c, "original"))] = (c, None)
             for k, _ in CLASSES:
-                futs[pool.submit(getattr(s, k), c, os.path.join(a.out, c, k))] = (c, k)
+                futs[pool.submit(timed, getattr(s, k), c, os.path.join(a.out, c, k))] = (c, k)
         for f in cf.as_completed(futs):
             c, k = futs[f]
             try:
@@ -386,6 +403,8 @@ def main():
         print(f"damage_suite: {c} original: {p}")
     counts = {st: sum(1 for c in cells for r in results[c].values() if r["status"] == st)
               for st in ("caught", "n/a", "NOT CAUGHT", "ERROR")}
+    secs = {k: sum(results[c][k].get("seconds", 0) for c in cells) for k, _ in CLASSES}
+    print("damage_suite: seconds per class (sum over cells): " + ", ".join(f"{k} {v:.0f}" for k, v in secs.items()))
     print("damage_suite: %d cells x %d classes: %s" % (len(cells), len(CLASSES),
                                                        ", ".join(f"{v} {k}" for k, v in counts.items())))
     sys.exit(1 if bad or bad_orig else 0)
