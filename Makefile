@@ -34,7 +34,7 @@ LAYOUT_CELLS := $(SLICE_CELLS) $(COMPOSED_CELLS)
 .SECONDARY:
 .PHONY: all library list-cells list-composed figures release cells drc lvs png array status test check-kit reference readme clean
 all: library
-library: status liberty
+library: status liberty datasheets
 
 include sim/sim.mk
 include flow/pex.mk

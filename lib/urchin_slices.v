@@ -208,7 +208,8 @@ endmodule
 `endcelldefine
 
 `celldefine
-// ecl_biasref: supply/bias companion cell, no logic function; its only pins are power or
+// ecl_biasref: tail-bias reference: a diode-connected copy of a latch tail (npn13G2 and RT) fed from GND through RREF; its VBIAS sets the current of every tail on the line.
+// A supply/bias companion cell, no logic function; its only pins are power or
 // bias pins, which the models omit, so the module has no ports.
 module ecl_biasref (
 `ifdef USE_POWER_PINS
@@ -219,7 +220,8 @@ endmodule
 `endcelldefine
 
 `celldefine
-// ecl_tap: supply/bias companion cell, no logic function; its only pins are power or
+// ecl_tap: substrate tap: one ptap1 tying the substrate to VEE (a row needs one within 60 sites of every npn13G2).
+// A supply/bias companion cell, no logic function; its only pins are power or
 // bias pins, which the models omit, so the module has no ports.
 module ecl_tap (
 `ifdef USE_POWER_PINS
@@ -230,7 +232,8 @@ endmodule
 `endcelldefine
 
 `celldefine
-// ecl_decap: supply/bias companion cell, no logic function; its only pins are power or
+// ecl_decap: decoupling capacitor: one cap_cmim between GND and VEE (about 227 fF).
+// A supply/bias companion cell, no logic function; its only pins are power or
 // bias pins, which the models omit, so the module has no ports.
 module ecl_decap (
 `ifdef USE_POWER_PINS
@@ -241,7 +244,8 @@ endmodule
 `endcelldefine
 
 `celldefine
-// ecl_fill: supply/bias companion cell, no logic function; its only pins are power or
+// ecl_fill: filler, 1 site: the GND, VEE and VBIAS rails across, no devices.
+// A supply/bias companion cell, no logic function; its only pins are power or
 // bias pins, which the models omit, so the module has no ports.
 module ecl_fill (
 `ifdef USE_POWER_PINS
@@ -252,7 +256,8 @@ endmodule
 `endcelldefine
 
 `celldefine
-// ecl_tiebias: supply/bias companion cell, no logic function; its only pins are power or
+// ecl_tiebias: bias tie-off: an rppd from VBIAS to VEE, for a row whose bias line has no reference (it holds the tails off).
+// A supply/bias companion cell, no logic function; its only pins are power or
 // bias pins, which the models omit, so the module has no ports.
 module ecl_tiebias (
 `ifdef USE_POWER_PINS
@@ -287,7 +292,8 @@ endmodule
 `endcelldefine
 
 `celldefine
-// ecl_fill2 (2 sites): supply/bias companion cell, no logic function; its only pins are power or
+// ecl_fill2: filler, 2 sites: the GND, VEE and VBIAS rails across, no devices.
+// A supply/bias companion cell, no logic function; its only pins are power or
 // bias pins, which the models omit, so the module has no ports.
 module ecl_fill2 (
 `ifdef USE_POWER_PINS
@@ -298,7 +304,8 @@ endmodule
 `endcelldefine
 
 `celldefine
-// ecl_fill4 (4 sites): supply/bias companion cell, no logic function; its only pins are power or
+// ecl_fill4: filler, 4 sites: the GND, VEE and VBIAS rails across, no devices.
+// A supply/bias companion cell, no logic function; its only pins are power or
 // bias pins, which the models omit, so the module has no ports.
 module ecl_fill4 (
 `ifdef USE_POWER_PINS
@@ -309,7 +316,8 @@ endmodule
 `endcelldefine
 
 `celldefine
-// ecl_fill8 (8 sites): supply/bias companion cell, no logic function; its only pins are power or
+// ecl_fill8: filler, 8 sites: the GND, VEE and VBIAS rails across, no devices.
+// A supply/bias companion cell, no logic function; its only pins are power or
 // bias pins, which the models omit, so the module has no ports.
 module ecl_fill8 (
 `ifdef USE_POWER_PINS

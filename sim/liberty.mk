@@ -33,9 +33,20 @@ $(LIB_DIR)/urchin_slices.v: $(SIM_NETLISTS) $(wildcard $(TOP)/cells/*/*.v) $(TOP
 	python3 $(TOP)/flow/lib_views.py --cells "$(SIM_CELLS)" --netlists $(NETLIST_DIR) --out $(@D)
 $(LIB_DIR)/urchin_slices.cdl $(LIB_DIR)/urchin_slices.spice: $(LIB_DIR)/urchin_slices.v ;
 
-.PHONY: liberty views
+# Datasheets: one page per cell from the build's measurements, with the cell's picture.
+DOC_DIR := $(BUILD)/docs/cells
+datasheets: liberty sim-pex $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/png.stamp)
+	python3 $(TOP)/flow/datasheet.py --cells "$(LAYOUT_CELLS)" --out $(DOC_DIR)
+	@mkdir -p $(DOC_DIR)/img
+	for c in $(LAYOUT_CELLS); do \
+	  mkdir -p $(BUILD)/cells/$$c/.tmp; TMPDIR=$(BUILD)/cells/$$c/.tmp klayout -zz -rd gds=$(BUILD)/cells/$$c/$$c.gds \
+	    -rd png=$(DOC_DIR)/img/$$c.png -rd width=900 -r $(TOP)/flow/klayout/png.py || exit 1; done
+
+.PHONY: liberty views datasheets
 liberty: $(foreach k,$(LIB_CORNERS),$(LIB_DIR)/urchin_slices_$(k).lib) $(LIB_DIR)/urchin_slices.lef $(LIB_NETLIST_VIEWS)
-views: liberty figures
-	mkdir -p $(TOP)/lib
+views: liberty figures datasheets
+	mkdir -p $(TOP)/lib $(TOP)/docs/cells/img
+	cp $(DOC_DIR)/*.md $(TOP)/docs/cells/
+	cp $(DOC_DIR)/img/*.png $(TOP)/docs/cells/img/
 	cp $(BUILD)/figures/figures.md $(TOP)/reports/figures.md
 	cp $(foreach k,$(LIB_CORNERS),$(LIB_DIR)/urchin_slices_$(k).lib) $(LIB_DIR)/urchin_slices.lef $(LIB_NETLIST_VIEWS) $(TOP)/lib/

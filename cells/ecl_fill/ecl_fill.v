@@ -1,4 +1,5 @@
-// ecl_fill: supply/bias companion cell, no logic function; its only pins are power or
+// ecl_fill: filler, 1 site: the GND, VEE and VBIAS rails across, no devices.
+// A supply/bias companion cell, no logic function; its only pins are power or
 // bias pins, which the models omit, so the module has no ports.
 module ecl_fill ();
 endmodule

@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+"""One datasheet per cell, from what the build measured: docs/cells/<cell>.md and an index.
+
+usage: datasheet.py --cells "A B ..." [--build B] --out DIR
+Reads, per cell: its Verilog model's heading (the function), its CDL pins, the generator's
+size line, every bench result of the extracted netlists (build/sim-pex, and any other
+build/sim-*/ extraction the build wrote), the Liberty characterisation (build/lib/json) and
+the kit's CMOS cell of the same function (flow/status.py). Writes nothing it did not read:
+a figure the build has not measured is a dash.
+"""
+import argparse
+import glob
+import json
+import os
+import re
+import sys
+
+TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(TOP, "flow"))
+sys.path.insert(0, os.path.join(TOP, "sim"))
+import levels as L  # noqa: E402
+import status  # noqa: E402
+
+RAILS = {"GND": "0 V, the positive rail", "VEE": f"{L.VEE} V, the negative supply",
+         "VBIAS": f"{L.VBIAS} V, the tails' bias line (ecl_biasref)"}
+# build/sim-pex and the other extracted-bench folders, and how each is named in the table
+EXTRACTIONS = (("sim-pex", "C only"), ("sim-rc", "RC"))
+
+
+def die(msg):
+    sys.stderr.write(f"datasheet: {msg}\n")
+    sys.exit(2)
+
+
+def function_of(cell):
+    lines = []
+    for line in open(os.path.join(TOP, "cells", cell, f"{cell}.v")):
+        if not line.startswith("//"):
+            break
+        lines.append(line[2:].strip())
+    text = " ".join(lines)
+    text = re.sub(r"^%s:\s*" % re.escape(cell), "", text)
+    first = re.split(r"(?<!Fig)(?<=\.)\s(?=[A-Z(])", text, maxsplit=1)[0]
+    return first or "-"
+
+
+def pins_of(build, cell):
+    for line in open(os.path.join(build, "netlist", f"{cell}.cdl")):
+        t = line.split()
+        if t and t[0].lower() == ".subckt" and t[1] == cell:
+            return [p for p in t[2:] if "=" not in p]
+    die(f"no .subckt {cell} in build/netlist/{cell}.cdl")
+
+
+def pin_rows(pins):
+    rows, done = [], set()
+    for p in pins:
+        if p in done:
+            continue
+        if p in RAILS:
+            rows.append((p, "supply", RAILS[p]))
+        elif p + "N" in pins:
+            rows.append((f"{p} / {p}N", "differential pair", f"true / complement, {L.SWING_IN * 2000:.0f} mVp-p "
+                         "differential at the CML level" if p not in ("CK", "CKD") else "true / complement clock"))
+            done.add(p + "N")
+        else:
+            rows.append((p, "signal", "-"))
+        done.add(p)
+    return rows
+
+
+def results(build, cell):
+    """[(extraction label, corner, figures, pass)] of every extracted bench of the cell."""
+    out = []
+    for folder, label in EXTRACTIONS:
+        for p in sorted(glob.glob(os.path.join(build, folder, f"{cell}_*", "result.json"))):
+            corner = os.path.basename(os.path.dirname(p))[len(cell) + 1:]
+            if "_" in corner and corner.split("_")[0] not in ("typ", "wcs", "bcs", "fast", "slow"):
+                continue  # another cell whose name starts with this one's
+            r = json.load(open(p))
+            if r.get("cell") != cell:
+                continue
+            out.append((label, corner, r.get("figures", {}), r.get("pass", False)))
+    return out
+
+
+def fmt(v, unit=""):
+    return "-" if v is None else f"{v}{unit}"
+
+
+def datasheet(build, cell):
+    gen = status.GEN.search(open(os.path.join(build, "cells", cell, "gen.txt")).read()) \
+        if os.path.exists(os.path.join(build, "cells", cell, "gen.txt")) else None
+    lines = [f"# {cell}", "", function_of(cell), "", f"![{cell}](img/{cell}.png)", ""]
+    if gen:
+        area = float(gen.group(3)) * float(gen.group(4))
+        lines += [f"Size: {gen.group(1)} sites x {gen.group(2)} tracks ({gen.group(3)} x {gen.group(4)} um, "
+                  f"{area:.1f} um2), {gen.group(5)} devices."]
+    else:
+        lines += ["Size: not laid out."]
+    kit = status.kit_areas()
+    cm = status.KIT_CMOS.get(cell)
+    if cm and cm in kit:
+        lines += ["", f"The kit's CMOS cell of the same function: {cm} ({kit[cm]:.1f} um2)."]
+    lines += ["", "## Pins", "", "| pin | kind | level |", "|---|---|---|"]
+    lines += [f"| {a} | {b} | {c} |" for a, b, c in pin_rows(pins_of(build, cell))]
+    rs = results(build, cell)
+    lines += ["", "## Measured (ngspice on the extracted netlist)", ""]
+    if rs:
+        lines += ["| extraction | corner | I(VEE) mA | static power mW | swing mVp-p | delay ps | max GHz or Gb/s | "
+                  "worst VCE V | bench |", "|---|---|---|---|---|---|---|---|---|"]
+        for label, corner, f, ok in rs:
+            i = f.get("i_vee_mA")
+            pw = round(i * abs(L.VEE), 2) if i is not None else None
+            lines.append(f"| {label} | {corner} | {fmt(i)} | {fmt(pw)} | {fmt(f.get('swing_diff_mVpp'))} | "
+                         f"{fmt(f.get('t_in_to_q_ps'))} | {fmt(f.get('fmax_GHz'))} | {fmt(f.get('vce_max'))} | "
+                         f"{'pass' if ok else 'FAIL'} |")
+    else:
+        lines += ["No extracted bench."]
+    lib = os.path.join(build, "lib", "json", f"{cell}_typ.json")
+    if os.path.exists(lib):
+        j = json.load(open(lib))
+        caps = ", ".join(f"{k} {v} fF" for k, v in sorted(j.get("pin_cap_fF", {}).items()))
+        lines += ["", "## Liberty (typ)", "", f"Input capacitance: {caps or '-'}."]
+        cons = j.get("constraints") or {}
+        if cons:
+            lines += ["Setup " + ", ".join(f"{e} {v} ps" for e, v in sorted(cons['setup'].items())) +
+                      "; hold " + ", ".join(f"{e} {v} ps" for e, v in sorted(cons['hold'].items())) + "."]
+    lines += ["", f"Sources: `cells/{cell}/` (schematic, model, bench); views in `lib/`.", ""]
+    return "\n".join(lines)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--cells", required=True)
+    ap.add_argument("--build", default=os.path.join(TOP, "build"))
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args()
+    cells = a.cells.split()
+    for c in cells:
+        for need in (os.path.join(TOP, "cells", c, f"{c}.v"), os.path.join(a.build, "netlist", f"{c}.cdl"),
+                     os.path.join(a.build, "cells", c, "gen.txt")):
+            if not os.path.exists(need):
+                die(f"{c}: no {os.path.relpath(need, TOP)} (run make first)")
+    pages = {c: datasheet(a.build, c) for c in cells}
+    os.makedirs(a.out, exist_ok=True)
+    index = ["# Cell datasheets", "", "Generated by `make datasheets` (flow/datasheet.py) from the build's measurements.",
+             "", "| cell | function |", "|---|---|"]
+    for c in cells:
+        text = pages[c]
+        open(os.path.join(a.out, f"{c}.md.tmp"), "w").write(text)
+        os.replace(os.path.join(a.out, f"{c}.md.tmp"), os.path.join(a.out, f"{c}.md"))
+        index.append(f"| [{c}]({c}.md) | {function_of(c)} |")
+    open(os.path.join(a.out, "README.md"), "w").write("\n".join(index) + "\n")
+    print(f"datasheet: {len(cells)} cells -> {a.out}")
+
+
+if __name__ == "__main__":
+    main()

@@ -265,6 +265,7 @@ Everything about a cell is found by its name:
 | schematic source | the `.sch` files are written by `sim/schgen.py` / `sim/schgen_more.py`; edit there and rerun |
 | layout recipe | the generator reads devices, nets and parameters from the schematic's CDL netlist; rows and routing are solved (see below) |
 | laid-out views and results | `build/cells/<cell>/` |
+| datasheet (function, pins, picture, size, measured current, swing, delay and rate per extraction and corner, Liberty figures, the kit's CMOS cell beside it) | `docs/cells/<cell>.md`, indexed in `docs/cells/README.md`, written by `make datasheets` (`flow/datasheet.py`), refreshed by `make views` |
 
 The generator (`gen/`, C++17, CMake): `rules.cpp` reads the kit's DRC rule values by rule
 name (`M1_b`, `V1_c1`, `npnG2_d1` ...; `flow/rules.py` collects them from the kit's deck,

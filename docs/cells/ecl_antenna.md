@@ -1,0 +1,26 @@
+# ecl_antenna
+
+antenna diode on net A (to the substrate at VEE); no logic function.
+
+![ecl_antenna](img/ecl_antenna.png)
+
+Size: 6 sites x 40 tracks (2.88 x 16.8 um, 48.4 um2), 2 devices.
+
+The kit's CMOS cell of the same function: sg13g2_antennanp (5.4 um2).
+
+## Pins
+
+| pin | kind | level |
+|---|---|---|
+| A | signal | - |
+| GND | supply | 0 V, the positive rail |
+| VEE | supply | -2.7 V, the negative supply |
+
+## Measured (ngspice on the extracted netlist)
+
+| extraction | corner | I(VEE) mA | static power mW | swing mVp-p | delay ps | max GHz or Gb/s | worst VCE V | bench |
+|---|---|---|---|---|---|---|---|---|
+| C only | typ | - | - | - | - | - | - | pass |
+| C only | wcs | - | - | - | - | - | - | pass |
+
+Sources: `cells/ecl_antenna/` (schematic, model, bench); views in `lib/`.

@@ -1,0 +1,25 @@
+# ecl_decap
+
+decoupling capacitor: one cap_cmim between GND and VEE (about 227 fF).
+
+![ecl_decap](img/ecl_decap.png)
+
+Size: 29 sites x 40 tracks (13.92 x 16.8 um, 233.9 um2), 1 devices.
+
+The kit's CMOS cell of the same function: sg13g2_decap_4 (7.3 um2).
+
+## Pins
+
+| pin | kind | level |
+|---|---|---|
+| GND | supply | 0 V, the positive rail |
+| VEE | supply | -2.7 V, the negative supply |
+
+## Measured (ngspice on the extracted netlist)
+
+| extraction | corner | I(VEE) mA | static power mW | swing mVp-p | delay ps | max GHz or Gb/s | worst VCE V | bench |
+|---|---|---|---|---|---|---|---|---|
+| C only | typ | - | - | - | - | - | - | pass |
+| C only | wcs | - | - | - | - | - | - | pass |
+
+Sources: `cells/ecl_decap/` (schematic, model, bench); views in `lib/`.

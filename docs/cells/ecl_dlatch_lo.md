@@ -1,0 +1,34 @@
+# ecl_dlatch_lo
+
+active-low D-latch, transparent while CK is low.
+
+![ecl_dlatch_lo](img/ecl_dlatch_lo.png)
+
+Size: 93 sites x 40 tracks (44.64 x 16.8 um, 750.0 um2), 11 devices.
+
+The kit's CMOS cell of the same function: sg13g2_dlhq_1 (30.8 um2).
+
+## Pins
+
+| pin | kind | level |
+|---|---|---|
+| D / DN | differential pair | true / complement, 800 mVp-p differential at the CML level |
+| CK / CKN | differential pair | true / complement clock |
+| Q / QN | differential pair | true / complement, 800 mVp-p differential at the CML level |
+| VBIAS | supply | -1.57 V, the tails' bias line (ecl_biasref) |
+| GND | supply | 0 V, the positive rail |
+| VEE | supply | -2.7 V, the negative supply |
+
+## Measured (ngspice on the extracted netlist)
+
+| extraction | corner | I(VEE) mA | static power mW | swing mVp-p | delay ps | max GHz or Gb/s | worst VCE V | bench |
+|---|---|---|---|---|---|---|---|---|
+| C only | typ | 2.02 | 5.45 | 908 | 3.4 | - | 1.449 | pass |
+| C only | wcs | 1.79 | 4.83 | 861 | 3.9 | - | 1.449 | pass |
+
+## Liberty (typ)
+
+Input capacitance: CK 2.74 fF, CKN 2.74 fF, D 4.27 fF, DN 4.27 fF.
+Setup fall 2.15 ps, rise 2.15 ps; hold fall -1.37 ps, rise -1.37 ps.
+
+Sources: `cells/ecl_dlatch_lo/` (schematic, model, bench); views in `lib/`.

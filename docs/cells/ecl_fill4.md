@@ -1,0 +1,26 @@
+# ecl_fill4
+
+filler, 4 sites: the GND, VEE and VBIAS rails across, no devices.
+
+![ecl_fill4](img/ecl_fill4.png)
+
+Size: 4 sites x 40 tracks (1.92 x 16.8 um, 32.3 um2), 0 devices.
+
+The kit's CMOS cell of the same function: sg13g2_fill_4 (7.3 um2).
+
+## Pins
+
+| pin | kind | level |
+|---|---|---|
+| GND | supply | 0 V, the positive rail |
+| VEE | supply | -2.7 V, the negative supply |
+| VBIAS | supply | -1.57 V, the tails' bias line (ecl_biasref) |
+
+## Measured (ngspice on the extracted netlist)
+
+| extraction | corner | I(VEE) mA | static power mW | swing mVp-p | delay ps | max GHz or Gb/s | worst VCE V | bench |
+|---|---|---|---|---|---|---|---|---|
+| C only | typ | 0.0 | 0.0 | - | - | - | - | pass |
+| C only | wcs | 0.0 | 0.0 | - | - | - | - | pass |
+
+Sources: `cells/ecl_fill4/` (schematic, model, bench); views in `lib/`.

@@ -1,0 +1,26 @@
+# ecl_fill8
+
+filler, 8 sites: the GND, VEE and VBIAS rails across, no devices.
+
+![ecl_fill8](img/ecl_fill8.png)
+
+Size: 8 sites x 40 tracks (3.84 x 16.8 um, 64.5 um2), 0 devices.
+
+The kit's CMOS cell of the same function: sg13g2_fill_8 (14.5 um2).
+
+## Pins
+
+| pin | kind | level |
+|---|---|---|
+| GND | supply | 0 V, the positive rail |
+| VEE | supply | -2.7 V, the negative supply |
+| VBIAS | supply | -1.57 V, the tails' bias line (ecl_biasref) |
+
+## Measured (ngspice on the extracted netlist)
+
+| extraction | corner | I(VEE) mA | static power mW | swing mVp-p | delay ps | max GHz or Gb/s | worst VCE V | bench |
+|---|---|---|---|---|---|---|---|---|
+| C only | typ | 0.0 | 0.0 | - | - | - | - | pass |
+| C only | wcs | 0.0 | 0.0 | - | - | - | - | pass |
+
+Sources: `cells/ecl_fill8/` (schematic, model, bench); views in `lib/`.

@@ -1,0 +1,34 @@
+# ecl_msdff
+
+master-slave D flip-flop, Q takes D at the rising edge of CK.
+
+![ecl_msdff](img/ecl_msdff.png)
+
+Size: 184 sites x 40 tracks (88.32 x 16.8 um, 1483.8 um2), 22 devices.
+
+The kit's CMOS cell of the same function: sg13g2_dfrbp_1 (52.6 um2).
+
+## Pins
+
+| pin | kind | level |
+|---|---|---|
+| D / DN | differential pair | true / complement, 800 mVp-p differential at the CML level |
+| CK / CKN | differential pair | true / complement clock |
+| Q / QN | differential pair | true / complement, 800 mVp-p differential at the CML level |
+| VBIAS | supply | -1.57 V, the tails' bias line (ecl_biasref) |
+| GND | supply | 0 V, the positive rail |
+| VEE | supply | -2.7 V, the negative supply |
+
+## Measured (ngspice on the extracted netlist)
+
+| extraction | corner | I(VEE) mA | static power mW | swing mVp-p | delay ps | max GHz or Gb/s | worst VCE V | bench |
+|---|---|---|---|---|---|---|---|---|
+| C only | typ | 4.05 | 10.94 | 902 | 5.2 | - | 1.449 | pass |
+| C only | wcs | 3.58 | 9.67 | 854 | 6.1 | - | 1.451 | pass |
+
+## Liberty (typ)
+
+Input capacitance: CK 9.81 fF, CKN 9.81 fF, D 4.8 fF, DN 4.8 fF.
+Setup fall 1.56 ps, rise 2.15 ps; hold fall -1.37 ps, rise -1.37 ps.
+
+Sources: `cells/ecl_msdff/` (schematic, model, bench); views in `lib/`.

@@ -1,0 +1,23 @@
+# ecl_tap
+
+substrate tap: one ptap1 tying the substrate to VEE (a row needs one within 60 sites of every npn13G2).
+
+![ecl_tap](img/ecl_tap.png)
+
+Size: 3 sites x 40 tracks (1.44 x 16.8 um, 24.2 um2), 1 devices.
+
+## Pins
+
+| pin | kind | level |
+|---|---|---|
+| GND | supply | 0 V, the positive rail |
+| VEE | supply | -2.7 V, the negative supply |
+
+## Measured (ngspice on the extracted netlist)
+
+| extraction | corner | I(VEE) mA | static power mW | swing mVp-p | delay ps | max GHz or Gb/s | worst VCE V | bench |
+|---|---|---|---|---|---|---|---|---|
+| C only | typ | - | - | - | - | - | - | pass |
+| C only | wcs | - | - | - | - | - | - | pass |
+
+Sources: `cells/ecl_tap/` (schematic, model, bench); views in `lib/`.
