@@ -28,7 +28,7 @@ KLAYOUT = mkdir -p $(@D)/.tmp && TMPDIR=$(@D)/.tmp klayout
 SLICE_CELLS := ecl_dlatch_lo ecl_dlatch_hi ecl_msdff ecl_tsdff ecl_div2 ecl_spare_latch \
                ecl_databuf ecl_clkbuf ecl_outbuf ecl_biasref ecl_tap ecl_fill ecl_tiebias \
                ecl_decap ecl_antenna ecl_fill2 ecl_fill4 ecl_fill8
-COMPOSED_CELLS := ecl_demux12
+COMPOSED_CELLS := ecl_demux12 ecl_div4
 LAYOUT_CELLS := $(SLICE_CELLS) $(COMPOSED_CELLS)
 
 .SECONDARY:

@@ -995,6 +995,96 @@ library (urchin_slices_typ) {
       }
     }
   }
+  cell (ecl_div4) {
+    area : 3403.0080;
+    /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
+    cell_leakage_power : 26883.6;
+    pg_pin (GND) {
+      voltage_name : GND;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    pg_pin (VBIAS) {
+      voltage_name : VBIAS;
+      pg_type : internal_power;
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      capacitance : 7.82;
+      clock : true;
+    }
+    pin (CKN) {
+      direction : input;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      capacitance : 7.82;
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+        values ("16.01, 16.96, 19.43", \
+                "16.40, 17.35, 19.80", \
+                "16.89, 17.85, 20.29");
+        }
+        cell_fall (delay_3x3) {
+        values ("15.92, 16.88, 19.37", \
+                "16.31, 17.26, 19.74", \
+                "16.79, 17.76, 20.24");
+        }
+        rise_transition (delay_3x3) {
+        values ("7.65, 9.68, 14.11", \
+                "7.59, 9.63, 14.03", \
+                "7.65, 9.66, 13.97");
+        }
+        fall_transition (delay_3x3) {
+        values ("7.48, 9.59, 15.00", \
+                "7.43, 9.54, 14.98", \
+                "7.58, 9.56, 14.97");
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+        values ("15.92, 16.88, 19.37", \
+                "16.31, 17.26, 19.74", \
+                "16.79, 17.76, 20.24");
+        }
+        cell_fall (delay_3x3) {
+        values ("16.01, 16.96, 19.43", \
+                "16.40, 17.35, 19.80", \
+                "16.89, 17.85, 20.29");
+        }
+        rise_transition (delay_3x3) {
+        values ("7.48, 9.59, 15.00", \
+                "7.43, 9.54, 14.98", \
+                "7.58, 9.56, 14.97");
+        }
+        fall_transition (delay_3x3) {
+        values ("7.65, 9.68, 14.11", \
+                "7.59, 9.63, 14.03", \
+                "7.65, 9.66, 13.97");
+        }
+      }
+    }
+  }
   cell (ecl_spare_latch) {
     area : 749.9520;
     /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */

@@ -995,6 +995,96 @@ library (urchin_slices_wcs) {
       }
     }
   }
+  cell (ecl_div4) {
+    area : 3403.0080;
+    /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
+    cell_leakage_power : 23865.6;
+    pg_pin (GND) {
+      voltage_name : GND;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    pg_pin (VBIAS) {
+      voltage_name : VBIAS;
+      pg_type : internal_power;
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      capacitance : 8.24;
+      clock : true;
+    }
+    pin (CKN) {
+      direction : input;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      capacitance : 8.24;
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+        values ("18.92, 19.97, 22.63", \
+                "19.24, 20.28, 22.93", \
+                "19.82, 20.86, 23.51");
+        }
+        cell_fall (delay_3x3) {
+        values ("18.81, 19.87, 22.56", \
+                "19.14, 20.19, 22.86", \
+                "19.71, 20.78, 23.45");
+        }
+        rise_transition (delay_3x3) {
+        values ("9.02, 11.21, 14.93", \
+                "9.01, 10.98, 14.81", \
+                "9.04, 10.97, 14.70");
+        }
+        fall_transition (delay_3x3) {
+        values ("8.98, 10.99, 16.76", \
+                "8.83, 11.06, 16.73", \
+                "8.97, 11.07, 16.72");
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+        values ("18.81, 19.87, 22.56", \
+                "19.14, 20.19, 22.86", \
+                "19.71, 20.78, 23.45");
+        }
+        cell_fall (delay_3x3) {
+        values ("18.92, 19.97, 22.63", \
+                "19.24, 20.28, 22.93", \
+                "19.82, 20.86, 23.51");
+        }
+        rise_transition (delay_3x3) {
+        values ("8.98, 10.99, 16.76", \
+                "8.83, 11.06, 16.73", \
+                "8.97, 11.07, 16.72");
+        }
+        fall_transition (delay_3x3) {
+        values ("9.02, 11.21, 14.93", \
+                "9.01, 10.98, 14.81", \
+                "9.04, 10.97, 14.70");
+        }
+      }
+    }
+  }
   cell (ecl_spare_latch) {
     area : 749.9520;
     /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */

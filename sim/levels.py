@@ -23,17 +23,22 @@ SKIP_CYC = 2          # cycles before the state is defined by the data
 TR_FRAC = 0.1         # input edge time as a fraction of the bit/clock period
 TSTEP_PS = 0.5
 N_DIVRATE = 40        # input cycles per divider rate trial
-DIV_SEARCH = (40.0, 200.0)  # GHz, bounded binary search
+# Dividers (ecl_div2, ecl_div4): the maximum input frequency is read on a grid (every point
+# from the lowest up must stay locked), never bisected. ecl_div4's first stage is an
+# ecl_div2 loaded by two follower bases: the same floor.
+DIV_GRID = (40.0, 200.0, 5.0)   # GHz: from, to, step (10 GHz: the model comparison)
 DIV_MIN_GHZ = {"typ": 80.0, "wcs": 70.0}
 RATE_DEMUX = 10e9
 N_DEMUX_BITS = 36
 DEMUX_STEPS_PER_BIT = 50
 SKIP_DEMUX = 3        # divided-clock periods before comparing
-DEMUX_SEARCH = (10.0, 80.0)  # Gb/s
-SEARCH_STEPS = 5
-# The DEMUX bench is the slowest (a few CPU-seconds a probe, one passive OpenMP thread):
-# 5 steps resolve the 10..80 Gb/s range to about 2.2 Gb/s.
-DEMUX_SEARCH_STEPS = 5
+# DEMUX rate, as a lab measures it (sim/eye.py): PRBS7 in, every output sampled at its own
+# eye centre; a rate passes when the divided clock is locked, every channel decodes every
+# bit and its eye is at least EYE_MIN_MV high; the maximum is read on a grid.
+DEMUX_GRID = (10.0, 120.0, 5.0)   # Gb/s: from, to, step
+EYE_BITS = 24          # bits per channel compared after settling
+EYE_SETTLE_BITS = 12   # input bits before the comparison starts
+EYE_MIN_MV = 40.0      # mV differential at the 50 ohm loads: 10 % of the stated 400 mVp-p
 # companions
 TAP_OHM = (150.0, 400.0)     # ptap1 0.78 x 0.78 um: 262.8 ohm in the kit model
 # ecl_decap: C(GND, VEE) from an AC sweep against the drawn cap_cmim (w, l from the netlist

@@ -5,7 +5,7 @@
 #   views     copy the regenerated views over the committed ones in lib/ (then commit them)
 # The committed lib/*.lib and lib/*.lef must equal the regenerated ones (tests/views/).
 LIB_CELLS   := ecl_databuf ecl_clkbuf ecl_outbuf ecl_dlatch_lo ecl_dlatch_hi ecl_msdff ecl_tsdff \
-               ecl_div2 ecl_spare_latch ecl_biasref ecl_tiebias
+               ecl_div2 ecl_div4 ecl_spare_latch ecl_biasref ecl_tiebias
 LIB_CORNERS := $(SIM_CORNERS)
 LIB_DIR     := $(BUILD)/lib
 

@@ -39,6 +39,9 @@ CELLS = {
     "ecl_msdff": dict(kind="ff", ins={"D": "DN", "CK": "CKN"}, out=("Q", "QN"), edge="rise", sample="rise"),
     "ecl_tsdff": dict(kind="ff", ins={"D": "DN", "CK": "CKN"}, out=("Q", "QN"), edge="rise", sample="fall"),
     "ecl_div2": dict(kind="div", ins={"CK": "CKN"}, out=("Q", "QN"), edge="rise"),
+    # divide-by-4: two state bits, which one Liberty ff group cannot state: Q/QN carry the
+    # CK->Q arcs (every second rising edge moves Q) and no function
+    "ecl_div4": dict(kind="div", ins={"CK": "CKN"}, out=("Q", "QN"), edge="rise", ratio=4),
     # no timing: constant outputs, or supplies only; their static power is still reported
     "ecl_spare_latch": dict(kind="const", ins={}, out=("Q", "QN")),
     "ecl_biasref": dict(kind="supply", ins={}, out=None),
@@ -153,7 +156,7 @@ def table_point(deck, spec, slew, load, tag):
         res_ck = arcs_after(t, diff(w, "CK", "CKN"), yq, spec["open"], 2.7 * P, P / 2)
         return {"D": summarise(res_d), "CK": summarise(res_ck)}
     else:  # ff, div: Q after the active clock edge
-        n = 6
+        n = 6 if spec.get("ratio", 2) == 2 else 12
         ck = events_clock(n, P)
         stim = diff_sources("CK", "CKN", ck, L.CK_CM, L.SWING_IN, tr, n * P)
         vecs = ["CK", "CKN", q, qn]
@@ -162,8 +165,10 @@ def table_point(deck, spec, slew, load, tag):
                               for k in range(1, n)]
             stim += diff_sources("D", "DN", d, L.D_CM, L.SWING_IN, ramp(SLEWS_PS[1]), n * P)
             vecs += ["D", "DN"]
-        # the divider's start state pinned at its pins, as in its bench
-        ic = ".ic v(%s)=%g v(%s)=%g" % (q, L.D_CM - 0.25, qn, L.D_CM + 0.25) if kind == "div" else ""
+        # the divider's start state pinned at its pins, as in its bench (ecl_div4's inner
+        # stage has no pin: it starts where the operating point leaves it)
+        ic = ".ic v(%s)=%g v(%s)=%g" % (q, L.D_CM - 0.25, qn, L.D_CM + 0.25) \
+            if kind == "div" and spec.get("ratio", 2) == 2 else ""
         w = deck.run(tag, stim, n * P, load, vecs, extra=ic)
         res = arcs_after(w["time"], diff(w, "CK", "CKN"), diff(w, q, qn), spec["edge"], 2 * P, P / 2)
         related = "CK"
@@ -373,7 +378,7 @@ def cell_text(r, area):
     elif kind == "ff":
         clk = "CK" if spec["sample"] == "rise" else "!CK"
         o += [ind + "ff (IQ, IQN) {", ind + '  clocked_on : "%s";' % clk, ind + '  next_state : "D";', ind + "}"]
-    elif kind == "div":
+    elif kind == "div" and spec.get("ratio", 2) == 2:
         o += [ind + "ff (IQ, IQN) {", ind + '  clocked_on : "CK";', ind + '  next_state : "IQN";', ind + "}"]
     for p, n in spec["ins"].items():
         for pin in (p, n):
@@ -392,7 +397,9 @@ def cell_text(r, area):
             if swap:
                 func = {"buffer": "!A", "const": "0"}.get(kind, "IQN")
             o += [ind + "pin (%s) {" % pin, ind + "  direction : output;", ind + "  related_power_pin : GND;",
-                  ind + "  related_ground_pin : VEE;", ind + '  function : "%s";' % func]
+                  ind + "  related_ground_pin : VEE;"]
+            if spec.get("ratio", 2) == 2:
+                o.append(ind + '  function : "%s";' % func)
             for rel, tab in sorted(r["tables"].items()):
                 if kind == "buffer":
                     o += timing_group(rel, tab, "negative_unate" if swap else "positive_unate", None, swap, ind + "  ")

@@ -13,6 +13,8 @@ import argparse, json, math, os, re, shutil, subprocess, sys
 TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import levels as L  # noqa: E402  (supply, levels and limits: one place)
+import eye  # noqa: E402  (eye-centre sampling, divided-clock lock)
+from eye import crossings, interp  # noqa: E402
 
 CORNERS = {"typ": ("hbt_typ", "res_typ", "cap_typ"), "wcs": ("hbt_wcs", "res_wcs", "cap_wcs")}
 
@@ -121,33 +123,6 @@ def read_wrdata(path):
             for i, x in enumerate(v):
                 cols[i].append(float(x))
     return {h: c for h, c in zip(head, cols)}
-
-
-def interp(t, y, at):
-    lo, hi = 0, len(t) - 1
-    if at <= t[0]:
-        return y[0]
-    if at >= t[-1]:
-        return y[-1]
-    while hi - lo > 1:
-        m = (lo + hi) // 2
-        if t[m] <= at:
-            lo = m
-        else:
-            hi = m
-    f = (at - t[lo]) / (t[hi] - t[lo]) if t[hi] > t[lo] else 0
-    return y[lo] + f * (y[hi] - y[lo])
-
-
-def crossings(t, y, after=0.0, level=0.0):
-    out = []
-    for i in range(1, len(t)):
-        if t[i] < after:
-            continue
-        a, b = y[i - 1] - level, y[i] - level
-        if (a < 0 <= b) or (a > 0 >= b):
-            out.append((t[i - 1] + (t[i] - t[i - 1]) * (a / (a - b) if a != b else 0), 1 if b > a else 0))
-    return out
 
 
 def vcol(w, node):
@@ -352,7 +327,10 @@ LOGIC = {
     "ecl_msdff": ({"D": "DN", "CK": "CKN"}, [("Q", "QN")]),
     "ecl_tsdff": ({"D": "DN", "CK": "CKN"}, [("Q", "QN")]),
     "ecl_div2": ({"CK": "CKN"}, [("Q", "QN")]),
+    "ecl_div4": ({"CK": "CKN"}, [("Q", "QN")]),
 }
+# Dividers: division ratio (output period in input periods).
+DIV_RATIO = {"ecl_div2": 2, "ecl_div4": 4}
 
 
 def logic_bench(b, rate=None, ncyc=None, tag="func", compare=True):
@@ -393,10 +371,24 @@ def logic_bench(b, rate=None, ncyc=None, tag="func", compare=True):
     skip = 2 * L.SKIP_CYC
     ok = True
     if compare:
-        ref = run_icarus(b.cell, os.path.join(b.out, tag), ins, events, samples, outs)
-        bad = [i for i in range(skip, len(samples)) if ref[i] is None or ref[i] != got[i]]
-        xs = [i for i in range(skip, len(samples)) if ref[i] and "x" in "".join(ref[i])]
+        # ecl_div4's inner stage has no pin to pin its start state: it starts where the
+        # operating point leaves it (as on silicon), and the model is started in the same
+        # phase by 0..3 extra CK pulses at t = 0 (the one that fits is reported; a divider
+        # of any other ratio fits none)
+        phases = range(DIV_RATIO[b.cell]) if b.cell == "ecl_div4" else [0]
+        best = None
+        for ph in phases:
+            ev = list(events) + [(k * 3e-15 + 1e-15, "CK", v) for k in range(ph) for v in (1,)] + \
+                [(k * 3e-15 + 2e-15, "CK", 0) for k in range(ph)]
+            ref = run_icarus(b.cell, os.path.join(b.out, tag), ins, ev, samples, outs)
+            bad = [i for i in range(skip, len(samples)) if ref[i] is None or ref[i] != got[i]]
+            xs = [i for i in range(skip, len(samples)) if ref[i] and "x" in "".join(ref[i])]
+            if best is None or len(bad) + len(xs) < len(best[1]) + len(best[2]):
+                best = (ph, bad, xs)
+        ph, bad, xs = best
         ok = not bad and not xs
+        if b.cell == "ecl_div4":
+            b.r["figures"]["start_phase_ck_pulses"] = ph
         b.check(tag + "_vs_verilog", ok, "%d samples compared, %d mismatches%s" %
                 (len(samples) - skip, len(bad), (" first at sample %d" % bad[0]) if bad else ""))
         # a bench that compares nothing proves nothing: the outputs must move
@@ -425,13 +417,14 @@ def logic_bench(b, rate=None, ncyc=None, tag="func", compare=True):
 
 
 def div_rate_ok(b, fin, tag):
-    """Divider locked at fin: output period 2/fin over the last cycles, full swing."""
+    """Divider locked at fin: output period ratio/fin over the last cycles, full swing."""
     T = 1.0 / fin
-    ncyc = L.N_DIVRATE
+    n = DIV_RATIO[b.cell]
+    ncyc = L.N_DIVRATE * n // 2
     tstop = ncyc * T
     stim = ("VCK CK 0 SIN(%g %g %g)\nVCKN CKN 0 SIN(%g %g %g)\n" %
             (L.CK_CM, L.SWING_IN / 2, fin, L.CK_CM, -L.SWING_IN / 2, fin))
-    ic = ".ic v(Q)=%g v(QN)=%g\n" % (L.D_CM - 0.25, L.D_CM + 0.25)
+    ic = ".ic v(Q)=%g v(QN)=%g\n" % (L.D_CM - 0.25, L.D_CM + 0.25) if n == 2 else ""
     w, err = b.sim(tag, stim + ic, ["CK", "CKN", "Q", "QN", "i(vvee)"],
                    ".tran %gp %gp" % (min(L.TSTEP_PS, T * 1e12 / 40), tstop * 1e12))
     if err:
@@ -444,7 +437,7 @@ def div_rate_ok(b, fin, tag):
     if len(xs) < 4:
         return False, "no output toggling after %.0f ps" % (start * 1e12), w
     per = [(xs[i + 2] - xs[i]) for i in range(len(xs) - 2)]
-    err_per = max(abs(p - 2 * T) for p in per) / (2 * T)
+    err_per = max(abs(p - n * T) for p in per) / (n * T)
     amp = max(qd[i] for i in range(len(t)) if t[i] > start) - min(qd[i] for i in range(len(t)) if t[i] > start)
     # locked, not free-running near fin/2: every output edge keeps the same phase to
     # the input clock (circular spread of the edge phase in units of the input period)
@@ -455,37 +448,48 @@ def div_rate_ok(b, fin, tag):
     return ok, "period error %.1f%%, phase spread %.3f T, swing %.0f mVpp" % (err_per * 100, spread, amp * 1e3), w
 
 
-def search(lo, hi, ok_at, steps, lo_ok=None):
-    """Highest passing value in [lo, hi]; lo must pass (else None). lo_ok: the verdict at
-    lo when a run already made gives it (not simulated again)."""
-    if not (ok_at(lo) if lo_ok is None else lo_ok):
-        return None
-    if ok_at(hi):
-        return hi
-    for _ in range(steps):
-        mid = (lo + hi) / 2
-        if ok_at(mid):
-            lo = mid
-        else:
-            hi = mid
-    return lo
+def grid_max(grid, ok_at):
+    """A lab's sweep: every grid point from the lowest up is tried, in order; the maximum
+    is the highest point below which (and at which) every point passed. The sweep stops at
+    the first failure (points above it cannot raise the maximum). Returns (max or None,
+    {point: verdict})."""
+    seen, best = {}, None
+    for g in grid:
+        seen[g] = bool(ok_at(g))
+        if not seen[g]:
+            break
+        best = g
+    return best, seen
 
 
-def div2_bench(b):
+def frange(lo, hi, step):
+    n = int(round((hi - lo) / step))
+    return [round(lo + i * step, 6) for i in range(n + 1)]
+
+
+def div_bench(b):
+    """Dividers: the model comparison, then the highest input frequency at which the
+    output stays locked, read on a grid (never bisected)."""
     ok = logic_bench(b)
     req = L.DIV_MIN_GHZ[b.a.corner]
-    seen = {}
+    det = {}
 
     def ok_at(g):
-        r, det, w = div_rate_ok(b, g * 1e9, "rate_%g" % g)
-        seen[g] = det
+        r, d, w = div_rate_ok(b, g * 1e9, "rate_%g" % g)
+        det[g] = d
         if w:
             b.vce(w, "rate")
         return r
-    fmax = search(L.DIV_SEARCH[0], L.DIV_SEARCH[1], ok_at, L.SEARCH_STEPS)
-    b.r["figures"]["fmax_GHz"] = round(fmax, 1) if fmax else 0
+    fmax, seen = grid_max(frange(*L.DIV_GRID), ok_at)
+    f = b.r["figures"]
+    f["fmax_GHz"] = fmax or 0
+    f["fmax_grid_GHz"] = "%g..%g step %g" % L.DIV_GRID
+    f["fmax_first_fail_GHz"] = next((g for g, v in seen.items() if not v), None)
     b.check("div_fmax", fmax is not None and fmax >= req,
-            "max input %s GHz (required >= %g GHz)" % ("%.1f" % fmax if fmax else "none", req))
+            "max input %s GHz on the %s GHz grid (required >= %g GHz)%s" %
+            ("%g" % fmax if fmax else "none", f["fmax_grid_GHz"], req,
+             "; first fail %g GHz: %s" % (f["fmax_first_fail_GHz"], det[f["fmax_first_fail_GHz"]])
+             if f["fmax_first_fail_GHz"] else ""))
     return ok
 
 
@@ -505,11 +509,8 @@ def demux_run(b, rate, tag, compare, load50=True, shift=None):
     sh = shift or 0
     bits = [PAT[(i + sh) % 6] for i in range(nbits)]
     # full-rate clock: rising edges at k*Tb + Tb/2 (mid-bit); data changes at k*Tb
-    ev_ck = [(0.0, 0)]
-    for k in range(nbits):
-        ev_ck += [(k * Tb + Tb / 2, 1), ((k + 1) * Tb, 0)]
+    ev_ck = clock_events(nbits, Tb)
     ev_d = [(0.0, bits[0])] + [(k * Tb, bits[k]) for k in range(1, nbits)]
-    ev_ck = [e for e in ev_ck if e[0] < tstop]
     stim = diff_sources("CK", "CKN", ev_ck, L.CK_CM, L.SWING_IN, tr, tstop)
     stim += diff_sources("D", "DN", ev_d, L.D_CM, L.SWING_IN, tr, tstop)
     # every DEMUX run drives its real load: each output 50 ohm to GND (CML outputs sit
@@ -522,13 +523,12 @@ def demux_run(b, rate, tag, compare, load50=True, shift=None):
     t = w["time"]
     ckd = [x - y for x, y in zip(w["v(CKD)"], w["v(CKDN)"])]
     rises = [x for x, d in crossings(t, ckd, 2 * Tb) if d == 1]
-    if len(rises) < 4:
-        return False, dict(ch1="", ch2="", align=None, why="divided clock does not run"), w
-    # index of the full-rate rising edge (k*Tb + Tb/2) each CKD rising edge follows
-    ks = [int(math.floor((x - Tb / 2) / Tb + 1e-9)) for x in rises]
+    # index of the full-rate rising edge (k*Tb + Tb/2) each CKD rising edge follows,
+    # rounded around the edges' mean delay (sim/eye.py)
+    locked, ks, why = eye.lock_ok(rises, Tb, Tb / 2, 2)
+    if not locked:
+        return False, dict(ch1="", ch2="", align=None, why=why), w
     par = ks[0] % 2
-    if any(k % 2 != par for k in ks) or any(ks[i + 1] - ks[i] != 2 for i in range(len(ks) - 1)):
-        return False, dict(ch1="", ch2="", align=None, why="divided clock not locked to CK/2"), w
     if shift is None and par != 0:
         return demux_run(b, rate, tag, compare, load50, shift=par)
     samples = [(k + 0.5) * Tb + 1.5 * Tb for k in ks]
@@ -556,6 +556,127 @@ def demux_run(b, rate, tag, compare, load50=True, shift=None):
         bad = [i for i in range(skip, len(samples)) if ref[i] != got[i]]
         b.check("demux_vs_verilog", not bad, "%d samples compared, %d mismatches" % (len(samples) - skip, len(bad)))
     return ok, info, w
+
+
+def clock_events(nbits, Tb):
+    """Full-rate clock: rising edges at k*Tb + Tb/2 (mid-bit); data changes at k*Tb."""
+    ev = [(0.0, 0)]
+    for k in range(nbits):
+        ev += [(k * Tb + Tb / 2, 1), ((k + 1) * Tb, 0)]
+    return [e for e in ev if e[0] < nbits * Tb]
+
+
+# Channel order of each DEMUX: the input bit position of each channel within one output
+# word (CH1 of ecl_demux12 takes the bit at the divided clock's rising edge, CH2 the bit
+# before it). A channel swap or a polarity flip breaks the match below.
+EYE_ORDER = {"ecl_demux12": {"Q1": 1, "Q2": 0}}
+EYE_CLOCK = {"ecl_demux12": ("CKD", "CKDN", 2)}
+
+
+def eye_run(b, rate, tag, seed=0x5A):
+    """One PRBS7 run at `rate`, measured as a lab does (sim/eye.py): the divided clock's
+    lock, then each channel sampled at its own eye centre, eye height and width, and the
+    decoded bits matched against the input at the channel's own latency. Also the
+    fixed-phase decode (1.5 Tb after the CK edge that each divided-clock edge follows)."""
+    order = EYE_ORDER[b.cell]
+    chans = sorted(order)
+    n = len(chans)
+    ck, ckn, ratio = EYE_CLOCK[b.cell]
+    Tb = 1.0 / rate
+    ui = n * Tb
+    settle = max(L.EYE_SETTLE_BITS, 3 * n)
+    nbits = settle + n * (L.EYE_BITS + 1)
+    tstop = nbits * Tb
+    tr = Tb * L.TR_FRAC
+    bits = prbs(nbits, seed)
+    ev_d = [(0.0, bits[0])] + [(k * Tb, bits[k]) for k in range(1, nbits)]
+    stim = diff_sources("CK", "CKN", clock_events(nbits, Tb), L.CK_CM, L.SWING_IN, tr, tstop)
+    stim += diff_sources("D", "DN", ev_d, L.D_CM, L.SWING_IN, tr, tstop)
+    stim += load_50([x for q in chans for x in (q, q + "N")])
+    vecs = ["CK", "CKN", "D", "DN", ck, ckn] + [x for q in chans for x in (q, q + "N")] + ["i(vvee)"]
+    w, err = b.sim(tag, stim, vecs, ".tran %gp %gp" % (Tb * 1e12 / L.DEMUX_STEPS_PER_BIT, tstop * 1e12))
+    if err:
+        return None, dict(why=err), None
+    t = w["time"]
+    after = settle * Tb
+    info = dict(rate_Gbps=round(rate / 1e9, 3), bits_per_channel=None, channels={})
+    ckd = [x - y for x, y in zip(w["v(%s)" % ck], w["v(%s)" % ckn])]
+    rises = [x for x, d in crossings(t, ckd, after) if d == 1]
+    locked, idx, why = eye.lock_ok(rises, Tb, Tb / 2, ratio)
+    info["lock"] = why
+    ok = locked
+    j0s, fixed_ok = {}, locked
+    fixed_at = [(k + 0.5) * Tb + 1.5 * Tb for k in idx]
+    fixed_at = [x for x in fixed_at if x < tstop]
+    for q in chans:
+        d = [a - c for a, c in zip(w["v(%s)" % q], w["v(%sN)" % q])]
+        e = eye.channel_eye(t, d, ui, after, tstop)
+        if e is None:
+            info["channels"][q] = dict(why="does not switch")
+            ok = False
+            continue
+        m = eye.match(e["bits"], bits, n)
+        ci = dict(eye_height_mV=round(e["height"] * 1e3, 1), eye_width_ps=round(e["width"] * 1e12, 2),
+                  eye_width_UI=round(e["width"] / ui, 3), centre_ps=round(e["centre"] * 1e12, 2),
+                  bits=len(e["bits"]), decoded=bool(m))
+        if m:
+            j0s[q] = m[0] - int(round(e["samples"][0] / ui)) * n   # input bit of the word at t = 0
+        ok = ok and bool(m) and len(e["bits"]) >= L.EYE_BITS and e["height"] * 1e3 >= L.EYE_MIN_MV
+        fm = eye.match(eye.fixed_samples(t, d, fixed_at), bits, n) if fixed_at else []
+        fixed_ok = fixed_ok and bool(fm) and len(fixed_at) >= L.EYE_BITS
+        info["channels"][q] = ci
+    info["bits_per_channel"] = min((c.get("bits", 0) for c in info["channels"].values()), default=0)
+    # the channels' positions within a word, modulo the word: as stated in EYE_ORDER
+    if len(j0s) == n:
+        ref = chans[0]
+        pos = {q: (j0s[q] - j0s[ref] + order[ref]) % n for q in chans}
+        info["word_position"] = pos
+        if any(pos[q] != order[q] % n for q in chans):
+            ok = False
+            info["why"] = "channel order %s, stated %s" % (pos, order)
+    else:
+        ok = False
+    info["eye_ok"], info["fixed_phase_ok"] = bool(ok), bool(fixed_ok)
+    return ok, info, w
+
+
+def eye_rate(b):
+    """The DEMUX's highest rate on the grid (sim/run.py grid_max): at eye centre, and the
+    fixed-phase figure from the same runs."""
+    runs = {}
+
+    def ok_at(g):
+        r, inf, w = eye_run(b, g * 1e9, "eye_%g" % g)
+        if w:
+            b.vce(w, "rate")
+        runs[g] = inf
+        return bool(r)
+    rmax, seen = grid_max(frange(*L.DEMUX_GRID), ok_at)
+    f = b.r["figures"]
+    f["rate_max_eye_Gbps"] = rmax or 0
+    f["fmax_GHz"] = rmax or 0
+    f["rate_grid_Gbps"] = "%g..%g step %g" % L.DEMUX_GRID
+    fail = next((g for g, v in seen.items() if not v), None)
+    f["rate_first_fail_Gbps"] = fail
+    fx = None
+    for g in sorted(runs):
+        if not runs[g].get("fixed_phase_ok"):
+            break
+        fx = g
+    f["rate_max_fixed_phase_Gbps"] = fx or 0
+    b.r["eye_sweep"] = {"%g" % g: dict(lock=runs[g].get("lock"), channels=runs[g].get("channels"),
+                               why=runs[g].get("why")) for g in sorted(runs)}
+    if rmax:
+        ch = runs[rmax]["channels"].values()
+        f["eye_height_at_max_mV"] = min(c["eye_height_mV"] for c in ch)
+        f["eye_width_at_max_ps"] = min(c["eye_width_ps"] for c in ch)
+    b.check("demux_max_rate", rmax is not None,
+            "highest rate at eye centre %s Gb/s on the %s Gb/s grid (PRBS7, >= %d bits per channel, eye height "
+            ">= %g mV)%s; fixed-phase (1.5 Tb after the CK edge) %s Gb/s" %
+            (("%g" % rmax) if rmax else "none", f["rate_grid_Gbps"], L.EYE_BITS, L.EYE_MIN_MV,
+             ("; first fail %g: %s" % (fail, runs[fail].get("why") or runs[fail].get("lock"))) if fail else "",
+             ("%g" % fx) if fx else "none"))
+    return rmax
 
 
 def settled_swing(t, d, at):
@@ -599,16 +720,7 @@ def demux_bench(b):
             "%d / %d mVpp differential across 2x50 ohm (stated %d..%d), pattern under load %s" %
             (sw, swx, L.SWING_50_MV[0], L.SWING_50_MV[1], "intact" if ok else "BROKEN"))
 
-    def ok_at(g):
-        r, inf, w2 = demux_run(b, g * 1e9, "rate_%g" % g, False)
-        if w2:
-            b.vce(w2, "rate")
-        return bool(r)
-    # The 10 Gb/s run above is the search's lower end: its verdict is reused, not rerun.
-    lo_ok = bool(ok) if L.DEMUX_SEARCH[0] * 1e9 == L.RATE_DEMUX else None
-    rmax = search(L.DEMUX_SEARCH[0], L.DEMUX_SEARCH[1], ok_at, L.DEMUX_SEARCH_STEPS, lo_ok)
-    b.r["figures"]["fmax_GHz"] = round(rmax, 1) if rmax else 0
-    b.check("demux_max_rate", rmax is not None, "highest passing rate %s Gb/s" % ("%.1f" % rmax if rmax else "none"))
+    eye_rate(b)
     return ok
 
 
@@ -815,8 +927,8 @@ def main():
     b = Bench(a)
     if a.cell in ("ecl_dlatch_lo", "ecl_dlatch_hi", "ecl_msdff", "ecl_tsdff"):
         logic_bench(b)
-    elif a.cell == "ecl_div2":
-        div2_bench(b)
+    elif a.cell in DIV_RATIO:
+        div_bench(b)
     elif a.cell == "ecl_demux12":
         demux_bench(b)
     elif a.cell in ("ecl_databuf", "ecl_clkbuf"):

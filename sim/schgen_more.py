@@ -71,6 +71,19 @@ def add(cells, g):
         s.ptap("T1")
         return s
 
+    def div4():
+        # two toggle stages in cascade (paper: the divide chain of the 1:4 DEMUX). The first
+        # stage's outputs H/HN sit at the collector level (0 / -0.4 V); the second stage's
+        # clock pair wants one VBE lower: one emitter-follower step (as ecl_demux12's
+        # divided clock), the pull-down of a clock follower (RF), driving two latches.
+        s = Sch("ecl_div4", "CK CKN Q QN VBIAS GND VEE".split())
+        s.sub("XD1", "ecl_div2", dict(CK="CK", CKN="CKN", Q="H", QN="HN", VBIAS="VBIAS", GND="GND", VEE="VEE"))
+        clock_follower(s, "1", "H", "C2")
+        clock_follower(s, "2", "HN", "C2N")
+        s.sub("XD2", "ecl_div2", dict(CK="C2", CKN="C2N", Q="Q", QN="QN", VBIAS="VBIAS", GND="GND", VEE="VEE"))
+        s.ptap("T1")
+        return s
+
     def databuf():
         s = Sch("ecl_databuf", "A AN Y YN GND VEE".split())
         s.res("RA", "GND", "A", RTERM)     # 50 ohm to GND: a CML driver lands at 0 / -0.4 V
@@ -183,7 +196,7 @@ def add(cells, g):
 
     # order matters: a cell's symbol must exist before a parent places it
     for n, f in [("ecl_msdff", msdff), ("ecl_tsdff", tsdff), ("ecl_div2", div2),
-                 ("ecl_outbuf", outbuf), ("ecl_demux12", demux12), ("ecl_databuf", databuf), ("ecl_clkbuf", clkbuf),
+                 ("ecl_outbuf", outbuf), ("ecl_demux12", demux12), ("ecl_div4", div4), ("ecl_databuf", databuf), ("ecl_clkbuf", clkbuf),
                  ("ecl_biasref", biasref), ("ecl_tap", tap), ("ecl_decap", decap),
                  ("ecl_fill", fill), ("ecl_fill2", lambda: fill("ecl_fill2")),
                  ("ecl_fill4", lambda: fill("ecl_fill4")), ("ecl_fill8", lambda: fill("ecl_fill8")),

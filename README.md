@@ -52,6 +52,7 @@ ecl_fill2                  2 x 40     16.1       0     0  PASS     0.00  sg13g2_
 ecl_fill4                  4 x 40     32.3       0     0  PASS     0.00  sg13g2_fill_4 (7.3)
 ecl_fill8                  8 x 40     64.5       0     0  PASS     0.00  sg13g2_fill_8 (14.5)
 ecl_demux12              895 x 40   7217.3     100     0  PASS    15.30  -
+ecl_div4                 422 x 40   3403.0      51     0  PASS     1.27  -
 ecl_array                       -        -       -     0  PASS        -  -
 ```
 
@@ -72,6 +73,9 @@ every slice where its Via2 lands; an end whose stubs cannot reach the trunk's tr
 on a Metal3 pad and climbs to the trunk on Metal4 (fewest such jogs first, then the
 shortest trunks). The result is one cell with one LEF macro, checked like the others.
 Composed cells are listed in `COMPOSED_CELLS` in the Makefile and nest one level only.
+`ecl_div4` is composed the same way: two ecl_div2 and a glue slice holding the two
+followers that bring the first stage's output (collector level) down to the second
+stage's clock level, and a tap.
 
 ### Companion cells
 
