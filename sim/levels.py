@@ -35,9 +35,12 @@ SKIP_DEMUX = 3        # divided-clock periods before comparing
 # DEMUX rate, as a lab measures it (sim/eye.py): PRBS7 in, every output sampled at its own
 # eye centre; a rate passes when the divided clock is locked, every channel decodes every
 # bit and its eye is at least EYE_MIN_MV high; the maximum is read on a grid.
-DEMUX_GRID = (10.0, 120.0, 5.0)   # Gb/s: from, to, step
+# Gb/s: from, to, step. The 1:4 runs four times the bits of a 1:2 on twice the devices:
+# its grid is coarser so that CI keeps within its hour.
+DEMUX_GRID = {"ecl_demux12": (10.0, 120.0, 5.0), "ecl_demux14": (10.0, 120.0, 10.0)}
 EYE_BITS = 24          # bits per channel compared after settling
 EYE_SETTLE_BITS = 12   # input bits before the comparison starts
+EYE_PHASES = (0.0, 0.5, 0.25, 0.75)   # data delays tried against the clock, in bit periods
 EYE_MIN_MV = 40.0      # mV differential at the 50 ohm loads: 10 % of the stated 400 mVp-p
 # companions
 TAP_OHM = (150.0, 400.0)     # ptap1 0.78 x 0.78 um: 262.8 ohm in the kit model

@@ -569,12 +569,12 @@ def clock_events(nbits, Tb):
 # Channel order of each DEMUX: the input bit position of each channel within one output
 # word (CH1 of ecl_demux12 takes the bit at the divided clock's rising edge, CH2 the bit
 # before it). A channel swap or a polarity flip breaks the match below.
-EYE_ORDER = {"ecl_demux12": {"Q1": 1, "Q2": 0}}
-EYE_CLOCK = {"ecl_demux12": ("CKD", "CKDN", 2)}
+EYE_ORDER = {"ecl_demux12": {"Q1": 1, "Q2": 0}, "ecl_demux14": {"Q1": 0, "Q2": 1, "Q3": 2, "Q4": 3}}
+EYE_CLOCK = {"ecl_demux12": ("CKD", "CKDN", 2), "ecl_demux14": ("CKD", "CKDN", 4)}
 
 
-def eye_run(b, rate, tag, seed=0x5A):
-    """One PRBS7 run at `rate`, measured as a lab does (sim/eye.py): the divided clock's
+def eye_run(b, rate, tag, seed=0x5A, pattern=None, phase=0.0):
+    """One PRBS7 run (or `pattern` repeated) at `rate`, measured as a lab does (sim/eye.py): the divided clock's
     lock, then each channel sampled at its own eye centre, eye height and width, and the
     decoded bits matched against the input at the channel's own latency. Also the
     fixed-phase decode (1.5 Tb after the CK edge that each divided-clock edge follows)."""
@@ -584,12 +584,13 @@ def eye_run(b, rate, tag, seed=0x5A):
     ck, ckn, ratio = EYE_CLOCK[b.cell]
     Tb = 1.0 / rate
     ui = n * Tb
-    settle = max(L.EYE_SETTLE_BITS, 3 * n)
+    settle = max(L.EYE_SETTLE_BITS, 6 * n)
     nbits = settle + n * (L.EYE_BITS + 1)
     tstop = nbits * Tb
     tr = Tb * L.TR_FRAC
-    bits = prbs(nbits, seed)
-    ev_d = [(0.0, bits[0])] + [(k * Tb, bits[k]) for k in range(1, nbits)]
+    bits = [pattern[i % len(pattern)] for i in range(nbits)] if pattern else prbs(nbits, seed)
+    # phase: the data's delay against the clock, in bit periods (a lab's delay line)
+    ev_d = [(0.0, bits[0])] + [((k + phase) * Tb, bits[k]) for k in range(1, nbits)]
     stim = diff_sources("CK", "CKN", clock_events(nbits, Tb), L.CK_CM, L.SWING_IN, tr, tstop)
     stim += diff_sources("D", "DN", ev_d, L.D_CM, L.SWING_IN, tr, tstop)
     stim += load_50([x for q in chans for x in (q, q + "N")])
@@ -599,7 +600,7 @@ def eye_run(b, rate, tag, seed=0x5A):
         return None, dict(why=err), None
     t = w["time"]
     after = settle * Tb
-    info = dict(rate_Gbps=round(rate / 1e9, 3), bits_per_channel=None, channels={})
+    info = dict(rate_Gbps=round(rate / 1e9, 3), bits_per_channel=None, channels={}, _raw={})
     ckd = [x - y for x, y in zip(w["v(%s)" % ck], w["v(%s)" % ckn])]
     rises = [x for x, d in crossings(t, ckd, after) if d == 1]
     locked, idx, why = eye.lock_ok(rises, Tb, Tb / 2, ratio)
@@ -615,6 +616,7 @@ def eye_run(b, rate, tag, seed=0x5A):
             info["channels"][q] = dict(why="does not switch")
             ok = False
             continue
+        info["_raw"][q] = (e["samples"], e["bits"], d)
         m = eye.match(e["bits"], bits, n)
         ci = dict(eye_height_mV=round(e["height"] * 1e3, 1), eye_width_ps=round(e["width"] * 1e12, 2),
                   eye_width_UI=round(e["width"] / ui, 3), centre_ps=round(e["centre"] * 1e12, 2),
@@ -637,25 +639,38 @@ def eye_run(b, rate, tag, seed=0x5A):
     else:
         ok = False
     info["eye_ok"], info["fixed_phase_ok"] = bool(ok), bool(fixed_ok)
+    info["_rises"], info["_ui"] = rises, ui
     return ok, info, w
 
 
-def eye_rate(b):
+def eye_rate(b, known=None):
     """The DEMUX's highest rate on the grid (sim/run.py grid_max): at eye centre, and the
-    fixed-phase figure from the same runs."""
+    fixed-phase figure from the same runs. known: {rate: (ok, info)} of a PRBS7 run at
+    phase 0 already made (not simulated again)."""
     runs = {}
 
     def ok_at(g):
-        r, inf, w = eye_run(b, g * 1e9, "eye_%g" % g)
-        if w:
-            b.vce(w, "rate")
-        runs[g] = inf
+        if known and g in known and known[g][0]:
+            runs[g] = dict(known[g][1], data_phase_Tb=0.0)
+            return True
+        # the clock-to-data phase is set as on a bench with a delay line: the default
+        # (CK rising at mid-bit) first, then the other phases until one passes; a
+        # divided clock out of lock is not a matter of phase and is not retried
+        for ph in L.EYE_PHASES:
+            r, inf, w = eye_run(b, g * 1e9, "eye_%g_%g" % (g, ph), phase=ph)
+            if w:
+                b.vce(w, "rate")
+            inf["data_phase_Tb"] = ph
+            runs[g] = inf
+            if r or not inf.get("lock", "").startswith("locked"):
+                break
         return bool(r)
-    rmax, seen = grid_max(frange(*L.DEMUX_GRID), ok_at)
+    grid = L.DEMUX_GRID[b.cell]
+    rmax, seen = grid_max(frange(*grid), ok_at)
     f = b.r["figures"]
     f["rate_max_eye_Gbps"] = rmax or 0
     f["fmax_GHz"] = rmax or 0
-    f["rate_grid_Gbps"] = "%g..%g step %g" % L.DEMUX_GRID
+    f["rate_grid_Gbps"] = "%g..%g step %g" % grid
     fail = next((g for g, v in seen.items() if not v), None)
     f["rate_first_fail_Gbps"] = fail
     fx = None
@@ -663,9 +678,11 @@ def eye_rate(b):
         if not runs[g].get("fixed_phase_ok"):
             break
         fx = g
-    f["rate_max_fixed_phase_Gbps"] = fx or 0
+    if b.cell == "ecl_demux12":   # the fixed phase is the 1:2 bench's former rule
+        f["rate_max_fixed_phase_Gbps"] = fx or 0
     b.r["eye_sweep"] = {"%g" % g: dict(lock=runs[g].get("lock"), channels=runs[g].get("channels"),
-                               why=runs[g].get("why")) for g in sorted(runs)}
+                               why=runs[g].get("why"), data_phase_Tb=runs[g].get("data_phase_Tb"))
+                        for g in sorted(runs)}
     if rmax:
         ch = runs[rmax]["channels"].values()
         f["eye_height_at_max_mV"] = min(c["eye_height_mV"] for c in ch)
@@ -721,6 +738,95 @@ def demux_bench(b):
             (sw, swx, L.SWING_50_MV[0], L.SWING_50_MV[1], "intact" if ok else "BROKEN"))
 
     eye_rate(b)
+    return ok
+
+
+PAT14 = [1, 1, 0, 0, 0, 1]   # the issue's serial input 110001110001...
+WANT14 = {"Q1": "100", "Q2": "110", "Q3": "010", "Q4": "011"}
+
+
+def words(info, q):
+    """Channel q's eye-centre bits indexed by output word: word k starts at the k-th
+    rising edge of the word clock after settling (all four channels move at that edge)."""
+    samples, bits, _ = info["_raw"][q]
+    r0, ui = info["_rises"][0], info["_ui"]
+    return {int(math.floor((x - r0) / ui)): v for x, v in zip(samples, bits)}
+
+
+def demux14_bench(b):
+    f = b.r["figures"]
+    chans = sorted(EYE_ORDER[b.cell])
+    # (1) the paper's kind of pattern: 110001... -> CH1 100.., CH2 110.., CH3 010.., CH4 011..
+    # The dividers start where the operating point leaves them (as on silicon): the word
+    # boundary falls on an even or odd pattern bit. Started one bit later when the first
+    # run shows the channels one position off (the alignment is reported).
+    for sh in range(4):
+        ok, info, w = eye_run(b, L.RATE_DEMUX, "pattern_%d" % sh, pattern=PAT14[sh:] + PAT14[:sh])
+        if ok is None:
+            b.check("demux_sim", False, info.get("why"))
+            return False
+        got, align = {}, None
+        if all(q in info["_raw"] for q in chans) and info["_rises"]:
+            wd = {q: words(info, q) for q in chans}
+            ks = sorted(set.intersection(*(set(x) for x in wd.values())))
+            got = {q: "".join(str(wd[q][k]) for k in ks) for q in chans}
+            for a in range(3):
+                if ks and all(all(int(got[q][i]) == int(WANT14[q][(i + a) % 3]) for i in range(len(ks)))
+                              for q in chans):
+                    align = a
+            f["alignment"] = dict(rotation=align, words=len(ks), data_shift_bits=sh,
+                                  **{q.replace("Q", "ch"): got[q] for q in chans})
+        if align is not None:
+            break
+    pat_ok = align is not None and len(got.get("Q1", "")) >= L.EYE_BITS
+    b.check("demux_10G_pattern", pat_ok,
+            "110001.. at 10 Gb/s, eye-centre samples per word: %s (want %s, one common rotation), %s" %
+            (" ".join("%s %s" % (q, got.get(q, "-")) for q in chans),
+             " ".join("%s %s.." % (q, WANT14[q]) for q in chans), info.get("lock")))
+    after = L.EYE_SETTLE_BITS / L.RATE_DEMUX
+    f["i_vee_mA"] = round(b.current(w, after) * 1e3, 2)
+    b.vce(w, "func")
+    sws = {}
+    for q in chans:
+        smp, _, d = info["_raw"].get(q, ([], [], None))
+        sws[q] = settled_swing(w["time"], d, smp) if d else 0
+        f["swing50_%s_mVpp" % q] = sws[q]
+    f["swing_diff_mVpp"] = min(sws.values())
+    b.check("swing_2x50", all(swing_ok(v) for v in sws.values()) and pat_ok,
+            "%s mVpp differential across 2x50 ohm (stated %d..%d), pattern under load %s" %
+            (" / ".join(str(sws[q]) for q in chans), L.SWING_50_MV[0], L.SWING_50_MV[1],
+             "intact" if pat_ok else "BROKEN"))
+    # (2) PRBS7 on all four channels: a periodic pattern cannot tell a swap or a flip
+    ok, info, w = eye_run(b, L.RATE_DEMUX, "prbs")
+    b.check("demux_10G_prbs7", bool(ok), "PRBS7 at 10 Gb/s, eye centre, channel positions %s (stated %s)%s" %
+            (info.get("word_position"), EYE_ORDER[b.cell], "; " + info["why"] if info.get("why") else ""))
+    if w:
+        b.vce(w, "func")
+        # (3) the Verilog model on the same run, sampled at CH1's eye centres; the model's
+        # dividers start at Q = 0, the circuit's where its operating point leaves them:
+        # 0..3 extra CK pulses at t = 0 put the model in the same phase
+        Tb = 1.0 / L.RATE_DEMUX
+        smp = info["_raw"].get("Q1", ([],))[0]
+        nb = int(round(w["time"][-1] / Tb))
+        bits = prbs(nb)
+        ev = [(x, "CK", v) for x, v in clock_events(nb, Tb)] + [(0.0, "D", bits[0])] + \
+            [(k * Tb, "D", bits[k]) for k in range(1, nb)]
+        cols = [q for q in chans]
+        got = [["1" if interp(w["time"], w["v(%s)" % q], x) > interp(w["time"], w["v(%sN)" % q], x) else "0"
+                for q in cols] for x in smp]
+        best = None
+        for ph in range(4):
+            extra = [(k * 3e-15 + 1e-15, "CK", 1) for k in range(ph)] + [(k * 3e-15 + 2e-15, "CK", 0) for k in range(ph)]
+            ref = run_icarus(b.cell, os.path.join(b.out, "prbs"), {"D": "DN", "CK": "CKN"}, ev + extra, smp,
+                             [(q, q + "N") for q in cols])
+            bad = [i for i in range(len(smp)) if ref[i] != got[i]]
+            if best is None or len(bad) < len(best[1]):
+                best = (ph, bad)
+        f["model_start_phase_ck_pulses"] = best[0]
+        b.check("demux_vs_verilog", smp and not best[1],
+                "%d words x 4 channels compared at CH1's eye centres, %d mismatches" % (len(smp), len(best[1])))
+    if not b.a.no_rate:
+        eye_rate(b, {L.RATE_DEMUX / 1e9: (ok, info)})
     return ok
 
 
@@ -915,6 +1021,8 @@ def main():
     ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", ""))
     ap.add_argument("--out", default=None)
     ap.add_argument("--json", default=None, help="also write the result here")
+    ap.add_argument("--no-rate", action="store_true",
+                    help="DEMUX benches: the 10 Gb/s checks only, no rate sweep (damage tests)")
     a = ap.parse_args()
     if a.corner not in CORNERS:
         die("unknown corner '%s' (known: %s)" % (a.corner, ", ".join(sorted(CORNERS))))
@@ -931,6 +1039,8 @@ def main():
         div_bench(b)
     elif a.cell == "ecl_demux12":
         demux_bench(b)
+    elif a.cell == "ecl_demux14":
+        demux14_bench(b)
     elif a.cell in ("ecl_databuf", "ecl_clkbuf"):
         buf_bench(b)
     elif a.cell == "ecl_outbuf":

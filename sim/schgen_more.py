@@ -84,6 +84,33 @@ def add(cells, g):
         s.ptap("T1")
         return s
 
+    def demux14():
+        # 1:4 DEMUX (paper Fig. 1(c)), flattened to slices: a first 1:2 stage (ecl_msdff and
+        # ecl_tsdff, as ecl_demux12) on CK/2, two 1:2 stages on CK/4, four ecl_outbuf. The
+        # divide chain: ecl_div2 on CK, followers to the clock level (CKH = CK/2), a second
+        # ecl_div2 clocked on CKH's falling edge (its CK on CKHN), followers (CKD = CK/4).
+        # The second stages thus sample the first stage's outputs one bit period after
+        # they change (mid-window), not at the edge where they change.
+        # Word of four input bits b0 (earliest) .. b3: the first stage gives O2 = b0,
+        # O1 = b1 (then b2, b3); CH1 = b0, CH2 = b1, CH3 = b2, CH4 = b3.
+        s = Sch("ecl_demux14", "D DN CK CKN Q1 Q1N Q2 Q2N Q3 Q3N Q4 Q4N CKD CKDN VBIAS GND VEE".split())
+        pw = dict(VBIAS="VBIAS", GND="GND", VEE="VEE")
+        s.sub("XV1", "ecl_div2", dict(CK="CK", CKN="CKN", Q="H1", QN="H1N", **pw))
+        clock_follower(s, "1", "H1", "CKH", RF_CKD)
+        clock_follower(s, "2", "H1N", "CKHN", RF_CKD)
+        s.sub("XV2", "ecl_div2", dict(CK="CKHN", CKN="CKH", Q="H2", QN="H2N", **pw))
+        clock_follower(s, "3", "H2", "CKD", RF_CKD)
+        clock_follower(s, "4", "H2N", "CKDN", RF_CKD)
+        s.sub("XA1", "ecl_msdff", dict(D="D", DN="DN", CK="CKH", CKN="CKHN", Q="O1", QN="O1N", **pw))
+        s.sub("XA2", "ecl_tsdff", dict(D="D", DN="DN", CK="CKH", CKN="CKHN", Q="O2", QN="O2N", **pw))
+        # each second-stage flip-flop beside its output driver (the row follows this order)
+        for ff, cell, d, k in (("XC2", "ecl_tsdff", "O2", "1"), ("XB2", "ecl_tsdff", "O1", "2"),
+                               ("XC1", "ecl_msdff", "O2", "3"), ("XB1", "ecl_msdff", "O1", "4")):
+            s.sub(ff, cell, dict(D=d, DN=d + "N", CK="CKD", CKN="CKDN", Q="P" + k, QN="P%sN" % k, **pw))
+            s.sub("XO" + k, "ecl_outbuf", dict(A="P" + k, AN="P%sN" % k, Y="Q" + k, YN="Q%sN" % k, **pw))
+        s.ptap("T1")
+        return s
+
     def databuf():
         s = Sch("ecl_databuf", "A AN Y YN GND VEE".split())
         s.res("RA", "GND", "A", RTERM)     # 50 ohm to GND: a CML driver lands at 0 / -0.4 V
@@ -196,7 +223,7 @@ def add(cells, g):
 
     # order matters: a cell's symbol must exist before a parent places it
     for n, f in [("ecl_msdff", msdff), ("ecl_tsdff", tsdff), ("ecl_div2", div2),
-                 ("ecl_outbuf", outbuf), ("ecl_demux12", demux12), ("ecl_div4", div4), ("ecl_databuf", databuf), ("ecl_clkbuf", clkbuf),
+                 ("ecl_outbuf", outbuf), ("ecl_demux12", demux12), ("ecl_div4", div4), ("ecl_demux14", demux14), ("ecl_databuf", databuf), ("ecl_clkbuf", clkbuf),
                  ("ecl_biasref", biasref), ("ecl_tap", tap), ("ecl_decap", decap),
                  ("ecl_fill", fill), ("ecl_fill2", lambda: fill("ecl_fill2")),
                  ("ecl_fill4", lambda: fill("ecl_fill4")), ("ecl_fill8", lambda: fill("ecl_fill8")),

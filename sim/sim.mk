@@ -3,7 +3,7 @@
 #   netlist   build/netlist/<cell>.spice and .cdl for every cell
 #   sim       every bench at every corner, table per cell and corner, exit != 0 on a failure
 # Parallel: make -j2 sim (one job per cell and corner).
-SIM_CELLS   := ecl_dlatch_lo ecl_dlatch_hi ecl_msdff ecl_tsdff ecl_div2 ecl_div4 ecl_demux12 ecl_outbuf \
+SIM_CELLS   := ecl_dlatch_lo ecl_dlatch_hi ecl_msdff ecl_tsdff ecl_div2 ecl_div4 ecl_demux12 ecl_demux14 ecl_outbuf \
                ecl_databuf ecl_clkbuf ecl_biasref ecl_tap ecl_decap ecl_fill ecl_tiebias \
                ecl_antenna ecl_spare_latch ecl_fill2 ecl_fill4 ecl_fill8
 SIM_CORNERS := typ wcs

@@ -75,9 +75,10 @@ Coord pad_half(const SliceRules& r) {
 
 class RowModel {
  public:
+  // order: empty, z3 chooses the order of the blocks; else the blocks in this order.
   RowModel(const std::vector<Block>& blocks, const std::vector<RoutedNet>& nets, const SliceTemplate& t,
-           const SliceRules& r)
-      : b_(blocks), n_(nets), t_(t), r_(r), opt_(ctx_) {}
+           const SliceRules& r, std::vector<int> order)
+      : b_(blocks), n_(nets), t_(t), r_(r), order_(std::move(order)), opt_(ctx_) {}
 
   struct Result {
     bool sat = false;
@@ -128,10 +129,14 @@ class RowModel {
       pos_.push_back(ctx_.int_const(("pos_" + b_[i].name).c_str()));
       add("row.inside[" + b_[i].name + "]", pos_[i] >= 0 && pos_[i] + b_[i].sites <= total);
     }
-    for (std::size_t i = 0; i < b_.size(); ++i)
-      for (std::size_t j = i + 1; j < b_.size(); ++j)
-        add("row.apart[" + b_[i].name + "," + b_[j].name + "]",
-            pos_[i] + b_[i].sites <= pos_[j] || pos_[j] + b_[j].sites <= pos_[i]);
+    for (std::size_t k = 0; k + 1 < order_.size(); ++k)
+      add("row.order[" + b_[order_[k]].name + "," + b_[order_[k + 1]].name + "]",
+          pos_[order_[k]] + b_[order_[k]].sites == pos_[order_[k + 1]]);
+    if (order_.empty())
+      for (std::size_t i = 0; i < b_.size(); ++i)
+        for (std::size_t j = i + 1; j < b_.size(); ++j)
+          add("row.apart[" + b_[i].name + "," + b_[j].name + "]",
+              pos_[i] + b_[i].sites <= pos_[j] || pos_[j] + b_[j].sites <= pos_[i]);
     // Each net: a Metal3 trunk on one track over all its ends. An end whose stub reaches
     // the trunk's track takes a Via2 onto it; any other end lands on a Metal3 pad at a
     // track its stub reaches and climbs to the trunk on Metal4 (a jog).
@@ -219,6 +224,7 @@ class RowModel {
   const std::vector<RoutedNet>& n_;
   const SliceTemplate& t_;
   const SliceRules& r_;
+  std::vector<int> order_;
   z3::context ctx_;
   z3::optimize opt_;
   std::vector<z3::expr> pos_, track_, lo_, hi_;
@@ -283,7 +289,27 @@ ComposeResult compose_cell(const Composite& c, const std::string& cells_dir, con
   for (auto& [net, te] : ends)
     if (te.size() > 1) nets.push_back({net, te});
 
-  RowModel model(blocks, nets, t, r);
+  // Up to kFreeOrder blocks z3 chooses their order; a longer row (ecl_demux14) is too
+  // many orders for its optimiser, and follows the schematic: the children in instance
+  // order, the glue after the first child that shares a net with it.
+  constexpr std::size_t kFreeOrder = 8;
+  std::vector<int> fixed;
+  if (blocks.size() > kFreeOrder) {
+    int glue = -1;
+    for (int i = 0; i < static_cast<int>(blocks.size()); ++i)
+      if (blocks[i].glue) glue = i;
+    for (int i = 0; i < static_cast<int>(blocks.size()); ++i) {
+      if (blocks[i].glue) continue;
+      fixed.push_back(i);
+      bool shares = false;
+      if (glue >= 0 && std::find(fixed.begin(), fixed.end(), glue) == fixed.end())
+        for (const auto& [pin, net] : blocks[i].net_of)
+          if (!is_line(net, t) && blocks[glue].net_of.count(net)) shares = true;
+      if (shares) fixed.push_back(glue);
+    }
+    if (glue >= 0 && std::find(fixed.begin(), fixed.end(), glue) == fixed.end()) fixed.push_back(glue);
+  }
+  RowModel model(blocks, nets, t, r, fixed);
   RowModel::Result sol = model.solve();
   res.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
   if (!sol.sat) {

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# OpenSTA reads the Liberty with no warnings, times the 1:2 DEMUX netlist, and reports the
+# OpenSTA reads the Liberty with no warnings, times the 1:2 and 1:4 DEMUX netlists, and reports the
 # latch's clock-to-Q within 10 % of ngspice on the extracted netlist (off the table grid).
 source "$(dirname "$0")/../lib.sh"
 STA=$TOP/flow/sta
@@ -12,6 +12,17 @@ for k in typ wcs; do
   done
   ! grep -q VIOLATED "$WORK/demux_$k.txt" || die "the DEMUX misses timing at 10 Gb/s ($k)"
   ok "DEMUX at 10 Gb/s ($k): $(grep -c 'slack (MET)' "$WORK/demux_$k.txt") paths met, no warning"
+done
+# the 1:4 DEMUX netlist (flow/sta/ecl_demux14_sta.v): every flip-flop of both stages timed
+for k in typ wcs; do
+  LIB="$BUILD/lib/urchin_slices_$k.lib" PERIOD=100 DEMUX=ecl_demux14 sta -no_init -exit "$STA/demux.tcl" > "$WORK/demux14_$k.txt" 2>&1 \
+    || die "sta failed on the 1:4 DEMUX ($k): $(tail -3 "$WORK/demux14_$k.txt")"
+  ! grep -qiE "warning|error" "$WORK/demux14_$k.txt" || die "sta warns ($k): $(grep -iE 'warning|error' "$WORK/demux14_$k.txt" | head -2)"
+  for ff in xa1 xa2 xb1 xb2 xc1 xc2; do
+    grep -q "^Endpoint: $ff " "$WORK/demux14_$k.txt" || die "no timed path to $ff of the 1:4 DEMUX ($k)"
+  done
+  ! grep -q VIOLATED "$WORK/demux14_$k.txt" || die "the 1:4 DEMUX misses timing at 10 Gb/s ($k)"
+  ok "1:4 DEMUX at 10 Gb/s ($k): $(grep -c 'slack (MET)' "$WORK/demux14_$k.txt") paths met, no warning"
 done
 # sta is not silent on a broken library: a copy with a brace missing
 sed '0,/^  cell (ecl_databuf) {/s//  cell (ecl_databuf) /' "$BUILD/lib/urchin_slices_typ.lib" > "$WORK/broken.lib"

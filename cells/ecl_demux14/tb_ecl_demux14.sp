@@ -1,0 +1,18 @@
+* tb_ecl_demux14: 1:4 DEMUX: paper pattern, PRBS7, 2x50 ohm swing, highest rate
+* Template filled by sim/run.py: corner sections, the netlist under test (schematic
+* or extracted), the sources, the transient and the saved vectors.
+.lib cornerHBT.lib {{HBT}}
+.lib cornerRES.lib {{RES}}
+.include {{NETLIST}}
+.option method=gear reltol=1e-4
+VVEE VEE 0 {{VEE}}
+VVBIAS VBIAS 0 {{VBIAS}}
+{{STIM}}
+XDUT D DN CK CKN Q1 Q1N Q2 Q2N Q3 Q3N Q4 Q4N CKD CKDN VBIAS 0 VEE ecl_demux14
+{{EXTRA}}
+{{TRAN}}
+.control
+run
+{{SAVE}}
+.endc
+.end

@@ -56,7 +56,9 @@ ecl_div4                 422 x 40   3403.0      51     0  PASS     1.27  -
 ecl_array                       -        -       -     0  PASS        -  -
 ```
 
-The abutment array (`make array`) places every laid-out cell in three rows: R0, a
+The abutment array (`make array`) places every laid-out cell but ecl_demux14 in three rows
+(with its pin texts stripped, the kit LVS's flat comparison of three copies of its 254
+devices did not finish in 10 minutes; it abuts in the OpenROAD block instead): R0, a
 mirrored row sharing the GND rail with it, and R0 again sharing the VEE rail; the kit's
 full DRC runs on it and LVS compares it against a netlist of the same instances
 (`build/array/ecl_array.cdl`, written with the array). Pin texts are left out of the
@@ -76,6 +78,20 @@ Composed cells are listed in `COMPOSED_CELLS` in the Makefile and nest one level
 `ecl_div4` is composed the same way: two ecl_div2 and a glue slice holding the two
 followers that bring the first stage's output (collector level) down to the second
 stage's clock level, and a tap.
+
+`ecl_demux14` (the 1:4 DEMUX, paper Fig. 1(c)) is **flattened to slices**, not nested: its
+schematic instantiates the slices themselves (two ecl_div2, three ecl_msdff, three
+ecl_tsdff, four ecl_outbuf) and its own four followers, so it is one level of composition
+like ecl_demux12, with one LEF macro (2247 sites, 254 devices). A row of more than eight
+blocks is too many orders for z3's optimiser (a free order ran 15 minutes): such a row
+follows the schematic's instance order, the glue after the first child that shares a net
+with it (`kFreeOrder` in `compose.cpp`); z3 still chooses every track and landing
+(about 200 s). The divide chain: ecl_div2 on CK, followers (CKH = CK/2, the first 1:2
+stage's clock), a second ecl_div2 clocked on CKHN (it toggles at CKH's falling edge),
+followers (CKD = CK/4, the two second-stage 1:2 pairs' clock and the word-clock output).
+Clocked on CKH's falling edge, the second stage samples the first stage's outputs one bit
+period after they change instead of at the edge where they change. Of a word of four input
+bits b0 (earliest) .. b3, CH1 (Q1) = b0, CH2 = b1, CH3 = b2, CH4 = b3.
 
 ### Companion cells
 
@@ -177,7 +193,11 @@ and every laid-out cell's macro. The committed copies in `lib/` must be byte-equ
   edge: its Liberty is a flip-flop clocked on `!CK` (setup/hold falling) whose Q arc is
   `rising_edge`. ecl_demux12 has no Liberty of its own: OpenSTA times it as a netlist of
   library cells (`flow/sta/ecl_demux12_sta.v`), with ecl_clkbuf standing in for its two
-  divided-clock followers.
+  divided-clock followers. ecl_demux14 likewise (`flow/sta/ecl_demux14_sta.v`,
+  `flow/sta/demux.tcl` with `DEMUX=ecl_demux14`): two ecl_div2, one ecl_clkbuf for each pair of followers, the six
+  flip-flops and four ecl_outbuf; CKD is a clock generated from CKH's edges 2, 4, 6;
+- ecl_div4 holds two state bits, which one Liberty `ff` group cannot state: its Q/QN carry
+  the CK->Q arcs (`rising_edge`) and no `function`.
 
 `tests/views/t_liberty.sh` re-simulates one arc per timed cell at each corner off the
 table's grid (7 ps, 5 fF) and checks it against the table's lookup within 10 %; a copy
