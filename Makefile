@@ -130,6 +130,11 @@ reference:
 	mkdir -p docs/reference
 	cp -p ../shared/reference/* docs/reference/
 
+# The DEMUX report against the paper (committed), eye diagrams in build/report/.
+.PHONY: report
+report: sim-pex
+	python3 flow/report_demux.py --pex $(SIM_PEX_DIR) --out reports/demux_report.md --png $(BUILD)/report
+
 # The README's template section is generated from tech/template.json.
 readme:
 	python3 flow/template_doc.py --write README.md

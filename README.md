@@ -122,7 +122,9 @@ states `Nx=@Nx m=1`. No kit file is changed.
 
 Other targets: `make netlist` (schematics to `build/netlist/<cell>.spice` and `.cdl`),
 `make sim` (schematic-level benches, see below), `make pex` / `make sim-pex` (post-layout
-extraction and the same benches on it, next section), `make reference` (copies the reference
+extraction and the same benches on it, next section), `make report` (`reports/demux_report.md` from the extracted benches: per slice and
+per DEMUX rate, swing, current, power, energy per bit, the followers' share of the divide
+chain, the paper's figures beside ours; eye diagrams in `build/report/`), `make reference` (copies the reference
 papers from `../shared/reference/` into `docs/reference/`), `make readme` (regenerates the
 template table below from `tech/template.json`).
 
@@ -146,13 +148,50 @@ being laid out (`LAYOUT_CELLS`) and having a bench: the DEMUX needs nothing else
 
 Results (`reports/sim_extracted.md`, schematic / extracted): every logic cell matches its
 Verilog model at both corners; ecl_div2 toggles up to 120 / 90 GHz at typ and 100 / 75 GHz
-at wcs (5 GHz steps); the 1:2 DEMUX passes the paper's pattern at 10 Gb/s at both corners
-and up to about 73 / 54 Gb/s typ and 62 / 45 Gb/s wcs, with 404 / 370 mVp-p across
-2 x 50 ohm and no npn above 1.6 V. The gap is the wiring: the slice model keeps two
+at wcs, ecl_div4 up to 115 / 85 GHz typ and 95 / 70 GHz wcs (its first stage carries the
+followers' bases); the 1:2 DEMUX passes the paper's pattern at 10 Gb/s at both corners
+with 404 / 370 mVp-p across 2 x 50 ohm and no npn above 1.6 V. The extracted divider's gap
+to the schematic is the wiring: the slice model keeps two
 switching nets off neighbouring tracks and off the tracks beside the bias line
 (`coupling_rules()` in `gen/src/slice_model.cpp`), which took the extracted divider from
 70 to 90 GHz at the same widths; what remains in the DEMUX is mostly the divided clock
 crossing the row on Metal3 (about 65 fF per line).
+
+**Rates are measured as a lab measures them** (`sim/eye.py`, `eye_run()` in `sim/run.py`):
+PRBS7 into D, each output loaded by 50 ohm, and each channel sampled at the centre of its
+own eye, found from its own zero crossings (circular mean of the crossing times modulo the
+channel's unit interval, plus half of it). The eye width is the unit interval less the
+crossings' peak-to-peak spread, the eye height the lowest one less the highest zero at the
+centre. A rate passes when the divided clock is locked (every rising edge belongs to one
+input edge, rounded around the edges' own mean delay, not floored), every channel decodes
+at least 24 bits after settling (12 input bits, 24 for the 1:4) against the input at its
+own latency, the channels hold their stated positions in the word, and every eye is at
+least 40 mV high. The clock-to-data phase is set as with a bench's delay line: CK rising
+at mid-bit first, then data delays of 0.5, 0.25, 0.75 bit until one passes (a divided
+clock out of lock is not retried). The maximum is read on a grid (dividers 40..200 GHz in
+5 GHz steps; ecl_demux12 10..120 Gb/s in 5 Gb/s steps; ecl_demux14 in 10 Gb/s steps, to fit
+CI): the highest point at and below which every point passes; the sweep stops at the first
+failure; nothing is bisected. `result.json` keeps `rate_max_eye_Gbps` (also `fmax_GHz`),
+the grid, the first failing point, the eye at the top rate and every run's eyes
+(`eye_sweep`); ecl_demux12 also keeps `rate_max_fixed_phase_Gbps`, the same runs sampled
+at a fixed 1.5 bit periods after the CK edge that each divided-clock edge follows (the
+former rule; what a capture clocked off the divided clock would see).
+
+| DEMUX (eye centre, Gb/s) | schematic typ / wcs | extracted typ / wcs | extracted fixed phase typ / wcs |
+|---|---|---|---|
+| ecl_demux12 | 110 / 90 | 80 / 65 | 55 / 45 |
+| ecl_demux14 | 100 / 90 | 60 / 50 | - |
+
+ecl_demux14 at 10 Gb/s, both corners, schematic and extracted: the 110001... pattern gives
+CH1 100.., CH2 110.., CH3 010.., CH4 011.. (the dividers start where the operating point
+leaves them; the bench starts the pattern up to three bits later until the word boundary
+falls where the stated outputs need it, and reports the shift and the rotation), PRBS7
+decodes on all four channels in their order, the Verilog model agrees at CH1's eye centres,
+the swing is 400 / 364 mVp-p (typ / wcs, extracted) across 2 x 50 ohm, and no npn exceeds
+1.33 V. Extracted, its second stage fails first (CH4 at 70 Gb/s typ with every data phase):
+the second 1:2 pairs sample the first stage's outputs on CKD, which arrives after a
+divider, a follower and a millimetre of Metal3, late in the first stage's two-bit window.
+The issue's targets (80 Gb/s typ, 64 Gb/s wcs extracted) are not met.
 
 What the extraction has: every device with its drawn parameters (npn13G2 le/we/Nx, rppd
 w/l), the coupling capacitance between nets and each net's capacitance to the substrate
