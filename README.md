@@ -54,10 +54,13 @@ ecl_fill2                  2 x 40     16.1       0     0  PASS     0.00  sg13g2_
 ecl_fill4                  4 x 40     32.3       0     0  PASS     0.00  sg13g2_fill_4 (7.3)
 ecl_fill8                  8 x 40     64.5       0     0  PASS     0.00  sg13g2_fill_8 (14.5)
 ecl_demux12              895 x 40   7217.3     100     0  PASS    15.30  -
+ecl_div4                 422 x 40   3403.0      51     0  PASS     1.27  -
 ecl_array                       -        -       -     0  PASS        -  -
 ```
 
-The abutment array (`make array`) places every laid-out cell in three rows: R0, a
+The abutment array (`make array`) places every laid-out cell but ecl_demux14 in three rows
+(with its pin texts stripped, the kit LVS's flat comparison of three copies of its 254
+devices did not finish in 10 minutes; it abuts in the OpenROAD block instead): R0, a
 mirrored row sharing the GND rail with it, and R0 again sharing the VEE rail; the kit's
 full DRC runs on it and LVS compares it against a netlist of the same instances
 (`build/array/ecl_array.cdl`, written with the array). Pin texts are left out of the
@@ -74,6 +77,23 @@ every slice where its Via2 lands; an end whose stubs cannot reach the trunk's tr
 on a Metal3 pad and climbs to the trunk on Metal4 (fewest such jogs first, then the
 shortest trunks). The result is one cell with one LEF macro, checked like the others.
 Composed cells are listed in `COMPOSED_CELLS` in the Makefile and nest one level only.
+`ecl_div4` is composed the same way: two ecl_div2 and a glue slice holding the two
+followers that bring the first stage's output (collector level) down to the second
+stage's clock level, and a tap.
+
+`ecl_demux14` (the 1:4 DEMUX, paper Fig. 1(c)) is **flattened to slices**, not nested: its
+schematic instantiates the slices themselves (two ecl_div2, three ecl_msdff, three
+ecl_tsdff, four ecl_outbuf) and its own four followers, so it is one level of composition
+like ecl_demux12, with one LEF macro (2247 sites, 254 devices). A row of more than eight
+blocks is too many orders for z3's optimiser (a free order ran 15 minutes): such a row
+follows the schematic's instance order, the glue after the first child that shares a net
+with it (`kFreeOrder` in `compose.cpp`); z3 still chooses every track and landing
+(about 200 s). The divide chain: ecl_div2 on CK, followers (CKH = CK/2, the first 1:2
+stage's clock), a second ecl_div2 clocked on CKHN (it toggles at CKH's falling edge),
+followers (CKD = CK/4, the two second-stage 1:2 pairs' clock and the word-clock output).
+Clocked on CKH's falling edge, the second stage samples the first stage's outputs one bit
+period after they change instead of at the edge where they change. Of a word of four input
+bits b0 (earliest) .. b3, CH1 (Q1) = b0, CH2 = b1, CH3 = b2, CH4 = b3.
 
 ### Companion cells
 
@@ -104,7 +124,9 @@ states `Nx=@Nx m=1`. No kit file is changed.
 
 Other targets: `make netlist` (schematics to `build/netlist/<cell>.spice` and `.cdl`),
 `make sim` (schematic-level benches, see below), `make pex` / `make sim-pex` (post-layout
-extraction and the same benches on it, next section), `make reference` (copies the reference
+extraction and the same benches on it, next section), `make report` (`reports/demux_report.md` from the extracted benches: per slice and
+per DEMUX rate, swing, current, power, energy per bit, the followers' share of the divide
+chain, the paper's figures beside ours; eye diagrams in `build/report/`), `make reference` (copies the reference
 papers from `../shared/reference/` into `docs/reference/`), `make readme` (regenerates the
 template table below from `tech/template.json`).
 
@@ -128,13 +150,50 @@ being laid out (`LAYOUT_CELLS`) and having a bench: the DEMUX needs nothing else
 
 Results (`reports/sim_extracted.md`, schematic / extracted): every logic cell matches its
 Verilog model at both corners; ecl_div2 toggles up to 120 / 90 GHz at typ and 100 / 75 GHz
-at wcs (5 GHz steps); the 1:2 DEMUX passes the paper's pattern at 10 Gb/s at both corners
-and up to about 73 / 54 Gb/s typ and 62 / 45 Gb/s wcs, with 404 / 370 mVp-p across
-2 x 50 ohm and no npn above 1.6 V. The gap is the wiring: the slice model keeps two
+at wcs, ecl_div4 up to 115 / 85 GHz typ and 95 / 70 GHz wcs (its first stage carries the
+followers' bases); the 1:2 DEMUX passes the paper's pattern at 10 Gb/s at both corners
+with 404 / 370 mVp-p across 2 x 50 ohm and no npn above 1.6 V. The extracted divider's gap
+to the schematic is the wiring: the slice model keeps two
 switching nets off neighbouring tracks and off the tracks beside the bias line
 (`coupling_rules()` in `gen/src/slice_model.cpp`), which took the extracted divider from
 70 to 90 GHz at the same widths; what remains in the DEMUX is mostly the divided clock
 crossing the row on Metal3 (about 65 fF per line).
+
+**Rates are measured as a lab measures them** (`sim/eye.py`, `eye_run()` in `sim/run.py`):
+PRBS7 into D, each output loaded by 50 ohm, and each channel sampled at the centre of its
+own eye, found from its own zero crossings (circular mean of the crossing times modulo the
+channel's unit interval, plus half of it). The eye width is the unit interval less the
+crossings' peak-to-peak spread, the eye height the lowest one less the highest zero at the
+centre. A rate passes when the divided clock is locked (every rising edge belongs to one
+input edge, rounded around the edges' own mean delay, not floored), every channel decodes
+at least 24 bits after settling (12 input bits, 24 for the 1:4) against the input at its
+own latency, the channels hold their stated positions in the word, and every eye is at
+least 40 mV high. The clock-to-data phase is set as with a bench's delay line: CK rising
+at mid-bit first, then data delays of 0.5, 0.25, 0.75 bit until one passes (a divided
+clock out of lock is not retried). The maximum is read on a grid (dividers 40..200 GHz in
+5 GHz steps; ecl_demux12 10..120 Gb/s in 5 Gb/s steps; ecl_demux14 in 10 Gb/s steps, to fit
+CI): the highest point at and below which every point passes; the sweep stops at the first
+failure; nothing is bisected. `result.json` keeps `rate_max_eye_Gbps` (also `fmax_GHz`),
+the grid, the first failing point, the eye at the top rate and every run's eyes
+(`eye_sweep`); ecl_demux12 also keeps `rate_max_fixed_phase_Gbps`, the same runs sampled
+at a fixed 1.5 bit periods after the CK edge that each divided-clock edge follows (the
+former rule; what a capture clocked off the divided clock would see).
+
+| DEMUX (eye centre, Gb/s) | schematic typ / wcs | extracted typ / wcs | extracted fixed phase typ / wcs |
+|---|---|---|---|
+| ecl_demux12 | 110 / 90 | 80 / 65 | 55 / 45 |
+| ecl_demux14 | 100 / 90 | 60 / 50 | - |
+
+ecl_demux14 at 10 Gb/s, both corners, schematic and extracted: the 110001... pattern gives
+CH1 100.., CH2 110.., CH3 010.., CH4 011.. (the dividers start where the operating point
+leaves them; the bench starts the pattern up to three bits later until the word boundary
+falls where the stated outputs need it, and reports the shift and the rotation), PRBS7
+decodes on all four channels in their order, the Verilog model agrees at CH1's eye centres,
+the swing is 400 / 364 mVp-p (typ / wcs, extracted) across 2 x 50 ohm, and no npn exceeds
+1.33 V. Extracted, its second stage fails first (CH4 at 70 Gb/s typ with every data phase):
+the second 1:2 pairs sample the first stage's outputs on CKD, which arrives after a
+divider, a follower and a millimetre of Metal3, late in the first stage's two-bit window.
+The issue's targets (80 Gb/s typ, 64 Gb/s wcs extracted) are not met.
 
 What the extraction has: every device with its drawn parameters (npn13G2 le/we/Nx, rppd
 w/l), the coupling capacitance between nets and each net's capacitance to the substrate
@@ -175,7 +234,11 @@ and every laid-out cell's macro. It also writes the netlist views `build/lib/urc
   edge: its Liberty is a flip-flop clocked on `!CK` (setup/hold falling) whose Q arc is
   `rising_edge`. ecl_demux12 has no Liberty of its own: OpenSTA times it as a netlist of
   library cells (`flow/sta/ecl_demux12_sta.v`), with ecl_clkbuf standing in for its two
-  divided-clock followers.
+  divided-clock followers. ecl_demux14 likewise (`flow/sta/ecl_demux14_sta.v`,
+  `flow/sta/demux.tcl` with `DEMUX=ecl_demux14`): two ecl_div2, one ecl_clkbuf for each pair of followers, the six
+  flip-flops and four ecl_outbuf; CKD is a clock generated from CKH's edges 2, 4, 6;
+- ecl_div4 holds two state bits, which one Liberty `ff` group cannot state: its Q/QN carry
+  the CK->Q arcs (`rising_edge`) and no `function`.
 
 `tests/views/t_liberty.sh` re-simulates one arc per timed cell at each corner off the
 table's grid (7 ps, 5 fF) and checks it against the table's lookup within 10 %; a copy
