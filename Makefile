@@ -38,6 +38,7 @@ library: status liberty
 
 include sim/sim.mk
 include flow/pex.mk
+include flow/rc.mk
 include sim/liberty.mk
 
 check-kit:

@@ -1,0 +1,48 @@
+# flow/rc.mk -- RC extraction (wire and via resistance on top of kpex's capacitances) and the
+# benches on it, at every corner (included by the top Makefile after flow/pex.mk). Targets:
+#   rc          build/rc/<cell>/<cell>.rc.spice (+ rc.json, the resistance summary) per laid-out cell
+#   sim-rc      every bench on every RC netlist at RC_CORNERS (build/sim-rc/<cell>_<corner>/)
+#   sim-rc-sample  the corners CI samples: RC_CI_CORNERS in full, the others on RC_SAMPLE_CELLS
+#   rc-report   build/sim-rc/rc_table.md: schematic / C-only / RC per cell, resistances
+# The resistance comes from flow/rc_netlist.py (klayout.pex RNetExtractor in .venv-pex, the
+# kit's ITF values); the corners other than typ/wcs from sim/corners.py (VBIAS from ecl_biasref).
+RC_CELLS     ?= $(PEX_CELLS)
+RC_DIR       := $(BUILD)/rc
+SIM_RC_DIR   := $(BUILD)/sim-rc
+RC_CORNERS   ?= typ wcs fast slow fast_vl fast_vh slow_vl slow_vh typ_vl typ_vh
+RC_CI_CORNERS ?= typ wcs slow
+RC_SAMPLE_CELLS ?= ecl_dlatch_lo ecl_div2 ecl_outbuf ecl_biasref ecl_clkbuf
+
+.PHONY: rc sim-rc sim-rc-sample rc-report
+
+define RC_RULE
+$(RC_DIR)/$(1)/$(1).rc.spice: $(PEX_DIR)/$(1)/$(1).pex.spice $(TOP)/flow/rc_netlist.py $(TOP)/flow/klayout/wiring.py | $(PEX_VENV)/.done check-kit
+	@PDK_ROOT=$(PDK_ROOT) $(PEX_VENV)/bin/python $(TOP)/flow/rc_netlist.py --cell $(1) \
+	  --lvsdb $(PEX_DIR)/$(1)/kpex/$(1)__$(1)/$(1).lvsdb.gz --gds $(BUILD)/cells/$(1)/$(1).gds \
+	  --pex $$< --out $$@ --json $(RC_DIR)/$(1)/rc.json
+endef
+$(foreach c,$(RC_CELLS),$(eval $(call RC_RULE,$(c))))
+rc: $(foreach c,$(RC_CELLS),$(RC_DIR)/$(c)/$(c).rc.spice)
+
+# one bench run on an RC netlist; VBIAS of the corners beyond typ/wcs from the RC-extracted ecl_biasref
+define SIM_RC_RULE
+$(SIM_RC_DIR)/$(1)_$(2)/rc: $(RC_DIR)/$(1)/$(1).rc.spice $(RC_DIR)/ecl_biasref/ecl_biasref.rc.spice $(wildcard $(TOP)/sim/*.py $(TOP)/cells/$(1)/*.sp $(TOP)/cells/*/*.v)
+	@mkdir -p $$(@D); \
+	TIMEFORMAT=%U+%S; { time $(SIM_PY) $(TOP)/sim/corners.py --cell $(1) --corner $(2) \
+	  --netlist $$< --bias-netlist $(RC_DIR)/ecl_biasref/ecl_biasref.rc.spice --out $$(@D) > $$(@D)/run.log 2>&1; \
+	  echo $$$$? > $$@.tmp; } 2> $$(@D)/cpu.txt; \
+	mv $$@.tmp $$@; cat $$(@D)/run.log
+endef
+$(foreach c,$(RC_CELLS),$(foreach k,$(RC_CORNERS),$(eval $(call SIM_RC_RULE,$(c),$(k)))))
+
+RC_REPORT = $(SIM_PY) $(TOP)/sim/report_rc.py --sch $(SIM_DIR) --pex $(SIM_PEX_DIR) --rcsim $(SIM_RC_DIR) \
+	  --rc $(RC_DIR) --cells "$(RC_CELLS)" --md $(SIM_RC_DIR)/rc_table.md
+SIM_RC_ALL    := $(foreach c,$(RC_CELLS),$(foreach k,$(RC_CORNERS),$(SIM_RC_DIR)/$(c)_$(k)/rc))
+SIM_RC_SAMPLE := $(foreach c,$(RC_CELLS),$(foreach k,$(RC_CI_CORNERS),$(SIM_RC_DIR)/$(c)_$(k)/rc)) \
+                 $(foreach c,$(RC_SAMPLE_CELLS),$(foreach k,$(filter-out $(RC_CI_CORNERS),$(RC_CORNERS)),$(SIM_RC_DIR)/$(c)_$(k)/rc))
+sim-rc: $(SIM_RC_ALL)
+	@$(RC_REPORT) --corners "$(RC_CORNERS)"
+sim-rc-sample: $(SIM_RC_SAMPLE)
+	@$(RC_REPORT) --corners "$(RC_CORNERS)" --partial
+rc-report:
+	@$(RC_REPORT) --corners "$(RC_CORNERS)" --partial

@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+"""The benches of sim/run.py at the corners a library user signs off at.
+
+  python3 sim/corners.py --cell C --corner fast --netlist N.spice --bias-netlist B.spice --out DIR
+
+typ and wcs are sim/run.py's own (27 C, VEE -2.7 V, VBIAS from an ideal source): passed
+through unchanged. The other corners set the kit's corner sections, the temperature and
+VEE, and take VBIAS from an instance of ecl_biasref (the bias netlist given, the same kind
+as the netlist under test: schematic, C-only or RC), as a user's chip does (fed from a VEE source of its own, so that I(VEE) stays the cell's): an ideal VBIAS
+held at its 27 C value would set a tail current no chip sees. Every check and limit of
+sim/run.py is unchanged; the rate floors of a new corner are those of the corner it shares
+its device models with (fast: typ, slow: wcs).
+"""
+import os, re, sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import levels as L  # noqa: E402
+import run  # noqa: E402
+
+# corner: (HBT section, RES section, CAP section, temperature C, VEE factor, floors from)
+CORNERS = {
+    "fast":    ("hbt_bcs", "res_bcs", "cap_bcs", -40.0, 1.00, "typ"),
+    "slow":    ("hbt_wcs", "res_wcs", "cap_wcs", 125.0, 1.00, "wcs"),
+    "fast_vl": ("hbt_bcs", "res_bcs", "cap_bcs", -40.0, 0.95, "typ"),   # headroom: cold, |VEE| low
+    "fast_vh": ("hbt_bcs", "res_bcs", "cap_bcs", -40.0, 1.05, "typ"),
+    "slow_vl": ("hbt_wcs", "res_wcs", "cap_wcs", 125.0, 0.95, "wcs"),
+    "slow_vh": ("hbt_wcs", "res_wcs", "cap_wcs", 125.0, 1.05, "wcs"),   # VCE: hot, |VEE| high
+    "typ_vl":  ("hbt_typ", "res_typ", "cap_typ", 27.0, 0.95, "typ"),
+    "typ_vh":  ("hbt_typ", "res_typ", "cap_typ", 27.0, 1.05, "typ"),
+}
+
+
+def die(msg):
+    print("corners: " + msg, file=sys.stderr)
+    sys.exit(2)
+
+
+def main():
+    argv = sys.argv[1:]
+    bias = None
+    if "--bias-netlist" in argv:
+        i = argv.index("--bias-netlist")
+        if i + 1 >= len(argv):
+            die("--bias-netlist needs a file")
+        bias = argv[i + 1]
+        del argv[i:i + 2]
+    corner = argv[argv.index("--corner") + 1] if "--corner" in argv[:-1] else None
+    cell = argv[argv.index("--cell") + 1] if "--cell" in argv[:-1] else None
+    if corner in CORNERS:
+        hbt, res, cap, temp, f, base = CORNERS[corner]
+        if bias is None or not os.path.isfile(bias):
+            die("corner %s takes VBIAS from ecl_biasref: --bias-netlist %s is not a file" % (corner, bias))
+        run.CORNERS[corner] = (hbt, res, cap)
+        L.VEE = round(L.VEE * f, 4)
+        L.DIV_MIN_GHZ[corner] = L.DIV_MIN_GHZ[base]
+        bias = os.path.abspath(bias)
+        fill = run.fill
+
+        def fill_corner(path, **kw):
+            text = fill(path, **kw)
+            if cell != "ecl_biasref":
+                text, n = re.subn(r"(?m)^VVBIAS VBIAS 0 \S+$",
+                                  "XBIASREF VBIAS 0 VEEB ecl_biasref\nVVEEB VEEB 0 %g\n.include %s"
+                                  % (L.VEE, bias), text)
+            return re.sub(r"(?m)^\.control$", ".temp %g\n.control" % temp, text, count=1)
+        run.fill = fill_corner
+    sys.argv = [sys.argv[0]] + argv
+    run.main()
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""Schematic / C-only / RC per cell, the extracted resistances, and the RC benches per corner
+(flow/rc.mk, `make sim-rc`). Reads build/sim, build/sim-pex, build/sim-rc (result.json per
+cell and corner) and build/rc/<cell>/rc.json. Exit 1 if an RC bench failed or (without
+--partial) is missing; a bench that did not run is shown as not run, never as passed."""
+import argparse, json, os, sys
+
+FIG = [("swing mVpp", "swing_diff_mVpp"), ("I(VEE) mA", "i_vee_mA"), ("t CK/D->Q ps", "t_in_to_q_ps"),
+       ("max GHz|Gb/s", "fmax_GHz"), ("worst VCE V", "vce_max")]
+
+
+def load(d, cell, corner):
+    p = os.path.join(d, "%s_%s" % (cell, corner), "result.json")
+    try:
+        return json.load(open(p))
+    except (OSError, ValueError):
+        return None
+
+
+def cpu(d, cell, corner):
+    p = os.path.join(d, "%s_%s" % (cell, corner), "cpu.txt")
+    try:
+        return sum(float(x) for x in open(p).read().strip().splitlines()[-1].split("+"))
+    except (OSError, ValueError, IndexError):
+        return None
+
+
+def fig(r, key):
+    v = (r or {}).get("figures", {}).get(key)
+    return "-" if v is None else str(v)
+
+
+def resist(rcdir, cell):
+    """(tail E->RT ohm, tail C->pair emitters ohm, other emitter nets ohm, worst ohm, worst net)."""
+    try:
+        j = json.load(open(os.path.join(rcdir, cell, "rc.json")))
+    except (OSError, ValueError):
+        return None
+    nets = j.get("nets", {})
+    w = lambda n: nets.get(n, {}).get("worst_ohm", 0.0)
+    te = [t["emitter_net"] for t in j.get("tails", [])]
+    tc = [t["collector_net"] for t in j.get("tails", [])]
+    other = [n for n in j.get("emitter_nets", []) if n not in te and n not in tc]
+    worst = max(nets.items(), key=lambda kv: kv[1]["worst_ohm"]) if nets else (None, {"worst_ohm": 0.0})
+    f = lambda xs: "%.1f" % max(w(n) for n in xs) if xs else "-"
+    return f(te), f(tc), f(other), "%.1f" % worst[1]["worst_ohm"], worst[0] or "-", j.get("resistors", 0)
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--sch", required=True)
+    ap.add_argument("--pex", required=True)
+    ap.add_argument("--rcsim", required=True)
+    ap.add_argument("--rc", required=True)
+    ap.add_argument("--cells", required=True)
+    ap.add_argument("--corners", required=True)
+    ap.add_argument("--md")
+    ap.add_argument("--partial", action="store_true", help="benches not run are listed, not failed")
+    a = ap.parse_args()
+    cells, corners = a.cells.split(), a.corners.split()
+    out = ["## Schematic / C-only / RC (typ and wcs, 27 C, VEE -2.7 V)", "",
+           "Resistances from build/rc/<cell>/rc.json (worst resistance between two ports of a net: device "
+           "terminals and pins): tail E = the tail's emitter to its degeneration resistor; tail C = the tail's "
+           "collector to the emitters of the pair above it; other E = the worst other net holding an npn emitter.",
+           "",
+           "| cell | corner | " + " | ".join("%s sch / C / RC" % h for h, _ in FIG)
+           + " | wire R | tail E ohm | tail C ohm | other E ohm | worst ohm (net) |",
+           "|" + "---|" * (len(FIG) + 7)]
+    for c in cells:
+        r = resist(a.rc, c)
+        for k in ("typ", "wcs"):
+            s, x, y = load(a.sch, c, k), load(a.pex, c, k), load(a.rcsim, c, k)
+            cols = []
+            for _, key in FIG:
+                v = (fig(s, key), fig(x, key), fig(y, key))
+                cols.append("-" if v == ("-", "-", "-") else " / ".join(v))
+            rr = ("%d" % r[5], r[0], r[1], r[2], "%s (%s)" % (r[3], r[4])) if r else ("-",) * 5
+            out.append("| %s | %s | %s | %s |" % (c, k, " | ".join(cols), " | ".join(rr)))
+    out += ["", "## RC benches per corner", "",
+            "typ/wcs: 27 C, VEE -2.7 V, VBIAS ideal (sim/run.py as for the schematic); the others "
+            "(sim/corners.py): fast = hbt_bcs/res_bcs/cap_bcs -40 C, slow = hbt_wcs/res_wcs/cap_wcs 125 C, "
+            "typ_* 27 C; _vl / _vh = VEE -2.565 / -2.835 V (-2.7 V +- 5 %); VBIAS from the RC-extracted "
+            "ecl_biasref.", "",
+            "| cell | corner | " + " | ".join(h for h, _ in FIG) + " | verdict | CPU s |",
+            "|" + "---|" * (len(FIG) + 4)]
+    bad, missing, fails = 0, 0, []
+    for c in cells:
+        for k in corners:
+            y = load(a.rcsim, c, k)
+            if y is None:
+                missing += 1
+                if not a.partial:
+                    out.append("| %s | %s | " % (c, k) + " | ".join("-" for _ in FIG) + " | NOT RUN | - |")
+                continue
+            nf = sorted(n for n, v in y["checks"].items() if not v["ok"])
+            if nf or not y.get("pass"):
+                bad += 1
+                fails += ["%s %s: %s: %s" % (c, k, n, y["checks"][n]["detail"]) for n in nf]
+            t = cpu(a.rcsim, c, k)
+            out.append("| %s | %s | %s | %s | %s |" % (c, k, " | ".join(fig(y, key) for _, key in FIG),
+                                                     "PASS" if not nf and y.get("pass") else "FAIL " + ", ".join(nf),
+                                                     "%.0f" % t if t is not None else "-"))
+    if a.partial and missing:
+        out.append("\n%d cell/corner pairs not run in this build (sampled)." % missing)
+    if fails:
+        out += ["", "Failed checks (RC):", ""] + ["- " + f for f in fails]
+    text = "\n".join(out) + "\n"
+    print(text)
+    if a.md:
+        os.makedirs(os.path.dirname(os.path.abspath(a.md)), exist_ok=True)
+        with open(a.md + ".tmp", "w") as f:
+            f.write(text)
+        os.replace(a.md + ".tmp", a.md)
+    print("%d RC benches failed, %d not run" % (bad, missing))
+    sys.exit(1 if bad or (missing and not a.partial) else 0)
+
+
+if __name__ == "__main__":
+    main()
