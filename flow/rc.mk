@@ -16,10 +16,11 @@ RC_SAMPLE_CELLS ?= ecl_dlatch_lo ecl_div2 ecl_outbuf ecl_biasref ecl_clkbuf
 .PHONY: rc sim-rc sim-rc-sample rc-report
 
 define RC_RULE
-$(RC_DIR)/$(1)/$(1).rc.spice: $(PEX_DIR)/$(1)/$(1).pex.spice $(TOP)/flow/rc_netlist.py $(TOP)/flow/klayout/wiring.py | $(PEX_VENV)/.done check-kit
+$(RC_DIR)/$(1)/$(1).rc.spice: $(PEX_DIR)/$(1)/$(1).pex.spice $(TOP)/flow/rc_netlist.py $(TOP)/flow/rc_check.py $(TOP)/flow/klayout/wiring.py | $(PEX_VENV)/.done check-kit
 	@PDK_ROOT=$(PDK_ROOT) $(PEX_VENV)/bin/python $(TOP)/flow/rc_netlist.py --cell $(1) \
 	  --lvsdb $(PEX_DIR)/$(1)/kpex/$(1)__$(1)/$(1).lvsdb.gz --gds $(BUILD)/cells/$(1)/$(1).gds \
 	  --pex $$< --out $$@ --json $(RC_DIR)/$(1)/rc.json
+	@python3 $(TOP)/flow/rc_check.py --cell $(1) $$@ > /dev/null || { rm -f $$@; exit 1; }
 endef
 $(foreach c,$(RC_CELLS),$(eval $(call RC_RULE,$(c))))
 rc: $(foreach c,$(RC_CELLS),$(RC_DIR)/$(c)/$(c).rc.spice)
@@ -46,3 +47,7 @@ sim-rc-sample: $(SIM_RC_SAMPLE)
 	@$(RC_REPORT) --corners "$(RC_CORNERS)" --partial
 rc-report:
 	@$(RC_REPORT) --corners "$(RC_CORNERS)" --partial
+
+# the RC figures (tech/targets.json rows *-rc-*) and the tests read these
+figures: sim-rc-sample
+test: rc sim-rc-sample

@@ -352,7 +352,10 @@ def main():
         pairs = [(x, y) for i, x in enumerate(ports) for y in ports[i + 1:]]
         er = eff_res(nodes, elems, pairs) if elems else {}
         worst = max(er.items(), key=lambda kv: kv[1]) if er else ((None, None), 0.0)
-        summary["nets"][sname] = {"ports": len(ports), "resistors": len(elems),
+        key = sorted("%s@%.3f,%.3f:%s" % (d.device_class().name, d.trans.disp.x, d.trans.disp.y,
+                                          d.device_class().terminal_definitions()[tr.terminal_id()].name)
+                     for d, trs in devs.values() for tr in trs) + (["pin " + pname] if pin_pts else [])
+        summary["nets"][sname] = {"ports": len(ports), "resistors": len(elems), "key": key,
                                   "worst_ohm": round(worst[1], 3), "worst_between": list(worst[0]),
                                   "pin_ohm": {y if x == pname else x: round(v, 3) for (x, y), v in er.items()
                                               if pname in (x, y)} if pin_pts else {}}

@@ -12,6 +12,10 @@ klayout -zz -rd gds=IN -rd out=OUT -rd cell=TOP -rd op=OP -r damage.py
                           of the stack, bottom up, whose removal splits a wiring net
   op=cut-inner            (flattens) cut the Metal1 of one inner node (a net with no pin
                           text) between two of its cuts, so that the node splits in two
+  op=narrow:METAL,FRAC     (flattens) the longest rectangle of METAL that is not a rail across
+                          the cell keeps FRAC of its width (centred) between the two cuts on
+                          it that are farthest apart with no cut between them (a wire made
+                          narrower where its current flows)
   op=short-rails          a Metal1 strap over the cell's full height near its left edge
   op=abut                 not a damage: the cell between its neighbours as rows place it, in a
                           new top cell TOP_abut (R0 and MY beside it, MX above and below it,
@@ -249,6 +253,52 @@ def cut_inner(ly, top, _arg):
     die("no inner node whose Metal1 or Metal2 can be cut in two (every net is a pin)")
 
 
+def narrow(ly, top, arg):
+    metal, _, frac = arg.partition(",")
+    try:
+        frac = float(frac)
+    except ValueError:
+        die("narrow:METAL,FRAC needs a fraction")
+    if not 0 < frac < 1:
+        die("narrow: FRAC must lie between 0 and 1")
+    flat(ly, top)
+    li = layer(ly, metal)
+    cbox = top.bbox()
+    below = {"Metal1": ("Via1",), "Metal2": ("Via1", "Via2"), "Metal3": ("Via2", "Via3"), "Metal4": ("Via3", "Via4")}
+    if metal not in below:
+        die(f"narrow: no cut layers known for {metal}")
+    cuts = kdb.Region()
+    for c in below[metal]:
+        cuts += kdb.Region(top.shapes(layer(ly, c)))
+    rects = []
+    for p in kdb.Region(top.shapes(li)).merged().each():
+        bb = p.bbox()
+        if not p.is_box() or (bb.left <= cbox.left and bb.right >= cbox.right):
+            continue
+        along_x = bb.width() >= bb.height()
+        at = sorted({(c.bbox().center().x if along_x else c.bbox().center().y)
+                     for c in cuts.interacting(kdb.Region(p)).each()})
+        half = max([c.bbox().width() for c in cuts.interacting(kdb.Region(p)).each()] or [0])
+        gaps = [(b - a, a, b) for a, b in zip(at, at[1:]) if b - a > 2 * half]
+        if gaps:
+            g = max(gaps)
+            rects.append((-g[0], bb.bottom, bb.left, bb, along_x, g[1] + half, g[2] - half))
+    if not rects:
+        die(f"no {metal} rectangle with two cuts on it")
+    _g, _b, _l, bb, along_x, a, b = sorted(rects, key=lambda t: t[:3])[0]
+    w = bb.height() if along_x else bb.width()
+    keep = max(1, int(round(w * frac / 2)))
+    mid = bb.center().y if along_x else bb.center().x
+    if along_x:
+        band, rest = kdb.Box(a, bb.bottom, b, bb.top), kdb.Box(a, mid - keep, b, mid + keep)
+    else:
+        band, rest = kdb.Box(bb.left, a, bb.right, b), kdb.Box(mid - keep, a, mid + keep, b)
+    r = (kdb.Region(top.shapes(li)) - kdb.Region(band)) + kdb.Region(rest)
+    top.shapes(li).clear()
+    top.shapes(li).insert(r.merged())
+    return f"{metal} {band.to_dtype(ly.dbu)} narrowed to {frac:g} of its width"
+
+
 def short_rails(ly, top, _arg):
     bb = top.dbbox()
     pitch = 0.48  # well inside the first site
@@ -272,6 +322,7 @@ def abut(ly, top, _arg):
 
 OPS = {"swap-labels": swap_labels, "move-label": move_label, "add-box": add_box, "cut-box": cut_box,
        "squeeze": squeeze, "drop-via": drop_via, "cut-inner": cut_inner, "short-rails": short_rails,
+       "narrow": narrow,
        "abut": abut}
 
 

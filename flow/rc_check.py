@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Check that an RC netlist (flow/rc_netlist.py) holds wire resistance on every net.
+
+  rc_check.py --cell T T.rc.spice
+
+Every net that joins more than one device terminal, or a device terminal and a pin, must
+reach each of its terminals through wire resistors (Rw*): a terminal node (<net>_d<dev>)
+joined to the rest of its net by no resistor, or a net whose terminals sit on one bare node
+(no resistance at all), fails. The substrate (.GLOBAL nets) and 0 are exempt.
+Exit 0 = every net holds its resistors, 1 = a net does not, 2 = bad input.
+"""
+import argparse, os, re, sys
+
+
+def die(msg, code=2):
+    print("rc_check: " + msg, file=sys.stderr)
+    sys.exit(code)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--cell", required=True)
+    ap.add_argument("netlist")
+    a = ap.parse_args()
+    if not os.path.isfile(a.netlist):
+        die("no netlist %s" % a.netlist)
+    lines, ports, glob, inside = [], None, {"0"}, False
+    for raw in open(a.netlist):
+        s = raw.rstrip("\n")
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:]
+        else:
+            lines.append(s)
+    terms, res = {}, []
+    for s in lines:
+        t = s.split()
+        if not t or t[0].startswith("*"):
+            continue
+        k = t[0].lower()
+        if k == ".subckt" and len(t) > 1 and t[1] == a.cell:
+            ports, inside = t[2:], True
+        elif k == ".ends":
+            inside = False
+        elif k == ".global":
+            glob |= set(t[1:])
+        elif inside and k.startswith("x"):
+            for n in [x for x in t[1:] if "=" not in x][:-1]:
+                terms.setdefault(n, set()).add(t[0])
+        elif inside and k.startswith("rw"):
+            if len(t) != 4:
+                die("bad resistor line: %s" % s)
+            res.append((t[1], t[2]))
+    if ports is None:
+        die("%s has no .subckt %s" % (a.netlist, a.cell))
+    parent = {}
+
+    def find(x):
+        parent.setdefault(x, x)
+        while parent[x] != x:
+            parent[x] = parent[parent[x]]
+            x = parent[x]
+        return x
+    for x, y in res:
+        parent[find(x)] = find(y)
+    nets = {}
+    for n, cnt in terms.items():
+        if n in glob:
+            continue
+        m = re.match(r"(.+)_d\d+$", n)
+        nets.setdefault(m.group(1) if m else n, []).append((n, cnt))
+    bad = []
+    for net, nodes in sorted(nets.items()):
+        pin = net in ports
+        devs = set().union(*(c for _, c in nodes))
+        if len(devs) + (1 if pin else 0) < 2:
+            continue          # one device's terminals and no pin: nothing to join
+        if any(n == net for n, _ in nodes):
+            bad.append("%s: joins %d devices%s with no resistance" % (net, len(devs), " and its pin" if pin else ""))
+            continue
+        if len(nodes) + (1 if pin else 0) < 2:
+            continue          # every terminal of one device on it: one node
+        groups = {find(n) for n, _ in nodes} | ({find(net)} if pin else set())
+        if len(groups) > 1:
+            bad.append("%s: its terminals are not joined by wire resistors (%d parts)" % (net, len(groups)))
+    if bad:
+        die("%s: %s" % (a.cell, "; ".join(bad)), 1)
+    print("%s: every net joining terminals or a pin holds wire resistance (%d resistors)" % (a.cell, len(res)))
+
+
+if __name__ == "__main__":
+    main()
