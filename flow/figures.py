@@ -112,6 +112,21 @@ def measure(build, row):
             return None, "no slice built"
         t, c = max(times)
         return t, c
+    if kind == "benches":
+        # every bench of a set (a make list of cell_corner names) run in build/<dir>: how many failed or are missing
+        bad = []
+        pairs = make_list(m["list"])
+        if not pairs:
+            return None, f"make {m['list']} names no bench"
+        for pc in pairs:
+            p = os.path.join(build, m["dir"], pc, "result.json")
+            try:
+                ok = json.load(open(p)).get("pass")
+            except (OSError, ValueError):
+                ok = None
+            if not ok:
+                bad.append(pc + ("" if ok is False else " (not run)"))
+        return len(bad), (f"{len(pairs)} benches; failing: " + ", ".join(bad)) if bad else f"{len(pairs)} benches"
     if kind == "ci":
         # the last full, passing .ci/run on the stated cores (it copies its record there)
         for p in (os.path.join(TOP, "reports", "ci_time.json"),):

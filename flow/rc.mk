@@ -13,7 +13,7 @@ RC_CORNERS   ?= typ wcs fast slow fast_vl fast_vh slow_vl slow_vh typ_vl typ_vh
 RC_CI_CORNERS ?= typ wcs slow
 RC_SAMPLE_CELLS ?= ecl_dlatch_lo ecl_div2 ecl_outbuf ecl_biasref ecl_clkbuf
 
-.PHONY: rc sim-rc sim-rc-sample rc-report
+.PHONY: rc sim-rc sim-rc-sample rc-report rc-table list-sim-rc-sample
 
 define RC_RULE
 $(RC_DIR)/$(1)/$(1).rc.spice: $(PEX_DIR)/$(1)/$(1).pex.spice $(TOP)/flow/rc_netlist.py $(TOP)/flow/rc_check.py $(TOP)/flow/klayout/wiring.py | $(PEX_VENV)/.done check-kit
@@ -47,7 +47,17 @@ sim-rc-sample: $(SIM_RC_SAMPLE)
 	@$(RC_REPORT) --corners "$(RC_CORNERS)" --partial
 rc-report:
 	@$(RC_REPORT) --corners "$(RC_CORNERS)" --partial
+# the table of what ran, for the figures and the tests (a failed bench is a figure not met there, not a stop)
+rc-table: rc $(SIM_RC_SAMPLE)
+	@$(RC_REPORT) --corners "$(RC_CORNERS)" --partial --table-only > /dev/null
+list-sim-rc-sample:
+	@echo $(patsubst $(SIM_RC_DIR)/%/rc,%,$(SIM_RC_SAMPLE))
 
 # the RC figures (tech/targets.json rows *-rc-*) and the tests read these
-figures: sim-rc-sample
-test: rc sim-rc-sample
+figures: rc-table
+test: rc-table
+# the committed copy (reports/rc_table.md), refreshed with the other views
+.PHONY: rc-views
+rc-views: rc-table
+	cp $(SIM_RC_DIR)/rc_table.md $(TOP)/reports/rc_table.md
+views: rc-views

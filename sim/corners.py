@@ -6,7 +6,8 @@
 typ and wcs are sim/run.py's own (27 C, VEE -2.7 V, VBIAS from an ideal source): passed
 through unchanged. The other corners set the kit's corner sections, the temperature and
 VEE, and take VBIAS from an instance of ecl_biasref (the bias netlist given, the same kind
-as the netlist under test: schematic, C-only or RC), as a user's chip does (fed from a VEE source of its own, so that I(VEE) stays the cell's): an ideal VBIAS
+as the netlist under test: schematic, C-only or RC), as a user's chip does (fed from a VEE source of its own, so that I(VEE) stays the cell's, through a 0 V VVBIAS that
+still measures the bench's bias current): an ideal VBIAS
 held at its 27 C value would set a tail current no chip sees. Every check and limit of
 sim/run.py is unchanged; the rate floors of a new corner are those of the corner it shares
 its device models with (fast: typ, slow: wcs).
@@ -61,8 +62,8 @@ def main():
             text = fill(path, **kw)
             if cell != "ecl_biasref":
                 text, n = re.subn(r"(?m)^VVBIAS VBIAS 0 \S+$",
-                                  "XBIASREF VBIAS 0 VEEB ecl_biasref\nVVEEB VEEB 0 %g\n.include %s"
-                                  % (L.VEE, bias), text)
+                                  "VVBIAS VBIAS VBIASREF 0\nXBIASREF VBIASREF 0 VEEB ecl_biasref\n"
+                                  "VVEEB VEEB 0 %g\n.include %s" % (L.VEE, bias), text)
             return re.sub(r"(?m)^\.control$", ".temp %g\n.control" % temp, text, count=1)
         run.fill = fill_corner
     sys.argv = [sys.argv[0]] + argv

@@ -6,7 +6,7 @@ cell and corner) and build/rc/<cell>/rc.json. Exit 1 if an RC bench failed or (w
 import argparse, json, os, sys
 
 FIG = [("swing mVpp", "swing_diff_mVpp"), ("I(VEE) mA", "i_vee_mA"), ("t CK/D->Q ps", "t_in_to_q_ps"),
-       ("max GHz|Gb/s", "fmax_GHz"), ("worst VCE V", "vce_max")]
+       ("max GHz or Gb/s", "fmax_GHz"), ("worst VCE V", "vce_max")]
 
 
 def load(d, cell, corner):
@@ -56,6 +56,7 @@ def main():
     ap.add_argument("--corners", required=True)
     ap.add_argument("--md")
     ap.add_argument("--partial", action="store_true", help="benches not run are listed, not failed")
+    ap.add_argument("--table-only", action="store_true", help="write the table; failed benches do not fail this step")
     a = ap.parse_args()
     cells, corners = a.cells.split(), a.corners.split()
     out = ["## Schematic / C-only / RC (typ and wcs, 27 C, VEE -2.7 V)", "",
@@ -112,7 +113,7 @@ def main():
             f.write(text)
         os.replace(a.md + ".tmp", a.md)
     print("%d RC benches failed, %d not run" % (bad, missing))
-    sys.exit(1 if bad or (missing and not a.partial) else 0)
+    sys.exit(0 if a.table_only else 1 if bad or (missing and not a.partial) else 0)
 
 
 if __name__ == "__main__":

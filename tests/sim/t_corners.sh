@@ -10,10 +10,10 @@ python3 "$TOP/sim/corners.py" --cell $cell --corner slow_vh --netlist "$n" --bia
   || die "the schematic latch fails at slow_vh: $(cat "$WORK/svh.log")"
 deck=$(ls "$WORK"/svh/*/deck.sp | head -1)
 for want in '^\.lib cornerHBT\.lib hbt_wcs$' '^\.lib cornerRES\.lib res_wcs$' '^\.temp 125$' '^VVEE VEE 0 -2\.835$' \
-            '^XBIASREF VBIAS 0 VEEB ecl_biasref$' '^VVEEB VEEB 0 -2\.835$'; do
+            '^XBIASREF VBIASREF 0 VEEB ecl_biasref$' '^VVEEB VEEB 0 -2\.835$' '^VVBIAS VBIAS VBIASREF 0$'; do
   grep -qE "$want" "$deck" || die "slow_vh deck has no line $want"
 done
-grep -q '^VVBIAS' "$deck" && die "slow_vh deck still holds the ideal VBIAS source"
+grep -q '^VVBIAS VBIAS 0 ' "$deck" && die "slow_vh deck still holds the ideal VBIAS source"
 ok "slow_vh: wcs sections, 125 C, VEE -2.835 V, VBIAS from ecl_biasref ($(head -1 "$WORK/svh.log" | cut -c1-80))"
 python3 "$TOP/sim/corners.py" --cell $cell --corner typ --netlist "$n" --out "$WORK/typ" > /dev/null || die "typ fails"
 deck=$(ls "$WORK"/typ/*/deck.sp | head -1)

@@ -140,14 +140,71 @@ What the extraction has: every device with its drawn parameters (npn13G2 le/we/N
 w/l), the coupling capacitance between nets and each net's capacitance to the substrate
 (`sub!`). What it misses:
 
-- wire and via resistance (mode CC; kpex's R and RC modes fail on layouts holding an npn),
-  so the long Metal1 tracks and the emitter/tail connections are ideal;
+- wire and via resistance (mode CC; kpex's R and RC modes fail on layouts holding an npn):
+  the C-only netlists have none; the RC netlists (next section) add it;
 - the contact heads of the resistors are the model's (`postsim=0`), the ptap1 keeps the
   kit's default 262.8 ohm, and the npn model scales with Nx only (le/we are carried, unused);
 - anything outside the cell: the neighbours in a row, the rails' resistance, the package;
 - kpex runs its own copy of the IHP LVS deck on the system `klayout` to find devices and
   nets and compares nothing: the kit's LVS (`make lvs`) is what ties a layout to its
   schematic, and a cell that fails it is not extracted.
+
+### Wire resistance (RC netlists) and corners
+
+`make rc` writes `build/rc/<cell>/<cell>.rc.spice` (and `rc.json`, the resistances) for every
+extracted cell: `flow/rc_netlist.py` (run in `.venv-pex`: KLayout 0.30's `klayout.pex`)
+takes the nets kpex's own LVS run found (its lvsdb: each net's shapes per layer, each device
+terminal's shapes) and extracts each net's resistor network with `RNetExtractor` on
+Metal1..TopMetal2 and Via1..TopVia2, with the sheet resistance (RPSQ) and the via resistance
+(RPV of a cut of AREA) read from the kit's `libs.tech/parasitics/itf/sg13g2_typ.itf`
+(Metal1 0.110, Metal2..5 0.088 ohm/sq, Via1..4 9 ohm a cut). Ports: each device terminal is
+the net's metal inside the device (Metal1; a resistor's over the contacts of its head, a
+tap's over its contacts; a MIM plate's on its own metal); each pin its text, and a pin on a
+Metal1 rail that spans the cell is fed at both side edges (its neighbours in a row). Every
+kpex capacitance is split over the nodes of its net by the wire area nearest each node, each
+piece to the nearest node of the other net. Every net joining two devices, or a device and a
+pin, rails included, gets its network; `flow/rc_check.py` (run by `make rc`) fails a netlist
+in which one does not. `make sim-rc` runs every bench on the RC netlists at every corner
+(`build/sim-rc/<cell>_<corner>/result.json`, the format of `build/sim-pex`), and
+`sim/report_rc.py` writes `build/sim-rc/rc_table.md` (copy `reports/rc_table.md`): schematic /
+C-only / RC per cell at typ and wcs with the tail, emitter and worst net resistances, then
+every RC bench per corner.
+
+Corners (`sim/corners.py`, which runs `sim/run.py` unchanged): `typ` and `wcs` as before
+(27 C, VEE -2.7 V, ideal VBIAS); `fast` (hbt_bcs/res_bcs/cap_bcs, -40 C), `slow`
+(hbt_wcs/res_wcs/cap_wcs, 125 C), and `typ_vl/typ_vh`, `fast_vl/fast_vh`, `slow_vl/slow_vh`
+with VEE -2.565 / -2.835 V (-2.7 V +- 5 %). Beyond typ/wcs VBIAS comes from an instance of
+ecl_biasref (the RC netlist of it in `sim-rc`), fed from a VEE source of its own so that
+I(VEE) stays the cell's; every check and limit is sim/run.py's, the rate floors of fast are
+typ's and of slow wcs's. CI (2 cores) runs `make sim-rc-sample`: typ, wcs and slow on every
+cell, the other seven corners on ecl_dlatch_lo, ecl_div2, ecl_outbuf, ecl_biasref and
+ecl_clkbuf (`RC_CI_CORNERS`, `RC_SAMPLE_CELLS` in `flow/rc.mk`); `make sim-rc` runs all.
+The figure `rc-benches` (tech/targets.json) counts the sampled benches that fail.
+
+What the RC netlists still miss:
+
+- the metal and via resistance is the ITF's typical value at every corner and temperature
+  (the kit gives no other ITF); no contact (Cont) resistance is extracted: what lies under
+  Metal1 (npn contacts, the rppd heads, the ptap1) is the device model's (rppd `postsim=0`:
+  its head resistance is counted once, by the model);
+- a device terminal's own metal inside the device is one node (the npn's emitter strip
+  and its Metal2, a collector bar), and a MIM capacitor is kpex's plain capacitance;
+- the capacitance split is by area nearest each node, not by field solution per segment;
+- the rails are fed at the cell's two side edges only: no power grid above them, no package.
+
+Findings (reports/rc_table.md): the wire resistance is up to 45-80 ohm on the latches'
+output and emitter nets (a single Via1 is 9 ohm), 12 ohm between ecl_outbuf's tail emitter
+and its 25 ohm RT (one Via1), 40-190 ohm along the DEMUX's divided clock and 30-50 ohm
+along its rails. On RC netlists the latches and flip-flops pass every bench at every corner;
+ecl_div2 drops to 80 GHz typ / 65 GHz wcs (C only 90 / 75; the wcs floor is 70);
+ecl_outbuf's tail falls to 5.9 mA (322 mVp-p, window 340..460); ecl_databuf/ecl_clkbuf's
+50 ohm terminations read 445 mV (400 +- 40) through their wiring; the DEMUX's rails drop
+its current from 35 to 18 mA (133 / 234 mVp-p), with ideal rails it keeps 29 mA and
+331 mVp-p. These are cell faults the RC extraction found: the high-current connections need
+more than one via and wider wire, the DEMUX needs power straps over its rails. Even on the
+C-only netlists, ecl_outbuf leaves its swing window at fast_vl (330), slow_vh (466) and
+its current at fast_vh (9.4 mA): the tail current follows VEE (+-14 % for +-5 %) because
+ecl_biasref derives it from GND - VEE; a bias reference that holds it is still to be made.
 
 ## Liberty and OpenSTA
 
