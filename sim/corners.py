@@ -66,6 +66,16 @@ def main():
                                   "VVEEB VEEB 0 %g\n.include %s" % (L.VEE, bias), text)
             return re.sub(r"(?m)^\.control$", ".temp %g\n.control" % temp, text, count=1)
         run.fill = fill_corner
+    # an RC netlist (flow/rc_netlist.py) names a device's terminal node on a rail <rail>_d<n>,
+    # joined to the rail by its wire resistance: ecl_tap's bench finds its ptap1's substrate
+    # side as the terminal that is not on VEE
+    expose = run.expose_tap
+
+    def expose_tap(path, subs, out):
+        ports, elems = subs["ecl_tap"]
+        elems = [(i, ["VEE" if re.fullmatch(r"VEE_d\d+", n) else n for n in nodes], r) for i, nodes, r in elems]
+        return expose(path, dict(subs, ecl_tap=(ports, elems)), out)
+    run.expose_tap = expose_tap
     sys.argv = [sys.argv[0]] + argv
     run.main()
 
