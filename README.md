@@ -58,9 +58,7 @@ ecl_div4                 422 x 40   3403.0      51     0  PASS     1.27  -
 ecl_array                       -        -       -     0  PASS        -  -
 ```
 
-The abutment array (`make array`) places every laid-out cell but ecl_demux14 in three rows
-(with its pin texts stripped, the kit LVS's flat comparison of three copies of its 254
-devices did not finish in 10 minutes; it abuts in the OpenROAD block instead): R0, a
+The abutment array (`make array`) places every laid-out cell in three rows: R0, a
 mirrored row sharing the GND rail with it, and R0 again sharing the VEE rail; the kit's
 full DRC runs on it and LVS compares it against a netlist of the same instances
 (`build/array/ecl_array.cdl`, written with the array). Pin texts are left out of the
@@ -80,6 +78,16 @@ Composed cells are listed in `COMPOSED_CELLS` in the Makefile and nest one level
 `ecl_div4` is composed the same way: two ecl_div2 and a glue slice holding the two
 followers that bring the first stage's output (collector level) down to the second
 stage's clock level, and a tap.
+
+**ecl_demux14 is built by `make demux14`, not yet by `make` or `make test`** (`LATER_CELLS`
+in the Makefile): layout, DRC, LVS, extraction, its extracted benches at both corners and
+its damaged copies (`tests/demux14/check_damage.sh`: CH1/CH2 swapped in the schematic fails
+LVS and the PRBS7 check; the divided clock cut in the layout fails LVS). On 2 cores its
+solve (about 200 s), the OpenROAD block's pin access to it (about 15 CPU-minutes; it is not
+in the block) and its extracted benches (about 15 CPU-minutes) would take CI past its 60
+minutes; it is also not in the abutment array (the kit LVS's flat comparison of three copies
+of its 254 devices did not finish in 10 minutes). Its schematic-level bench runs in `make
+sim` like every other cell's. `make report` builds it.
 
 `ecl_demux14` (the 1:4 DEMUX, paper Fig. 1(c)) is **flattened to slices**, not nested: its
 schematic instantiates the slices themselves (two ecl_div2, three ecl_msdff, three
