@@ -12,7 +12,8 @@ with KLayout's klayout.pex.RNetExtractor on Metal1..TopMetal2 and the vias betwe
 - sheet resistance of each metal (RPSQ) and resistance of each via (RPV of a via of AREA)
   are read from the kit's parasitic tech file libs.tech/parasitics/itf/sg13g2_typ.itf;
 - ports: every device terminal is a polygon port, the net's Metal1 inside the device
-  (for a resistor: over the contacts of its head; for a tap: over its contacts); the
+  (for a resistor: over the contacts of its head; for a tap: over its contacts; a terminal
+  with no Metal1, a MIM plate, on the lowest metal of its net inside the device); the
   contacts themselves and everything below Metal1 belong to the device model (the rppd
   model counts its own head resistance, postsim=0, so it is not counted twice);
 - pins are vertex ports at the pin texts; a pin on Metal1 that reaches both side edges of
