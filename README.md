@@ -192,19 +192,27 @@ What the RC netlists still miss:
 - the capacitance split is by area nearest each node, not by field solution per segment;
 - the rails are fed at the cell's two side edges only: no power grid above them, no package.
 
-Findings (reports/rc_table.md): the wire resistance is up to 45-80 ohm on the latches'
-output and emitter nets (a single Via1 is 9 ohm), 12 ohm between ecl_outbuf's tail emitter
-and its 25 ohm RT (one Via1), 40-190 ohm along the DEMUX's divided clock and 30-50 ohm
-along its rails. On RC netlists the latches and flip-flops pass every bench at every corner;
-ecl_div2 drops to 80 GHz typ / 65 GHz wcs (C only 90 / 75; the wcs floor is 70);
-ecl_outbuf's tail falls to 5.9 mA (322 mVp-p, window 340..460); ecl_databuf/ecl_clkbuf's
-50 ohm terminations read 445 mV (400 +- 40) through their wiring; the DEMUX's rails drop
-its current from 35 to 18 mA (133 / 234 mVp-p), with ideal rails it keeps 29 mA and
-331 mVp-p. These are cell faults the RC extraction found: the high-current connections need
-more than one via and wider wire, the DEMUX needs power straps over its rails. Even on the
-C-only netlists, ecl_outbuf leaves its swing window at fast_vl (330), slow_vh (466) and
-its current at fast_vh (9.4 mA): the tail current follows VEE (+-14 % for +-5 %) because
-ecl_biasref derives it from GND - VEE; a bias reference that holds it is still to be made.
+Findings (reports/rc_table.md; 190 RC benches, 45 fail; no npn above 1.52 V at any corner):
+the wire resistance is 40-80 ohm on the latches' output and emitter nets, 12-13 ohm between
+each tail's emitter and its RT (one Via1 is 9 ohm), 40-190 ohm along the DEMUX's divided
+clock and 30-50 ohm along its rails. The latches, flip-flops, ecl_spare_latch, ecl_tap,
+ecl_decap, ecl_tiebias and the fillers pass at every corner (their tail current 8-10 % below
+the C-only netlist's). Not passing, cell faults the RC extraction found:
+- ecl_div2: 80 GHz typ, 65 wcs, 60 slow (C only 90 / 75; floors 80 / 70);
+- ecl_outbuf: the tail's 12 ohm to its 25 ohm RT takes the current to 5.9 mA typ (8 +- 15 %)
+  and the swing to 322 mVp-p (340..460);
+- ecl_databuf, ecl_clkbuf: the 50 ohm input terminations read 445 mV (400 +- 40) through
+  their wiring;
+- ecl_demux12: the rails (fed at the row's two ends) halve its current (35 -> 18 mA typ),
+  133 / 234 mVp-p, top rate 27.5 Gb/s typ, 23 wcs; with ideal rails it keeps 29 mA, 331 mVp-p;
+- at the VEE corners ecl_biasref's VBIAS leaves -1.57 +- 0.05 V (it follows VEE), and at
+  125 C ecl_antenna leaks 1.8 nA (stated < 1 nA).
+High-current connections need more cuts and wider wire, the DEMUX power straps over its
+rails. Even on the C-only netlists ecl_outbuf leaves its window at fast_vl (330 mVp-p),
+slow_vh (466) and fast_vh (9.4 mA): the tail current follows VEE (+-14 % for +-5 %) because
+ecl_biasref derives it from GND - VEE. A VBE-multiplier loop referenced to VEE (tried at
+schematic level: VBIAS - VEE moves 6 mV for +-5 %) rejects VEE but is CTAT (ecl_outbuf
+449 mVp-p fast, 324 slow); holding both needs a bandgap-type reference, not yet made.
 
 ## Liberty and OpenSTA
 
