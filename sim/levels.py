@@ -30,7 +30,7 @@ DIV_GRID = (40.0, 200.0, 5.0)   # GHz: from, to, step (10 GHz: the model compari
 DIV_MIN_GHZ = {"typ": 80.0, "wcs": 70.0}
 RATE_DEMUX = 10e9
 N_DEMUX_BITS = 36
-DEMUX_STEPS_PER_BIT = 50
+DEMUX_STEPS_PER_BIT = 25   # largest time step, per bit period (50 gave eyes within 2 % and took 30 % longer)
 SKIP_DEMUX = 3        # divided-clock periods before comparing
 # DEMUX rate, as a lab measures it (sim/eye.py): PRBS7 in, every output sampled at its own
 # eye centre; a rate passes when the divided clock is locked, every channel decodes every

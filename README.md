@@ -187,7 +187,7 @@ CH1 100.., CH2 110.., CH3 010.., CH4 011.. (the dividers start where the operati
 leaves them; the bench starts the pattern up to three bits later until the word boundary
 falls where the stated outputs need it, and reports the shift and the rotation), PRBS7
 decodes on all four channels in their order, the Verilog model agrees at CH1's eye centres,
-the swing is 400 / 364 mVp-p (typ / wcs, extracted) across 2 x 50 ohm, and no npn exceeds
+the swing is 401 / 365 mVp-p (typ / wcs, extracted) across 2 x 50 ohm, and no npn exceeds
 1.33 V. Extracted, its second stage fails first (CH4 at 70 Gb/s typ with every data phase):
 the second 1:2 pairs sample the first stage's outputs on CKD, which arrives after a
 divider, a follower and a millimetre of Metal3, late in the first stage's two-bit window.

@@ -24,8 +24,8 @@ power: |I(VEE)| x 2.7 V (the tails and followers draw their current always).
 
 | cell | max rate at eye centre Gb/s (typ / wcs) | eye at the top rate (height mV, width ps) | I(VEE) mA | power mW | energy pJ/bit at the top rate | followers' share of the divide chain |
 |---|---|---|---|---|---|---|
-| ecl_demux12 | 80.0 / 65.0 | 341.2, 20.0 | 35.0 | 94 | 1.18 | 4.6 of 8.7 mA (53 %, 2 followers) |
-| ecl_demux14 | 60.0 / 50.0 | 391.0, 65.46 | 80.1 | 216 | 3.60 | 9.2 of 17.3 mA (53 %, 4 followers) |
+| ecl_demux12 | 80.0 / 65.0 | 346.8, 20.07 | 35.0 | 94 | 1.18 | 4.6 of 8.6 mA (53 %, 2 followers) |
+| ecl_demux14 | 60.0 / 50.0 | 391.3, 65.47 | 80.1 | 216 | 3.60 | 9.2 of 17.3 mA (53 %, 4 followers) |
 
 Energy per bit: power / the top rate. The followers' current is the DEMUX's I(VEE) less that
 of its slices (each measured alone), and the divide chain is the followers and the ecl_div2s.
@@ -35,13 +35,13 @@ of its slices (each measured alone), and the divide chain is the followers and t
 | cell | channel | rate Gb/s | PNG | 20-80 % rise / fall ps at 10 Gb/s |
 |---|---|---|---|---|
 | ecl_demux12 | Q1 | 10 | ecl_demux12_Q1_10G.png | 6.3 / 6.3 |
-| ecl_demux12 | Q2 | 10 | ecl_demux12_Q2_10G.png | 5.7 / 5.8 |
+| ecl_demux12 | Q2 | 10 | ecl_demux12_Q2_10G.png | 5.7 / 5.9 |
 | ecl_demux12 | Q1 | 80 | ecl_demux12_Q1_80G.png | - |
 | ecl_demux12 | Q2 | 80 | ecl_demux12_Q2_80G.png | - |
-| ecl_demux14 | Q1 | 10 | ecl_demux14_Q1_10G.png | 6.7 / 6.5 |
-| ecl_demux14 | Q2 | 10 | ecl_demux14_Q2_10G.png | 6.6 / 6.6 |
-| ecl_demux14 | Q3 | 10 | ecl_demux14_Q3_10G.png | 6.5 / 6.6 |
-| ecl_demux14 | Q4 | 10 | ecl_demux14_Q4_10G.png | 6.7 / 6.7 |
+| ecl_demux14 | Q1 | 10 | ecl_demux14_Q1_10G.png | 6.7 / 6.6 |
+| ecl_demux14 | Q2 | 10 | ecl_demux14_Q2_10G.png | 6.7 / 6.7 |
+| ecl_demux14 | Q3 | 10 | ecl_demux14_Q3_10G.png | 6.6 / 6.6 |
+| ecl_demux14 | Q4 | 10 | ecl_demux14_Q4_10G.png | 6.7 / 6.8 |
 | ecl_demux14 | Q1 | 60 | ecl_demux14_Q1_60G.png | - |
 | ecl_demux14 | Q2 | 60 | ecl_demux14_Q2_60G.png | - |
 | ecl_demux14 | Q3 | 60 | ecl_demux14_Q3_60G.png | - |
@@ -53,6 +53,6 @@ of its slices (each measured alone), and the divide chain is the followers and t
 |---|---|---|
 | bit rate | 10 Gb/s | 10 Gb/s passes; top rate 60.0 Gb/s |
 | input swing | 800 mVp-p | 800 mVp-p differential |
-| output swing | 400 mVp-p | 400 mVp-p across 2 x 50 ohm |
+| output swing | 400 mVp-p | 401 mVp-p across 2 x 50 ohm |
 | power | 1.40 W | 216 mW |
-| rise / fall 20-80 % | 37 / 36 ps | 6.7 / 6.5 ps (CH1) |
+| rise / fall 20-80 % | 37 / 36 ps | 6.7 / 6.6 ps (CH1) |

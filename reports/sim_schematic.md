@@ -12,10 +12,10 @@
 | ecl_div2 | wcs | PASS | ok | 776 | 3.58 | 5.8 | 100.0 | 1.465 | - |
 | ecl_div4 | typ | PASS | ok | 816 | 9.96 | 11.5 | 115.0 | 1.286 | - |
 | ecl_div4 | wcs | PASS | ok | 781 | 8.84 | 13.9 | 95.0 | 1.291 | - |
-| ecl_demux12 | typ | PASS | ok | 404 | 34.97 | - | 110.0 | 1.362 | swing50_Q2_mVpp=404 peak50_Q1_mVpp=423 |
-| ecl_demux12 | wcs | PASS | ok | 369 | 30.9 | - | 90.0 | 1.353 | swing50_Q2_mVpp=369 peak50_Q1_mVpp=385 |
-| ecl_demux14 | typ | PASS | ok | 406 | 80.01 | - | 100.0 | 1.355 | swing50_Q2_mVpp=406 |
-| ecl_demux14 | wcs | PASS | ok | 371 | 70.71 | - | 90.0 | 1.35 | swing50_Q2_mVpp=372 |
+| ecl_demux12 | typ | PASS | ok | 404 | 34.94 | - | 110.0 | 1.361 | swing50_Q2_mVpp=404 peak50_Q1_mVpp=426 |
+| ecl_demux12 | wcs | PASS | ok | 369 | 30.88 | - | 90.0 | 1.351 | swing50_Q2_mVpp=369 peak50_Q1_mVpp=388 |
+| ecl_demux14 | typ | PASS | ok | 406 | 79.99 | - | 100.0 | 1.355 | swing50_Q2_mVpp=406 |
+| ecl_demux14 | wcs | PASS | ok | 371 | 70.69 | - | 90.0 | 1.351 | swing50_Q2_mVpp=371 |
 | ecl_outbuf | typ | PASS | ok | 404 | 8.11 | - | - | 1.063 | peak_diff_mVpp=461 |
 | ecl_outbuf | wcs | PASS | ok | 370 | 7.16 | - | - | 1.074 | peak_diff_mVpp=437 |
 | ecl_databuf | typ | PASS | ok | 820 | 1.89 | - | - | 1.06 | out_mid_V=-0.192 |
