@@ -53,6 +53,7 @@ ecl_fill4                  4 x 40     32.3       0     0  PASS     0.00  sg13g2_
 ecl_fill8                  8 x 40     64.5       0     0  PASS     0.00  sg13g2_fill_8 (14.5)
 ecl_demux12              895 x 40   7217.3     100     0  PASS    15.30  -
 ecl_div4                 422 x 40   3403.0      51     0  PASS     1.27  -
+ecl_demux14             2247 x 40  18119.8     254     0  PASS   205.96  -
 ecl_array                       -        -       -     0  PASS        -  -
 ```
 
