@@ -621,19 +621,22 @@ def eye_run(b, rate, tag, seed=0x5A, pattern=None, phase=0.0):
         ci = dict(eye_height_mV=round(e["height"] * 1e3, 1), eye_width_ps=round(e["width"] * 1e12, 2),
                   eye_width_UI=round(e["width"] / ui, 3), centre_ps=round(e["centre"] * 1e12, 2),
                   bits=len(e["bits"]), decoded=bool(m))
-        if m:
-            j0s[q] = m[0] - int(round(e["samples"][0] / ui)) * n   # input bit of the word at t = 0
+        if m and rises:
+            # the input bit this channel holds in word 0, a word being one period of the
+            # divided clock from its first rising edge after settling
+            j0s[q] = m[0] - n * int(math.floor((e["samples"][0] - rises[0]) / ui))
         ok = ok and bool(m) and len(e["bits"]) >= L.EYE_BITS and e["height"] * 1e3 >= L.EYE_MIN_MV
         fm = eye.match(eye.fixed_samples(t, d, fixed_at), bits, n) if fixed_at else []
         fixed_ok = fixed_ok and bool(fm) and len(fixed_at) >= L.EYE_BITS
         info["channels"][q] = ci
     info["bits_per_channel"] = min((c.get("bits", 0) for c in info["channels"].values()), default=0)
-    # the channels' positions within a word, modulo the word: as stated in EYE_ORDER
+    # the channels' positions within one word: as stated in EYE_ORDER (exactly, not modulo
+    # the word: in a 1:2 a swap only shows in which bits share a word)
     if len(j0s) == n:
         ref = chans[0]
-        pos = {q: (j0s[q] - j0s[ref] + order[ref]) % n for q in chans}
+        pos = {q: j0s[q] - j0s[ref] + order[ref] for q in chans}
         info["word_position"] = pos
-        if any(pos[q] != order[q] % n for q in chans):
+        if any(pos[q] != order[q] for q in chans):
             ok = False
             info["why"] = "channel order %s, stated %s" % (pos, order)
     else:
