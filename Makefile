@@ -152,6 +152,10 @@ demux14: $(foreach c,$(LATER_CELLS),$(BUILD)/cells/$(c)/drc.json $(BUILD)/cells/
            $(BUILD)/cells/$(c)/png.stamp $(foreach k,$(SIM_CORNERS),$(SIM_PEX_DIR)/$(c)_$(k)/rc))
 	python3 flow/status.py $(BUILD) $(LATER_CELLS)
 	for c in $(LATER_CELLS); do for k in $(SIM_CORNERS); do test "$$(cat $(SIM_PEX_DIR)/$${c}_$$k/rc)" = 0 || exit 1; done; done
+	# the benches' record, committed: the figures list reads it (make test does not build these cells)
+	for c in $(LATER_CELLS); do python3 -c "import json,sys; d,c,ks=sys.argv[1],sys.argv[2],sys.argv[3:]; \
+	  r={k: {x: v for x, v in json.load(open(f'{d}/{c}_{k}/result.json')).items() if x in ('pass','figures')} for k in ks}; \
+	  open(f'reports/{c}_benches.json','w').write(json.dumps(r, indent=1, sort_keys=True)+chr(10))" $(SIM_PEX_DIR) $$c $(SIM_CORNERS); done
 	bash tests/demux14/check_damage.sh
 
 # --- figures and release ---------------------------------------------------------------------

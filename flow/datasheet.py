@@ -69,11 +69,25 @@ def pin_rows(pins):
     return rows
 
 
+def make_list(target):
+    import subprocess
+    return subprocess.run(["make", "-s", "--no-print-directory", "-C", TOP, target],
+                          capture_output=True, text=True).stdout.split()
+
+
+_RC_SET = []
+
+
 def results(build, cell):
-    """[(extraction label, corner, figures, pass)] of every extracted bench of the cell."""
+    """[(extraction label, corner, figures, pass)] of every extracted bench of the cell: the
+    C-only ones, and the RC ones of the set `make test` runs (never leftovers of other runs)."""
+    if not _RC_SET:
+        _RC_SET.extend(make_list("list-sim-rc-sample") or ["-"])
     out = []
     for folder, label in EXTRACTIONS:
         for p in sorted(glob.glob(os.path.join(build, folder, f"{cell}_*", "result.json"))):
+            if folder == "sim-rc" and os.path.basename(os.path.dirname(p)) not in _RC_SET:
+                continue
             corner = os.path.basename(os.path.dirname(p))[len(cell) + 1:]
             if "_" in corner and corner.split("_")[0] not in ("typ", "wcs", "bcs", "fast", "slow"):
                 continue  # another cell whose name starts with this one's

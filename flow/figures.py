@@ -55,7 +55,11 @@ def bench_figures(build, m):
         return None, f"not measured (no {os.path.relpath(p, build)})"
     r = json.load(open(p))
     if not r.get("pass"):
-        return None, f"bench FAILED ({os.path.relpath(p, build)})"
+        bad = sorted(k for k, v in r.get("checks", {}).items() if not v.get("ok"))
+        f = r.get("figures", {})
+        seen = ", ".join(f"{k} {f[k]}" for k in (m.get("key"),) if k in f)
+        return None, (f"bench FAILED ({', '.join(bad) or os.path.relpath(p, build)})"
+                      + (f"; measured {seen}" if seen else ""))
     return r.get("figures", {}), None
 
 
@@ -84,6 +88,18 @@ def measure(build, row):
         if m["key"] not in f:
             return None, f"the bench reports no {m['key']}"
         return f[m["key"]], ""
+    if kind == "recorded":
+        # a cell built outside `make test` (LATER_CELLS): its make target records its bench
+        # figures in a committed file, so every checkout reads the same measurement
+        p = os.path.join(TOP, m["file"])
+        if not os.path.exists(p):
+            return None, f"not measured (no {m['file']}: make {m['target']} writes it)"
+        r = json.load(open(p)).get(m["corner"])
+        if r is None or not r.get("pass"):
+            return None, f"bench FAILED or missing at {m['corner']} ({m['file']})"
+        if m["key"] not in r.get("figures", {}):
+            return None, f"the bench reports no {m['key']}"
+        return r["figures"][m["key"]], f"make {m['target']}, {m['file']}"
     if kind == "energy":
         f, why = bench_figures(build, m)
         if f is None:

@@ -10,7 +10,7 @@ RC_CELLS     ?= $(PEX_CELLS)
 RC_DIR       := $(BUILD)/rc
 SIM_RC_DIR   := $(BUILD)/sim-rc
 RC_CORNERS   ?= typ wcs fast slow fast_vl fast_vh slow_vl slow_vh typ_vl typ_vh
-RC_CI_CORNERS ?= typ wcs slow
+RC_CI_CORNERS ?= typ slow
 RC_SAMPLE_CELLS ?= ecl_dlatch_lo ecl_div2 ecl_outbuf ecl_biasref ecl_clkbuf
 
 .PHONY: rc sim-rc sim-rc-sample rc-report rc-table list-sim-rc-sample

@@ -127,6 +127,31 @@ endmodule
 `endcelldefine
 
 `celldefine
+// ecl_div4: divide-by-4, two ecl_div2 toggle stages in cascade. The first stage's
+// output H/HN (collector level) reaches the second stage's clock pair through two
+// emitter followers (a level shift only: modelled as wires). Q toggles at every rising
+// edge of H, i.e. at every second rising edge of CK. Both stages start at Q = 0 (the
+// benches pin the transistor-level start state to match). Power pins omitted.
+module ecl_div4 (
+`ifdef USE_POWER_PINS
+  inout GND, inout VEE, inout VBIAS,
+`endif
+  input CK, input CKN, output Q, output QN);
+  wire h, hn;
+  ecl_div2 xt1 (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .CK(CK), .CKN(CKN), .Q(h), .QN(hn));
+  ecl_div2 xt2 (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .CK(h), .CKN(hn), .Q(Q), .QN(QN));
+endmodule
+`endcelldefine
+
+`celldefine
 // ecl_demux12: 1:2 DEMUX (paper Fig. 1a): MS_TFF halves the full-rate clock; MS_DFF
 // (CH1 = Q1) and TS_DFF (CH2 = Q2) both update at the rising edge of the divided clock
 // CKD (outputs through ecl_outbuf 50 ohm drivers): Q1 gets the bit present at that edge, Q2 the bit sampled half a divided period
@@ -165,6 +190,85 @@ module ecl_demux12 (
     .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
 `endif
     .A(o2), .AN(o2n), .Y(Q2), .YN(Q2N));
+endmodule
+`endcelldefine
+
+`celldefine
+// ecl_demux14: 1:4 DEMUX (paper Fig. 1(c)). A first 1:2 stage (MS_DFF -> O1, TS_DFF -> O2)
+// on CKH = CK/2; two 1:2 stages on CKD = CK/4, whose divider toggles at the falling edge
+// of CKH (its CK pin on CKHN); four ecl_outbuf 50 ohm drivers. Of a word of four input
+// bits b0 (earliest) .. b3, CH1 (Q1) = b0, CH2 = b1, CH3 = b2, CH4 = b3, all four moving at
+// the rising edge of CKD. CKD/CKDN is the word clock (a level-shifted copy of the second
+// divider's output); the followers are level shifts only (wires here). Complements
+// derived in the latches. Power pins omitted.
+module ecl_demux14 (
+`ifdef USE_POWER_PINS
+  inout GND, inout VEE, inout VBIAS,
+`endif
+  input D, input DN, input CK, input CKN,
+                    output Q1, output Q1N, output Q2, output Q2N, output Q3, output Q3N,
+                    output Q4, output Q4N, output CKD, output CKDN);
+  wire ckh, ckhn, o1, o1n, o2, o2n, p1, p1n, p2, p2n, p3, p3n, p4, p4n;
+  ecl_div2  xv1 (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .CK(CK), .CKN(CKN), .Q(ckh), .QN(ckhn));
+  ecl_div2  xv2 (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .CK(ckhn), .CKN(ckh), .Q(CKD), .QN(CKDN));
+  ecl_msdff xa1 (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .D(D), .DN(DN), .CK(ckh), .CKN(ckhn), .Q(o1), .QN(o1n));
+  ecl_tsdff xa2 (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .D(D), .DN(DN), .CK(ckh), .CKN(ckhn), .Q(o2), .QN(o2n));
+  ecl_msdff xb1 (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .D(o1), .DN(o1n), .CK(CKD), .CKN(CKDN), .Q(p4), .QN(p4n));
+  ecl_tsdff xb2 (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .D(o1), .DN(o1n), .CK(CKD), .CKN(CKDN), .Q(p2), .QN(p2n));
+  ecl_msdff xc1 (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .D(o2), .DN(o2n), .CK(CKD), .CKN(CKDN), .Q(p3), .QN(p3n));
+  ecl_tsdff xc2 (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .D(o2), .DN(o2n), .CK(CKD), .CKN(CKDN), .Q(p1), .QN(p1n));
+  ecl_outbuf xo1 (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .A(p1), .AN(p1n), .Y(Q1), .YN(Q1N));
+  ecl_outbuf xo2 (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .A(p2), .AN(p2n), .Y(Q2), .YN(Q2N));
+  ecl_outbuf xo3 (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .A(p3), .AN(p3n), .Y(Q3), .YN(Q3N));
+  ecl_outbuf xo4 (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .A(p4), .AN(p4n), .Y(Q4), .YN(Q4N));
 endmodule
 `endcelldefine
 

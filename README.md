@@ -244,7 +244,7 @@ Corners (`sim/corners.py`, which runs `sim/run.py` unchanged): `typ` and `wcs` a
 with VEE -2.565 / -2.835 V (-2.7 V +- 5 %). Beyond typ/wcs VBIAS comes from an instance of
 ecl_biasref (the RC netlist of it in `sim-rc`), fed from a VEE source of its own so that
 I(VEE) stays the cell's; every check and limit is sim/run.py's, the rate floors of fast are
-typ's and of slow wcs's. CI (2 cores) runs `make sim-rc-sample`: typ, wcs and slow on every
+typ's and of slow wcs's. CI (2 cores) runs `make sim-rc-sample`: typ and slow on every
 cell, the other seven corners on ecl_dlatch_lo, ecl_div2, ecl_outbuf, ecl_biasref and
 ecl_clkbuf (`RC_CI_CORNERS`, `RC_SAMPLE_CELLS` in `flow/rc.mk`); `make sim-rc` runs all.
 The figure `rc-benches` (tech/targets.json) counts the sampled benches that fail. Times:

@@ -22,5 +22,7 @@ The kit's CMOS cell of the same function: sg13g2_antennanp (5.4 um2).
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | - | - | - | - | - | - | pass |
 | C only | wcs | - | - | - | - | - | - | pass |
+| RC | slow | - | - | - | - | - | - | FAIL |
+| RC | typ | - | - | - | - | - | - | pass |
 
 Sources: `cells/ecl_antenna/` (schematic, model, bench); views in `lib/`.

@@ -23,6 +23,16 @@ The kit's CMOS cell of the same function: sg13g2_buf_1 (7.3 um2).
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 1.89 | 5.1 | 754 | - | - | 1.261 | pass |
 | C only | wcs | 1.68 | 4.54 | 780 | - | - | 1.283 | pass |
+| RC | fast | 1.82 | 4.91 | 814 | - | - | 1.306 | pass |
+| RC | fast_vh | 2.15 | 5.8 | 818 | - | - | 1.31 | pass |
+| RC | fast_vl | 1.49 | 4.02 | 807 | - | - | 1.3 | pass |
+| RC | slow | 1.9 | 5.13 | 852 | - | - | 1.228 | FAIL |
+| RC | slow_vh | 2.16 | 5.83 | 856 | - | - | 1.236 | FAIL |
+| RC | slow_vl | 1.64 | 4.43 | 846 | - | - | 1.219 | FAIL |
+| RC | typ | 1.82 | 4.91 | 832 | - | - | 1.278 | FAIL |
+| RC | typ_vh | 2.11 | 5.7 | 836 | - | - | 1.284 | FAIL |
+| RC | typ_vl | 1.53 | 4.13 | 826 | - | - | 1.271 | FAIL |
+| RC | wcs | 1.62 | 4.37 | 852 | - | - | 1.3 | FAIL |
 
 ## Liberty (typ)
 

@@ -23,6 +23,8 @@ The kit's CMOS cell of the same function: sg13g2_buf_1 (7.3 um2).
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 1.89 | 5.1 | 846 | - | - | 1.06 | pass |
 | C only | wcs | 1.68 | 4.54 | 830 | - | - | 1.08 | pass |
+| RC | slow | 1.81 | 4.89 | 968 | - | - | 1.023 | FAIL |
+| RC | typ | 1.79 | 4.83 | 950 | - | - | 1.085 | FAIL |
 
 ## Liberty (typ)
 

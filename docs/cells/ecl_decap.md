@@ -21,5 +21,7 @@ The kit's CMOS cell of the same function: sg13g2_decap_4 (7.3 um2).
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | - | - | - | - | - | - | pass |
 | C only | wcs | - | - | - | - | - | - | pass |
+| RC | slow | - | - | - | - | - | - | pass |
+| RC | typ | - | - | - | - | - | - | pass |
 
 Sources: `cells/ecl_decap/` (schematic, model, bench); views in `lib/`.

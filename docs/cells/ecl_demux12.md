@@ -23,7 +23,9 @@ Size: 895 sites x 40 tracks (429.6 x 16.8 um, 7217.3 um2), 100 devices.
 
 | extraction | corner | I(VEE) mA | static power mW | swing mVp-p | delay ps | max GHz or Gb/s | worst VCE V | bench |
 |---|---|---|---|---|---|---|---|---|
-| C only | typ | 35.0 | 94.5 | 404 | - | 53.8 | 1.325 | pass |
-| C only | wcs | 30.94 | 83.54 | 370 | - | 45.0 | 1.324 | pass |
+| C only | typ | 34.97 | 94.42 | 404 | - | 80.0 | 1.327 | pass |
+| C only | wcs | 30.92 | 83.48 | 370 | - | 65.0 | 1.324 | pass |
+| RC | slow | 18.51 | 49.98 | 154 | - | 30.0 | 1.371 | FAIL |
+| RC | typ | 17.64 | 47.63 | 133 | - | 40.0 | 1.397 | FAIL |
 
 Sources: `cells/ecl_demux12/` (schematic, model, bench); views in `lib/`.

@@ -22,5 +22,7 @@ The kit's CMOS cell of the same function: sg13g2_fill_1 (1.8 um2).
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 0.0 | 0.0 | - | - | - | - | pass |
 | C only | wcs | 0.0 | 0.0 | - | - | - | - | pass |
+| RC | slow | 0.0 | 0.0 | - | - | - | - | pass |
+| RC | typ | 0.0 | 0.0 | - | - | - | - | pass |
 
 Sources: `cells/ecl_fill/` (schematic, model, bench); views in `lib/`.

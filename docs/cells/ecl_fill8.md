@@ -22,5 +22,7 @@ The kit's CMOS cell of the same function: sg13g2_fill_8 (14.5 um2).
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 0.0 | 0.0 | - | - | - | - | pass |
 | C only | wcs | 0.0 | 0.0 | - | - | - | - | pass |
+| RC | slow | 0.0 | 0.0 | - | - | - | - | pass |
+| RC | typ | 0.0 | 0.0 | - | - | - | - | pass |
 
 Sources: `cells/ecl_fill8/` (schematic, model, bench); views in `lib/`.

@@ -19,5 +19,7 @@ Size: 3 sites x 40 tracks (1.44 x 16.8 um, 24.2 um2), 1 devices.
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | - | - | - | - | - | - | pass |
 | C only | wcs | - | - | - | - | - | - | pass |
+| RC | slow | - | - | - | - | - | - | pass |
+| RC | typ | - | - | - | - | - | - | pass |
 
 Sources: `cells/ecl_tap/` (schematic, model, bench); views in `lib/`.

@@ -22,6 +22,8 @@ The kit's CMOS cell of the same function: sg13g2_tielo (7.3 um2).
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | - | - | - | - | - | - | pass |
 | C only | wcs | - | - | - | - | - | - | pass |
+| RC | slow | - | - | - | - | - | - | pass |
+| RC | typ | - | - | - | - | - | - | pass |
 
 ## Liberty (typ)
 
