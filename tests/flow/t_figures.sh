@@ -7,12 +7,13 @@ source "$(dirname "$0")/../lib.sh"
 F="python3 $TOP/flow/figures.py"
 $F compare --committed "$TOP/reports/figures.md" || die "reports/figures.md differs from the regenerated table"
 ok "committed table equals the regenerated one"
-total=$(python3 -c "import json;print(len(json.load(open('$TOP/tech/targets.json'))['targets']))")
-# no measurements at all: every row is printed as not met
+# no build at all: every row measured from the build is printed as not met (the rows read
+# from committed records, the CI time and cells built outside make test, keep their record)
 mkdir -p "$WORK/empty"
-n=$($F unmet --build "$WORK/empty" | grep -c "^  NOT MET ")
-[ "$n" -eq "$total" ] || die "with no build, $n of $total rows printed as not met"
-ok "no measurement: all $total rows not met"
+$F unmet --build "$WORK/empty" > "$WORK/empty.txt"
+ids=$(python3 -c "import json;print(' '.join(r['id'] for r in json.load(open('$TOP/tech/targets.json'))['targets'] if r['measure']['kind'] not in ('ci', 'recorded')))")
+for id in $ids; do grep -q "^  NOT MET $id:" "$WORK/empty.txt" || die "with no build, $id is not printed as not met"; done
+ok "no build: all $(echo $ids | wc -w) rows measured from the build are not met"
 # release refuses, naming every row not met
 set +e; msg=$($F release 2>&1); rc=$?; set -e
 unmet=$($F unmet | grep -c "^  NOT MET " || true)
