@@ -82,7 +82,7 @@ stage's clock level, and a tap.
 
 **ecl_demux14 is built by `make demux14`, not yet by `make` or `make test`** (`LATER_CELLS`
 in the Makefile): layout, DRC, LVS, extraction, its extracted benches at both corners and
-its damaged copies (`tests/demux14/check_damage.sh`: CH1/CH2 swapped in the schematic fails
+its damaged copies, and it records its benches' figures in `reports/ecl_demux14_benches.json`, which the figures list reads (`tests/demux14/check_damage.sh`: CH1/CH2 swapped in the schematic fails
 LVS and the PRBS7 check; the divided clock cut in the layout fails LVS). On 2 cores its
 solve (about 200 s), the OpenROAD block's pin access to it (about 15 CPU-minutes; it is not
 in the block) and its extracted benches (about 15 CPU-minutes) would take CI past its 60
