@@ -5,6 +5,8 @@
 # a changed committed table and a target made unreachable are caught.
 source "$(dirname "$0")/../lib.sh"
 F="python3 $TOP/flow/figures.py"
+# the table as the build measures it now (not a copy an earlier make left behind)
+$F table --md "$WORK/figures.md" --json "$WORK/figures.json" > /dev/null || die "the table cannot be written"
 $F compare --committed "$TOP/reports/figures.md" || die "reports/figures.md differs from the regenerated table"
 ok "committed table equals the regenerated one"
 # no build at all: every row measured from the build is printed as not met (the rows read
@@ -25,7 +27,7 @@ if [ "$unmet" -gt 0 ]; then
   ok "release refuses, naming the $unmet rows not met"
 fi
 # release passes on targets that are all met (the met rows of the real list)
-python3 - "$TOP/tech/targets.json" "$BUILD/figures/figures.json" "$WORK/met.json" <<'PY'
+python3 - "$TOP/tech/targets.json" "$WORK/figures.json" "$WORK/met.json" <<'PY'
 import json, sys
 t = json.load(open(sys.argv[1])); met = {r["id"] for r in json.load(open(sys.argv[2])) if r["met"]}
 assert met, "no met row to test with"
@@ -35,7 +37,7 @@ PY
 $F release --targets "$WORK/met.json" || die "release refused a list whose rows are all met"
 ok "release passes when every row is met"
 # a met row made unreachable is not met, and the committed table then differs
-python3 - "$TOP/tech/targets.json" "$BUILD/figures/figures.json" "$WORK/hard.json" <<'PY'
+python3 - "$TOP/tech/targets.json" "$WORK/figures.json" "$WORK/hard.json" <<'PY'
 import json, sys
 t = json.load(open(sys.argv[1])); met = [r["id"] for r in json.load(open(sys.argv[2])) if r["met"]]
 row = next(r for r in t["targets"] if r["id"] == met[0])
@@ -43,7 +45,7 @@ row.pop("limit", None); row["op"] = ">="; row["target"] = 1e9
 json.dump(t, open(sys.argv[3], "w"))
 print(met[0])
 PY
-id=$(python3 -c "import json;print([r['id'] for r in json.load(open('$BUILD/figures/figures.json')) if r['met']][0])")
+id=$(python3 -c "import json;print([r['id'] for r in json.load(open('$WORK/figures.json')) if r['met']][0])")
 $F unmet --targets "$WORK/hard.json" | grep -q "NOT MET $id:" || die "an unreachable target on $id is reported met"
 set +e; $F compare --targets "$WORK/hard.json" --committed "$TOP/reports/figures.md" > /dev/null 2>&1; rc=$?; set -e
 [ "$rc" -eq 1 ] || die "a table with $id flipped compares equal (exit $rc)"
