@@ -23,6 +23,7 @@ klayout -zz -rd gds=IN -rd out=OUT -rd cell=TOP -rd op=OP -r damage.py
 Layer names (METAL) are the kit's (sg13g2.map). Prints one line saying what it damaged.
 Exit 2, nothing written, when the damage cannot be made.
 """
+import json
 import os
 import sys
 
@@ -301,8 +302,11 @@ def narrow(ly, top, arg):
 
 def short_rails(ly, top, _arg):
     bb = top.dbbox()
-    pitch = 0.48  # well inside the first site
-    box = kdb.DBox(bb.left + pitch / 4, bb.bottom, bb.left + pitch / 4 + 0.24, bb.top)
+    # one Metal1 wire of the template's width on the first site's track, across every rail
+    t = json.load(open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "tech", "template.json")))
+    x = bb.left + t["site_width_um"] / 2
+    w = t["m1_width_um"] if "m1_width_um" in t else t["site_width_um"] / 2
+    box = kdb.DBox(x - w / 2, bb.bottom, x + w / 2, bb.top)
     top.shapes(layer(ly, "Metal1")).insert(box)
     return f"Metal1 strap {box} across the rails"
 

@@ -389,7 +389,7 @@ Every check in `make test` is shown to fail on a damaged input and to pass on th
   values aside), CI prints the rows not met at the end of every run, and `make release`
   refuses, naming them, while any row is not met.
 - **CI** (`.ci/run`) uses every core it is given (`CI_CORES=2` pins it to two), prints the wall time of each stage
-  (install, library, sim, sim-pex, block, test) and writes `build/ci_time.json`; a full
+  (install, library, sim, sim-pex, sim-rc, block, test) and writes `build/ci_time.json`; a full
   passing run on 2 cores is copied to `reports/ci_time.json`, the figure the 60-minute target
   reads. Each test script's wall time is printed beside its verdict.
 
