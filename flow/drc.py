@@ -39,8 +39,18 @@ def main():
     # A private TMPDIR: the kit's PCell library writes fixed-name files there.
     env = dict(os.environ, TMPDIR=os.path.join(run_dir, ".tmp"))
     os.makedirs(env["TMPDIR"], exist_ok=True)
-    with open(os.path.join(run_dir, "drc.log"), "w") as log:
-        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, check=False, env=env)
+    # KLayout 0.30.8 now and then segfaults while tearing a deck's deep shape store down,
+    # after the deck has finished (exit status 11, no report). That is the tool, not the
+    # layout: the whole run is made again, at most twice.
+    for attempt in range(3):
+        with open(os.path.join(run_dir, "drc.log"), "w") as log:
+            subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, check=False, env=env)
+        crashed = "returned non-zero exit status 11" in open(os.path.join(run_dir, "drc.log")).read()
+        if glob.glob(os.path.join(run_dir, "*_full.lyrdb")) or not crashed:
+            break
+        sys.stderr.write(f"drc: {top}: KLayout crashed (signal 11) in the kit's deck; running it again\n")
+        for old in glob.glob(os.path.join(run_dir, "*.lyrdb")):
+            os.remove(old)
     dbs = glob.glob(os.path.join(run_dir, "*_full.lyrdb"))
     if len(dbs) != 1:
         fail(f"{top}: the DRC run left no report (see {run_dir}/drc.log)")

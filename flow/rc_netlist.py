@@ -386,7 +386,9 @@ def main():
             out.append("* wire and via resistance (flow/rc_netlist.py, klayout.pex RNetExtractor, kit ITF values)")
             out += out_R
             out.append("* capacitances (kpex CC) spread over the resistance networks")
-            nc = 0
+            # pieces between the same two nodes are summed into one capacitor (exact: parallel
+            # capacitances add), which keeps the matrix ngspice factors at every step smaller
+            pair_c = {}
             for ci in caps:
                 cn, na, nb, val = lines[ci].split()
                 cval = float(re.sub(r"f$", "e-15", val, flags=re.I)) if re.search(r"f$", val, re.I) else float(val)
@@ -394,8 +396,8 @@ def main():
                 if A is None and B is not None:
                     A, B, na, nb = B, None, nb, na
                 if A is None:
-                    nc += 1
-                    out.append("C%d %s %s %s" % (nc, na, nb, val))
+                    key = tuple(sorted((na, nb)))
+                    pair_c[key] = pair_c.get(key, 0.0) + cval
                     continue
                 for node, loc, wt in zip(A[0], A[1], A[2]):
                     if wt <= 0:
@@ -403,8 +405,10 @@ def main():
                     other = nb
                     if B is not None:
                         other = B[0][int(np.argmin(((B[1] - loc) ** 2).sum(axis=1)))]
-                    nc += 1
-                    out.append("C%d %s %s %.6g" % (nc, node, other, cval * wt))
+                    key = tuple(sorted((node, other)))
+                    pair_c[key] = pair_c.get(key, 0.0) + cval * wt
+            for nc, ((na, nb), cval) in enumerate(pair_c.items(), 1):
+                out.append("C%d %s %s %.6g" % (nc, na, nb, cval))
             out.append(s)
         elif s.startswith("* %s: post-layout netlist" % a.cell):
             out.append("* %s: post-layout RC netlist: kpex 2.5D CC capacitances + wire/via resistance" % a.cell)

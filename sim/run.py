@@ -8,7 +8,7 @@ or extracted), the stimulus and the saved vectors; runs ngspice (and Icarus for 
 logic cells); writes build/sim/<cell>_<corner>/result.json and prints one summary
 line. Exit 0 = every check passed, 1 = a check failed, 2 = bad input.
 """
-import argparse, json, math, os, re, shutil, subprocess, sys
+import argparse, hashlib, json, math, os, re, subprocess, sys
 
 TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -139,11 +139,17 @@ def vcol(w, node):
 # ------------------------------------------------------------------ ngspice ---
 def run_ngspice(deck_text, rundir, kit, timeout=600):
     os.makedirs(rundir, exist_ok=True)
-    shutil.copy(os.path.join(kit, "libs.tech/ngspice/.spiceinit"), os.path.join(rundir, ".spiceinit"))
+    # the kit's .spiceinit, then one thread: ngspice's OpenMP device loop (2 threads by
+    # default) gives the same bytes on one, is no faster on these circuits, and its threads
+    # spin while they wait: runs side by side (make -j, a 2-core CI machine) then slowed
+    # down up to tenfold
+    init = open(os.path.join(kit, "libs.tech/ngspice/.spiceinit")).read()
+    with open(os.path.join(rundir, ".spiceinit"), "w") as f:
+        f.write(init.rstrip("\n") + "\nset num_threads=1\n")
     deck = os.path.join(rundir, "deck.sp")
     with open(deck, "w") as f:
         f.write(deck_text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.path.dirname(kit))
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.path.dirname(kit), OMP_WAIT_POLICY="PASSIVE")
     p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, env=env, capture_output=True,
                        text=True, timeout=timeout)
     log = p.stdout + p.stderr
@@ -282,7 +288,10 @@ class Bench:
             die("netlist .subckt %s has %d pins, the bench expects %d" % (a.cell, len(ports), len(xl[0]) - 2), 1)
         self.npns = npn_list(self.subs, a.cell, conn=dict(zip(ports, [n for n in xl[0][1:-1]])))
         self.vce_seen = {}
+        # the netlist's hash: a later reader (tests/sim/t_damage_netlist.py) can tell the
+        # result belongs to these bytes
         self.r = dict(cell=a.cell, corner=a.corner, netlist=os.path.relpath(os.path.abspath(a.netlist), TOP),
+                      netlist_sha256=hashlib.sha256(open(a.netlist, "rb").read()).hexdigest(),
                       checks={}, figures={})
 
     def check(self, name, ok, detail=""):
@@ -739,8 +748,8 @@ def demux_bench(b):
     b.check("swing_2x50", swing_ok(sw) and swing_ok(swx) and ok,
             "%d / %d mVpp differential across 2x50 ohm (stated %d..%d), pattern under load %s" %
             (sw, swx, L.SWING_50_MV[0], L.SWING_50_MV[1], "intact" if ok else "BROKEN"))
-
-    eye_rate(b)
+    if not b.a.no_rate:
+        eye_rate(b)
     return ok
 
 

@@ -26,12 +26,17 @@ $(NETLIST_DIR)/$(1).spice: $(TOP)/cells/$(1)/$(1).sch $(SIM_SCH_ALL) $(TOP)/sim/
 endef
 $(foreach c,$(SIM_CELLS),$(eval $(call SIM_NETLIST_RULE,$(c))))
 
+# The 1:4 DEMUX's schematic bench checks its function at 10 Gb/s only: its rate is judged
+# on the extracted netlists (make demux14), and its schematic sweep was the longest job of CI.
+SIM_NO_RATE := ecl_demux14
+
 # one bench run; its exit code is kept, the summary step decides
 $(SIM_DIR)/%/rc: $(SIM_NETLISTS) $(wildcard $(TOP)/sim/*.py $(TOP)/cells/*/*.sp $(TOP)/cells/*/*.v)
 	@cell=$$(echo $* | sed 's/_[a-z]*$$//'); corner=$$(echo $* | sed 's/.*_//'); \
 	mkdir -p $(SIM_DIR)/$*; \
 	$(SIM_PY) $(TOP)/sim/run.py --cell $$cell --corner $$corner \
-	  --netlist $(NETLIST_DIR)/$$cell.spice --out $(SIM_DIR)/$* > $(SIM_DIR)/$*/run.log 2>&1; \
+	  --netlist $(NETLIST_DIR)/$$cell.spice --out $(SIM_DIR)/$* \
+	  $(if $(filter $(addsuffix _%,$(SIM_NO_RATE)),$*),--no-rate) > $(SIM_DIR)/$*/run.log 2>&1; \
 	echo $$? > $@; cat $(SIM_DIR)/$*/run.log
 
 sim: $(SIM_RESULTS)

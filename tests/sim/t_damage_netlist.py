@@ -1,21 +1,38 @@
 #!/usr/bin/env python3
 """Each bench check fails on a damaged netlist; the good netlist passes the whole bench
 (every check, the VCE monitor included) and so that check.
-Cases: tests/cases/damage.txt. Damaged copies go under build/tests/damage/."""
-import json, os, re, subprocess, sys
+Cases: tests/cases/damage.txt. Damaged copies go under build/tests/damage/. The good
+netlist's result is the one `make sim` wrote for the same bytes; the damaged benches run
+in parallel."""
+import hashlib, json, os, re, subprocess, sys
+from concurrent.futures import ThreadPoolExecutor
 
 TOP = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 OUT = os.path.join(TOP, "build", "tests", "damage")
 CORNER = "typ"
 
 
-def bench(cell, netlist, out):
+def bench(cell, netlist, out, check=None):
+    # a DEMUX check other than the rate sweep's own is read without the sweep
+    no_rate = ["--no-rate"] if cell.startswith("ecl_demux") and check not in (None, "demux_max_rate") else []
     p = subprocess.run([sys.executable, os.path.join(TOP, "sim", "run.py"), "--cell", cell, "--netlist", netlist,
-                        "--corner", CORNER, "--out", out], capture_output=True, text=True)
+                        "--corner", CORNER, "--out", out] + no_rate, capture_output=True, text=True)
     rj = os.path.join(out, "result.json")
     if not os.path.exists(rj):
         return p.returncode, {}, p.stderr.strip()
     return p.returncode, json.load(open(rj))["checks"], ""
+
+
+def good_result(cell, src):
+    """The good netlist's bench: the one `make sim` ran on these very bytes (result.json
+    carries the netlist's hash), else run here."""
+    rj = os.path.join(TOP, "build", "sim", "%s_%s" % (cell, CORNER), "result.json")
+    sha = hashlib.sha256(open(src, "rb").read()).hexdigest()
+    if os.path.exists(rj):
+        r = json.load(open(rj))
+        if r.get("netlist_sha256") == sha:
+            return (0 if r["pass"] else 1), r["checks"], ""
+    return bench(cell, src, os.path.join(OUT, cell + "_good"))
 
 
 def main():
@@ -26,6 +43,7 @@ def main():
             cases.append([x.strip() for x in line.rstrip("\n").split(" | ")])
     good = {}
     fails = 0
+    todo = []   # (n, cell, check, damaged netlist)
     for n, (cell, pat, rep, check) in enumerate(cases):
         src = os.path.join(TOP, "build", "netlist", cell + ".spice")
         if not os.path.exists(src):
@@ -33,7 +51,7 @@ def main():
             fails += 1
             continue
         if cell not in good:
-            good[cell] = bench(cell, src, os.path.join(OUT, cell + "_good"))
+            good[cell] = good_result(cell, src)
         rc, checks, err = good[cell]
         if rc != 0:
             bad_checks = sorted(k for k, c in checks.items() if not c["ok"])
@@ -52,7 +70,11 @@ def main():
             continue
         dst = os.path.join(OUT, "%s_%d.spice" % (cell, n))
         open(dst, "w").write(bad)
-        rc, checks, err = bench(cell, dst, os.path.join(OUT, "%s_%d" % (cell, n)))
+        todo.append((n, cell, check, dst))
+    # the damaged benches are independent: one per core
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        runs = list(pool.map(lambda t: bench(t[1], t[3], os.path.join(OUT, "%s_%d" % (t[1], t[0])), t[2]), todo))
+    for (n, cell, check, dst), (rc, checks, err) in zip(todo, runs):
         c = checks.get(check)
         if rc == 1 and c is not None and not c["ok"]:
             print("ok   %s/%s fails on the damage: %s" % (cell, check, c["detail"]))

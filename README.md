@@ -88,7 +88,8 @@ solve (about 200 s), the OpenROAD block's pin access to it (about 15 CPU-minutes
 in the block) and its extracted benches (about 15 CPU-minutes) would take CI past its 60
 minutes; it is also not in the abutment array (the kit LVS's flat comparison of three copies
 of its 254 devices did not finish in 10 minutes). Its schematic-level bench runs in `make
-sim` like every other cell's. `make report` builds it.
+sim` like every other cell's, for its function at 10 Gb/s (no rate sweep: its rate is
+judged extracted). `make report` builds it.
 
 `ecl_demux14` (the 1:4 DEMUX, paper Fig. 1(c)) is **flattened to slices**, not nested: its
 schematic instantiates the slices themselves (two ecl_div2, three ecl_msdff, three
@@ -191,7 +192,7 @@ former rule; what a capture clocked off the divided clock would see).
 | DEMUX (eye centre, Gb/s) | schematic typ / wcs | extracted typ / wcs | extracted fixed phase typ / wcs |
 |---|---|---|---|
 | ecl_demux12 | 110 / 90 | 80 / 65 | 55 / 45 |
-| ecl_demux14 | 100 / 90 | 60 / 50 | - |
+| ecl_demux14 | not swept (function at 10 Gb/s only) | 60 / 50 | - |
 
 ecl_demux14 at 10 Gb/s, both corners, schematic and extracted: the 110001... pattern gives
 CH1 100.., CH2 110.., CH3 010.., CH4 011.. (the dividers start where the operating point

@@ -14,8 +14,8 @@
 | ecl_div4 | wcs | PASS | ok | 781 | 8.84 | 13.9 | 95.0 | 1.291 | - |
 | ecl_demux12 | typ | PASS | ok | 404 | 34.94 | - | 110.0 | 1.361 | swing50_Q2_mVpp=404 peak50_Q1_mVpp=426 |
 | ecl_demux12 | wcs | PASS | ok | 369 | 30.88 | - | 90.0 | 1.351 | swing50_Q2_mVpp=369 peak50_Q1_mVpp=388 |
-| ecl_demux14 | typ | PASS | ok | 406 | 79.99 | - | 100.0 | 1.355 | swing50_Q2_mVpp=406 |
-| ecl_demux14 | wcs | PASS | ok | 371 | 70.69 | - | 90.0 | 1.351 | swing50_Q2_mVpp=371 |
+| ecl_demux14 | typ | PASS | ok | 406 | 79.99 | - | - | 1.334 | swing50_Q2_mVpp=406 |
+| ecl_demux14 | wcs | PASS | ok | 371 | 70.69 | - | - | 1.338 | swing50_Q2_mVpp=371 |
 | ecl_outbuf | typ | PASS | ok | 404 | 8.11 | - | - | 1.063 | peak_diff_mVpp=461 |
 | ecl_outbuf | wcs | PASS | ok | 370 | 7.16 | - | - | 1.074 | peak_diff_mVpp=437 |
 | ecl_databuf | typ | PASS | ok | 820 | 1.89 | - | - | 1.06 | out_mid_V=-0.192 |
