@@ -168,7 +168,7 @@ figures: status sim-pex
 release: figures liberty
 	python3 flow/figures.py release
 	mkdir -p $(BUILD)/release
-	tar --sort=name --mtime=@0 --owner=0 --group=0 -czf $(BUILD)/release/urchin_slices.tar.gz lib reports README.md
+	tar --sort=name --mtime=@0 --owner=0 --group=0 -czf $(BUILD)/release/urchin_slices.tar.gz lib reports README.md docs
 
 # --- tests -------------------------------------------------------------------------------
 test: library sim pex sim-pex figures

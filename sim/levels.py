@@ -1,5 +1,5 @@
 """Supply, signal levels, limits and bench settings: the one place they are typed.
-README.md (Supply and levels) states the same numbers and why."""
+README.md (Supply and levels) states the same numbers; docs/levels.md says why."""
 VEE = -2.7            # V, single negative supply, GND = 0
 VBIAS = -1.57         # V, tail base bias (ecl_biasref: -1.573 typ, -1.570 wcs)
 VBIAS_TOL = 0.05      # V, biasref check

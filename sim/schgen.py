@@ -12,7 +12,7 @@ TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KITSYM = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/xschem/sg13g2_pr")
 
-# ---- chosen sizes (see README.md, Supply and levels; picked by simulation) -------------------
+# ---- chosen sizes (see README.md, Supply and levels, and docs/levels.md; picked by simulation) -
 # rppd: R = 70e-6/w + 260*l/(w+6n)  (typ, 260 ohm/sq; head resistance 70 ohm*um)
 RL = dict(w=2.0e-6, l=1.27e-6)   # collector load   ~200 ohm typ -> 400 mV at 2 mA (Imax 2.4 mA)
 RT = dict(w=2.0e-6, l=0.5e-6)    # tail degeneration ~100 ohm

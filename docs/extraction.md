@@ -1,0 +1,145 @@
+# Post-layout extraction
+
+`make pex` extracts every laid-out, LVS-clean cell with **klayout-pex** (`kpex`, PyPI, pinned
+with its dependencies in `requirements-pex.txt`, installed by `flow/pex.mk` into its own
+Python 3.12 venv `.venv-pex`, with `uv` when it installs, else pip):
+`kpex extract --pdk ihp-sg13g2 --gds <cell>.gds --cell <cell> --2.5D --mode CC`.
+`flow/pex_netlist.py` turns its netlist into `build/pex/<cell>/<cell>.pex.spice`, a drop-in
+for the schematic subckt: the schematic's name and pin order, `sub!` global again, devices
+as `X` instances of the kit's subckts (`npn13G2`, `rppd`, `ptap1` ...), no `$` in names, a
+rail that crosses a cell without being its pin (VBIAS in ecl_clkbuf) tied to 0 for its
+capacitance. It stops with one line (exit 2, nothing written) when the kit or kpex is
+missing, and (exit 1) when any device terminal shares its net with no other device or pin:
+an npn13G2 emitter left unconnected, as Magic 8.3 leaves it with the kit's tech, or a cut
+wire. `make sim-pex` runs the schematic benches (`sim/run.py`, both corners, every check
+unchanged) on these netlists; `sim/report_pex.py` writes the schematic / extracted table
+(`build/sim-pex/sim_extracted.md`, copy in `reports/sim_extracted.md`). A cell joins by
+being laid out (`LAYOUT_CELLS`) and having a bench: the DEMUX needs nothing else.
+
+Results (`reports/sim_extracted.md`, schematic / extracted): every logic cell matches its
+Verilog model at both corners; ecl_div2 toggles up to 120 / 90 GHz at typ and 100 / 75 GHz
+at wcs, ecl_div4 up to 115 / 85 GHz typ and 95 / 70 GHz wcs (its first stage carries the
+followers' bases); the 1:2 DEMUX passes the paper's pattern at 10 Gb/s at both corners
+with 404 / 370 mVp-p across 2 x 50 ohm and no npn above 1.6 V. The extracted divider's gap
+to the schematic is the wiring: the slice model keeps two
+switching nets off neighbouring tracks and off the tracks beside the bias line
+(`coupling_rules()` in `gen/src/slice_model.cpp`), which took the extracted divider from
+70 to 90 GHz at the same widths; what remains in the DEMUX is mostly the divided clock
+crossing the row on Metal3 (about 65 fF per line).
+
+**Rates are measured as a lab measures them** (`sim/eye.py`, `eye_run()` in `sim/run.py`):
+PRBS7 into D, each output loaded by 50 ohm, and each channel sampled at the centre of its
+own eye, found from its own zero crossings (circular mean of the crossing times modulo the
+channel's unit interval, plus half of it). The eye width is the unit interval less the
+crossings' peak-to-peak spread, the eye height the lowest one less the highest zero at the
+centre. A rate passes when the divided clock is locked (every rising edge belongs to one
+input edge, rounded around the edges' own mean delay, not floored), every channel decodes
+at least 24 bits after settling (12 input bits, 24 for the 1:4) against the input at its
+own latency, the channels hold their stated positions in the word, and every eye is at
+least 40 mV high. The clock-to-data phase is set as with a bench's delay line: CK rising
+at mid-bit first, then data delays of 0.5, 0.25, 0.75 bit until one passes (a divided
+clock out of lock is not retried). The maximum is read on a grid (dividers 40..200 GHz in
+5 GHz steps; ecl_demux12 10..120 Gb/s in 5 Gb/s steps; ecl_demux14 in 10 Gb/s steps, to fit
+CI): the highest point at and below which every point passes; the sweep stops at the first
+failure; nothing is bisected. `result.json` keeps `rate_max_eye_Gbps` (also `fmax_GHz`),
+the grid, the first failing point, the eye at the top rate and every run's eyes
+(`eye_sweep`); ecl_demux12 also keeps `rate_max_fixed_phase_Gbps`, the same runs sampled
+at a fixed 1.5 bit periods after the CK edge that each divided-clock edge follows (the
+former rule; what a capture clocked off the divided clock would see).
+
+| DEMUX (eye centre, Gb/s) | schematic typ / wcs | extracted typ / wcs | extracted fixed phase typ / wcs |
+|---|---|---|---|
+| ecl_demux12 | 110 / 90 | 80 / 65 | 55 / 45 |
+| ecl_demux14 | not swept (function at 10 Gb/s only) | 60 / 50 | - |
+
+ecl_demux14 at 10 Gb/s, both corners, schematic and extracted: the 110001... pattern gives
+CH1 100.., CH2 110.., CH3 010.., CH4 011.. (the dividers start where the operating point
+leaves them; the bench starts the pattern up to three bits later until the word boundary
+falls where the stated outputs need it, and reports the shift and the rotation), PRBS7
+decodes on all four channels in their order, the Verilog model agrees at CH1's eye centres,
+the swing is 401 / 365 mVp-p (typ / wcs, extracted) across 2 x 50 ohm, and no npn exceeds
+1.33 V. Extracted, its second stage fails first (CH4 at 70 Gb/s typ with every data phase):
+the second 1:2 pairs sample the first stage's outputs on CKD, which arrives after a
+divider, a follower and a millimetre of Metal3, late in the first stage's two-bit window.
+The issue's targets (80 Gb/s typ, 64 Gb/s wcs extracted) are not met.
+
+What the extraction has: every device with its drawn parameters (npn13G2 le/we/Nx, rppd
+w/l), the coupling capacitance between nets and each net's capacitance to the substrate
+(`sub!`). What it misses:
+
+- wire and via resistance (mode CC; kpex's R and RC modes fail on layouts holding an npn):
+  the C-only netlists have none; the RC netlists (next section) add it;
+- the contact heads of the resistors are the model's (`postsim=0`), the ptap1 keeps the
+  kit's default 262.8 ohm, and the npn model scales with Nx only (le/we are carried, unused);
+- anything outside the cell: the neighbours in a row, the rails' resistance, the package;
+- kpex runs its own copy of the IHP LVS deck on the system `klayout` to find devices and
+  nets and compares nothing: the kit's LVS (`make lvs`) is what ties a layout to its
+  schematic, and a cell that fails it is not extracted.
+
+## Wire resistance (RC netlists) and corners
+
+`make rc` writes `build/rc/<cell>/<cell>.rc.spice` (and `rc.json`, the resistances) for every
+extracted cell: `flow/rc_netlist.py` (run in `.venv-pex`: KLayout 0.30's `klayout.pex`)
+takes the nets kpex's own LVS run found (its lvsdb: each net's shapes per layer, each device
+terminal's shapes) and extracts each net's resistor network with `RNetExtractor` on
+Metal1..TopMetal2 and Via1..TopVia2, with the sheet resistance (RPSQ) and the via resistance
+(RPV of a cut of AREA) read from the kit's `libs.tech/parasitics/itf/sg13g2_typ.itf`
+(Metal1 0.110, Metal2..5 0.088 ohm/sq, Via1..4 9 ohm a cut). Ports: each device terminal is
+the net's metal inside the device (Metal1; a resistor's over the contacts of its head, a
+tap's over its contacts; a MIM plate's on its own metal); each pin its text, and a pin on a
+Metal1 rail that spans the cell is fed at both side edges (its neighbours in a row). Every
+kpex capacitance is split over the nodes of its net by the wire area nearest each node, each
+piece to the nearest node of the other net. Every net joining two devices, or a device and a
+pin, rails included, gets its network; `flow/rc_check.py` (run by `make rc`) fails a netlist
+in which one does not. `make sim-rc` runs every bench on the RC netlists at every corner
+(`build/sim-rc/<cell>_<corner>/result.json`, the format of `build/sim-pex`), and
+`sim/report_rc.py` writes `build/sim-rc/rc_table.md` (copy `reports/rc_table.md`): schematic /
+C-only / RC per cell at typ and wcs with the tail, emitter and worst net resistances, then
+every RC bench per corner.
+
+Corners (`sim/corners.py`, which runs `sim/run.py` unchanged): `typ` and `wcs` as before
+(27 C, VEE -2.7 V, ideal VBIAS); `fast` (hbt_bcs/res_bcs/cap_bcs, -40 C), `slow`
+(hbt_wcs/res_wcs/cap_wcs, 125 C), and `typ_vl/typ_vh`, `fast_vl/fast_vh`, `slow_vl/slow_vh`
+with VEE -2.565 / -2.835 V (-2.7 V +- 5 %). Beyond typ/wcs VBIAS comes from an instance of
+ecl_biasref (the RC netlist of it in `sim-rc`), fed from a VEE source of its own so that
+I(VEE) stays the cell's; every check and limit is sim/run.py's, the rate floors of fast are
+typ's and of slow wcs's. CI (2 cores) runs `make sim-rc-sample`: typ and slow on every
+cell, the other seven corners on ecl_dlatch_lo, ecl_div2, ecl_outbuf, ecl_biasref and
+ecl_clkbuf (`RC_CI_CORNERS`, `RC_SAMPLE_CELLS` in `flow/rc.mk`); `make sim-rc` runs all.
+The figure `rc-benches` (tech/targets.json) counts the sampled benches that fail. Times:
+`make rc` about 5 s a cell (the DEMUX 10 s); CI's set (92 benches) 9.5 min on 2 cores
+(17 CPU-min); `make sim-rc`, all 190 benches, about 60 CPU-min (20 min with -j4 on a shared
+8-core machine), the DEMUX 4 min a corner.
+
+What the RC netlists still miss:
+
+- the metal and via resistance is the ITF's typical value at every corner and temperature
+  (the kit gives no other ITF); no contact (Cont) resistance is extracted: what lies under
+  Metal1 (npn contacts, the rppd heads, the ptap1) is the device model's (rppd `postsim=0`:
+  its head resistance is counted once, by the model);
+- a device terminal's own metal inside the device is one node (the npn's emitter strip
+  and its Metal2, a collector bar), and a MIM capacitor is kpex's plain capacitance;
+- the capacitance split is by area nearest each node, not by field solution per segment;
+- the rails are fed at the cell's two side edges only: no power grid above them, no package.
+
+Findings (reports/rc_table.md; 190 RC benches, 45 fail; no npn above 1.52 V at any corner):
+the wire resistance is 40-80 ohm on the latches' output and emitter nets, 12-13 ohm between
+each tail's emitter and its RT (one Via1 is 9 ohm), 40-190 ohm along the DEMUX's divided
+clock and 30-50 ohm along its rails. The latches, flip-flops, ecl_spare_latch, ecl_tap,
+ecl_decap, ecl_tiebias and the fillers pass at every corner (their tail current 8-10 % below
+the C-only netlist's). Not passing, cell faults the RC extraction found:
+- ecl_div2: 80 GHz typ, 65 wcs, 60 slow (C only 90 / 75; floors 80 / 70);
+- ecl_outbuf: the tail's 12 ohm to its 25 ohm RT takes the current to 5.9 mA typ (8 +- 15 %)
+  and the swing to 322 mVp-p (340..460);
+- ecl_databuf, ecl_clkbuf: the 50 ohm input terminations read 445 mV (400 +- 40) through
+  their wiring;
+- ecl_demux12: the rails (fed at the row's two ends) halve its current (35 -> 18 mA typ),
+  133 / 234 mVp-p, top rate 27.5 Gb/s typ, 23 wcs; with ideal rails it keeps 29 mA, 331 mVp-p;
+- at the VEE corners ecl_biasref's VBIAS leaves -1.57 +- 0.05 V (it follows VEE), and at
+  125 C ecl_antenna leaks 1.8 nA (stated < 1 nA).
+High-current connections need more cuts and wider wire, the DEMUX power straps over its
+rails. Even on the C-only netlists ecl_outbuf leaves its window at fast_vl (330 mVp-p),
+slow_vh (466) and fast_vh (9.4 mA): the tail current follows VEE (+-14 % for +-5 %) because
+ecl_biasref derives it from GND - VEE. A VBE-multiplier loop referenced to VEE (tried at
+schematic level: VBIAS - VEE moves 6 mV for +-5 %) rejects VEE but is CTAT (ecl_outbuf
+449 mVp-p fast, 324 slow); holding both needs a bandgap-type reference, not yet made.
