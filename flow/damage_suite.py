@@ -220,7 +220,7 @@ class Suite:
                       else "no Liberty view: not a logic cell")
         if spec["kind"] in ("const", "supply"):
             return na(f"no timing arc in its Liberty view ({'constant outputs' if spec['kind'] == 'const' else 'a supply'})")
-        lib = os.path.join(BUILD, "lib", "urchin_slices_typ.lib")
+        lib = os.path.join(BUILD, "lib", liberty_stem("typ") + ".lib")
         rel = "CK" if "CK" in spec["ins"] else "A"
         os.makedirs(work, exist_ok=True)
         halved = os.path.join(work, "halved.lib")
@@ -295,12 +295,21 @@ def same_file(a, b):
 _LIB = {}
 
 
+def liberty_module():
+    sys.path.insert(0, os.path.join(TOP, "sim"))
+    import liberty
+    return liberty
+
+
 def liberty_cells():
     if not _LIB:
-        sys.path.insert(0, os.path.join(TOP, "sim"))
-        import liberty
-        _LIB.update(liberty.CELLS)
+        _LIB.update(liberty_module().CELLS)
     return _LIB
+
+
+def liberty_stem(corner):
+    """The Liberty file's name at a corner, as sim/liberty.py writes it."""
+    return liberty_module().lib_stem(corner)
 
 
 def halve(text, cell, pin, related):

@@ -19,17 +19,16 @@ sys.path.insert(0, HERE)
 import levels as L  # noqa: E402
 import run  # noqa: E402
 
-# corner: (HBT section, RES section, CAP section, temperature C, VEE factor, floors from)
-CORNERS = {
-    "fast":    ("hbt_bcs", "res_bcs", "cap_bcs", -40.0, 1.00, "typ"),
-    "slow":    ("hbt_wcs", "res_wcs", "cap_wcs", 125.0, 1.00, "wcs"),
-    "fast_vl": ("hbt_bcs", "res_bcs", "cap_bcs", -40.0, 0.95, "typ"),   # headroom: cold, |VEE| low
-    "fast_vh": ("hbt_bcs", "res_bcs", "cap_bcs", -40.0, 1.05, "typ"),
-    "slow_vl": ("hbt_wcs", "res_wcs", "cap_wcs", 125.0, 0.95, "wcs"),
-    "slow_vh": ("hbt_wcs", "res_wcs", "cap_wcs", 125.0, 1.05, "wcs"),   # VCE: hot, |VEE| high
-    "typ_vl":  ("hbt_typ", "res_typ", "cap_typ", 27.0, 0.95, "typ"),
-    "typ_vh":  ("hbt_typ", "res_typ", "cap_typ", 27.0, 1.05, "typ"),
-}
+# corner: (HBT section, RES section, CAP section, temperature C, VEE factor, floors from):
+# every corner of levels.CORNERS that is not sim/run.py's own
+CORNERS = {k: v for k, v in L.CORNERS.items() if k not in run.CORNERS}
+
+
+def biasref_lines(bias, vee):
+    """VBIAS from an ecl_biasref instance (netlist 'bias') fed from a VEE source of its own,
+    through a 0 V VVBIAS that still measures the bench's bias current."""
+    return ["VVBIAS VBIAS VBIASREF 0", "XBIASREF VBIASREF 0 VEEB ecl_biasref", "VVEEB VEEB 0 %g" % vee,
+            ".include %s" % bias]
 
 
 def die(msg):
@@ -61,9 +60,7 @@ def main():
         def fill_corner(path, **kw):
             text = fill(path, **kw)
             if cell != "ecl_biasref":
-                text, n = re.subn(r"(?m)^VVBIAS VBIAS 0 \S+$",
-                                  "VVBIAS VBIAS VBIASREF 0\nXBIASREF VBIASREF 0 VEEB ecl_biasref\n"
-                                  "VVEEB VEEB 0 %g\n.include %s" % (L.VEE, bias), text)
+                text, n = re.subn(r"(?m)^VVBIAS VBIAS 0 \S+$", lambda m: "\n".join(biasref_lines(bias, L.VEE)), text)
             return re.sub(r"(?m)^\.control$", ".temp %g\n.control" % temp, text, count=1)
         run.fill = fill_corner
     # an RC netlist (flow/rc_netlist.py) names a device's terminal node on a rail <rail>_d<n>,

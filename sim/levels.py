@@ -3,6 +3,22 @@ README.md (Supply and levels) states the same numbers; docs/levels.md says why."
 VEE = -2.7            # V, single negative supply, GND = 0
 VBIAS = -1.57         # V, tail base bias (ecl_biasref: -1.573 typ, -1.570 wcs)
 VBIAS_TOL = 0.05      # V, biasref check
+# Corners: the kit's model sections (cornerHBT.lib, cornerRES.lib, cornerCAP.lib), the
+# temperature (C) and VEE as a factor of VEE, and the corner whose rate floors apply.
+# typ and wcs are sim/run.py's own (27 C, ngspice's default, ideal VBIAS); the others
+# are run by sim/corners.py with VBIAS from an ecl_biasref instance. Liberty: typ, fast, slow.
+CORNERS = {
+    "typ":     ("hbt_typ", "res_typ", "cap_typ", 27.0, 1.00, "typ"),
+    "wcs":     ("hbt_wcs", "res_wcs", "cap_wcs", 27.0, 1.00, "wcs"),
+    "fast":    ("hbt_bcs", "res_bcs", "cap_bcs", -40.0, 1.00, "typ"),
+    "slow":    ("hbt_wcs", "res_wcs", "cap_wcs", 125.0, 1.00, "wcs"),
+    "fast_vl": ("hbt_bcs", "res_bcs", "cap_bcs", -40.0, 0.95, "typ"),   # headroom: cold, |VEE| low
+    "fast_vh": ("hbt_bcs", "res_bcs", "cap_bcs", -40.0, 1.05, "typ"),
+    "slow_vl": ("hbt_wcs", "res_wcs", "cap_wcs", 125.0, 0.95, "wcs"),
+    "slow_vh": ("hbt_wcs", "res_wcs", "cap_wcs", 125.0, 1.05, "wcs"),   # VCE: hot, |VEE| high
+    "typ_vl":  ("hbt_typ", "res_typ", "cap_typ", 27.0, 0.95, "typ"),
+    "typ_vh":  ("hbt_typ", "res_typ", "cap_typ", 27.0, 1.05, "typ"),
+}
 VCE_LIMIT = 1.60      # V, npn13G2 BVceo target / model vce_max: every npn, every instant
 # signal levels (single-ended; differential swing 2x): D/DN at the CML collector (Q/QN)
 # level, CK/CKN one follower step lower, buffer inputs at the 50 ohm terminations

@@ -1,25 +1,35 @@
 # sim/liberty.mk -- Liberty views characterised on the extracted netlists (included by the
 # top Makefile after flow/pex.mk). Targets:
-#   liberty   build/lib/urchin_slices_<corner>.lib from build/lib/json/<cell>_<corner>.json,
+#   liberty   build/lib/urchin_slices_<corner>_<supply>_<temperature>.lib (the kit's naming:
+#             urchin_slices_typ_2p70V_27C.lib) from build/lib/json/<cell>_<corner>.json,
 #             and build/lib/urchin_slices.lef (the SITE and every cell's macro)
 #   views     copy the regenerated views over the committed ones in lib/ (then commit them)
 # The committed lib/*.lib and lib/*.lef must equal the regenerated ones (tests/views/).
 LIB_CELLS   := ecl_databuf ecl_clkbuf ecl_outbuf ecl_dlatch_lo ecl_dlatch_hi ecl_msdff ecl_tsdff \
                ecl_div2 ecl_div4 ecl_spare_latch ecl_biasref ecl_tiebias
-LIB_CORNERS := $(SIM_CORNERS)
+# The corners and file names are sim/liberty.py's (LIB_CORNERS, from levels.CORNERS):
+# urchin_slices_<corner>_... -> <corner> is the third word.
+LIB_STEMS   := $(shell python3 $(TOP)/sim/liberty.py names)
 LIB_DIR     := $(BUILD)/lib
+LIB_FILES   := $(foreach s,$(LIB_STEMS),$(LIB_DIR)/$(s).lib)
+LIB_BIAS    := $(PEX_DIR)/ecl_biasref/ecl_biasref.pex.spice
+LIB_PY      := $(TOP)/sim/liberty.py $(TOP)/sim/levels.py $(TOP)/sim/corners.py $(TOP)/sim/run.py
 
+# fast and slow take VBIAS from the extracted ecl_biasref (sim/liberty.py: not typ)
 define LIB_CHAR_RULE
-$(LIB_DIR)/json/$(1)_$(2).json: $(PEX_DIR)/$(1)/$(1).pex.spice $(TOP)/sim/liberty.py $(TOP)/sim/levels.py
+$(LIB_DIR)/json/$(1)_$(2).json: $(PEX_DIR)/$(1)/$(1).pex.spice $(LIB_BIAS) $(LIB_PY)
 	@mkdir -p $$(@D)
-	CHAR_JOBS=1 $(SIM_PY) $(TOP)/sim/liberty.py char --cell $(1) --corner $(2) --netlist $$< --out $$@
+	CHAR_JOBS=1 $(SIM_PY) $(TOP)/sim/liberty.py char --cell $(1) --corner $(2) --netlist $$< \
+	  --bias-netlist $(LIB_BIAS) --out $$@
 endef
-$(foreach c,$(LIB_CELLS),$(foreach k,$(LIB_CORNERS),$(eval $(call LIB_CHAR_RULE,$(c),$(k)))))
-
-$(LIB_DIR)/urchin_slices_%.lib: $(foreach c,$(LIB_CELLS),$(LIB_DIR)/json/$(c)_%.json) \
-                               $(foreach c,$(LIB_CELLS),$(BUILD)/cells/$(c)/gds.stamp)
-	$(SIM_PY) $(TOP)/sim/liberty.py write --corner $* --cells "$(LIB_CELLS)" --json-dir $(LIB_DIR)/json \
-	  --lef-dir $(BUILD)/cells --out $@
+define LIB_WRITE_RULE
+$(LIB_DIR)/$(1).lib: $(foreach c,$(LIB_CELLS),$(LIB_DIR)/json/$(c)_$(2).json) \
+                     $(foreach c,$(LIB_CELLS),$(BUILD)/cells/$(c)/gds.stamp)
+	$(SIM_PY) $(TOP)/sim/liberty.py write --corner $(2) --cells "$(LIB_CELLS)" --json-dir $(LIB_DIR)/json \
+	  --lef-dir $(BUILD)/cells --out $$@
+endef
+$(foreach s,$(LIB_STEMS),$(foreach c,$(LIB_CELLS),$(eval $(call LIB_CHAR_RULE,$(c),$(word 3,$(subst _, ,$(s)))))))
+$(foreach s,$(LIB_STEMS),$(eval $(call LIB_WRITE_RULE,$(s),$(word 3,$(subst _, ,$(s))))))
 
 # The library LEF: our SITE and every laid-out cell's macro.
 $(LIB_DIR)/urchin_slices.lef: $(BUILD)/block/site.lef $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/gds.stamp) $(TOP)/flow/lef_merge.py
@@ -43,10 +53,10 @@ datasheets: liberty sim-pex $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/png.
 	    -rd png=$(DOC_DIR)/img/$$c.png -rd width=900 -r $(TOP)/flow/klayout/png.py || exit 1; done
 
 .PHONY: liberty views datasheets
-liberty: $(foreach k,$(LIB_CORNERS),$(LIB_DIR)/urchin_slices_$(k).lib) $(LIB_DIR)/urchin_slices.lef $(LIB_NETLIST_VIEWS)
+liberty: $(LIB_FILES) $(LIB_DIR)/urchin_slices.lef $(LIB_NETLIST_VIEWS)
 views: liberty figures datasheets
 	mkdir -p $(TOP)/lib $(TOP)/docs/cells/img
 	cp $(DOC_DIR)/*.md $(TOP)/docs/cells/
 	cp $(DOC_DIR)/img/*.png $(TOP)/docs/cells/img/
 	cp $(BUILD)/figures/figures.md $(TOP)/reports/figures.md
-	cp $(foreach k,$(LIB_CORNERS),$(LIB_DIR)/urchin_slices_$(k).lib) $(LIB_DIR)/urchin_slices.lef $(LIB_NETLIST_VIEWS) $(TOP)/lib/
+	cp $(LIB_FILES) $(LIB_DIR)/urchin_slices.lef $(LIB_NETLIST_VIEWS) $(TOP)/lib/

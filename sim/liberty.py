@@ -2,9 +2,16 @@
 """Liberty characterisation of the ECL cells with ngspice (no open characteriser handles
 differential cells, so the harness is ours).
 
-  python3 sim/liberty.py char  --cell ecl_msdff --netlist N.spice --corner typ --out F.json
-  python3 sim/liberty.py write --corner typ --json-dir DIR --lef-dir DIR --out lib/urchin_slices_typ.lib
-  python3 sim/liberty.py arc   --cell ecl_msdff --netlist N.spice --corner typ --lib F.lib
+  python3 sim/liberty.py char  --cell ecl_msdff --netlist N.spice --corner typ --out F.json [--bias-netlist B]
+  python3 sim/liberty.py write --corner typ --json-dir DIR --lef-dir DIR --out lib/urchin_slices_typ_2p70V_27C.lib
+  python3 sim/liberty.py arc   --cell ecl_msdff --netlist N.spice --corner typ --lib F.lib [--bias-netlist B]
+  python3 sim/liberty.py names   the library's file stems, one per corner of LIB_CORNERS
+
+Corners (levels.CORNERS: model sections, temperature, VEE): typ as sim/run.py runs it, with
+an ideal VBIAS; fast and slow as sim/corners.py runs them, VBIAS from an ecl_biasref
+instance (--bias-netlist, the same kind of netlist as the cell's), because an ideal VBIAS
+held at its 27 C value would set a tail current no chip sees at -40 or 125 C. Files are
+named as the kit names its own: corner, supply, temperature.
 
 Differential pairs: a logical pin (D, CK, A; Q, Y) and its complement (DN, CKN, AN; QN, YN)
 are driven and measured as one differential signal. Every time is taken where the
@@ -17,12 +24,17 @@ import argparse, concurrent.futures as cf, json, os, sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import levels as L  # noqa: E402
-from run import CORNERS, TOP, crossings, diff_sources, read_netlist, read_wrdata, run_ngspice, save_line  # noqa: E402
+import corners  # noqa: E402
+from run import TOP, crossings, diff_sources, read_netlist, read_wrdata, run_ngspice, save_line  # noqa: E402
 
-SLEWS_PS = [4.0, 10.0, 25.0]     # input transition, 20..80 % of the differential swing
-LOADS_FF = [2.0, 10.0, 30.0]     # per output leg, to GND
+LIB_CORNERS = ("typ", "fast", "slow")
+SLEWS_PS = [4.0, 6.0, 10.0, 16.0, 25.0]   # input transition, 20..80 % of the differential swing
+LOADS_FF = [2.0, 4.0, 10.0, 18.0, 30.0]   # per output leg, to GND
 PERIOD = 100e-12                 # clock period of the clocked benches (10 GHz, slow corner included)
 BISECT = 6                       # setup/hold bisection steps over [-P/8, P/4]: about 0.6 ps
+MID = len(SLEWS_PS) // 2         # the data edge of the clocked benches and the constraints: the tables' middle
+assert len(LOADS_FF) // 2 == MID
+TEMPLATE = "delay_%dx%d" % (len(SLEWS_PS), len(LOADS_FF))
 TSTEP = 0.5e-12
 JOBS = int(os.environ.get("CHAR_JOBS", os.cpu_count() or 2))
 
@@ -54,25 +66,50 @@ def die(msg, code=2):
     sys.exit(code)
 
 
+def corner_of(corner):
+    """(HBT section, RES section, temperature C, VEE V, VBIAS from ecl_biasref?) of a corner."""
+    hbt, res, _, temp, f, _ = L.CORNERS[corner]
+    return hbt, res, temp, round(L.VEE * f, 4), corner in corners.CORNERS
+
+
+def lib_stem(corner):
+    """The library's name as the kit names its own: urchin_slices_fast_2p70V_m40C."""
+    _, _, temp, vee, _ = corner_of(corner)
+    return "urchin_slices_%s_%sV_%sC" % (corner, ("%.2f" % abs(vee)).replace(".", "p"),
+                                           ("%g" % temp).replace("-", "m"))
+
+
 # ------------------------------------------------------------------ benches --
 class Deck:
     """One ngspice run of the cell under test with ideal differential sources."""
 
-    def __init__(self, cell, netlist, corner, rundir):
+    def __init__(self, cell, netlist, corner, rundir, bias=None):
         self.cell, self.netlist, self.corner, self.rundir = cell, os.path.abspath(netlist), corner, rundir
         subs = read_netlist(netlist)
         if cell not in subs:
             die("netlist %s has no .subckt %s" % (netlist, cell))
         self.ports = subs[cell][0]
         self.kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+        self.hbt, self.res, self.temp, self.vee, from_ref = corner_of(corner)
+        # the supplies (ecl_biasref, ecl_tiebias) keep the ideal source at their output, as in sim/corners.py
+        self.bias = None
+        if from_ref and CELLS[cell]["kind"] != "supply":
+            if not bias or not os.path.isfile(bias):
+                die("corner %s takes VBIAS from ecl_biasref: --bias-netlist %s is not a file" % (corner, bias))
+            self.bias = os.path.abspath(bias)
+
+    def head(self, stim, options=True):
+        """The corner (sections, temperature), the supplies, the stimulus and the cell under test."""
+        node = {"GND": "0", "VEE": "VEE", "VBIAS": "VBIAS"}
+        vbias = corners.biasref_lines(self.bias, self.vee) if self.bias else ["VVBIAS VBIAS 0 %g" % L.VBIAS]
+        return [".lib cornerHBT.lib %s" % self.hbt, ".lib cornerRES.lib %s" % self.res, ".include %s" % self.netlist,
+                ".temp %g" % self.temp] + ([".option method=gear reltol=1e-4"] if options else []) + \
+            ["VVEE VEE 0 %g" % self.vee] + vbias + stim + \
+            ["XDUT %s %s" % (" ".join(node.get(p, p) for p in self.ports), self.cell)]
 
     def run(self, tag, stim, tstop, load_ff, vecs, tstep=TSTEP, extra=""):
         spec = CELLS[self.cell]
-        hbt, res, _ = CORNERS[self.corner]
-        node = {"GND": "0", "VEE": "VEE", "VBIAS": "VBIAS"}
-        lines = [".lib cornerHBT.lib %s" % hbt, ".lib cornerRES.lib %s" % res, ".include %s" % self.netlist,
-                 ".option method=gear reltol=1e-4", "VVEE VEE 0 %g" % L.VEE, "VVBIAS VBIAS 0 %g" % L.VBIAS, stim,
-                 "XDUT %s %s" % (" ".join(node.get(p, p) for p in self.ports), self.cell)]
+        lines = self.head([stim])
         if spec.get("out"):
             for o in spec["out"]:
                 lines.append("CL%s %s 0 %gf" % (o, o, load_ff))
@@ -163,7 +200,7 @@ def table_point(deck, spec, slew, load, tag):
         if "D" in ins:
             d = [(0.0, 0)] + [(k * P + P / 4 + (P / 2 if spec["sample"] == "fall" else 0), 1 if k % 2 == 0 else 0)
                               for k in range(1, n)]
-            stim += diff_sources("D", "DN", d, L.D_CM, L.SWING_IN, ramp(SLEWS_PS[1]), n * P)
+            stim += diff_sources("D", "DN", d, L.D_CM, L.SWING_IN, ramp(SLEWS_PS[MID]), n * P)
             vecs += ["D", "DN"]
         # the divider's start state pinned at its pins, as in its bench (ecl_div4's inner
         # stage has no pin: it starts where the operating point leaves it)
@@ -204,12 +241,13 @@ def captures(deck, spec, kind, d_bit, offset, tag):
     else:
         d = [(0.0, new), (edge - 0.6 * P, new), (edge + offset, old)]
         want = new
-    tr = ramp(SLEWS_PS[1])
+    tr = ramp(SLEWS_PS[MID])
     stim = diff_sources("CK", "CKN", ck, L.CK_CM, L.SWING_IN, tr, n * P) + \
         diff_sources("D", "DN", d, L.D_CM, L.SWING_IN, tr, n * P)
-    w = deck.run(tag, stim, n * P + P / 2, LOADS_FF[1], ["CK", "CKN", "D", "DN", q, qn])
-    # read the stored value late, with the latch closed / after Q has moved
+    # read the stored value late, with the latch closed / after Q has moved; the transient
+    # stops 20 steps after that (ngspice's steps up to there are the same as in a longer run)
     probe = edge + (0.45 * P if spec["kind"] == "latch" else P * (0.45 if spec["sample"] == "rise" else 0.95))
+    w = deck.run(tag, stim, probe + 20 * TSTEP, LOADS_FF[MID], ["CK", "CKN", "D", "DN", q, qn])
     t, y = w["time"], diff(w, q, qn)
     i = min(range(len(t)), key=lambda k: abs(t[k] - probe))
     return (y[i] > 0) == bool(want)
@@ -240,14 +278,10 @@ def static(deck, spec, tag):
         cm = L.CK_CM if p == "CK" else spec.get("cm", L.D_CM)
         lines.append("V%s %s 0 DC %g AC 1" % (p, p, cm + L.SWING_IN / 2))
         lines.append("V%s %s 0 DC %g" % (n, n, cm - L.SWING_IN / 2))
-    hbt, res, _ = CORNERS[deck.corner]
-    node = {"GND": "0", "VEE": "VEE", "VBIAS": "VBIAS"}
-    deckt = [".lib cornerHBT.lib %s" % hbt, ".lib cornerRES.lib %s" % res, ".include %s" % deck.netlist,
-             "VVEE VEE 0 %g" % L.VEE, "VVBIAS VBIAS 0 %g" % L.VBIAS] + lines + \
-            ["XDUT %s %s" % (" ".join(node.get(p, p) for p in deck.ports), deck.cell)]
+    deckt = deck.head(lines, options=False)
     if spec.get("load50"):
         deckt += ["RL%s %s 0 50" % (o, o) for o in spec["out"]]
-    deckt += [".control", "op", "print i(vvee) > op.txt"]
+    deckt += [".control", "op", "print i(vvee) > op.txt", "print v(vbias) > vbias.txt"]
     for p in ins:
         deckt += ["ac lin 1 1e9 1e9", "print imag(i(v%s)) > ac_%s.txt" % (p.lower(), p)]
     deckt += [".endc", ".end"]
@@ -262,20 +296,21 @@ def static(deck, spec, tag):
                 return float(line.split("=")[-1])
         die("%s: no value in %s" % (deck.cell, f), 1)
 
-    i_vee = abs(value("op.txt"))
+    i_vee, vbias = abs(value("op.txt")), value("vbias.txt")
     for p, n in ins.items():
         c = abs(value("ac_%s.txt" % p)) / (2 * 3.141592653589793 * 1e9) * 1e15
         cap[p] = cap[n] = round(c, 2)
-    return round(i_vee * 1e3, 4), cap
+    return round(i_vee * 1e3, 4), cap, round(vbias, 3)
 
 
 # ------------------------------------------------------------ characterise ---
-def characterise(cell, netlist, corner, rundir):
+def characterise(cell, netlist, corner, rundir, bias=None):
     spec = CELLS[cell]
-    deck = Deck(cell, netlist, corner, rundir)
-    i_ma, caps = static(deck, spec, "static")
+    deck = Deck(cell, netlist, corner, rundir, bias)
+    i_ma, caps, vbias = static(deck, spec, "static")
     r = dict(cell=cell, corner=corner, ports=deck.ports, netlist=os.path.relpath(os.path.abspath(netlist), TOP),
-             slews_ps=SLEWS_PS, loads_ff=LOADS_FF, i_vee_mA=i_ma, static_power_uW=round(i_ma * abs(L.VEE) * 1e3, 1),
+             temperature_C=deck.temp, vee_V=deck.vee, vbias_V=vbias, vbias_from_biasref=deck.bias is not None,
+             slews_ps=SLEWS_PS, loads_ff=LOADS_FF, i_vee_mA=i_ma, static_power_uW=round(i_ma * abs(deck.vee) * 1e3, 1),
              pin_cap_fF=caps, tables={}, constraints={})
     if spec["kind"] in ("const", "supply"):
         return r
@@ -335,7 +370,7 @@ def timing_group(rel, tab, sense, ttype, swap, ind):
     if ttype:
         o.append(ind + "  timing_type : %s;" % ttype)
     for grp, key in (("cell_rise", r), ("cell_fall", f), ("rise_transition", r + "_tr"), ("fall_transition", f + "_tr")):
-        o.append(ind + "  %s (delay_3x3) {" % grp)
+        o.append(ind + "  %s (%s) {" % (grp, TEMPLATE))
         o.append(fmt_table(tab[key], ind + "  ").rstrip("\n"))
         o.append(ind + "  }")
     o.append(ind + "}")
@@ -415,23 +450,37 @@ def cell_text(r, area):
 
 
 def library_text(corner, results, lef_dir):
-    hbt, res, _ = CORNERS[corner]
-    o = ["/* urchin-slices: ECL/CML cells for IHP SG13G2, %s corner (%s, %s), 27 C." % (corner, hbt, res),
+    hbt, res, temp, vee, from_ref = corner_of(corner)
+    name = lib_stem(corner)
+    for r in results:
+        if (r["slews_ps"], r["loads_ff"], r["temperature_C"], r["vee_V"]) != (SLEWS_PS, LOADS_FF, temp, vee):
+            die("%s %s: characterised on another grid, temperature or VEE (make liberty)" % (r["cell"], corner))
+    # VBIAS: the ideal source, or ecl_biasref's output as the cells load it
+    vb = [r["vbias_V"] for r in results if "VBIAS" in r["ports"] and r["vbias_from_biasref"] == from_ref]
+    if not vb or max(vb) - min(vb) > L.VBIAS_TOL:
+        die("%s: VBIAS over the cells %s" % (corner, vb))
+    vbias = sum(vb) / len(vb)
+    src = "VBIAS from ecl_biasref, %.3f..%.3f V over the cells" % (min(vb), max(vb)) if from_ref else "ideal VBIAS"
+    o = ["/* urchin-slices: ECL/CML cells for IHP SG13G2, %s corner (%s, %s), %g C, VEE %.2f V, %s." %
+         (corner, hbt, res, temp, vee, src),
          "   Characterised by sim/liberty.py with ngspice on the netlists named per cell; written by",
          "   'sim/liberty.py write'. Differential pairs: times at the zero crossing of the",
          "   difference, transitions 20..80 % of the differential swing. */",
-         "library (urchin_slices_%s) {" % corner,
+         "library (%s) {" % name,
          "  delay_model : table_lookup;", '  time_unit : "1ps";', '  voltage_unit : "1V";', '  current_unit : "1mA";',
          "  capacitive_load_unit (1, ff);", '  leakage_power_unit : "1uW";', '  pulling_resistance_unit : "1kohm";',
-         "  nom_process : 1;", "  nom_temperature : 27;", "  nom_voltage : %.2f;" % abs(L.VEE),
-         "  voltage_map (GND, 0.0);", "  voltage_map (VEE, %.2f);" % L.VEE, "  voltage_map (VBIAS, %.2f);" % L.VBIAS,
+         "  nom_process : 1;", "  nom_temperature : %g;" % temp, "  nom_voltage : %.2f;" % abs(vee),
+         "  operating_conditions (%s) {" % name, "    process : 1;", "    temperature : %g;" % temp,
+         "    voltage : %.2f;" % abs(vee), "    tree_type : balanced_tree;", "  }",
+         "  default_operating_conditions : %s;" % name,
+         "  voltage_map (GND, 0.0);", "  voltage_map (VEE, %.2f);" % vee, "  voltage_map (VBIAS, %.2f);" % vbias,
          "  input_threshold_pct_rise : 50;", "  input_threshold_pct_fall : 50;",
          "  output_threshold_pct_rise : 50;", "  output_threshold_pct_fall : 50;",
          "  slew_lower_threshold_pct_rise : 20;", "  slew_upper_threshold_pct_rise : 80;",
          "  slew_lower_threshold_pct_fall : 20;", "  slew_upper_threshold_pct_fall : 80;",
          "  slew_derate_from_library : 1.0;",
          "  default_max_transition : %.1f;" % (2 * SLEWS_PS[-1]),
-         "  lu_table_template (delay_3x3) {", "    variable_1 : input_net_transition;",
+         "  lu_table_template (%s) {" % TEMPLATE, "    variable_1 : input_net_transition;",
          "    variable_2 : total_output_net_capacitance;",
          "    index_1 (%s);" % fmt_row(SLEWS_PS), "    index_2 (%s);" % fmt_row(LOADS_FF), "  }"]
     for r in results:
@@ -447,7 +496,7 @@ def lib_table(lib_path, cell, pin, related, group):
     def numbers(t):
         return [float(x) for x in t.replace("\\\n", "").replace('"', "").replace(",", " ").split()]
 
-    tpl = text.index("lu_table_template (delay_3x3)")
+    tpl = text.index("lu_table_template (")
     i1 = numbers(text[text.index("index_1 (", tpl) + 9:text.index(");", text.index("index_1 (", tpl))])
     i2 = numbers(text[text.index("index_2 (", tpl) + 9:text.index(");", text.index("index_2 (", tpl))])
     c = text.index("cell (%s)" % cell)
@@ -473,10 +522,11 @@ def bilinear(i1, i2, rows, x, y):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("cmd", choices=("char", "write", "arc"))
+    ap.add_argument("cmd", choices=("char", "write", "arc", "names"))
     ap.add_argument("--cell")
     ap.add_argument("--netlist")
-    ap.add_argument("--corner", required=True)
+    ap.add_argument("--corner")
+    ap.add_argument("--bias-netlist", help="fast, slow: the ecl_biasref netlist that sets VBIAS")
     ap.add_argument("--out")
     ap.add_argument("--json-dir")
     ap.add_argument("--lef-dir")
@@ -485,15 +535,18 @@ def main():
     ap.add_argument("--slew", type=float, default=7.0, help="arc: input transition, ps (off the table's grid)")
     ap.add_argument("--load", type=float, default=5.0, help="arc: load per output leg, fF")
     a = ap.parse_args()
-    if a.corner not in CORNERS:
-        die("unknown corner %s (known: %s)" % (a.corner, ", ".join(CORNERS)))
+    if a.cmd == "names":
+        print(" ".join(lib_stem(k) for k in LIB_CORNERS))
+        return
+    if a.corner not in LIB_CORNERS:
+        die("unknown corner %s (known: %s)" % (a.corner, ", ".join(LIB_CORNERS)))
     if a.cmd == "char":
         if a.cell not in CELLS:
             die("no characterisation recipe for cell %s" % a.cell)
         if not a.netlist or not os.path.exists(a.netlist):
             die("netlist %s not found" % a.netlist)
         rundir = os.path.join(os.path.dirname(os.path.abspath(a.out)), "run_%s_%s" % (a.cell, a.corner))
-        r = characterise(a.cell, a.netlist, a.corner, rundir)
+        r = characterise(a.cell, a.netlist, a.corner, rundir, a.bias_netlist)
         tmp = a.out + ".tmp"
         json.dump(r, open(tmp, "w"), indent=1, sort_keys=True)
         os.replace(tmp, a.out)
@@ -512,7 +565,8 @@ def main():
     else:
         # one arc re-simulated off the table's grid, against the Liberty table's lookup there
         spec = CELLS[a.cell]
-        deck = Deck(a.cell, a.netlist, a.corner, os.path.join(a.out or "/tmp", "arc_%s_%s" % (a.cell, a.corner)))
+        deck = Deck(a.cell, a.netlist, a.corner, os.path.join(a.out or "/tmp", "arc_%s_%s" % (a.cell, a.corner)),
+                    a.bias_netlist)
         pt = table_point(deck, spec, a.slew, a.load, "arc")
         rel = "CK" if "CK" in pt else "A"
         if pt[rel] is None:

@@ -16,7 +16,10 @@ import levels as L  # noqa: E402  (supply, levels and limits: one place)
 import eye  # noqa: E402  (eye-centre sampling, divided-clock lock)
 from eye import crossings, interp  # noqa: E402
 
-CORNERS = {"typ": ("hbt_typ", "res_typ", "cap_typ"), "wcs": ("hbt_wcs", "res_wcs", "cap_wcs")}
+# run.py's own corners (levels.CORNERS): model sections only; their decks run at 27 C,
+# ngspice's default temperature, with VEE and VBIAS as typed in levels.py
+CORNERS = {k: L.CORNERS[k][:3] for k in ("typ", "wcs")}
+assert all(L.CORNERS[k][3:5] == (27.0, 1.00) for k in CORNERS), "run.py's corners are 27 C, nominal VEE"
 
 
 def die(msg, code=2):

@@ -1,30 +1,38 @@
 #!/usr/bin/env bash
-# Views: the committed lib/*.lib and lib/*.lef equal the regenerated ones; one arc per timed cell,
+# Views: the committed lib/*.lib and lib/*.lef equal the regenerated ones, one Liberty per
+# corner (typ, fast, slow) named as the kit names its own; one arc per timed cell and corner,
 # re-simulated by ngspice on its extracted netlist off the table's grid, lands within 10 %
 # of the table's lookup there; a copy with one delay halved is caught.
 source "$(dirname "$0")/../lib.sh"
-corners="typ wcs"
-for k in $corners; do
-  [ -f "$BUILD/lib/urchin_slices_$k.lib" ] || die "no regenerated Liberty for $k (make liberty)"
-  cmp -s "$TOP/lib/urchin_slices_$k.lib" "$BUILD/lib/urchin_slices_$k.lib" \
-    || die "lib/urchin_slices_$k.lib differs from the regenerated one (make views, then commit)"
+stems=$(python3 "$TOP/sim/liberty.py" names)
+typ=${stems%% *}   # urchin_slices_typ_...
+corners=$(for s in $stems; do echo "$s" | cut -d_ -f3; done | paste -sd' ')
+[ "$corners" = "typ fast slow" ] || die "Liberty corners are '$corners', not typ fast slow"
+for s in $stems; do
+  [ -f "$BUILD/lib/$s.lib" ] || die "no regenerated Liberty $s.lib (make liberty)"
+  cmp -s "$TOP/lib/$s.lib" "$BUILD/lib/$s.lib" || die "lib/$s.lib differs from the regenerated one (make views, then commit)"
+  grep -q "^library ($s) {" "$BUILD/lib/$s.lib" || die "$s.lib does not name its library $s"
 done
+stale=$(cd "$TOP/lib" && ls urchin_slices*.lib | grep -vxF "$(for s in $stems; do echo "$s.lib"; done)" || true)
+[ -z "$stale" ] || die "lib/ holds a Liberty no corner writes: $stale"
 cmp -s "$TOP/lib/urchin_slices.lef" "$BUILD/lib/urchin_slices.lef" \
   || die "lib/urchin_slices.lef differs from the regenerated one (make views, then commit)"
 ok "committed Liberty ($corners) and LEF equal the regenerated ones"
 # the comparison itself fails on a changed copy
-sed '0,/cell_leakage_power : /s/cell_leakage_power : \([0-9]\)/cell_leakage_power : 9\1/' "$TOP/lib/urchin_slices_typ.lib" > "$WORK/changed.lib"
-! cmp -s "$WORK/changed.lib" "$BUILD/lib/urchin_slices_typ.lib" || die "a changed copy compares equal"
+sed '0,/cell_leakage_power : /s/cell_leakage_power : \([0-9]\)/cell_leakage_power : 9\1/' "$TOP/lib/$typ.lib" > "$WORK/changed.lib"
+! cmp -s "$WORK/changed.lib" "$BUILD/lib/$typ.lib" || die "a changed copy compares equal"
 timed=$(cd "$TOP/sim" && python3 -c "import liberty as l; print(' '.join(c for c, s in l.CELLS.items() if s['kind'] not in ('const', 'supply')))")
-for k in $corners; do
+for s in $stems; do
+  k=$(echo "$s" | cut -d_ -f3)
   for c in $timed; do
     python3 "$TOP/sim/liberty.py" arc --cell $c --corner $k --netlist "$BUILD/pex/$c/$c.pex.spice" \
-      --lib "$BUILD/lib/urchin_slices_$k.lib" --out "$WORK" > "$WORK/arc.txt" || die "$(cat "$WORK/arc.txt")"
+      --bias-netlist "$BUILD/pex/ecl_biasref/ecl_biasref.pex.spice" \
+      --lib "$BUILD/lib/$s.lib" --out "$WORK" > "$WORK/arc.txt" || die "$(cat "$WORK/arc.txt")"
     ok "$(cat "$WORK/arc.txt")"
   done
 done
 # A copy with the latch's CK->Q cell_rise table halved fails the same check.
-python3 - "$BUILD/lib/urchin_slices_typ.lib" "$WORK/halved.lib" <<'PY'
+python3 - "$BUILD/lib/$typ.lib" "$WORK/halved.lib" <<'PY'
 import re, sys
 text = open(sys.argv[1]).read()
 c = text.index("cell (ecl_dlatch_lo)")

@@ -117,7 +117,7 @@ abut in any orientation.
 
 - [docs/cells-and-status.md](docs/cells-and-status.md): where outputs go, the `make status` table, the abutment array, the composed cells (ecl_demux12, ecl_div4, ecl_demux14) and the companion cells (decap, antenna, fillers).
 - [docs/extraction.md](docs/extraction.md): post-layout extraction with kpex, how rates are measured (eye centre), the DEMUX rates, wire resistance (RC netlists), the corners and what the extraction misses.
-- [docs/liberty-sta.md](docs/liberty-sta.md): how differential cells become Liberty, the LEF and netlist views in `lib/`, and the OpenSTA checks.
+- [docs/liberty-sta.md](docs/liberty-sta.md): how differential cells become Liberty (one file per corner: typ, fast, slow), the LEF and netlist views in `lib/`, and the OpenSTA checks.
 - [docs/block.md](docs/block.md): the OpenROAD block flow (`make block`) and how rows abut.
 - [docs/signoff.md](docs/signoff.md): the checks that are shown to fail on damaged input (XOR against the kit, the damage suite, LVS of cells without devices, figures not yet met) and CI.
 - [docs/generator.md](docs/generator.md): the C++ generator's parts, adding a cell, and the generator's honesty (UNSAT cores, re-checks, determinism, DRC/LVS verdicts).

@@ -1,8 +1,27 @@
 # Liberty and OpenSTA
 
 `make liberty` (part of `make`) characterises every logic cell with ngspice on its
-**extracted** netlist at typ and wcs (`sim/liberty.py`, recipes per cell in its `CELLS`
-table; make fragment `sim/liberty.mk`) and writes `build/lib/urchin_slices_<corner>.lib`.
+**extracted** netlist at three corners (`sim/liberty.py`, recipes per cell in its `CELLS`
+table; make fragment `sim/liberty.mk`) and writes one Liberty per corner, named as the kit
+names its own (corner, supply, temperature):
+
+| file (`lib/`) | models | temperature | VEE | VBIAS |
+|---|---|---|---|---|
+| `urchin_slices_typ_2p70V_27C.lib` | hbt_typ, res_typ | 27 C | -2.7 V | ideal -1.57 V, as `sim/run.py` |
+| `urchin_slices_fast_2p70V_m40C.lib` | hbt_bcs, res_bcs | -40 C | -2.7 V | from an ecl_biasref instance, as `sim/corners.py` |
+| `urchin_slices_slow_2p70V_125C.lib` | hbt_wcs, res_wcs | 125 C | -2.7 V | from an ecl_biasref instance, as `sim/corners.py` |
+
+The corners' model sections, temperatures and VEE are typed once, in `levels.CORNERS`
+(`sim/levels.py`), which `sim/run.py`, `sim/corners.py` and `sim/liberty.py` read; every
+deck carries the corner's `.temp`. Each file's header states its `nom_temperature`,
+`nom_voltage` and `operating_conditions` (named as the library); `voltage_map (VBIAS)` is
+the ideal source (typ) or ecl_biasref's output as the cells load it (fast, slow: the
+header comment gives its range over the cells). At fast and slow an ideal VBIAS held at its
+27 C value would set a tail current no chip sees; ecl_biasref and ecl_tiebias, the supplies,
+keep the ideal source at their output. `sim/liberty.py names` prints the file names. The
+three corners take about 3.3 times the CPU of the two 3 x 3 corners before (about 290 against
+90 CPU-seconds for `make -j6 liberty` on this machine); the setup/hold benches stop 10 ps
+after the instant they read, with the same numbers as a full-length run.
 It also writes `build/lib/urchin_slices.lef`: our SITE (`urchin_slice`, 0.48 x 16.8 um)
 and every laid-out cell's macro. It also writes the netlist views `build/lib/urchin_slices.v` (every cell's Verilog model, its power pins GND/VEE/VBIAS behind `ifdef USE_POWER_PINS`, connected through in composed cells), `urchin_slices.cdl` (the LVS netlists) and `urchin_slices.spice` (the simulation netlists), each subcircuit once (`flow/lib_views.py`). The committed copies in `lib/` must be byte-equal to these
 (`make views` refreshes them; `tests/views/t_liberty.sh` fails otherwise). How a differential cell becomes Liberty:
@@ -13,13 +32,15 @@ and every laid-out cell's macro. It also writes the netlist views `build/lib/urc
   swing. The true pin carries the function and the arcs; the complement input is a pin with
   its own capacitance and no arcs; the complement output has the mirrored arcs (QN's
   cell_rise is Q's cell_fall) and function `IQN` / `!A`;
-- NLDM tables over input transition (4, 10, 25 ps) and load (2, 10, 30 fF on each output
-  leg to GND; ecl_outbuf also drives its 50 ohm loads); setup and hold as scalars by
-  bisection (about 0.6 ps) for rising and falling data; input capacitance from an AC run at
-  1 GHz; `cell_leakage_power` is the static power |I(VEE)| x 2.7 V, because the tails and
+- NLDM tables, 5 x 5, over input transition (4, 6, 10, 16, 25 ps) and load (2, 4, 10, 18,
+  30 fF on each output leg to GND; ecl_outbuf also drives its 50 ohm loads); setup and hold
+  as scalars by bisection (about 0.6 ps) for rising and falling data, with the tables'
+  middle transition and load (10 ps, 10 fF), as the flip-flops' data edge in their table
+  benches; input capacitance from an AC run at
+  1 GHz; `cell_leakage_power` is the static power |I(VEE)| x |VEE|, because the tails and
   followers burn their current always (a latch: 5.5 mW);
 - pg_pins GND (primary_power, 0 V), VEE (primary_ground, -2.7 V) and, where the cell uses
-  it, VBIAS (internal_power, -1.57 V);
+  it, VBIAS (internal_power, -1.57 V typ);
 - the tristage flip-flop samples D on the falling edge and shows it at the next rising
   edge: its Liberty is a flip-flop clocked on `!CK` (setup/hold falling) whose Q arc is
   `rising_edge`. ecl_demux12 has no Liberty of its own: OpenSTA times it as a netlist of
@@ -30,9 +51,10 @@ and every laid-out cell's macro. It also writes the netlist views `build/lib/urc
 - ecl_div4 holds two state bits, which one Liberty `ff` group cannot state: its Q/QN carry
   the CK->Q arcs (`rising_edge`) and no `function`.
 
-`tests/views/t_liberty.sh` re-simulates one arc per timed cell at each corner off the
-table's grid (7 ps, 5 fF) and checks it against the table's lookup within 10 %; a copy
-with the latch's CK->Q table halved fails it. `tests/views/t_sta.sh` reads both libraries
-in OpenSTA (no warning allowed), times the DEMUX netlist at 10 Gb/s at both corners, and
-compares OpenSTA's clock-to-Q of the latch with ngspice on the extracted netlist (7.0 ps
-against 6.9 ps typ).
+`tests/views/t_liberty.sh` checks that each corner's committed file equals the regenerated
+one, re-simulates one arc per timed cell at each corner off the table's grid (7 ps, 5 fF)
+and checks it against the table's lookup within 10 %; a copy with the latch's CK->Q table
+halved fails it. `tests/views/t_sta.sh` reads the three libraries in OpenSTA (no warning
+allowed), times the DEMUX netlists at 10 Gb/s at every corner, and
+compares OpenSTA's clock-to-Q of the latch with ngspice on the extracted netlist (5.20 ps
+against 5.22 ps typ, 7 ps and 5 fF).
