@@ -56,6 +56,8 @@ list-sim-rc-sample:
 # the RC figures (tech/targets.json rows *-rc-*) and the tests read these
 figures: rc-table
 test: rc-table
+# the datasheets show the RC benches CI runs: they wait for them (else `make -j` races them)
+datasheets: rc-table
 # the committed copy (reports/rc_table.md), refreshed with the other views
 .PHONY: rc-views
 rc-views: rc-table

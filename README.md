@@ -11,7 +11,8 @@ the kit's own PCells by KLayout, and signed off with the kit's DRC and LVS decks
 
 ```sh
 make          # build the library: generator, laid-out cells (GDS, LEF, PNG), DRC, LVS, status table,
-              # extraction (kpex) and the Liberty/LEF views in build/lib
+              # extraction (kpex, C only and RC), the extracted benches the datasheets show,
+              # and the views in build/lib (Liberty typ/fast/slow, LEF, Verilog, CDL, SPICE)
 make test     # the tests: C++ unit tests, solver honesty, DRC/LVS, the XOR against the kit's cells,
               # the damage suite (every damage class on every cell), schematic and extracted
               # benches, Liberty/OpenSTA checks, the OpenROAD block (DRC, LVS, PNG), and the

@@ -40,8 +40,8 @@ Resistances from build/rc/<cell>/rc.json (worst resistance between two ports of 
 | ecl_fill4 | wcs | - | 0.0 / 0.0 / - | - | - | - | 0 | - | - | - | 0.0 (-) |
 | ecl_fill8 | typ | - | 0.0 / 0.0 / 0.0 | - | - | - | 0 | - | - | - | 0.0 (-) |
 | ecl_fill8 | wcs | - | 0.0 / 0.0 / - | - | - | - | 0 | - | - | - | 0.0 (-) |
-| ecl_demux12 | typ | 404 / 404 / 133 | 34.97 / 34.97 / 17.64 | - | 110.0 / 80.0 / 40.0 | 1.362 / 1.327 / 1.397 | 1552 | 20.7 | 47.1 | 192.5 | 192.5 (CKD) |
-| ecl_demux12 | wcs | 369 / 370 / - | 30.9 / 30.92 / - | - | 90.0 / 65.0 / - | 1.353 / 1.324 / - | 1552 | 20.7 | 47.1 | 192.5 | 192.5 (CKD) |
+| ecl_demux12 | typ | 404 / 404 / 133 | 34.94 / 34.97 / 17.64 | - | 110.0 / 80.0 / 40.0 | 1.361 / 1.327 / 1.397 | 1552 | 20.7 | 47.1 | 192.5 | 192.5 (CKD) |
+| ecl_demux12 | wcs | 369 / 370 / - | 30.88 / 30.92 / - | - | 90.0 / 65.0 / - | 1.351 / 1.324 / - | 1552 | 20.7 | 47.1 | 192.5 | 192.5 (CKD) |
 | ecl_div4 | typ | 816 / 813 / 677 | 9.96 / 9.96 / 8.36 | 11.5 / 15.9 / 19.6 | 115.0 / 85.0 / 70.0 | 1.286 / 1.287 / 1.239 | 621 | 13.2 | 47.1 | 86.6 | 120.7 (pex_4) |
 | ecl_div4 | wcs | 781 / 777 / - | 8.84 / 8.84 / - | 13.9 / 18.6 / - | 95.0 / 70.0 / - | 1.291 / 1.278 / - | 621 | 13.2 | 47.1 | 86.6 | 120.7 (pex_4) |
 
@@ -51,54 +51,54 @@ typ/wcs: 27 C, VEE -2.7 V, VBIAS ideal (sim/run.py as for the schematic); the ot
 
 | cell | corner | swing mVpp | I(VEE) mA | t CK/D->Q ps | max GHz or Gb/s | worst VCE V | verdict | CPU s |
 |---|---|---|---|---|---|---|---|---|
-| ecl_dlatch_lo | typ | 880 | 1.85 | 3.6 | - | 1.444 | PASS | 2 |
-| ecl_dlatch_lo | wcs | 837 | 1.65 | 4.1 | - | 1.444 | PASS | 2 |
-| ecl_dlatch_lo | fast | 852 | 1.92 | 2.9 | - | 1.455 | PASS | 3 |
-| ecl_dlatch_lo | slow | 938 | 1.95 | 4.7 | - | 1.399 | PASS | 3 |
-| ecl_dlatch_lo | fast_vl | 735 | 1.63 | 2.8 | - | 1.461 | PASS | 3 |
-| ecl_dlatch_lo | fast_vh | 969 | 2.21 | 3.0 | - | 1.448 | PASS | 3 |
-| ecl_dlatch_lo | slow_vl | 844 | 1.71 | 4.6 | - | 1.417 | PASS | 4 |
-| ecl_dlatch_lo | slow_vh | 1025 | 2.19 | 4.9 | - | 1.369 | PASS | 3 |
-| ecl_dlatch_lo | typ_vl | 782 | 1.64 | 3.5 | - | 1.448 | PASS | 3 |
-| ecl_dlatch_lo | typ_vh | 997 | 2.16 | 3.7 | - | 1.431 | PASS | 3 |
-| ecl_dlatch_hi | typ | 892 | 1.84 | 5.4 | - | 1.431 | PASS | 2 |
-| ecl_dlatch_hi | slow | 969 | 1.94 | 7.1 | - | 1.409 | PASS | 3 |
-| ecl_msdff | typ | 889 | 3.58 | 6.3 | - | 1.421 | PASS | 6 |
-| ecl_msdff | slow | 947 | 3.76 | 8.3 | - | 1.391 | PASS | 8 |
-| ecl_tsdff | typ | 904 | 5.22 | 7.1 | - | 1.434 | PASS | 14 |
-| ecl_tsdff | slow | 945 | 5.45 | 9.0 | - | 1.413 | PASS | 16 |
-| ecl_div2 | typ | 811 | 3.67 | 7.1 | 80.0 | 1.425 | PASS | 30 |
-| ecl_div2 | wcs | 775 | 3.27 | 8.1 | 65.0 | 1.43 | FAIL div_fmax | 23 |
-| ecl_div2 | fast | 786 | 3.8 | 5.8 | 100.0 | 1.438 | PASS | 40 |
-| ecl_div2 | slow | 902 | 3.85 | 9.3 | 60.0 | 1.395 | FAIL div_fmax | 26 |
-| ecl_div2 | fast_vl | 675 | 3.23 | 5.8 | 100.0 | 1.448 | PASS | 39 |
-| ecl_div2 | fast_vh | 901 | 4.38 | 5.8 | 105.0 | 1.428 | PASS | 48 |
-| ecl_div2 | slow_vl | 798 | 3.39 | 9.3 | 60.0 | 1.407 | FAIL div_fmax | 20 |
-| ecl_div2 | slow_vh | 1003 | 4.32 | 9.4 | 60.0 | 1.383 | FAIL div_fmax | 22 |
-| ecl_div2 | typ_vl | 719 | 3.25 | 7.2 | 75.0 | 1.434 | FAIL div_fmax | 25 |
-| ecl_div2 | typ_vh | 944 | 4.28 | 7.2 | 80.0 | 1.411 | PASS | 33 |
+| ecl_dlatch_lo | typ | 880 | 1.85 | 3.6 | - | 1.444 | PASS | 1 |
+| ecl_dlatch_lo | wcs | 837 | 1.65 | 4.1 | - | 1.444 | PASS | 1 |
+| ecl_dlatch_lo | fast | 852 | 1.92 | 2.9 | - | 1.455 | PASS | 2 |
+| ecl_dlatch_lo | slow | 938 | 1.95 | 4.7 | - | 1.399 | PASS | 2 |
+| ecl_dlatch_lo | fast_vl | 735 | 1.63 | 2.8 | - | 1.461 | PASS | 2 |
+| ecl_dlatch_lo | fast_vh | 969 | 2.21 | 3.0 | - | 1.448 | PASS | 1 |
+| ecl_dlatch_lo | slow_vl | 844 | 1.71 | 4.6 | - | 1.417 | PASS | 2 |
+| ecl_dlatch_lo | slow_vh | 1025 | 2.19 | 4.9 | - | 1.369 | PASS | 2 |
+| ecl_dlatch_lo | typ_vl | 782 | 1.64 | 3.5 | - | 1.448 | PASS | 1 |
+| ecl_dlatch_lo | typ_vh | 997 | 2.16 | 3.7 | - | 1.431 | PASS | 2 |
+| ecl_dlatch_hi | typ | 892 | 1.84 | 5.4 | - | 1.431 | PASS | 1 |
+| ecl_dlatch_hi | slow | 969 | 1.94 | 7.1 | - | 1.409 | PASS | 2 |
+| ecl_msdff | typ | 889 | 3.58 | 6.3 | - | 1.421 | PASS | 3 |
+| ecl_msdff | slow | 947 | 3.76 | 8.3 | - | 1.391 | PASS | 4 |
+| ecl_tsdff | typ | 904 | 5.22 | 7.1 | - | 1.434 | PASS | 8 |
+| ecl_tsdff | slow | 945 | 5.45 | 9.0 | - | 1.413 | PASS | 10 |
+| ecl_div2 | typ | 811 | 3.67 | 7.1 | 80.0 | 1.425 | PASS | 15 |
+| ecl_div2 | wcs | 775 | 3.27 | 8.1 | 65.0 | 1.43 | FAIL div_fmax | 11 |
+| ecl_div2 | fast | 786 | 3.8 | 5.8 | 100.0 | 1.438 | PASS | 22 |
+| ecl_div2 | slow | 902 | 3.85 | 9.3 | 60.0 | 1.395 | FAIL div_fmax | 12 |
+| ecl_div2 | fast_vl | 675 | 3.23 | 5.8 | 100.0 | 1.448 | PASS | 22 |
+| ecl_div2 | fast_vh | 901 | 4.38 | 5.8 | 105.0 | 1.428 | PASS | 26 |
+| ecl_div2 | slow_vl | 798 | 3.39 | 9.3 | 60.0 | 1.407 | FAIL div_fmax | 13 |
+| ecl_div2 | slow_vh | 1003 | 4.32 | 9.4 | 60.0 | 1.383 | FAIL div_fmax | 13 |
+| ecl_div2 | typ_vl | 719 | 3.25 | 7.2 | 75.0 | 1.434 | FAIL div_fmax | 14 |
+| ecl_div2 | typ_vh | 944 | 4.28 | 7.2 | 80.0 | 1.411 | PASS | 16 |
 | ecl_spare_latch | typ | 387 | 1.83 | - | - | 1.489 | PASS | 0 |
 | ecl_spare_latch | slow | 437 | 1.93 | - | - | 1.356 | PASS | 0 |
-| ecl_databuf | typ | 950 | 1.79 | - | - | 1.085 | FAIL termination | 1 |
-| ecl_databuf | slow | 968 | 1.81 | - | - | 1.023 | FAIL termination | 1 |
-| ecl_clkbuf | typ | 832 | 1.82 | - | - | 1.278 | FAIL termination | 1 |
-| ecl_clkbuf | wcs | 852 | 1.62 | - | - | 1.3 | FAIL termination | 1 |
-| ecl_clkbuf | fast | 814 | 1.82 | - | - | 1.306 | PASS | 1 |
-| ecl_clkbuf | slow | 852 | 1.9 | - | - | 1.228 | FAIL termination | 1 |
-| ecl_clkbuf | fast_vl | 807 | 1.49 | - | - | 1.3 | PASS | 1 |
-| ecl_clkbuf | fast_vh | 818 | 2.15 | - | - | 1.31 | PASS | 1 |
-| ecl_clkbuf | slow_vl | 846 | 1.64 | - | - | 1.219 | FAIL termination | 1 |
-| ecl_clkbuf | slow_vh | 856 | 2.16 | - | - | 1.236 | FAIL termination | 1 |
-| ecl_clkbuf | typ_vl | 826 | 1.53 | - | - | 1.271 | FAIL termination | 1 |
-| ecl_clkbuf | typ_vh | 836 | 2.11 | - | - | 1.284 | FAIL termination | 1 |
+| ecl_databuf | typ | 950 | 1.79 | - | - | 1.085 | FAIL termination | 0 |
+| ecl_databuf | slow | 968 | 1.81 | - | - | 1.023 | FAIL termination | 0 |
+| ecl_clkbuf | typ | 832 | 1.82 | - | - | 1.278 | FAIL termination | 0 |
+| ecl_clkbuf | wcs | 852 | 1.62 | - | - | 1.3 | FAIL termination | 0 |
+| ecl_clkbuf | fast | 814 | 1.82 | - | - | 1.306 | PASS | 0 |
+| ecl_clkbuf | slow | 852 | 1.9 | - | - | 1.228 | FAIL termination | 0 |
+| ecl_clkbuf | fast_vl | 807 | 1.49 | - | - | 1.3 | PASS | 0 |
+| ecl_clkbuf | fast_vh | 818 | 2.15 | - | - | 1.31 | PASS | 0 |
+| ecl_clkbuf | slow_vl | 846 | 1.64 | - | - | 1.219 | FAIL termination | 0 |
+| ecl_clkbuf | slow_vh | 856 | 2.16 | - | - | 1.236 | FAIL termination | 0 |
+| ecl_clkbuf | typ_vl | 826 | 1.53 | - | - | 1.271 | FAIL termination | 0 |
+| ecl_clkbuf | typ_vh | 836 | 2.11 | - | - | 1.284 | FAIL termination | 0 |
 | ecl_outbuf | typ | 322 | 5.88 | - | - | 1.056 | FAIL current, swing_2x50 | 1 |
 | ecl_outbuf | wcs | 300 | 5.34 | - | - | 1.066 | FAIL current, swing_2x50 | 1 |
 | ecl_outbuf | fast | 317 | 5.95 | - | - | 1.096 | FAIL current, swing_2x50 | 1 |
-| ecl_outbuf | slow | 350 | 6.25 | - | - | 0.987 | FAIL current | 2 |
+| ecl_outbuf | slow | 350 | 6.25 | - | - | 0.987 | FAIL current | 1 |
 | ecl_outbuf | fast_vl | 271 | 5.08 | - | - | 1.09 | FAIL current, swing_2x50 | 1 |
 | ecl_outbuf | fast_vh | 364 | 6.83 | - | - | 1.101 | PASS | 1 |
-| ecl_outbuf | slow_vl | 310 | 5.53 | - | - | 0.978 | FAIL current, swing_2x50 | 2 |
-| ecl_outbuf | slow_vh | 391 | 6.98 | - | - | 0.994 | PASS | 2 |
+| ecl_outbuf | slow_vl | 310 | 5.53 | - | - | 0.978 | FAIL current, swing_2x50 | 1 |
+| ecl_outbuf | slow_vh | 391 | 6.98 | - | - | 0.994 | PASS | 1 |
 | ecl_outbuf | typ_vl | 286 | 5.21 | - | - | 1.046 | FAIL current, swing_2x50 | 1 |
 | ecl_outbuf | typ_vh | 373 | 6.81 | - | - | 1.06 | PASS | 1 |
 | ecl_biasref | typ | - | 1.81 | - | - | 0.915 | PASS | 0 |
@@ -127,10 +127,10 @@ typ/wcs: 27 C, VEE -2.7 V, VBIAS ideal (sim/run.py as for the schematic); the ot
 | ecl_fill4 | slow | - | 0.0 | - | - | - | PASS | 0 |
 | ecl_fill8 | typ | - | 0.0 | - | - | - | PASS | 0 |
 | ecl_fill8 | slow | - | 0.0 | - | - | - | PASS | 0 |
-| ecl_demux12 | typ | 133 | 17.64 | - | 40.0 | 1.397 | FAIL swing_2x50 | 799 |
-| ecl_demux12 | slow | 154 | 18.51 | - | 30.0 | 1.371 | FAIL swing_2x50 | 649 |
-| ecl_div4 | typ | 677 | 8.36 | 19.6 | 70.0 | 1.239 | FAIL div_fmax | 161 |
-| ecl_div4 | slow | 777 | 8.68 | 25.0 | 55.0 | 1.358 | FAIL div_fmax | 134 |
+| ecl_demux12 | typ | 133 | 17.64 | - | 40.0 | 1.397 | FAIL swing_2x50 | 343 |
+| ecl_demux12 | slow | 154 | 18.51 | - | 30.0 | 1.371 | FAIL swing_2x50 | 356 |
+| ecl_div4 | typ | 677 | 8.36 | 19.6 | 70.0 | 1.239 | FAIL div_fmax | 93 |
+| ecl_div4 | slow | 777 | 8.68 | 25.0 | 55.0 | 1.358 | FAIL div_fmax | 80 |
 
 120 cell/corner pairs not run in this build (sampled).
 
