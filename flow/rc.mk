@@ -16,7 +16,7 @@ RC_SAMPLE_CELLS ?= ecl_dlatch_lo ecl_div2 ecl_outbuf ecl_biasref ecl_clkbuf
 .PHONY: rc sim-rc sim-rc-sample rc-report rc-table list-sim-rc-sample
 
 define RC_RULE
-$(RC_DIR)/$(1)/$(1).rc.spice: $(PEX_DIR)/$(1)/$(1).pex.spice $(TOP)/flow/rc_netlist.py $(TOP)/flow/rc_check.py $(TOP)/flow/klayout/wiring.py | $(PEX_VENV)/.done check-kit
+$(RC_DIR)/$(1)/$(1).rc.spice: $(PEX_DIR)/$(1)/$(1).pex.spice $(TOP)/flow/rc_netlist.py $(TOP)/flow/rc_reduce.py $(TOP)/flow/rc_check.py $(TOP)/flow/klayout/wiring.py | $(PEX_VENV)/.done check-kit
 	@PDK_ROOT=$(PDK_ROOT) $(PEX_VENV)/bin/python $(TOP)/flow/rc_netlist.py --cell $(1) \
 	  --lvsdb $(PEX_DIR)/$(1)/kpex/$(1)__$(1)/$(1).lvsdb.gz --gds $(BUILD)/cells/$(1)/$(1).gds \
 	  --pex $$< --out $$@ --json $(RC_DIR)/$(1)/rc.json

@@ -45,6 +45,13 @@ except ImportError as e:
     die("needs klayout >= 0.30.2 (klayout.pex) and numpy: %s (run it with .venv-pex/bin/python)" % e)
 
 import wiring  # noqa: E402  (the kit's layer map: metal and text layers)
+from rc_reduce import reduce_rc  # noqa: E402  (TICER: quick wire nodes removed, exact at DC)
+
+# Wire nodes whose time constant (their capacitance over their resistors' conductance) is
+# below this are removed (flow/rc_reduce.py): the error at 100 GHz is of order
+# 2 pi f tau = 0.6 %; nearly every wire node of these cells is that quick (a DEMUX: 616 of
+# 643), and the simulation of the reduced network runs about twice as fast.
+TAU_MAX = 1e-14
 
 STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
          "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
@@ -204,7 +211,7 @@ def main():
     term_node = {}      # (dev id str, terminal index) -> spice node
     summary = {"cell": a.cell, "itf": os.path.relpath(os.path.join(kit, "libs.tech/parasitics/itf/sg13g2_typ.itf"), kit),
                "nets": {}}
-    out_R, rc_nodes = [], {}   # resistors; net -> (node names, locations, weights)
+    wire_R, rc_nodes, inner = [], {}, set()   # resistors; net -> (node names, locations, weights); wire nodes
     n_res = 0
     for name, net in sorted(nets.items()):
         sname = safe(name)
@@ -302,6 +309,7 @@ def main():
             else:
                 ix += 1
                 nm = "%s_r%d" % (sname, ix)
+                inner.add(nm)
             names[nd.object_id()] = nm
             b = nd.location()
             locs.setdefault(nm, ((b.left + b.right) / 2, (b.top + b.bottom) / 2))
@@ -310,9 +318,8 @@ def main():
             na, nb = names[e.a().object_id()], names[e.b().object_id()]
             if na != nb:
                 elems.append((na, nb, e.resistance()))
-        for na, nb, r in elems:
-            n_res += 1
-            out_R.append("Rw%d %s %s %.6g" % (n_res, na, nb, r))
+        wire_R += elems
+        n_res += len(elems)
         nodes = sorted(set(locs))
         # connectivity: every port must be reached
         seen, todo = set(), [nodes[0]]
@@ -383,9 +390,6 @@ def main():
         elif i in caps:
             pass
         elif t[0].lower().startswith(".ends"):
-            out.append("* wire and via resistance (flow/rc_netlist.py, klayout.pex RNetExtractor, kit ITF values)")
-            out += out_R
-            out.append("* capacitances (kpex CC) spread over the resistance networks")
             # pieces between the same two nodes are summed into one capacitor (exact: parallel
             # capacitances add), which keeps the matrix ngspice factors at every step smaller
             pair_c = {}
@@ -407,8 +411,15 @@ def main():
                         other = B[0][int(np.argmin(((B[1] - loc) ** 2).sum(axis=1)))]
                     key = tuple(sorted((node, other)))
                     pair_c[key] = pair_c.get(key, 0.0) + cval * wt
-            for nc, ((na, nb), cval) in enumerate(pair_c.items(), 1):
-                out.append("C%d %s %s %.6g" % (nc, na, nb, cval))
+            nodes_all = {x for na, nb, _ in wire_R for x in (na, nb)} | {x for k in pair_c for x in k}
+            red_R, red_C, gone = reduce_rc(wire_R, pair_c, nodes_all - inner, TAU_MAX)
+            summary["reduction"] = {"tau_max_s": TAU_MAX, "wire_nodes": len(inner), "removed": gone,
+                                    "resistors": len(red_R), "capacitors": len(red_C)}
+            out.append("* wire and via resistance (flow/rc_netlist.py, klayout.pex RNetExtractor, kit ITF values),")
+            out.append("* %d of %d wire nodes removed (flow/rc_reduce.py, tau < %g s)" % (gone, len(inner), TAU_MAX))
+            out += ["Rw%d %s %s %.6g" % (k, na, nb, r) for k, (na, nb, r) in enumerate(red_R, 1)]
+            out.append("* capacitances (kpex CC) spread over the resistance networks")
+            out += ["C%d %s %s %.6g" % (k, na, nb, c) for k, ((na, nb), c) in enumerate(red_C.items(), 1)]
             out.append(s)
         elif s.startswith("* %s: post-layout netlist" % a.cell):
             out.append("* %s: post-layout RC netlist: kpex 2.5D CC capacitances + wire/via resistance" % a.cell)
@@ -444,7 +455,7 @@ def main():
             json.dump(summary, f, indent=1, sort_keys=True)
         os.replace(a.json + ".tmp", a.json)
     os.replace(a.out + ".tmp", a.out)
-    print("%s: RC netlist %s (%d resistors)" % (a.cell, a.out, n_res))
+    print("%s: RC netlist %s (%d resistors extracted, %d after reduction)" % (a.cell, a.out, n_res, summary["reduction"]["resistors"]))
 
 
 if __name__ == "__main__":

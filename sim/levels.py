@@ -33,6 +33,11 @@ SWING_50_MV = (340, 460)    # mVp-p differential across 2 x 50 ohm (stated 400 n
 OUTBUF_MA = 8.0             # ecl_outbuf tail: 4 x the 2 mA latch tail
 OUTBUF_TOL = 0.15
 # bench settings
+# ngspice options of every transient bench (the {{OPTIONS}} line of cells/*/tb_*.sp, and
+# sim/liberty.py): gear integration, reltol 1e-4, and the KLU sparse solver, which gives
+# the same waveforms as ngspice's default solver 1.6x (schematic, C-only) to 2.9x (an RC
+# netlist of 1500 nodes) faster
+SPICE_OPTIONS = ".option method=gear reltol=1e-4 klu"
 F_LOGIC = 10e9        # Hz clock for the model comparison benches
 N_LOGIC = 24          # clock cycles
 SKIP_CYC = 2          # cycles before the state is defined by the data

@@ -103,7 +103,7 @@ class Deck:
         node = {"GND": "0", "VEE": "VEE", "VBIAS": "VBIAS"}
         vbias = corners.biasref_lines(self.bias, self.vee) if self.bias else ["VVBIAS VBIAS 0 %g" % L.VBIAS]
         return [".lib cornerHBT.lib %s" % self.hbt, ".lib cornerRES.lib %s" % self.res, ".include %s" % self.netlist,
-                ".temp %g" % self.temp] + ([".option method=gear reltol=1e-4"] if options else []) + \
+                ".temp %g" % self.temp] + ([L.SPICE_OPTIONS] if options else []) + \
             ["VVEE VEE 0 %g" % self.vee] + vbias + stim + \
             ["XDUT %s %s" % (" ".join(node.get(p, p) for p in self.ports), self.cell)]
 

@@ -303,7 +303,7 @@ class Bench:
     def sim(self, tag, stim, vecs, tran, extra=""):
         d = os.path.join(self.out, tag)
         vecs = list(dict.fromkeys(vecs + [n for _, c, e in self.npns for n in (c, e) if n != "0"]))
-        text = fill(self.tpl, HBT=self.hbt, RES=self.res, CAP=self.cap, NETLIST=self.netlist,
+        text = fill(self.tpl, HBT=self.hbt, RES=self.res, CAP=self.cap, NETLIST=self.netlist, OPTIONS=L.SPICE_OPTIONS,
                     VEE=L.VEE, VBIAS=L.VBIAS, STIM=stim, TRAN=tran, EXTRA=extra,
                     SAVE=save_line(vecs, "wave.txt"))
         ok, log, err = run_ngspice(text, d, self.kit)

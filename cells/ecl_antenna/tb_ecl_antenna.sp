@@ -5,7 +5,7 @@
 .lib cornerRES.lib {{RES}}
 .lib cornerDIO.lib dio_tt
 .include {{NETLIST}}
-.option method=gear reltol=1e-4
+{{OPTIONS}}
 VVEE VEE 0 {{VEE}}
 {{STIM}}
 XDUT A 0 VEE ecl_antenna

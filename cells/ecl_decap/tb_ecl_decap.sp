@@ -5,7 +5,7 @@
 .lib cornerRES.lib {{RES}}
 .lib cornerCAP.lib {{CAP}}
 .include {{NETLIST}}
-.option method=gear reltol=1e-4
+{{OPTIONS}}
 VVEE VEE 0 {{VEE}} AC 1
 {{STIM}}
 XDUT 0 VEE ecl_decap

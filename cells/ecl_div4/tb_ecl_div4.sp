@@ -4,7 +4,7 @@
 .lib cornerHBT.lib {{HBT}}
 .lib cornerRES.lib {{RES}}
 .include {{NETLIST}}
-.option method=gear reltol=1e-4
+{{OPTIONS}}
 VVEE VEE 0 {{VEE}}
 VVBIAS VBIAS 0 {{VBIAS}}
 {{STIM}}
