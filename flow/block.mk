@@ -62,7 +62,7 @@ $(BLOCK_DIR)/route/$(BLOCK_TOP).def: $(BLOCK_V) $(BLOCK_DIR)/site.lef $(BUILD)/r
 $(BLOCK_DIR)/route/pin_access.rpt: $(BLOCK_DIR)/route/$(BLOCK_TOP).def
 	@rm -f $@
 	$(call BLOCK_TIMED,pin_access_report,{ openroad -python -no_splash -exit $(TOP)/flow/openroad/pin_access_report.py \
-	  $(@D)/pin_access.odb $@ 2 2>&1 | grep -v "swig/python detected a memory leak\|ORD-0039"; test -f $@; })
+	  $(@D)/$(BLOCK_TOP).odb $@ 2 2>&1 | grep -v "swig/python detected a memory leak\|ORD-0039"; test -f $@; })
 
 # The routed DEF with the cells' GDS in place.
 $(BLOCK_DIR)/$(BLOCK_TOP).gds: $(BLOCK_DIR)/route/$(BLOCK_TOP).def $(TOP)/flow/openroad/merge.py

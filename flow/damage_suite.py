@@ -52,6 +52,25 @@ CONSTANTS = [(("Mn_b",), r"M[2-5]\.b", False), (("pSD_b", "EXTB_b"), r"(pSD|EXTB
              (("Vn_b",), r"V[2-4]\.b", False), (("Sal_b",), r"Sal\.b", False), (("TV1_b",), r"TV1\.b", False),
              (("TM1_b",), r"TM1\.b", False), (("Mim_b",), r"MIM\.b", False), (("M1_e",), r"M1\.e", False),
              (("Mn_e",), r"M[2-5]\.e", False), (("Act_b", "pSD_b", "EXTB_b"), r"(Act|pSD|EXTB)\.b", True)]
+# The kit deck's table that holds each rule (rule_decks/*/<n>_<table>.drc): a damaged copy is
+# checked with that table alone (flow/drc.py TABLE), a subset of the sign-off deck, about
+# seven times faster on a small cell. A rule the maximal deck alone states (pSD.b, EXTB.b,
+# Sal.b, MIM.b) takes the full deck.
+RULE_TABLE = {"M1.b": "metal1", "M1.e": "metal1", "M[2-5].b": "metaln", "M[2-5].e": "metaln", "Act.b": "activ",
+              "V1.b": "via1", "V[2-4].b": "vian", "TV1.b": "topvia1", "TM1.b": "topmetal1"}
+
+
+def deck(r):
+    """How a DRC result was made: the full deck, or the named tables of it."""
+    return "DRC" if r.get("deck", "full") == "full" else f"DRC ({r['deck']})"
+
+
+def tables_for(rule):
+    """The deck tables to run for a rule pattern of CONSTANTS (or a1's), [] for the full deck."""
+    t = RULE_TABLE.get(rule.replace("\\", ""))
+    return [t] if t else []
+
+
 # Label pairs whose exchange changes the function, in the order tried.
 SWAPS = [("D", "CK"), ("A", "Y"), ("CK", "Q"), ("Q", "QN")]
 RAILS = ("GND", "VEE", "VBIAS")
@@ -80,10 +99,10 @@ class Suite:
                              f"gds={gds}", f"out={out}", f"cell={cell}", f"op={op}"], work, f"damage.{tag}.log")
         return (out, text.splitlines()[-1] if text else "") if rc == 0 else (None, text.splitlines()[-1] if text else "")
 
-    def drc(self, cell, gds, work, tag):
+    def drc(self, cell, gds, work, tag, tables=()):
         js = os.path.join(work, f"drc.{tag}.json")
-        self.run([PYTHON_EXE, os.path.join(TOP, "flow", "drc.py"), gds, cell, os.path.join(work, f"drc.{tag}"), js],
-                 work, f"drc.{tag}.log")
+        self.run([PYTHON_EXE, os.path.join(TOP, "flow", "drc.py"), gds, cell, os.path.join(work, f"drc.{tag}"), js]
+                 + list(tables), work, f"drc.{tag}.log")
         return json.load(open(js)) if os.path.exists(js) else None
 
     def lvs(self, cell, gds, work, tag):
@@ -111,11 +130,11 @@ class Suite:
         gds, what = self.damage(cell, views(cell, "gds"), f"squeeze:Metal1,{space}", work, "a1")
         if gds is None:
             return na_or_error(what)
-        r = self.drc(cell, gds, work, "a1")
+        r = self.drc(cell, gds, work, "a1", tables_for(r"M1\.b"))
         if r is None:
             return error("DRC did not run")
         hit = [k for k in r["by_rule"] if re.fullmatch(r"M1\.b", k)]
-        return caught(f"DRC: {', '.join(hit)}", what) if hit else missed(f"DRC reported {r['by_rule']} ({what})")
+        return caught(f"{deck(r)}: {', '.join(hit)}", what) if hit else missed(f"{deck(r)} reported {r['by_rule']} ({what})")
 
     def a2(self, cell, work):
         if devices(cell) == 0:
@@ -154,7 +173,7 @@ class Suite:
                 return error(f"placing the PCells failed with {const} lowered")
             hit = []
             if not edge:
-                r = self.drc(cell, os.path.join(d, f"{cell}.gds"), d, "a2")
+                r = self.drc(cell, os.path.join(d, f"{cell}.gds"), d, "a2", tables_for(rule))
                 if r is None:
                     return error("DRC did not run")
                 hit = [k for k in r["by_rule"] if re.fullmatch(rule, k)]
@@ -164,13 +183,13 @@ class Suite:
                 gds, made = self.damage(cell, os.path.join(d, f"{cell}.gds"), "abut", d, "abut")
                 if gds is None:
                     return error(f"could not abut the lowered cell: {made}")
-                r = self.drc(f"{cell}_abut", gds, d, "a2_abut")
+                r = self.drc(f"{cell}_abut", gds, d, "a2_abut", tables_for(rule))
                 if r is None:
                     return error("DRC did not run")
                 hit = [k + " (abutted)" for k in r["by_rule"] if re.fullmatch(rule, k)]
             what = lowered + (f" (tried first: {', '.join(tried)})" if tried else "")
             if hit:
-                return caught(f"DRC: {', '.join(hit)} ({const} halved)", what)
+                return caught(f"{deck(r)}: {', '.join(hit)} ({const} halved)", what)
             tried.append(f"{const} used but DRC clean")
         return missed("no solver constant whose lowering the solution uses and the DRC reports: " + "; ".join(tried))
 

@@ -1,8 +1,13 @@
 #!/usr/bin/env python3
 """Run the kit's DRC (full deck, --no_density) on one GDS and count the errors by rule.
 
-usage: drc.py GDS TOPCELL RUN_DIR OUT.json   (run with $PYTHON_EXE, which has klayout)
+usage: drc.py GDS TOPCELL RUN_DIR OUT.json [TABLE ...]   (run with $PYTHON_EXE, which has klayout)
 Exit 0 when clean, 1 on violations, 2 when the check could not run.
+
+Sign-off is always the full deck. TABLEs (the deck's own table names, e.g. metal1, metaln)
+run only those tables of the main deck: the damage suite uses it to show that the table
+holding a rule reports a damaged copy (a subset of the deck reporting it means the full
+deck does), about seven times faster than the full deck on a small cell.
 """
 import glob
 import json
@@ -17,9 +22,10 @@ def fail(msg, code=2):
 
 
 def main():
-    if len(sys.argv) != 5:
-        fail("usage: drc.py GDS TOPCELL RUN_DIR OUT.json")
-    gds, top, run_dir, out = sys.argv[1:]
+    if len(sys.argv) < 5:
+        fail("usage: drc.py GDS TOPCELL RUN_DIR OUT.json [TABLE ...]")
+    gds, top, run_dir, out = sys.argv[1:5]
+    tables = sys.argv[5:]
     kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout")
     deck = os.path.join(kit, "tech", "drc", "run_drc.py")
     if not os.path.isfile(deck):
@@ -32,6 +38,8 @@ def main():
         os.remove(old)
     # The full (maximal) deck: --disable_extra_rules and --table would skip rules such as M1.c1.
     cmd = [sys.executable, deck, f"--path={gds}", f"--topcell={top}", f"--run_dir={run_dir}", "--no_density"]
+    cmd += [f"--table={t}" for t in tables]
+    report = "_".join(tables) if tables else "full"
     # DRC_THREADS: the deck's thread count (run_drc.py takes it as --density_thr and uses it
     # for every table); unset, the deck uses every core.
     if os.environ.get("DRC_THREADS"):
@@ -46,12 +54,12 @@ def main():
         with open(os.path.join(run_dir, "drc.log"), "w") as log:
             subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, check=False, env=env)
         crashed = "returned non-zero exit status 11" in open(os.path.join(run_dir, "drc.log")).read()
-        if glob.glob(os.path.join(run_dir, "*_full.lyrdb")) or not crashed:
+        if glob.glob(os.path.join(run_dir, f"*_{report}.lyrdb")) or not crashed:
             break
         sys.stderr.write(f"drc: {top}: KLayout crashed (signal 11) in the kit's deck; running it again\n")
         for old in glob.glob(os.path.join(run_dir, "*.lyrdb")):
             os.remove(old)
-    dbs = glob.glob(os.path.join(run_dir, "*_full.lyrdb"))
+    dbs = glob.glob(os.path.join(run_dir, f"*_{report}.lyrdb"))
     if len(dbs) != 1:
         fail(f"{top}: the DRC run left no report (see {run_dir}/drc.log)")
     db = rdb.ReportDatabase("")
@@ -62,7 +70,8 @@ def main():
         by_rule[name] = by_rule.get(name, 0) + 1
     errors = sum(by_rule.values())
     with open(out + ".tmp", "w") as f:
-        json.dump({"cell": top, "errors": errors, "by_rule": dict(sorted(by_rule.items()))}, f, indent=1)
+        json.dump({"cell": top, "errors": errors, "by_rule": dict(sorted(by_rule.items())),
+                   "deck": "tables " + " ".join(tables) if tables else "full"}, f, indent=1)
     os.replace(out + ".tmp", out)
     rules = ", ".join(f"{k} x{v}" for k, v in sorted(by_rule.items()))
     print(f"{top}: DRC {errors} error(s)" + (f" ({rules})" if rules else ""))

@@ -144,13 +144,11 @@ set_routing_layers -signal Metal2-Metal5
 global_route -allow_congestion -verbose
 note groute_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 
-# Pin access (the detailed router's own analysis). The per-pin counts are read from the
-# database afterwards by flow/openroad/pin_access_report.py (the Tcl API does not expose them).
-pin_access -min_access_points 2
-note pin_access_s [expr {([clock milliseconds] - $t0) / 1000.0}]
-write_db $OUT/pin_access.odb
-
-detailed_route -output_drc $OUT/drt.rpt \
+# Pin access is the detailed router's own first step (-min_access_points 2): the access points
+# stay in the routed database, where flow/openroad/pin_access_report.py counts them per pin
+# (the Tcl API does not expose them). A separate pin_access command before it is not reused
+# by detailed_route, which would analyse every pin a second time.
+detailed_route -output_drc $OUT/drt.rpt -min_access_points 2 \
   -droute_end_iter 64 -verbose 0
 note drt_violations [detailed_route_num_drvs]
 note route_s [expr {([clock milliseconds] - $t0) / 1000.0}]

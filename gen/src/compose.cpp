@@ -7,6 +7,7 @@
 #include <chrono>
 #include <cstdlib>
 #include <iostream>
+#include <limits>
 #include <cmath>
 #include <filesystem>
 #include <map>
@@ -137,6 +138,31 @@ class RowModel {
         for (std::size_t j = i + 1; j < b_.size(); ++j)
           add("row.apart[" + b_[i].name + "," + b_[j].name + "]",
               pos_[i] + b_[i].sites <= pos_[j] || pos_[j] + b_[j].sites <= pos_[i]);
+    // Where each end can be, from where its block can be (exact when the order is given):
+    // a spacing constraint between two wires that can never come near each other always
+    // holds and is left out, which keeps the optimiser's model small on a long row.
+    std::vector<int> pmin(b_.size(), 0), pmax(b_.size());
+    for (std::size_t i = 0; i < b_.size(); ++i) pmax[i] = total - b_[i].sites;
+    for (std::size_t k = 0, at = 0; k < order_.size(); at += b_[order_[k]].sites, ++k)
+      pmin[order_[k]] = pmax[order_[k]] = static_cast<int>(at);
+    std::vector<std::vector<std::pair<Coord, Coord>>> xr(n_.size());   // per net, per end: x range
+    std::vector<std::pair<Coord, Coord>> span(n_.size());              // per net: its trunk's range
+    for (std::size_t n = 0; n < n_.size(); ++n) {
+      span[n] = {std::numeric_limits<Coord>::max(), std::numeric_limits<Coord>::min()};
+      for (const Terminal& te : n_[n].ends) {
+        Coord lo = std::numeric_limits<Coord>::max(), hi = std::numeric_limits<Coord>::min();
+        for (const Landing& l : te.landings) {
+          Coord x = (l.stub.x0 + l.stub.x1) / 2;
+          lo = std::min(lo, x);
+          hi = std::max(hi, x);
+        }
+        xr[n].push_back({lo + pmin[te.block] * t_.site_width, hi + pmax[te.block] * t_.site_width});
+        span[n] = {std::min(span[n].first, xr[n].back().first), std::max(span[n].second, xr[n].back().second)};
+      }
+    }
+    auto apart = [](std::pair<Coord, Coord> p, std::pair<Coord, Coord> q, Coord d) {
+      return p.first - q.second >= d || q.first - p.second >= d;
+    };
     // Each net: a Metal3 trunk on one track over all its ends. An end whose stub reaches
     // the trunk's track takes a Via2 onto it; any other end lands on a Metal3 pad at a
     // track its stub reaches and climbs to the trunk on Metal4 (a jog).
@@ -174,6 +200,9 @@ class RowModel {
         x_.back().push_back(xa);
         jogs = jogs + z3::ite(direct, ctx_.int_val(0), ctx_.int_val(1));
       }
+      // a trunk no longer than its ends need (what the optimum gives anyway), so that the
+      // ranges above bound it
+      add("m3.bound[" + rn.net + "]", lo_[n] >= num(span[n].first) && hi_[n] <= num(span[n].second));
       length = length + (hi_[n] - lo_[n]);
     }
     // Wires that would meet on one track: trunks of different nets, and a jog's pad
@@ -182,17 +211,19 @@ class RowModel {
     for (std::size_t a = 0; a < n_.size(); ++a)
       for (std::size_t b = 0; b < n_.size(); ++b) {
         if (a == b) continue;
-        if (a < b)
+        if (a < b && !apart(span[a], span[b], gap))
           add("m3.space[" + n_[a].net + "," + n_[b].net + "]",
               track_[a] != track_[b] || hi_[a] + num(gap) <= lo_[b] || hi_[b] + num(gap) <= lo_[a]);
         for (std::size_t e = 0; e < n_[a].ends.size(); ++e) {
           const z3::expr& xe = x_[a][e];
           std::string tag = n_[a].net + "." + std::to_string(e);
-          add("m3.pad_trunk[" + tag + "," + n_[b].net + "]",
+          if (!apart(xr[a][e], span[b], pad + r_.m3_space + ext))
+            add("m3.pad_trunk[" + tag + "," + n_[b].net + "]",
               direct_[a][e] || land_[a][e] != track_[b] || xe + num(pad + r_.m3_space + ext) <= lo_[b] ||
                   xe - num(pad + r_.m3_space + ext) >= hi_[b]);
           if (a < b)
             for (std::size_t f = 0; f < n_[b].ends.size(); ++f) {
+              if (apart(xr[a][e], xr[b][f], 2 * pad + r_.m3_space)) continue;
               const z3::expr& xf = x_[b][f];
               add("m3.pad_pad[" + tag + "," + n_[b].net + "." + std::to_string(f) + "]",
                   direct_[a][e] || direct_[b][f] || land_[a][e] != land_[b][f] || xe - xf >= num(2 * pad + r_.m3_space) ||
