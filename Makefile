@@ -28,12 +28,8 @@ KLAYOUT = mkdir -p $(@D)/.tmp && TMPDIR=$(@D)/.tmp klayout
 SLICE_CELLS := ecl_dlatch_lo ecl_dlatch_hi ecl_msdff ecl_tsdff ecl_div2 ecl_spare_latch \
                ecl_databuf ecl_clkbuf ecl_outbuf ecl_biasref ecl_tap ecl_fill ecl_tiebias \
                ecl_decap ecl_antenna ecl_fill2 ecl_fill4 ecl_fill8
-COMPOSED_CELLS := ecl_demux12 ecl_div4
+COMPOSED_CELLS := ecl_demux12 ecl_div4 ecl_demux14
 LAYOUT_CELLS := $(SLICE_CELLS) $(COMPOSED_CELLS)
-# Laid out by `make demux14` only, not yet by `make` or `make test`: on 2 cores its solve
-# (about 200 s), the block's pin access to it (about 15 CPU-minutes) and its extracted benches
-# (about 15 CPU-minutes) would take CI past its 60 minutes (reports/ci_time.json).
-LATER_CELLS := ecl_demux14
 
 .SECONDARY:
 .PHONY: all library list-cells list-composed figures release cells drc lvs png array status test check-kit reference readme clean
@@ -80,10 +76,10 @@ $(BUILD)/cells/%/gen.txt: $(GEN) $(BUILD)/netlist/%.cdl $(BUILD)/rules.json $(BU
 	@mkdir -p $(@D)
 	$(GEN) build --cell $* --netlist $(BUILD)/netlist/$*.cdl --rules $(BUILD)/rules.json \
 	  --footprints $(BUILD)/footprints.json --template tech/template.json --out $(@D) \
-	  $(if $(filter $*,$(COMPOSED_CELLS) $(LATER_CELLS)),--cells $(BUILD)/cells) > $@.tmp
+	  $(if $(filter $*,$(COMPOSED_CELLS)),--cells $(BUILD)/cells) > $@.tmp
 	@cat $@.tmp; mv $@.tmp $@
 
-$(foreach c,$(COMPOSED_CELLS) $(LATER_CELLS),$(BUILD)/cells/$(c)/gen.txt): $(foreach c,$(SLICE_CELLS),$(BUILD)/cells/$(c)/gds.stamp)
+$(foreach c,$(COMPOSED_CELLS),$(BUILD)/cells/$(c)/gen.txt): $(foreach c,$(SLICE_CELLS),$(BUILD)/cells/$(c)/gds.stamp)
 
 $(BUILD)/cells/%/gds.stamp: $(BUILD)/cells/%/gen.txt
 	$(KLAYOUT) -zz -r $(@D)/$*.place.py
@@ -136,27 +132,12 @@ reference:
 
 # The DEMUX report against the paper (committed), eye diagrams in build/report/.
 .PHONY: report
-report: sim-pex demux14
+report: sim-pex
 	python3 flow/report_demux.py --pex $(SIM_PEX_DIR) --out reports/demux_report.md --png $(BUILD)/report
 
 # The README's template section is generated from tech/template.json.
 readme:
 	python3 flow/template_doc.py --write README.md
-
-# --- the 1:4 DEMUX, signed off outside `make test` for now (LATER_CELLS) --------------------
-# Layout, DRC, LVS, extraction, the extracted benches at both corners and its damaged copies.
-$(foreach c,$(LATER_CELLS),$(eval $(call PEX_RULE,$(c))))
-$(foreach c,$(LATER_CELLS),$(foreach k,$(SIM_CORNERS),$(eval $(call SIM_PEX_RULE,$(c),$(k)))))
-.PHONY: demux14
-demux14: $(foreach c,$(LATER_CELLS),$(BUILD)/cells/$(c)/drc.json $(BUILD)/cells/$(c)/lvs.json \
-           $(BUILD)/cells/$(c)/png.stamp $(foreach k,$(SIM_CORNERS),$(SIM_PEX_DIR)/$(c)_$(k)/rc))
-	python3 flow/status.py $(BUILD) $(LATER_CELLS)
-	for c in $(LATER_CELLS); do for k in $(SIM_CORNERS); do test "$$(cat $(SIM_PEX_DIR)/$${c}_$$k/rc)" = 0 || exit 1; done; done
-	# the benches' record, committed: the figures list reads it (make test does not build these cells)
-	for c in $(LATER_CELLS); do python3 -c "import json,sys; d,c,ks=sys.argv[1],sys.argv[2],sys.argv[3:]; \
-	  r={k: {x: v for x, v in json.load(open(f'{d}/{c}_{k}/result.json')).items() if x in ('pass','figures')} for k in ks}; \
-	  open(f'reports/{c}_benches.json','w').write(json.dumps(r, indent=1, sort_keys=True)+chr(10))" $(SIM_PEX_DIR) $$c $(SIM_CORNERS); done
-	bash tests/demux14/check_damage.sh
 
 # --- figures and release ---------------------------------------------------------------------
 # The targets the library states (tech/targets.json) beside what the build measured; a

@@ -3,9 +3,11 @@
 // Every signal is a differential pair (X / XN). The supplies GND, VEE and VBIAS are not
 // written here: global_connect ties every cell's GND/VEE/VBIAS pin to the block's nets
 // (flow/openroad/block.tcl), and flow/openroad/v2cdl.py does the same for LVS.
-module ecl_block (CLK, CLKN, DIN, DINN, CH1, CH1N, CH2, CH2N, MON, MONN, DM1, DM1N, DM2, DM2N, DV4, DV4N);
+module ecl_block (CLK, CLKN, DIN, DINN, CH1, CH1N, CH2, CH2N, MON, MONN, DM1, DM1N, DM2, DM2N, DV4, DV4N,
+                  DQ1, DQ1N, DQ2, DQ2N, DQ3, DQ3N, DQ4, DQ4N);
   input  CLK, CLKN, DIN, DINN;
   output CH1, CH1N, CH2, CH2N, MON, MONN, DM1, DM1N, DM2, DM2N, DV4, DV4N;
+  output DQ1, DQ1N, DQ2, DQ2N, DQ3, DQ3N, DQ4, DQ4N;
   wire ck, ckn, hc, hcn, hck, hckn, d, dn, q1, q1n, q2, q2n, m, mn;
 
   // Full-rate clock to the clock level, divided by two, back to the clock level.
@@ -24,6 +26,9 @@ module ecl_block (CLK, CLKN, DIN, DINN, CH1, CH1N, CH2, CH2N, MON, MONN, DM1, DM
   // The composed 1:2 DEMUX on the same data and full-rate clock (its divided clock open).
   ecl_demux12     u_dmx    (.D(d), .DN(dn), .CK(ck), .CKN(ckn), .Q1(DM1), .Q1N(DM1N), .Q2(DM2), .Q2N(DM2N),
                             .CKD(), .CKDN());
+  // The composed 1:4 DEMUX on the same data and clock (its divided clock open).
+  ecl_demux14     u_dmx4   (.D(d), .DN(dn), .CK(ck), .CKN(ckn), .Q1(DQ1), .Q1N(DQ1N), .Q2(DQ2), .Q2N(DQ2N),
+                            .Q3(DQ3), .Q3N(DQ3N), .Q4(DQ4), .Q4N(DQ4N), .CKD(), .CKDN());
   // The full-rate clock divided by four (composed ecl_div4).
   ecl_div4        u_div4   (.CK(ck), .CKN(ckn), .Q(DV4), .QN(DV4N));
   // An antenna diode on the data line.

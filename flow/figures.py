@@ -88,18 +88,6 @@ def measure(build, row):
         if m["key"] not in f:
             return None, f"the bench reports no {m['key']}"
         return f[m["key"]], ""
-    if kind == "recorded":
-        # a cell built outside `make test` (LATER_CELLS): its make target records its bench
-        # figures in a committed file, so every checkout reads the same measurement
-        p = os.path.join(TOP, m["file"])
-        if not os.path.exists(p):
-            return None, f"not measured (no {m['file']}: make {m['target']} writes it)"
-        r = json.load(open(p)).get(m["corner"])
-        if r is None or not r.get("pass"):
-            return None, f"bench FAILED or missing at {m['corner']} ({m['file']})"
-        if m["key"] not in r.get("figures", {}):
-            return None, f"the bench reports no {m['key']}"
-        return r["figures"][m["key"]], f"make {m['target']}, {m['file']}"
     if kind == "energy":
         f, why = bench_figures(build, m)
         if f is None:

@@ -12,6 +12,10 @@ SIM_RC_DIR   := $(BUILD)/sim-rc
 RC_CORNERS   ?= typ wcs fast slow fast_vl fast_vh slow_vl slow_vh typ_vl typ_vh
 RC_CI_CORNERS ?= typ slow
 RC_SAMPLE_CELLS ?= ecl_dlatch_lo ecl_div2 ecl_outbuf ecl_biasref ecl_clkbuf
+# The 1:4 DEMUX's RC benches check its function at 10 Gb/s (pattern, PRBS7 on all four
+# channels, swing, VCE, the model) with no rate sweep: one of its RC runs takes two minutes,
+# and its rate targets (issue 11) are judged on the C-only extraction, as stated there.
+RC_NO_RATE   ?= ecl_demux14
 
 .PHONY: rc sim-rc sim-rc-sample rc-report rc-table list-sim-rc-sample
 
@@ -30,7 +34,8 @@ define SIM_RC_RULE
 $(SIM_RC_DIR)/$(1)_$(2)/rc: $(RC_DIR)/$(1)/$(1).rc.spice $(RC_DIR)/ecl_biasref/ecl_biasref.rc.spice $(wildcard $(TOP)/sim/*.py $(TOP)/cells/$(1)/*.sp $(TOP)/cells/*/*.v)
 	@mkdir -p $$(@D); \
 	TIMEFORMAT=%U+%S; { time $(SIM_PY) $(TOP)/sim/corners.py --cell $(1) --corner $(2) \
-	  --netlist $$< --bias-netlist $(RC_DIR)/ecl_biasref/ecl_biasref.rc.spice --out $$(@D) > $$(@D)/run.log 2>&1; \
+	  --netlist $$< --bias-netlist $(RC_DIR)/ecl_biasref/ecl_biasref.rc.spice --out $$(@D) \
+	  $(if $(filter $(1),$(RC_NO_RATE)),--no-rate) > $$(@D)/run.log 2>&1; \
 	  echo $$$$? > $$@.tmp; } 2> $$(@D)/cpu.txt; \
 	mv $$@.tmp $$@; cat $$(@D)/run.log
 endef

@@ -774,8 +774,11 @@ def demux14_bench(b):
     # (1) the paper's kind of pattern: 110001... -> CH1 100.., CH2 110.., CH3 010.., CH4 011..
     # The dividers start where the operating point leaves them (as on silicon): the word
     # boundary falls on an even or odd pattern bit. Started one bit later when the first
-    # run shows the channels one position off (the alignment is reported).
-    for sh in range(4):
+    # run shows the channels one position off (the alignment is reported). Two starts are
+    # all there are: channel j of word k holds pattern bit (4k + boundary + j + shift) mod 6,
+    # and 4k mod 6 runs through 0, 4, 2, which the stated outputs' common rotation already
+    # covers, so only the parity of boundary + shift tells one start from another.
+    for sh in range(2):
         ok, info, w = eye_run(b, L.RATE_DEMUX, "pattern_%d" % sh, pattern=PAT14[sh:] + PAT14[:sh])
         if ok is None:
             b.check("demux_sim", False, info.get("why"))

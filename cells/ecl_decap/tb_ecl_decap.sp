@@ -8,6 +8,9 @@
 {{OPTIONS}}
 VVEE VEE 0 {{VEE}} AC 1
 {{STIM}}
+* the substrate: the decap has no tap of its own; in a row the neighbours' ptap1 tie it to
+* VEE (ecl_tap, about 260 ohm); without a tie it floats and the solver finds no operating point
+RSUB sub! VEE 260
 XDUT 0 VEE ecl_decap
 {{EXTRA}}
 {{TRAN}}

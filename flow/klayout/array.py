@@ -24,20 +24,26 @@ ly = pya.Layout()
 ly.dbu = 0.001
 top = ly.create_cell("ecl_array")
 height = None
-loaded = {}
+loaded, texts = {}, {}
 for name in cells:
     src = pya.Layout()
     src.read(os.path.join(build, "cells", name, name + ".gds"))
     c = ly.create_cell(name)
     c.copy_tree(src.cell(name))
-    # Pin texts stay in the cells' own GDS; here they would become hundreds of same-named
-    # top-level pins under flat extraction. The rails get labels of their own below, and
-    # every device and net is still compared.
+    # Pin texts leave the cells' copies: under flat extraction they would become hundreds of
+    # same-named top-level pins. Each instance's signal pins get a top-level text of their
+    # own instead (below, named as the netlist names the net), and the rails theirs: every
+    # net is named, so the flat comparison never has to tell identical instances apart by
+    # trying (with three copies of ecl_demux14 that search did not finish).
+    texts[name] = []
     for sub in [c] + [ly.cell(ci) for ci in c.each_child_cell()]:
         for ld in ((8, 25), (10, 25)):
             li = ly.find_layer(*ld)
-            if li is not None:
-                sub.shapes(li).clear()
+            if li is None:
+                continue
+            if sub is c:
+                texts[name] += [(ld, s.text.string, s.text.trans.disp) for s in sub.shapes(li).each() if s.is_text()]
+            sub.shapes(li).clear()
     loaded[name] = c
     h = round(c.bbox().height())
     if height is not None and h != height:
@@ -58,7 +64,7 @@ def ports(cell):
 rows = [(0, False, "GND_A", "VEE_A", "VBIAS_0"),
         (2 * height, True, "GND_A", "VEE_B", "VBIAS_1"),
         (2 * height, False, "GND_B", "VEE_B", "VBIAS_2")]
-instances = []
+instances, pins_top = [], []
 for r, (y, mirror, gnd, vee, bias) in enumerate(rows):
     x = 0
     for i, name in enumerate(cells):
@@ -69,6 +75,12 @@ for r, (y, mirror, gnd, vee, bias) in enumerate(rows):
         for p in ports(name):
             nets.append({"GND": gnd, "VEE": vee, "VBIAS": bias}.get(p, f"r{r}_{i}_{p}"))
         instances.append((f"X{r}_{i}", nets, name))
+        for ld, pin, at in texts[name]:
+            if pin not in ("GND", "VEE", "VBIAS"):
+                net = f"r{r}_{i}_{pin}"
+                if net not in pins_top:
+                    pins_top.append(net)
+                top.shapes(ly.layer(*ld)).insert(pya.Text(net, trans * pya.Trans(at)))
         x += round(c.bbox().width())
 
 # Schematic: each cell's subcircuits once (first definition wins), then the array.
@@ -81,7 +93,7 @@ for name in cells:
             blocks.append(m.group(0))
 ports_top = ["GND_A", "GND_B", "VEE_A", "VEE_B", "VBIAS_0", "VBIAS_1", "VBIAS_2"]
 lines = ["* The abutment array, written by flow/klayout/array.py", ".GLOBAL sub!"] + blocks
-lines.append(".subckt ecl_array " + " ".join(ports_top))
+lines.append(".subckt ecl_array " + " ".join(ports_top + pins_top))
 lines += [f"{n} {' '.join(nets)} {cell}" for n, nets, cell in instances]
 lines.append(".ends")
 

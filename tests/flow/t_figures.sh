@@ -9,11 +9,11 @@ F="python3 $TOP/flow/figures.py"
 $F table --md "$WORK/figures.md" --json "$WORK/figures.json" > /dev/null || die "the table cannot be written"
 $F compare --committed "$TOP/reports/figures.md" || die "reports/figures.md differs from the regenerated table"
 ok "committed table equals the regenerated one"
-# no build at all: every row measured from the build is printed as not met (the rows read
-# from committed records, the CI time and cells built outside make test, keep their record)
+# no build at all: every row measured from the build is printed as not met (the CI time
+# keeps its committed record)
 mkdir -p "$WORK/empty"
 $F unmet --build "$WORK/empty" > "$WORK/empty.txt"
-ids=$(python3 -c "import json;print(' '.join(r['id'] for r in json.load(open('$TOP/tech/targets.json'))['targets'] if r['measure']['kind'] not in ('ci', 'recorded')))")
+ids=$(python3 -c "import json;print(' '.join(r['id'] for r in json.load(open('$TOP/tech/targets.json'))['targets'] if r['measure']['kind'] != 'ci'))")
 for id in $ids; do grep -q "^  NOT MET $id:" "$WORK/empty.txt" || die "with no build, $id is not printed as not met"; done
 ok "no build: all $(echo $ids | wc -w) rows measured from the build are not met"
 # release refuses, naming every row not met

@@ -8,7 +8,10 @@ GND/VEE/VBIAS by `global_connect` and `pdn` (Metal1 rail stripes, a VBIAS stripe
 row orientation, a Metal2/Metal3 ring promoted to pins); placement, `ecl_fill*` fillers,
 `global_connect` again; global and detailed routing on Metal2-Metal5; `check_power_grid`
 per supply before and after routing; the router's pin-access data per pin
-(`flow/openroad/pin_access_report.py`). The cells' GDS are merged into the routed DEF
+(`flow/openroad/pin_access_report.py`, read from the routed database: pin access is
+`detailed_route`'s own first step, with `-min_access_points 2`; a separate `pin_access`
+command before it is not reused by the router, which analysed every pin twice and took
+the block's route from 131 s to 350 s). The cells' GDS are merged into the routed DEF
 (`flow/openroad/merge.py`, the kit's layer map), and the kit's full DRC and LVS run on it,
 the reference being the Verilog turned into CDL with the cells' schematics
 (`flow/openroad/v2cdl.py`). `flow/openroad/lef_check.py` checks every cell LEF against its

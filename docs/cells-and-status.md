@@ -37,9 +37,13 @@ ecl_array                       -        -       -     0  PASS        -  -
 The abutment array (`make array`) places every laid-out cell in three rows: R0, a
 mirrored row sharing the GND rail with it, and R0 again sharing the VEE rail; the kit's
 full DRC runs on it and LVS compares it against a netlist of the same instances
-(`build/array/ecl_array.cdl`, written with the array). Pin texts are left out of the
-array's copies of the cells, since flat extraction would make each one a top-level pin;
-the rails and bias lines carry labels of their own.
+(`build/array/ecl_array.cdl`, written with the array). The cells' own pin texts are left
+out of the array's copies (flat extraction would make each a same-named top-level pin);
+instead every instance's signal pins carry top-level texts named as the netlist names
+their nets (`r<row>_<instance>_<pin>`), and the rails and bias lines labels of their own.
+With every net named, the kit's flat comparison never has to tell identical instances
+apart by search: with three copies of ecl_demux14 and unnamed pins it had not finished
+after ten minutes; named, the array's LVS takes about 20 s.
 
 `ecl_demux12` is **composed**, not solved flat (a flat model of its 61 npn13G2 found no
 width within its probe budget): it is a row of its laid-out slices (ecl_div2, ecl_msdff,
@@ -55,16 +59,12 @@ Composed cells are listed in `COMPOSED_CELLS` in the Makefile and nest one level
 followers that bring the first stage's output (collector level) down to the second
 stage's clock level, and a tap.
 
-**ecl_demux14 is built by `make demux14`, not yet by `make` or `make test`** (`LATER_CELLS`
-in the Makefile): layout, DRC, LVS, extraction, its extracted benches at both corners and
-its damaged copies, and it records its benches' figures in `reports/ecl_demux14_benches.json`, which the figures list reads (`tests/demux14/check_damage.sh`: CH1/CH2 swapped in the schematic fails
-LVS and the PRBS7 check; the divided clock cut in the layout fails LVS). On 2 cores its
-solve (about 200 s), the OpenROAD block's pin access to it (about 15 CPU-minutes; it is not
-in the block) and its extracted benches (about 15 CPU-minutes) would take CI past its 60
-minutes; it is also not in the abutment array (the kit LVS's flat comparison of three copies
-of its 254 devices did not finish in 10 minutes). Its schematic-level bench runs in `make
-sim` like every other cell's, for its function at 10 Gb/s (no rate sweep: its rate is
-judged extracted). `make report` builds it.
+ecl_demux14 is built, checked and benched by `make` and `make test` like every other
+cell: DRC, LVS, the abutment array, the OpenROAD block, extraction (C only and RC), its
+benches, the damage suite, and `tests/demux14/t_demux14_damage.sh` (CH1/CH2 swapped in the
+schematic fails LVS and the PRBS7 check; the divided clock cut in the layout fails LVS). Its
+schematic-level bench checks its function at 10 Gb/s (no rate sweep: its rate is judged
+extracted).
 
 `ecl_demux14` (the 1:4 DEMUX, paper Fig. 1(c)) is **flattened to slices**, not nested: its
 schematic instantiates the slices themselves (two ecl_div2, three ecl_msdff, three
@@ -72,8 +72,10 @@ ecl_tsdff, four ecl_outbuf) and its own four followers, so it is one level of co
 like ecl_demux12, with one LEF macro (2247 sites, 254 devices). A row of more than eight
 blocks is too many orders for z3's optimiser (a free order ran 15 minutes): such a row
 follows the schematic's instance order, the glue after the first child that shares a net
-with it (`kFreeOrder` in `compose.cpp`); z3 still chooses every track and landing
-(about 200 s). The divide chain: ecl_div2 on CK, followers (CKH = CK/2, the first 1:2
+with it (`kFreeOrder` in `compose.cpp`); z3 still chooses every track and landing. With the
+order given, every end's position is known to within its stubs, and the spacing constraints
+between two wires that can never come near each other are left out of the model (they
+always hold): the solve took 140 s with them and takes about 25 s without. The divide chain: ecl_div2 on CK, followers (CKH = CK/2, the first 1:2
 stage's clock), a second ecl_div2 clocked on CKHN (it toggles at CKH's falling edge),
 followers (CKD = CK/4, the two second-stage 1:2 pairs' clock and the word-clock output).
 Clocked on CKH's falling edge, the second stage samples the first stage's outputs one bit

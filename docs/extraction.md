@@ -54,8 +54,9 @@ former rule; what a capture clocked off the divided clock would see).
 
 ecl_demux14 at 10 Gb/s, both corners, schematic and extracted: the 110001... pattern gives
 CH1 100.., CH2 110.., CH3 010.., CH4 011.. (the dividers start where the operating point
-leaves them; the bench starts the pattern up to three bits later until the word boundary
-falls where the stated outputs need it, and reports the shift and the rotation), PRBS7
+leaves them; the bench starts the pattern one bit later when the word boundary does not
+fall where the stated outputs need it, and reports the shift and the rotation; with a 6-bit
+pattern and a 4-bit word only the parity of the start matters), PRBS7
 decodes on all four channels in their order, the Verilog model agrees at CH1's eye centres,
 the swing is 401 / 365 mVp-p (typ / wcs, extracted) across 2 x 50 ohm, and no npn exceeds
 1.33 V. Extracted, its second stage fails first (CH4 at 70 Gb/s typ with every data phase):
@@ -89,7 +90,14 @@ the net's metal inside the device (Metal1; a resistor's over the contacts of its
 tap's over its contacts; a MIM plate's on its own metal); each pin its text, and a pin on a
 Metal1 rail that spans the cell is fed at both side edges (its neighbours in a row). Every
 kpex capacitance is split over the nodes of its net by the wire area nearest each node, each
-piece to the nearest node of the other net. Every net joining two devices, or a device and a
+piece to the nearest node of the other net. The network is then reduced (`flow/rc_reduce.py`, TICER: a
+wire node that is neither a device terminal nor a pin and whose time constant, its
+capacitance over its resistors' conductance, is below 10 fs is removed by the star-mesh
+transform, its capacitances moved to its neighbours by conductance): exact at DC, an error
+of order 2 pi f tau (0.6 % at 100 GHz); nearly every wire node is that quick (the DEMUX: 616
+of 643), and its benches run about twice as fast. `tests/rc/t_rc_reduce.py` checks the
+reduction on a rail-like network: every resistance between kept nodes unchanged, the
+admittance at 100 GHz within 1 %, terminals kept, order-independent. Every net joining two devices, or a device and a
 pin, rails included, gets its network; `flow/rc_check.py` (run by `make rc`) fails a netlist
 in which one does not. `make sim-rc` runs every bench on the RC netlists at every corner
 (`build/sim-rc/<cell>_<corner>/result.json`, the format of `build/sim-pex`), and

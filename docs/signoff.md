@@ -22,6 +22,12 @@ Every check in `make test` is shown to fail on a damaged input and to pass on th
   | e | one LEF pin moved 0.5 um off its shape | the LEF check naming the pin |
   | f | the CK->Q (A->Y) cell_rise table halved | the Liberty re-simulation |
   | g | a Metal1 strap across GND, VBIAS and VEE | LVS |
+  A damaged copy is checked with the kit deck's table that holds the rule concerned
+  (`flow/drc.py GDS CELL DIR OUT.json metal1`: metal1 for M1.b, metaln for M2..M5, activ,
+  via1, vian, topvia1, topmetal1): a subset of the sign-off deck reporting the rule means the
+  full deck does, in a seventh of the time; a rule that only the maximal deck states (pSD.b,
+  EXTB.b, Sal.b, MIM.b) takes the full deck. The table names the deck it ran
+  (`DRC (tables metal1): M1.b`). Sign-off DRC (`make drc`, the array, the block) is always the full deck.
   A class that cannot apply says why in the table (a filler has no inputs and no inner node;
   composed cells have no Liberty view of their own); a class that applies and is not caught,
   or any original that is not clean, fails the test. The suite also shows that its own
@@ -38,6 +44,9 @@ Every check in `make test` is shown to fail on a damaged input and to pass on th
   the table, `make views` copies it to `reports/`, a test checks the committed copy (timing
   values aside), CI prints the rows not met at the end of every run, and `make release`
   refuses, naming them, while any row is not met.
+- **Tests** (`tests/run.sh`, the README's `make test` after the build) run side by side, as
+  many at a time as there are cores, the longest first, each into its own log; the
+  verdicts print in a fixed order.
 - **CI** (`.ci/run`) uses every core it is given (`CI_CORES=2` pins it to two), prints the wall time of each stage
   (install, library, sim, sim-pex, sim-rc, block, test) and writes `build/ci_time.json`; a full
   passing run on 2 cores is copied to `reports/ci_time.json`, the figure the 60-minute target
