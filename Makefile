@@ -130,14 +130,17 @@ reference:
 	mkdir -p docs/reference
 	cp -p ../shared/reference/* docs/reference/
 
-# The DEMUX report against the paper (committed), eye diagrams in build/report/.
+# The DEMUX report against the paper and its eye diagrams (build/report/); `make views`
+# copies the report to reports/ (committed, compared with the regenerated one by the tests).
 .PHONY: report
 report: sim-pex
-	python3 flow/report_demux.py --pex $(SIM_PEX_DIR) --out reports/demux_report.md --png $(BUILD)/report
+	python3 flow/report_demux.py --pex $(SIM_PEX_DIR) --out $(BUILD)/report/demux_report.md --png $(BUILD)/report
 
-# The README's template section is generated from tech/template.json.
-readme:
+# The README's template section is generated from tech/template.json, its corner table
+# from the RC benches.
+readme: rc-table
 	python3 flow/template_doc.py --write README.md
+	python3 flow/corners_doc.py --write README.md --rcsim $(SIM_RC_DIR)
 
 # --- figures and release ---------------------------------------------------------------------
 # The targets the library states (tech/targets.json) beside what the build measured; a
@@ -152,7 +155,7 @@ release: figures liberty
 	tar --sort=name --mtime=@0 --owner=0 --group=0 -czf $(BUILD)/release/urchin_slices.tar.gz lib reports README.md docs
 
 # --- tests -------------------------------------------------------------------------------
-test: library sim pex sim-pex figures
+test: library sim pex sim-pex figures report
 	@bash tests/run.sh
 
 clean:

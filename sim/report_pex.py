@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Schematic vs extracted bench figures per cell and corner (flow/pex.mk, `make sim-pex`).
-Exit 1 if any extracted bench failed or is missing."""
+The table holds what the benches measured, nothing that varies from run to run: the CPU
+seconds of each bench are printed, not written into it (reports/sim_extracted.md is the
+committed copy, compared with the regenerated one). Exit 1 if any extracted bench failed or
+is missing."""
 import argparse, json, os, sys
 
 FIG = [("swing mVpp", "swing_diff_mVpp"), ("I(VEE) mA", "i_vee_mA"), ("t CK/D->Q ps", "t_in_to_q_ps"),
@@ -29,15 +32,15 @@ def main():
     ap.add_argument("--corners", required=True)
     ap.add_argument("--md", default=None)
     a = ap.parse_args()
-    lines = ["| cell | corner | " + " | ".join("%s sch / pex" % h for h, _ in FIG) + " | Verilog | verdict | CPU s |",
-             "|" + "---|" * (len(FIG) + 5)]
+    lines = ["| cell | corner | " + " | ".join("%s sch / pex" % h for h, _ in FIG) + " | Verilog | verdict |",
+             "|" + "---|" * (len(FIG) + 4)]
     bad, fails, total = 0, [], 0.0
     for c in a.cells.split():
         for k in a.corners.split():
             s, x = load(a.sch, c, k), load(a.pex, c, k)
             if x is None:
                 bad += 1
-                lines.append("| %s | %s | " % (c, k) + " | ".join("-" for _ in FIG) + " | - | MISSING | - |")
+                lines.append("| %s | %s | " % (c, k) + " | ".join("-" for _ in FIG) + " | - | MISSING |")
                 continue
             cells = []
             for _, key in FIG:
@@ -53,12 +56,12 @@ def main():
                 fails += ["%s %s: %s: %s" % (c, k, n, x["checks"][n]["detail"]) for n in nf]
             t = cpu(a.pex, c, k)
             total += t or 0
-            lines.append("| %s | %s | %s | %s | %s | %s |" % (c, k, " | ".join(cells), model, verdict,
-                                                       "%.0f" % t if t is not None else "-"))
-    text = "\n".join(lines) + "\n\nCPU time of the extracted benches: %.0f s (one core, sum of the rows).\n" % total
+            lines.append("| %s | %s | %s | %s | %s |" % (c, k, " | ".join(cells), model, verdict))
+    text = "\n".join(lines) + "\n"
     if fails:
         text += "\nFailed checks (extracted):\n\n" + "\n".join("- " + f for f in fails) + "\n"
     print(text)
+    print("CPU time of the extracted benches: %.0f s (one core, sum of the benches)" % total)
     if a.md:
         with open(a.md + ".tmp", "w") as f:
             f.write(text)

@@ -82,25 +82,24 @@ def main():
             "(sim/corners.py): fast = hbt_bcs/res_bcs/cap_bcs -40 C, slow = hbt_wcs/res_wcs/cap_wcs 125 C, "
             "typ_* 27 C; _vl / _vh = VEE -2.565 / -2.835 V (-2.7 V +- 5 %); VBIAS from the RC-extracted "
             "ecl_biasref.", "",
-            "| cell | corner | " + " | ".join(h for h, _ in FIG) + " | verdict | CPU s |",
-            "|" + "---|" * (len(FIG) + 4)]
-    bad, missing, fails = 0, 0, []
+            "| cell | corner | " + " | ".join(h for h, _ in FIG) + " | verdict |",
+            "|" + "---|" * (len(FIG) + 3)]
+    bad, missing, fails, total = 0, 0, [], 0.0
     for c in cells:
         for k in corners:
             y = load(a.rcsim, c, k)
             if y is None:
                 missing += 1
                 if not a.partial:
-                    out.append("| %s | %s | " % (c, k) + " | ".join("-" for _ in FIG) + " | NOT RUN | - |")
+                    out.append("| %s | %s | " % (c, k) + " | ".join("-" for _ in FIG) + " | NOT RUN |")
                 continue
             nf = sorted(n for n, v in y["checks"].items() if not v["ok"])
             if nf or not y.get("pass"):
                 bad += 1
                 fails += ["%s %s: %s: %s" % (c, k, n, y["checks"][n]["detail"]) for n in nf]
-            t = cpu(a.rcsim, c, k)
-            out.append("| %s | %s | %s | %s | %s |" % (c, k, " | ".join(fig(y, key) for _, key in FIG),
-                                                     "PASS" if not nf and y.get("pass") else "FAIL " + ", ".join(nf),
-                                                     "%.0f" % t if t is not None else "-"))
+            total += cpu(a.rcsim, c, k) or 0
+            out.append("| %s | %s | %s | %s |" % (c, k, " | ".join(fig(y, key) for _, key in FIG),
+                                                "PASS" if not nf and y.get("pass") else "FAIL " + ", ".join(nf)))
     if a.partial and missing:
         out.append("\n%d cell/corner pairs not run in this build (sampled)." % missing)
     if fails:
@@ -112,7 +111,7 @@ def main():
         with open(a.md + ".tmp", "w") as f:
             f.write(text)
         os.replace(a.md + ".tmp", a.md)
-    print("%d RC benches failed, %d not run" % (bad, missing))
+    print("%d RC benches failed, %d not run; CPU time %.0f s (one core, sum of the benches)" % (bad, missing, total))
     sys.exit(0 if a.table_only else 1 if bad or (missing and not a.partial) else 0)
 
 
