@@ -1,8 +1,20 @@
 """Supply, signal levels, limits and bench settings: the one place they are typed.
 README.md (Supply and levels) states the same numbers; docs/levels.md says why."""
 VEE = -2.7            # V, single negative supply, GND = 0
-VBIAS = -1.57         # V, tail base bias (ecl_biasref: -1.573 typ, -1.570 wcs)
-VBIAS_TOL = 0.05      # V, biasref check
+VBIAS = -1.57         # V, the ideal tail base bias of run.py's own corners (ecl_biasref gives it at typ)
+VBIAS_TOL = 0.05      # V, the spread of ecl_biasref's VBIAS over the cells of one Liberty corner
+# ecl_biasref is checked by what it is for: the current of a replica latch tail (npn13G2 Nx=1,
+# base on VBIAS, RT rppd w=2 l=0.5 um to VEE, collector two VBE below GND where a latch tail's
+# sits), not by a VBIAS level, which follows VEE by design. Window 2.0 mA +- 15 %: ecl_outbuf's
+# tail is four of these (Nx=4, RT/4) and is held to 8 mA +- 15 % (OUTBUF_MA/OUTBUF_TOL), and
+# its swing window 340..460 mVp-p (SWING_50_MV) is the same 400 mV +- 15 % of I x (RL || 50 ohm);
+# a latch's swing 2 I RL (0.8 Vp-p at 2 mA) keeps the divider's 0.30 V (MIN_INTERNAL_SWING) with
+# far more room. The window holds unloaded, with the base current of the tails a block hangs
+# on VBIAS drawn from it, and after a start-up from a VEE ramp from 0 V.
+TAIL_MA = 2.0         # replica latch tail on VBIAS
+TAIL_TOL = 0.15
+BIAS_LOAD_UA = 100.0  # a DEMUX: ~20 latch tails at 2 mA and several 8 mA output tails, beta ~700
+STARTUP_US = 1.0      # VEE ramp 0 V -> VEE in this time, then as long again at VEE
 # Corners: the kit's model sections (cornerHBT.lib, cornerRES.lib, cornerCAP.lib), the
 # temperature (C) and VEE as a factor of VEE, and the corner whose rate floors apply.
 # typ and wcs are sim/run.py's own (27 C, ngspice's default, ideal VBIAS); the others

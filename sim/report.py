@@ -9,7 +9,8 @@ COLS = [("pass", "pass"), ("func", "func"), ("swing mVpp", "swing_diff_mVpp"), (
 def row(r):
     f = r.get("figures", {})
     other = []
-    for k in ("vbias_V", "tap_ohm", "decap_fF", "leak_A", "out_mid_V", "swing50_Q2_mVpp", "peak_diff_mVpp", "peak50_Q1_mVpp"):
+    for k in ("tail_mA", "droop_mV", "vbias_V", "tap_ohm", "decap_fF", "leak_A", "out_mid_V", "swing50_Q2_mVpp", "peak_diff_mVpp",
+              "peak50_Q1_mVpp"):
         if k in f:
             other.append("%s=%s" % (k, f[k]))
     vals = {"pass": "PASS" if r.get("pass") else "FAIL", "func": "ok" if r.get("func_pass") else "FAIL",

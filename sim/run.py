@@ -300,11 +300,11 @@ class Bench:
     def check(self, name, ok, detail=""):
         self.r["checks"][name] = dict(ok=bool(ok), detail=detail)
 
-    def sim(self, tag, stim, vecs, tran, extra=""):
+    def sim(self, tag, stim, vecs, tran, extra="", vee=None):
         d = os.path.join(self.out, tag)
         vecs = list(dict.fromkeys(vecs + [n for _, c, e in self.npns for n in (c, e) if n != "0"]))
         text = fill(self.tpl, HBT=self.hbt, RES=self.res, CAP=self.cap, NETLIST=self.netlist,
-                    VEE=L.VEE, VBIAS=L.VBIAS, STIM=stim, TRAN=tran, EXTRA=extra,
+                    VEE=L.VEE if vee is None else vee, VBIAS=L.VBIAS, STIM=stim, TRAN=tran, EXTRA=extra,
                     SAVE=save_line(vecs, "wave.txt"))
         ok, log, err = run_ngspice(text, d, self.kit)
         if err:
@@ -954,14 +954,35 @@ def dc_bench(b):
     """Companion and bias cells: one stated DC (or AC) test each."""
     c, f = b.cell, b.r["figures"]
     if c == "ecl_biasref":
-        w, err = b.sim("dc", "", ["VBIAS", "i(vvee)"], ".tran 1p 20p")
-        if err:
-            return b.check("sim", False, err)
-        v = w["v(VBIAS)"][-1]
-        f["vbias_V"] = round(v, 3)
-        b.check("vbias", abs(v - L.VBIAS) < L.VBIAS_TOL, "VBIAS %.3f V (want %.3f +- %.3f)" % (v, L.VBIAS, L.VBIAS_TOL))
-        f["i_vee_mA"] = round(abs(w["i(vvee)"][-1]) * 1e3, 2)
+        # what the reference is for: the current of a replica latch tail on VBIAS (the bench's
+        # XQREP), at this corner's VEE and temperature, unloaded and with the base current of a
+        # block's tails drawn from VBIAS; then a start-up from VEE ramped up from 0 V
+        lo, hi = L.TAIL_MA * (1 - L.TAIL_TOL), L.TAIL_MA * (1 + L.TAIL_TOL)
+        vecs = ["VBIAS", "i(virep)", "i(vvee)"]
+        w, err = b.sim("dc", "", vecs, ".tran 1p 20p")
+        wl, errl = b.sim("load", "", vecs, ".tran 1p 20p", extra="ILOAD VBIAS VEE %gu" % L.BIAS_LOAD_UA)
+        t1 = L.STARTUP_US * 1e-6
+        ws, errs = b.sim("startup", "", vecs, ".tran %gn %gn" % (t1 * 1e9 / 2000, 2 * t1 * 1e9),
+                         vee="PWL(0 0 %g %g)" % (t1, L.VEE))
+        if err or errl or errs:
+            return b.check("sim", False, err or errl or errs)
+        i, v = abs(w["i(virep)"][-1]), w["v(VBIAS)"][-1]
+        il, vl = abs(wl["i(virep)"][-1]), wl["v(VBIAS)"][-1]
+        i_s = abs(ws["i(virep)"][-1])
+        f["tail_mA"], f["tail_loaded_mA"], f["tail_startup_mA"] = round(i * 1e3, 3), round(il * 1e3, 3), round(i_s * 1e3, 3)
+        f["vbias_V"], f["vbias_vee_V"] = round(v, 4), round(v - L.VEE, 4)
+        f["droop_mV"] = round((v - vl) * 1e3, 2)
+        f["zout_ohm"] = round((v - vl) / (L.BIAS_LOAD_UA * 1e-6), 1)
+        f["i_vee_mA"] = round((abs(w["i(vvee)"][-1]) - i) * 1e3, 2)   # the cell's own, replica's taken off
+        b.check("tail_current", lo <= i * 1e3 <= hi, "replica latch tail %.3f mA (VBIAS-VEE %.4f V; stated %.2f mA "
+                "+- %d%%)" % (i * 1e3, v - L.VEE, L.TAIL_MA, L.TAIL_TOL * 100))
+        b.check("tail_current_loaded", lo <= il * 1e3 <= hi, "%.3f mA with %g uA drawn from VBIAS (droop %.1f mV, "
+                "%.0f ohm)" % (il * 1e3, L.BIAS_LOAD_UA, (v - vl) * 1e3, f["zout_ohm"]))
+        b.check("startup", lo <= i_s * 1e3 <= hi and abs(i_s - i) <= 0.01 * i,
+                "%.3f mA after VEE ramped from 0 V in %g us (steady %.3f mA: within 1 %%)" % (i_s * 1e3, L.STARTUP_US, i * 1e3))
         b.vce(w, "dc")
+        b.vce(wl, "load")
+        b.vce(ws, "startup")
     elif c == "ecl_tap":
         w, err = b.sim("dc", "", ["i(vsub)"], ".tran 1p 20p", extra="VSUB SUBN 0 %g" % (L.VEE + 0.1))
         if err:

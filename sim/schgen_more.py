@@ -154,13 +154,32 @@ def add(cells, g):
         return s
 
     def biasref():
+        # Tail bias referenced to VEE (docs/levels.md, "The tail bias reference"): every tail
+        # (npn13G2, base on VBIAS, RT to VEE) carries (VBIAS - VEE - VBE) / RT, so VBIAS - VEE
+        # is made a VBE plus a voltage that holds against VEE and temperature: the tail current
+        # is that voltage over RT, and a latch's swing I x RL a ratio of rppd resistors.
+        #   QV, the VBE: a shunt on VBIAS whose base B sits one VBE (plus REV's drop) above VEE;
+        #   RBG from the regulated node R to B carries a CTAT current (RCT: B's VBE over a
+        #   resistor) plus a PTAT one (RPT: QV's VBE at 1.6 mA over Nx=2, and REV's drop, less
+        #   QP's at 0.2 mA over Nx=8), so R - B = RBG x (CTAT + PTAT) holds over temperature:
+        #   R - VEE = VBE + a flat voltage; the resistors set it as ratios of rppd.
+        #   RS1, RS2 feed R from GND (two resistors: 1.4 V at 2.3 mA is beyond one rppd of the
+        #   rows' length at its Imax). That current follows VEE and its change lands in QV, which
+        #   lifts R by the change times R's output resistance (about 110 ohm); RO, between R and
+        #   QV's collector (VBIAS), drops the same change over the same resistance, so VBIAS - VEE
+        #   holds (RO also takes up the replica tail's own Early effect).
+        #   No start-up: with GND - VEE applied, RS1/RS2 pull R up until QV conducts; there is
+        #   no state without current (the bench starts it from a VEE ramp from 0 V).
         s = Sch("ecl_biasref", "VBIAS GND VEE".split())
-        # diode-connected copy of a tail: same npn, same RT, so each tail mirrors
-        # I = (GND - VBE - VBIAS) / RREF ~ 2 mA
-        s.npn("QR", "GND", "GND", "VR")   # one VBE off the 1.6 V: RREF (l <= 4 um) within Imax
-        s.res("RREF", "VR", "VBIAS", RREF)
-        s.npn("Q1", "VBIAS", "VBIAS", "ER")
-        s.res("RT", "ER", "VEE", RT)
+        s.npn("QV", "VBIAS", "B", "EV", nx=2)
+        s.npn("QP", "B", "B", "EP", nx=8)
+        s.res("RS1", "GND", "S", dict(w=2.5e-6, l=1.85e-6))     # 220 ohm, supply
+        s.res("RS2", "S", "R", dict(w=2.5e-6, l=3.57e-6))       # 400 ohm, supply
+        s.res("RO", "R", "VBIAS", dict(w=2e-6, l=0.63e-6))      # 117 ohm = QV's output resistance at R
+        s.res("REV", "EV", "VEE", dict(w=8e-6, l=0.5e-6))       # 25 ohm
+        s.res("RBG", "R", "B", dict(w=1.3e-6, l=2.74e-6))       # 600 ohm: the flat voltage
+        s.res("RCT", "B", "VEE", dict(w=0.5e-6, l=3.48e-6))     # 1.93 kohm: CTAT
+        s.res("RPT", "EP", "VEE", dict(w=0.5e-6, l=1.15e-6))    # 730 ohm: PTAT
         s.ptap("T1")
         return s
 
