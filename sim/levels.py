@@ -13,7 +13,8 @@ VBIAS_TOL = 0.05      # V, the spread of ecl_biasref's VBIAS over the cells of o
 # on VBIAS drawn from it, and after a start-up from a VEE ramp from 0 V.
 TAIL_MA = 2.0         # replica latch tail on VBIAS
 TAIL_TOL = 0.15
-BIAS_LOAD_UA = 100.0  # a DEMUX: ~20 latch tails at 2 mA and several 8 mA output tails, beta ~700
+BIAS_LOAD_UA = 100.0  # a DEMUX: ~20 latch tails at 2 mA and four 8 mA output tails, 72 mA at beta ~700
+                      # (npn13G2 at 2 mA: beta 490 at 27 C, ~870 at -40 C, ~280 at 125 C)
 STARTUP_US = 1.0      # VEE ramp 0 V -> VEE in this time, then as long again at VEE
 # Corners: the kit's model sections (cornerHBT.lib, cornerRES.lib, cornerCAP.lib), the
 # temperature (C) and VEE as a factor of VEE, and the corner whose rate floors apply.

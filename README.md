@@ -64,7 +64,7 @@ ecl_outbuf. npn13G2 Nx = 1 everywhere except ecl_outbuf (Nx = 4). Substrate pins
 rppd body, ptap1 substrate side) on the one global net `sub!` (the kit's
 `sg13g2_pr/sub.sym`; `.GLOBAL sub!` in both netlists), so every instance of every cell
 shares the single substrate, as in the layout; each cell ties it to VEE with one ptap1. All resistors are rppd (260 ohm/sq typ, 286 wcs),
-l <= 4 um, each with one terminal on GND, VEE or VBIAS, each within the kit PCell's Imax
+l <= 4 um, each with one terminal on GND, VEE or VBIAS (two of ecl_biasref's float between its own nets), each within the kit PCell's Imax
 (1.2 mA per um of width, `rppdG2_ipspec` in the kit's sg13g2_tech.json).
 
 Figures: schematic level, ngspice, `hbt_typ/res_typ` and `hbt_wcs/res_wcs`, 27 C
@@ -73,8 +73,8 @@ Figures: schematic level, ngspice, `hbt_typ/res_typ` and `hbt_wcs/res_wcs`, 27 C
 | quantity | value | how it was set (measured typ / wcs) |
 |---|---|---|
 | VEE | -2.7 V | the stack is VBE (clock pair) + VBE (tail, degenerated): tail VCE min 0.54 V typ, 0.54 V wcs over every transient of the latch bench (0.50 V is where the tail starts to saturate) |
-| VBIAS | -1.57 V (ecl_biasref: -1.573 typ, -1.570 wcs) | diode-connected copy of the tail with the same RT; reference current (GND - VBE - VBIAS) / RREF, RREF under a diode so its 0.7 V fits an l <= 4 um resistor |
-| tail current | 2.02 mA typ, 1.79 mA wcs (latch I(VEE)) | RREF rppd w = 2 um, l = 2.2 um (~320 ohm) |
+| VBIAS | VEE + 1.13 V: -1.57 V at VEE -2.7 V (ecl_biasref 1.126 V above VEE typ, 1.145 wcs; it moves with VEE by design; typ/wcs benches keep an ideal -1.57 V) | ecl_biasref, referenced to VEE: a VBE (its shunt QV) plus a voltage that holds over VEE and temperature (a PTAT and a CTAT current in one rppd), see [docs/levels.md](docs/levels.md) |
+| tail current | 2.02 mA typ, 1.79 mA wcs (latch I(VEE)); a replica tail on ecl_biasref 1.84..2.14 mA over every corner (VEE +- 5 %, -40..125 C) | that voltage over RT: VEE moves it -0.7 / +0.5 %, temperature -0.5 %, rppd's sheet +6.5 / -5.7 % |
 | RT (tail degeneration) | rppd w = 2 um, l = 0.5 um, 100 ohm | 0.2 V drop: mirrors VBIAS without eating headroom; 1.0 mA/um |
 | RL (loads) | rppd w = 2 um, l = 1.27 um, 200 ohm typ | 0.40 V per side at the collectors; 1.0 mA/um |
 | logic swing | 0 / -0.40 V per side; 0.80 Vp-p differential (0.81 typ, 0.78 wcs measured across the 10 GHz latch bench) | D/DN and Q/QN share this level |

@@ -135,11 +135,12 @@ the C-only netlist's). Not passing, cell faults the RC extraction found:
   their wiring;
 - ecl_demux12: the rails (fed at the row's two ends) halve its current (35 -> 18 mA typ),
   133 / 234 mVp-p, top rate 27.5 Gb/s typ, 23 wcs; with ideal rails it keeps 29 mA, 331 mVp-p;
-- at the VEE corners ecl_biasref's VBIAS leaves -1.57 +- 0.05 V (it follows VEE), and at
-  125 C ecl_antenna leaks 1.8 nA (stated < 1 nA).
+- at 125 C ecl_antenna leaks 1.8 nA (stated < 1 nA).
 High-current connections need more cuts and wider wire, the DEMUX power straps over its
-rails. Even on the C-only netlists ecl_outbuf leaves its window at fast_vl (330 mVp-p),
-slow_vh (466) and fast_vh (9.4 mA): the tail current follows VEE (+-14 % for +-5 %) because
-ecl_biasref derives it from GND - VEE. A VBE-multiplier loop referenced to VEE (tried at
-schematic level: VBIAS - VEE moves 6 mV for +-5 %) rejects VEE but is CTAT (ecl_outbuf
-449 mVp-p fast, 324 slow); holding both needs a bandgap-type reference, not yet made.
+rails. These findings predate the VEE-referenced ecl_biasref (docs/levels.md, "The tail bias
+reference"): the previous one derived VBIAS from GND, so the tail current followed VEE
+(+-14 % for +-5 %), its own bench failed at every VEE corner and ecl_outbuf left its window
+even on the C-only netlists (330 mVp-p at fast_vl, 466 at slow_vh, 9.4 mA at fast_vh). With
+the new reference ecl_outbuf keeps 7.28..8.56 mA and 374..409 mVp-p on the C-only netlists at
+every corner that takes VBIAS from it, and the RC reference holds a replica tail within
+1.80..2.16 mA; its loaded bench (100 uA drawn from VBIAS) fails at slow_vl (1.683 mA).
