@@ -22,14 +22,27 @@ SHELL := /bin/bash
 # every KLayout run gets a private one, so parallel runs do not race.
 KLAYOUT = mkdir -p $(@D)/.tmp && TMPDIR=$(@D)/.tmp klayout
 
-# Cells laid out by the generator so far (the rest are schematic-level only, see sim/sim.mk).
-# SLICE_CELLS are solved whole; COMPOSED_CELLS instantiate slices in their schematics and
-# are built as a row of them (gen/src/compose.cpp), after them.
-SLICE_CELLS := ecl_dlatch_lo ecl_dlatch_hi ecl_msdff ecl_tsdff ecl_div2 ecl_spare_latch \
-               ecl_databuf ecl_clkbuf ecl_outbuf ecl_biasref ecl_tap ecl_fill ecl_tiebias \
-               ecl_decap ecl_antenna ecl_fill2 ecl_fill4 ecl_fill8
-COMPOSED_CELLS := ecl_demux12 ecl_div4 ecl_demux14
+# The cells are the folders cells/<cell>/ with a recipe.py (sim/cells.py reads them; a new
+# cell is a new folder). SLICE_CELLS are solved whole; COMPOSED_CELLS instantiate slices in
+# their schematics and are built as a row of them (gen/src/compose.cpp), after them. The
+# cell with ROLE "bias" gives the corner benches their VBIAS.
+CELLS_PY := python3 $(TOP)/sim/cells.py
+SLICE_CELLS := $(shell $(CELLS_PY) names --layout solved)
+ifneq ($(.SHELLSTATUS),0)
+$(error the cells' recipes cannot be read (python3 sim/cells.py names says why))
+endif
+COMPOSED_CELLS := $(shell $(CELLS_PY) names --layout composed)
 LAYOUT_CELLS := $(SLICE_CELLS) $(COMPOSED_CELLS)
+BIAS_CELL := $(shell $(CELLS_PY) names --role bias)
+ifeq ($(words $(BIAS_CELL)),0)
+$(error no cell has ROLE "bias" in its recipe)
+endif
+ifneq ($(words $(BIAS_CELL)),1)
+$(error several cells have ROLE "bias": $(BIAS_CELL))
+endif
+RECIPES := $(wildcard $(TOP)/cells/*/recipe.py) $(TOP)/sim/cells.py $(TOP)/sim/circuits.py
+# what a bench's verdict depends on besides its netlist: the bench code, the decks, the models, the recipes
+BENCH_SRC := $(wildcard $(TOP)/sim/*.py $(TOP)/cells/*/*.sp $(TOP)/cells/*/*.v) $(RECIPES)
 
 .SECONDARY:
 .PHONY: all library list-cells list-composed figures release cells drc lvs png array status test check-kit reference readme clean
@@ -154,8 +167,17 @@ release: figures liberty
 	mkdir -p $(BUILD)/release
 	tar --sort=name --mtime=@0 --owner=0 --group=0 -czf $(BUILD)/release/urchin_slices.tar.gz lib reports README.md docs
 
+# --- OpenSTA netlists ------------------------------------------------------------------------
+# A cell that states its clocks (cells/<cell>/<cell>.sdc) is timed by OpenSTA as a netlist of
+# library cells, written from its schematic (flow/sta/sta_netlist.py; tests/views/t_sta.sh).
+STA_CELLS := $(basename $(notdir $(wildcard $(TOP)/cells/*/*.sdc)))
+.PHONY: sta
+sta: $(foreach c,$(STA_CELLS),$(BUILD)/sta/$(c)_sta.v)
+$(BUILD)/sta/%_sta.v: $(BUILD)/netlist/%.spice $(TOP)/flow/sta/sta_netlist.py $(RECIPES)
+	python3 $(TOP)/flow/sta/sta_netlist.py --cell $* --netlist $< --out $@
+
 # --- tests -------------------------------------------------------------------------------
-test: library sim pex sim-pex figures report
+test: library sim pex sim-pex figures report sta
 	@bash tests/run.sh
 
 clean:

@@ -3,14 +3,13 @@
 #   make block   place and route blocks/ecl_block.v on the library (flow/openroad/block.tcl),
 #                merge the cells' GDS into the routed DEF, kit DRC (full deck) and LVS,
 #                a PNG, and build/block/block.json (exit != 0 unless everything is clean)
-# Cells are found by name: every LEF of LAYOUT_CELLS is read, fillers are LAYOUT_CELLS
-# named ecl_fill* (wider fills slot in by name), and a cell laid out later (ecl_demux12,
-# ecl_decap, ecl_antenna) joins once it is in LAYOUT_CELLS and instanced in the Verilog.
+# Every LEF of LAYOUT_CELLS is read, the fillers are the cells whose recipe has ROLE
+# "filler", and a new cell joins once it is laid out and instanced in the Verilog.
 BLOCK_TOP     := ecl_block
 BLOCK_V       := $(TOP)/blocks/$(BLOCK_TOP).v
 BLOCK_DIR     := $(BUILD)/block
 BLOCK_SITE    := urchin_slice
-BLOCK_FILLERS := $(filter ecl_fill%,$(LAYOUT_CELLS))
+BLOCK_FILLERS := $(filter $(shell $(CELLS_PY) names --role filler),$(LAYOUT_CELLS))
 BLOCK_ROWS    ?= 4
 BLOCK_UTIL    ?= 0.8
 BLOCK_THREADS ?= 2

@@ -22,7 +22,7 @@ import levels as L  # noqa: E402
 import status  # noqa: E402
 
 RAILS = {"GND": "0 V, the positive rail", "VEE": f"{L.VEE} V, the negative supply",
-         "VBIAS": f"{L.VBIAS} V, the tails' bias line (ecl_biasref)"}
+         "VBIAS": f"{L.VBIAS} V, the tails' bias line (the bias reference)"}
 # build/sim-pex and the other extracted-bench folders, and how each is named in the table
 EXTRACTIONS = (("sim-pex", "C only"), ("sim-rc", "RC"))
 
@@ -113,7 +113,7 @@ def datasheet(build, cell):
     else:
         lines += ["Size: not laid out."]
     kit = status.kit_areas()
-    cm = status.KIT_CMOS.get(cell)
+    cm = status.kit_cmos(cell)
     if cm and cm in kit:
         lines += ["", f"The kit's CMOS cell of the same function: {cm} ({kit[cm]:.1f} um2)."]
     lines += ["", "## Pins", "", "| pin | kind | level |", "|---|---|---|"]

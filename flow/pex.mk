@@ -38,7 +38,7 @@ pex: $(foreach c,$(PEX_CELLS),$(PEX_DIR)/$(c)/$(c).pex.spice)
 
 # One bench run on an extracted netlist: its exit code and its CPU seconds are kept.
 define SIM_PEX_RULE
-$(SIM_PEX_DIR)/$(1)_$(2)/rc: $(PEX_DIR)/$(1)/$(1).pex.spice $(wildcard $(TOP)/sim/*.py $(TOP)/cells/$(1)/*.sp $(TOP)/cells/*/*.v)
+$(SIM_PEX_DIR)/$(1)_$(2)/rc: $(PEX_DIR)/$(1)/$(1).pex.spice $(BENCH_SRC)
 	@mkdir -p $$(@D); \
 	TIMEFORMAT=%U+%S; { time $(SIM_PY) $(TOP)/sim/run.py --cell $(1) --corner $(2) \
 	  --netlist $$< --out $$(@D) > $$(@D)/run.log 2>&1; echo $$$$? > $$@.tmp; } 2> $$(@D)/cpu.txt; \

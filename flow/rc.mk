@@ -5,17 +5,15 @@
 #   sim-rc-sample  the corners CI samples: RC_CI_CORNERS in full, the others on RC_SAMPLE_CELLS
 #   rc-report   build/sim-rc/rc_table.md: schematic / C-only / RC per cell, resistances
 # The resistance comes from flow/rc_netlist.py (klayout.pex RNetExtractor in .venv-pex, the
-# kit's ITF values); the corners other than typ/wcs from sim/corners.py (VBIAS from ecl_biasref).
+# kit's ITF values); the corners other than typ/wcs from sim/corners.py (VBIAS from the bias cell).
 RC_CELLS     ?= $(PEX_CELLS)
 RC_DIR       := $(BUILD)/rc
 SIM_RC_DIR   := $(BUILD)/sim-rc
 RC_CORNERS   ?= typ wcs fast slow fast_vl fast_vh slow_vl slow_vh typ_vl typ_vh
 RC_CI_CORNERS ?= typ slow
-RC_SAMPLE_CELLS ?= ecl_dlatch_lo ecl_div2 ecl_outbuf ecl_biasref ecl_clkbuf
-# The 1:4 DEMUX's RC benches check its function at 10 Gb/s (pattern, PRBS7 on all four
-# channels, swing, VCE, the model) with no rate sweep: one of its RC runs takes two minutes,
-# and its rate targets (issue 11) are judged on the C-only extraction, as stated there.
-RC_NO_RATE   ?= ecl_demux14
+RC_SAMPLE_CELLS ?= $(shell $(CELLS_PY) names --rc-sample)
+# Cells whose recipe sweeps no rate on the RC netlists (SWEEP): their benches check function.
+RC_NO_RATE   ?= $(shell $(CELLS_PY) names --no-sweep rc)
 
 .PHONY: rc sim-rc sim-rc-sample rc-report rc-table list-sim-rc-sample
 
@@ -29,12 +27,13 @@ endef
 $(foreach c,$(RC_CELLS),$(eval $(call RC_RULE,$(c))))
 rc: $(foreach c,$(RC_CELLS),$(RC_DIR)/$(c)/$(c).rc.spice)
 
-# one bench run on an RC netlist; VBIAS of the corners beyond typ/wcs from the RC-extracted ecl_biasref
+# one bench run on an RC netlist; VBIAS of the corners beyond typ/wcs from the RC-extracted bias cell
+RC_BIAS := $(RC_DIR)/$(BIAS_CELL)/$(BIAS_CELL).rc.spice
 define SIM_RC_RULE
-$(SIM_RC_DIR)/$(1)_$(2)/rc: $(RC_DIR)/$(1)/$(1).rc.spice $(RC_DIR)/ecl_biasref/ecl_biasref.rc.spice $(wildcard $(TOP)/sim/*.py $(TOP)/cells/$(1)/*.sp $(TOP)/cells/*/*.v)
+$(SIM_RC_DIR)/$(1)_$(2)/rc: $(RC_DIR)/$(1)/$(1).rc.spice $(RC_BIAS) $(BENCH_SRC)
 	@mkdir -p $$(@D); \
 	TIMEFORMAT=%U+%S; { time $(SIM_PY) $(TOP)/sim/corners.py --cell $(1) --corner $(2) \
-	  --netlist $$< --bias-netlist $(RC_DIR)/ecl_biasref/ecl_biasref.rc.spice --out $$(@D) \
+	  --netlist $$< --bias-netlist $(RC_BIAS) --out $$(@D) \
 	  $(if $(filter $(1),$(RC_NO_RATE)),--no-rate) > $$(@D)/run.log 2>&1; \
 	  echo $$$$? > $$@.tmp; } 2> $$(@D)/cpu.txt; \
 	mv $$@.tmp $$@; cat $$(@D)/run.log

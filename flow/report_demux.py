@@ -12,15 +12,32 @@ import argparse, json, math, os, struct, sys, zlib
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "sim"))
 import levels as L  # noqa: E402
 from eye import crossings  # noqa: E402
-from run import read_wrdata  # noqa: E402
+from bench_core import read_wrdata  # noqa: E402
 
-SLICES = ["ecl_dlatch_lo", "ecl_dlatch_hi", "ecl_msdff", "ecl_tsdff", "ecl_div2", "ecl_div4", "ecl_databuf",
-          "ecl_clkbuf", "ecl_outbuf"]
-DEMUX = {"ecl_demux12": dict(ch=["Q1", "Q2"], slices={"ecl_div2": 1, "ecl_msdff": 1, "ecl_tsdff": 1, "ecl_outbuf": 2},
-                             dividers={"ecl_div2": 1}, followers=2),
-         "ecl_demux14": dict(ch=["Q1", "Q2", "Q3", "Q4"],
-                             slices={"ecl_div2": 2, "ecl_msdff": 3, "ecl_tsdff": 3, "ecl_outbuf": 4},
-                             dividers={"ecl_div2": 2}, followers=4)}
+import cells  # noqa: E402  (which cells the report shows: their recipes' REPORT)
+
+
+def composition(netlists, cell):
+    """A composed DEMUX's parts, from its schematic netlist: {slice: instances} of the cells
+    it instantiates, and its own followers (npn13G2 named QL*: sim/circuits.py clock_follower)."""
+    parts, followers, inside = {}, 0, False
+    for line in open(os.path.join(netlists, cell + ".spice")):
+        t = line.split()
+        if not t:
+            continue
+        if t[0].lower() == ".subckt":
+            inside = t[1] == cell
+        elif t[0].lower() == ".ends":
+            inside = False
+        elif inside and t[0].upper().startswith("X"):
+            ref = [x for x in t[1:] if "=" not in x][-1]
+            if ref.lower() == "npn13g2":
+                followers += t[0].upper().startswith("XQL")
+            elif ref in cells.names():
+                parts[ref] = parts.get(ref, 0) + 1
+    return parts, followers
+
+
 # The reference paper (docs/reference/000_*.txt): a 1:4 DEMUX in a 2 x 8 um2 SiGe HBT process.
 PAPER = dict(rate="10 Gb/s", swing_in="800 mVp-p", swing_out="400 mVp-p", power="1.40 W", rise_fall="37 / 36 ps")
 
@@ -92,6 +109,8 @@ def main():
     ap.add_argument("--pex", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--png", required=True)
+    ap.add_argument("--netlists", default=os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+                                                       "build", "netlist"), help="the schematic netlists (build/netlist)")
     a = ap.parse_args()
     os.makedirs(a.png, exist_ok=True)
     vee = abs(L.VEE)
@@ -101,7 +120,8 @@ def main():
          "## Slices", "",
          "| cell | max rate or toggle | swing mVp-p | I(VEE) mA | power mW | delay ps |", "|---|---|---|---|---|---|"]
     cur = {}
-    for c in SLICES:
+    recs = cells.recipes()
+    for c in [r.name for r in recs if r.REPORT == "slice"]:
         f = result(a.pex, c)["figures"]
         cur[c] = f.get("i_vee_mA")
         mx = "%g GHz in" % f["fmax_GHz"] if f.get("fmax_GHz") else "-"
@@ -114,7 +134,12 @@ def main():
           "I(VEE) mA | power mW | energy pJ/bit at the top rate | followers' share of the divide chain |",
           "|---|---|---|---|---|---|---|"]
     eyes = []
-    for c, spec in DEMUX.items():
+    demux = [r for r in recs if r.REPORT == "demux"]
+    for rec in demux:
+        c = rec.name
+        slices, followers = composition(a.netlists, c)
+        spec = dict(ch=sorted(rec.BENCH["order"]), slices=slices, followers=followers,
+                    dividers={s: n for s, n in slices.items() if cells.load(s).BENCH["kind"] == "divider"})
         r, rw = result(a.pex, c), result(a.pex, c, "wcs")
         f = r["figures"]
         rate, i = f.get("rate_max_eye_Gbps", 0), f["i_vee_mA"]
@@ -146,15 +171,17 @@ def main():
                 rf = edge_times(t, d, after) if g == 10 else (None, None)
                 eyes.append((c, q, g, name, rf))
     o += ["", "Energy per bit: power / the top rate. The followers' current is the DEMUX's I(VEE) less that",
-          "of its slices (each measured alone), and the divide chain is the followers and the ecl_div2s.", "",
+          "of its slices (each measured alone), and the divide chain is the followers and the dividers.", "",
           "## Eye diagrams (build/report/, two unit intervals, +-300 mV)", "",
           "| cell | channel | rate Gb/s | PNG | 20-80 % rise / fall ps at 10 Gb/s |", "|---|---|---|---|---|"]
     for c, q, g, name, rf in eyes:
         o.append("| %s | %s | %g | %s | %s |" % (c, q, g, name, "%s / %s" % rf if rf[0] else "-"))
+    # the paper's is a 1:4: beside it, the DEMUX with the most channels
+    big = max(demux, key=lambda r: len(r.BENCH["order"])).name
     o += ["", "## Beside the paper (docs/reference/000_*.txt, a 1:4 DEMUX)", "",
-          "| figure | paper | ecl_demux14 (extracted, typ) |", "|---|---|---|"]
-    f14 = result(a.pex, "ecl_demux14")["figures"]
-    rf = [x[4] for x in eyes if x[0] == "ecl_demux14" and x[2] == 10 and x[4][0]]
+          "| figure | paper | %s (extracted, typ) |" % big, "|---|---|---|"]
+    f14 = result(a.pex, big)["figures"]
+    rf = [x[4] for x in eyes if x[0] == big and x[2] == 10 and x[4][0]]
     o += ["| bit rate | %s | 10 Gb/s passes; top rate %s Gb/s |" % (PAPER["rate"], f14.get("rate_max_eye_Gbps")),
           "| input swing | %s | %d mVp-p differential |" % (PAPER["swing_in"], round(2 * L.SWING_IN * 1e3)),
           "| output swing | %s | %s mVp-p across 2 x 50 ohm |" % (PAPER["swing_out"], f14.get("swing_diff_mVpp")),

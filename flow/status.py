@@ -12,12 +12,16 @@ import sys
 GEN = re.compile(r": (\d+) sites x (\d+) tracks \(([\d.]+) x ([\d.]+) um\), (\d+) devices, solved in ([\d.]+) s")
 
 
-# The kit CMOS cell of the same function, for the area comparison (issue: cells vs kit).
-KIT_CMOS = {"ecl_dlatch_lo": "sg13g2_dlhq_1", "ecl_dlatch_hi": "sg13g2_dlhq_1", "ecl_spare_latch": "sg13g2_dlhq_1",
-            "ecl_msdff": "sg13g2_dfrbp_1", "ecl_databuf": "sg13g2_buf_1", "ecl_clkbuf": "sg13g2_buf_1",
-            "ecl_tiebias": "sg13g2_tielo", "ecl_fill": "sg13g2_fill_1", "ecl_decap": "sg13g2_decap_4",
-            "ecl_antenna": "sg13g2_antennanp", "ecl_fill2": "sg13g2_fill_2", "ecl_fill4": "sg13g2_fill_4",
-            "ecl_fill8": "sg13g2_fill_8"}
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "sim"))
+import cells as recipes  # noqa: E402  (each cell's KIT_CMOS: the kit cell of the same function)
+
+
+def kit_cmos(cell):
+    """The kit's CMOS cell of the same function (the cell's recipe), or None."""
+    try:
+        return recipes.load(cell).KIT_CMOS
+    except recipes.RecipeError:
+        return None   # the array, or a build of a cell without a recipe
 
 
 def kit_areas():
@@ -71,7 +75,7 @@ def main():
         lvs_s = lvs["result"] if lvs else "-"
         if (not gen and c != "ecl_array") or not drc or not lvs or drc["errors"] or lvs["result"] != "PASS":
             bad += 1
-        cm = KIT_CMOS.get(c)
+        cm = kit_cmos(c)
         cmos = f"{cm} ({kit[cm]:.1f})" if cm in kit else "-"
         print(f"{c:<18} {size:>14} {area:>8} {devs:>7} {drc_s:>5} {lvs_s:>5} {solve:>8}  {cmos:<24}")
     sys.exit(1 if bad else 0)

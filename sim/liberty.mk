@@ -5,17 +5,16 @@
 #             and build/lib/urchin_slices.lef (the SITE and every cell's macro)
 #   views     copy the regenerated views over the committed ones in lib/ (then commit them)
 # The committed lib/*.lib and lib/*.lef must equal the regenerated ones (tests/views/).
-LIB_CELLS   := ecl_databuf ecl_clkbuf ecl_outbuf ecl_dlatch_lo ecl_dlatch_hi ecl_msdff ecl_tsdff \
-               ecl_div2 ecl_div4 ecl_spare_latch ecl_biasref ecl_tiebias
+LIB_CELLS   := $(shell $(CELLS_PY) names --liberty)
 # The corners and file names are sim/liberty.py's (LIB_CORNERS, from levels.CORNERS):
 # urchin_slices_<corner>_... -> <corner> is the third word.
 LIB_STEMS   := $(shell python3 $(TOP)/sim/liberty.py names)
 LIB_DIR     := $(BUILD)/lib
 LIB_FILES   := $(foreach s,$(LIB_STEMS),$(LIB_DIR)/$(s).lib)
-LIB_BIAS    := $(PEX_DIR)/ecl_biasref/ecl_biasref.pex.spice
-LIB_PY      := $(TOP)/sim/liberty.py $(TOP)/sim/levels.py $(TOP)/sim/corners.py $(TOP)/sim/run.py
+LIB_BIAS    := $(PEX_DIR)/$(BIAS_CELL)/$(BIAS_CELL).pex.spice
+LIB_PY      := $(TOP)/sim/liberty.py $(TOP)/sim/levels.py $(TOP)/sim/corners.py $(TOP)/sim/bench_core.py $(RECIPES)
 
-# fast and slow take VBIAS from the extracted ecl_biasref (sim/liberty.py: not typ)
+# fast and slow take VBIAS from the extracted bias reference (sim/liberty.py: not typ)
 define LIB_CHAR_RULE
 $(LIB_DIR)/json/$(1)_$(2).json: $(PEX_DIR)/$(1)/$(1).pex.spice $(LIB_BIAS) $(LIB_PY)
 	@mkdir -p $$(@D)

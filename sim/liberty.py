@@ -8,7 +8,7 @@ differential cells, so the harness is ours).
   python3 sim/liberty.py names   the library's file stems, one per corner of LIB_CORNERS
 
 Corners (levels.CORNERS: model sections, temperature, VEE): typ as sim/run.py runs it, with
-an ideal VBIAS; fast and slow as sim/corners.py runs them, VBIAS from an ecl_biasref
+an ideal VBIAS; fast and slow as sim/corners.py runs them, VBIAS from a bias reference
 instance (--bias-netlist, the same kind of netlist as the cell's), because an ideal VBIAS
 held at its 27 C value would set a tail current no chip sees at -40 or 125 C. Files are
 named as the kit names its own: corner, supply, temperature.
@@ -25,7 +25,8 @@ import argparse, concurrent.futures as cf, json, os, sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import levels as L  # noqa: E402
 import corners  # noqa: E402
-from run import TOP, crossings, diff_sources, read_netlist, read_wrdata, run_ngspice, save_line  # noqa: E402
+import cells  # noqa: E402
+from bench_core import TOP, crossings, diff_sources, read_netlist, read_wrdata, run_ngspice, save_line  # noqa: E402
 
 LIB_CORNERS = ("typ", "fast", "slow")
 SLEWS_PS = [4.0, 6.0, 10.0, 16.0, 25.0]   # input transition, 20..80 % of the differential swing
@@ -38,27 +39,16 @@ TEMPLATE = "delay_%dx%d" % (len(SLEWS_PS), len(LOADS_FF))
 TSTEP = 0.5e-12
 JOBS = int(os.environ.get("CHAR_JOBS", os.cpu_count() or 2))
 
-# cell: kind, inputs {pin: complement}, output (pin, complement), function/state, edge
-CELLS = {
-    "ecl_databuf": dict(kind="buffer", ins={"A": "AN"}, out=("Y", "YN"), cm=L.IN_CM),
-    "ecl_clkbuf": dict(kind="buffer", ins={"A": "AN"}, out=("Y", "YN"), cm=L.IN_CM),
-    "ecl_outbuf": dict(kind="buffer", ins={"A": "AN"}, out=("Y", "YN"), cm=L.D_CM, load50=True),
-    # latches: transparent while CK is low (lo) / high (hi); they close on the other edge
-    "ecl_dlatch_lo": dict(kind="latch", ins={"D": "DN", "CK": "CKN"}, out=("Q", "QN"), open="fall"),
-    "ecl_dlatch_hi": dict(kind="latch", ins={"D": "DN", "CK": "CKN"}, out=("Q", "QN"), open="rise"),
-    # flip-flops: Q moves on 'edge'; D is sampled on 'sample' (the tristage one samples on
-    # the falling edge and shows it at the next rising edge)
-    "ecl_msdff": dict(kind="ff", ins={"D": "DN", "CK": "CKN"}, out=("Q", "QN"), edge="rise", sample="rise"),
-    "ecl_tsdff": dict(kind="ff", ins={"D": "DN", "CK": "CKN"}, out=("Q", "QN"), edge="rise", sample="fall"),
-    "ecl_div2": dict(kind="div", ins={"CK": "CKN"}, out=("Q", "QN"), edge="rise"),
-    # divide-by-4: two state bits, which one Liberty ff group cannot state: Q/QN carry the
-    # CK->Q arcs (every second rising edge moves Q) and no function
-    "ecl_div4": dict(kind="div", ins={"CK": "CKN"}, out=("Q", "QN"), edge="rise", ratio=4),
-    # no timing: constant outputs, or supplies only; their static power is still reported
-    "ecl_spare_latch": dict(kind="const", ins={}, out=("Q", "QN")),
-    "ecl_biasref": dict(kind="supply", ins={}, out=None),
-    "ecl_tiebias": dict(kind="supply", ins={}, out=None),
-}
+# Each cell's Liberty recipe (its recipe.py LIBERTY): kind, inputs {pin: complement}, output
+# (pin, complement), and per kind: buffer (cm: the inputs' common mode; load50: each output
+# 50 ohm to GND), latch (open: the clock edge that opens it), ff (edge: the one that moves Q;
+# sample: the one that samples D, a tristage samples on the falling edge and shows it at the
+# next rising edge), div (edge; ratio: a divide-by-4's two state bits, which one Liberty ff
+# group cannot state, carry the CK->Q arcs and no function), const and supply (no timing;
+# their static power is still reported).
+CELLS = {r.name: dict(r.LIBERTY, out=tuple(r.LIBERTY["out"]) if r.LIBERTY.get("out") else None)
+         for r in cells.recipes() if r.LIBERTY}
+BIAS = cells.with_role("bias")
 
 
 def die(msg, code=2):
@@ -67,7 +57,7 @@ def die(msg, code=2):
 
 
 def corner_of(corner):
-    """(HBT section, RES section, temperature C, VEE V, VBIAS from ecl_biasref?) of a corner."""
+    """(HBT section, RES section, temperature C, VEE V, VBIAS from the bias reference?) of a corner."""
     hbt, res, _, temp, f, _ = L.CORNERS[corner]
     return hbt, res, temp, round(L.VEE * f, 4), corner in corners.CORNERS
 
@@ -91,11 +81,11 @@ class Deck:
         self.ports = subs[cell][0]
         self.kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
         self.hbt, self.res, self.temp, self.vee, from_ref = corner_of(corner)
-        # the supplies (ecl_biasref, ecl_tiebias) keep the ideal source at their output, as in sim/corners.py
+        # the supplies (the bias reference, a tie-off) keep the ideal source at their output, as in sim/corners.py
         self.bias = None
         if from_ref and CELLS[cell]["kind"] != "supply":
             if not bias or not os.path.isfile(bias):
-                die("corner %s takes VBIAS from ecl_biasref: --bias-netlist %s is not a file" % (corner, bias))
+                die("corner %s takes VBIAS from %s: --bias-netlist %s is not a file" % (corner, BIAS, bias))
             self.bias = os.path.abspath(bias)
 
     def head(self, stim, options=True):
@@ -202,7 +192,7 @@ def table_point(deck, spec, slew, load, tag):
                               for k in range(1, n)]
             stim += diff_sources("D", "DN", d, L.D_CM, L.SWING_IN, ramp(SLEWS_PS[MID]), n * P)
             vecs += ["D", "DN"]
-        # the divider's start state pinned at its pins, as in its bench (ecl_div4's inner
+        # the divider's start state pinned at its pins, as in its bench (a divide-by-4's inner
         # stage has no pin: it starts where the operating point leaves it)
         ic = ".ic v(%s)=%g v(%s)=%g" % (q, L.D_CM - 0.25, qn, L.D_CM + 0.25) \
             if kind == "div" and spec.get("ratio", 2) == 2 else ""
@@ -455,12 +445,12 @@ def library_text(corner, results, lef_dir):
     for r in results:
         if (r["slews_ps"], r["loads_ff"], r["temperature_C"], r["vee_V"]) != (SLEWS_PS, LOADS_FF, temp, vee):
             die("%s %s: characterised on another grid, temperature or VEE (make liberty)" % (r["cell"], corner))
-    # VBIAS: the ideal source, or ecl_biasref's output as the cells load it
+    # VBIAS: the ideal source, or the bias reference's output as the cells load it
     vb = [r["vbias_V"] for r in results if "VBIAS" in r["ports"] and r["vbias_from_biasref"] == from_ref]
     if not vb or max(vb) - min(vb) > L.VBIAS_TOL:
         die("%s: VBIAS over the cells %s" % (corner, vb))
     vbias = sum(vb) / len(vb)
-    src = "VBIAS from ecl_biasref, %.3f..%.3f V over the cells" % (min(vb), max(vb)) if from_ref else "ideal VBIAS"
+    src = "VBIAS from %s, %.3f..%.3f V over the cells" % (BIAS, min(vb), max(vb)) if from_ref else "ideal VBIAS"
     o = ["/* urchin-slices: ECL/CML cells for IHP SG13G2, %s corner (%s, %s), %g C, VEE %.2f V, %s." %
          (corner, hbt, res, temp, vee, src),
          "   Characterised by sim/liberty.py with ngspice on the netlists named per cell; written by",
@@ -526,7 +516,7 @@ def main():
     ap.add_argument("--cell")
     ap.add_argument("--netlist")
     ap.add_argument("--corner")
-    ap.add_argument("--bias-netlist", help="fast, slow: the ecl_biasref netlist that sets VBIAS")
+    ap.add_argument("--bias-netlist", help="fast, slow: the bias reference's netlist that sets VBIAS")
     ap.add_argument("--out")
     ap.add_argument("--json-dir")
     ap.add_argument("--lef-dir")

@@ -1,33 +1,24 @@
 #!/usr/bin/env python3
-"""Write the xschem schematics (.sch) and cell symbols (.sym) of the ECL slices.
+"""Write the xschem schematics (.sch) and cell symbols (.sym) of the cells from their
+recipes (cells/<cell>/recipe.py, read through sim/cells.py).
 
-The .sch files under cells/ are the LVS references; this script is how they were
-written (device-by-device, every pin tied to a net label, no wires), so a change of a
-size or a net is made here and re-run. Standard library only; deterministic output.
-  python3 sim/schgen.py            # rewrite cells/*/*.sch and *.sym
+The .sch files under cells/ are the LVS references; this script is how they were written
+(device-by-device, every pin tied to a net label, no wires), so a change of a size or a net
+is made in the cell's recipe and this is re-run. Standard library only; deterministic.
+  python3 sim/schgen.py [--out DIR] [CELL ...]   # rewrite cells/<cell>/<cell>.sch and .sym
+                                                  # (or DIR/<cell>/...)
 """
 import os, re, sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import cells  # noqa: E402  (the recipes)
 
 TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KITSYM = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/xschem/sg13g2_pr")
+OUT = os.path.join(TOP, "cells")   # where the .sch/.sym go (--out: a copy, for the tests)
 
-# ---- chosen sizes (see README.md, Supply and levels, and docs/levels.md; picked by simulation) -
-# rppd: R = 70e-6/w + 260*l/(w+6n)  (typ, 260 ohm/sq; head resistance 70 ohm*um)
-RL = dict(w=2.0e-6, l=1.27e-6)   # collector load   ~200 ohm typ -> 400 mV at 2 mA (Imax 2.4 mA)
-RT = dict(w=2.0e-6, l=0.5e-6)    # tail degeneration ~100 ohm
-RF = dict(w=1.2e-6, l=3.44e-6)   # follower pull-down (under a diode) ~800 ohm -> ~1 mA (Imax 1.44 mA)
-RTIE = dict(w=0.5e-6, l=4.0e-6)  # ecl_tiebias ~2.2 kohm (microamps)
-RREF = dict(w=2.0e-6, l=2.2e-6)   # bias reference resistor (under a diode) ~350 ohm -> 2 mA
-DECAP_W, DECAP_L = 11.76e-6, 12.76e-6  # ecl_decap cap_cmim; its bench checks C against these as drawn
-
-
-# the substrate: one global net for the whole design, the kit's own name (sg13g2_pr/sub.sym)
-SUBNET = "sub!"
-
-
-def rppd_ohm(w, l, rsh=260.0):
-    return 70.0e-6 / w + rsh * l / (w + 6.0e-9)
+from circuits import SUBNET, rppd_ohm  # noqa: E402  (the substrate net; rppd's value)
 
 
 def kit_pins(sym):
@@ -109,7 +100,7 @@ class Sch:
                    dict(d0=a, d1=k))
 
     def sub(self, name, cell, conn):
-        symf = os.path.join(TOP, "cells", cell, cell + ".sym")
+        symf = os.path.join(OUT, cell, cell + ".sym")
         self.place("%s/%s.sym" % (cell, cell), symf, [("name", name)], conn)
 
     def text(self):
@@ -141,34 +132,8 @@ def symbol(name, ports):
     return "\n".join(out) + "\n"
 
 
-LATCH_PINS = "D DN CK CKN Q QN VBIAS GND VEE".split()
-
-
-def latch(name, transparent_on):
-    """CML latch (series gating, data/hold pairs at the collector level, clock pair one
-    VBE lower). No followers: Q/QN are the collector nodes."""
-    s = Sch(name, LATCH_PINS)
-    on, off = ("CKN", "CK") if transparent_on == "low" else ("CK", "CKN")
-    # data pair: D high pulls QN down, Q (no current) stays at GND: Q follows D
-    s.npn("Q1", "QN", "D", "ED")
-    s.npn("Q2", "Q", "DN", "ED")
-    # hold pair, cross-coupled at the collector level: Q high keeps QN low
-    s.npn("Q3", "QN", "Q", "EH")
-    s.npn("Q4", "Q", "QN", "EH")
-    # clock pair on the lower level: the transparent phase steers the tail to the data pair
-    s.npn("Q5", "ED", on, "ET")
-    s.npn("Q6", "EH", off, "ET")
-    # tail: npn current source, base VBIAS, emitter degeneration RT to VEE
-    s.npn("Q7", "ET", "VBIAS", "ETR")
-    s.res("RT", "ETR", "VEE", RT)
-    s.res("RL1", "GND", "QN", RL)
-    s.res("RL2", "GND", "Q", RL)
-    s.ptap("T1")
-    return s
-
-
 def write(cell, sch, ports):
-    d = os.path.join(TOP, "cells", cell)
+    d = os.path.join(OUT, cell)
     os.makedirs(d, exist_ok=True)
     with open(os.path.join(d, cell + ".sym"), "w") as f:
         f.write(symbol(cell, ports))
@@ -178,18 +143,24 @@ def write(cell, sch, ports):
 
 
 def main(which=None):
-    cells = {}
-    cells["ecl_dlatch_lo"] = lambda: latch("ecl_dlatch_lo", "low")
-    cells["ecl_dlatch_hi"] = lambda: latch("ecl_dlatch_hi", "high")
-    import schgen_more  # the composite and companion cells
-    schgen_more.add(cells, sys.modules[__name__])
-    for c, fn in cells.items():
-        if which and c not in which:
-            continue
-        s = fn()
-        write(c, s, s.ports)
+    """Every cell's symbol first (a composed cell's schematic places its children's), then
+    every schematic, each from its recipe (sim/cells.py)."""
+    todo = [r for r in cells.recipes() if not which or r.name in which]
+    for r in todo:
+        write(r.name, None, r.PINS)
+    for r in todo:
+        s = Sch(r.name, r.PINS)
+        r.schematic(s, r.name)
+        write(r.name, s, s.ports)
 
 
 if __name__ == "__main__":
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-    main(sys.argv[1:] or None)
+    args = sys.argv[1:]
+    if args[:1] == ["--out"]:
+        if len(args) < 2:
+            sys.exit("schgen: --out needs a folder")
+        OUT, args = os.path.abspath(args[1]), args[2:]
+    try:
+        main(args or None)
+    except cells.RecipeError as e:
+        sys.exit("schgen: %s" % e)

@@ -3,9 +3,7 @@
 #   netlist   build/netlist/<cell>.spice and .cdl for every cell
 #   sim       every bench at every corner, table per cell and corner, exit != 0 on a failure
 # Parallel: make -j2 sim (one job per cell and corner).
-SIM_CELLS   := ecl_dlatch_lo ecl_dlatch_hi ecl_msdff ecl_tsdff ecl_div2 ecl_div4 ecl_demux12 ecl_demux14 ecl_outbuf \
-               ecl_databuf ecl_clkbuf ecl_biasref ecl_tap ecl_decap ecl_fill ecl_tiebias \
-               ecl_antenna ecl_spare_latch ecl_fill2 ecl_fill4 ecl_fill8
+SIM_CELLS   := $(shell $(CELLS_PY) names)
 SIM_CORNERS := typ wcs
 NETLIST_DIR := $(BUILD)/netlist
 SIM_DIR     := $(BUILD)/sim
@@ -26,12 +24,11 @@ $(NETLIST_DIR)/$(1).spice: $(TOP)/cells/$(1)/$(1).sch $(SIM_SCH_ALL) $(TOP)/sim/
 endef
 $(foreach c,$(SIM_CELLS),$(eval $(call SIM_NETLIST_RULE,$(c))))
 
-# The 1:4 DEMUX's schematic bench checks its function at 10 Gb/s only: its rate is judged
-# on the extracted netlists (make demux14), and its schematic sweep was the longest job of CI.
-SIM_NO_RATE := ecl_demux14
+# Cells whose recipe sweeps no rate at schematic level (SWEEP): their bench checks function.
+SIM_NO_RATE := $(shell $(CELLS_PY) names --no-sweep schematic)
 
 # one bench run; its exit code is kept, the summary step decides
-$(SIM_DIR)/%/rc: $(SIM_NETLISTS) $(wildcard $(TOP)/sim/*.py $(TOP)/cells/*/*.sp $(TOP)/cells/*/*.v)
+$(SIM_DIR)/%/rc: $(SIM_NETLISTS) $(BENCH_SRC)
 	@cell=$$(echo $* | sed 's/_[a-z]*$$//'); corner=$$(echo $* | sed 's/.*_//'); \
 	mkdir -p $(SIM_DIR)/$*; \
 	$(SIM_PY) $(TOP)/sim/run.py --cell $$cell --corner $$corner \

@@ -8,7 +8,7 @@
 {{OPTIONS}}
 VVEE VEE 0 {{VEE}}
 {{STIM}}
-XDUT A 0 VEE ecl_antenna
+XDUT A 0 VEE {{CELL}}
 VA A 0 0
 {{EXTRA}}
 {{TRAN}}

@@ -8,7 +8,7 @@
 {{OPTIONS}}
 VVEE VEE 0 {{VEE}}
 {{STIM}}
-XDUT VBIAS 0 VEE ecl_biasref
+XDUT VBIAS 0 VEE {{CELL}}
 * replica latch tail: npn13G2 Nx=1, base on VBIAS, RT = rppd w=2 l=0.5 um to VEE (as in every
 * latch); its collector two VBE below GND (diode-connected npn13G2 standing for a latch's clock
 * follower and clock pair), where a latch tail's collector sits, VCE about 0.6 V

@@ -7,7 +7,7 @@
 {{OPTIONS}}
 VVEE VEE 0 {{VEE}}
 {{STIM}}
-XDUT A AN Y YN 0 VEE ecl_clkbuf
+XDUT A AN Y YN 0 VEE {{CELL}}
 {{EXTRA}}
 {{TRAN}}
 .control

@@ -11,7 +11,7 @@ VVEE VEE 0 {{VEE}} AC 1
 * the substrate: the decap has no tap of its own; in a row the neighbours' ptap1 tie it to
 * VEE (ecl_tap, about 260 ohm); without a tie it floats and the solver finds no operating point
 RSUB sub! VEE 260
-XDUT 0 VEE ecl_decap
+XDUT 0 VEE {{CELL}}
 {{EXTRA}}
 {{TRAN}}
 .control

@@ -8,7 +8,7 @@
 VVEE VEE 0 {{VEE}}
 VVBIAS VBIAS 0 {{VBIAS}}
 {{STIM}}
-XDUT D DN CK CKN Q1 Q1N Q2 Q2N CKD CKDN VBIAS 0 VEE ecl_demux12
+XDUT D DN CK CKN Q1 Q1N Q2 Q2N CKD CKDN VBIAS 0 VEE {{CELL}}
 {{EXTRA}}
 {{TRAN}}
 .control

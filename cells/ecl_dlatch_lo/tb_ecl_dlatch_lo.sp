@@ -8,7 +8,7 @@
 VVEE VEE 0 {{VEE}}
 VVBIAS VBIAS 0 {{VBIAS}}
 {{STIM}}
-XDUT D DN CK CKN Q QN VBIAS 0 VEE ecl_dlatch_lo
+XDUT D DN CK CKN Q QN VBIAS 0 VEE {{CELL}}
 {{EXTRA}}
 {{TRAN}}
 .control

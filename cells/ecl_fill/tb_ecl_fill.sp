@@ -1,4 +1,4 @@
-* tb_ecl_fill: fill: no path between GND, VEE, VBIAS
+* tb_ecl_fill: a filler (and the fillers derived from it): no path between GND, VEE, VBIAS
 * Template filled by sim/run.py: corner sections, the netlist under test (schematic
 * or extracted), the sources, the transient and the saved vectors.
 .lib cornerHBT.lib {{HBT}}
@@ -13,7 +13,7 @@ VVBIAS VBIAS 0 {{VBIAS}}
 * Tied through a source of its own, so that I(VVEE) stays the filler's own current
 VSUBT SUBT 0 {{VEE}}
 RSUB sub! SUBT 260
-XDUT 0 VEE VBIAS ecl_fill
+XDUT 0 VEE VBIAS {{CELL}}
 {{EXTRA}}
 {{TRAN}}
 .control

@@ -8,7 +8,7 @@
 VVEE VEE 0 {{VEE}}
 VVBIAS VBIAS 0 {{VBIAS}}
 {{STIM}}
-XDUT A AN Y YN VBIAS 0 VEE ecl_outbuf
+XDUT A AN Y YN VBIAS 0 VEE {{CELL}}
 {{EXTRA}}
 {{TRAN}}
 .control

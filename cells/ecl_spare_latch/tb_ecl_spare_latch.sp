@@ -8,7 +8,7 @@
 VVEE VEE 0 {{VEE}}
 VVBIAS VBIAS 0 {{VBIAS}}
 {{STIM}}
-XDUT Q QN VBIAS 0 VEE ecl_spare_latch
+XDUT Q QN VBIAS 0 VEE {{CELL}}
 {{EXTRA}}
 {{TRAN}}
 .control

@@ -7,7 +7,7 @@
 {{OPTIONS}}
 VVEE VEE 0 {{VEE}}
 {{STIM}}
-XDUT 0 VEE SUBN ecl_tap
+XDUT 0 VEE SUBN {{CELL}}
 {{EXTRA}}
 {{TRAN}}
 .control

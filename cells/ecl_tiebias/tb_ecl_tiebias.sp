@@ -7,7 +7,7 @@
 {{OPTIONS}}
 VVEE VEE 0 {{VEE}}
 {{STIM}}
-XDUT VBIAS 0 VEE ecl_tiebias
+XDUT VBIAS 0 VEE {{CELL}}
 IPUSH 0 VBIAS 10u
 {{EXTRA}}
 {{TRAN}}

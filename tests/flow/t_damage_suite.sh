@@ -5,6 +5,7 @@
 # Also: the suite's verdict itself can fail (an undamaged "damage" is reported NOT CAUGHT),
 # and the device-less LVS path catches a label moved off its rail.
 source "$(dirname "$0")/../lib.sh"
+fill=ecl_fill
 out=$BUILD/damage
 set +e
 python3 "$TOP/flow/damage_suite.py" --out "$out" > "$WORK/suite.log" 2>&1; rc=$?
@@ -41,13 +42,13 @@ print("undamaged copy:", r["status"], r["by"])
 PY
 ok "an undamaged copy is reported NOT CAUGHT"
 # device-less LVS: a filler's pin text moved off its line fails, the original passes
-gds=$BUILD/cells/ecl_fill/ecl_fill.gds
-klayout -zz -rd gds="$gds" -rd out="$WORK/ecl_fill.moved.gds" -rd cell=ecl_fill -rd op=move-label:VBIAS,0,3 \
+gds=$BUILD/cells/$fill/$fill.gds
+klayout -zz -rd gds="$gds" -rd out="$WORK/$fill.moved.gds" -rd cell=$fill -rd op=move-label:VBIAS,0,3 \
   -r "$TOP/flow/klayout/damage.py" || die "could not move the label"
 set +e
-"$PYTHON_EXE" "$TOP/flow/lvs.py" "$WORK/ecl_fill.moved.gds" "$BUILD/netlist/ecl_fill.cdl" ecl_fill "$WORK/lvs" "$WORK/lvs.json"; rc=$?
+"$PYTHON_EXE" "$TOP/flow/lvs.py" "$WORK/$fill.moved.gds" "$BUILD/netlist/$fill.cdl" $fill "$WORK/lvs" "$WORK/lvs.json"; rc=$?
 set -e
 [ "$rc" -eq 1 ] && grep -q "pin VBIAS" "$WORK/lvs.json" || die "a filler with its VBIAS text off the line passed LVS"
-"$PYTHON_EXE" "$TOP/flow/lvs.py" "$gds" "$BUILD/netlist/ecl_fill.cdl" ecl_fill "$WORK/lvs0" "$WORK/lvs0.json" \
+"$PYTHON_EXE" "$TOP/flow/lvs.py" "$gds" "$BUILD/netlist/$fill.cdl" $fill "$WORK/lvs0" "$WORK/lvs0.json" \
   || die "the original filler fails LVS"
 ok "device-less LVS: label off its line caught, original passes"

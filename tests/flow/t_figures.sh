@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# The list of figures not yet met (flow/figures.py, tech/targets.json, reports/figures.md):
+# The list of figures not yet met (flow/figures.py, tech/targets.json and cells/*/targets.json, reports/figures.md):
 # the committed table equals the regenerated one; a missing measurement is a row not met,
 # never a skipped one; `release` refuses naming the rows not met and passes when all are met;
 # a changed committed table and a target made unreachable are caught.
@@ -13,7 +13,8 @@ ok "committed table equals the regenerated one"
 # keeps its committed record)
 mkdir -p "$WORK/empty"
 $F unmet --build "$WORK/empty" > "$WORK/empty.txt"
-ids=$(python3 -c "import json;print(' '.join(r['id'] for r in json.load(open('$TOP/tech/targets.json'))['targets'] if r['measure']['kind'] != 'ci'))")
+$F targets > "$WORK/targets.json"
+ids=$(python3 -c "import json;print(' '.join(r['id'] for r in json.load(open('$WORK/targets.json'))['targets'] if r['measure']['kind'] != 'ci'))")
 for id in $ids; do grep -q "^  NOT MET $id:" "$WORK/empty.txt" || die "with no build, $id is not printed as not met"; done
 ok "no build: all $(echo $ids | wc -w) rows measured from the build are not met"
 # release refuses, naming every row not met
@@ -27,7 +28,7 @@ if [ "$unmet" -gt 0 ]; then
   ok "release refuses, naming the $unmet rows not met"
 fi
 # release passes on targets that are all met (the met rows of the real list)
-python3 - "$TOP/tech/targets.json" "$WORK/figures.json" "$WORK/met.json" <<'PY'
+python3 - "$WORK/targets.json" "$WORK/figures.json" "$WORK/met.json" <<'PY'
 import json, sys
 t = json.load(open(sys.argv[1])); met = {r["id"] for r in json.load(open(sys.argv[2])) if r["met"]}
 assert met, "no met row to test with"
@@ -37,7 +38,7 @@ PY
 $F release --targets "$WORK/met.json" || die "release refused a list whose rows are all met"
 ok "release passes when every row is met"
 # a met row made unreachable is not met, and the committed table then differs
-python3 - "$TOP/tech/targets.json" "$WORK/figures.json" "$WORK/hard.json" <<'PY'
+python3 - "$WORK/targets.json" "$WORK/figures.json" "$WORK/hard.json" <<'PY'
 import json, sys
 t = json.load(open(sys.argv[1])); met = [r["id"] for r in json.load(open(sys.argv[2])) if r["met"]]
 row = next(r for r in t["targets"] if r["id"] == met[0])

@@ -12,12 +12,13 @@ expect_error() {  # expect_error WHAT PATTERN CMD...
 C=$TOP/tests/cases/netlist
 common=(--rules "$BUILD/rules.json" --footprints "$BUILD/footprints.json" --template "$TOP/tech/template.json")
 expect_error "malformed netlist" "malformed.cdl:3" "$GEN" build --cell bad --netlist "$C/malformed.cdl" "${common[@]}" --out "$WORK/o1"
-expect_error "missing cell" "no .subckt nosuch" "$GEN" build --cell nosuch --netlist "$BUILD/netlist/ecl_dlatch_lo.cdl" "${common[@]}" --out "$WORK/o2"
+latch=ecl_dlatch_lo
+expect_error "missing cell" "no .subckt nosuch" "$GEN" build --cell nosuch --netlist "$BUILD/netlist/$latch.cdl" "${common[@]}" --out "$WORK/o2"
 expect_error "missing netlist" "cannot read netlist" "$GEN" build --cell x --netlist "$WORK/none.cdl" "${common[@]}" --out "$WORK/o3"
-expect_error "bad width" "whole number" "$GEN" build --cell ecl_dlatch_lo --netlist "$BUILD/netlist/ecl_dlatch_lo.cdl" "${common[@]}" --out "$WORK/o4" --sites ten
+expect_error "bad width" "whole number" "$GEN" build --cell $latch --netlist "$BUILD/netlist/$latch.cdl" "${common[@]}" --out "$WORK/o4" --sites ten
 expect_error "collector on VEE" "Q1.C on VEE is not supported" "$GEN" build --cell vee_collector --netlist "$TOP/tests/cases/netlist/vee_collector.cdl" "${common[@]}" --out "$WORK/o5"
 expect_error "composition without its slices" "cannot read LEF" "$GEN" build --cell ecl_demux12 --netlist "$BUILD/netlist/ecl_demux12.cdl" "${common[@]}" --out "$WORK/o6" --cells "$WORK/nocells"
-expect_error "composition of a flat cell" "instantiates no subcircuit" "$GEN" build --cell ecl_dlatch_lo --netlist "$BUILD/netlist/ecl_dlatch_lo.cdl" "${common[@]}" --out "$WORK/o7" --cells "$BUILD/cells"
+expect_error "composition of a flat cell" "instantiates no subcircuit" "$GEN" build --cell $latch --netlist "$BUILD/netlist/$latch.cdl" "${common[@]}" --out "$WORK/o7" --cells "$BUILD/cells"
 expect_error "missing kit (rules)" "no IHP SG13G2 kit" env PDK_ROOT=/nonexistent python3 "$TOP/flow/rules.py" "$WORK/rules.json"
 # make adds its own "*** Error" line after ours: the first line must be the reason.
 set +e; env PDK_ROOT=/nonexistent make -s -C "$TOP" check-kit > /dev/null 2> "$WORK/err"; rc=$?; set -e

@@ -13,11 +13,12 @@ for n in 2 4 8; do
 done
 ok "fillers 2, 4, 8 sites; one less is UNSAT"
 
-n=$(sed -n 's/.*: \([0-9]*\) sites x.*/\1/p' "$BUILD/cells/ecl_decap/gen.txt")
-set +e; gen_build ecl_decap "$WORK/decap.below" --sites $((n - 1)) > /dev/null 2> "$WORK/err"; rc=$?; set -e
-[ "$rc" -eq 3 ] || die "ecl_decap: $((n - 1)) sites not refused (rc $rc)"
-grep -q "abut.left(.*)\[C1\]" "$WORK/err" || die "ecl_decap: the core does not name the cap's edge clearance: $(cat "$WORK/err")"
-ok "ecl_decap: $n sites, one less UNSAT"
+decap=ecl_decap
+n=$(sed -n 's/.*: \([0-9]*\) sites x.*/\1/p' "$BUILD/cells/$decap/gen.txt")
+set +e; gen_build $decap "$WORK/decap.below" --sites $((n - 1)) > /dev/null 2> "$WORK/err"; rc=$?; set -e
+[ "$rc" -eq 3 ] || die "$decap: $((n - 1)) sites not refused (rc $rc)"
+grep -q "abut.left(.*)\[C1\]" "$WORK/err" || die "$decap: the core does not name the cap's edge clearance: $(cat "$WORK/err")"
+ok "$decap: $n sites, one less UNSAT"
 
 damaged() {  # damaged CELL SED-EXPR EXPECTED-MESSAGE
   local cell=$1 expr=$2 want=$3 net=$WORK/$1.damaged.cdl
@@ -37,6 +38,6 @@ spec="cap_cmim:l=14u,w=11.76u"
 ( cd "$WORK" && klayout -zz -rd specs="$spec" -rd out="$WORK/fp_tall.json" -r "$TOP/flow/klayout/footprints.py" ) \
   || die "footprints of $spec"
 python3 -c "import json,sys; a=json.load(open('$BUILD/footprints.json')); a.update(json.load(open('$WORK/fp_tall.json'))); json.dump(a, open('$WORK/fp.json','w'))"
-damaged ecl_decap 's/l=1.276e-05/l=14u/' "C1 (cap_cmim) is too tall for the slice"
-damaged ecl_decap 's/^CC1 GND VEE/CC1 VEE GND/' "must have its top plate c0 on GND"
+damaged $decap 's/l=1.276e-05/l=14u/' "C1 (cap_cmim) is too tall for the slice"
+damaged $decap 's/^CC1 GND VEE/CC1 VEE GND/' "must have its top plate c0 on GND"
 damaged ecl_antenna 's/sub! A dantenna/VEE A dantenna/' "anode d0 on port VEE"

@@ -13,7 +13,8 @@ for cell in $CELLS; do
   ! grep -q '\$' "$net" || die "$cell: a \$ left in the netlist"
 done
 ok "$(echo $CELLS | wc -w) extracted netlists: schematic pins in order, kit subckts only"
-args=(--cell ecl_tap --gds "$BUILD/cells/ecl_tap/ecl_tap.gds" --schematic "$BUILD/netlist/ecl_tap.spice" --out "$WORK/o.spice")
+tap=ecl_tap
+args=(--cell $tap --gds "$BUILD/cells/$tap/$tap.gds" --schematic "$BUILD/netlist/$tap.spice" --out "$WORK/o.spice")
 set +e
 m1=$(python3 "$TOP/flow/pex_netlist.py" "${args[@]}" --kpex "$WORK/no-kpex" 2>&1); r1=$?
 m2=$(PDK_ROOT=$WORK/no-kit python3 "$TOP/flow/pex_netlist.py" "${args[@]}" --kpex "$TOP/.venv-pex/bin/kpex" 2>&1); r2=$?

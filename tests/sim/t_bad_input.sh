@@ -14,12 +14,14 @@ expect() {  # name, then the command
     echo "FAIL $name: rc=$rc, $n stderr lines, stdout $(wc -c <"$out/$name.out") bytes"; fail=1
   fi
 }
-nl=$top/build/netlist/ecl_dlatch_lo.spice
-expect bad_corner python3 "$top/sim/run.py" --cell ecl_dlatch_lo --netlist "$nl" --corner fast
-expect missing_kit env PDK_ROOT=/nonexistent/pdk python3 "$top/sim/run.py" --cell ecl_dlatch_lo --netlist "$nl" --corner typ
-expect missing_netlist python3 "$top/sim/run.py" --cell ecl_dlatch_lo --netlist "$out/none.spice" --corner typ
-expect netlist_missing_kit env PDK_ROOT=/nonexistent/pdk "$top/sim/netlist.sh" ecl_dlatch_lo "$out/nl"
+cell=ecl_dlatch_lo
+nl=$top/build/netlist/$cell.spice
+expect bad_corner python3 "$top/sim/run.py" --cell $cell --netlist "$nl" --corner fast
+expect missing_kit env PDK_ROOT=/nonexistent/pdk python3 "$top/sim/run.py" --cell $cell --netlist "$nl" --corner typ
+expect missing_netlist python3 "$top/sim/run.py" --cell $cell --netlist "$out/none.spice" --corner typ
+expect no_recipe python3 "$top/sim/run.py" --cell nosuch_cell --netlist "$nl" --corner typ
+expect netlist_missing_kit env PDK_ROOT=/nonexistent/pdk "$top/sim/netlist.sh" $cell "$out/nl"
 # and the good call does not stop there (it runs and prints its summary on stdout)
-python3 "$top/sim/run.py" --cell ecl_dlatch_lo --netlist "$nl" --corner typ --out "$out/good" >"$out/good.out" 2>&1
-if grep -q "^ecl_dlatch_lo typ " "$out/good.out"; then echo "ok   good input runs"; else echo "FAIL good input"; fail=1; fi
+python3 "$top/sim/run.py" --cell $cell --netlist "$nl" --corner typ --out "$out/good" >"$out/good.out" 2>&1
+if grep -q "^$cell typ " "$out/good.out"; then echo "ok   good input runs"; else echo "FAIL good input"; fail=1; fi
 exit $fail

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Each bench check fails on a damaged netlist; the good netlist passes the whole bench
 (every check, the VCE monitor included) and so that check.
-Cases: tests/cases/damage.txt. Damaged copies go under build/tests/damage/. The good
+Cases: tests/cases/damage/<cell>.txt (one line per check: regex | replacement | check). Damaged copies go under build/tests/damage/. The good
 netlist's result is the one `make sim` wrote for the same bytes; the damaged benches run
 in parallel."""
 import hashlib, json, os, re, subprocess, sys
@@ -38,9 +38,12 @@ def good_result(cell, src):
 def main():
     os.makedirs(OUT, exist_ok=True)
     cases = []
-    for line in open(os.path.join(TOP, "tests", "cases", "damage.txt")):
-        if line.strip() and not line.startswith("#"):
-            cases.append([x.strip() for x in line.rstrip("\n").split(" | ")])
+    folder = os.path.join(TOP, "tests", "cases", "damage")
+    for name in sorted(os.listdir(folder)):
+        cell = name[:-len(".txt")]
+        for line in open(os.path.join(folder, name)):
+            if line.strip() and not line.startswith("#"):
+                cases.append([cell] + [x.strip() for x in line.rstrip("\n").split(" | ")])
     good = {}
     fails = 0
     todo = []   # (n, cell, check, damaged netlist)

@@ -6,6 +6,7 @@
 top=$(cd "$(dirname "$0")/../.." && pwd)
 base=$top/build/tests/sch
 fail=0
+latch=ecl_dlatch_lo div=ecl_div2
 copy() {  # fresh copy of the sources the netlister and the runner read
   rm -rf "$base/$1"; mkdir -p "$base/$1"
   cp -r "$top/cells" "$top/sim" "$base/$1/"
@@ -32,22 +33,22 @@ else:
 }
 # good copy
 copy good
-check "$base/good" ecl_dlatch_lo func_vs_verilog true
-check "$base/good" ecl_div2 func_vs_verilog true
-check "$base/good" ecl_div2 div_fmax true
+check "$base/good" $latch func_vs_verilog true
+check "$base/good" $div func_vs_verilog true
+check "$base/good" $div div_fmax true
 # swap D and CK on the active-low latch: Q1's base label D <-> Q6's base label CK
 copy swap
-f=$base/swap/cells/ecl_dlatch_lo/ecl_dlatch_lo.sch
+f=$base/swap/cells/$latch/$latch.sch
 python3 - "$f" <<'PY'
 import re, sys
 p = sys.argv[1]; s = open(p).read()
 s2 = re.sub(r"lab=D}", "lab=@@}", s); s2 = re.sub(r"lab=CK}", "lab=D}", s2); s2 = s2.replace("lab=@@}", "lab=CK}")
 assert s2 != s; open(p, "w").write(s2)
 PY
-check "$base/swap" ecl_dlatch_lo func_vs_verilog false
+check "$base/swap" $latch func_vs_verilog false
 # cut the tail source: the tail npn's collector goes to a dangling net
 copy cut
-f=$base/cut/cells/ecl_dlatch_lo/ecl_dlatch_lo.sch
+f=$base/cut/cells/$latch/$latch.sch
 python3 - "$f" "$base/cut/cells/ecl_dlatch_hi/ecl_dlatch_hi.sch" <<'PY'
 import sys
 for p in sys.argv[1:]:
@@ -58,6 +59,6 @@ for p in sys.argv[1:]:
     s[i + 1] = s[i + 1].replace("lab=ET}", "lab=ET_CUT}")
     open(p, "w").write("\n".join(s))
 PY
-check "$base/cut" ecl_div2 func_vs_verilog false
-check "$base/cut" ecl_div2 div_fmax false
+check "$base/cut" $div func_vs_verilog false
+check "$base/cut" $div div_fmax false
 exit $fail

@@ -48,21 +48,22 @@ for c in $(ls "$top/cells" | grep '^ecl_'); do
   "$top/sim/netlist.sh" $c "$out" || { echo "FAIL netlist $c"; fail=1; continue; }
   if chk "$out/$c.cdl" $c >/dev/null; then echo "ok   $c.cdl"; else echo "FAIL $c.cdl"; fail=1; fi
 done
+latch=ecl_dlatch_lo
 # damaged: an X-prefixed npn (the simulation format) and a resistor without l=
-sed -e 's/^QQ1 /XQ1 /' "$out/ecl_dlatch_lo.cdl" > "$out/bad1.cdl"
-sed -e 's/ l=1.27e-06 b=0/ b=0/' "$out/ecl_dlatch_lo.cdl" > "$out/bad2.cdl"
+sed -e 's/^QQ1 /XQ1 /' "$out/$latch.cdl" > "$out/bad1.cdl"
+sed -e 's/ l=1.27e-06 b=0/ b=0/' "$out/$latch.cdl" > "$out/bad2.cdl"
 # damaged substrate: a local SUB net on one npn, an rppd body off sub!, the ptap1 turned
 # round, the .GLOBAL line lost (each cell its own substrate again)
-sed -e 's/^QQ3 \(.*\) sub! npn13G2/QQ3 \1 SUB npn13G2/' "$out/ecl_dlatch_lo.cdl" > "$out/bad3.cdl"
-sed -e 's/^RRL1 \(.*\)\$SUB=sub!/RRL1 \1$SUB=VEE/' "$out/ecl_dlatch_lo.cdl" > "$out/bad4.cdl"
-sed -e 's/^RT1 VEE sub! ptap1/RT1 sub! VEE ptap1/' "$out/ecl_dlatch_lo.cdl" > "$out/bad5.cdl"
+sed -e 's/^QQ3 \(.*\) sub! npn13G2/QQ3 \1 SUB npn13G2/' "$out/$latch.cdl" > "$out/bad3.cdl"
+sed -e 's/^RRL1 \(.*\)\$SUB=sub!/RRL1 \1$SUB=VEE/' "$out/$latch.cdl" > "$out/bad4.cdl"
+sed -e 's/^RT1 VEE sub! ptap1/RT1 sub! VEE ptap1/' "$out/$latch.cdl" > "$out/bad5.cdl"
 sed -e '/^\.GLOBAL sub!/d' "$out/ecl_msdff.cdl" > "$out/bad6.cdl"
 for b in bad3 bad4 bad5; do
-  cmp -s "$out/$b.cdl" "$out/ecl_dlatch_lo.cdl" && { echo "FAIL damage $b did not apply"; fail=1; }
+  cmp -s "$out/$b.cdl" "$out/$latch.cdl" && { echo "FAIL damage $b did not apply"; fail=1; }
 done
 cmp -s "$out/bad6.cdl" "$out/ecl_msdff.cdl" && { echo "FAIL damage bad6 did not apply"; fail=1; }
 if chk "$out/bad6.cdl" ecl_msdff >/dev/null; then echo "FAIL checker passed damaged bad6.cdl"; fail=1; else echo "ok   checker catches bad6.cdl"; fi
 for b in bad1 bad2 bad3 bad4 bad5; do
-  if chk "$out/$b.cdl" ecl_dlatch_lo >/dev/null; then echo "FAIL checker passed damaged $b.cdl"; fail=1; else echo "ok   checker catches $b.cdl"; fi
+  if chk "$out/$b.cdl" $latch >/dev/null; then echo "FAIL checker passed damaged $b.cdl"; fail=1; else echo "ok   checker catches $b.cdl"; fi
 done
 exit $fail

@@ -22,26 +22,28 @@ ok "committed Liberty ($corners) and LEF equal the regenerated ones"
 sed '0,/cell_leakage_power : /s/cell_leakage_power : \([0-9]\)/cell_leakage_power : 9\1/' "$TOP/lib/$typ.lib" > "$WORK/changed.lib"
 ! cmp -s "$WORK/changed.lib" "$BUILD/lib/$typ.lib" || die "a changed copy compares equal"
 timed=$(cd "$TOP/sim" && python3 -c "import liberty as l; print(' '.join(c for c, s in l.CELLS.items() if s['kind'] not in ('const', 'supply')))")
+bias=$(python3 "$TOP/sim/cells.py" names --role bias)
 for s in $stems; do
   k=$(echo "$s" | cut -d_ -f3)
   for c in $timed; do
     python3 "$TOP/sim/liberty.py" arc --cell $c --corner $k --netlist "$BUILD/pex/$c/$c.pex.spice" \
-      --bias-netlist "$BUILD/pex/ecl_biasref/ecl_biasref.pex.spice" \
+      --bias-netlist "$BUILD/pex/$bias/$bias.pex.spice" \
       --lib "$BUILD/lib/$s.lib" --out "$WORK" > "$WORK/arc.txt" || die "$(cat "$WORK/arc.txt")"
     ok "$(cat "$WORK/arc.txt")"
   done
 done
 # A copy with the latch's CK->Q cell_rise table halved fails the same check.
-python3 - "$BUILD/lib/$typ.lib" "$WORK/halved.lib" <<'PY'
+latch=ecl_dlatch_lo
+python3 - "$BUILD/lib/$typ.lib" "$WORK/halved.lib" $latch <<'PY'
 import re, sys
 text = open(sys.argv[1]).read()
-c = text.index("cell (ecl_dlatch_lo)")
+c = text.index("cell (%s)" % sys.argv[3])
 g = text.index("cell_rise (", text.index('related_pin : "CK"', text.index("pin (Q)", c)))
 a, b = text.index("values (", g), text.index(");", g)
 half = re.sub(r"\d+\.\d+", lambda m: "%.2f" % (float(m.group(0)) / 2), text[a:b])
 open(sys.argv[2], "w").write(text[:a] + half + text[b:])
 PY
-set +e; python3 "$TOP/sim/liberty.py" arc --cell ecl_dlatch_lo --corner typ --netlist "$BUILD/pex/ecl_dlatch_lo/ecl_dlatch_lo.pex.spice" \
+set +e; python3 "$TOP/sim/liberty.py" arc --cell $latch --corner typ --netlist "$BUILD/pex/$latch/$latch.pex.spice" \
   --lib "$WORK/halved.lib" --out "$WORK" > "$WORK/arc.txt"; rc=$?; set -e
 [ "$rc" -ne 0 ] || die "a halved CK->Q table passed: $(cat "$WORK/arc.txt")"
 ok "halved copy caught: $(cat "$WORK/arc.txt")"

@@ -1,7 +1,7 @@
-* tests/cases/pex: ecl_dlatch_lo as flow/pex_netlist.py wrote it, then damaged by hand: the tail
+* tests/cases/pex: the active-low latch as flow/pex_netlist.py wrote it, then damaged by hand: the tail
 * npn XPEX5's emitter cut from RT (XPEX4) and left on a stub pex_99 that only has capacitance.
-* ecl_dlatch_lo: post-layout netlist, klayout-pex 2.5D --mode CC (couplings and substrate caps,
-* no wire resistance), from ecl_dlatch_lo.gds; written by flow/pex_netlist.py
+* post-layout netlist, klayout-pex 2.5D --mode CC (couplings and substrate caps,
+* no wire resistance), from the latch's GDS; written by flow/pex_netlist.py
 * pins in the schematic's order; .GLOBAL nets as in the schematic
 .subckt ecl_dlatch_lo D DN CK CKN Q QN VBIAS GND VEE
 XPEX1 VEE sub! ptap1

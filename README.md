@@ -41,16 +41,18 @@ and `reports/`; the tests compare each committed copy with the regenerated one),
 
 ## Where a cell's story lives
 
-Everything about a cell is found by its name:
+Everything about a cell is in its folder `cells/<cell>/`; adding a cell is adding a folder
+([docs/generator.md](docs/generator.md), "Adding a cell"):
 
 | what | where |
 |---|---|
-| schematic (the LVS reference, an xschem schematic with the kit's symbols, written by `sim/schgen.py` / `sim/schgen_more.py`) | `cells/<cell>/<cell>.sch` |
+| recipe: pins, how it is laid out (solved or composed), its bench and checks, its Liberty recipe, the kit's CMOS cell beside it, and its schematic drawn from the circuit families of `sim/circuits.py`; a preset derives from another cell's (`BASE`) | `cells/<cell>/recipe.py` (read by `sim/cells.py`; make's cell lists come from the folders) |
+| schematic and symbol (the LVS reference, xschem, the kit's symbols; written from the recipe by `python3 sim/schgen.py <cell>`, committed, checked against the recipe by the tests) | `cells/<cell>/<cell>.sch`, `.sym` |
 | Verilog behavioural model | `cells/<cell>/<cell>.v` |
-| SPICE bench | `cells/<cell>/tb_<cell>.sp`, run by `sim/run.py` (`make sim`; table in `build/sim/`, short copy in `reports/sim_schematic.md`) |
-| schematic source | the `.sch` files are written by `sim/schgen.py` / `sim/schgen_more.py`; edit there and rerun |
-| layout recipe | the generator reads devices, nets and parameters from the schematic's CDL netlist; rows and routing are solved (see [docs/generator.md](docs/generator.md)) |
-| laid-out views and results | `build/cells/<cell>/` |
+| SPICE bench deck (a preset may use its base's) | `cells/<cell>/tb_<cell>.sp`, run by `sim/run.py` with the bench kind its recipe names (`sim/bench_*.py`; `make sim`, table in `build/sim/`, copy in `reports/sim_schematic.md`) |
+| its figures' targets, its clocks for OpenSTA (composed cells) | `cells/<cell>/targets.json`, `cells/<cell>/<cell>.sdc` |
+| layout | the generator reads devices, nets and parameters from the schematic's CDL netlist; rows and routing are solved ([docs/generator.md](docs/generator.md)); views and results in `build/cells/<cell>/` |
+| damage cases of its benches (test inputs) | `tests/cases/damage/<cell>.txt` |
 | datasheet (function, pins, picture, size, measured current, swing, delay and rate per extraction and corner, Liberty figures, the kit's CMOS cell beside it) | `docs/cells/<cell>.md`, indexed in `docs/cells/README.md`, written by `make datasheets` (`flow/datasheet.py`), refreshed by `make views` |
 
 ## Supply and levels

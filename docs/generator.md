@@ -12,18 +12,34 @@ builds a row of them (the composed cells).
 
 ## Adding a cell
 
-1. Describe its schematic in `sim/schgen.py` (the kit's symbols, the library's pin names,
-   the substrate on the kit's global `sub!`), write `cells/<cell>/<cell>.v` and
-   `cells/<cell>/tb_<cell>.sp`, and add the cell to `SIM_CELLS` in `sim/sim.mk`.
-2. Add it to `LAYOUT_CELLS` in the Makefile. The generator places it if its devices fit the
-   template: npn13G2 (any Nx) in the middle row with no terminal on VEE; resistors hanging
-   from GND, standing on VEE, or floating in the VEE row between two other nets (heads wide
-   enough for two stubs); ptap1 tying the substrate to VEE; dantenna in the VEE row
-   (anode on the substrate, cathode on a signal net); one cap_cmim alone in its cell (top
-   plate GND, bottom plate VEE). Otherwise it stops with one
-   line naming the device it has no place for. Hierarchical schematics are flattened; each
-   instance's npn13G2 stay together in the row, in schematic order. A cell that is a row
-   of laid-out slices (its schematic instantiates them) goes in `COMPOSED_CELLS` instead.
+A cell is a folder `cells/<cell>/`; nothing outside it names the cell (the Makefile's lists,
+the benches, the Liberty harness, the status table, the reports and the block's fillers all
+read the recipes through `sim/cells.py`):
+
+1. `recipe.py`: its pins, `LAYOUT` (`solved`, or `composed` for a row of laid-out cells that
+   its schematic instantiates), its bench (`BENCH`: kind and parameters, `sim/bench_*.py`),
+   its Liberty recipe (`LIBERTY`), the kit's CMOS cell of the same function (`KIT_CMOS`), and
+   `schematic(s, cell)`, which draws it with the kit's symbols, the library's pin names and
+   the circuit families of `sim/circuits.py` (the substrate on the kit's global `sub!`). A
+   preset of another cell sets `BASE` and only what differs (ecl_fill8: its width, from its
+   name; a latch with other loads: its `schematic`); its bench deck is the base's unless it
+   has its own.
+2. `python3 sim/schgen.py <cell>` writes `<cell>.sch` and `<cell>.sym` from the recipe (the
+   LVS reference, committed; `tests/sim/t_schematics.sh` checks every committed one against
+   its recipe); `<cell>.v` is its Verilog model and `tb_<cell>.sp` its bench deck.
+3. Optional: `targets.json` (its figures, read by `flow/figures.py`), `<cell>.sdc` (its
+   clocks, when OpenSTA times it as a netlist of library cells), and its damage cases in
+   `tests/cases/damage/<cell>.txt`.
+
+The generator places it if its devices fit the template: npn13G2 (any Nx) in the middle row
+with no terminal on VEE; resistors hanging from GND, standing on VEE, or floating in the VEE
+row between two other nets (heads wide enough for two stubs); ptap1 tying the substrate to
+VEE; dantenna in the VEE row (anode on the substrate, cathode on a signal net); one cap_cmim
+alone in its cell (top plate GND, bottom plate VEE). Otherwise it stops with one line naming
+the device it has no place for. Hierarchical schematics are flattened; each instance's
+npn13G2 stay together in the row, in schematic order. `tests/flow/t_new_cell.sh` adds a
+throw-away cell (a folder holding only `tests/cases/new_cell/ecl_tmp_latch/recipe.py`) to a
+copy of the sources and builds it through DRC and LVS.
 
 ## The generator's honesty
 

@@ -43,11 +43,14 @@ and every laid-out cell's macro. It also writes the netlist views `build/lib/urc
   it, VBIAS (internal_power, -1.57 V typ);
 - the tristage flip-flop samples D on the falling edge and shows it at the next rising
   edge: its Liberty is a flip-flop clocked on `!CK` (setup/hold falling) whose Q arc is
-  `rising_edge`. ecl_demux12 has no Liberty of its own: OpenSTA times it as a netlist of
-  library cells (`flow/sta/ecl_demux12_sta.v`), with ecl_clkbuf standing in for its two
-  divided-clock followers. ecl_demux14 likewise (`flow/sta/ecl_demux14_sta.v`,
-  `flow/sta/demux.tcl` with `DEMUX=ecl_demux14`): two ecl_div2, one ecl_clkbuf for each pair of followers, the six
-  flip-flops and four ecl_outbuf; CKD is a clock generated from CKH's edges 2, 4, 6;
+  `rising_edge`. The composed cells have no Liberty of their own: OpenSTA times each as a netlist of library
+  cells that `flow/sta/sta_netlist.py` writes from its schematic netlist (`make sta`,
+  `build/sta/<cell>_sta.v`): every library-cell instance as in the schematic, and each pair
+  of its own divided-clock followers as one ecl_clkbuf (the recipe with ROLE "clock-buffer":
+  the same job, CML level down to clock level). Its clocks are its `cells/<cell>/<cell>.sdc`
+  (ecl_demux12: CKD = CK/2 at the divider's output; ecl_demux14: CKH = CK/2, and CKD generated
+  from CKH's edges 2, 4, 6, since its second divider toggles at CKH's falling edges), read by
+  `flow/sta/demux.tcl`;
 - ecl_div4 holds two state bits, which one Liberty `ff` group cannot state: its Q/QN carry
   the CK->Q arcs (`rising_edge`) and no `function`.
 
@@ -55,6 +58,7 @@ and every laid-out cell's macro. It also writes the netlist views `build/lib/urc
 one, re-simulates one arc per timed cell at each corner off the table's grid (7 ps, 5 fF)
 and checks it against the table's lookup within 10 %; a copy with the latch's CK->Q table
 halved fails it. `tests/views/t_sta.sh` reads the three libraries in OpenSTA (no warning
-allowed), times the DEMUX netlists at 10 Gb/s at every corner, and
+allowed), times every composed cell with an `.sdc` at 10 Gb/s at every corner (each of its
+flip-flops an endpoint, no path violated), and
 compares OpenSTA's clock-to-Q of the latch with ngspice on the extracted netlist (5.20 ps
 against 5.22 ps typ, 7 ps and 5 fF).
