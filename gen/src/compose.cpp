@@ -354,6 +354,9 @@ ComposeResult compose_cell(const Composite& c, const std::string& cells_dir, con
   Drawing& view = res.view;
   for (const Block& b : blocks) res.sites += b.sites;
   own.width = view.width = res.sites * t.site_width;
+  // the LEF is an abstract: Metal2 obstructed but for a window around each pin wide enough
+  // for a Via2's pad (half the cut and its endcap) and the Metal2 spacing beyond it
+  view.abstract_keep = r.via2_size / 2 + r.m2_via2_endcap + r.m2_space;
   own.height = view.height = t.height();
   std::vector<int> order(blocks.size());
   for (std::size_t i = 0; i < blocks.size(); ++i) order[i] = static_cast<int>(i);

@@ -5,6 +5,8 @@
 
 #include "urchin/writers.h"
 
+#include <boost/polygon/polygon.hpp>
+
 namespace urchin {
 namespace {
 
@@ -65,6 +67,32 @@ std::string klayout_script(const std::string& cell, const Drawing& d, const std:
   return o.str();
 }
 
+// The abstract Metal2 obstruction: the whole cell less a window abstract_keep around each pin
+// shape, plus the real obstructions that fall inside a window (other nets' metal there stays
+// exact). Every Metal2 shape is still covered; a Via2 pad on a pin keeps its spacing.
+static std::set<Rect> abstract_m2(const Drawing& d, const std::set<Rect>& obs, const std::set<std::string>& pin_nets) {
+  namespace bp = boost::polygon;
+  using namespace bp::operators;
+  using BSet = bp::polygon_90_set_data<Coord>;
+  using BRect = bp::rectangle_data<Coord>;
+  auto brect = [](const Rect& r) { return BRect(r.x0, r.y0, r.x1, r.y1); };
+  BSet windows, inside, all;
+  for (const auto* v : {&d.shapes, &d.device_metal})
+    for (const Shape& s : *v)
+      if (s.layer == "Metal2" && pin_nets.count(s.net)) windows.insert(brect(s.r.bloated(d.abstract_keep, d.abstract_keep)));
+  for (const Rect& r : obs) inside.insert(brect(r));
+  inside &= windows;
+  all.insert(BRect(0, 0, d.width, d.height));
+  all -= windows;
+  all += inside;
+  std::vector<BRect> out;
+  all.get_rectangles(out);
+  std::set<Rect> rects;
+  for (const BRect& b : out)
+    rects.insert({bp::xl(b), bp::yl(b), bp::xh(b), bp::yh(b)});
+  return rects;
+}
+
 std::string lef_text(const std::string& cell, const Drawing& d, const SliceTemplate& t, const std::string& site) {
   std::ostringstream o;
   o << "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
@@ -122,6 +150,10 @@ std::string lef_text(const std::string& cell, const Drawing& d, const SliceTempl
     };
     for (const Shape& s : d.shapes) take(s);
     for (const Shape& s : d.device_metal) take(s);
+    // an abstract: Metal1 (never a signal routing layer of the block; the rails are pins) one
+    // rectangle over the cell, Metal2 the cell but the pins' windows
+    if (d.abstract_keep > 0 && std::string(layer) == "Metal1") rects = {Rect{0, 0, d.width, d.height}};
+    if (d.abstract_keep > 0 && std::string(layer) == "Metal2") rects = abstract_m2(d, rects, pin_nets);
     if (rects.empty()) continue;
     o << "    LAYER " << layer << " ;\n";
     for (const Rect& r : rects) o << "      " << lef_rect(r) << "\n";

@@ -109,6 +109,10 @@ struct Drawing {
   std::vector<std::string> outputs; // signal pins driven by the cell (on an npn collector or emitter)
   struct Child { std::string cell, gds; Coord x; };
   std::vector<Child> children;      // laid-out cells placed whole (composition), gds relative to the script
+  // > 0: the LEF is an abstract, as a macro's: Metal1 obstructed over the whole cell, Metal2
+  // too but for a window this far around each pin (a composed cell's hundreds of Metal1 and
+  // Metal2 shapes as separate obstructions slowed OpenROAD's routing sevenfold)
+  Coord abstract_keep = 0;
 };
 
 Drawing draw_slice(const Slice& s, const Solution& sol, const SliceTemplate& t, const SliceRules& r);
