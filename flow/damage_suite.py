@@ -60,7 +60,7 @@ RULE_TABLE = {"M1.b": "metal1", "M1.e": "metal1", "M[2-5].b": "metaln", "M[2-5].
               "V1.b": "via1", "V[2-4].b": "vian", "TV1.b": "topvia1", "TM1.b": "topmetal1"}
 
 
-def deck(r):
+def drc_deck(r):
     """How a DRC result was made: the full deck, or the named tables of it."""
     return "DRC" if r.get("deck", "full") == "full" else f"DRC ({r['deck']})"
 
@@ -134,7 +134,7 @@ class Suite:
         if r is None:
             return error("DRC did not run")
         hit = [k for k in r["by_rule"] if re.fullmatch(r"M1\.b", k)]
-        return caught(f"{deck(r)}: {', '.join(hit)}", what) if hit else missed(f"{deck(r)} reported {r['by_rule']} ({what})")
+        return caught(f"{drc_deck(r)}: {', '.join(hit)}", what) if hit else missed(f"{drc_deck(r)} reported {r['by_rule']} ({what})")
 
     def a2(self, cell, work):
         if devices(cell) == 0:
@@ -189,7 +189,7 @@ class Suite:
                 hit = [k + " (abutted)" for k in r["by_rule"] if re.fullmatch(rule, k)]
             what = lowered + (f" (tried first: {', '.join(tried)})" if tried else "")
             if hit:
-                return caught(f"{deck(r)}: {', '.join(hit)} ({const} halved)", what)
+                return caught(f"{drc_deck(r)}: {', '.join(hit)} ({const} halved)", what)
             tried.append(f"{const} used but DRC clean")
         return missed("no solver constant whose lowering the solution uses and the DRC reports: " + "; ".join(tried))
 
