@@ -48,6 +48,7 @@ Every check in `make test` is shown to fail on a damaged input and to pass on th
   many at a time as there are cores, the longest first, each into its own log; the
   verdicts print in a fixed order.
 - **CI** (`.ci/run`) uses every core it is given (`CI_CORES=2` pins it to two), prints the wall time of each stage
-  (install, library, sim, sim-pex, sim-rc, block, test) and writes `build/ci_time.json`; a full
+  (install; build: one make of the library, the schematic benches, the RC benches and the
+  block, so that its jobs fill the cores to the end; test) and writes `build/ci_time.json`; a full
   passing run on 2 cores is copied to `reports/ci_time.json`, the figure the 60-minute target
   reads. Each test script's wall time is printed beside its verdict.
