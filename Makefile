@@ -27,20 +27,15 @@ KLAYOUT = mkdir -p $(@D)/.tmp && TMPDIR=$(@D)/.tmp klayout
 # their schematics and are built as a row of them (gen/src/compose.cpp), after them. The
 # cell with ROLE "bias" gives the corner benches their VBIAS.
 CELLS_PY := python3 $(TOP)/sim/cells.py
-SLICE_CELLS := $(shell $(CELLS_PY) names --layout solved)
-ifneq ($(.SHELLSTATUS),0)
-$(error the cells' recipes cannot be read (python3 sim/cells.py names says why))
-endif
-COMPOSED_CELLS := $(shell $(CELLS_PY) names --layout composed)
-LAYOUT_CELLS := $(SLICE_CELLS) $(COMPOSED_CELLS)
-BIAS_CELL := $(shell $(CELLS_PY) names --role bias)
-ifeq ($(words $(BIAS_CELL)),0)
-$(error no cell has ROLE "bias" in its recipe)
-endif
-ifneq ($(words $(BIAS_CELL)),1)
-$(error several cells have ROLE "bias": $(BIAS_CELL))
-endif
 RECIPES := $(wildcard $(TOP)/cells/*/recipe.py) $(TOP)/sim/cells.py $(TOP)/sim/circuits.py
+# The cell lists (SLICE_CELLS, COMPOSED_CELLS, BIAS_CELL, LIB_CELLS, ...) from the recipes,
+# written once into build/cells.mk (make re-reads itself when that is rewritten); a broken
+# recipe stops make with the recipe's own words.
+$(BUILD)/cells.mk: $(RECIPES) $(TOP)/sim/liberty.py $(TOP)/sim/levels.py
+	@mkdir -p $(@D)
+	$(CELLS_PY) make > $@.tmp && mv $@.tmp $@
+include $(BUILD)/cells.mk
+LAYOUT_CELLS := $(SLICE_CELLS) $(COMPOSED_CELLS)
 # what a bench's verdict depends on besides its netlist: the bench code, the decks, the models, the recipes
 BENCH_SRC := $(wildcard $(TOP)/sim/*.py $(TOP)/cells/*/*.sp $(TOP)/cells/*/*.v) $(RECIPES)
 

@@ -11,9 +11,7 @@ RC_DIR       := $(BUILD)/rc
 SIM_RC_DIR   := $(BUILD)/sim-rc
 RC_CORNERS   ?= typ wcs fast slow fast_vl fast_vh slow_vl slow_vh typ_vl typ_vh
 RC_CI_CORNERS ?= typ slow
-RC_SAMPLE_CELLS ?= $(shell $(CELLS_PY) names --rc-sample)
 # Cells whose recipe sweeps no rate on the RC netlists (SWEEP): their benches check function.
-RC_NO_RATE   ?= $(shell $(CELLS_PY) names --no-sweep rc)
 
 .PHONY: rc sim-rc sim-rc-sample rc-report rc-table list-sim-rc-sample
 

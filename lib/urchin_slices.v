@@ -3,151 +3,63 @@
 `timescale 1ps/1fs
 
 `celldefine
-// ecl_dlatch_lo: active-low D-latch, transparent while CK is low.
-// Differential pins: the complement is DERIVED - the model reads D and CK only; DN and
-// CKN must be connected but are not read (a check would turn the zero-delay skew
-// between CK and CKN inside a flip-flop into false x). QN = ~Q. Power pins (VBIAS GND
-// VEE) are omitted.
-// Starts at Q = 0 so closed loops (divider) have a defined state, like the benches'.
-module ecl_dlatch_lo (
-`ifdef USE_POWER_PINS
-  inout GND, inout VEE, inout VBIAS,
-`endif
-  input D, input DN, input CK, input CKN, output Q, output QN);
-  reg q = 1'b0;
-  wire d  = D;
-  wire ck = CK;
-  always @* begin
-    if (ck === 1'b0) q = d;
-    else if (ck !== 1'b1) q = 1'bx;
-  end
-  assign Q = q;
-  assign QN = ~q;
-endmodule
-`endcelldefine
-
-`celldefine
-// ecl_dlatch_hi: active-high D-latch, transparent while CK is high.
-// Differential pins: the complement is DERIVED - the model reads D and CK only; DN and
-// CKN must be connected but are not read (a check would turn the zero-delay skew
-// between CK and CKN inside a flip-flop into false x). QN = ~Q. Power pins (VBIAS GND
-// VEE) are omitted.
-// Starts at Q = 0 so closed loops (divider) have a defined state, like the benches'.
-module ecl_dlatch_hi (
-`ifdef USE_POWER_PINS
-  inout GND, inout VEE, inout VBIAS,
-`endif
-  input D, input DN, input CK, input CKN, output Q, output QN);
-  reg q = 1'b0;
-  wire d  = D;
-  wire ck = CK;
-  always @* begin
-    if (ck === 1'b1) q = d;
-    else if (ck !== 1'b0) q = 1'bx;
-  end
-  assign Q = q;
-  assign QN = ~q;
-endmodule
-`endcelldefine
-
-`celldefine
-// ecl_msdff: master-slave D flip-flop, Q takes D at the rising edge of CK.
-// Structural, as the schematic: master ecl_dlatch_lo, slave ecl_dlatch_hi; complements
-// derived in the latches (DN/CKN not read). Power pins omitted.
-module ecl_msdff (
-`ifdef USE_POWER_PINS
-  inout GND, inout VEE, inout VBIAS,
-`endif
-  input D, input DN, input CK, input CKN, output Q, output QN);
-  wire m, mn;
-  ecl_dlatch_lo xm (
-`ifdef USE_POWER_PINS
-    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
-`endif
-    .D(D), .DN(DN), .CK(CK), .CKN(CKN), .Q(m), .QN(mn));
-  ecl_dlatch_hi xs (
-`ifdef USE_POWER_PINS
-    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
-`endif
-    .D(m), .DN(mn), .CK(CK), .CKN(CKN), .Q(Q), .QN(QN));
-endmodule
-`endcelldefine
-
-`celldefine
-// ecl_tsdff: tristage D flip-flop. Samples D at the FALLING edge of CK (latches hi, lo)
-// and re-times it to the next rising edge (third latch hi), so its output changes at
-// the same edge as ecl_msdff's. Structural; complements derived in the latches.
+// ecl_antenna: antenna diode on net A (to the substrate at VEE); no logic function.
 // Power pins omitted.
-module ecl_tsdff (
+module ecl_antenna (
 `ifdef USE_POWER_PINS
-  inout GND, inout VEE, inout VBIAS,
+  inout GND, inout VEE,
 `endif
-  input D, input DN, input CK, input CKN, output Q, output QN);
-  wire a, an, b, bn;
-  ecl_dlatch_hi xa (
-`ifdef USE_POWER_PINS
-    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
-`endif
-    .D(D), .DN(DN), .CK(CK), .CKN(CKN), .Q(a), .QN(an));
-  ecl_dlatch_lo xb (
-`ifdef USE_POWER_PINS
-    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
-`endif
-    .D(a), .DN(an), .CK(CK), .CKN(CKN), .Q(b), .QN(bn));
-  ecl_dlatch_hi xc (
-`ifdef USE_POWER_PINS
-    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
-`endif
-    .D(b), .DN(bn), .CK(CK), .CKN(CKN), .Q(Q), .QN(QN));
+  input A);
 endmodule
 `endcelldefine
 
 `celldefine
-// ecl_div2: master-slave toggle divider; Q toggles at each rising edge of CK.
-// Structural (slave QN -> master D, slave Q -> master DN); starts at Q = 0 (the
-// benches pin the transistor-level start state to match). Clock complement derived
-// in the latches. Power pins omitted.
-module ecl_div2 (
+// ecl_biasref: tail-bias reference: VBIAS is a VBE (a shunt npn13G2) plus a voltage held against VEE and temperature (a PTAT and a CTAT current in one rppd) above VEE, so every tail on the line carries that voltage over its RT.
+// A supply/bias companion cell, no logic function; its only pins are power or
+// bias pins, which the models omit, so the module has no ports.
+module ecl_biasref (
 `ifdef USE_POWER_PINS
-  inout GND, inout VEE, inout VBIAS,
+  inout GND, inout VEE, inout VBIAS
 `endif
-  input CK, input CKN, output Q, output QN);
-  wire m, mn;
-  ecl_dlatch_lo xm (
-`ifdef USE_POWER_PINS
-    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
-`endif
-    .D(QN), .DN(Q), .CK(CK), .CKN(CKN), .Q(m), .QN(mn));
-  ecl_dlatch_hi xs (
-`ifdef USE_POWER_PINS
-    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
-`endif
-    .D(m), .DN(mn), .CK(CK), .CKN(CKN), .Q(Q), .QN(QN));
+  );
 endmodule
 `endcelldefine
 
 `celldefine
-// ecl_div4: divide-by-4, two ecl_div2 toggle stages in cascade. The first stage's
-// output H/HN (collector level) reaches the second stage's clock pair through two
-// emitter followers (a level shift only: modelled as wires). Q toggles at every rising
-// edge of H, i.e. at every second rising edge of CK. Both stages start at Q = 0 (the
-// benches pin the transistor-level start state to match). Power pins omitted.
-module ecl_div4 (
+// ecl_clkbuf: non-inverting differential buffer, Y = A. Complement CHECKED: A == AN gives
+// Y = x; YN derived (~Y). Power pins (GND VEE) omitted.
+module ecl_clkbuf (
 `ifdef USE_POWER_PINS
-  inout GND, inout VEE, inout VBIAS,
+  inout GND, inout VEE,
 `endif
-  input CK, input CKN, output Q, output QN);
-  wire h, hn;
-  ecl_div2 xt1 (
+  input A, input AN, output Y, output YN);
+  assign Y  = (A !== AN) ? A : 1'bx;
+  assign YN = ~Y;
+endmodule
+`endcelldefine
+
+`celldefine
+// ecl_databuf: non-inverting differential buffer, Y = A. Complement CHECKED: A == AN gives
+// Y = x; YN derived (~Y). Power pins (GND VEE) omitted.
+module ecl_databuf (
 `ifdef USE_POWER_PINS
-    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+  inout GND, inout VEE,
 `endif
-    .CK(CK), .CKN(CKN), .Q(h), .QN(hn));
-  ecl_div2 xt2 (
+  input A, input AN, output Y, output YN);
+  assign Y  = (A !== AN) ? A : 1'bx;
+  assign YN = ~Y;
+endmodule
+`endcelldefine
+
+`celldefine
+// ecl_decap: decoupling capacitor: one cap_cmim between GND and VEE (about 227 fF).
+// A supply/bias companion cell, no logic function; its only pins are power or
+// bias pins, which the models omit, so the module has no ports.
+module ecl_decap (
 `ifdef USE_POWER_PINS
-    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+  inout GND, inout VEE
 `endif
-    .CK(h), .CKN(hn), .Q(Q), .QN(QN));
+  );
 endmodule
 `endcelldefine
 
@@ -273,77 +185,99 @@ endmodule
 `endcelldefine
 
 `celldefine
-// ecl_outbuf: CML 50 ohm output driver, non-inverting, Y = A. Complement CHECKED: A == AN
-// gives Y = x; YN derived (~Y). Power and bias pins (VBIAS GND VEE) omitted.
-module ecl_outbuf (
+// ecl_div2: master-slave toggle divider; Q toggles at each rising edge of CK.
+// Structural (slave QN -> master D, slave Q -> master DN); starts at Q = 0 (the
+// benches pin the transistor-level start state to match). Clock complement derived
+// in the latches. Power pins omitted.
+module ecl_div2 (
 `ifdef USE_POWER_PINS
   inout GND, inout VEE, inout VBIAS,
 `endif
-  input A, input AN, output Y, output YN);
-  assign Y  = (A !== AN) ? A : 1'bx;
-  assign YN = ~Y;
+  input CK, input CKN, output Q, output QN);
+  wire m, mn;
+  ecl_dlatch_lo xm (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .D(QN), .DN(Q), .CK(CK), .CKN(CKN), .Q(m), .QN(mn));
+  ecl_dlatch_hi xs (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .D(m), .DN(mn), .CK(CK), .CKN(CKN), .Q(Q), .QN(QN));
 endmodule
 `endcelldefine
 
 `celldefine
-// ecl_databuf: non-inverting differential buffer, Y = A. Complement CHECKED: A == AN gives
-// Y = x; YN derived (~Y). Power pins (GND VEE) omitted.
-module ecl_databuf (
+// ecl_div4: divide-by-4, two ecl_div2 toggle stages in cascade. The first stage's
+// output H/HN (collector level) reaches the second stage's clock pair through two
+// emitter followers (a level shift only: modelled as wires). Q toggles at every rising
+// edge of H, i.e. at every second rising edge of CK. Both stages start at Q = 0 (the
+// benches pin the transistor-level start state to match). Power pins omitted.
+module ecl_div4 (
 `ifdef USE_POWER_PINS
-  inout GND, inout VEE,
+  inout GND, inout VEE, inout VBIAS,
 `endif
-  input A, input AN, output Y, output YN);
-  assign Y  = (A !== AN) ? A : 1'bx;
-  assign YN = ~Y;
+  input CK, input CKN, output Q, output QN);
+  wire h, hn;
+  ecl_div2 xt1 (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .CK(CK), .CKN(CKN), .Q(h), .QN(hn));
+  ecl_div2 xt2 (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .CK(h), .CKN(hn), .Q(Q), .QN(QN));
 endmodule
 `endcelldefine
 
 `celldefine
-// ecl_clkbuf: non-inverting differential buffer, Y = A. Complement CHECKED: A == AN gives
-// Y = x; YN derived (~Y). Power pins (GND VEE) omitted.
-module ecl_clkbuf (
+// ecl_dlatch_hi: active-high D-latch, transparent while CK is high.
+// Differential pins: the complement is DERIVED - the model reads D and CK only; DN and
+// CKN must be connected but are not read (a check would turn the zero-delay skew
+// between CK and CKN inside a flip-flop into false x). QN = ~Q. Power pins (VBIAS GND
+// VEE) are omitted.
+// Starts at Q = 0 so closed loops (divider) have a defined state, like the benches'.
+module ecl_dlatch_hi (
 `ifdef USE_POWER_PINS
-  inout GND, inout VEE,
+  inout GND, inout VEE, inout VBIAS,
 `endif
-  input A, input AN, output Y, output YN);
-  assign Y  = (A !== AN) ? A : 1'bx;
-  assign YN = ~Y;
+  input D, input DN, input CK, input CKN, output Q, output QN);
+  reg q = 1'b0;
+  wire d  = D;
+  wire ck = CK;
+  always @* begin
+    if (ck === 1'b1) q = d;
+    else if (ck !== 1'b0) q = 1'bx;
+  end
+  assign Q = q;
+  assign QN = ~q;
 endmodule
 `endcelldefine
 
 `celldefine
-// ecl_biasref: tail-bias reference: a diode-connected copy of a latch tail (npn13G2 and RT) fed from GND through RREF; its VBIAS sets the current of every tail on the line.
-// A supply/bias companion cell, no logic function; its only pins are power or
-// bias pins, which the models omit, so the module has no ports.
-module ecl_biasref (
+// ecl_dlatch_lo: active-low D-latch, transparent while CK is low.
+// Differential pins: the complement is DERIVED - the model reads D and CK only; DN and
+// CKN must be connected but are not read (a check would turn the zero-delay skew
+// between CK and CKN inside a flip-flop into false x). QN = ~Q. Power pins (VBIAS GND
+// VEE) are omitted.
+// Starts at Q = 0 so closed loops (divider) have a defined state, like the benches'.
+module ecl_dlatch_lo (
 `ifdef USE_POWER_PINS
-  inout GND, inout VEE, inout VBIAS
+  inout GND, inout VEE, inout VBIAS,
 `endif
-  );
-endmodule
-`endcelldefine
-
-`celldefine
-// ecl_tap: substrate tap: one ptap1 tying the substrate to VEE (a row needs one within 60 sites of every npn13G2).
-// A supply/bias companion cell, no logic function; its only pins are power or
-// bias pins, which the models omit, so the module has no ports.
-module ecl_tap (
-`ifdef USE_POWER_PINS
-  inout GND, inout VEE
-`endif
-  );
-endmodule
-`endcelldefine
-
-`celldefine
-// ecl_decap: decoupling capacitor: one cap_cmim between GND and VEE (about 227 fF).
-// A supply/bias companion cell, no logic function; its only pins are power or
-// bias pins, which the models omit, so the module has no ports.
-module ecl_decap (
-`ifdef USE_POWER_PINS
-  inout GND, inout VEE
-`endif
-  );
+  input D, input DN, input CK, input CKN, output Q, output QN);
+  reg q = 1'b0;
+  wire d  = D;
+  wire ck = CK;
+  always @* begin
+    if (ck === 1'b0) q = d;
+    else if (ck !== 1'b1) q = 1'bx;
+  end
+  assign Q = q;
+  assign QN = ~q;
 endmodule
 `endcelldefine
 
@@ -356,42 +290,6 @@ module ecl_fill (
   inout GND, inout VEE, inout VBIAS
 `endif
   );
-endmodule
-`endcelldefine
-
-`celldefine
-// ecl_tiebias: bias tie-off: an rppd from VBIAS to VEE, for a row whose bias line has no reference (it holds the tails off).
-// A supply/bias companion cell, no logic function; its only pins are power or
-// bias pins, which the models omit, so the module has no ports.
-module ecl_tiebias (
-`ifdef USE_POWER_PINS
-  inout GND, inout VEE, inout VBIAS
-`endif
-  );
-endmodule
-`endcelldefine
-
-`celldefine
-// ecl_antenna: antenna diode on net A (to the substrate at VEE); no logic function.
-// Power pins omitted.
-module ecl_antenna (
-`ifdef USE_POWER_PINS
-  inout GND, inout VEE,
-`endif
-  input A);
-endmodule
-`endcelldefine
-
-`celldefine
-// ecl_spare_latch: a latch with its inputs tied so it holds Q = 1, QN = 0.
-// Power and bias pins omitted.
-module ecl_spare_latch (
-`ifdef USE_POWER_PINS
-  inout GND, inout VEE, inout VBIAS,
-`endif
-  output Q, output QN);
-  assign Q = 1'b1;
-  assign QN = 1'b0;
 endmodule
 `endcelldefine
 
@@ -428,5 +326,107 @@ module ecl_fill8 (
   inout GND, inout VEE, inout VBIAS
 `endif
   );
+endmodule
+`endcelldefine
+
+`celldefine
+// ecl_msdff: master-slave D flip-flop, Q takes D at the rising edge of CK.
+// Structural, as the schematic: master ecl_dlatch_lo, slave ecl_dlatch_hi; complements
+// derived in the latches (DN/CKN not read). Power pins omitted.
+module ecl_msdff (
+`ifdef USE_POWER_PINS
+  inout GND, inout VEE, inout VBIAS,
+`endif
+  input D, input DN, input CK, input CKN, output Q, output QN);
+  wire m, mn;
+  ecl_dlatch_lo xm (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .D(D), .DN(DN), .CK(CK), .CKN(CKN), .Q(m), .QN(mn));
+  ecl_dlatch_hi xs (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .D(m), .DN(mn), .CK(CK), .CKN(CKN), .Q(Q), .QN(QN));
+endmodule
+`endcelldefine
+
+`celldefine
+// ecl_outbuf: CML 50 ohm output driver, non-inverting, Y = A. Complement CHECKED: A == AN
+// gives Y = x; YN derived (~Y). Power and bias pins (VBIAS GND VEE) omitted.
+module ecl_outbuf (
+`ifdef USE_POWER_PINS
+  inout GND, inout VEE, inout VBIAS,
+`endif
+  input A, input AN, output Y, output YN);
+  assign Y  = (A !== AN) ? A : 1'bx;
+  assign YN = ~Y;
+endmodule
+`endcelldefine
+
+`celldefine
+// ecl_spare_latch: a latch with its inputs tied so it holds Q = 1, QN = 0.
+// Power and bias pins omitted.
+module ecl_spare_latch (
+`ifdef USE_POWER_PINS
+  inout GND, inout VEE, inout VBIAS,
+`endif
+  output Q, output QN);
+  assign Q = 1'b1;
+  assign QN = 1'b0;
+endmodule
+`endcelldefine
+
+`celldefine
+// ecl_tap: substrate tap: one ptap1 tying the substrate to VEE (a row needs one within 60 sites of every npn13G2).
+// A supply/bias companion cell, no logic function; its only pins are power or
+// bias pins, which the models omit, so the module has no ports.
+module ecl_tap (
+`ifdef USE_POWER_PINS
+  inout GND, inout VEE
+`endif
+  );
+endmodule
+`endcelldefine
+
+`celldefine
+// ecl_tiebias: bias tie-off: an rppd from VBIAS to VEE, for a row whose bias line has no reference (it holds the tails off).
+// A supply/bias companion cell, no logic function; its only pins are power or
+// bias pins, which the models omit, so the module has no ports.
+module ecl_tiebias (
+`ifdef USE_POWER_PINS
+  inout GND, inout VEE, inout VBIAS
+`endif
+  );
+endmodule
+`endcelldefine
+
+`celldefine
+// ecl_tsdff: tristage D flip-flop. Samples D at the FALLING edge of CK (latches hi, lo)
+// and re-times it to the next rising edge (third latch hi), so its output changes at
+// the same edge as ecl_msdff's. Structural; complements derived in the latches.
+// Power pins omitted.
+module ecl_tsdff (
+`ifdef USE_POWER_PINS
+  inout GND, inout VEE, inout VBIAS,
+`endif
+  input D, input DN, input CK, input CKN, output Q, output QN);
+  wire a, an, b, bn;
+  ecl_dlatch_hi xa (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .D(D), .DN(DN), .CK(CK), .CKN(CKN), .Q(a), .QN(an));
+  ecl_dlatch_lo xb (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .D(a), .DN(an), .CK(CK), .CKN(CKN), .Q(b), .QN(bn));
+  ecl_dlatch_hi xc (
+`ifdef USE_POWER_PINS
+    .GND(GND), .VEE(VEE), .VBIAS(VBIAS),
+`endif
+    .D(b), .DN(bn), .CK(CK), .CKN(CKN), .Q(Q), .QN(QN));
 endmodule
 `endcelldefine

@@ -39,10 +39,10 @@ library (urchin_slices_typ_2p70V_27C) {
     index_1 ("4.00, 6.00, 10.00, 16.00, 25.00");
     index_2 ("2.00, 4.00, 10.00, 18.00, 30.00");
   }
-  cell (ecl_databuf) {
-    area : 411.2640;
+  cell (ecl_biasref) {
+    area : 475.7760;
     /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 5147.0;
+    cell_leakage_power : 6152.0;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -51,93 +51,9 @@ library (urchin_slices_typ_2p70V_27C) {
       voltage_name : VEE;
       pg_type : primary_ground;
     }
-    pin (A) {
-      direction : input;
-      related_power_pin : GND;
-      related_ground_pin : VEE;
-      capacitance : 7.50;
-    }
-    pin (AN) {
-      direction : input;
-      related_power_pin : GND;
-      related_ground_pin : VEE;
-      capacitance : 7.50;
-    }
-    pin (Y) {
-      direction : output;
-      related_power_pin : GND;
-      related_ground_pin : VEE;
-      function : "A";
-      timing () {
-        related_pin : "A";
-        timing_sense : positive_unate;
-        cell_rise (delay_5x5) {
-        values ("1.95, 2.21, 2.94, 3.83, 5.32", \
-                "2.12, 2.39, 3.15, 4.12, 5.56", \
-                "2.35, 2.65, 3.49, 4.52, 6.02", \
-                "2.56, 2.90, 3.84, 4.96, 6.54", \
-                "2.80, 3.16, 4.20, 5.45, 7.17");
-        }
-        cell_fall (delay_5x5) {
-        values ("1.80, 2.06, 2.78, 3.68, 5.13", \
-                "1.88, 2.16, 2.92, 3.89, 5.32", \
-                "1.95, 2.26, 3.09, 4.12, 5.63", \
-                "1.94, 2.27, 3.21, 4.33, 5.91", \
-                "1.82, 2.18, 3.21, 4.47, 6.18");
-        }
-        rise_transition (delay_5x5) {
-        values ("2.58, 2.78, 3.82, 6.00, 9.26", \
-                "3.24, 3.50, 4.41, 6.20, 9.38", \
-                "4.49, 4.75, 5.67, 7.13, 9.85", \
-                "6.49, 6.70, 7.53, 8.90, 11.23", \
-                "9.58, 9.76, 10.43, 11.60, 13.73");
-        }
-        fall_transition (delay_5x5) {
-        values ("2.55, 2.79, 3.82, 6.00, 9.30", \
-                "3.22, 3.50, 4.42, 6.19, 9.41", \
-                "4.51, 4.75, 5.68, 7.18, 9.85", \
-                "6.50, 6.71, 7.54, 8.93, 11.29", \
-                "9.60, 9.78, 10.45, 11.63, 13.80");
-        }
-      }
-    }
-    pin (YN) {
-      direction : output;
-      related_power_pin : GND;
-      related_ground_pin : VEE;
-      function : "!A";
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        cell_rise (delay_5x5) {
-        values ("1.80, 2.06, 2.78, 3.68, 5.13", \
-                "1.88, 2.16, 2.92, 3.89, 5.32", \
-                "1.95, 2.26, 3.09, 4.12, 5.63", \
-                "1.94, 2.27, 3.21, 4.33, 5.91", \
-                "1.82, 2.18, 3.21, 4.47, 6.18");
-        }
-        cell_fall (delay_5x5) {
-        values ("1.95, 2.21, 2.94, 3.83, 5.32", \
-                "2.12, 2.39, 3.15, 4.12, 5.56", \
-                "2.35, 2.65, 3.49, 4.52, 6.02", \
-                "2.56, 2.90, 3.84, 4.96, 6.54", \
-                "2.80, 3.16, 4.20, 5.45, 7.17");
-        }
-        rise_transition (delay_5x5) {
-        values ("2.55, 2.79, 3.82, 6.00, 9.30", \
-                "3.22, 3.50, 4.42, 6.19, 9.41", \
-                "4.51, 4.75, 5.68, 7.18, 9.85", \
-                "6.50, 6.71, 7.54, 8.93, 11.29", \
-                "9.60, 9.78, 10.45, 11.63, 13.80");
-        }
-        fall_transition (delay_5x5) {
-        values ("2.58, 2.78, 3.82, 6.00, 9.26", \
-                "3.24, 3.50, 4.41, 6.20, 9.38", \
-                "4.49, 4.75, 5.67, 7.13, 9.85", \
-                "6.49, 6.70, 7.53, 8.90, 11.23", \
-                "9.58, 9.76, 10.43, 11.60, 13.73");
-        }
-      }
+    pg_pin (VBIAS) {
+      voltage_name : VBIAS;
+      pg_type : internal_power;
     }
   }
   cell (ecl_clkbuf) {
@@ -241,10 +157,10 @@ library (urchin_slices_typ_2p70V_27C) {
       }
     }
   }
-  cell (ecl_outbuf) {
-    area : 798.3360;
+  cell (ecl_databuf) {
+    area : 411.2640;
     /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 21901.3;
+    cell_leakage_power : 5147.0;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -253,21 +169,17 @@ library (urchin_slices_typ_2p70V_27C) {
       voltage_name : VEE;
       pg_type : primary_ground;
     }
-    pg_pin (VBIAS) {
-      voltage_name : VBIAS;
-      pg_type : internal_power;
-    }
     pin (A) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 8.99;
+      capacitance : 7.50;
     }
     pin (AN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 8.99;
+      capacitance : 7.50;
     }
     pin (Y) {
       direction : output;
@@ -278,32 +190,32 @@ library (urchin_slices_typ_2p70V_27C) {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_rise (delay_5x5) {
-        values ("1.35, 1.39, 1.50, 1.65, 1.86", \
-                "1.48, 1.53, 1.65, 1.82, 2.04", \
-                "1.67, 1.72, 1.86, 2.03, 2.29", \
-                "1.88, 1.93, 2.07, 2.26, 2.54", \
-                "2.17, 2.22, 2.37, 2.56, 2.85");
+        values ("1.95, 2.21, 2.94, 3.83, 5.32", \
+                "2.12, 2.39, 3.15, 4.12, 5.56", \
+                "2.35, 2.65, 3.49, 4.52, 6.02", \
+                "2.56, 2.90, 3.84, 4.96, 6.54", \
+                "2.80, 3.16, 4.20, 5.45, 7.17");
         }
         cell_fall (delay_5x5) {
-        values ("1.10, 1.14, 1.26, 1.41, 1.62", \
-                "1.12, 1.16, 1.29, 1.45, 1.67", \
-                "1.06, 1.10, 1.24, 1.42, 1.67", \
-                "0.90, 0.95, 1.09, 1.28, 1.56", \
-                "0.64, 0.69, 0.84, 1.03, 1.32");
+        values ("1.80, 2.06, 2.78, 3.68, 5.13", \
+                "1.88, 2.16, 2.92, 3.89, 5.32", \
+                "1.95, 2.26, 3.09, 4.12, 5.63", \
+                "1.94, 2.27, 3.21, 4.33, 5.91", \
+                "1.82, 2.18, 3.21, 4.47, 6.18");
         }
         rise_transition (delay_5x5) {
-        values ("1.91, 1.92, 2.00, 2.10, 2.25", \
-                "2.47, 2.48, 2.54, 2.65, 2.81", \
-                "3.66, 3.68, 3.72, 3.81, 3.95", \
-                "5.61, 5.62, 5.65, 5.71, 5.81", \
-                "8.59, 8.60, 8.63, 8.66, 8.74");
+        values ("2.58, 2.78, 3.82, 6.00, 9.26", \
+                "3.24, 3.50, 4.41, 6.20, 9.38", \
+                "4.49, 4.75, 5.67, 7.13, 9.85", \
+                "6.49, 6.70, 7.53, 8.90, 11.23", \
+                "9.58, 9.76, 10.43, 11.60, 13.73");
         }
         fall_transition (delay_5x5) {
-        values ("1.93, 1.95, 2.01, 2.07, 2.24", \
-                "2.46, 2.49, 2.57, 2.66, 2.81", \
-                "3.69, 3.70, 3.75, 3.82, 3.96", \
-                "5.63, 5.64, 5.67, 5.73, 5.83", \
-                "8.63, 8.63, 8.66, 8.69, 8.77");
+        values ("2.55, 2.79, 3.82, 6.00, 9.30", \
+                "3.22, 3.50, 4.42, 6.19, 9.41", \
+                "4.51, 4.75, 5.68, 7.18, 9.85", \
+                "6.50, 6.71, 7.54, 8.93, 11.29", \
+                "9.60, 9.78, 10.45, 11.63, 13.80");
         }
       }
     }
@@ -316,40 +228,40 @@ library (urchin_slices_typ_2p70V_27C) {
         related_pin : "A";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-        values ("1.10, 1.14, 1.26, 1.41, 1.62", \
-                "1.12, 1.16, 1.29, 1.45, 1.67", \
-                "1.06, 1.10, 1.24, 1.42, 1.67", \
-                "0.90, 0.95, 1.09, 1.28, 1.56", \
-                "0.64, 0.69, 0.84, 1.03, 1.32");
+        values ("1.80, 2.06, 2.78, 3.68, 5.13", \
+                "1.88, 2.16, 2.92, 3.89, 5.32", \
+                "1.95, 2.26, 3.09, 4.12, 5.63", \
+                "1.94, 2.27, 3.21, 4.33, 5.91", \
+                "1.82, 2.18, 3.21, 4.47, 6.18");
         }
         cell_fall (delay_5x5) {
-        values ("1.35, 1.39, 1.50, 1.65, 1.86", \
-                "1.48, 1.53, 1.65, 1.82, 2.04", \
-                "1.67, 1.72, 1.86, 2.03, 2.29", \
-                "1.88, 1.93, 2.07, 2.26, 2.54", \
-                "2.17, 2.22, 2.37, 2.56, 2.85");
+        values ("1.95, 2.21, 2.94, 3.83, 5.32", \
+                "2.12, 2.39, 3.15, 4.12, 5.56", \
+                "2.35, 2.65, 3.49, 4.52, 6.02", \
+                "2.56, 2.90, 3.84, 4.96, 6.54", \
+                "2.80, 3.16, 4.20, 5.45, 7.17");
         }
         rise_transition (delay_5x5) {
-        values ("1.93, 1.95, 2.01, 2.07, 2.24", \
-                "2.46, 2.49, 2.57, 2.66, 2.81", \
-                "3.69, 3.70, 3.75, 3.82, 3.96", \
-                "5.63, 5.64, 5.67, 5.73, 5.83", \
-                "8.63, 8.63, 8.66, 8.69, 8.77");
+        values ("2.55, 2.79, 3.82, 6.00, 9.30", \
+                "3.22, 3.50, 4.42, 6.19, 9.41", \
+                "4.51, 4.75, 5.68, 7.18, 9.85", \
+                "6.50, 6.71, 7.54, 8.93, 11.29", \
+                "9.60, 9.78, 10.45, 11.63, 13.80");
         }
         fall_transition (delay_5x5) {
-        values ("1.91, 1.92, 2.00, 2.10, 2.25", \
-                "2.47, 2.48, 2.54, 2.65, 2.81", \
-                "3.66, 3.68, 3.72, 3.81, 3.95", \
-                "5.61, 5.62, 5.65, 5.71, 5.81", \
-                "8.59, 8.60, 8.63, 8.66, 8.74");
+        values ("2.58, 2.78, 3.82, 6.00, 9.26", \
+                "3.24, 3.50, 4.41, 6.20, 9.38", \
+                "4.49, 4.75, 5.67, 7.13, 9.85", \
+                "6.49, 6.70, 7.53, 8.90, 11.23", \
+                "9.58, 9.76, 10.43, 11.60, 13.73");
         }
       }
     }
   }
-  cell (ecl_dlatch_lo) {
-    area : 749.9520;
+  cell (ecl_div2) {
+    area : 1483.7760;
     /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 5469.1;
+    cell_leakage_power : 10938.0;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -362,54 +274,22 @@ library (urchin_slices_typ_2p70V_27C) {
       voltage_name : VBIAS;
       pg_type : internal_power;
     }
-    latch (IQ, IQN) {
-      enable : "!CK";
-      data_in : "D";
-    }
-    pin (D) {
-      direction : input;
-      related_power_pin : GND;
-      related_ground_pin : VEE;
-      capacitance : 4.27;
-      timing () {
-        related_pin : "CK";
-        timing_type : setup_rising;
-        rise_constraint (scalar) {
-          values ("2.15");
-        }
-        fall_constraint (scalar) {
-          values ("2.15");
-        }
-      }
-      timing () {
-        related_pin : "CK";
-        timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("-1.37");
-        }
-        fall_constraint (scalar) {
-          values ("-1.37");
-        }
-      }
-    }
-    pin (DN) {
-      direction : input;
-      related_power_pin : GND;
-      related_ground_pin : VEE;
-      capacitance : 4.27;
+    ff (IQ, IQN) {
+      clocked_on : "CK";
+      next_state : "IQN";
     }
     pin (CK) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 2.74;
+      capacitance : 7.82;
       clock : true;
     }
     pin (CKN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 2.74;
+      capacitance : 7.82;
     }
     pin (Q) {
       direction : output;
@@ -419,66 +299,34 @@ library (urchin_slices_typ_2p70V_27C) {
       timing () {
         related_pin : "CK";
         timing_sense : non_unate;
-        timing_type : falling_edge;
+        timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("4.70, 4.92, 5.62, 6.67, 8.40", \
-                "4.83, 5.06, 5.74, 6.70, 8.30", \
-                "4.90, 5.15, 5.89, 6.88, 8.38", \
-                "4.72, 5.01, 5.84, 6.91, 8.46", \
-                "4.22, 4.57, 5.56, 6.77, 8.45");
+        values ("6.24, 6.48, 7.22, 8.26, 9.91", \
+                "6.46, 6.68, 7.38, 8.36, 9.97", \
+                "6.89, 7.13, 7.83, 8.77, 10.22", \
+                "7.28, 7.53, 8.29, 9.29, 10.77", \
+                "7.60, 7.90, 8.77, 9.87, 11.45");
         }
         cell_fall (delay_5x5) {
-        values ("4.63, 4.85, 5.54, 6.58, 8.31", \
-                "4.76, 4.99, 5.67, 6.63, 8.21", \
-                "4.82, 5.08, 5.82, 6.80, 8.30", \
-                "4.65, 4.94, 5.78, 6.84, 8.39", \
-                "4.16, 4.51, 5.50, 6.71, 8.39");
+        values ("6.18, 6.42, 7.17, 8.23, 9.89", \
+                "6.39, 6.62, 7.32, 8.32, 9.94", \
+                "6.82, 7.06, 7.77, 8.72, 10.18", \
+                "7.20, 7.46, 8.23, 9.23, 10.72", \
+                "7.51, 7.81, 8.69, 9.80, 11.38");
         }
         rise_transition (delay_5x5) {
-        values ("5.10, 5.75, 7.50, 9.77, 13.12", \
-                "4.94, 5.54, 7.38, 9.66, 12.99", \
-                "5.43, 5.86, 7.24, 9.49, 12.86", \
-                "6.28, 6.70, 7.99, 9.83, 12.75", \
-                "7.64, 8.06, 9.33, 11.08, 13.79");
+        values ("6.84, 7.41, 8.99, 11.11, 14.17", \
+                "6.60, 7.14, 8.77, 10.90, 13.96", \
+                "6.61, 7.06, 8.55, 10.68, 13.73", \
+                "7.34, 7.69, 8.85, 10.50, 13.35", \
+                "8.53, 8.86, 9.90, 11.36, 13.68");
         }
         fall_transition (delay_5x5) {
-        values ("5.03, 5.67, 7.43, 9.70, 13.05", \
-                "4.89, 5.48, 7.30, 9.59, 12.92", \
-                "5.41, 5.83, 7.19, 9.42, 12.80", \
-                "6.28, 6.68, 7.97, 9.79, 12.69", \
-                "7.65, 8.06, 9.32, 11.06, 13.75");
-        }
-      }
-      timing () {
-        related_pin : "D";
-        timing_sense : positive_unate;
-        cell_rise (delay_5x5) {
-        values ("3.33, 3.54, 4.20, 5.22, 6.95", \
-                "3.63, 3.86, 4.56, 5.48, 7.02", \
-                "4.10, 4.34, 5.06, 6.01, 7.46", \
-                "4.58, 4.85, 5.63, 6.62, 8.09", \
-                "5.06, 5.36, 6.24, 7.34, 8.89");
-        }
-        cell_fall (delay_5x5) {
-        values ("3.18, 3.39, 4.04, 5.04, 6.74", \
-                "3.39, 3.62, 4.31, 5.24, 6.74", \
-                "3.69, 3.93, 4.65, 5.60, 7.05", \
-                "3.94, 4.21, 4.98, 5.97, 7.43", \
-                "4.06, 4.37, 5.24, 6.33, 7.88");
-        }
-        rise_transition (delay_5x5) {
-        values ("5.07, 5.71, 7.41, 9.61, 12.87", \
-                "5.17, 5.71, 7.46, 9.63, 12.83", \
-                "6.08, 6.45, 7.64, 9.76, 12.90", \
-                "7.62, 7.94, 9.00, 10.57, 13.27", \
-                "10.13, 10.39, 11.25, 12.56, 14.78");
-        }
-        fall_transition (delay_5x5) {
-        values ("4.95, 5.58, 7.31, 9.51, 12.78", \
-                "5.09, 5.61, 7.34, 9.53, 12.74", \
-                "6.07, 6.44, 7.60, 9.63, 12.76", \
-                "7.56, 7.87, 8.91, 10.45, 12.98", \
-                "10.02, 10.27, 11.10, 12.37, 14.49");
+        values ("7.39, 7.98, 9.63, 11.74, 14.55", \
+                "6.94, 7.54, 9.18, 11.23, 14.03", \
+                "6.55, 6.99, 8.55, 10.66, 13.52", \
+                "7.26, 7.61, 8.80, 10.43, 13.20", \
+                "8.51, 8.88, 9.98, 11.51, 13.86");
         }
       }
     }
@@ -490,66 +338,140 @@ library (urchin_slices_typ_2p70V_27C) {
       timing () {
         related_pin : "CK";
         timing_sense : non_unate;
-        timing_type : falling_edge;
+        timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("4.63, 4.85, 5.54, 6.58, 8.31", \
-                "4.76, 4.99, 5.67, 6.63, 8.21", \
-                "4.82, 5.08, 5.82, 6.80, 8.30", \
-                "4.65, 4.94, 5.78, 6.84, 8.39", \
-                "4.16, 4.51, 5.50, 6.71, 8.39");
+        values ("6.18, 6.42, 7.17, 8.23, 9.89", \
+                "6.39, 6.62, 7.32, 8.32, 9.94", \
+                "6.82, 7.06, 7.77, 8.72, 10.18", \
+                "7.20, 7.46, 8.23, 9.23, 10.72", \
+                "7.51, 7.81, 8.69, 9.80, 11.38");
         }
         cell_fall (delay_5x5) {
-        values ("4.70, 4.92, 5.62, 6.67, 8.40", \
-                "4.83, 5.06, 5.74, 6.70, 8.30", \
-                "4.90, 5.15, 5.89, 6.88, 8.38", \
-                "4.72, 5.01, 5.84, 6.91, 8.46", \
-                "4.22, 4.57, 5.56, 6.77, 8.45");
+        values ("6.24, 6.48, 7.22, 8.26, 9.91", \
+                "6.46, 6.68, 7.38, 8.36, 9.97", \
+                "6.89, 7.13, 7.83, 8.77, 10.22", \
+                "7.28, 7.53, 8.29, 9.29, 10.77", \
+                "7.60, 7.90, 8.77, 9.87, 11.45");
         }
         rise_transition (delay_5x5) {
-        values ("5.03, 5.67, 7.43, 9.70, 13.05", \
-                "4.89, 5.48, 7.30, 9.59, 12.92", \
-                "5.41, 5.83, 7.19, 9.42, 12.80", \
-                "6.28, 6.68, 7.97, 9.79, 12.69", \
-                "7.65, 8.06, 9.32, 11.06, 13.75");
+        values ("7.39, 7.98, 9.63, 11.74, 14.55", \
+                "6.94, 7.54, 9.18, 11.23, 14.03", \
+                "6.55, 6.99, 8.55, 10.66, 13.52", \
+                "7.26, 7.61, 8.80, 10.43, 13.20", \
+                "8.51, 8.88, 9.98, 11.51, 13.86");
         }
         fall_transition (delay_5x5) {
-        values ("5.10, 5.75, 7.50, 9.77, 13.12", \
-                "4.94, 5.54, 7.38, 9.66, 12.99", \
-                "5.43, 5.86, 7.24, 9.49, 12.86", \
-                "6.28, 6.70, 7.99, 9.83, 12.75", \
-                "7.64, 8.06, 9.33, 11.08, 13.79");
+        values ("6.84, 7.41, 8.99, 11.11, 14.17", \
+                "6.60, 7.14, 8.77, 10.90, 13.96", \
+                "6.61, 7.06, 8.55, 10.68, 13.73", \
+                "7.34, 7.69, 8.85, 10.50, 13.35", \
+                "8.53, 8.86, 9.90, 11.36, 13.68");
         }
       }
+    }
+  }
+  cell (ecl_div4) {
+    area : 3403.0080;
+    /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
+    cell_leakage_power : 26883.6;
+    pg_pin (GND) {
+      voltage_name : GND;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    pg_pin (VBIAS) {
+      voltage_name : VBIAS;
+      pg_type : internal_power;
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      capacitance : 7.82;
+      clock : true;
+    }
+    pin (CKN) {
+      direction : input;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      capacitance : 7.82;
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
       timing () {
-        related_pin : "D";
-        timing_sense : negative_unate;
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("3.18, 3.39, 4.04, 5.04, 6.74", \
-                "3.39, 3.62, 4.31, 5.24, 6.74", \
-                "3.69, 3.93, 4.65, 5.60, 7.05", \
-                "3.94, 4.21, 4.98, 5.97, 7.43", \
-                "4.06, 4.37, 5.24, 6.33, 7.88");
+        values ("16.03, 16.27, 16.98, 17.95, 19.44", \
+                "16.14, 16.38, 17.09, 18.05, 19.55", \
+                "16.42, 16.65, 17.36, 18.32, 19.82", \
+                "16.69, 16.92, 17.63, 18.59, 20.08", \
+                "16.90, 17.15, 17.86, 18.81, 20.30");
         }
         cell_fall (delay_5x5) {
-        values ("3.33, 3.54, 4.20, 5.22, 6.95", \
-                "3.63, 3.86, 4.56, 5.48, 7.02", \
-                "4.10, 4.34, 5.06, 6.01, 7.46", \
-                "4.58, 4.85, 5.63, 6.62, 8.09", \
-                "5.06, 5.36, 6.24, 7.34, 8.89");
+        values ("15.93, 16.17, 16.90, 17.87, 19.38", \
+                "16.04, 16.28, 17.00, 17.98, 19.49", \
+                "16.32, 16.56, 17.28, 18.25, 19.75", \
+                "16.59, 16.84, 17.55, 18.52, 20.02", \
+                "16.80, 17.04, 17.77, 18.75, 20.25");
         }
         rise_transition (delay_5x5) {
-        values ("4.95, 5.58, 7.31, 9.51, 12.78", \
-                "5.09, 5.61, 7.34, 9.53, 12.74", \
-                "6.07, 6.44, 7.60, 9.63, 12.76", \
-                "7.56, 7.87, 8.91, 10.45, 12.98", \
-                "10.02, 10.27, 11.10, 12.37, 14.49");
+        values ("7.63, 8.13, 9.66, 11.63, 14.10", \
+                "7.60, 8.11, 9.64, 11.61, 14.07", \
+                "7.57, 8.07, 9.61, 11.57, 14.01", \
+                "7.58, 8.07, 9.58, 11.53, 13.97", \
+                "7.63, 8.10, 9.64, 11.53, 13.94");
         }
         fall_transition (delay_5x5) {
-        values ("5.07, 5.71, 7.41, 9.61, 12.87", \
-                "5.17, 5.71, 7.46, 9.63, 12.83", \
-                "6.08, 6.45, 7.64, 9.76, 12.90", \
-                "7.62, 7.94, 9.00, 10.57, 13.27", \
-                "10.13, 10.39, 11.25, 12.56, 14.78");
+        values ("7.46, 7.97, 9.56, 11.77, 14.98", \
+                "7.44, 7.94, 9.55, 11.76, 14.97", \
+                "7.41, 7.91, 9.52, 11.72, 14.97", \
+                "7.43, 7.93, 9.52, 11.73, 14.95", \
+                "7.56, 8.04, 9.53, 11.72, 14.95");
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+        values ("15.93, 16.17, 16.90, 17.87, 19.38", \
+                "16.04, 16.28, 17.00, 17.98, 19.49", \
+                "16.32, 16.56, 17.28, 18.25, 19.75", \
+                "16.59, 16.84, 17.55, 18.52, 20.02", \
+                "16.80, 17.04, 17.77, 18.75, 20.25");
+        }
+        cell_fall (delay_5x5) {
+        values ("16.03, 16.27, 16.98, 17.95, 19.44", \
+                "16.14, 16.38, 17.09, 18.05, 19.55", \
+                "16.42, 16.65, 17.36, 18.32, 19.82", \
+                "16.69, 16.92, 17.63, 18.59, 20.08", \
+                "16.90, 17.15, 17.86, 18.81, 20.30");
+        }
+        rise_transition (delay_5x5) {
+        values ("7.46, 7.97, 9.56, 11.77, 14.98", \
+                "7.44, 7.94, 9.55, 11.76, 14.97", \
+                "7.41, 7.91, 9.52, 11.72, 14.97", \
+                "7.43, 7.93, 9.52, 11.73, 14.95", \
+                "7.56, 8.04, 9.53, 11.72, 14.95");
+        }
+        fall_transition (delay_5x5) {
+        values ("7.63, 8.13, 9.66, 11.63, 14.10", \
+                "7.60, 8.11, 9.64, 11.61, 14.07", \
+                "7.57, 8.07, 9.61, 11.57, 14.01", \
+                "7.58, 8.07, 9.58, 11.53, 13.97", \
+                "7.63, 8.10, 9.64, 11.53, 13.94");
         }
       }
     }
@@ -762,6 +684,214 @@ library (urchin_slices_typ_2p70V_27C) {
       }
     }
   }
+  cell (ecl_dlatch_lo) {
+    area : 749.9520;
+    /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
+    cell_leakage_power : 5469.1;
+    pg_pin (GND) {
+      voltage_name : GND;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    pg_pin (VBIAS) {
+      voltage_name : VBIAS;
+      pg_type : internal_power;
+    }
+    latch (IQ, IQN) {
+      enable : "!CK";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      capacitance : 4.27;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("2.15");
+        }
+        fall_constraint (scalar) {
+          values ("2.15");
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("-1.37");
+        }
+        fall_constraint (scalar) {
+          values ("-1.37");
+        }
+      }
+    }
+    pin (DN) {
+      direction : input;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      capacitance : 4.27;
+    }
+    pin (CK) {
+      direction : input;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      capacitance : 2.74;
+      clock : true;
+    }
+    pin (CKN) {
+      direction : input;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      capacitance : 2.74;
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      function : "IQ";
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_5x5) {
+        values ("4.70, 4.92, 5.62, 6.67, 8.40", \
+                "4.83, 5.06, 5.74, 6.70, 8.30", \
+                "4.90, 5.15, 5.89, 6.88, 8.38", \
+                "4.72, 5.01, 5.84, 6.91, 8.46", \
+                "4.22, 4.57, 5.56, 6.77, 8.45");
+        }
+        cell_fall (delay_5x5) {
+        values ("4.63, 4.85, 5.54, 6.58, 8.31", \
+                "4.76, 4.99, 5.67, 6.63, 8.21", \
+                "4.82, 5.08, 5.82, 6.80, 8.30", \
+                "4.65, 4.94, 5.78, 6.84, 8.39", \
+                "4.16, 4.51, 5.50, 6.71, 8.39");
+        }
+        rise_transition (delay_5x5) {
+        values ("5.10, 5.75, 7.50, 9.77, 13.12", \
+                "4.94, 5.54, 7.38, 9.66, 12.99", \
+                "5.43, 5.86, 7.24, 9.49, 12.86", \
+                "6.28, 6.70, 7.99, 9.83, 12.75", \
+                "7.64, 8.06, 9.33, 11.08, 13.79");
+        }
+        fall_transition (delay_5x5) {
+        values ("5.03, 5.67, 7.43, 9.70, 13.05", \
+                "4.89, 5.48, 7.30, 9.59, 12.92", \
+                "5.41, 5.83, 7.19, 9.42, 12.80", \
+                "6.28, 6.68, 7.97, 9.79, 12.69", \
+                "7.65, 8.06, 9.32, 11.06, 13.75");
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        cell_rise (delay_5x5) {
+        values ("3.33, 3.54, 4.20, 5.22, 6.95", \
+                "3.63, 3.86, 4.56, 5.48, 7.02", \
+                "4.10, 4.34, 5.06, 6.01, 7.46", \
+                "4.58, 4.85, 5.63, 6.62, 8.09", \
+                "5.06, 5.36, 6.24, 7.34, 8.89");
+        }
+        cell_fall (delay_5x5) {
+        values ("3.18, 3.39, 4.04, 5.04, 6.74", \
+                "3.39, 3.62, 4.31, 5.24, 6.74", \
+                "3.69, 3.93, 4.65, 5.60, 7.05", \
+                "3.94, 4.21, 4.98, 5.97, 7.43", \
+                "4.06, 4.37, 5.24, 6.33, 7.88");
+        }
+        rise_transition (delay_5x5) {
+        values ("5.07, 5.71, 7.41, 9.61, 12.87", \
+                "5.17, 5.71, 7.46, 9.63, 12.83", \
+                "6.08, 6.45, 7.64, 9.76, 12.90", \
+                "7.62, 7.94, 9.00, 10.57, 13.27", \
+                "10.13, 10.39, 11.25, 12.56, 14.78");
+        }
+        fall_transition (delay_5x5) {
+        values ("4.95, 5.58, 7.31, 9.51, 12.78", \
+                "5.09, 5.61, 7.34, 9.53, 12.74", \
+                "6.07, 6.44, 7.60, 9.63, 12.76", \
+                "7.56, 7.87, 8.91, 10.45, 12.98", \
+                "10.02, 10.27, 11.10, 12.37, 14.49");
+        }
+      }
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      function : "IQN";
+      timing () {
+        related_pin : "CK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (delay_5x5) {
+        values ("4.63, 4.85, 5.54, 6.58, 8.31", \
+                "4.76, 4.99, 5.67, 6.63, 8.21", \
+                "4.82, 5.08, 5.82, 6.80, 8.30", \
+                "4.65, 4.94, 5.78, 6.84, 8.39", \
+                "4.16, 4.51, 5.50, 6.71, 8.39");
+        }
+        cell_fall (delay_5x5) {
+        values ("4.70, 4.92, 5.62, 6.67, 8.40", \
+                "4.83, 5.06, 5.74, 6.70, 8.30", \
+                "4.90, 5.15, 5.89, 6.88, 8.38", \
+                "4.72, 5.01, 5.84, 6.91, 8.46", \
+                "4.22, 4.57, 5.56, 6.77, 8.45");
+        }
+        rise_transition (delay_5x5) {
+        values ("5.03, 5.67, 7.43, 9.70, 13.05", \
+                "4.89, 5.48, 7.30, 9.59, 12.92", \
+                "5.41, 5.83, 7.19, 9.42, 12.80", \
+                "6.28, 6.68, 7.97, 9.79, 12.69", \
+                "7.65, 8.06, 9.32, 11.06, 13.75");
+        }
+        fall_transition (delay_5x5) {
+        values ("5.10, 5.75, 7.50, 9.77, 13.12", \
+                "4.94, 5.54, 7.38, 9.66, 12.99", \
+                "5.43, 5.86, 7.24, 9.49, 12.86", \
+                "6.28, 6.70, 7.99, 9.83, 12.75", \
+                "7.64, 8.06, 9.33, 11.08, 13.79");
+        }
+      }
+      timing () {
+        related_pin : "D";
+        timing_sense : negative_unate;
+        cell_rise (delay_5x5) {
+        values ("3.18, 3.39, 4.04, 5.04, 6.74", \
+                "3.39, 3.62, 4.31, 5.24, 6.74", \
+                "3.69, 3.93, 4.65, 5.60, 7.05", \
+                "3.94, 4.21, 4.98, 5.97, 7.43", \
+                "4.06, 4.37, 5.24, 6.33, 7.88");
+        }
+        cell_fall (delay_5x5) {
+        values ("3.33, 3.54, 4.20, 5.22, 6.95", \
+                "3.63, 3.86, 4.56, 5.48, 7.02", \
+                "4.10, 4.34, 5.06, 6.01, 7.46", \
+                "4.58, 4.85, 5.63, 6.62, 8.09", \
+                "5.06, 5.36, 6.24, 7.34, 8.89");
+        }
+        rise_transition (delay_5x5) {
+        values ("4.95, 5.58, 7.31, 9.51, 12.78", \
+                "5.09, 5.61, 7.34, 9.53, 12.74", \
+                "6.07, 6.44, 7.60, 9.63, 12.76", \
+                "7.56, 7.87, 8.91, 10.45, 12.98", \
+                "10.02, 10.27, 11.10, 12.37, 14.49");
+        }
+        fall_transition (delay_5x5) {
+        values ("5.07, 5.71, 7.41, 9.61, 12.87", \
+                "5.17, 5.71, 7.46, 9.63, 12.83", \
+                "6.08, 6.45, 7.64, 9.76, 12.90", \
+                "7.62, 7.94, 9.00, 10.57, 13.27", \
+                "10.13, 10.39, 11.25, 12.56, 14.78");
+        }
+      }
+    }
+  }
   cell (ecl_msdff) {
     area : 1483.7760;
     /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
@@ -906,6 +1036,157 @@ library (urchin_slices_typ_2p70V_27C) {
       }
     }
   }
+  cell (ecl_outbuf) {
+    area : 798.3360;
+    /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
+    cell_leakage_power : 21901.3;
+    pg_pin (GND) {
+      voltage_name : GND;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    pg_pin (VBIAS) {
+      voltage_name : VBIAS;
+      pg_type : internal_power;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      capacitance : 8.99;
+    }
+    pin (AN) {
+      direction : input;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      capacitance : 8.99;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (delay_5x5) {
+        values ("1.35, 1.39, 1.50, 1.65, 1.86", \
+                "1.48, 1.53, 1.65, 1.82, 2.04", \
+                "1.67, 1.72, 1.86, 2.03, 2.29", \
+                "1.88, 1.93, 2.07, 2.26, 2.54", \
+                "2.17, 2.22, 2.37, 2.56, 2.85");
+        }
+        cell_fall (delay_5x5) {
+        values ("1.10, 1.14, 1.26, 1.41, 1.62", \
+                "1.12, 1.16, 1.29, 1.45, 1.67", \
+                "1.06, 1.10, 1.24, 1.42, 1.67", \
+                "0.90, 0.95, 1.09, 1.28, 1.56", \
+                "0.64, 0.69, 0.84, 1.03, 1.32");
+        }
+        rise_transition (delay_5x5) {
+        values ("1.91, 1.92, 2.00, 2.10, 2.25", \
+                "2.47, 2.48, 2.54, 2.65, 2.81", \
+                "3.66, 3.68, 3.72, 3.81, 3.95", \
+                "5.61, 5.62, 5.65, 5.71, 5.81", \
+                "8.59, 8.60, 8.63, 8.66, 8.74");
+        }
+        fall_transition (delay_5x5) {
+        values ("1.93, 1.95, 2.01, 2.07, 2.24", \
+                "2.46, 2.49, 2.57, 2.66, 2.81", \
+                "3.69, 3.70, 3.75, 3.82, 3.96", \
+                "5.63, 5.64, 5.67, 5.73, 5.83", \
+                "8.63, 8.63, 8.66, 8.69, 8.77");
+        }
+      }
+    }
+    pin (YN) {
+      direction : output;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      function : "!A";
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (delay_5x5) {
+        values ("1.10, 1.14, 1.26, 1.41, 1.62", \
+                "1.12, 1.16, 1.29, 1.45, 1.67", \
+                "1.06, 1.10, 1.24, 1.42, 1.67", \
+                "0.90, 0.95, 1.09, 1.28, 1.56", \
+                "0.64, 0.69, 0.84, 1.03, 1.32");
+        }
+        cell_fall (delay_5x5) {
+        values ("1.35, 1.39, 1.50, 1.65, 1.86", \
+                "1.48, 1.53, 1.65, 1.82, 2.04", \
+                "1.67, 1.72, 1.86, 2.03, 2.29", \
+                "1.88, 1.93, 2.07, 2.26, 2.54", \
+                "2.17, 2.22, 2.37, 2.56, 2.85");
+        }
+        rise_transition (delay_5x5) {
+        values ("1.93, 1.95, 2.01, 2.07, 2.24", \
+                "2.46, 2.49, 2.57, 2.66, 2.81", \
+                "3.69, 3.70, 3.75, 3.82, 3.96", \
+                "5.63, 5.64, 5.67, 5.73, 5.83", \
+                "8.63, 8.63, 8.66, 8.69, 8.77");
+        }
+        fall_transition (delay_5x5) {
+        values ("1.91, 1.92, 2.00, 2.10, 2.25", \
+                "2.47, 2.48, 2.54, 2.65, 2.81", \
+                "3.66, 3.68, 3.72, 3.81, 3.95", \
+                "5.61, 5.62, 5.65, 5.71, 5.81", \
+                "8.59, 8.60, 8.63, 8.66, 8.74");
+        }
+      }
+    }
+  }
+  cell (ecl_spare_latch) {
+    area : 749.9520;
+    /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
+    cell_leakage_power : 5454.0;
+    pg_pin (GND) {
+      voltage_name : GND;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    pg_pin (VBIAS) {
+      voltage_name : VBIAS;
+      pg_type : internal_power;
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      function : "1";
+    }
+    pin (QN) {
+      direction : output;
+      related_power_pin : GND;
+      related_ground_pin : VEE;
+      function : "0";
+    }
+  }
+  cell (ecl_tiebias) {
+    area : 48.3840;
+    /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
+    cell_leakage_power : 1405.1;
+    pg_pin (GND) {
+      voltage_name : GND;
+      pg_type : primary_power;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE;
+      pg_type : primary_ground;
+    }
+    pg_pin (VBIAS) {
+      voltage_name : VBIAS;
+      pg_type : internal_power;
+    }
+  }
   cell (ecl_tsdff) {
     area : 2217.6000;
     /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
@@ -1048,287 +1329,6 @@ library (urchin_slices_typ_2p70V_27C) {
                 "7.23, 7.58, 8.67, 10.21, 12.64");
         }
       }
-    }
-  }
-  cell (ecl_div2) {
-    area : 1483.7760;
-    /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 10938.0;
-    pg_pin (GND) {
-      voltage_name : GND;
-      pg_type : primary_power;
-    }
-    pg_pin (VEE) {
-      voltage_name : VEE;
-      pg_type : primary_ground;
-    }
-    pg_pin (VBIAS) {
-      voltage_name : VBIAS;
-      pg_type : internal_power;
-    }
-    ff (IQ, IQN) {
-      clocked_on : "CK";
-      next_state : "IQN";
-    }
-    pin (CK) {
-      direction : input;
-      related_power_pin : GND;
-      related_ground_pin : VEE;
-      capacitance : 7.82;
-      clock : true;
-    }
-    pin (CKN) {
-      direction : input;
-      related_power_pin : GND;
-      related_ground_pin : VEE;
-      capacitance : 7.82;
-    }
-    pin (Q) {
-      direction : output;
-      related_power_pin : GND;
-      related_ground_pin : VEE;
-      function : "IQ";
-      timing () {
-        related_pin : "CK";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-        cell_rise (delay_5x5) {
-        values ("6.24, 6.48, 7.22, 8.26, 9.91", \
-                "6.46, 6.68, 7.38, 8.36, 9.97", \
-                "6.89, 7.13, 7.83, 8.77, 10.22", \
-                "7.28, 7.53, 8.29, 9.29, 10.77", \
-                "7.60, 7.90, 8.77, 9.87, 11.45");
-        }
-        cell_fall (delay_5x5) {
-        values ("6.18, 6.42, 7.17, 8.23, 9.89", \
-                "6.39, 6.62, 7.32, 8.32, 9.94", \
-                "6.82, 7.06, 7.77, 8.72, 10.18", \
-                "7.20, 7.46, 8.23, 9.23, 10.72", \
-                "7.51, 7.81, 8.69, 9.80, 11.38");
-        }
-        rise_transition (delay_5x5) {
-        values ("6.84, 7.41, 8.99, 11.11, 14.17", \
-                "6.60, 7.14, 8.77, 10.90, 13.96", \
-                "6.61, 7.06, 8.55, 10.68, 13.73", \
-                "7.34, 7.69, 8.85, 10.50, 13.35", \
-                "8.53, 8.86, 9.90, 11.36, 13.68");
-        }
-        fall_transition (delay_5x5) {
-        values ("7.39, 7.98, 9.63, 11.74, 14.55", \
-                "6.94, 7.54, 9.18, 11.23, 14.03", \
-                "6.55, 6.99, 8.55, 10.66, 13.52", \
-                "7.26, 7.61, 8.80, 10.43, 13.20", \
-                "8.51, 8.88, 9.98, 11.51, 13.86");
-        }
-      }
-    }
-    pin (QN) {
-      direction : output;
-      related_power_pin : GND;
-      related_ground_pin : VEE;
-      function : "IQN";
-      timing () {
-        related_pin : "CK";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-        cell_rise (delay_5x5) {
-        values ("6.18, 6.42, 7.17, 8.23, 9.89", \
-                "6.39, 6.62, 7.32, 8.32, 9.94", \
-                "6.82, 7.06, 7.77, 8.72, 10.18", \
-                "7.20, 7.46, 8.23, 9.23, 10.72", \
-                "7.51, 7.81, 8.69, 9.80, 11.38");
-        }
-        cell_fall (delay_5x5) {
-        values ("6.24, 6.48, 7.22, 8.26, 9.91", \
-                "6.46, 6.68, 7.38, 8.36, 9.97", \
-                "6.89, 7.13, 7.83, 8.77, 10.22", \
-                "7.28, 7.53, 8.29, 9.29, 10.77", \
-                "7.60, 7.90, 8.77, 9.87, 11.45");
-        }
-        rise_transition (delay_5x5) {
-        values ("7.39, 7.98, 9.63, 11.74, 14.55", \
-                "6.94, 7.54, 9.18, 11.23, 14.03", \
-                "6.55, 6.99, 8.55, 10.66, 13.52", \
-                "7.26, 7.61, 8.80, 10.43, 13.20", \
-                "8.51, 8.88, 9.98, 11.51, 13.86");
-        }
-        fall_transition (delay_5x5) {
-        values ("6.84, 7.41, 8.99, 11.11, 14.17", \
-                "6.60, 7.14, 8.77, 10.90, 13.96", \
-                "6.61, 7.06, 8.55, 10.68, 13.73", \
-                "7.34, 7.69, 8.85, 10.50, 13.35", \
-                "8.53, 8.86, 9.90, 11.36, 13.68");
-        }
-      }
-    }
-  }
-  cell (ecl_div4) {
-    area : 3403.0080;
-    /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 26883.6;
-    pg_pin (GND) {
-      voltage_name : GND;
-      pg_type : primary_power;
-    }
-    pg_pin (VEE) {
-      voltage_name : VEE;
-      pg_type : primary_ground;
-    }
-    pg_pin (VBIAS) {
-      voltage_name : VBIAS;
-      pg_type : internal_power;
-    }
-    pin (CK) {
-      direction : input;
-      related_power_pin : GND;
-      related_ground_pin : VEE;
-      capacitance : 7.82;
-      clock : true;
-    }
-    pin (CKN) {
-      direction : input;
-      related_power_pin : GND;
-      related_ground_pin : VEE;
-      capacitance : 7.82;
-    }
-    pin (Q) {
-      direction : output;
-      related_power_pin : GND;
-      related_ground_pin : VEE;
-      timing () {
-        related_pin : "CK";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-        cell_rise (delay_5x5) {
-        values ("16.01, 16.25, 16.96, 17.93, 19.43", \
-                "16.12, 16.36, 17.07, 18.04, 19.54", \
-                "16.40, 16.64, 17.35, 18.31, 19.80", \
-                "16.67, 16.91, 17.62, 18.58, 20.07", \
-                "16.89, 17.14, 17.85, 18.81, 20.29");
-        }
-        cell_fall (delay_5x5) {
-        values ("15.92, 16.16, 16.88, 17.86, 19.37", \
-                "16.03, 16.26, 16.99, 17.96, 19.47", \
-                "16.31, 16.54, 17.26, 18.23, 19.74", \
-                "16.58, 16.82, 17.54, 18.51, 20.01", \
-                "16.79, 17.03, 17.76, 18.74, 20.24");
-        }
-        rise_transition (delay_5x5) {
-        values ("7.65, 8.15, 9.68, 11.65, 14.11", \
-                "7.63, 8.13, 9.66, 11.63, 14.09", \
-                "7.59, 8.09, 9.63, 11.59, 14.03", \
-                "7.60, 8.09, 9.60, 11.55, 13.99", \
-                "7.65, 8.12, 9.66, 11.56, 13.97");
-        }
-        fall_transition (delay_5x5) {
-        values ("7.48, 7.98, 9.59, 11.79, 15.00", \
-                "7.46, 7.96, 9.57, 11.78, 14.99", \
-                "7.43, 7.93, 9.54, 11.74, 14.98", \
-                "7.45, 7.95, 9.54, 11.75, 14.97", \
-                "7.58, 8.06, 9.56, 11.75, 14.97");
-        }
-      }
-    }
-    pin (QN) {
-      direction : output;
-      related_power_pin : GND;
-      related_ground_pin : VEE;
-      timing () {
-        related_pin : "CK";
-        timing_sense : non_unate;
-        timing_type : rising_edge;
-        cell_rise (delay_5x5) {
-        values ("15.92, 16.16, 16.88, 17.86, 19.37", \
-                "16.03, 16.26, 16.99, 17.96, 19.47", \
-                "16.31, 16.54, 17.26, 18.23, 19.74", \
-                "16.58, 16.82, 17.54, 18.51, 20.01", \
-                "16.79, 17.03, 17.76, 18.74, 20.24");
-        }
-        cell_fall (delay_5x5) {
-        values ("16.01, 16.25, 16.96, 17.93, 19.43", \
-                "16.12, 16.36, 17.07, 18.04, 19.54", \
-                "16.40, 16.64, 17.35, 18.31, 19.80", \
-                "16.67, 16.91, 17.62, 18.58, 20.07", \
-                "16.89, 17.14, 17.85, 18.81, 20.29");
-        }
-        rise_transition (delay_5x5) {
-        values ("7.48, 7.98, 9.59, 11.79, 15.00", \
-                "7.46, 7.96, 9.57, 11.78, 14.99", \
-                "7.43, 7.93, 9.54, 11.74, 14.98", \
-                "7.45, 7.95, 9.54, 11.75, 14.97", \
-                "7.58, 8.06, 9.56, 11.75, 14.97");
-        }
-        fall_transition (delay_5x5) {
-        values ("7.65, 8.15, 9.68, 11.65, 14.11", \
-                "7.63, 8.13, 9.66, 11.63, 14.09", \
-                "7.59, 8.09, 9.63, 11.59, 14.03", \
-                "7.60, 8.09, 9.60, 11.55, 13.99", \
-                "7.65, 8.12, 9.66, 11.56, 13.97");
-        }
-      }
-    }
-  }
-  cell (ecl_spare_latch) {
-    area : 749.9520;
-    /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 5454.0;
-    pg_pin (GND) {
-      voltage_name : GND;
-      pg_type : primary_power;
-    }
-    pg_pin (VEE) {
-      voltage_name : VEE;
-      pg_type : primary_ground;
-    }
-    pg_pin (VBIAS) {
-      voltage_name : VBIAS;
-      pg_type : internal_power;
-    }
-    pin (Q) {
-      direction : output;
-      related_power_pin : GND;
-      related_ground_pin : VEE;
-      function : "1";
-    }
-    pin (QN) {
-      direction : output;
-      related_power_pin : GND;
-      related_ground_pin : VEE;
-      function : "0";
-    }
-  }
-  cell (ecl_biasref) {
-    area : 225.7920;
-    /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 5546.1;
-    pg_pin (GND) {
-      voltage_name : GND;
-      pg_type : primary_power;
-    }
-    pg_pin (VEE) {
-      voltage_name : VEE;
-      pg_type : primary_ground;
-    }
-    pg_pin (VBIAS) {
-      voltage_name : VBIAS;
-      pg_type : internal_power;
-    }
-  }
-  cell (ecl_tiebias) {
-    area : 48.3840;
-    /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 1405.1;
-    pg_pin (GND) {
-      voltage_name : GND;
-      pg_type : primary_power;
-    }
-    pg_pin (VEE) {
-      voltage_name : VEE;
-      pg_type : primary_ground;
-    }
-    pg_pin (VBIAS) {
-      voltage_name : VBIAS;
-      pg_type : internal_power;
     }
   }
 }

@@ -22,6 +22,7 @@ A recipe is a Python module with these names (defaults in DEFAULTS):
   cells.py names [--layout L] [--role R] [--liberty] [--rc-sample] [--no-sweep LEVEL] [--bench KIND]
                  the cells, one line, sorted (for make)
   cells.py get CELL KEY   one recipe value (JSON)
+  cells.py make           the Makefile's cell lists, as make variables (build/cells.mk)
 """
 import argparse
 import importlib.util
@@ -135,6 +136,21 @@ def select(layout=None, role=None, liberty=False, rc_sample=False, no_sweep=None
     return out
 
 
+def make_vars():
+    """The lists the Makefile and its parts use, one make variable each (read once: every
+    $(shell) of its own would cost the make of each test seconds)."""
+    import liberty  # noqa: E402  (the Liberty files' names, per corner)
+    bias = with_role("bias")
+    v = [("ALL_CELLS", names()), ("SLICE_CELLS", select(layout="solved")),
+         ("COMPOSED_CELLS", select(layout="composed")), ("BIAS_CELL", [bias]),
+         ("LIB_CELLS", select(liberty=True)), ("SIM_NO_RATE", select(no_sweep="schematic")),
+         ("RC_NO_RATE", select(no_sweep="rc")), ("RC_SAMPLE_CELLS", select(rc_sample=True)),
+         ("FILLER_CELLS", select(role="filler")),
+         ("LIB_STEMS", [liberty.lib_stem(k) for k in liberty.LIB_CORNERS])]
+    return "# written by sim/cells.py make from cells/*/recipe.py\n" + \
+        "".join("%s := %s\n" % (k, " ".join(x)) for k, x in v)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -148,9 +164,12 @@ def main():
     g = sub.add_parser("get")
     g.add_argument("cell")
     g.add_argument("key")
+    sub.add_parser("make")
     a = ap.parse_args()
     try:
-        if a.cmd == "names":
+        if a.cmd == "make":
+            print(make_vars())
+        elif a.cmd == "names":
             print(" ".join(select(a.layout, a.role, a.liberty, a.rc_sample, a.no_sweep, a.bench)))
         else:
             print(json.dumps(load(a.cell).get(a.key)))
@@ -160,4 +179,6 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    # run as the module the engines import, so that there is one RecipeError and one cache
+    import cells
+    cells.main()

@@ -5,10 +5,8 @@
 #             and build/lib/urchin_slices.lef (the SITE and every cell's macro)
 #   views     copy the regenerated views over the committed ones in lib/ (then commit them)
 # The committed lib/*.lib and lib/*.lef must equal the regenerated ones (tests/views/).
-LIB_CELLS   := $(shell $(CELLS_PY) names --liberty)
 # The corners and file names are sim/liberty.py's (LIB_CORNERS, from levels.CORNERS):
 # urchin_slices_<corner>_... -> <corner> is the third word.
-LIB_STEMS   := $(shell python3 $(TOP)/sim/liberty.py names)
 LIB_DIR     := $(BUILD)/lib
 LIB_FILES   := $(foreach s,$(LIB_STEMS),$(LIB_DIR)/$(s).lib)
 LIB_BIAS    := $(PEX_DIR)/$(BIAS_CELL)/$(BIAS_CELL).pex.spice

@@ -3,7 +3,7 @@
 #   netlist   build/netlist/<cell>.spice and .cdl for every cell
 #   sim       every bench at every corner, table per cell and corner, exit != 0 on a failure
 # Parallel: make -j2 sim (one job per cell and corner).
-SIM_CELLS   := $(shell $(CELLS_PY) names)
+SIM_CELLS   := $(ALL_CELLS)
 SIM_CORNERS := typ wcs
 NETLIST_DIR := $(BUILD)/netlist
 SIM_DIR     := $(BUILD)/sim
@@ -25,7 +25,6 @@ endef
 $(foreach c,$(SIM_CELLS),$(eval $(call SIM_NETLIST_RULE,$(c))))
 
 # Cells whose recipe sweeps no rate at schematic level (SWEEP): their bench checks function.
-SIM_NO_RATE := $(shell $(CELLS_PY) names --no-sweep schematic)
 
 # one bench run; its exit code is kept, the summary step decides
 $(SIM_DIR)/%/rc: $(SIM_NETLISTS) $(BENCH_SRC)

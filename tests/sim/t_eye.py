@@ -8,7 +8,7 @@ import math, os, sys
 TOP = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(TOP, "sim"))
 import eye  # noqa: E402
-from run import prbs  # noqa: E402
+from bench_core import prbs  # noqa: E402
 
 fails = 0
 

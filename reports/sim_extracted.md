@@ -1,46 +1,44 @@
-| cell | corner | swing mVpp sch / pex | I(VEE) mA sch / pex | t CK/D->Q ps sch / pex | max GHz|Gb/s sch / pex | worst VCE V sch / pex | Verilog | verdict | CPU s |
-|---|---|---|---|---|---|---|---|---|---|
-| ecl_dlatch_lo | typ | 902 / 908 | 2.02 / 2.02 | 3.0 / 3.4 | - | 1.462 / 1.449 | ok | PASS | 1 |
-| ecl_dlatch_lo | wcs | 859 / 861 | 1.79 / 1.79 | 3.5 / 3.9 | - | 1.462 / 1.449 | ok | PASS | 1 |
-| ecl_dlatch_hi | typ | 897 / 899 | 2.02 / 2.02 | 4.1 / 4.9 | - | 1.445 / 1.43 | ok | PASS | 1 |
-| ecl_dlatch_hi | wcs | 853 / 852 | 1.79 / 1.79 | 4.8 / 5.7 | - | 1.444 / 1.431 | ok | PASS | 1 |
-| ecl_msdff | typ | 900 / 902 | 4.05 / 4.05 | 4.3 / 5.2 | - | 1.463 / 1.449 | ok | PASS | 2 |
-| ecl_msdff | wcs | 853 / 854 | 3.58 / 3.58 | 5.1 / 6.1 | - | 1.463 / 1.451 | ok | PASS | 2 |
-| ecl_tsdff | typ | 912 / 927 | 6.07 / 6.07 | 4.3 / 5.3 | - | 1.445 / 1.433 | ok | PASS | 3 |
-| ecl_tsdff | wcs | 870 / 879 | 5.36 / 5.36 | 5.0 / 6.1 | - | 1.444 / 1.433 | ok | PASS | 3 |
-| ecl_div2 | typ | 816 / 820 | 4.05 / 4.05 | 4.9 / 6.2 | 120.0 / 90.0 | 1.465 / 1.451 | ok | PASS | 11 |
-| ecl_div2 | wcs | 776 / 776 | 3.58 / 3.58 | 5.8 / 7.2 | 100.0 / 75.0 | 1.465 / 1.452 | ok | PASS | 8 |
-| ecl_spare_latch | typ | 401 / 401 | 2.02 / 2.02 | - | - | 1.449 / 1.449 | - | PASS | 0 |
-| ecl_spare_latch | wcs | 382 / 382 | 1.78 / 1.78 | - | - | 1.487 / 1.487 | - | PASS | 0 |
-| ecl_databuf | typ | 820 / 846 | 1.89 / 1.89 | - | - | 1.06 / 1.06 | ok | PASS | 0 |
-| ecl_databuf | wcs | 807 / 830 | 1.68 / 1.68 | - | - | 1.083 / 1.08 | ok | PASS | 0 |
-| ecl_clkbuf | typ | 747 / 754 | 1.89 / 1.89 | - | - | 1.26 / 1.261 | ok | PASS | 0 |
-| ecl_clkbuf | wcs | 774 / 780 | 1.68 / 1.68 | - | - | 1.282 / 1.283 | ok | PASS | 0 |
-| ecl_outbuf | typ | 404 / 404 | 8.11 / 8.11 | - | - | 1.063 / 1.061 | ok | PASS | 1 |
-| ecl_outbuf | wcs | 370 / 370 | 7.16 / 7.16 | - | - | 1.074 / 1.073 | ok | PASS | 0 |
-| ecl_biasref | typ | - | 2.03 / 2.03 | - | - | 0.924 / 0.924 | - | PASS | 0 |
-| ecl_biasref | wcs | - | 1.82 / 1.82 | - | - | 0.938 / 0.938 | - | PASS | 0 |
-| ecl_tap | typ | - | - | - | - | - | - | PASS | 0 |
-| ecl_tap | wcs | - | - | - | - | - | - | PASS | 0 |
-| ecl_fill | typ | - | 0.0 / 0.0 | - | - | - | - | PASS | 0 |
-| ecl_fill | wcs | - | 0.0 / 0.0 | - | - | - | - | PASS | 0 |
-| ecl_tiebias | typ | - | - | - | - | - | - | PASS | 0 |
-| ecl_tiebias | wcs | - | - | - | - | - | - | PASS | 0 |
-| ecl_decap | typ | - | - | - | - | - | - | PASS | 0 |
-| ecl_decap | wcs | - | - | - | - | - | - | PASS | 0 |
-| ecl_antenna | typ | - | - | - | - | - | - | PASS | 0 |
-| ecl_antenna | wcs | - | - | - | - | - | - | PASS | 0 |
-| ecl_fill2 | typ | - | 0.0 / 0.0 | - | - | - | - | PASS | 0 |
-| ecl_fill2 | wcs | - | 0.0 / 0.0 | - | - | - | - | PASS | 0 |
-| ecl_fill4 | typ | - | 0.0 / 0.0 | - | - | - | - | PASS | 0 |
-| ecl_fill4 | wcs | - | 0.0 / 0.0 | - | - | - | - | PASS | 0 |
-| ecl_fill8 | typ | - | 0.0 / 0.0 | - | - | - | - | PASS | 0 |
-| ecl_fill8 | wcs | - | 0.0 / 0.0 | - | - | - | - | PASS | 0 |
-| ecl_demux12 | typ | 404 / 404 | 34.94 / 34.97 | - | 110.0 / 80.0 | 1.361 / 1.327 | ok | PASS | 127 |
-| ecl_demux12 | wcs | 369 / 370 | 30.88 / 30.92 | - | 90.0 / 65.0 | 1.351 / 1.324 | ok | PASS | 101 |
-| ecl_div4 | typ | 816 / 813 | 9.96 / 9.96 | 11.5 / 15.9 | 115.0 / 85.0 | 1.286 / 1.287 | ok | PASS | 34 |
-| ecl_div4 | wcs | 781 / 777 | 8.84 / 8.84 | 13.9 / 18.6 | 95.0 / 70.0 | 1.291 / 1.278 | ok | PASS | 27 |
-| ecl_demux14 | typ | 406 / 401 | 79.99 / 80.09 | - | 100.0 / 60.0 | 1.355 / 1.326 | ok | PASS | 536 |
-| ecl_demux14 | wcs | 371 / 365 | 70.69 / 70.76 | - | 90.0 / 50.0 | 1.351 / 1.325 | ok | PASS | 355 |
-
-CPU time of the extracted benches: 1220 s (one core, sum of the rows).
+| cell | corner | swing mVpp sch / pex | I(VEE) mA sch / pex | t CK/D->Q ps sch / pex | max GHz|Gb/s sch / pex | worst VCE V sch / pex | Verilog | verdict |
+|---|---|---|---|---|---|---|---|---|
+| ecl_antenna | typ | - | - | - | - | - | - | PASS |
+| ecl_antenna | wcs | - | - | - | - | - | - | PASS |
+| ecl_biasref | typ | - | 2.25 / 2.25 | - | - | 1.099 / 1.099 | - | PASS |
+| ecl_biasref | wcs | - | 2.04 / 2.04 | - | - | 1.113 / 1.113 | - | PASS |
+| ecl_clkbuf | typ | 747 / 754 | 1.89 / 1.89 | - | - | 1.26 / 1.261 | ok | PASS |
+| ecl_clkbuf | wcs | 774 / 780 | 1.68 / 1.68 | - | - | 1.282 / 1.283 | ok | PASS |
+| ecl_databuf | typ | 820 / 846 | 1.89 / 1.89 | - | - | 1.06 / 1.06 | ok | PASS |
+| ecl_databuf | wcs | 807 / 830 | 1.68 / 1.68 | - | - | 1.083 / 1.08 | ok | PASS |
+| ecl_decap | typ | - | - | - | - | - | - | PASS |
+| ecl_decap | wcs | - | - | - | - | - | - | PASS |
+| ecl_div2 | typ | 816 / 820 | 4.05 / 4.05 | 4.9 / 6.2 | 120.0 / 90.0 | 1.465 / 1.451 | ok | PASS |
+| ecl_div2 | wcs | 776 / 776 | 3.58 / 3.58 | 5.8 / 7.2 | 100.0 / 75.0 | 1.465 / 1.452 | ok | PASS |
+| ecl_dlatch_hi | typ | 897 / 899 | 2.02 / 2.02 | 4.1 / 4.9 | - | 1.445 / 1.43 | ok | PASS |
+| ecl_dlatch_hi | wcs | 853 / 852 | 1.79 / 1.79 | 4.8 / 5.7 | - | 1.444 / 1.431 | ok | PASS |
+| ecl_dlatch_lo | typ | 902 / 908 | 2.02 / 2.02 | 3.0 / 3.4 | - | 1.462 / 1.449 | ok | PASS |
+| ecl_dlatch_lo | wcs | 859 / 861 | 1.79 / 1.79 | 3.5 / 3.9 | - | 1.462 / 1.449 | ok | PASS |
+| ecl_fill | typ | - | 0.0 / 0.0 | - | - | - | - | PASS |
+| ecl_fill | wcs | - | 0.0 / 0.0 | - | - | - | - | PASS |
+| ecl_fill2 | typ | - | 0.0 / 0.0 | - | - | - | - | PASS |
+| ecl_fill2 | wcs | - | 0.0 / 0.0 | - | - | - | - | PASS |
+| ecl_fill4 | typ | - | 0.0 / 0.0 | - | - | - | - | PASS |
+| ecl_fill4 | wcs | - | 0.0 / 0.0 | - | - | - | - | PASS |
+| ecl_fill8 | typ | - | 0.0 / 0.0 | - | - | - | - | PASS |
+| ecl_fill8 | wcs | - | 0.0 / 0.0 | - | - | - | - | PASS |
+| ecl_msdff | typ | 900 / 902 | 4.05 / 4.05 | 4.3 / 5.2 | - | 1.463 / 1.449 | ok | PASS |
+| ecl_msdff | wcs | 853 / 854 | 3.58 / 3.58 | 5.1 / 6.1 | - | 1.463 / 1.451 | ok | PASS |
+| ecl_outbuf | typ | 404 / 404 | 8.11 / 8.11 | - | - | 1.063 / 1.061 | ok | PASS |
+| ecl_outbuf | wcs | 370 / 370 | 7.16 / 7.16 | - | - | 1.074 / 1.073 | ok | PASS |
+| ecl_spare_latch | typ | 401 / 401 | 2.02 / 2.02 | - | - | 1.449 / 1.449 | - | PASS |
+| ecl_spare_latch | wcs | 382 / 382 | 1.78 / 1.78 | - | - | 1.487 / 1.487 | - | PASS |
+| ecl_tap | typ | - | - | - | - | - | - | PASS |
+| ecl_tap | wcs | - | - | - | - | - | - | PASS |
+| ecl_tiebias | typ | - | - | - | - | - | - | PASS |
+| ecl_tiebias | wcs | - | - | - | - | - | - | PASS |
+| ecl_tsdff | typ | 912 / 927 | 6.07 / 6.07 | 4.3 / 5.3 | - | 1.445 / 1.433 | ok | PASS |
+| ecl_tsdff | wcs | 870 / 879 | 5.36 / 5.36 | 5.0 / 6.1 | - | 1.444 / 1.433 | ok | PASS |
+| ecl_demux12 | typ | 404 / 404 | 34.94 / 34.97 | - | 110.0 / 80.0 | 1.361 / 1.329 | ok | PASS |
+| ecl_demux12 | wcs | 369 / 370 | 30.88 / 30.92 | - | 90.0 / 65.0 | 1.351 / 1.327 | ok | PASS |
+| ecl_demux14 | typ | 406 / 396 | 79.99 / 80.1 | - | - / 60.0 | 1.334 / 1.326 | ok | PASS |
+| ecl_demux14 | wcs | 371 / 361 | 70.69 / 70.76 | - | - / 50.0 | 1.338 / 1.327 | ok | PASS |
+| ecl_div4 | typ | 816 / 813 | 9.96 / 9.96 | 11.5 / 15.9 | 115.0 / 85.0 | 1.291 / 1.287 | ok | PASS |
+| ecl_div4 | wcs | 779 / 777 | 8.84 / 8.84 | 13.9 / 18.6 | 95.0 / 70.0 | 1.291 / 1.278 | ok | PASS |

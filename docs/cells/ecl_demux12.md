@@ -15,7 +15,7 @@ Size: 895 sites x 40 tracks (429.6 x 16.8 um, 7217.3 um2), 100 devices.
 | Q1 / Q1N | differential pair | true / complement, 800 mVp-p differential at the CML level |
 | Q2 / Q2N | differential pair | true / complement, 800 mVp-p differential at the CML level |
 | CKD / CKDN | differential pair | true / complement clock |
-| VBIAS | supply | -1.57 V, the tails' bias line (ecl_biasref) |
+| VBIAS | supply | -1.57 V, the tails' bias line (the bias reference) |
 | GND | supply | 0 V, the positive rail |
 | VEE | supply | -2.7 V, the negative supply |
 
@@ -23,9 +23,9 @@ Size: 895 sites x 40 tracks (429.6 x 16.8 um, 7217.3 um2), 100 devices.
 
 | extraction | corner | I(VEE) mA | static power mW | swing mVp-p | delay ps | max GHz or Gb/s | worst VCE V | bench |
 |---|---|---|---|---|---|---|---|---|
-| C only | typ | 34.97 | 94.42 | 404 | - | 80.0 | 1.327 | pass |
-| C only | wcs | 30.92 | 83.48 | 370 | - | 65.0 | 1.324 | pass |
-| RC | slow | 18.51 | 49.98 | 154 | - | 30.0 | 1.371 | FAIL |
-| RC | typ | 17.64 | 47.63 | 133 | - | 40.0 | 1.397 | FAIL |
+| C only | typ | 34.97 | 94.42 | 404 | - | 80.0 | 1.329 | pass |
+| C only | wcs | 30.92 | 83.48 | 370 | - | 65.0 | 1.327 | pass |
+| RC | slow | 16.41 | 44.31 | 119 | - | 30.0 | 1.379 | FAIL |
+| RC | typ | 17.65 | 47.66 | 132 | - | 35.0 | 1.397 | FAIL |
 
 Sources: `cells/ecl_demux12/` (schematic, model, bench); views in `lib/`.

@@ -12,7 +12,7 @@ Size: 184 sites x 40 tracks (88.32 x 16.8 um, 1483.8 um2), 22 devices.
 |---|---|---|
 | CK / CKN | differential pair | true / complement clock |
 | Q / QN | differential pair | true / complement, 800 mVp-p differential at the CML level |
-| VBIAS | supply | -1.57 V, the tails' bias line (ecl_biasref) |
+| VBIAS | supply | -1.57 V, the tails' bias line (the bias reference) |
 | GND | supply | 0 V, the positive rail |
 | VEE | supply | -2.7 V, the negative supply |
 
@@ -22,15 +22,15 @@ Size: 184 sites x 40 tracks (88.32 x 16.8 um, 1483.8 um2), 22 devices.
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 4.05 | 10.94 | 820 | 6.2 | 90.0 | 1.451 | pass |
 | C only | wcs | 3.58 | 9.67 | 776 | 7.2 | 75.0 | 1.452 | pass |
-| RC | fast | 3.8 | 10.26 | 786 | 5.8 | 100.0 | 1.438 | pass |
-| RC | fast_vh | 4.38 | 11.83 | 901 | 5.8 | 105.0 | 1.428 | pass |
-| RC | fast_vl | 3.23 | 8.72 | 675 | 5.8 | 100.0 | 1.448 | pass |
-| RC | slow | 3.85 | 10.4 | 902 | 9.3 | 60.0 | 1.395 | FAIL |
-| RC | slow_vh | 4.32 | 11.66 | 1003 | 9.4 | 60.0 | 1.383 | FAIL |
-| RC | slow_vl | 3.39 | 9.15 | 798 | 9.3 | 60.0 | 1.407 | FAIL |
+| RC | fast | 3.86 | 10.42 | 803 | 5.9 | 100.0 | 1.437 | pass |
+| RC | fast_vh | 3.82 | 10.31 | 796 | 5.8 | 100.0 | 1.437 | pass |
+| RC | fast_vl | 3.89 | 10.5 | 810 | 5.9 | 100.0 | 1.436 | pass |
+| RC | slow | 3.32 | 8.96 | 778 | 9.3 | 60.0 | 1.409 | FAIL |
+| RC | slow_vh | 3.35 | 9.05 | 785 | 9.3 | 60.0 | 1.409 | FAIL |
+| RC | slow_vl | 3.28 | 8.86 | 770 | 9.3 | 60.0 | 1.409 | FAIL |
 | RC | typ | 3.67 | 9.91 | 811 | 7.1 | 80.0 | 1.425 | pass |
-| RC | typ_vh | 4.28 | 11.56 | 944 | 7.2 | 80.0 | 1.411 | pass |
-| RC | typ_vl | 3.25 | 8.78 | 719 | 7.2 | 75.0 | 1.434 | FAIL |
+| RC | typ_vh | 3.58 | 9.67 | 790 | 7.2 | 80.0 | 1.425 | pass |
+| RC | typ_vl | 3.58 | 9.67 | 790 | 7.3 | 80.0 | 1.424 | pass |
 | RC | wcs | 3.27 | 8.83 | 775 | 8.1 | 65.0 | 1.43 | FAIL |
 
 ## Liberty (typ)

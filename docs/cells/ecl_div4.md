@@ -12,7 +12,7 @@ Size: 422 sites x 40 tracks (202.56 x 16.8 um, 3403.0 um2), 51 devices.
 |---|---|---|
 | CK / CKN | differential pair | true / complement clock |
 | Q / QN | differential pair | true / complement, 800 mVp-p differential at the CML level |
-| VBIAS | supply | -1.57 V, the tails' bias line (ecl_biasref) |
+| VBIAS | supply | -1.57 V, the tails' bias line (the bias reference) |
 | GND | supply | 0 V, the positive rail |
 | VEE | supply | -2.7 V, the negative supply |
 
@@ -22,8 +22,8 @@ Size: 422 sites x 40 tracks (202.56 x 16.8 um, 3403.0 um2), 51 devices.
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 9.96 | 26.89 | 813 | 15.9 | 85.0 | 1.287 | pass |
 | C only | wcs | 8.84 | 23.87 | 777 | 18.6 | 70.0 | 1.278 | pass |
-| RC | slow | 8.68 | 23.44 | 777 | 25.0 | 55.0 | 1.358 | FAIL |
-| RC | typ | 8.36 | 22.57 | 677 | 19.6 | 70.0 | 1.239 | FAIL |
+| RC | slow | 7.74 | 20.9 | 667 | 25.1 | 50.0 | 1.37 | FAIL |
+| RC | typ | 8.36 | 22.57 | 677 | 19.7 | 70.0 | 1.239 | FAIL |
 
 ## Liberty (typ)
 

@@ -15,7 +15,7 @@ The kit's CMOS cell of the same function: sg13g2_dlhq_1 (30.8 um2).
 | D / DN | differential pair | true / complement, 800 mVp-p differential at the CML level |
 | CK / CKN | differential pair | true / complement clock |
 | Q / QN | differential pair | true / complement, 800 mVp-p differential at the CML level |
-| VBIAS | supply | -1.57 V, the tails' bias line (ecl_biasref) |
+| VBIAS | supply | -1.57 V, the tails' bias line (the bias reference) |
 | GND | supply | 0 V, the positive rail |
 | VEE | supply | -2.7 V, the negative supply |
 
@@ -25,7 +25,7 @@ The kit's CMOS cell of the same function: sg13g2_dlhq_1 (30.8 um2).
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 2.02 | 5.45 | 899 | 4.9 | - | 1.43 | pass |
 | C only | wcs | 1.79 | 4.83 | 852 | 5.7 | - | 1.431 | pass |
-| RC | slow | 1.94 | 5.24 | 969 | 7.1 | - | 1.409 | pass |
+| RC | slow | 1.68 | 4.54 | 850 | 7.1 | - | 1.414 | pass |
 | RC | typ | 1.84 | 4.97 | 892 | 5.4 | - | 1.431 | pass |
 
 ## Liberty (typ)

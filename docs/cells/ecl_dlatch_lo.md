@@ -15,7 +15,7 @@ The kit's CMOS cell of the same function: sg13g2_dlhq_1 (30.8 um2).
 | D / DN | differential pair | true / complement, 800 mVp-p differential at the CML level |
 | CK / CKN | differential pair | true / complement clock |
 | Q / QN | differential pair | true / complement, 800 mVp-p differential at the CML level |
-| VBIAS | supply | -1.57 V, the tails' bias line (ecl_biasref) |
+| VBIAS | supply | -1.57 V, the tails' bias line (the bias reference) |
 | GND | supply | 0 V, the positive rail |
 | VEE | supply | -2.7 V, the negative supply |
 
@@ -25,15 +25,15 @@ The kit's CMOS cell of the same function: sg13g2_dlhq_1 (30.8 um2).
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 2.02 | 5.45 | 908 | 3.4 | - | 1.449 | pass |
 | C only | wcs | 1.79 | 4.83 | 861 | 3.9 | - | 1.449 | pass |
-| RC | fast | 1.92 | 5.18 | 852 | 2.9 | - | 1.455 | pass |
-| RC | fast_vh | 2.21 | 5.97 | 969 | 3.0 | - | 1.448 | pass |
-| RC | fast_vl | 1.63 | 4.4 | 735 | 2.8 | - | 1.461 | pass |
-| RC | slow | 1.95 | 5.27 | 938 | 4.7 | - | 1.399 | pass |
-| RC | slow_vh | 2.19 | 5.91 | 1025 | 4.9 | - | 1.369 | pass |
-| RC | slow_vl | 1.71 | 4.62 | 844 | 4.6 | - | 1.417 | pass |
+| RC | fast | 1.95 | 5.27 | 859 | 2.9 | - | 1.454 | pass |
+| RC | fast_vh | 1.93 | 5.21 | 851 | 2.9 | - | 1.454 | pass |
+| RC | fast_vl | 1.96 | 5.29 | 866 | 2.9 | - | 1.454 | pass |
+| RC | slow | 1.68 | 4.54 | 822 | 4.6 | - | 1.419 | pass |
+| RC | slow_vh | 1.7 | 4.59 | 828 | 4.6 | - | 1.419 | pass |
+| RC | slow_vl | 1.66 | 4.48 | 813 | 4.6 | - | 1.419 | pass |
 | RC | typ | 1.85 | 5.0 | 880 | 3.6 | - | 1.444 | pass |
-| RC | typ_vh | 2.16 | 5.83 | 997 | 3.7 | - | 1.431 | pass |
-| RC | typ_vl | 1.64 | 4.43 | 782 | 3.5 | - | 1.448 | pass |
+| RC | typ_vh | 1.81 | 4.89 | 849 | 3.6 | - | 1.443 | pass |
+| RC | typ_vl | 1.81 | 4.89 | 848 | 3.6 | - | 1.443 | pass |
 | RC | wcs | 1.65 | 4.46 | 837 | 4.1 | - | 1.444 | pass |
 
 ## Liberty (typ)

@@ -14,7 +14,7 @@ The kit's CMOS cell of the same function: sg13g2_fill_4 (7.3 um2).
 |---|---|---|
 | GND | supply | 0 V, the positive rail |
 | VEE | supply | -2.7 V, the negative supply |
-| VBIAS | supply | -1.57 V, the tails' bias line (ecl_biasref) |
+| VBIAS | supply | -1.57 V, the tails' bias line (the bias reference) |
 
 ## Measured (ngspice on the extracted netlist)
 

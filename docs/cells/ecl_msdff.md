@@ -15,7 +15,7 @@ The kit's CMOS cell of the same function: sg13g2_dfrbp_1 (52.6 um2).
 | D / DN | differential pair | true / complement, 800 mVp-p differential at the CML level |
 | CK / CKN | differential pair | true / complement clock |
 | Q / QN | differential pair | true / complement, 800 mVp-p differential at the CML level |
-| VBIAS | supply | -1.57 V, the tails' bias line (ecl_biasref) |
+| VBIAS | supply | -1.57 V, the tails' bias line (the bias reference) |
 | GND | supply | 0 V, the positive rail |
 | VEE | supply | -2.7 V, the negative supply |
 
@@ -25,8 +25,8 @@ The kit's CMOS cell of the same function: sg13g2_dfrbp_1 (52.6 um2).
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 4.05 | 10.94 | 902 | 5.2 | - | 1.449 | pass |
 | C only | wcs | 3.58 | 9.67 | 854 | 6.1 | - | 1.451 | pass |
-| RC | slow | 3.76 | 10.15 | 947 | 8.3 | - | 1.391 | pass |
-| RC | typ | 3.58 | 9.67 | 889 | 6.3 | - | 1.421 | pass |
+| RC | slow | 3.24 | 8.75 | 841 | 8.3 | - | 1.403 | pass |
+| RC | typ | 3.58 | 9.67 | 890 | 6.3 | - | 1.426 | pass |
 
 ## Liberty (typ)
 

@@ -13,7 +13,7 @@ The kit's CMOS cell of the same function: sg13g2_dlhq_1 (30.8 um2).
 | pin | kind | level |
 |---|---|---|
 | Q / QN | differential pair | true / complement, 800 mVp-p differential at the CML level |
-| VBIAS | supply | -1.57 V, the tails' bias line (ecl_biasref) |
+| VBIAS | supply | -1.57 V, the tails' bias line (the bias reference) |
 | GND | supply | 0 V, the positive rail |
 | VEE | supply | -2.7 V, the negative supply |
 
@@ -23,7 +23,7 @@ The kit's CMOS cell of the same function: sg13g2_dlhq_1 (30.8 um2).
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 2.02 | 5.45 | 401 | - | - | 1.449 | pass |
 | C only | wcs | 1.78 | 4.81 | 382 | - | - | 1.487 | pass |
-| RC | slow | 1.93 | 5.21 | 437 | - | - | 1.356 | pass |
+| RC | slow | 1.67 | 4.51 | 378 | - | - | 1.379 | pass |
 | RC | typ | 1.83 | 4.94 | 387 | - | - | 1.489 | pass |
 
 ## Liberty (typ)

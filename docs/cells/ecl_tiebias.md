@@ -12,7 +12,7 @@ The kit's CMOS cell of the same function: sg13g2_tielo (7.3 um2).
 
 | pin | kind | level |
 |---|---|---|
-| VBIAS | supply | -1.57 V, the tails' bias line (ecl_biasref) |
+| VBIAS | supply | -1.57 V, the tails' bias line (the bias reference) |
 | GND | supply | 0 V, the positive rail |
 | VEE | supply | -2.7 V, the negative supply |
 

@@ -13,7 +13,7 @@ Size: 275 sites x 40 tracks (132 x 16.8 um, 2217.6 um2), 33 devices.
 | D / DN | differential pair | true / complement, 800 mVp-p differential at the CML level |
 | CK / CKN | differential pair | true / complement clock |
 | Q / QN | differential pair | true / complement, 800 mVp-p differential at the CML level |
-| VBIAS | supply | -1.57 V, the tails' bias line (ecl_biasref) |
+| VBIAS | supply | -1.57 V, the tails' bias line (the bias reference) |
 | GND | supply | 0 V, the positive rail |
 | VEE | supply | -2.7 V, the negative supply |
 
@@ -23,8 +23,8 @@ Size: 275 sites x 40 tracks (132 x 16.8 um, 2217.6 um2), 33 devices.
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 6.07 | 16.39 | 927 | 5.3 | - | 1.433 | pass |
 | C only | wcs | 5.36 | 14.47 | 879 | 6.1 | - | 1.433 | pass |
-| RC | slow | 5.45 | 14.72 | 945 | 9.0 | - | 1.413 | pass |
-| RC | typ | 5.22 | 14.09 | 904 | 7.1 | - | 1.434 | pass |
+| RC | slow | 4.69 | 12.66 | 823 | 9.0 | - | 1.418 | pass |
+| RC | typ | 5.22 | 14.09 | 906 | 7.1 | - | 1.434 | pass |
 
 ## Liberty (typ)
 

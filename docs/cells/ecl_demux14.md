@@ -1,0 +1,33 @@
+# ecl_demux14
+
+1:4 DEMUX (paper Fig. 1(c)).
+
+![ecl_demux14](img/ecl_demux14.png)
+
+Size: 2247 sites x 40 tracks (1078.56 x 16.8 um, 18119.8 um2), 254 devices.
+
+## Pins
+
+| pin | kind | level |
+|---|---|---|
+| D / DN | differential pair | true / complement, 800 mVp-p differential at the CML level |
+| CK / CKN | differential pair | true / complement clock |
+| Q1 / Q1N | differential pair | true / complement, 800 mVp-p differential at the CML level |
+| Q2 / Q2N | differential pair | true / complement, 800 mVp-p differential at the CML level |
+| Q3 / Q3N | differential pair | true / complement, 800 mVp-p differential at the CML level |
+| Q4 / Q4N | differential pair | true / complement, 800 mVp-p differential at the CML level |
+| CKD / CKDN | differential pair | true / complement clock |
+| VBIAS | supply | -1.57 V, the tails' bias line (the bias reference) |
+| GND | supply | 0 V, the positive rail |
+| VEE | supply | -2.7 V, the negative supply |
+
+## Measured (ngspice on the extracted netlist)
+
+| extraction | corner | I(VEE) mA | static power mW | swing mVp-p | delay ps | max GHz or Gb/s | worst VCE V | bench |
+|---|---|---|---|---|---|---|---|---|
+| C only | typ | 80.1 | 216.27 | 396 | - | 60.0 | 1.326 | pass |
+| C only | wcs | 70.76 | 191.05 | 361 | - | 50.0 | 1.327 | pass |
+| RC | slow | 20.39 | 55.05 | 0 | - | - | 1.352 | FAIL |
+| RC | typ | 21.31 | 57.54 | 0 | - | - | 1.384 | FAIL |
+
+Sources: `cells/ecl_demux14/` (schematic, model, bench); views in `lib/`.
