@@ -17,9 +17,14 @@ with KLayout's klayout.pex.RNetExtractor on Metal1..TopMetal2 and the vias betwe
   contacts themselves and everything below Metal1 belong to the device model (the rppd
   model counts its own head resistance, postsim=0, so it is not counted twice);
 - pins are vertex ports at the pin texts; a pin on Metal1 that reaches both side edges of
-  the cell (an abutment rail) is fed at both ends (the neighbours in a row);
+  the cell (an abutment rail) is fed at both ends (the neighbours in a row); a pin on a top
+  metal (a composed cell's power strap over its rail) likewise, at both ends of the strap
+  (what a block's power grid joins to it);
 - each kpex capacitance is split over the nodes of its first net in proportion to the wire
-  area nearest each node (square by square), each piece to the nearest node of the other net.
+  area nearest each node (square by square), each piece to the nearest node of the other net;
+- a rail (a pin fed at both ends, above) is reduced to its ports, every mesh node eliminated
+  (exact between the ports at DC; its capacitance goes to the nearest port): a composed
+  cell's straps and via stacks are thousands of mesh nodes that carry no signal.
 
 Every net that joins more than one device terminal or pin gets its network. The summary
 (--json) holds every net's worst resistance between two of its ports and the tail and
@@ -106,6 +111,40 @@ def eff_res(nodes, elems, pairs):
         L[i, i] += g; L[j, j] += g; L[i, j] -= g; L[j, i] -= g
     P = np.linalg.pinv(L)
     return {(a, b): float(P[ix[a], ix[a]] + P[ix[b], ix[b]] - 2 * P[ix[a], ix[b]]) for a, b in pairs}
+
+
+def kron(elems, keep):
+    """The resistor network [(a, b, ohm)] reduced to the nodes in `keep`: every other node
+    eliminated (star-mesh transform, fewest neighbours first, ties by name), exact between
+    the kept nodes at DC. Returns [(a, b, ohm)], sorted."""
+    import heapq
+    g = {}
+    for a, b, r in elems:
+        c = 1.0 / r
+        g.setdefault(a, {})[b] = g.setdefault(a, {}).get(b, 0.0) + c
+        g.setdefault(b, {})[a] = g.setdefault(b, {}).get(a, 0.0) + c
+    heap = [(len(g[n]), n) for n in g if n not in keep]
+    heapq.heapify(heap)
+    while heap:
+        d, n = heapq.heappop(heap)
+        if n not in g:
+            continue
+        if d != len(g[n]):
+            heapq.heappush(heap, (len(g[n]), n))
+            continue
+        nb = sorted(g.pop(n).items())
+        tot = sum(c for _, c in nb)
+        for x, _ in nb:
+            del g[x][n]
+        for i, (x, cx) in enumerate(nb):
+            for y, cy in nb[i + 1:]:
+                c = cx * cy / tot
+                g[x][y] = g[x].get(y, 0.0) + c
+                g[y][x] = g[y].get(x, 0.0) + c
+        for x, _ in nb:
+            if x not in keep:
+                heapq.heappush(heap, (len(g[x]), x))
+    return [(x, y, 1.0 / c) for x in sorted(g) for y, c in sorted(g[x].items()) if x < y and c > 0]
 
 
 def main():
@@ -257,6 +296,7 @@ def main():
                 local[(dname, tr.terminal_id())] = node
         pin_pts = []
         pname = None
+        fed = False  # a rail or strap, fed at both ends
         for p in net.each_pin():
             pname = p.pin().name()
         if pname and not pname.startswith("$"):
@@ -266,11 +306,16 @@ def main():
                 mreg = l2n.shapes_of_net(net, geo_l[metal], True)
                 if not mreg.interacting(kdb.Region(kdb.Box(pt, pt).enlarged(1, 1))).is_empty():
                     pin_pts.append((metal, pt))
+                    span = mreg.interacting(kdb.Region(kdb.Box(pt, pt).enlarged(1, 1))).bbox()
                     # an abutment rail: fed from both side edges
                     if metal == "Metal1" and pt.x - cbox.left < cbox.right - pt.x:
-                        span = mreg.interacting(kdb.Region(kdb.Box(pt, pt).enlarged(1, 1))).bbox()
                         if span.left <= cbox.left and span.right >= cbox.right:
                             pin_pts.append((metal, kdb.Point(cbox.right - (pt.x - cbox.left), pt.y)))
+                            fed = True
+                    # a power strap on a top metal: fed at both of its ends
+                    elif metal.startswith("TopMetal") and pt.x - span.left < span.right - pt.x:
+                        pin_pts.append((metal, kdb.Point(span.right - (pt.x - span.left), pt.y)))
+                        fed = True
             if not pin_pts and owners:
                 die("%s: pin %s has no text on its own metal" % (a.cell, pname), 1)
         nports = len(owners) + (1 if pin_pts else 0)
@@ -310,9 +355,6 @@ def main():
             na, nb = names[e.a().object_id()], names[e.b().object_id()]
             if na != nb:
                 elems.append((na, nb, e.resistance()))
-        for na, nb, r in elems:
-            n_res += 1
-            out_R.append("Rw%d %s %s %.6g" % (n_res, na, nb, r))
         nodes = sorted(set(locs))
         # connectivity: every port must be reached
         seen, todo = set(), [nodes[0]]
@@ -329,6 +371,17 @@ def main():
         if seen != set(nodes):
             die("%s: net %s falls apart in its resistance network (%s not reached)"
                 % (a.cell, name, ", ".join(sorted(set(nodes) - seen))), 1)
+        if fed:
+            # a rail (and a composed cell's straps and via stacks): thousands of mesh nodes
+            # that carry no signal, reduced to its ports (exact between them at DC); its
+            # capacitance goes to the nearest port
+            keep = {nm for nm in nodes if not re.search(r"_r\d+$", nm)}
+            elems = kron(elems, keep)
+            locs = {nm: locs[nm] for nm in keep}
+            nodes = sorted(keep)
+        for na, nb, r in elems:
+            n_res += 1
+            out_R.append("Rw%d %s %s %.6g" % (n_res, na, nb, r))
         # weights: wire area nearest each node, square by square
         w = {n: 0.0 for n in nodes}
         pts = np.array([locs[n] for n in nodes])
@@ -391,7 +444,8 @@ def main():
             pair_c = {}
             for ci in caps:
                 cn, na, nb, val = lines[ci].split()
-                cval = float(re.sub(r"f$", "e-15", val, flags=re.I)) if re.search(r"f$", val, re.I) else float(val)
+                # "1.5f" and "9.1e-05f" (a mantissa with its own exponent) alike
+                cval = float(val[:-1]) * 1e-15 if val[-1:] in "fF" else float(val)
                 A, B = rc_nodes.get(na.lower()), rc_nodes.get(nb.lower())
                 if A is None and B is not None:
                     A, B, na, nb = B, None, nb, na

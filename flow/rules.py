@@ -4,6 +4,12 @@
 Most values live in the deck's own JSON (sg13g2_tech_default.json, key "drc_rules").
 A few npn rules are written as literals in sg13g2_maximal.drc only (npnG2.d1 ...):
 they are read from the deck text, next to the rule name they are output under.
+
+The wiring's resistance, which sizes high-current connections (gen/src/slice.cpp) and the
+composed cells' power stacks (gen/src/compose.cpp), comes from the kit's parasitic tech file
+(libs.tech/parasitics/itf/sg13g2_typ.itf, the values the RC extraction uses): "cut_ohm", the
+resistance of one cut of each via layer at its drawn size (RPV of a via of AREA, scaled to
+the deck's cut size), and "sheet_ohm", each metal's RPSQ.
 """
 import json
 import os
@@ -11,6 +17,9 @@ import re
 import sys
 
 DECKS = "libs.tech/klayout/tech/drc/rule_decks"
+ITF = "libs.tech/parasitics/itf/sg13g2_typ.itf"
+# each via layer's drawn cut size, by the deck's rule name
+CUT_RULE = {"Via1": "V1_a", "Via2": "Vn_a", "Via3": "Vn_a", "Via4": "Vn_a", "TopVia1": "TV1_a", "TopVia2": "TV2_a"}
 OUTPUT = re.compile(r'end\.\(\)\.output\("([A-Za-z0-9_.]+)"')
 UM = re.compile(r"([0-9]+\.[0-9]+)\.um")
 
@@ -26,6 +35,25 @@ def literal_rules(text):
     return found
 
 
+def itf_resistance(path, rules):
+    """({via: ohm per drawn cut}, {metal: ohm per square}) from the kit's ITF file."""
+    cut, sheet = {}, {}
+    for line in open(path):
+        m = re.match(r"\s*(CONDUCTOR|VIA)\s+(\w+)\s*\{(.*)\}", line)
+        if not m:
+            continue
+        kv = dict(re.findall(r"(\w+)\s*=\s*([\w.+-]+)", m.group(3)))
+        if m.group(1) == "CONDUCTOR" and "RPSQ" in kv and m.group(2).startswith(("Metal", "TopMetal")):
+            sheet[m.group(2)] = float(kv["RPSQ"])
+        elif m.group(1) == "VIA" and m.group(2) in CUT_RULE and "RPV" in kv and "AREA" in kv:
+            a = rules[CUT_RULE[m.group(2)]]
+            cut[m.group(2)] = round(float(kv["RPV"]) * float(kv["AREA"]) / (a * a), 6)
+    missing = [v for v in CUT_RULE if v not in cut]
+    if missing:
+        sys.exit(f"rules: {path} gives no resistance for {', '.join(missing)}")
+    return cut, sheet
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: rules.py OUT.json")
@@ -33,14 +61,19 @@ def main():
     kit = os.path.join(pdk or "", "ihp-sg13g2")
     src = os.path.join(kit, DECKS, "sg13g2_tech_default.json")
     deck = os.path.join(kit, DECKS, "sg13g2_maximal.drc")
+    itf = os.path.join(kit, ITF)
     if not pdk or not os.path.isfile(src) or not os.path.isfile(deck):
         sys.exit(f"rules: no IHP SG13G2 kit at PDK_ROOT={pdk!r} (need {DECKS}/sg13g2_tech_default.json)")
+    if not os.path.isfile(itf):
+        sys.exit(f"rules: the kit's parasitic tech file {itf} is missing")
     rules = dict(json.load(open(src))["drc_rules"])
     for name, value in sorted(literal_rules(open(deck).read()).items()):
         rules.setdefault(name, value)
+    cut, sheet = itf_resistance(itf, rules)
     out = sys.argv[1]
     with open(out + ".tmp", "w") as f:
-        json.dump({"source": "IHP SG13G2 DRC deck", "drc_rules": rules}, f, indent=1, sort_keys=True)
+        json.dump({"source": "IHP SG13G2 DRC deck; resistances from " + ITF, "drc_rules": rules,
+                   "cut_ohm": cut, "sheet_ohm": sheet}, f, indent=1, sort_keys=True)
     os.replace(out + ".tmp", out)
 
 

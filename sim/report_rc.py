@@ -43,7 +43,10 @@ def resist(rcdir, cell):
     other = [n for n in j.get("emitter_nets", []) if n not in te and n not in tc]
     worst = max(nets.items(), key=lambda kv: kv[1]["worst_ohm"]) if nets else (None, {"worst_ohm": 0.0})
     f = lambda xs: "%.1f" % max(w(n) for n in xs) if xs else "-"
-    return f(te), f(tc), f(other), "%.1f" % worst[1]["worst_ohm"], worst[0] or "-", j.get("resistors", 0)
+    # a rail: from where it is fed (both side edges, a composed cell's straps) to its farthest device terminal
+    rail = lambda n: "%.1f" % max(nets[n]["pin_ohm"].values()) if nets.get(n, {}).get("pin_ohm") else "-"
+    return (f(te), f(tc), f(other), "%.1f" % worst[1]["worst_ohm"], worst[0] or "-", j.get("resistors", 0),
+            "%s / %s" % (rail("GND"), rail("VEE")))
 
 
 def main():
@@ -62,11 +65,13 @@ def main():
     out = ["## Schematic / C-only / RC (typ and wcs, 27 C, VEE -2.7 V)", "",
            "Resistances from build/rc/<cell>/rc.json (worst resistance between two ports of a net: device "
            "terminals and pins): tail E = the tail's emitter to its degeneration resistor; tail C = the tail's "
-           "collector to the emitters of the pair above it; other E = the worst other net holding an npn emitter.",
+           "collector to the emitters of the pair above it; other E = the worst other net holding an npn emitter; "
+           "rail = from where GND / VEE is fed (the cell's side edges; a composed cell's power straps too) to its "
+           "farthest device terminal.",
            "",
            "| cell | corner | " + " | ".join("%s sch / C / RC" % h for h, _ in FIG)
-           + " | wire R | tail E ohm | tail C ohm | other E ohm | worst ohm (net) |",
-           "|" + "---|" * (len(FIG) + 7)]
+           + " | wire R | tail E ohm | tail C ohm | other E ohm | rail GND / VEE ohm | worst ohm (net) |",
+           "|" + "---|" * (len(FIG) + 8)]
     for c in cells:
         r = resist(a.rc, c)
         for k in ("typ", "wcs"):
@@ -75,7 +80,7 @@ def main():
             for _, key in FIG:
                 v = (fig(s, key), fig(x, key), fig(y, key))
                 cols.append("-" if v == ("-", "-", "-") else " / ".join(v))
-            rr = ("%d" % r[5], r[0], r[1], r[2], "%s (%s)" % (r[3], r[4])) if r else ("-",) * 5
+            rr = ("%d" % r[5], r[0], r[1], r[2], r[6], "%s (%s)" % (r[3], r[4])) if r else ("-",) * 6
             out.append("| %s | %s | %s | %s |" % (c, k, " | ".join(cols), " | ".join(rr)))
     out += ["", "## RC benches per corner", "",
             "typ/wcs: 27 C, VEE -2.7 V, VBIAS ideal (sim/run.py as for the schematic); the others "

@@ -34,7 +34,7 @@ for name in cells:
     # top-level pins under flat extraction. The rails get labels of their own below, and
     # every device and net is still compared.
     for sub in [c] + [ly.cell(ci) for ci in c.each_child_cell()]:
-        for ld in ((8, 25), (10, 25)):
+        for ld in ((8, 25), (10, 25), (126, 25)):  # Metal1, Metal2, TopMetal1 (power straps) texts
             li = ly.find_layer(*ld)
             if li is not None:
                 sub.shapes(li).clear()

@@ -15,7 +15,7 @@ import sys
 
 import klayout.db as kdb
 
-TEXT_LAYERS = ((8, 25), (10, 25))
+TEXT_LAYERS = ((8, 25), (10, 25), (126, 25))  # Metal1, Metal2, TopMetal1 (a composed cell's power straps)
 
 
 def main():

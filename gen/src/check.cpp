@@ -158,14 +158,22 @@ std::vector<Violation> check_geometry(const std::vector<Shape>& own, const std::
   check_via(layer, {"Via1", "V1", "Metal1", "V1.c1", "Metal2", "M2.c1", r.via1_size, r.via1_space, r.via1_encl,
                      r.via1_endcap, r.m2_via_encl, r.m2_via_endcap}, out);
   // Composition adds Metal3 and Metal4 with Via2 and Via3 (compose.cpp).
-  check_width_space(layer["Metal3"], {"M3", r.m3_width, r.m3_space, r.m3_area_nm2}, out);
+  check_width_space(layer["Metal3"], {"M3", r.m3_width, r.m3_space, r.m3_area_nm2, r.m2_wide_space, r.m2_wide_width, r.m2_wide_run}, out);
   check_area(layer["Metal3"], {"M3", r.m3_width, r.m3_space, r.m3_area_nm2}, out);
-  check_width_space(layer["Metal4"], {"M4", r.m3_width, r.m3_space, r.m4_area_nm2}, out);
+  check_width_space(layer["Metal4"], {"M4", r.m3_width, r.m3_space, r.m4_area_nm2, r.m2_wide_space, r.m2_wide_width, r.m2_wide_run}, out);
   check_area(layer["Metal4"], {"M4", r.m3_width, r.m3_space, r.m4_area_nm2}, out);
   check_via(layer, {"Via2", "V2", "Metal2", "V2.c1", "Metal3", "M3.c1", r.via2_size, r.via2_space, r.m2_via2_encl,
                      r.m2_via2_endcap, r.m3_via_encl, r.m3_via_endcap}, out);
   check_via(layer, {"Via3", "V3", "Metal3", "V3.c1", "Metal4", "M4.c1", r.via2_size, r.via2_space, r.m2_via2_encl,
                      r.m2_via2_endcap, r.m4_via_encl, r.m4_via_endcap}, out);
+  // A composed cell's power stacks reach Metal5 and TopMetal1 (power.cpp).
+  check_width_space(layer["Metal5"], {"M5", r.m3_width, r.m3_space, r.m5_area_nm2, r.m2_wide_space, r.m2_wide_width, r.m2_wide_run}, out);
+  check_area(layer["Metal5"], {"M5", r.m3_width, r.m3_space, r.m5_area_nm2}, out);
+  check_width_space(layer["TopMetal1"], {"TM1", r.tm1_width, r.tm1_space, 0}, out);
+  check_via(layer, {"Via4", "V4", "Metal4", "V4.c1", "Metal5", "M5.c1", r.vn_size, r.vn_space, r.vn_encl, r.vn_endcap,
+                     r.vn_encl, r.vn_endcap}, out);
+  check_via(layer, {"TopVia1", "TV1", "Metal5", "TV1.c", "TopMetal1", "TV1.d", r.tv1_size, r.tv1_space, r.tv1_m5_encl,
+                     r.tv1_m5_encl, r.tv1_tm1_encl, r.tv1_tm1_encl}, out);
   return out;
 }
 

@@ -15,6 +15,7 @@
 
 #include "urchin/error.h"
 #include "urchin/macro.h"
+#include "urchin/power.h"
 #include "urchin/writers.h"
 
 namespace urchin {
@@ -265,7 +266,7 @@ ComposeResult compose_cell(const Composite& c, const std::string& cells_dir, con
       return res;
     }
     glue = draw_slice(glue_slice, gs.sol, t, r);
-    Block b{"glue", macro_of_text(lef_text(c.name, glue, t, "glue"), c.name), {}, true, 0};
+    Block b{"glue", macro_of_text(lef_text(c.name, glue, t, "glue", r), c.name), {}, true, 0};
     for (const auto& p : c.glue.ports) b.net_of[p] = p;
     blocks.push_back(b);
   }
@@ -410,6 +411,41 @@ ComposeResult compose_cell(const Composite& c, const std::string& cells_dir, con
     Coord grow = std::max<Coord>(0, r.on_grid((need - (x1 - x0 + 2 * ext) + 1) / 2));
     both({"Metal3", "drawing", {x0 - ext - grow, y - r.m3_width / 2, x1 + ext + grow, y + r.m3_width / 2}, net});
   }
+  // Power straps over the rails, their via stacks clear of the row's own wiring and of the
+  // slices' Metal2 (power.h).
+  std::map<std::string, std::vector<Rect>> obstacles;
+  for (int i : order) {
+    const Block& b = blocks[i];
+    Coord dx = sol.pos[i] * t.site_width;
+    if (b.glue) {
+      for (const std::vector<Shape>* v : {&glue.shapes, &glue.device_metal})
+        for (const Shape& s : *v)
+          if (s.layer == "Metal2") obstacles["Metal2"].push_back(s.r.moved(dx, 0));
+      continue;
+    }
+    // (the slices' Metal2 also goes to the geometry check, as neighbours of the stacks)
+    for (const Shape& s : b.macro.obs)
+      if (s.layer == "Metal2") {
+        obstacles["Metal2"].push_back(s.r.moved(dx, 0));
+        res.landing.push_back({"Metal2", "drawing", s.r.moved(dx, 0), ""});
+      }
+    for (const auto& [pin, shapes] : b.macro.pins)
+      for (const Shape& s : shapes) {
+        if (s.layer == "Metal2") {
+          obstacles["Metal2"].push_back(s.r.moved(dx, 0));
+          res.landing.push_back({"Metal2", "drawing", s.r.moved(dx, 0), b.net_of.count(pin) ? b.net_of.at(pin) : ""});
+        }
+        // the slices' rails: what the stacks' Via1 land on (for the geometry check)
+        if (s.layer == "Metal1" && (pin == "GND" || pin == "VEE")) res.rails.push_back({"Metal1", "drawing", s.r.moved(dx, 0), pin});
+      }
+  }
+  for (const Shape& s : own.shapes)
+    if (s.layer == "Metal3" || s.layer == "Metal4") obstacles[s.layer].push_back(s.r);
+  for (auto& [layer, v] : obstacles) std::sort(v.begin(), v.end());
+  res.power = power_straps(own.width, obstacles, t, r);
+  for (const Shape& s : res.power.shapes) both(s);
+  own.straps = view.straps = res.power.straps;
+  for (const Label& l : res.power.labels) own.labels.push_back(l);
   // Labels: each port once, on a stub of its net; the rails and the bias line on Metal1.
   own.labels.push_back({"Metal1", t.site_width / 2, t.rail_half() / 2, "VEE"});
   own.labels.push_back({"Metal1", t.site_width / 2, t.height() - t.rail_half() / 2, "GND"});

@@ -25,7 +25,7 @@ std::vector<Rect> Macro::stubs(const std::string& pin, Coord m2_wire) const {
   auto it = pins.find(pin);
   if (it == pins.end()) return out;
   for (const Shape& s : it->second)
-    if (s.layer == "Metal2" && s.r.width() == m2_wire && s.r.height() > s.r.width()) out.push_back(s.r);
+    if (s.layer == "Metal2" && s.r.width() >= m2_wire && s.r.height() > s.r.width()) out.push_back(s.r);
   return out;
 }
 

@@ -116,7 +116,7 @@ int cmd_build(const std::map<std::string, std::string>& a) {
   fs::path out = need(a, "out");
   write_all(out, {{cell + ".own.gds", gds_bytes(cell, d)},
                   {cell + ".place.py", klayout_script(cell, d, cell + ".own.gds", cell + ".gds")},
-                  {cell + ".lef", lef_text(cell, d, tpl, kSite)}});
+                  {cell + ".lef", lef_text(cell, d, tpl, kSite, rules)}});
   char buf[256];
   std::snprintf(buf, sizeof buf, "%s: %d sites x %d tracks (%s x %s um), %zu devices, solved in %.2f s%s\n",
                 cell.c_str(), res.sol.sites, tpl.height_tracks, nm_to_um(d.width).c_str(), nm_to_um(d.height).c_str(),
@@ -146,6 +146,7 @@ int cmd_compose(const std::map<std::string, std::string>& a) {
   if (a.count("inject-fault")) inject_space_fault(res.own, a.at("inject-fault"), rules.m3_space);
   std::vector<Shape> below = res.own.device_metal;
   below.insert(below.end(), res.landing.begin(), res.landing.end());
+  below.insert(below.end(), res.rails.begin(), res.rails.end());
   auto bad = check_geometry(res.own.shapes, below, rules);
   if (!bad.empty()) {
     std::cerr << cell << ": geometry check failed, " << bad.size() << " violation(s); first: " << bad.front().message << "\n";
@@ -153,13 +154,17 @@ int cmd_compose(const std::map<std::string, std::string>& a) {
   }
   write_all(out, {{cell + ".own.gds", gds_bytes(cell, res.own)},
                   {cell + ".place.py", klayout_script(cell, res.own, cell + ".own.gds", cell + ".gds")},
-                  {cell + ".lef", lef_text(cell, res.view, tpl, kSite)}});
+                  {cell + ".lef", lef_text(cell, res.view, tpl, kSite, rules)}});
   std::string order;
   for (const auto& b : res.order) order += (order.empty() ? "" : " ") + b;
   char buf[512];
   std::snprintf(buf, sizeof buf, "%s: %d sites x %d tracks (%s x %s um), %zu devices, solved in %.2f s (row: %s)\n",
                 cell.c_str(), res.sites, tpl.height_tracks, nm_to_um(res.own.width).c_str(),
                 nm_to_um(res.own.height).c_str(), devices, res.seconds, order.c_str());
+  std::cout << buf;
+  std::snprintf(buf, sizeof buf, "%s: power straps on TopMetal1: GND %d stacks (widest gap %s um), VEE %d stacks (widest gap %s um), %.2f ohm a stack\n",
+                cell.c_str(), res.power.stacks.at("GND"), nm_to_um(res.power.widest_gap.at("GND")).c_str(), res.power.stacks.at("VEE"),
+                nm_to_um(res.power.widest_gap.at("VEE")).c_str(), res.power.stack_ohm);
   std::cout << buf;
   return 0;
 }

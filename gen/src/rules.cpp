@@ -30,7 +30,24 @@ Rules Rules::load(const std::string& path) {
     auto v = kv.second.get_value_optional<double>();  // a few entries are switches, not lengths
     if (v) r.um_[kv.first] = *v;
   }
+  for (auto [key, into] : {std::pair<const char*, std::map<std::string, double>*>{"cut_ohm", &r.cut_ohm_}, {"sheet_ohm", &r.sheet_ohm_}}) {
+    auto child = tree.get_child_optional(key);
+    if (!child) throw Error("the kit rules file " + path + " has no " + key + " (rerun flow/rules.py: it reads the kit's ITF)");
+    for (const auto& kv : *child) (*into)[kv.first] = kv.second.get_value<double>();
+  }
   return r;
+}
+
+double Rules::cut_ohm(const std::string& via) const {
+  auto it = cut_ohm_.find(via);
+  if (it == cut_ohm_.end()) throw Error("the kit rules file gives no resistance for a " + via + " cut");
+  return it->second;
+}
+
+double Rules::sheet_ohm(const std::string& metal) const {
+  auto it = sheet_ohm_.find(metal);
+  if (it == sheet_ohm_.end()) throw Error("the kit rules file gives no sheet resistance for " + metal);
+  return it->second;
 }
 
 Coord Rules::nm(const std::string& rule) const {
@@ -72,6 +89,7 @@ SliceRules SliceRules::from(const Rules& r) {
   s.m4_via_encl = r.nm("M4_c");
   s.m4_via_endcap = r.nm("M4_c1");
   s.m4_area_nm2 = static_cast<double>(r.nm("M4_d")) * 1.0e6 / 1000.0;
+  s.m5_area_nm2 = static_cast<double>(r.nm("M5_d")) * 1.0e6 / 1000.0;
   s.act_space = r.nm("Act_b");
   s.psd_space = r.nm("pSD_b");
   s.extb_space = r.nm("EXTB_b");
@@ -94,6 +112,10 @@ SliceRules SliceRules::from(const Rules& r) {
   s.mn_huge_space = r.nm("Mn_f");
   s.mn_huge_width = r.nm("Mn_f_w");
   s.mn_huge_run = r.nm("Mn_f_cr");
+  s.via1_cut_ohm = r.cut_ohm("Via1");
+  s.vn_cut_ohm = std::max({r.cut_ohm("Via2"), r.cut_ohm("Via3"), r.cut_ohm("Via4")});
+  s.tv1_cut_ohm = r.cut_ohm("TopVia1");
+  s.sheet_mn = std::max({r.sheet_ohm("Metal2"), r.sheet_ohm("Metal3"), r.sheet_ohm("Metal4"), r.sheet_ohm("Metal5")});
   return s;
 }
 

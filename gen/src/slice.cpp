@@ -136,6 +136,54 @@ void resolve_emitter_sides(Slice& s) {
   }
 }
 
+// Connections sized by their current. The kit rates a resistor's current by its width
+// (rppdG2_ipspec), so its connection is as wide: one Metal2 column, with one Via1 cut at each
+// end, per the template's resistor_width_per_column of its width (the library's unit resistor
+// has one), the columns one Metal2 bar. An npn emitter that is the net's only other terminal
+// (a tail onto its degeneration resistor) leaves its strip on the same columns, so that the
+// two meet on the bar with no track between them: the wiring scales with the current as the
+// devices do. A port net whose resistor needs more than one cut (a 50 ohm termination) has
+// that bar for its pin: the line lands on the resistor, not on a wire before it.
+void size_connections(Slice& s, const SliceTemplate& t, const SliceRules& r) {
+  for (std::size_t k = 0; k < s.stubs.size(); ++k) {
+    const PlacedDevice& p = s.devices[s.stubs[k].device];
+    const Device& d = *p.dev;
+    if (d.model != "rppd" && d.model != "rsil") continue;
+    const Coord w = um_to_nm(d.params.count("w") ? d.params.at("w") * 1e6 : 0);
+    const int cuts = static_cast<int>((w + t.resistor_width_per_column - 1) / t.resistor_width_per_column);
+    if (cuts <= 1) continue;
+    StubSpec& st = s.stubs[k];
+    int own = 0;
+    for (const StubSpec& o : s.stubs) own += o.device == st.device;
+    if (own > 1)
+      throw Error(s.name + ": " + d.name + " joins two signal nets and needs " + std::to_string(cuts) +
+                  " Via1 cuts: a floating resistor takes one stub per head");
+    // The cuts stand in one row across the head: the head's height takes their endcaps (V1.c1),
+    // its ends V1.c beside the outer ones.
+    const Rect head = p.fp->terminal(st.terminal, "Metal1").second.moved(-p.column_anchor_x, 0);
+    const int first = -(cuts - 1) / 2;
+    const Coord h = r.via1_size / 2;
+    if (head.height() < r.via1_size + 2 * r.via1_endcap || first * t.site_width - h - r.via1_encl < head.x0 ||
+        (first + cuts - 1) * t.site_width + h + r.via1_encl > head.x1)
+      throw Error(s.name + ": " + d.name + " (" + d.model + ", w " + nm_to_um(w) + " um) needs " + std::to_string(cuts) +
+                  " Via1 cuts in a row (one per " + nm_to_um(t.resistor_width_per_column) +
+                  " um of its width), more than its head holds at the site pitch (V1.c, V1.c1)");
+    st.width = cuts;
+    st.column_offset_up = st.column_offset_down = first;
+    if (s.netlist->has_port(st.net) && !is_rail(st.net) && st.net != t.bias_net) st.pin = true;
+    std::vector<std::size_t> others;
+    for (std::size_t j = 0; j < s.stubs.size(); ++j)
+      if (j != k && s.stubs[j].net == st.net && s.stubs[j].end == StubSpec::End::Track) others.push_back(j);
+    if (others.size() != 1) continue;
+    StubSpec& e = s.stubs[others.front()];
+    if (s.devices[e.device].dev->model != "npn13G2" || e.terminal != "E") continue;
+    e.width = cuts;
+    e.side = st.side;
+    e.with = static_cast<int>(k);
+    e.column_offset_up = e.column_offset_up - (cuts - 1);  // away from the collector's column
+  }
+}
+
 }  // namespace
 
 Coord metal_space_beside(const Rect& m, const SliceRules& r) {
@@ -197,6 +245,7 @@ Slice Slice::classify(const Subckt& sc, const FootprintLib& lib, const SliceTemp
     if (p.row == Row::Over && (s.devices.size() > 1 || !s.stubs.empty()))
       throw Error(sc.name + ": " + p.dev->name + " (cap_cmim) shares its slice with other devices: a decap is a cell of its own");
   resolve_emitter_sides(s);
+  size_connections(s, t, r);
   std::map<std::string, int> uses;
   for (const StubSpec& st : s.stubs)
     if (st.end == StubSpec::End::Track) uses[st.net]++;

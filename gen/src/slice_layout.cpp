@@ -2,6 +2,7 @@
 // pin shapes and labels; and where each kit PCell goes.
 #include <algorithm>
 #include <cmath>
+#include <map>
 
 #include "urchin/error.h"
 #include "urchin/slice.h"
@@ -147,19 +148,19 @@ Drawing draw_slice(const Slice& s, const Solution& sol, const SliceTemplate& t, 
         d.device_metal.push_back({layer, "drawing", box.moved(x, y), terminal_net(p, term)});
   }
 
-  // Stubs.
+  // Stubs; a stub sized by its current is one bar over its columns with a Via1 in each.
+  std::map<std::string, std::vector<Rect>> pin_bars;
   for (std::size_t k = 0; k < s.stubs.size(); ++k) {
     const StubSpec& st = s.stubs[k];
     const PlacedDevice& p = s.devices[st.device];
     bool up = sol.stub_up[k];
     int col = sol.column[st.device] + (up ? st.column_offset_up : st.column_offset_down);
-    Coord x = t.column_x(col);
+    Coord x = t.column_x(col), x_last = t.column_x(col + st.width - 1);
     Coord y_dev;
     Coord yoff = p.row == Row::Npn ? yn : p.origin_y;
     if (st.via_at_device) {
       Rect b = p.fp->terminal(st.terminal, "Metal1").second;
       y_dev = yoff + (b.y0 + b.y1) / 2;
-      paint.via1(x, y_dev, st.net);
     } else {
       // Leave the emitter strip from inside it, so the stub and the strip are one shape.
       Rect b = p.fp->terminal(st.terminal, "Metal2").second;
@@ -171,9 +172,25 @@ Drawing draw_slice(const Slice& s, const Solution& sol, const SliceTemplate& t, 
       case StubSpec::End::BiasLine: y_end = yb; break;
       default: y_end = t.track_y(up ? sol.track_up.at(st.net) : sol.track_down.at(st.net));
     }
-    paint.m2_vertical(x, y_dev, y_end, st.net);
     bool seg = up ? (sol.seg_up.count(st.net) && sol.seg_up.at(st.net)) : (sol.seg_down.count(st.net) && sol.seg_down.at(st.net));
-    if (st.end != StubSpec::End::Track || seg) paint.via1(x, y_end, st.net);
+    bool via_end = st.end != StubSpec::End::Track || seg;
+    if (st.width == 1) {
+      if (st.via_at_device) paint.via1(x, y_dev, st.net);
+      paint.m2_vertical(x, y_dev, y_end, st.net);
+      if (via_end) paint.via1(x, y_end, st.net);
+      continue;
+    }
+    // The bar: Metal2 wire-wide beyond its outer columns, the Via1 endcap (M2.c1) beyond
+    // its end rows; the cuts at the site pitch keep V1.b (and V1.b1: one row).
+    Coord h = r.via1_size / 2, ext = h + std::max(r.m2_via_endcap, r.m2_via_encl);
+    Rect bar{x - t.m2_wire / 2, std::min(y_dev, y_end) - ext, x_last + t.m2_wire / 2, std::max(y_dev, y_end) + ext};
+    paint.rect("Metal2", bar, st.net);
+    if (st.pin) pin_bars[st.net].push_back(bar);
+    for (int j = 0; j < st.width; ++j) {
+      Coord xj = t.column_x(col + j);
+      if (st.via_at_device) paint.rect("Via1", {xj - h, y_dev - h, xj + h, y_dev + h}, st.net);
+      if (via_end) paint.rect("Via1", {xj - h, y_end - h, xj + h, y_end + h}, st.net);
+    }
   }
 
   // Channel segments and feedthroughs.
@@ -208,16 +225,21 @@ Drawing draw_slice(const Slice& s, const Solution& sol, const SliceTemplate& t, 
   bridge_gaps(d.shapes, "Metal2", r.m2_space, r.m2_width);
   bridge_gaps(d.shapes, "Metal1", r.m1_space, r.m1_width);
 
-  // Signal pins: all Metal2 of a port net is its pin; the label sits on its longest piece.
+  // Signal pins: all Metal2 of a port net is its pin, the label on its longest piece; a
+  // net whose resistor is sized by its current (a termination) has that bar alone for its
+  // pin, the label on it.
   for (const std::string& port : s.netlist->ports) {
     if (port == "GND" || port == "VEE" || port == t.bias_net) continue;
     const Shape* longest = nullptr;
     std::vector<Shape> pins;
+    auto bars = pin_bars.find(port);
     for (const Shape& sh : d.shapes)
       if (sh.layer == "Metal2" && sh.net == port) {
+        if (bars != pin_bars.end() && std::find(bars->second.begin(), bars->second.end(), sh.r) == bars->second.end()) continue;
         pins.push_back({"Metal2", "pin", sh.r, port});
         if (!longest || sh.r.height() > longest->r.height()) longest = &sh;
       }
+    if (bars != pin_bars.end()) d.pins_at_bar.insert(port);
     if (!longest) throw Error(s.name + ": pin " + port + " has no Metal2 shape");
     Label l{"Metal2", (longest->r.x0 + longest->r.x1) / 2, (longest->r.y0 + longest->r.y1) / 2, port};
     d.shapes.insert(d.shapes.end(), pins.begin(), pins.end());

@@ -72,9 +72,12 @@ class Model {
     const PlacedDevice& d = s_.devices[i];
     return d.fp->layer_bbox(layer).moved(-d.column_anchor_x, 0);
   }
-  z3::expr stub_col(std::size_t k) {
+  z3::expr stub_col(std::size_t k) {  // a stub's first (leftmost) column
     const StubSpec& st = s_.stubs[k];
     return z3::ite(up_[k], col_[st.device] + st.column_offset_up, col_[st.device] + st.column_offset_down);
+  }
+  z3::expr stub_last(std::size_t k) {  // its last column (the same expression for a one-column stub)
+    return s_.stubs[k].width == 1 ? stub_col(k) : stub_col(k) + (s_.stubs[k].width - 1);
   }
   Line line_of(const std::string& net) const {
     if (net == "GND") return Line::GndRail;
@@ -389,7 +392,7 @@ void Model::channel_rules() {
         if (s_.stubs[k].net != n || s_.stubs[k].end != StubSpec::End::Track) continue;
         z3::expr side = up ? up_[k] : !up_[k];
         lo_at = lo_at || (side && lo == stub_col(k));
-        hi_at = hi_at || (side && hi == stub_col(k));
+        hi_at = hi_at || (side && hi == stub_last(k));
       }
       add(std::string(up ? "span.up" : "span.dn") + ".ends[" + n + "]", z3::implies(up ? v.in_up : v.in_dn, lo_at && hi_at));
     }
@@ -441,9 +444,11 @@ void Model::stub_rules() {
     const PlacedDevice& d = s_.devices[st.device];
     std::string nm = "[" + sname(st) + "]";
     NetVars& v = nv_.at(st.net);
-    z3::expr col = stub_col(k);
-    add("span.up" + nm, z3::implies(up_[k], v.lo_up <= col && col <= v.hi_up));
-    add("span.dn" + nm, z3::implies(!up_[k], v.lo_dn <= col && col <= v.hi_dn));
+    z3::expr col = stub_col(k), last = stub_last(k);
+    add("span.up" + nm, z3::implies(up_[k], v.lo_up <= col && last <= v.hi_up));
+    add("span.dn" + nm, z3::implies(!up_[k], v.lo_dn <= col && last <= v.hi_dn));
+    // An emitter onto its degeneration resistor: the same columns, one Metal2 bar.
+    if (st.with >= 0) add("stub.with" + nm, up_[k] == up_[st.with] && col == stub_col(st.with));
     // Length from the terminal towards the track, positive when the stub is long enough.
     z3::expr len_up = (d.row == Row::Lower ? track_y(v.t_dn) - terminal_y(k, false)
                                            : d.row == Row::Upper ? terminal_y(k, true) - track_y(v.t_up)
@@ -451,7 +456,8 @@ void Model::stub_rules() {
     z3::expr len_dn = (d.row == Row::Npn ? terminal_y(k, false) - track_y(v.t_dn) : len_up);
     z3::expr len = d.row == Row::Npn ? z3::ite(up_[k], len_up, len_dn) : len_up;
     add("stub.length(Mn.d)" + nm, len >= num(min_stub_length("")));
-    if (min_stub_length(st.net) > min_stub_length("")) {
+    bool pin_elsewhere = !st.pin && std::any_of(s_.stubs.begin(), s_.stubs.end(), [&](const StubSpec& o) { return o.pin && o.net == st.net; });
+    if (min_stub_length(st.net) > min_stub_length("") && !pin_elsewhere) {
       z3::expr longer = len >= num(min_stub_length(st.net));
       auto it = pin_long.find(st.net);
       if (it == pin_long.end())
@@ -471,7 +477,9 @@ void Model::zone_column_rules() {
     std::vector<Item> items;
     for (std::size_t k = 0; k < s_.stubs.size(); ++k) {
       const StubSpec& st = s_.stubs[k];
-      items.push_back({sname(st), st.net, stub_col(k), upper ? up_[k] : !up_[k]});
+      for (int j = 0; j < st.width; ++j)  // a wide stub holds each of its columns
+        items.push_back({sname(st) + (j ? "#" + std::to_string(j) : ""), st.net, j ? stub_col(k) + j : stub_col(k),
+                         upper ? up_[k] : !up_[k]});
     }
     for (const std::string& n : s_.nets) {
       const NetVars& v = nv_.at(n);

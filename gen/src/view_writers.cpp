@@ -65,7 +65,8 @@ std::string klayout_script(const std::string& cell, const Drawing& d, const std:
   return o.str();
 }
 
-std::string lef_text(const std::string& cell, const Drawing& d, const SliceTemplate& t, const std::string& site) {
+std::string lef_text(const std::string& cell, const Drawing& d, const SliceTemplate& t, const std::string& site,
+                     const SliceRules& r) {
   std::ostringstream o;
   o << "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
     << "MACRO " << cell << "\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  FOREIGN " << cell << " 0 0 ;\n"
@@ -77,8 +78,9 @@ std::string lef_text(const std::string& cell, const Drawing& d, const SliceTempl
     std::set<Rect> rects;
     for (const Shape& s : d.shapes)
       if (s.layer == "Metal2" && s.purpose == "pin" && s.net == pin) rects.insert(s.r);
-    for (const auto& sh : d.device_metal)
-      if (sh.layer == "Metal2" && sh.net == pin) rects.insert(sh.r);
+    if (!d.pins_at_bar.count(pin))
+      for (const auto& sh : d.device_metal)
+        if (sh.layer == "Metal2" && sh.net == pin) rects.insert(sh.r);
     // One PORT per touching group of rectangles (the groups join inside the cell): the
     // router's pin-access search then pairs nearby shapes instead of the whole cell.
     std::vector<Rect> rv(rects.begin(), rects.end());
@@ -105,10 +107,18 @@ std::string lef_text(const std::string& cell, const Drawing& d, const SliceTempl
                          Rail{"VEE", "POWER", {0, 0, d.width, t.rail_half()}},
                          Rail{t.bias_net.c_str(), "POWER", {0, yb - t.bias_width / 2, d.width, yb + t.bias_width / 2}}}) {
     o << "  PIN " << rl.name << "\n    DIRECTION INOUT ;\n    USE " << rl.use << " ;\n    SHAPE ABUTMENT ;\n"
-      << "    PORT\n      LAYER Metal1 ;\n        " << lef_rect(rl.r) << "\n    END\n  END " << rl.name << "\n";
+      << "    PORT\n      LAYER Metal1 ;\n        " << lef_rect(rl.r) << "\n    END\n";
+    // A composed cell's power strap over the rail: the same pin on its own metal.
+    for (const Shape& s : d.straps)
+      if (s.net == rl.name) o << "    PORT\n      LAYER " << s.layer << " ;\n        " << lef_rect(s.r) << "\n    END\n";
+    o << "  END " << rl.name << "\n";
   }
-  // Obstructions: all the cell's own and device metal that is not a pin.
+  // Obstructions: all the cell's own and device metal that is not a pin (a pin that is its
+  // termination's bar leaves the rest of its net's Metal2 here).
   std::set<std::string> pin_nets(d.pins.begin(), d.pins.end());
+  std::set<std::pair<std::string, Rect>> pin_rects;
+  for (const Shape& s : d.shapes)
+    if (s.layer == "Metal2" && s.purpose == "pin") pin_rects.insert({s.net, s.r});
   o << "  OBS\n";
   for (const char* layer : {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"}) {
     std::set<Rect> rects;
@@ -117,7 +127,17 @@ std::string lef_text(const std::string& cell, const Drawing& d, const SliceTempl
       if (s.net == "GND" || s.net == "VEE" || s.net == t.bias_net) {
         if (std::string(layer) == "Metal1" && (s.r.width() == d.width)) return;  // the rails themselves
       }
-      if (std::string(layer) == "Metal2" && pin_nets.count(s.net)) return;
+      for (const Shape& st : d.straps)
+        if (st.layer == s.layer && st.r == s.r && st.net == s.net) return;  // a pin (above)
+      if (std::string(layer) == "Metal2" && pin_nets.count(s.net) &&
+          (!d.pins_at_bar.count(s.net) || pin_rects.count({s.net, s.r})))
+        return;
+      const std::string l(layer);
+      if ((l == "Metal3" || l == "Metal4" || l == "Metal5") && std::min(s.r.width(), s.r.height()) > r.m2_wide_width) {
+        Coord b = metal_space_beside(s.r, r) - r.m2_space;
+        rects.insert(s.r.bloated(b, b));
+        return;
+      }
       rects.insert(s.r);
     };
     for (const Shape& s : d.shapes) take(s);

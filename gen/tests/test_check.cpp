@@ -21,6 +21,10 @@ static SliceRules rules() {
   r.m1_wide_space = 220; r.m1_wide_width = 300; r.m1_wide_run = 1000; r.m2_width = 200; r.m2_space = 210; r.m2_area_nm2 = 144000;
   r.via1_size = 190; r.via1_space = 220; r.via1_encl = 10; r.via1_endcap = 50;
   r.m2_via_encl = 5; r.m2_via_endcap = 50;
+  // the upper stack of a composed cell's power straps
+  r.m2_wide_space = 240; r.m2_wide_width = 390; r.m2_wide_run = 1000; r.m3_width = 200; r.m3_space = 210;
+  r.m3_area_nm2 = r.m4_area_nm2 = r.m5_area_nm2 = 144000;
+  r.tv1_size = 420; r.tv1_space = 420; r.tv1_m5_encl = 100; r.tv1_tm1_encl = 420; r.tm1_width = 1640; r.tm1_space = 1640;
   return r;
 }
 
@@ -72,6 +76,19 @@ int main() {
   expect(check_geometry({}, dev, r).empty(), "device-internal spacing is the kit's business");
   std::vector<Shape> ours = {{"Metal1", "drawing", {0, 400, 500, 640}, "X"}};
   expect(has(check_geometry(ours, dev, r), "M1.b"), "own Metal1 too near a device terminal is caught as M1.b");
+  // A power stack's wide Metal4 (1.5 um tall) beside a jog running 1.2 um along it: Mn.e
+  // (0.24) applies, Mn.b (0.21) is not enough.
+  std::vector<Shape> m4 = {{"Metal4", "drawing", {0, 0, 3000, 1500}, "VEE"}, {"Metal4", "drawing", {3220, 300, 3420, 1500}, "X"}};
+  expect(has(check_geometry(m4, {}, r), "M4.e"), "a jog 0.22 um beside a stack's wide Metal4 is caught as M4.e");
+  m4[1].r = m4[1].r.moved(20, 0);
+  expect(check_geometry(m4, {}, r).empty(), "the same jog at 0.24 um passes");
+  // TopVia1 under a strap: TV1.d (0.42) of TopMetal1 round it, TV1.c of Metal5.
+  std::vector<Shape> tv = {{"TopVia1", "drawing", {0, 0, 420, 420}, "GND"},
+                           {"Metal5", "drawing", {-100, -100, 520, 520}, "GND"},
+                           {"TopMetal1", "drawing", {-420, -420, 5000, 2000}, "GND"}};
+  expect(check_geometry(tv, {}, r).empty(), "a TopVia1 with TV1.c and TV1.d passes");
+  tv[2].r.y0 = -400;
+  expect(has(check_geometry(tv, {}, r), "TV1.d"), "a TopVia1 0.4 um inside its strap is caught as TV1.d");
   std::printf("%d failed\n", failures);
   return failures ? 1 : 0;
 }

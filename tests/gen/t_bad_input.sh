@@ -18,9 +18,17 @@ expect_error "bad width" "whole number" "$GEN" build --cell ecl_dlatch_lo --netl
 expect_error "collector on VEE" "Q1.C on VEE is not supported" "$GEN" build --cell vee_collector --netlist "$TOP/tests/cases/netlist/vee_collector.cdl" "${common[@]}" --out "$WORK/o5"
 expect_error "composition without its slices" "cannot read LEF" "$GEN" build --cell ecl_demux12 --netlist "$BUILD/netlist/ecl_demux12.cdl" "${common[@]}" --out "$WORK/o6" --cells "$WORK/nocells"
 expect_error "composition of a flat cell" "instantiates no subcircuit" "$GEN" build --cell ecl_dlatch_lo --netlist "$BUILD/netlist/ecl_dlatch_lo.cdl" "${common[@]}" --out "$WORK/o7" --cells "$BUILD/cells"
+# A template asking a resistor's connection for more Via1 cuts than its head holds (one cut
+# per 0.1 um of width: 80 for an 8 um resistor), and rules without the kit's resistances.
+sed 's/"resistor_width_per_column_um": [0-9.]*/"resistor_width_per_column_um": 0.1/' "$TOP/tech/template.json" > "$WORK/tight.json"
+expect_error "connection beyond its head" "RT (rppd, w 8 um) needs 80 Via1 cuts" "$GEN" build --cell ecl_outbuf --netlist "$BUILD/netlist/ecl_outbuf.cdl" \
+  --rules "$BUILD/rules.json" --footprints "$BUILD/footprints.json" --template "$WORK/tight.json" --out "$WORK/o8"
+python3 -c "import json,sys; d=json.load(open(sys.argv[1])); d.pop('cut_ohm'); json.dump(d, open(sys.argv[2], 'w'))" "$BUILD/rules.json" "$WORK/nocut.json"
+expect_error "rules without resistances" "has no cut_ohm" "$GEN" build --cell ecl_outbuf --netlist "$BUILD/netlist/ecl_outbuf.cdl" \
+  --rules "$WORK/nocut.json" --footprints "$BUILD/footprints.json" --template "$TOP/tech/template.json" --out "$WORK/o9"
 expect_error "missing kit (rules)" "no IHP SG13G2 kit" env PDK_ROOT=/nonexistent python3 "$TOP/flow/rules.py" "$WORK/rules.json"
 # make adds its own "*** Error" line after ours: the first line must be the reason.
 set +e; env PDK_ROOT=/nonexistent make -s -C "$TOP" check-kit > /dev/null 2> "$WORK/err"; rc=$?; set -e
 [ "$rc" -ne 0 ] && head -1 "$WORK/err" | grep -q "no IHP SG13G2 kit at PDK_ROOT=/nonexistent" || die "make without a kit: $(cat "$WORK/err")"
 ok "missing kit (make): $(head -1 "$WORK/err")"
-for o in o1 o2 o3 o4 o5 o6 o7 rules.json; do [ ! -e "$WORK/$o" ] || die "$o was written"; done
+for o in o1 o2 o3 o4 o5 o6 o7 o8 o9 rules.json; do [ ! -e "$WORK/$o" ] || die "$o was written"; done

@@ -9,6 +9,7 @@
 
 #include "urchin/footprint.h"
 #include "urchin/netlist.h"
+#include "urchin/power.h"
 #include "urchin/slice.h"
 
 namespace urchin {
@@ -19,7 +20,9 @@ struct ComposeResult {
   Drawing view;   // own plus the children's pins and obstructions: what the LEF tells
   std::vector<std::string> order;  // blocks left to right
   std::vector<std::string> core;   // unsat core names when !sat
-  std::vector<Shape> landing;      // child Metal2 stubs the vias land on (for the geometry check)
+  std::vector<Shape> landing;      // child Metal2 the row's vias land on or keep clear of (for the geometry check)
+  std::vector<Shape> rails;        // the slices' Metal1 rails, under the power stacks' Via1 (for the geometry check)
+  PowerStraps power;               // straps over the rails and their via stacks
   int sites = 0;
   std::size_t devices = 0;
   double seconds = 0;

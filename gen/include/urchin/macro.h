@@ -17,7 +17,8 @@ struct Macro {
   std::map<std::string, std::vector<Shape>> pins;  // pin -> its port shapes (net = pin)
   std::set<std::string> outputs;
   std::vector<Shape> obs;                          // net ""
-  // Metal2 stubs of a pin: the vertical wires, Metal2-wide, where a Via2 can land.
+  // Metal2 stubs of a pin: the vertical wires, at least Metal2-wide (a termination's bar
+  // is wider), where a Via2 can land.
   std::vector<Rect> stubs(const std::string& pin, Coord m2_wire) const;
 };
 

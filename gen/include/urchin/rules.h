@@ -14,9 +14,13 @@ class Rules {
   static Rules load(const std::string& path);
   // Value of a rule, in nm; rule names as in the deck's JSON ("M1_b", "npnG2_d1").
   Coord nm(const std::string& rule) const;
+  // The kit's wiring resistance (its ITF, collected by flow/rules.py): one drawn cut of a
+  // via layer, one square of a metal, in ohm.
+  double cut_ohm(const std::string& via) const;
+  double sheet_ohm(const std::string& metal) const;
 
  private:
-  std::map<std::string, double> um_;
+  std::map<std::string, double> um_, cut_ohm_, sheet_ohm_;
 };
 
 // The rules the slice model encodes, each bound to its deck name.
@@ -39,6 +43,7 @@ struct SliceRules {
   double m3_area_nm2;              // M3.d, in nm^2
   Coord m4_via_encl, m4_via_endcap;// M4.c, M4.c1 (Metal4 over Via3; Via3 is sized and spaced as Via2, Vn)
   double m4_area_nm2;              // M4.d, in nm^2
+  double m5_area_nm2;              // M5.d, in nm^2
   Coord act_space;                 // Act.b
   Coord psd_space;                 // pSD.b
   Coord extb_space;                // EXTB.b
@@ -56,6 +61,10 @@ struct SliceRules {
   Coord tm1_width, tm1_space;      // TM1.a, TM1.b
   Coord mim_space;                 // Mim.b
   Coord mn_huge_space, mn_huge_width, mn_huge_run;  // Mn.f: space beside a line wider than Mn_f_w running longer than Mn_f_cr
+  // Resistance (kit ITF): one cut of Via1, of Via2..Via4 (the largest), of TopVia1; a square
+  // of Metal2..Metal5 (the largest). A composed cell's power stacks report theirs.
+  double via1_cut_ohm, vn_cut_ohm, tv1_cut_ohm;
+  double sheet_mn;
   static SliceRules from(const Rules& r);
 };
 

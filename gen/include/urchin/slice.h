@@ -3,6 +3,7 @@
 #pragma once
 #include <map>
 #include <optional>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -28,6 +29,13 @@ struct StubSpec {
   int column_offset_up, column_offset_down;  // from the device's column, per side
   enum class End { Track, GndRail, BiasLine } end = End::Track;
   bool via_at_device;     // false where the terminal is already on Metal2 (npn emitter)
+  // A connection sized by its current (size_connections in slice.cpp): `width` Metal2
+  // columns from the column offset rightwards, one Via1 per column at each end; `with` the
+  // stub whose columns it shares (an emitter straight onto its degeneration resistor),
+  // `pin` its net's port is this stub alone (a termination: the line lands on its resistor).
+  int width = 1;
+  int with = -1;
+  bool pin = false;
 };
 
 struct PlacedDevice {
@@ -107,6 +115,8 @@ struct Drawing {
   Coord width = 0, height = 0;
   std::vector<std::string> pins;    // signal pins (Metal2)
   std::vector<std::string> outputs; // signal pins driven by the cell (on an npn collector or emitter)
+  std::set<std::string> pins_at_bar; // pins that are their termination's bar alone (the net's other Metal2 is OBS)
+  std::vector<Shape> straps;         // power straps above the rails (composed cells): GND/VEE pins on their metal
   struct Child { std::string cell, gds; Coord x; };
   std::vector<Child> children;      // laid-out cells placed whole (composition), gds relative to the script
 };

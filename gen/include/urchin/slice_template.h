@@ -18,6 +18,8 @@ struct SliceTemplate {
   int pin_min_m3_tracks;
   Coord m3_pitch;
   int tap_pitch_sites;
+  Coord resistor_width_per_column;  // a resistor's connection: one Metal2 column (and Via1 cut) per this much of its width
+  int power_stack_sites;        // site columns of one via stack under a composed cell's power strap
 
   static SliceTemplate load(const std::string& path);
   Coord height() const { return height_tracks * track_pitch; }

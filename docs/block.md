@@ -12,9 +12,14 @@ per supply before and after routing; the router's pin-access data per pin
 (`flow/openroad/merge.py`, the kit's layer map), and the kit's full DRC and LVS run on it,
 the reference being the Verilog turned into CDL with the cells' schematics
 (`flow/openroad/v2cdl.py`). `flow/openroad/lef_check.py` checks every cell LEF against its
-GDS (each pin on its own net's metal, all metal covered by pins and OBS, >= 2 on-grid
-Via2 access points per signal pin). Results: `build/block/block.json`, the PNG
-`build/block/ecl_block.png`.
+GDS (each pin on its own net's metal, Metal1 up to TopMetal1, all metal covered by pins and
+OBS, >= 2 on-grid Via2 access points per signal pin). A composed cell's power straps are
+its GND and VEE pins on TopMetal1 as well; their via stacks (Metal2..Metal5) are OBS, with a
+Metal4 track free between two stacks, so that routes still cross the rail bands. A router
+keeps only the minimum spacing from an obstruction (LEF `USEMINSPACING OBS`): a wide OBS on
+Metal3..Metal5 (a stack's Metal4 and Metal5, the decap's plate) is written larger by what
+Mn.e (Mn.f) adds to Mn.b; without it the router ran Metal4 0.235 um beside a stack (M4.e in
+the block's DRC). Results: `build/block/block.json`, the PNG `build/block/ecl_block.png`.
 
 The rows abut: every cell keeps pSD and EXTBlock half their spacing from its top and bottom
 edges (`SliceRules::edge_keep`), so any two cells share a rail in any orientation; the

@@ -51,6 +51,12 @@ every slice where its Via2 lands; an end whose stubs cannot reach the trunk's tr
 on a Metal3 pad and climbs to the trunk on Metal4 (fewest such jogs first, then the
 shortest trunks). The result is one cell with one LEF macro, checked like the others.
 Composed cells are listed in `COMPOSED_CELLS` in the Makefile and nest one level only.
+A composed cell carries its own **power straps**: a TopMetal1 strap over each rail, joined to
+the rail by via stacks along the row (`gen/src/power.cpp`, [generator.md](generator.md));
+fed at the row's two ends alone, the DEMUX's 430 um of 0.42 um rail halves left its middle
+tens of ohms from its supply and its current halved in the RC extraction. The straps are
+the GND and VEE pins on TopMetal1 as well (LEF PORTs, labels), fed at both of their ends by
+the RC extraction as the rails are at the cell's side edges.
 `ecl_div4` is composed the same way: two ecl_div2 and a glue slice holding the two
 followers that bring the first stage's output (collector level) down to the second
 stage's clock level, and a tap.

@@ -87,9 +87,13 @@ Metal1..TopMetal2 and Via1..TopVia2, with the sheet resistance (RPSQ) and the vi
 (Metal1 0.110, Metal2..5 0.088 ohm/sq, Via1..4 9 ohm a cut). Ports: each device terminal is
 the net's metal inside the device (Metal1; a resistor's over the contacts of its head, a
 tap's over its contacts; a MIM plate's on its own metal); each pin its text, and a pin on a
-Metal1 rail that spans the cell is fed at both side edges (its neighbours in a row). Every
-kpex capacitance is split over the nodes of its net by the wire area nearest each node, each
-piece to the nearest node of the other net. Every net joining two devices, or a device and a
+Metal1 rail that spans the cell is fed at both side edges (its neighbours in a row), a pin on
+a composed cell's power strap (GND, VEE on TopMetal1) at both of the strap's ends (what a
+block's power grid joins to it). Every kpex capacitance is split over the nodes of its net by
+the wire area nearest each node, each piece to the nearest node of the other net. A rail's
+network (with a composed cell's straps and via stacks, thousands of mesh nodes that carry no
+signal) is reduced to its ports, every mesh node eliminated: exact between the ports at DC,
+its capacitance on the nearest port. Every net joining two devices, or a device and a
 pin, rails included, gets its network; `flow/rc_check.py` (run by `make rc`) fails a netlist
 in which one does not. `make sim-rc` runs every bench on the RC netlists at every corner
 (`build/sim-rc/<cell>_<corner>/result.json`, the format of `build/sim-pex`), and
@@ -120,25 +124,44 @@ What the RC netlists still miss:
 - a device terminal's own metal inside the device is one node (the npn's emitter strip
   and its Metal2, a collector bar), and a MIM capacitor is kpex's plain capacitance;
 - the capacitance split is by area nearest each node, not by field solution per segment;
-- the rails are fed at the cell's two side edges only: no power grid above them, no package.
+- a slice's rails are fed at its two side edges only, a composed cell's also at its straps'
+  ends: no power grid above them, no package.
 
-Findings (reports/rc_table.md; 190 RC benches, 45 fail; no npn above 1.52 V at any corner):
-the wire resistance is 40-80 ohm on the latches' output and emitter nets, 12-13 ohm between
-each tail's emitter and its RT (one Via1 is 9 ohm), 40-190 ohm along the DEMUX's divided
-clock and 30-50 ohm along its rails. The latches, flip-flops, ecl_spare_latch, ecl_tap,
-ecl_decap, ecl_tiebias and the fillers pass at every corner (their tail current 8-10 % below
-the C-only netlist's). Not passing, cell faults the RC extraction found:
-- ecl_div2: 80 GHz typ, 65 wcs, 60 slow (C only 90 / 75; floors 80 / 70);
-- ecl_outbuf: the tail's 12 ohm to its 25 ohm RT takes the current to 5.9 mA typ (8 +- 15 %)
-  and the swing to 322 mVp-p (340..460);
-- ecl_databuf, ecl_clkbuf: the 50 ohm input terminations read 445 mV (400 +- 40) through
-  their wiring;
-- ecl_demux12: the rails (fed at the row's two ends) halve its current (35 -> 18 mA typ),
-  133 / 234 mVp-p, top rate 27.5 Gb/s typ, 23 wcs; with ideal rails it keeps 29 mA, 331 mVp-p;
-- at the VEE corners ecl_biasref's VBIAS leaves -1.57 +- 0.05 V (it follows VEE), and at
-  125 C ecl_antenna leaks 1.8 nA (stated < 1 nA).
-High-current connections need more cuts and wider wire, the DEMUX power straps over its
-rails. Even on the C-only netlists ecl_outbuf leaves its window at fast_vl (330 mVp-p),
+Findings, first (190 RC benches, 45 failed; no npn above 1.52 V at any corner): the wire
+resistance was 40-80 ohm on the latches' output and emitter nets, 12-13 ohm between each
+tail's emitter and its RT (one Via1 is 9 ohm), 40-190 ohm along the DEMUX's divided clock and
+30-50 ohm along its rails. Three cell faults came from wiring on high-current paths:
+ecl_outbuf's tail, 12 ohm to its 25 ohm RT, ran at 5.9 mA typ (8 +- 15 %) and 322 mVp-p
+(340..460); ecl_databuf's and ecl_clkbuf's 50 ohm input terminations read 445 mV (400 +- 40)
+through 12 ohm; ecl_demux12, fed along its 0.42 um rail halves from the row's two ends
+(31 ohm to its farthest VEE terminal, 42 to GND), drew 18 mA of its 35 (133 / 234 mVp-p).
+The generator now sizes a resistor's connection by its width and gives composed cells power
+straps ([generator.md](generator.md)). Since then (`make sim-rc-sample`: typ and slow on every
+cell, every corner on the sampled five; `reports/rc_table.md`):
+
+| RC netlist | typ before / after | slow before / after |
+|---|---|---|
+| ecl_outbuf I(VEE), swing | 5.88 mA, 322 mVp-p / 7.17 mA, 369 mVp-p | 6.25 mA, 350 / 7.48 mA, 396 |
+| ecl_outbuf tail emitter to RT | 12.5 ohm / 3.0 ohm (four columns, as four unit tails) | |
+| ecl_databuf, ecl_clkbuf termination swing | 445, 445 mV / 414, 414 mV | 457, 458 / 428, 430 |
+| pin to termination resistor | 11.2-11.7 ohm / 2.2-2.4 ohm | |
+| ecl_demux12 I(VEE), swing, top rate | 17.6 mA, 133 mVp-p, 40 Gb/s / 31.3 mA, 364 mVp-p, 60 Gb/s | 18.5, 154, 30 / 31.2, 374, 45 |
+| ecl_demux12 rails to the farthest terminal, GND / VEE | 41.9 / 31.0 ohm / 21.9 / 1.6 ohm | |
+| ecl_div4 I(VEE), top rate | 8.36 mA, 70 GHz / 9.16 mA, 70 GHz | 8.68, 55 / 9.53, 50 |
+
+The DEMUX's rails now reach every tail and load within 1.6 ohm; what is left on GND (22 ohm)
+is its two divided-clock followers' collectors, whose drop (up to 65 mV at the operating
+point) lowers their VCE, not the clock's levels. The latches, flip-flops, ecl_biasref and the
+companion cells are unchanged (the same layout): their tails' 12-13 ohm leaves their current
+8-10 % below the C-only netlist's, as in ecl_biasref, which they mirror. Still not passing:
+ecl_div2 (80 GHz typ, 65 wcs, 60 slow; floors 80 / 70) and ecl_div4 (70 typ, 50 slow, one
+step below its 55 before: its tails now draw their current); ecl_outbuf at wcs (6.41 mA: the C-only netlist
+is already at 7.16, -10.5 %, and the wiring takes the 10 % it takes from every tail) and at
+the low-VEE corners (typ_vl 6.33 mA, 326 mVp-p); ecl_biasref's VBIAS at the
+VEE corners (it follows VEE) and ecl_antenna's 1.8 nA at 125 C (stated < 1 nA). A slice's
+own rails are still fed at its side edges only: ecl_tsdff (132 um, three tails) sees 24 mV on
+VEE and 31 mV on GND at its middle; in a block its rails need the block's grid. Even on the
+C-only netlists ecl_outbuf leaves its window at fast_vl (330 mVp-p),
 slow_vh (466) and fast_vh (9.4 mA): the tail current follows VEE (+-14 % for +-5 %) because
 ecl_biasref derives it from GND - VEE. A VBE-multiplier loop referenced to VEE (tried at
 schematic level: VBIAS - VEE moves 6 mV for +-5 %) rejects VEE but is CTAT (ecl_outbuf

@@ -25,6 +25,50 @@ builds a row of them (the composed cells).
    instance's npn13G2 stay together in the row, in schematic order. A cell that is a row
    of laid-out slices (its schematic instantiates them) goes in `COMPOSED_CELLS` instead.
 
+## Connections sized by their current
+
+A wire that carries a tail's or a termination's current is a resistor in series with the
+circuit's own: the RC extraction showed 12 ohm between ecl_outbuf's 8 mA tail emitter and its
+25 ohm degeneration, and 12 ohm before each 50 ohm input termination. `size_connections()`
+in `gen/src/slice.cpp` makes a resistor's connection as wide as its current: the kit rates
+rppd current by width (`rppdG2_ipspec`, 1.2 mA per um), and the connection gets one Metal2
+column, with one Via1 cut at each end, per `resistor_width_per_column_um` of the resistor's
+width (`tech/template.json`: 2 um, the library's unit resistor, a latch's RT and RL, which
+keep their one column). The columns are one Metal2 bar from the head (its cuts in one row
+across it) to the net's track; a head too short for them stops the generator with one line
+naming the resistor. Then:
+
+- an npn emitter that is the net's only other terminal (a tail onto its degeneration
+  resistor) leaves its emitter strip on the same columns (`StubSpec::with`, the model's
+  `stub.with` constraint): one bar from the strip to the head, no track between them. The
+  wiring scales with the current as the devices do: ecl_outbuf's tail (Nx = 4, RT w = 8 um)
+  is four unit tails in its wiring too, so it mirrors ecl_biasref's unit tail as the latches do;
+- a port net whose resistor gets more than one column (a 50 ohm termination, ecl_outbuf's
+  back-termination) has that bar alone for its pin (LEF PIN, label); its other Metal2 is OBS:
+  the line lands on the resistor, not on a wire before it.
+
+The bar's columns are held in their zone like any stub's (no other net's Metal2 in them).
+In the library: every 8 um resistor (ecl_outbuf's RT, RL1, RL2; the buffers' terminations)
+gets 4 columns, the DEMUX's 3.6 um divided-clock pull-downs 2; every other cell is unchanged
+(the same bytes). No cell grew.
+
+## Power straps of composed cells
+
+A composed cell is hundreds of um of 0.42 um rail halves: fed at its two ends, its middle is
+tens of ohms away. `gen/src/power.cpp` draws a TopMetal1 strap over each rail (TopMetal1
+carries no signal; the block routes on Metal2-Metal5): half TM1.b from the cell's edges,
+TM1.b between the two, each half the height left (6.76 um). Via stacks join each strap to
+its rail: `power_stack_sites` (8) columns of Via1, Via2, Via3 on 0.2 um Metal2/Metal3 pads
+over the rail (half Mn.e from the edge, so that rows abut), Metal4 rising to a Via4 row in
+the Metal5 landing under a TopVia1 row (TV1.c, TV1.d). A stack stands wherever its pads keep
+Mn.b/Mn.e from every other shape of the cell (the slices' Metal2 from their LEF, the row's
+Metal3 trunks and pads, Metal4 jogs), scanning from the left; after one, a free stretch
+holds one Metal4 track with Mn.e either side, so that the block can still cross the rail
+bands. The generator prints the stacks per rail, the widest stretch without one, and one
+stack's resistance (kit ITF). The straps are the GND and VEE pins on TopMetal1 too (LEF PORT,
+a label each); the stacks' Metal2..Metal5 are OBS, a wide one written larger by Mn.e - Mn.b
+(a router keeps only Mn.b from an obstruction, [block.md](block.md)).
+
 ## The generator's honesty
 
 - The width is minimised in sites; a width one site below the optimum is UNSAT and the
