@@ -102,15 +102,26 @@ def logical_lines(path):
 
 
 def eff_res(nodes, elems, pairs):
-    """Effective resistance between node pairs of a resistor network (Laplacian pseudo-inverse)."""
+    """Effective resistance between node pairs of a connected resistor network: its Laplacian
+    grounded at the first node (positive definite: a pseudo-inverse of the singular Laplacian
+    was off by an ohm on nets whose wires span 0.004 to 9 ohm) solved for a unit current into
+    each node of the pairs."""
     ix = {n: i for i, n in enumerate(nodes)}
     L = np.zeros((len(nodes), len(nodes)))
     for a, b, r in elems:
         g = 1.0 / r
         i, j = ix[a], ix[b]
         L[i, i] += g; L[j, j] += g; L[i, j] -= g; L[j, i] -= g
-    P = np.linalg.pinv(L)
-    return {(a, b): float(P[ix[a], ix[a]] + P[ix[b], ix[b]] - 2 * P[ix[a], ix[b]]) for a, b in pairs}
+    want = sorted({ix[n] for p in pairs for n in p} - {0})
+    col = {i: k for k, i in enumerate(want)}
+    E = np.zeros((len(nodes) - 1, len(want)))
+    for i, k in col.items():
+        E[i - 1, k] = 1.0
+    X = np.linalg.solve(L[1:, 1:], E) if want else E
+
+    def z(i, j):  # the voltage at node i for a unit current into node j, node 0 grounded
+        return 0.0 if i == 0 or j == 0 else float(X[i - 1, col[j]])
+    return {(a, b): z(ix[a], ix[a]) + z(ix[b], ix[b]) - 2 * z(ix[a], ix[b]) for a, b in pairs}
 
 
 def kron(elems, keep):

@@ -48,11 +48,12 @@ StrapGeometry strap_geometry(const SliceTemplate& t, const SliceRules& r) {
   g.cut_y0 = g.pad_y0 + r.on_grid((g.pad_y1 - g.pad_y0 - via) / 2);
   if (g.cut_y0 < r.via1_endcap || g.cut_y0 + via + r.via1_endcap > t.rail_half())
     throw Error("power straps: a Via1 over the rail's pad does not fit the rail with its endcap (V1.c1)");
-  // The straps: half TM1.b from the cell's edges, TM1.b between them, each half the rest.
+  // The straps: TM1.a wide, half TM1.b from the cell's edges, over the rail bands. A wider
+  // strap covers the row's signal wiring and couples it to the supply: straps of half the
+  // slice's height each cost ecl_div4 5 GHz in its C-only netlist.
   g.strap_y0 = half_up(r.tm1_space, r);
-  Coord w = (H - 2 * r.tm1_space) / 2 / r.grid * r.grid;
-  if (w < r.tm1_width) throw Error("power straps: the slice is too low for two TopMetal1 straps (TM1.a, TM1.b)");
-  g.strap_y1 = g.strap_y0 + w;
+  g.strap_y1 = g.strap_y0 + r.tm1_width;
+  if (2 * g.strap_y1 + r.tm1_space > H) throw Error("power straps: the slice is too low for two TopMetal1 straps (TM1.a, TM1.b)");
   g.tv1_y0 = g.strap_y0 + r.tv1_tm1_encl;
   g.m5_y0 = g.tv1_y0 - r.tv1_m5_encl;
   g.m5_y1 = g.tv1_y0 + r.tv1_size + r.tv1_m5_encl;

@@ -23,7 +23,7 @@ struct StrapGeometry {
   Coord via4_y0;             // Via4 row, in the middle of the Metal5 landing
   Coord m5_y0, m5_y1;        // Metal5 landing: TV1.c round the TopVia1 row
   Coord tv1_y0;              // TopVia1 row: TV1.d inside the strap
-  Coord strap_y0, strap_y1;  // TopMetal1 strap: half TM1.b from the edge; the two straps TM1.b apart
+  Coord strap_y0, strap_y1;  // TopMetal1 strap: half TM1.b from the edge, TM1.a wide, over the rail band
   Coord pad_ext;             // a pad reaches this far beyond its outer cut (Vn.c1, M2.c1 ...)
   int gap_sites;             // free sites between two stacks: one Metal4 track with Mn.e either side
 };

@@ -142,23 +142,27 @@ cell, every corner on the sampled five; `reports/rc_table.md`):
 | RC netlist | typ before / after | slow before / after |
 |---|---|---|
 | ecl_outbuf I(VEE), swing | 5.88 mA, 322 mVp-p / 7.17 mA, 369 mVp-p | 6.25 mA, 350 / 7.48 mA, 396 |
-| ecl_outbuf tail emitter to RT | 12.5 ohm / 3.0 ohm (four columns, as four unit tails) | |
+| ecl_outbuf tail emitter to RT | 12.0 ohm / 2.9 ohm (four columns, as four unit tails) | |
 | ecl_databuf, ecl_clkbuf termination swing | 445, 445 mV / 414, 414 mV | 457, 458 / 428, 430 |
-| pin to termination resistor | 11.2-11.7 ohm / 2.2-2.4 ohm | |
-| ecl_demux12 I(VEE), swing, top rate | 17.6 mA, 133 mVp-p, 40 Gb/s / 31.3 mA, 364 mVp-p, 60 Gb/s | 18.5, 154, 30 / 31.2, 374, 45 |
-| ecl_demux12 rails to the farthest terminal, GND / VEE | 41.9 / 31.0 ohm / 21.9 / 1.6 ohm | |
-| ecl_div4 I(VEE), top rate | 8.36 mA, 70 GHz / 9.16 mA, 70 GHz | 8.68, 55 / 9.53, 50 |
+| pin to termination resistor | 10.7-11.7 ohm / 2.4 ohm | |
+| ecl_demux12 I(VEE), swing (Q1 / Q2), top rate | 17.6 mA, 133 / 234 mVp-p, 40 Gb/s / 30.6 mA, 350 / 362 mVp-p, 55 Gb/s | 18.5, 154 / 255, 30 / 30.6, 362 / 374, 50 |
+| ecl_demux12 rails to the farthest terminal, GND / VEE | 41.9 / 27.9 ohm / 22.5 / 2.3 ohm | |
+| ecl_div4 I(VEE), top rate | 8.36 mA, 70 GHz / 9.14 mA, 70 GHz | 8.68, 55 / 9.50, 55 |
 
-The DEMUX's rails now reach every tail and load within 1.6 ohm; what is left on GND (22 ohm)
-is its two divided-clock followers' collectors, whose drop (up to 65 mV at the operating
-point) lowers their VCE, not the clock's levels. The latches, flip-flops, ecl_biasref and the
-companion cells are unchanged (the same layout): their tails' 12-13 ohm leaves their current
-8-10 % below the C-only netlist's, as in ecl_biasref, which they mirror. Still not passing:
-ecl_div2 (80 GHz typ, 65 wcs, 60 slow; floors 80 / 70) and ecl_div4 (70 typ, 50 slow, one
-step below its 55 before: its tails now draw their current); ecl_outbuf at wcs (6.41 mA: the C-only netlist
-is already at 7.16, -10.5 %, and the wiring takes the 10 % it takes from every tail) and at
-the low-VEE corners (typ_vl 6.33 mA, 326 mVp-p); ecl_biasref's VBIAS at the
-VEE corners (it follows VEE) and ecl_antenna's 1.8 nA at 125 C (stated < 1 nA). A slice's
+(Resistances: each rail and tail network solved exactly, as `flow/rc_netlist.py` now does; its
+former pseudo-inverse was off by up to an ohm on nets whose wires span 0.004 to 9 ohm.) The
+DEMUX's rails now reach every tail and load within 2.3 ohm; at its operating point GND sags
+15 mV and VEE rises 24 mV at most (165 and 186 before), the latter under XB1's RT, which is
+why Q1 swings 12 mV less than Q2. What is left on GND (22 ohm, 72 mV) is its two
+divided-clock followers' collectors: it lowers their VCE, not the clock's levels. The
+latches, flip-flops, ecl_biasref and the companion cells are unchanged (the same layout):
+their tails' 12-13 ohm leaves their current 8-10 % below the C-only netlist's, as in
+ecl_biasref, which they mirror. The straps cost the C-only netlists little: ecl_div4 80 GHz
+typ (85 before), 70 wcs; ecl_demux12 80 / 65 Gb/s as before. Still not passing: ecl_div2
+(80 GHz typ, 65 wcs, 60 slow; floors 80 / 70) and ecl_div4 (70 typ, 55 slow); ecl_outbuf at
+wcs (6.41 mA: the C-only netlist is already at 7.16, -10.5 %, and the wiring takes the 10 % it
+takes from every tail) and at the low-VEE corners (typ_vl 6.33 mA, 326 mVp-p); ecl_biasref's
+VBIAS at the VEE corners (it follows VEE) and ecl_antenna's 1.8 nA at 125 C (stated < 1 nA). A slice's
 own rails are still fed at its side edges only: ecl_tsdff (132 um, three tails) sees 24 mV on
 VEE and 31 mV on GND at its middle; in a block its rails need the block's grid. Even on the
 C-only netlists ecl_outbuf leaves its window at fast_vl (330 mVp-p),

@@ -56,8 +56,10 @@ gets 4 columns, the DEMUX's 3.6 um divided-clock pull-downs 2; every other cell 
 
 A composed cell is hundreds of um of 0.42 um rail halves: fed at its two ends, its middle is
 tens of ohms away. `gen/src/power.cpp` draws a TopMetal1 strap over each rail (TopMetal1
-carries no signal; the block routes on Metal2-Metal5): half TM1.b from the cell's edges,
-TM1.b between the two, each half the height left (6.76 um). Via stacks join each strap to
+carries no signal; the block routes on Metal2-Metal5): TM1.a (1.64 um) wide, half TM1.b from
+the cell's edges, over the rail bands only: straps of half the slice's height each (6.76 um)
+covered the row's signal wiring and coupled it to the supplies (ecl_div4's C-only netlist lost
+5 GHz, 85 -> 80 typ and 70 -> 65 wcs, below its floor). Via stacks join each strap to
 its rail: `power_stack_sites` (8) columns of Via1, Via2, Via3 on 0.2 um Metal2/Metal3 pads
 over the rail (half Mn.e from the edge, so that rows abut), Metal4 rising to a Via4 row in
 the Metal5 landing under a TopVia1 row (TV1.c, TV1.d). A stack stands wherever its pads keep
