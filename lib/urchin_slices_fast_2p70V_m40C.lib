@@ -55,13 +55,13 @@ library (urchin_slices_fast_2p70V_m40C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 6.73;
+      capacitance : 6.66;
     }
     pin (AN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 6.73;
+      capacitance : 6.66;
     }
     pin (Y) {
       direction : output;
@@ -72,32 +72,32 @@ library (urchin_slices_fast_2p70V_m40C) {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_rise (delay_5x5) {
-        values ("1.56, 1.79, 2.45, 3.31, 4.65", \
-                "1.72, 1.97, 2.65, 3.55, 4.92", \
-                "1.94, 2.21, 2.96, 3.90, 5.30", \
-                "2.16, 2.47, 3.30, 4.31, 5.75", \
-                "2.41, 2.74, 3.67, 4.79, 6.33");
+        values ("1.51, 1.74, 2.40, 3.27, 4.59", \
+                "1.67, 1.91, 2.61, 3.50, 4.87", \
+                "1.89, 2.16, 2.91, 3.85, 5.25", \
+                "2.10, 2.41, 3.25, 4.26, 5.70", \
+                "2.35, 2.68, 3.61, 4.74, 6.28");
         }
         cell_fall (delay_5x5) {
-        values ("1.39, 1.62, 2.28, 3.14, 4.45", \
-                "1.46, 1.70, 2.39, 3.29, 4.65", \
-                "1.50, 1.77, 2.52, 3.45, 4.86", \
-                "1.45, 1.76, 2.59, 3.60, 5.04", \
-                "1.31, 1.64, 2.57, 3.68, 5.21");
+        values ("1.34, 1.58, 2.23, 3.07, 4.36", \
+                "1.41, 1.65, 2.34, 3.22, 4.57", \
+                "1.45, 1.72, 2.47, 3.40, 4.79", \
+                "1.40, 1.70, 2.54, 3.55, 4.98", \
+                "1.25, 1.58, 2.51, 3.63, 5.16");
         }
         rise_transition (delay_5x5) {
-        values ("2.28, 2.54, 3.45, 5.43, 8.46", \
-                "2.78, 3.07, 4.01, 5.60, 8.57", \
-                "3.79, 4.07, 5.02, 6.49, 8.96", \
-                "5.39, 5.62, 6.49, 7.91, 10.24", \
-                "7.90, 8.08, 8.81, 10.05, 12.26");
+        values ("2.30, 2.55, 3.43, 5.38, 8.40", \
+                "2.80, 3.07, 4.00, 5.55, 8.52", \
+                "3.79, 4.06, 5.01, 6.48, 8.93", \
+                "5.39, 5.62, 6.48, 7.89, 10.22", \
+                "7.90, 8.08, 8.80, 10.03, 12.24");
         }
         fall_transition (delay_5x5) {
-        values ("2.27, 2.49, 3.44, 5.44, 8.48", \
-                "2.79, 3.04, 4.02, 5.58, 8.57", \
-                "3.79, 4.07, 5.04, 6.53, 8.97", \
-                "5.40, 5.62, 6.50, 7.95, 10.31", \
-                "7.92, 8.10, 8.83, 10.09, 12.35");
+        values ("2.18, 2.40, 3.27, 5.26, 8.32", \
+                "2.70, 2.95, 3.89, 5.40, 8.41", \
+                "3.71, 3.98, 4.91, 6.38, 8.77", \
+                "5.32, 5.53, 6.39, 7.81, 10.15", \
+                "7.86, 8.03, 8.74, 9.97, 12.20");
         }
       }
     }
@@ -110,32 +110,32 @@ library (urchin_slices_fast_2p70V_m40C) {
         related_pin : "A";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-        values ("1.39, 1.62, 2.28, 3.14, 4.45", \
-                "1.46, 1.70, 2.39, 3.29, 4.65", \
-                "1.50, 1.77, 2.52, 3.45, 4.86", \
-                "1.45, 1.76, 2.59, 3.60, 5.04", \
-                "1.31, 1.64, 2.57, 3.68, 5.21");
+        values ("1.34, 1.58, 2.23, 3.07, 4.36", \
+                "1.41, 1.65, 2.34, 3.22, 4.57", \
+                "1.45, 1.72, 2.47, 3.40, 4.79", \
+                "1.40, 1.70, 2.54, 3.55, 4.98", \
+                "1.25, 1.58, 2.51, 3.63, 5.16");
         }
         cell_fall (delay_5x5) {
-        values ("1.56, 1.79, 2.45, 3.31, 4.65", \
-                "1.72, 1.97, 2.65, 3.55, 4.92", \
-                "1.94, 2.21, 2.96, 3.90, 5.30", \
-                "2.16, 2.47, 3.30, 4.31, 5.75", \
-                "2.41, 2.74, 3.67, 4.79, 6.33");
+        values ("1.51, 1.74, 2.40, 3.27, 4.59", \
+                "1.67, 1.91, 2.61, 3.50, 4.87", \
+                "1.89, 2.16, 2.91, 3.85, 5.25", \
+                "2.10, 2.41, 3.25, 4.26, 5.70", \
+                "2.35, 2.68, 3.61, 4.74, 6.28");
         }
         rise_transition (delay_5x5) {
-        values ("2.27, 2.49, 3.44, 5.44, 8.48", \
-                "2.79, 3.04, 4.02, 5.58, 8.57", \
-                "3.79, 4.07, 5.04, 6.53, 8.97", \
-                "5.40, 5.62, 6.50, 7.95, 10.31", \
-                "7.92, 8.10, 8.83, 10.09, 12.35");
+        values ("2.18, 2.40, 3.27, 5.26, 8.32", \
+                "2.70, 2.95, 3.89, 5.40, 8.41", \
+                "3.71, 3.98, 4.91, 6.38, 8.77", \
+                "5.32, 5.53, 6.39, 7.81, 10.15", \
+                "7.86, 8.03, 8.74, 9.97, 12.20");
         }
         fall_transition (delay_5x5) {
-        values ("2.28, 2.54, 3.45, 5.43, 8.46", \
-                "2.78, 3.07, 4.01, 5.60, 8.57", \
-                "3.79, 4.07, 5.02, 6.49, 8.96", \
-                "5.39, 5.62, 6.49, 7.91, 10.24", \
-                "7.90, 8.08, 8.81, 10.05, 12.26");
+        values ("2.30, 2.55, 3.43, 5.38, 8.40", \
+                "2.80, 3.07, 4.00, 5.55, 8.52", \
+                "3.79, 4.06, 5.01, 6.48, 8.93", \
+                "5.39, 5.62, 6.48, 7.89, 10.22", \
+                "7.90, 8.08, 8.80, 10.03, 12.24");
         }
       }
     }
@@ -156,13 +156,13 @@ library (urchin_slices_fast_2p70V_m40C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 5.07;
+      capacitance : 5.61;
     }
     pin (AN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 5.07;
+      capacitance : 5.61;
     }
     pin (Y) {
       direction : output;
@@ -173,29 +173,29 @@ library (urchin_slices_fast_2p70V_m40C) {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_rise (delay_5x5) {
-        values ("0.34, 0.44, 0.78, 1.29, 2.05", \
-                "0.34, 0.44, 0.75, 1.21, 1.98", \
-                "0.36, 0.45, 0.75, 1.16, 1.83", \
-                "0.37, 0.47, 0.76, 1.15, 1.77", \
-                "0.40, 0.50, 0.79, 1.17, 1.77");
+        values ("0.33, 0.43, 0.77, 1.28, 2.05", \
+                "0.34, 0.44, 0.75, 1.20, 1.98", \
+                "0.35, 0.45, 0.74, 1.15, 1.83", \
+                "0.37, 0.47, 0.76, 1.15, 1.76", \
+                "0.40, 0.49, 0.78, 1.17, 1.76");
         }
         cell_fall (delay_5x5) {
-        values ("0.31, 0.41, 0.76, 1.27, 2.03", \
-                "0.31, 0.41, 0.71, 1.17, 1.95", \
-                "0.30, 0.39, 0.69, 1.10, 1.77", \
-                "0.28, 0.37, 0.67, 1.06, 1.67", \
-                "0.25, 0.35, 0.64, 1.03, 1.62");
+        values ("0.31, 0.41, 0.75, 1.26, 2.01", \
+                "0.31, 0.40, 0.71, 1.17, 1.94", \
+                "0.29, 0.39, 0.68, 1.09, 1.77", \
+                "0.27, 0.37, 0.66, 1.06, 1.67", \
+                "0.25, 0.34, 0.63, 1.02, 1.61");
         }
         rise_transition (delay_5x5) {
-        values ("3.97, 3.98, 4.08, 4.47, 5.75", \
+        values ("3.97, 3.98, 4.07, 4.47, 5.75", \
                 "6.00, 5.99, 6.02, 6.19, 6.84", \
-                "10.00, 10.01, 10.02, 10.07, 10.30", \
+                "10.00, 10.01, 10.02, 10.07, 10.29", \
                 "16.00, 16.00, 16.01, 16.03, 16.11", \
-                "24.99, 24.98, 24.99, 25.00, 25.03");
+                "24.98, 24.98, 24.99, 25.00, 25.03");
         }
         fall_transition (delay_5x5) {
-        values ("3.98, 3.98, 4.08, 4.48, 5.78", \
-                "6.00, 5.99, 6.02, 6.20, 6.86", \
+        values ("3.98, 3.98, 4.08, 4.47, 5.76", \
+                "6.00, 5.99, 6.02, 6.20, 6.85", \
                 "10.00, 10.01, 10.02, 10.07, 10.30", \
                 "16.00, 16.00, 16.01, 16.04, 16.12", \
                 "24.99, 24.99, 24.99, 25.00, 25.03");
@@ -211,32 +211,32 @@ library (urchin_slices_fast_2p70V_m40C) {
         related_pin : "A";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-        values ("0.31, 0.41, 0.76, 1.27, 2.03", \
-                "0.31, 0.41, 0.71, 1.17, 1.95", \
-                "0.30, 0.39, 0.69, 1.10, 1.77", \
-                "0.28, 0.37, 0.67, 1.06, 1.67", \
-                "0.25, 0.35, 0.64, 1.03, 1.62");
+        values ("0.31, 0.41, 0.75, 1.26, 2.01", \
+                "0.31, 0.40, 0.71, 1.17, 1.94", \
+                "0.29, 0.39, 0.68, 1.09, 1.77", \
+                "0.27, 0.37, 0.66, 1.06, 1.67", \
+                "0.25, 0.34, 0.63, 1.02, 1.61");
         }
         cell_fall (delay_5x5) {
-        values ("0.34, 0.44, 0.78, 1.29, 2.05", \
-                "0.34, 0.44, 0.75, 1.21, 1.98", \
-                "0.36, 0.45, 0.75, 1.16, 1.83", \
-                "0.37, 0.47, 0.76, 1.15, 1.77", \
-                "0.40, 0.50, 0.79, 1.17, 1.77");
+        values ("0.33, 0.43, 0.77, 1.28, 2.05", \
+                "0.34, 0.44, 0.75, 1.20, 1.98", \
+                "0.35, 0.45, 0.74, 1.15, 1.83", \
+                "0.37, 0.47, 0.76, 1.15, 1.76", \
+                "0.40, 0.49, 0.78, 1.17, 1.76");
         }
         rise_transition (delay_5x5) {
-        values ("3.98, 3.98, 4.08, 4.48, 5.78", \
-                "6.00, 5.99, 6.02, 6.20, 6.86", \
+        values ("3.98, 3.98, 4.08, 4.47, 5.76", \
+                "6.00, 5.99, 6.02, 6.20, 6.85", \
                 "10.00, 10.01, 10.02, 10.07, 10.30", \
                 "16.00, 16.00, 16.01, 16.04, 16.12", \
                 "24.99, 24.99, 24.99, 25.00, 25.03");
         }
         fall_transition (delay_5x5) {
-        values ("3.97, 3.98, 4.08, 4.47, 5.75", \
+        values ("3.97, 3.98, 4.07, 4.47, 5.75", \
                 "6.00, 5.99, 6.02, 6.19, 6.84", \
-                "10.00, 10.01, 10.02, 10.07, 10.30", \
+                "10.00, 10.01, 10.02, 10.07, 10.29", \
                 "16.00, 16.00, 16.01, 16.03, 16.11", \
-                "24.99, 24.98, 24.99, 25.00, 25.03");
+                "24.98, 24.98, 24.99, 25.00, 25.03");
         }
       }
     }
@@ -261,13 +261,13 @@ library (urchin_slices_fast_2p70V_m40C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 7.74;
+      capacitance : 8.09;
     }
     pin (AN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 7.74;
+      capacitance : 8.09;
     }
     pin (Y) {
       direction : output;
@@ -278,29 +278,29 @@ library (urchin_slices_fast_2p70V_m40C) {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_rise (delay_5x5) {
-        values ("1.07, 1.10, 1.22, 1.36, 1.55", \
-                "1.20, 1.24, 1.36, 1.50, 1.71", \
-                "1.38, 1.42, 1.55, 1.72, 1.95", \
+        values ("1.07, 1.11, 1.22, 1.36, 1.55", \
+                "1.20, 1.24, 1.36, 1.51, 1.71", \
+                "1.38, 1.42, 1.55, 1.72, 1.96", \
                 "1.59, 1.64, 1.78, 1.96, 2.22", \
-                "1.90, 1.94, 2.09, 2.27, 2.55");
+                "1.90, 1.95, 2.09, 2.27, 2.55");
         }
         cell_fall (delay_5x5) {
         values ("0.81, 0.85, 0.96, 1.09, 1.29", \
-                "0.81, 0.85, 0.96, 1.11, 1.32", \
+                "0.81, 0.85, 0.97, 1.11, 1.32", \
                 "0.73, 0.77, 0.90, 1.07, 1.30", \
-                "0.56, 0.60, 0.74, 0.92, 1.18", \
+                "0.56, 0.61, 0.74, 0.92, 1.18", \
                 "0.28, 0.33, 0.47, 0.66, 0.93");
         }
         rise_transition (delay_5x5) {
-        values ("1.70, 1.73, 1.79, 1.89, 2.09", \
+        values ("1.70, 1.73, 1.79, 1.90, 2.09", \
                 "2.12, 2.13, 2.20, 2.31, 2.50", \
                 "3.03, 3.04, 3.09, 3.19, 3.35", \
                 "4.52, 4.53, 4.56, 4.63, 4.75", \
                 "6.83, 6.84, 6.86, 6.91, 6.99");
         }
         fall_transition (delay_5x5) {
-        values ("1.69, 1.72, 1.79, 1.91, 2.05", \
-                "2.10, 2.12, 2.20, 2.31, 2.50", \
+        values ("1.69, 1.71, 1.79, 1.90, 2.04", \
+                "2.10, 2.12, 2.20, 2.31, 2.49", \
                 "3.05, 3.07, 3.12, 3.20, 3.34", \
                 "4.55, 4.56, 4.58, 4.65, 4.77", \
                 "6.88, 6.88, 6.90, 6.95, 7.03");
@@ -317,27 +317,27 @@ library (urchin_slices_fast_2p70V_m40C) {
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
         values ("0.81, 0.85, 0.96, 1.09, 1.29", \
-                "0.81, 0.85, 0.96, 1.11, 1.32", \
+                "0.81, 0.85, 0.97, 1.11, 1.32", \
                 "0.73, 0.77, 0.90, 1.07, 1.30", \
-                "0.56, 0.60, 0.74, 0.92, 1.18", \
+                "0.56, 0.61, 0.74, 0.92, 1.18", \
                 "0.28, 0.33, 0.47, 0.66, 0.93");
         }
         cell_fall (delay_5x5) {
-        values ("1.07, 1.10, 1.22, 1.36, 1.55", \
-                "1.20, 1.24, 1.36, 1.50, 1.71", \
-                "1.38, 1.42, 1.55, 1.72, 1.95", \
+        values ("1.07, 1.11, 1.22, 1.36, 1.55", \
+                "1.20, 1.24, 1.36, 1.51, 1.71", \
+                "1.38, 1.42, 1.55, 1.72, 1.96", \
                 "1.59, 1.64, 1.78, 1.96, 2.22", \
-                "1.90, 1.94, 2.09, 2.27, 2.55");
+                "1.90, 1.95, 2.09, 2.27, 2.55");
         }
         rise_transition (delay_5x5) {
-        values ("1.69, 1.72, 1.79, 1.91, 2.05", \
-                "2.10, 2.12, 2.20, 2.31, 2.50", \
+        values ("1.69, 1.71, 1.79, 1.90, 2.04", \
+                "2.10, 2.12, 2.20, 2.31, 2.49", \
                 "3.05, 3.07, 3.12, 3.20, 3.34", \
                 "4.55, 4.56, 4.58, 4.65, 4.77", \
                 "6.88, 6.88, 6.90, 6.95, 7.03");
         }
         fall_transition (delay_5x5) {
-        values ("1.70, 1.73, 1.79, 1.89, 2.09", \
+        values ("1.70, 1.73, 1.79, 1.90, 2.09", \
                 "2.12, 2.13, 2.20, 2.31, 2.50", \
                 "3.03, 3.04, 3.09, 3.19, 3.35", \
                 "4.52, 4.53, 4.56, 4.63, 4.75", \
@@ -1182,14 +1182,14 @@ library (urchin_slices_fast_2p70V_m40C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 7.22;
+      capacitance : 7.39;
       clock : true;
     }
     pin (CKN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 7.22;
+      capacitance : 7.39;
     }
     pin (Q) {
       direction : output;
@@ -1200,32 +1200,32 @@ library (urchin_slices_fast_2p70V_m40C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("12.60, 12.82, 13.47, 14.36, 15.76", \
-                "12.75, 12.97, 13.61, 14.50, 15.89", \
-                "13.03, 13.24, 13.88, 14.76, 16.14", \
-                "13.29, 13.50, 14.14, 15.02, 16.39", \
-                "13.52, 13.74, 14.38, 15.26, 16.62");
+        values ("12.79, 13.00, 13.66, 14.55, 15.95", \
+                "12.94, 13.15, 13.80, 14.68, 16.08", \
+                "13.22, 13.43, 14.07, 14.95, 16.33", \
+                "13.49, 13.69, 14.34, 15.22, 16.59", \
+                "13.73, 13.94, 14.59, 15.47, 16.83");
         }
         cell_fall (delay_5x5) {
-        values ("12.51, 12.72, 13.38, 14.28, 15.69", \
-                "12.66, 12.88, 13.53, 14.42, 15.83", \
-                "12.94, 13.16, 13.80, 14.69, 16.08", \
-                "13.20, 13.41, 14.07, 14.96, 16.34", \
-                "13.42, 13.64, 14.29, 15.18, 16.57");
+        values ("12.69, 12.91, 13.57, 14.47, 15.89", \
+                "12.84, 13.06, 13.71, 14.61, 16.02", \
+                "13.12, 13.34, 13.99, 14.88, 16.27", \
+                "13.38, 13.61, 14.26, 15.15, 16.54", \
+                "13.62, 13.84, 14.50, 15.38, 16.78");
         }
         rise_transition (delay_5x5) {
-        values ("6.47, 6.95, 8.40, 10.33, 12.99", \
-                "6.42, 6.90, 8.35, 10.28, 12.95", \
-                "6.33, 6.80, 8.24, 10.18, 12.83", \
-                "6.39, 6.83, 8.15, 10.05, 12.70", \
-                "6.42, 6.87, 8.26, 10.23, 12.65");
+        values ("6.62, 7.09, 8.53, 10.46, 13.09", \
+                "6.57, 7.04, 8.48, 10.41, 13.05", \
+                "6.47, 6.94, 8.37, 10.30, 12.94", \
+                "6.52, 6.89, 8.28, 10.18, 12.81", \
+                "6.56, 7.00, 8.40, 10.36, 12.74");
         }
         fall_transition (delay_5x5) {
-        values ("6.34, 6.82, 8.30, 10.31, 13.33", \
-                "6.28, 6.76, 8.23, 10.25, 13.30", \
-                "6.23, 6.70, 8.17, 10.19, 13.22", \
-                "6.18, 6.62, 8.14, 10.13, 13.16", \
-                "6.22, 6.67, 8.06, 9.94, 13.11");
+        values ("6.46, 6.94, 8.41, 10.43, 13.45", \
+                "6.40, 6.88, 8.35, 10.37, 13.42", \
+                "6.34, 6.82, 8.29, 10.32, 13.34", \
+                "6.28, 6.83, 8.25, 10.26, 13.29", \
+                "6.33, 6.78, 8.18, 10.06, 13.22");
         }
       }
     }
@@ -1238,32 +1238,32 @@ library (urchin_slices_fast_2p70V_m40C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("12.51, 12.72, 13.38, 14.28, 15.69", \
-                "12.66, 12.88, 13.53, 14.42, 15.83", \
-                "12.94, 13.16, 13.80, 14.69, 16.08", \
-                "13.20, 13.41, 14.07, 14.96, 16.34", \
-                "13.42, 13.64, 14.29, 15.18, 16.57");
+        values ("12.69, 12.91, 13.57, 14.47, 15.89", \
+                "12.84, 13.06, 13.71, 14.61, 16.02", \
+                "13.12, 13.34, 13.99, 14.88, 16.27", \
+                "13.38, 13.61, 14.26, 15.15, 16.54", \
+                "13.62, 13.84, 14.50, 15.38, 16.78");
         }
         cell_fall (delay_5x5) {
-        values ("12.60, 12.82, 13.47, 14.36, 15.76", \
-                "12.75, 12.97, 13.61, 14.50, 15.89", \
-                "13.03, 13.24, 13.88, 14.76, 16.14", \
-                "13.29, 13.50, 14.14, 15.02, 16.39", \
-                "13.52, 13.74, 14.38, 15.26, 16.62");
+        values ("12.79, 13.00, 13.66, 14.55, 15.95", \
+                "12.94, 13.15, 13.80, 14.68, 16.08", \
+                "13.22, 13.43, 14.07, 14.95, 16.33", \
+                "13.49, 13.69, 14.34, 15.22, 16.59", \
+                "13.73, 13.94, 14.59, 15.47, 16.83");
         }
         rise_transition (delay_5x5) {
-        values ("6.34, 6.82, 8.30, 10.31, 13.33", \
-                "6.28, 6.76, 8.23, 10.25, 13.30", \
-                "6.23, 6.70, 8.17, 10.19, 13.22", \
-                "6.18, 6.62, 8.14, 10.13, 13.16", \
-                "6.22, 6.67, 8.06, 9.94, 13.11");
+        values ("6.46, 6.94, 8.41, 10.43, 13.45", \
+                "6.40, 6.88, 8.35, 10.37, 13.42", \
+                "6.34, 6.82, 8.29, 10.32, 13.34", \
+                "6.28, 6.83, 8.25, 10.26, 13.29", \
+                "6.33, 6.78, 8.18, 10.06, 13.22");
         }
         fall_transition (delay_5x5) {
-        values ("6.47, 6.95, 8.40, 10.33, 12.99", \
-                "6.42, 6.90, 8.35, 10.28, 12.95", \
-                "6.33, 6.80, 8.24, 10.18, 12.83", \
-                "6.39, 6.83, 8.15, 10.05, 12.70", \
-                "6.42, 6.87, 8.26, 10.23, 12.65");
+        values ("6.62, 7.09, 8.53, 10.46, 13.09", \
+                "6.57, 7.04, 8.48, 10.41, 13.05", \
+                "6.47, 6.94, 8.37, 10.30, 12.94", \
+                "6.52, 6.89, 8.28, 10.18, 12.81", \
+                "6.56, 7.00, 8.40, 10.36, 12.74");
         }
       }
     }

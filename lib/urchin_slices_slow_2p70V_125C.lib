@@ -55,13 +55,13 @@ library (urchin_slices_slow_2p70V_125C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 10.15;
+      capacitance : 10.11;
     }
     pin (AN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 10.15;
+      capacitance : 10.11;
     }
     pin (Y) {
       direction : output;
@@ -72,32 +72,32 @@ library (urchin_slices_slow_2p70V_125C) {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_rise (delay_5x5) {
-        values ("2.54, 2.83, 3.61, 4.59, 6.25", \
-                "2.70, 3.01, 3.86, 4.93, 6.46", \
-                "2.93, 3.27, 4.22, 5.36, 7.00", \
-                "3.15, 3.52, 4.57, 5.84, 7.59", \
-                "3.37, 3.77, 4.92, 6.32, 8.25");
+        values ("2.48, 2.77, 3.57, 4.54, 6.19", \
+                "2.63, 2.94, 3.80, 4.87, 6.41", \
+                "2.86, 3.20, 4.15, 5.30, 6.94", \
+                "3.07, 3.45, 4.50, 5.78, 7.53", \
+                "3.29, 3.69, 4.84, 6.26, 8.19");
         }
         cell_fall (delay_5x5) {
-        values ("2.40, 2.70, 3.49, 4.46, 6.08", \
-                "2.49, 2.80, 3.66, 4.72, 6.24", \
-                "2.59, 2.93, 3.87, 5.02, 6.65", \
-                "2.60, 2.98, 4.03, 5.29, 7.04", \
-                "2.52, 2.92, 4.07, 5.47, 7.40");
+        values ("2.34, 2.64, 3.43, 4.39, 5.99", \
+                "2.43, 2.74, 3.60, 4.65, 6.17", \
+                "2.52, 2.87, 3.81, 4.96, 6.58", \
+                "2.53, 2.91, 3.96, 5.23, 6.98", \
+                "2.45, 2.85, 4.00, 5.41, 7.33");
         }
         rise_transition (delay_5x5) {
-        values ("2.88, 3.14, 4.39, 6.71, 10.24", \
-                "3.79, 4.06, 4.99, 6.98, 10.39", \
-                "5.42, 5.65, 6.55, 7.98, 10.96", \
-                "7.89, 8.10, 8.88, 10.19, 12.48", \
-                "11.75, 11.91, 12.54, 13.64, 15.65");
+        values ("2.89, 3.15, 4.34, 6.65, 10.17", \
+                "3.81, 4.07, 4.97, 6.93, 10.33", \
+                "5.43, 5.66, 6.55, 7.96, 10.92", \
+                "7.91, 8.11, 8.88, 10.18, 12.47", \
+                "11.77, 11.92, 12.55, 13.63, 15.64");
         }
         fall_transition (delay_5x5) {
-        values ("2.89, 3.18, 4.41, 6.75, 10.28", \
-                "3.81, 4.08, 5.01, 7.00, 10.42", \
-                "5.43, 5.68, 6.58, 8.02, 10.98", \
-                "7.92, 8.13, 8.91, 10.24, 12.56", \
-                "11.79, 11.95, 12.58, 13.68, 15.72");
+        values ("2.81, 3.08, 4.25, 6.57, 10.12", \
+                "3.71, 3.97, 4.86, 6.81, 10.25", \
+                "5.35, 5.59, 6.46, 7.87, 10.80", \
+                "7.85, 8.05, 8.80, 10.10, 12.40", \
+                "11.72, 11.88, 12.49, 13.57, 15.58");
         }
       }
     }
@@ -110,32 +110,32 @@ library (urchin_slices_slow_2p70V_125C) {
         related_pin : "A";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-        values ("2.40, 2.70, 3.49, 4.46, 6.08", \
-                "2.49, 2.80, 3.66, 4.72, 6.24", \
-                "2.59, 2.93, 3.87, 5.02, 6.65", \
-                "2.60, 2.98, 4.03, 5.29, 7.04", \
-                "2.52, 2.92, 4.07, 5.47, 7.40");
+        values ("2.34, 2.64, 3.43, 4.39, 5.99", \
+                "2.43, 2.74, 3.60, 4.65, 6.17", \
+                "2.52, 2.87, 3.81, 4.96, 6.58", \
+                "2.53, 2.91, 3.96, 5.23, 6.98", \
+                "2.45, 2.85, 4.00, 5.41, 7.33");
         }
         cell_fall (delay_5x5) {
-        values ("2.54, 2.83, 3.61, 4.59, 6.25", \
-                "2.70, 3.01, 3.86, 4.93, 6.46", \
-                "2.93, 3.27, 4.22, 5.36, 7.00", \
-                "3.15, 3.52, 4.57, 5.84, 7.59", \
-                "3.37, 3.77, 4.92, 6.32, 8.25");
+        values ("2.48, 2.77, 3.57, 4.54, 6.19", \
+                "2.63, 2.94, 3.80, 4.87, 6.41", \
+                "2.86, 3.20, 4.15, 5.30, 6.94", \
+                "3.07, 3.45, 4.50, 5.78, 7.53", \
+                "3.29, 3.69, 4.84, 6.26, 8.19");
         }
         rise_transition (delay_5x5) {
-        values ("2.89, 3.18, 4.41, 6.75, 10.28", \
-                "3.81, 4.08, 5.01, 7.00, 10.42", \
-                "5.43, 5.68, 6.58, 8.02, 10.98", \
-                "7.92, 8.13, 8.91, 10.24, 12.56", \
-                "11.79, 11.95, 12.58, 13.68, 15.72");
+        values ("2.81, 3.08, 4.25, 6.57, 10.12", \
+                "3.71, 3.97, 4.86, 6.81, 10.25", \
+                "5.35, 5.59, 6.46, 7.87, 10.80", \
+                "7.85, 8.05, 8.80, 10.10, 12.40", \
+                "11.72, 11.88, 12.49, 13.57, 15.58");
         }
         fall_transition (delay_5x5) {
-        values ("2.88, 3.14, 4.39, 6.71, 10.24", \
-                "3.79, 4.06, 4.99, 6.98, 10.39", \
-                "5.42, 5.65, 6.55, 7.98, 10.96", \
-                "7.89, 8.10, 8.88, 10.19, 12.48", \
-                "11.75, 11.91, 12.54, 13.64, 15.65");
+        values ("2.89, 3.15, 4.34, 6.65, 10.17", \
+                "3.81, 4.07, 4.97, 6.93, 10.33", \
+                "5.43, 5.66, 6.55, 7.96, 10.92", \
+                "7.91, 8.11, 8.88, 10.18, 12.47", \
+                "11.77, 11.92, 12.55, 13.63, 15.64");
         }
       }
     }
@@ -156,13 +156,13 @@ library (urchin_slices_slow_2p70V_125C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 5.86;
+      capacitance : 6.41;
     }
     pin (AN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 5.86;
+      capacitance : 6.41;
     }
     pin (Y) {
       direction : output;
@@ -173,30 +173,30 @@ library (urchin_slices_slow_2p70V_125C) {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_rise (delay_5x5) {
-        values ("0.56, 0.72, 1.21, 1.83, 2.68", \
-                "0.55, 0.70, 1.17, 1.81, 2.75", \
-                "0.55, 0.70, 1.14, 1.76, 2.72", \
-                "0.55, 0.70, 1.14, 1.74, 2.66", \
-                "0.55, 0.70, 1.14, 1.73, 2.63");
+        values ("0.55, 0.71, 1.20, 1.82, 2.68", \
+                "0.54, 0.69, 1.16, 1.80, 2.74", \
+                "0.54, 0.69, 1.14, 1.76, 2.71", \
+                "0.54, 0.69, 1.13, 1.73, 2.66", \
+                "0.54, 0.69, 1.13, 1.72, 2.62");
         }
         cell_fall (delay_5x5) {
-        values ("0.56, 0.72, 1.21, 1.83, 2.69", \
-                "0.55, 0.70, 1.17, 1.81, 2.75", \
-                "0.55, 0.70, 1.14, 1.76, 2.72", \
-                "0.55, 0.70, 1.14, 1.74, 2.66", \
-                "0.55, 0.70, 1.14, 1.73, 2.63");
+        values ("0.55, 0.71, 1.20, 1.82, 2.67", \
+                "0.54, 0.69, 1.16, 1.80, 2.74", \
+                "0.54, 0.69, 1.14, 1.76, 2.71", \
+                "0.54, 0.69, 1.14, 1.73, 2.66", \
+                "0.54, 0.69, 1.13, 1.73, 2.63");
         }
         rise_transition (delay_5x5) {
-        values ("3.95, 3.96, 4.12, 4.63, 5.99", \
+        values ("3.95, 3.96, 4.12, 4.64, 6.00", \
                 "5.96, 5.96, 6.02, 6.26, 7.09", \
                 "10.00, 9.99, 9.99, 10.08, 10.42", \
                 "16.00, 16.01, 16.01, 16.03, 16.17", \
                 "24.98, 24.98, 24.99, 24.99, 25.02");
         }
         fall_transition (delay_5x5) {
-        values ("3.95, 3.96, 4.12, 4.64, 6.00", \
+        values ("3.95, 3.97, 4.12, 4.64, 5.99", \
                 "5.96, 5.96, 6.02, 6.27, 7.10", \
-                "10.00, 9.99, 9.99, 10.09, 10.43", \
+                "10.00, 9.99, 10.00, 10.09, 10.43", \
                 "16.00, 16.01, 16.01, 16.03, 16.18", \
                 "24.98, 24.99, 24.99, 25.00, 25.02");
         }
@@ -211,28 +211,28 @@ library (urchin_slices_slow_2p70V_125C) {
         related_pin : "A";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-        values ("0.56, 0.72, 1.21, 1.83, 2.69", \
-                "0.55, 0.70, 1.17, 1.81, 2.75", \
-                "0.55, 0.70, 1.14, 1.76, 2.72", \
-                "0.55, 0.70, 1.14, 1.74, 2.66", \
-                "0.55, 0.70, 1.14, 1.73, 2.63");
+        values ("0.55, 0.71, 1.20, 1.82, 2.67", \
+                "0.54, 0.69, 1.16, 1.80, 2.74", \
+                "0.54, 0.69, 1.14, 1.76, 2.71", \
+                "0.54, 0.69, 1.14, 1.73, 2.66", \
+                "0.54, 0.69, 1.13, 1.73, 2.63");
         }
         cell_fall (delay_5x5) {
-        values ("0.56, 0.72, 1.21, 1.83, 2.68", \
-                "0.55, 0.70, 1.17, 1.81, 2.75", \
-                "0.55, 0.70, 1.14, 1.76, 2.72", \
-                "0.55, 0.70, 1.14, 1.74, 2.66", \
-                "0.55, 0.70, 1.14, 1.73, 2.63");
+        values ("0.55, 0.71, 1.20, 1.82, 2.68", \
+                "0.54, 0.69, 1.16, 1.80, 2.74", \
+                "0.54, 0.69, 1.14, 1.76, 2.71", \
+                "0.54, 0.69, 1.13, 1.73, 2.66", \
+                "0.54, 0.69, 1.13, 1.72, 2.62");
         }
         rise_transition (delay_5x5) {
-        values ("3.95, 3.96, 4.12, 4.64, 6.00", \
+        values ("3.95, 3.97, 4.12, 4.64, 5.99", \
                 "5.96, 5.96, 6.02, 6.27, 7.10", \
-                "10.00, 9.99, 9.99, 10.09, 10.43", \
+                "10.00, 9.99, 10.00, 10.09, 10.43", \
                 "16.00, 16.01, 16.01, 16.03, 16.18", \
                 "24.98, 24.99, 24.99, 25.00, 25.02");
         }
         fall_transition (delay_5x5) {
-        values ("3.95, 3.96, 4.12, 4.63, 5.99", \
+        values ("3.95, 3.96, 4.12, 4.64, 6.00", \
                 "5.96, 5.96, 6.02, 6.26, 7.09", \
                 "10.00, 9.99, 9.99, 10.08, 10.42", \
                 "16.00, 16.01, 16.01, 16.03, 16.17", \
@@ -261,13 +261,13 @@ library (urchin_slices_slow_2p70V_125C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 13.10;
+      capacitance : 13.45;
     }
     pin (AN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 13.10;
+      capacitance : 13.45;
     }
     pin (Y) {
       direction : output;
@@ -285,25 +285,25 @@ library (urchin_slices_slow_2p70V_125C) {
                 "2.56, 2.61, 2.77, 2.97, 3.27");
         }
         cell_fall (delay_5x5) {
-        values ("1.53, 1.57, 1.70, 1.87, 2.11", \
-                "1.54, 1.58, 1.72, 1.90, 2.15", \
+        values ("1.53, 1.57, 1.71, 1.87, 2.11", \
+                "1.54, 1.59, 1.72, 1.90, 2.15", \
                 "1.50, 1.55, 1.69, 1.88, 2.15", \
                 "1.37, 1.42, 1.57, 1.77, 2.06", \
-                "1.14, 1.20, 1.35, 1.55, 1.85");
+                "1.15, 1.20, 1.35, 1.55, 1.86");
         }
         rise_transition (delay_5x5) {
-        values ("2.39, 2.41, 2.48, 2.56, 2.68", \
-                "3.23, 3.24, 3.30, 3.38, 3.52", \
+        values ("2.39, 2.41, 2.49, 2.57, 2.68", \
+                "3.23, 3.25, 3.30, 3.39, 3.53", \
                 "4.83, 4.84, 4.89, 4.96, 5.08", \
-                "7.26, 7.27, 7.30, 7.36, 7.45", \
+                "7.26, 7.27, 7.30, 7.36, 7.46", \
                 "10.96, 10.97, 11.00, 11.03, 11.10");
         }
         fall_transition (delay_5x5) {
-        values ("2.40, 2.41, 2.45, 2.56, 2.71", \
-                "3.22, 3.24, 3.29, 3.38, 3.51", \
-                "4.83, 4.85, 4.89, 4.97, 5.08", \
+        values ("2.39, 2.41, 2.45, 2.56, 2.70", \
+                "3.22, 3.24, 3.29, 3.37, 3.51", \
+                "4.83, 4.84, 4.89, 4.96, 5.08", \
                 "7.29, 7.30, 7.33, 7.38, 7.48", \
-                "11.01, 11.02, 11.05, 11.08, 11.15");
+                "11.01, 11.02, 11.04, 11.08, 11.15");
         }
       }
     }
@@ -316,11 +316,11 @@ library (urchin_slices_slow_2p70V_125C) {
         related_pin : "A";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-        values ("1.53, 1.57, 1.70, 1.87, 2.11", \
-                "1.54, 1.58, 1.72, 1.90, 2.15", \
+        values ("1.53, 1.57, 1.71, 1.87, 2.11", \
+                "1.54, 1.59, 1.72, 1.90, 2.15", \
                 "1.50, 1.55, 1.69, 1.88, 2.15", \
                 "1.37, 1.42, 1.57, 1.77, 2.06", \
-                "1.14, 1.20, 1.35, 1.55, 1.85");
+                "1.15, 1.20, 1.35, 1.55, 1.86");
         }
         cell_fall (delay_5x5) {
         values ("1.75, 1.80, 1.93, 2.10, 2.33", \
@@ -330,17 +330,17 @@ library (urchin_slices_slow_2p70V_125C) {
                 "2.56, 2.61, 2.77, 2.97, 3.27");
         }
         rise_transition (delay_5x5) {
-        values ("2.40, 2.41, 2.45, 2.56, 2.71", \
-                "3.22, 3.24, 3.29, 3.38, 3.51", \
-                "4.83, 4.85, 4.89, 4.97, 5.08", \
+        values ("2.39, 2.41, 2.45, 2.56, 2.70", \
+                "3.22, 3.24, 3.29, 3.37, 3.51", \
+                "4.83, 4.84, 4.89, 4.96, 5.08", \
                 "7.29, 7.30, 7.33, 7.38, 7.48", \
-                "11.01, 11.02, 11.05, 11.08, 11.15");
+                "11.01, 11.02, 11.04, 11.08, 11.15");
         }
         fall_transition (delay_5x5) {
-        values ("2.39, 2.41, 2.48, 2.56, 2.68", \
-                "3.23, 3.24, 3.30, 3.38, 3.52", \
+        values ("2.39, 2.41, 2.49, 2.57, 2.68", \
+                "3.23, 3.25, 3.30, 3.39, 3.53", \
                 "4.83, 4.84, 4.89, 4.96, 5.08", \
-                "7.26, 7.27, 7.30, 7.36, 7.45", \
+                "7.26, 7.27, 7.30, 7.36, 7.46", \
                 "10.96, 10.97, 11.00, 11.03, 11.10");
         }
       }
@@ -1182,14 +1182,14 @@ library (urchin_slices_slow_2p70V_125C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 9.40;
+      capacitance : 9.59;
       clock : true;
     }
     pin (CKN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 9.40;
+      capacitance : 9.59;
     }
     pin (Q) {
       direction : output;
@@ -1200,32 +1200,32 @@ library (urchin_slices_slow_2p70V_125C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("21.17, 21.44, 22.24, 23.31, 24.93", \
-                "21.19, 21.46, 22.26, 23.33, 24.95", \
-                "21.36, 21.62, 22.42, 23.47, 25.08", \
-                "21.61, 21.88, 22.66, 23.72, 25.31", \
-                "21.82, 22.09, 22.88, 23.94, 25.53");
+        values ("21.42, 21.69, 22.49, 23.56, 25.18", \
+                "21.44, 21.71, 22.52, 23.58, 25.20", \
+                "21.60, 21.87, 22.66, 23.72, 25.33", \
+                "21.86, 22.13, 22.91, 23.97, 25.56", \
+                "22.08, 22.35, 23.14, 24.20, 25.79");
         }
         cell_fall (delay_5x5) {
-        values ("21.04, 21.32, 22.13, 23.21, 24.84", \
-                "21.07, 21.34, 22.15, 23.22, 24.85", \
-                "21.23, 21.50, 22.30, 23.37, 24.99", \
-                "21.48, 21.75, 22.56, 23.62, 25.22", \
-                "21.69, 21.96, 22.79, 23.85, 25.45");
+        values ("21.29, 21.56, 22.38, 23.46, 25.09", \
+                "21.31, 21.59, 22.40, 23.48, 25.10", \
+                "21.47, 21.74, 22.55, 23.62, 25.24", \
+                "21.73, 22.00, 22.81, 23.87, 25.47", \
+                "21.94, 22.22, 23.04, 24.11, 25.71");
         }
         rise_transition (delay_5x5) {
-        values ("9.83, 10.32, 11.89, 14.06, 17.26", \
-                "9.79, 10.29, 11.85, 14.02, 17.24", \
-                "9.72, 10.22, 11.77, 12.97, 14.71", \
-                "9.66, 10.14, 11.34, 12.81, 14.54", \
-                "9.77, 10.22, 11.36, 12.78, 14.46");
+        values ("9.99, 10.49, 12.05, 14.21, 17.41", \
+                "9.96, 10.45, 12.02, 14.18, 17.37", \
+                "9.89, 10.38, 11.94, 13.06, 14.76", \
+                "9.82, 10.31, 11.47, 12.91, 14.59", \
+                "9.91, 10.38, 11.48, 12.87, 14.50");
         }
         fall_transition (delay_5x5) {
-        values ("9.67, 10.18, 11.76, 13.95, 17.18", \
-                "9.70, 10.15, 11.45, 13.00, 14.78", \
-                "9.62, 10.06, 11.37, 13.84, 17.07", \
-                "9.53, 9.97, 11.54, 13.72, 16.97", \
-                "9.64, 10.05, 11.56, 13.64, 16.83");
+        values ("9.81, 10.31, 11.91, 14.09, 17.32", \
+                "9.83, 10.28, 11.57, 13.08, 14.82", \
+                "9.75, 10.19, 11.47, 13.99, 17.22", \
+                "9.66, 10.09, 11.68, 13.87, 17.09", \
+                "9.75, 10.17, 11.70, 13.78, 16.96");
         }
       }
     }
@@ -1238,32 +1238,32 @@ library (urchin_slices_slow_2p70V_125C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("21.04, 21.32, 22.13, 23.21, 24.84", \
-                "21.07, 21.34, 22.15, 23.22, 24.85", \
-                "21.23, 21.50, 22.30, 23.37, 24.99", \
-                "21.48, 21.75, 22.56, 23.62, 25.22", \
-                "21.69, 21.96, 22.79, 23.85, 25.45");
+        values ("21.29, 21.56, 22.38, 23.46, 25.09", \
+                "21.31, 21.59, 22.40, 23.48, 25.10", \
+                "21.47, 21.74, 22.55, 23.62, 25.24", \
+                "21.73, 22.00, 22.81, 23.87, 25.47", \
+                "21.94, 22.22, 23.04, 24.11, 25.71");
         }
         cell_fall (delay_5x5) {
-        values ("21.17, 21.44, 22.24, 23.31, 24.93", \
-                "21.19, 21.46, 22.26, 23.33, 24.95", \
-                "21.36, 21.62, 22.42, 23.47, 25.08", \
-                "21.61, 21.88, 22.66, 23.72, 25.31", \
-                "21.82, 22.09, 22.88, 23.94, 25.53");
+        values ("21.42, 21.69, 22.49, 23.56, 25.18", \
+                "21.44, 21.71, 22.52, 23.58, 25.20", \
+                "21.60, 21.87, 22.66, 23.72, 25.33", \
+                "21.86, 22.13, 22.91, 23.97, 25.56", \
+                "22.08, 22.35, 23.14, 24.20, 25.79");
         }
         rise_transition (delay_5x5) {
-        values ("9.67, 10.18, 11.76, 13.95, 17.18", \
-                "9.70, 10.15, 11.45, 13.00, 14.78", \
-                "9.62, 10.06, 11.37, 13.84, 17.07", \
-                "9.53, 9.97, 11.54, 13.72, 16.97", \
-                "9.64, 10.05, 11.56, 13.64, 16.83");
+        values ("9.81, 10.31, 11.91, 14.09, 17.32", \
+                "9.83, 10.28, 11.57, 13.08, 14.82", \
+                "9.75, 10.19, 11.47, 13.99, 17.22", \
+                "9.66, 10.09, 11.68, 13.87, 17.09", \
+                "9.75, 10.17, 11.70, 13.78, 16.96");
         }
         fall_transition (delay_5x5) {
-        values ("9.83, 10.32, 11.89, 14.06, 17.26", \
-                "9.79, 10.29, 11.85, 14.02, 17.24", \
-                "9.72, 10.22, 11.77, 12.97, 14.71", \
-                "9.66, 10.14, 11.34, 12.81, 14.54", \
-                "9.77, 10.22, 11.36, 12.78, 14.46");
+        values ("9.99, 10.49, 12.05, 14.21, 17.41", \
+                "9.96, 10.45, 12.02, 14.18, 17.37", \
+                "9.89, 10.38, 11.94, 13.06, 14.76", \
+                "9.82, 10.31, 11.47, 12.91, 14.59", \
+                "9.91, 10.38, 11.48, 12.87, 14.50");
         }
       }
     }

@@ -55,13 +55,13 @@ library (urchin_slices_typ_2p70V_27C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 7.50;
+      capacitance : 7.44;
     }
     pin (AN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 7.50;
+      capacitance : 7.44;
     }
     pin (Y) {
       direction : output;
@@ -72,32 +72,32 @@ library (urchin_slices_typ_2p70V_27C) {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_rise (delay_5x5) {
-        values ("1.95, 2.21, 2.94, 3.83, 5.32", \
-                "2.12, 2.39, 3.15, 4.12, 5.56", \
-                "2.35, 2.65, 3.49, 4.52, 6.02", \
-                "2.56, 2.90, 3.84, 4.96, 6.54", \
-                "2.80, 3.16, 4.20, 5.45, 7.17");
+        values ("1.90, 2.16, 2.88, 3.79, 5.26", \
+                "2.06, 2.33, 3.10, 4.07, 5.51", \
+                "2.28, 2.59, 3.43, 4.46, 5.97", \
+                "2.50, 2.84, 3.78, 4.91, 6.49", \
+                "2.73, 3.09, 4.13, 5.39, 7.11");
         }
         cell_fall (delay_5x5) {
-        values ("1.80, 2.06, 2.78, 3.68, 5.13", \
-                "1.88, 2.16, 2.92, 3.89, 5.32", \
-                "1.95, 2.26, 3.09, 4.12, 5.63", \
-                "1.94, 2.27, 3.21, 4.33, 5.91", \
-                "1.82, 2.18, 3.21, 4.47, 6.18");
+        values ("1.75, 2.01, 2.73, 3.61, 5.03", \
+                "1.83, 2.10, 2.87, 3.82, 5.24", \
+                "1.90, 2.20, 3.04, 4.07, 5.56", \
+                "1.87, 2.21, 3.15, 4.28, 5.85", \
+                "1.75, 2.12, 3.15, 4.41, 6.12");
         }
         rise_transition (delay_5x5) {
-        values ("2.58, 2.78, 3.82, 6.00, 9.26", \
-                "3.24, 3.50, 4.41, 6.20, 9.38", \
-                "4.49, 4.75, 5.67, 7.13, 9.85", \
-                "6.49, 6.70, 7.53, 8.90, 11.23", \
-                "9.58, 9.76, 10.43, 11.60, 13.73");
+        values ("2.60, 2.80, 3.80, 5.94, 9.21", \
+                "3.25, 3.52, 4.41, 6.15, 9.33", \
+                "4.49, 4.76, 5.67, 7.12, 9.81", \
+                "6.50, 6.71, 7.52, 8.89, 11.21", \
+                "9.59, 9.76, 10.43, 11.60, 13.71");
         }
         fall_transition (delay_5x5) {
-        values ("2.55, 2.79, 3.82, 6.00, 9.30", \
-                "3.22, 3.50, 4.42, 6.19, 9.41", \
-                "4.51, 4.75, 5.68, 7.18, 9.85", \
-                "6.50, 6.71, 7.54, 8.93, 11.29", \
-                "9.60, 9.78, 10.45, 11.63, 13.80");
+        values ("2.45, 2.70, 3.66, 5.83, 9.13", \
+                "3.13, 3.39, 4.30, 6.00, 9.23", \
+                "4.42, 4.66, 5.55, 7.02, 9.66", \
+                "6.42, 6.63, 7.43, 8.79, 11.13", \
+                "9.54, 9.71, 10.37, 11.52, 13.65");
         }
       }
     }
@@ -110,32 +110,32 @@ library (urchin_slices_typ_2p70V_27C) {
         related_pin : "A";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-        values ("1.80, 2.06, 2.78, 3.68, 5.13", \
-                "1.88, 2.16, 2.92, 3.89, 5.32", \
-                "1.95, 2.26, 3.09, 4.12, 5.63", \
-                "1.94, 2.27, 3.21, 4.33, 5.91", \
-                "1.82, 2.18, 3.21, 4.47, 6.18");
+        values ("1.75, 2.01, 2.73, 3.61, 5.03", \
+                "1.83, 2.10, 2.87, 3.82, 5.24", \
+                "1.90, 2.20, 3.04, 4.07, 5.56", \
+                "1.87, 2.21, 3.15, 4.28, 5.85", \
+                "1.75, 2.12, 3.15, 4.41, 6.12");
         }
         cell_fall (delay_5x5) {
-        values ("1.95, 2.21, 2.94, 3.83, 5.32", \
-                "2.12, 2.39, 3.15, 4.12, 5.56", \
-                "2.35, 2.65, 3.49, 4.52, 6.02", \
-                "2.56, 2.90, 3.84, 4.96, 6.54", \
-                "2.80, 3.16, 4.20, 5.45, 7.17");
+        values ("1.90, 2.16, 2.88, 3.79, 5.26", \
+                "2.06, 2.33, 3.10, 4.07, 5.51", \
+                "2.28, 2.59, 3.43, 4.46, 5.97", \
+                "2.50, 2.84, 3.78, 4.91, 6.49", \
+                "2.73, 3.09, 4.13, 5.39, 7.11");
         }
         rise_transition (delay_5x5) {
-        values ("2.55, 2.79, 3.82, 6.00, 9.30", \
-                "3.22, 3.50, 4.42, 6.19, 9.41", \
-                "4.51, 4.75, 5.68, 7.18, 9.85", \
-                "6.50, 6.71, 7.54, 8.93, 11.29", \
-                "9.60, 9.78, 10.45, 11.63, 13.80");
+        values ("2.45, 2.70, 3.66, 5.83, 9.13", \
+                "3.13, 3.39, 4.30, 6.00, 9.23", \
+                "4.42, 4.66, 5.55, 7.02, 9.66", \
+                "6.42, 6.63, 7.43, 8.79, 11.13", \
+                "9.54, 9.71, 10.37, 11.52, 13.65");
         }
         fall_transition (delay_5x5) {
-        values ("2.58, 2.78, 3.82, 6.00, 9.26", \
-                "3.24, 3.50, 4.41, 6.20, 9.38", \
-                "4.49, 4.75, 5.67, 7.13, 9.85", \
-                "6.49, 6.70, 7.53, 8.90, 11.23", \
-                "9.58, 9.76, 10.43, 11.60, 13.73");
+        values ("2.60, 2.80, 3.80, 5.94, 9.21", \
+                "3.25, 3.52, 4.41, 6.15, 9.33", \
+                "4.49, 4.76, 5.67, 7.12, 9.81", \
+                "6.50, 6.71, 7.52, 8.89, 11.21", \
+                "9.59, 9.76, 10.43, 11.60, 13.71");
         }
       }
     }
@@ -156,13 +156,13 @@ library (urchin_slices_typ_2p70V_27C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 5.40;
+      capacitance : 5.94;
     }
     pin (AN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 5.40;
+      capacitance : 5.94;
     }
     pin (Y) {
       direction : output;
@@ -173,29 +173,29 @@ library (urchin_slices_typ_2p70V_27C) {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_rise (delay_5x5) {
-        values ("0.43, 0.56, 0.98, 1.55, 2.36", \
-                "0.43, 0.56, 0.94, 1.50, 2.36", \
+        values ("0.43, 0.56, 0.97, 1.54, 2.35", \
+                "0.43, 0.55, 0.94, 1.49, 2.35", \
                 "0.44, 0.56, 0.93, 1.44, 2.26", \
-                "0.45, 0.57, 0.94, 1.43, 2.20", \
-                "0.47, 0.59, 0.95, 1.44, 2.18");
+                "0.45, 0.57, 0.93, 1.43, 2.19", \
+                "0.46, 0.58, 0.95, 1.43, 2.17");
         }
         cell_fall (delay_5x5) {
-        values ("0.42, 0.55, 0.97, 1.54, 2.35", \
-                "0.42, 0.54, 0.92, 1.48, 2.34", \
+        values ("0.41, 0.55, 0.96, 1.53, 2.33", \
+                "0.41, 0.53, 0.92, 1.47, 2.33", \
                 "0.41, 0.53, 0.90, 1.41, 2.23", \
-                "0.40, 0.52, 0.89, 1.38, 2.15", \
-                "0.39, 0.51, 0.87, 1.36, 2.10");
+                "0.40, 0.52, 0.88, 1.38, 2.14", \
+                "0.38, 0.50, 0.87, 1.35, 2.10");
         }
         rise_transition (delay_5x5) {
         values ("3.96, 3.97, 4.09, 4.55, 5.92", \
                 "5.98, 5.98, 6.02, 6.23, 6.98", \
-                "10.01, 10.01, 10.01, 10.08, 10.37", \
+                "10.00, 10.00, 10.01, 10.08, 10.36", \
                 "16.00, 16.00, 16.01, 16.04, 16.14", \
                 "24.98, 24.98, 24.98, 24.99, 25.03");
         }
         fall_transition (delay_5x5) {
-        values ("3.96, 3.97, 4.10, 4.56, 5.95", \
-                "5.98, 5.98, 6.02, 6.24, 7.00", \
+        values ("3.96, 3.97, 4.10, 4.56, 5.93", \
+                "5.98, 5.98, 6.02, 6.24, 6.99", \
                 "10.01, 10.01, 10.01, 10.08, 10.37", \
                 "16.00, 16.00, 16.01, 16.04, 16.15", \
                 "24.99, 24.98, 24.99, 25.00, 25.03");
@@ -211,22 +211,22 @@ library (urchin_slices_typ_2p70V_27C) {
         related_pin : "A";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-        values ("0.42, 0.55, 0.97, 1.54, 2.35", \
-                "0.42, 0.54, 0.92, 1.48, 2.34", \
+        values ("0.41, 0.55, 0.96, 1.53, 2.33", \
+                "0.41, 0.53, 0.92, 1.47, 2.33", \
                 "0.41, 0.53, 0.90, 1.41, 2.23", \
-                "0.40, 0.52, 0.89, 1.38, 2.15", \
-                "0.39, 0.51, 0.87, 1.36, 2.10");
+                "0.40, 0.52, 0.88, 1.38, 2.14", \
+                "0.38, 0.50, 0.87, 1.35, 2.10");
         }
         cell_fall (delay_5x5) {
-        values ("0.43, 0.56, 0.98, 1.55, 2.36", \
-                "0.43, 0.56, 0.94, 1.50, 2.36", \
+        values ("0.43, 0.56, 0.97, 1.54, 2.35", \
+                "0.43, 0.55, 0.94, 1.49, 2.35", \
                 "0.44, 0.56, 0.93, 1.44, 2.26", \
-                "0.45, 0.57, 0.94, 1.43, 2.20", \
-                "0.47, 0.59, 0.95, 1.44, 2.18");
+                "0.45, 0.57, 0.93, 1.43, 2.19", \
+                "0.46, 0.58, 0.95, 1.43, 2.17");
         }
         rise_transition (delay_5x5) {
-        values ("3.96, 3.97, 4.10, 4.56, 5.95", \
-                "5.98, 5.98, 6.02, 6.24, 7.00", \
+        values ("3.96, 3.97, 4.10, 4.56, 5.93", \
+                "5.98, 5.98, 6.02, 6.24, 6.99", \
                 "10.01, 10.01, 10.01, 10.08, 10.37", \
                 "16.00, 16.00, 16.01, 16.04, 16.15", \
                 "24.99, 24.98, 24.99, 25.00, 25.03");
@@ -234,7 +234,7 @@ library (urchin_slices_typ_2p70V_27C) {
         fall_transition (delay_5x5) {
         values ("3.96, 3.97, 4.09, 4.55, 5.92", \
                 "5.98, 5.98, 6.02, 6.23, 6.98", \
-                "10.01, 10.01, 10.01, 10.08, 10.37", \
+                "10.00, 10.00, 10.01, 10.08, 10.36", \
                 "16.00, 16.00, 16.01, 16.04, 16.14", \
                 "24.98, 24.98, 24.98, 24.99, 25.03");
         }
@@ -261,13 +261,13 @@ library (urchin_slices_typ_2p70V_27C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 8.99;
+      capacitance : 9.34;
     }
     pin (AN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 8.99;
+      capacitance : 9.34;
     }
     pin (Y) {
       direction : output;
@@ -278,32 +278,32 @@ library (urchin_slices_typ_2p70V_27C) {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_rise (delay_5x5) {
-        values ("1.35, 1.39, 1.50, 1.65, 1.86", \
-                "1.48, 1.53, 1.65, 1.82, 2.04", \
-                "1.67, 1.72, 1.86, 2.03, 2.29", \
-                "1.88, 1.93, 2.07, 2.26, 2.54", \
-                "2.17, 2.22, 2.37, 2.56, 2.85");
+        values ("1.35, 1.39, 1.51, 1.65, 1.86", \
+                "1.49, 1.53, 1.66, 1.82, 2.04", \
+                "1.67, 1.72, 1.86, 2.04, 2.29", \
+                "1.88, 1.93, 2.08, 2.27, 2.54", \
+                "2.17, 2.22, 2.37, 2.57, 2.86");
         }
         cell_fall (delay_5x5) {
         values ("1.10, 1.14, 1.26, 1.41, 1.62", \
                 "1.12, 1.16, 1.29, 1.45, 1.67", \
-                "1.06, 1.10, 1.24, 1.42, 1.67", \
-                "0.90, 0.95, 1.09, 1.28, 1.56", \
-                "0.64, 0.69, 0.84, 1.03, 1.32");
+                "1.06, 1.10, 1.24, 1.42, 1.68", \
+                "0.90, 0.95, 1.10, 1.29, 1.56", \
+                "0.64, 0.69, 0.84, 1.04, 1.33");
         }
         rise_transition (delay_5x5) {
-        values ("1.91, 1.92, 2.00, 2.10, 2.25", \
+        values ("1.92, 1.92, 2.00, 2.11, 2.25", \
                 "2.47, 2.48, 2.54, 2.65, 2.81", \
                 "3.66, 3.68, 3.72, 3.81, 3.95", \
                 "5.61, 5.62, 5.65, 5.71, 5.81", \
                 "8.59, 8.60, 8.63, 8.66, 8.74");
         }
         fall_transition (delay_5x5) {
-        values ("1.93, 1.95, 2.01, 2.07, 2.24", \
+        values ("1.92, 1.95, 2.00, 2.07, 2.24", \
                 "2.46, 2.49, 2.57, 2.66, 2.81", \
-                "3.69, 3.70, 3.75, 3.82, 3.96", \
+                "3.68, 3.70, 3.75, 3.81, 3.96", \
                 "5.63, 5.64, 5.67, 5.73, 5.83", \
-                "8.63, 8.63, 8.66, 8.69, 8.77");
+                "8.63, 8.63, 8.66, 8.70, 8.77");
         }
       }
     }
@@ -318,26 +318,26 @@ library (urchin_slices_typ_2p70V_27C) {
         cell_rise (delay_5x5) {
         values ("1.10, 1.14, 1.26, 1.41, 1.62", \
                 "1.12, 1.16, 1.29, 1.45, 1.67", \
-                "1.06, 1.10, 1.24, 1.42, 1.67", \
-                "0.90, 0.95, 1.09, 1.28, 1.56", \
-                "0.64, 0.69, 0.84, 1.03, 1.32");
+                "1.06, 1.10, 1.24, 1.42, 1.68", \
+                "0.90, 0.95, 1.10, 1.29, 1.56", \
+                "0.64, 0.69, 0.84, 1.04, 1.33");
         }
         cell_fall (delay_5x5) {
-        values ("1.35, 1.39, 1.50, 1.65, 1.86", \
-                "1.48, 1.53, 1.65, 1.82, 2.04", \
-                "1.67, 1.72, 1.86, 2.03, 2.29", \
-                "1.88, 1.93, 2.07, 2.26, 2.54", \
-                "2.17, 2.22, 2.37, 2.56, 2.85");
+        values ("1.35, 1.39, 1.51, 1.65, 1.86", \
+                "1.49, 1.53, 1.66, 1.82, 2.04", \
+                "1.67, 1.72, 1.86, 2.04, 2.29", \
+                "1.88, 1.93, 2.08, 2.27, 2.54", \
+                "2.17, 2.22, 2.37, 2.57, 2.86");
         }
         rise_transition (delay_5x5) {
-        values ("1.93, 1.95, 2.01, 2.07, 2.24", \
+        values ("1.92, 1.95, 2.00, 2.07, 2.24", \
                 "2.46, 2.49, 2.57, 2.66, 2.81", \
-                "3.69, 3.70, 3.75, 3.82, 3.96", \
+                "3.68, 3.70, 3.75, 3.81, 3.96", \
                 "5.63, 5.64, 5.67, 5.73, 5.83", \
-                "8.63, 8.63, 8.66, 8.69, 8.77");
+                "8.63, 8.63, 8.66, 8.70, 8.77");
         }
         fall_transition (delay_5x5) {
-        values ("1.91, 1.92, 2.00, 2.10, 2.25", \
+        values ("1.92, 1.92, 2.00, 2.11, 2.25", \
                 "2.47, 2.48, 2.54, 2.65, 2.81", \
                 "3.66, 3.68, 3.72, 3.81, 3.95", \
                 "5.61, 5.62, 5.65, 5.71, 5.81", \
@@ -1182,14 +1182,14 @@ library (urchin_slices_typ_2p70V_27C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 7.82;
+      capacitance : 8.00;
       clock : true;
     }
     pin (CKN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 7.82;
+      capacitance : 8.00;
     }
     pin (Q) {
       direction : output;
@@ -1200,32 +1200,32 @@ library (urchin_slices_typ_2p70V_27C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("16.01, 16.25, 16.96, 17.93, 19.43", \
-                "16.12, 16.36, 17.07, 18.04, 19.54", \
-                "16.40, 16.64, 17.35, 18.31, 19.80", \
-                "16.67, 16.91, 17.62, 18.58, 20.07", \
-                "16.89, 17.14, 17.85, 18.81, 20.29");
+        values ("16.23, 16.47, 17.18, 18.15, 19.65", \
+                "16.34, 16.58, 17.29, 18.25, 19.75", \
+                "16.61, 16.85, 17.56, 18.52, 20.01", \
+                "16.90, 17.13, 17.84, 18.80, 20.29", \
+                "17.13, 17.37, 18.08, 19.04, 20.52");
         }
         cell_fall (delay_5x5) {
-        values ("15.92, 16.16, 16.88, 17.86, 19.37", \
-                "16.03, 16.26, 16.99, 17.96, 19.47", \
-                "16.31, 16.54, 17.26, 18.23, 19.74", \
-                "16.58, 16.82, 17.54, 18.51, 20.01", \
-                "16.79, 17.03, 17.76, 18.74, 20.24");
+        values ("16.13, 16.37, 17.09, 18.07, 19.58", \
+                "16.24, 16.48, 17.20, 18.17, 19.68", \
+                "16.52, 16.76, 17.47, 18.44, 19.95", \
+                "16.80, 17.04, 17.76, 18.73, 20.23", \
+                "17.02, 17.26, 17.99, 18.97, 20.46");
         }
         rise_transition (delay_5x5) {
-        values ("7.65, 8.15, 9.68, 11.65, 14.11", \
-                "7.63, 8.13, 9.66, 11.63, 14.09", \
-                "7.59, 8.09, 9.63, 11.59, 14.03", \
-                "7.60, 8.09, 9.60, 11.55, 13.99", \
-                "7.65, 8.12, 9.66, 11.56, 13.97");
+        values ("7.80, 8.29, 9.81, 11.75, 14.18", \
+                "7.77, 8.27, 9.79, 11.73, 14.15", \
+                "7.73, 8.23, 9.75, 11.68, 14.09", \
+                "7.72, 8.20, 9.70, 11.63, 14.04", \
+                "7.78, 8.26, 9.78, 11.62, 14.00");
         }
         fall_transition (delay_5x5) {
-        values ("7.48, 7.98, 9.59, 11.79, 15.00", \
-                "7.46, 7.96, 9.57, 11.78, 14.99", \
-                "7.43, 7.93, 9.54, 11.74, 14.98", \
-                "7.45, 7.95, 9.54, 11.75, 14.97", \
-                "7.58, 8.06, 9.56, 11.75, 14.97");
+        values ("7.60, 8.10, 9.70, 11.89, 15.09", \
+                "7.57, 8.08, 9.68, 11.88, 15.09", \
+                "7.53, 8.04, 9.64, 11.86, 15.08", \
+                "7.56, 8.06, 9.64, 11.85, 15.07", \
+                "7.67, 8.16, 9.63, 11.84, 15.08");
         }
       }
     }
@@ -1238,32 +1238,32 @@ library (urchin_slices_typ_2p70V_27C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("15.92, 16.16, 16.88, 17.86, 19.37", \
-                "16.03, 16.26, 16.99, 17.96, 19.47", \
-                "16.31, 16.54, 17.26, 18.23, 19.74", \
-                "16.58, 16.82, 17.54, 18.51, 20.01", \
-                "16.79, 17.03, 17.76, 18.74, 20.24");
+        values ("16.13, 16.37, 17.09, 18.07, 19.58", \
+                "16.24, 16.48, 17.20, 18.17, 19.68", \
+                "16.52, 16.76, 17.47, 18.44, 19.95", \
+                "16.80, 17.04, 17.76, 18.73, 20.23", \
+                "17.02, 17.26, 17.99, 18.97, 20.46");
         }
         cell_fall (delay_5x5) {
-        values ("16.01, 16.25, 16.96, 17.93, 19.43", \
-                "16.12, 16.36, 17.07, 18.04, 19.54", \
-                "16.40, 16.64, 17.35, 18.31, 19.80", \
-                "16.67, 16.91, 17.62, 18.58, 20.07", \
-                "16.89, 17.14, 17.85, 18.81, 20.29");
+        values ("16.23, 16.47, 17.18, 18.15, 19.65", \
+                "16.34, 16.58, 17.29, 18.25, 19.75", \
+                "16.61, 16.85, 17.56, 18.52, 20.01", \
+                "16.90, 17.13, 17.84, 18.80, 20.29", \
+                "17.13, 17.37, 18.08, 19.04, 20.52");
         }
         rise_transition (delay_5x5) {
-        values ("7.48, 7.98, 9.59, 11.79, 15.00", \
-                "7.46, 7.96, 9.57, 11.78, 14.99", \
-                "7.43, 7.93, 9.54, 11.74, 14.98", \
-                "7.45, 7.95, 9.54, 11.75, 14.97", \
-                "7.58, 8.06, 9.56, 11.75, 14.97");
+        values ("7.60, 8.10, 9.70, 11.89, 15.09", \
+                "7.57, 8.08, 9.68, 11.88, 15.09", \
+                "7.53, 8.04, 9.64, 11.86, 15.08", \
+                "7.56, 8.06, 9.64, 11.85, 15.07", \
+                "7.67, 8.16, 9.63, 11.84, 15.08");
         }
         fall_transition (delay_5x5) {
-        values ("7.65, 8.15, 9.68, 11.65, 14.11", \
-                "7.63, 8.13, 9.66, 11.63, 14.09", \
-                "7.59, 8.09, 9.63, 11.59, 14.03", \
-                "7.60, 8.09, 9.60, 11.55, 13.99", \
-                "7.65, 8.12, 9.66, 11.56, 13.97");
+        values ("7.80, 8.29, 9.81, 11.75, 14.18", \
+                "7.77, 8.27, 9.79, 11.73, 14.15", \
+                "7.73, 8.23, 9.75, 11.68, 14.09", \
+                "7.72, 8.20, 9.70, 11.63, 14.04", \
+                "7.78, 8.26, 9.78, 11.62, 14.00");
         }
       }
     }

@@ -23,9 +23,9 @@ Size: 895 sites x 40 tracks (429.6 x 16.8 um, 7217.3 um2), 100 devices.
 
 | extraction | corner | I(VEE) mA | static power mW | swing mVp-p | delay ps | max GHz or Gb/s | worst VCE V | bench |
 |---|---|---|---|---|---|---|---|---|
-| C only | typ | 34.97 | 94.42 | 404 | - | 80.0 | 1.327 | pass |
-| C only | wcs | 30.92 | 83.48 | 370 | - | 65.0 | 1.324 | pass |
-| RC | slow | 18.51 | 49.98 | 154 | - | 30.0 | 1.371 | FAIL |
-| RC | typ | 17.64 | 47.63 | 133 | - | 40.0 | 1.397 | FAIL |
+| C only | typ | 34.97 | 94.42 | 404 | - | 80.0 | 1.329 | pass |
+| C only | wcs | 30.91 | 83.46 | 370 | - | 65.0 | 1.326 | pass |
+| RC | slow | 30.61 | 82.65 | 362 | - | 50.0 | 1.398 | pass |
+| RC | typ | 30.56 | 82.51 | 350 | - | 55.0 | 1.414 | pass |
 
 Sources: `cells/ecl_demux12/` (schematic, model, bench); views in `lib/`.

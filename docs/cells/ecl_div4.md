@@ -20,13 +20,13 @@ Size: 422 sites x 40 tracks (202.56 x 16.8 um, 3403.0 um2), 51 devices.
 
 | extraction | corner | I(VEE) mA | static power mW | swing mVp-p | delay ps | max GHz or Gb/s | worst VCE V | bench |
 |---|---|---|---|---|---|---|---|---|
-| C only | typ | 9.96 | 26.89 | 813 | 15.9 | 85.0 | 1.287 | pass |
-| C only | wcs | 8.84 | 23.87 | 777 | 18.6 | 70.0 | 1.278 | pass |
-| RC | slow | 8.68 | 23.44 | 777 | 25.0 | 55.0 | 1.358 | FAIL |
-| RC | typ | 8.36 | 22.57 | 677 | 19.6 | 70.0 | 1.239 | FAIL |
+| C only | typ | 9.96 | 26.89 | 814 | 16.1 | 80.0 | 1.287 | pass |
+| C only | wcs | 8.84 | 23.87 | 778 | 18.9 | 70.0 | 1.278 | pass |
+| RC | slow | 9.5 | 25.65 | 898 | 25.8 | 55.0 | 1.404 | FAIL |
+| RC | typ | 9.14 | 24.68 | 801 | 19.7 | 70.0 | 1.261 | FAIL |
 
 ## Liberty (typ)
 
-Input capacitance: CK 7.82 fF, CKN 7.82 fF.
+Input capacitance: CK 8.0 fF, CKN 8.0 fF.
 
 Sources: `cells/ecl_div4/` (schematic, model, bench); views in `lib/`.

@@ -22,19 +22,19 @@ Size: 99 sites x 40 tracks (47.52 x 16.8 um, 798.3 um2), 8 devices.
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 8.11 | 21.9 | 404 | - | - | 1.061 | pass |
 | C only | wcs | 7.16 | 19.33 | 370 | - | - | 1.073 | pass |
-| RC | fast | 5.95 | 16.07 | 317 | - | - | 1.096 | FAIL |
-| RC | fast_vh | 6.83 | 18.44 | 364 | - | - | 1.101 | pass |
-| RC | fast_vl | 5.08 | 13.72 | 271 | - | - | 1.09 | FAIL |
-| RC | slow | 6.25 | 16.88 | 350 | - | - | 0.987 | FAIL |
-| RC | slow_vh | 6.98 | 18.85 | 391 | - | - | 0.994 | pass |
-| RC | slow_vl | 5.53 | 14.93 | 310 | - | - | 0.978 | FAIL |
-| RC | typ | 5.88 | 15.88 | 322 | - | - | 1.056 | FAIL |
-| RC | typ_vh | 6.81 | 18.39 | 373 | - | - | 1.06 | pass |
-| RC | typ_vl | 5.21 | 14.07 | 286 | - | - | 1.046 | FAIL |
-| RC | wcs | 5.34 | 14.42 | 300 | - | - | 1.066 | FAIL |
+| RC | fast | 7.39 | 19.95 | 367 | - | - | 1.105 | pass |
+| RC | fast_vh | 8.51 | 22.98 | 423 | - | - | 1.112 | pass |
+| RC | fast_vl | 6.28 | 16.96 | 312 | - | - | 1.097 | FAIL |
+| RC | slow | 7.48 | 20.2 | 396 | - | - | 0.997 | pass |
+| RC | slow_vh | 8.37 | 22.6 | 443 | - | - | 1.004 | pass |
+| RC | slow_vl | 6.59 | 17.79 | 349 | - | - | 0.988 | FAIL |
+| RC | typ | 7.17 | 19.36 | 369 | - | - | 1.066 | pass |
+| RC | typ_vh | 8.32 | 22.46 | 429 | - | - | 1.072 | pass |
+| RC | typ_vl | 6.33 | 17.09 | 326 | - | - | 1.055 | FAIL |
+| RC | wcs | 6.41 | 17.31 | 341 | - | - | 1.075 | FAIL |
 
 ## Liberty (typ)
 
-Input capacitance: A 8.99 fF, AN 8.99 fF.
+Input capacitance: A 9.34 fF, AN 9.34 fF.
 
 Sources: `cells/ecl_outbuf/` (schematic, model, bench); views in `lib/`.
