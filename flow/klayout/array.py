@@ -37,7 +37,7 @@ for name in cells:
     # trying (with three copies of ecl_demux14 that search did not finish).
     texts[name] = []
     for sub in [c] + [ly.cell(ci) for ci in c.each_child_cell()]:
-        for ld in ((8, 25), (10, 25)):
+        for ld in ((8, 25), (10, 25), (126, 25)):  # Metal1, Metal2, TopMetal1 (power straps) texts
             li = ly.find_layer(*ld)
             if li is None:
                 continue

@@ -88,10 +88,14 @@ Metal1..TopMetal2 and Via1..TopVia2, with the sheet resistance (RPSQ) and the vi
 (Metal1 0.110, Metal2..5 0.088 ohm/sq, Via1..4 9 ohm a cut). Ports: each device terminal is
 the net's metal inside the device (Metal1; a resistor's over the contacts of its head, a
 tap's over its contacts; a MIM plate's on its own metal); each pin its text, and a pin on a
-Metal1 rail that spans the cell is fed at both side edges (its neighbours in a row). Every
-kpex capacitance is split over the nodes of its net by the wire area nearest each node, each
-piece to the nearest node of the other net. The network is then reduced (`flow/rc_reduce.py`, TICER: a
-wire node that is neither a device terminal nor a pin and whose time constant, its
+Metal1 rail that spans the cell is fed at both side edges (its neighbours in a row), a pin on
+a composed cell's power strap (GND, VEE on TopMetal1) at both of the strap's ends (what a
+block's power grid joins to it). Every kpex capacitance is split over the nodes of its net by
+the wire area nearest each node, each piece to the nearest node of the other net. A rail's
+network (with a composed cell's straps and via stacks, thousands of mesh nodes that carry no
+signal) is reduced to its ports, every mesh node eliminated: exact between the ports at DC,
+its capacitance on the nearest port. The whole network is then reduced (`flow/rc_reduce.py`,
+TICER: a wire node that is neither a device terminal nor a pin and whose time constant, its
 capacitance over its resistors' conductance, is below 10 fs is removed by the star-mesh
 transform, its capacitances moved to its neighbours by conductance): exact at DC, an error
 of order 2 pi f tau (0.6 % at 100 GHz); nearly every wire node is that quick (the DEMUX: 616
@@ -128,27 +132,51 @@ What the RC netlists still miss:
 - a device terminal's own metal inside the device is one node (the npn's emitter strip
   and its Metal2, a collector bar), and a MIM capacitor is kpex's plain capacitance;
 - the capacitance split is by area nearest each node, not by field solution per segment;
-- the rails are fed at the cell's two side edges only: no power grid above them, no package.
+- a slice's rails are fed at its two side edges only, a composed cell's also at its straps'
+  ends: no power grid above them, no package.
 
-Findings (reports/rc_table.md; 190 RC benches, 45 fail; no npn above 1.52 V at any corner):
-the wire resistance is 40-80 ohm on the latches' output and emitter nets, 12-13 ohm between
-each tail's emitter and its RT (one Via1 is 9 ohm), 40-190 ohm along the DEMUX's divided
-clock and 30-50 ohm along its rails. The latches, flip-flops, ecl_spare_latch, ecl_tap,
-ecl_decap, ecl_tiebias and the fillers pass at every corner (their tail current 8-10 % below
-the C-only netlist's). Not passing, cell faults the RC extraction found:
-- ecl_div2: 80 GHz typ, 65 wcs, 60 slow (C only 90 / 75; floors 80 / 70);
-- ecl_outbuf: the tail's 12 ohm to its 25 ohm RT takes the current to 5.9 mA typ (8 +- 15 %)
-  and the swing to 322 mVp-p (340..460);
-- ecl_databuf, ecl_clkbuf: the 50 ohm input terminations read 445 mV (400 +- 40) through
-  their wiring;
-- ecl_demux12: the rails (fed at the row's two ends) halve its current (35 -> 18 mA typ),
-  133 / 234 mVp-p, top rate 27.5 Gb/s typ, 23 wcs; with ideal rails it keeps 29 mA, 331 mVp-p;
-- at 125 C ecl_antenna leaks 1.8 nA (stated < 1 nA).
-High-current connections need more cuts and wider wire, the DEMUX power straps over its
-rails. These findings predate the VEE-referenced ecl_biasref (docs/levels.md, "The tail bias
-reference"): the previous one derived VBIAS from GND, so the tail current followed VEE
-(+-14 % for +-5 %), its own bench failed at every VEE corner and ecl_outbuf left its window
-even on the C-only netlists (330 mVp-p at fast_vl, 466 at slow_vh, 9.4 mA at fast_vh). With
-the new reference ecl_outbuf keeps 7.28..8.56 mA and 374..409 mVp-p on the C-only netlists at
-every corner that takes VBIAS from it, and the RC reference holds a replica tail within
-1.80..2.16 mA; its loaded bench (100 uA drawn from VBIAS) fails at slow_vl (1.683 mA).
+Findings, first (190 RC benches, 45 failed; no npn above 1.52 V at any corner): the wire
+resistance was 40-80 ohm on the latches' output and emitter nets, 12-13 ohm between each
+tail's emitter and its RT (one Via1 is 9 ohm), 40-190 ohm along the DEMUX's divided clock and
+30-50 ohm along its rails. Three cell faults came from wiring on high-current paths:
+ecl_outbuf's tail, 12 ohm to its 25 ohm RT, ran at 5.9 mA typ (8 +- 15 %) and 322 mVp-p
+(340..460); ecl_databuf's and ecl_clkbuf's 50 ohm input terminations read 445 mV (400 +- 40)
+through 12 ohm; ecl_demux12, fed along its 0.42 um rail halves from the row's two ends
+(31 ohm to its farthest VEE terminal, 42 to GND), drew 18 mA of its 35 (133 / 234 mVp-p).
+The generator now sizes a resistor's connection by its width and gives composed cells power
+straps ([generator.md](generator.md)). Since then (`make sim-rc-sample`: typ and slow on every
+cell, every corner on the sampled five; `reports/rc_table.md`):
+
+| RC netlist | typ before / after | slow before / after |
+|---|---|---|
+| ecl_outbuf I(VEE), swing | 5.88 mA, 322 mVp-p / 7.17 mA, 369 mVp-p | 6.25 mA, 350 / 7.48 mA, 396 |
+| ecl_outbuf tail emitter to RT | 12.0 ohm / 2.9 ohm (four columns, as four unit tails) | |
+| ecl_databuf, ecl_clkbuf termination swing | 445, 445 mV / 414, 414 mV | 457, 458 / 428, 430 |
+| pin to termination resistor | 10.7-11.7 ohm / 2.4 ohm | |
+| ecl_demux12 I(VEE), swing (Q1 / Q2), top rate | 17.6 mA, 133 / 234 mVp-p, 40 Gb/s / 30.6 mA, 350 / 362 mVp-p, 55 Gb/s | 18.5, 154 / 255, 30 / 30.6, 362 / 374, 50 |
+| ecl_demux12 rails to the farthest terminal, GND / VEE | 41.9 / 27.9 ohm / 22.5 / 2.3 ohm | |
+| ecl_div4 I(VEE), top rate | 8.36 mA, 70 GHz / 9.14 mA, 70 GHz | 8.68, 55 / 9.50, 55 |
+
+(Resistances: each rail and tail network solved exactly, as `flow/rc_netlist.py` now does; its
+former pseudo-inverse was off by up to an ohm on nets whose wires span 0.004 to 9 ohm.) The
+DEMUX's rails now reach every tail and load within 2.3 ohm; at its operating point GND sags
+15 mV and VEE rises 24 mV at most (165 and 186 before), the latter under XB1's RT, which is
+why Q1 swings 12 mV less than Q2. What is left on GND (22 ohm, 72 mV) is its two
+divided-clock followers' collectors: it lowers their VCE, not the clock's levels. The
+latches, flip-flops, ecl_biasref and the companion cells are unchanged (the same layout):
+their tails' 12-13 ohm leaves their current 8-10 % below the C-only netlist's, as in
+ecl_biasref, which they mirror. The straps cost the C-only netlists little: ecl_div4 80 GHz
+typ (85 before), 70 wcs; ecl_demux12 80 / 65 Gb/s as before. Still not passing: ecl_div2
+(80 GHz typ, 65 wcs, 60 slow; floors 80 / 70) and ecl_div4 (70 typ, 55 slow); ecl_outbuf at
+wcs (6.41 mA: the C-only netlist is already at 7.16, -10.5 %, and the wiring takes the 10 % it
+takes from every tail) and at the low-VEE corners (typ_vl 6.33 mA, 326 mVp-p); ecl_biasref's
+loaded bench at slow_vl (below) and ecl_antenna's 1.8 nA at 125 C (stated < 1 nA). A slice's
+own rails are still fed at its side edges only: ecl_tsdff (132 um, three tails) sees 24 mV on
+VEE and 31 mV on GND at its middle; in a block its rails need the block's grid. These
+findings predate the VEE-referenced ecl_biasref (docs/levels.md, "The tail bias reference"):
+the previous one derived VBIAS from GND, so the tail current followed VEE (+-14 % for +-5 %),
+its own bench failed at every VEE corner and ecl_outbuf left its window even on the C-only
+netlists (330 mVp-p at fast_vl, 466 at slow_vh, 9.4 mA at fast_vh). With the new reference
+ecl_outbuf keeps 7.28..8.56 mA and 374..409 mVp-p on the C-only netlists at every corner that
+takes VBIAS from it, and the RC reference holds a replica tail within 1.80..2.16 mA; its
+loaded bench (100 uA drawn from VBIAS) fails at slow_vl (1.683 mA).
