@@ -50,13 +50,18 @@ except ImportError as e:
     die("needs klayout >= 0.30.2 (klayout.pex) and numpy: %s (run it with .venv-pex/bin/python)" % e)
 
 import wiring  # noqa: E402  (the kit's layer map: metal and text layers)
-from rc_reduce import reduce_rc  # noqa: E402  (TICER: quick wire nodes removed, exact at DC)
+from rc_reduce import ground_small_couplings, reduce_rc  # noqa: E402  (TICER: quick wire nodes removed, exact at DC)
 
 # Wire nodes whose time constant (their capacitance over their resistors' conductance) is
 # below this are removed (flow/rc_reduce.py): the error at 100 GHz is of order
 # 2 pi f tau = 0.6 %; nearly every wire node of these cells is that quick (a DEMUX: 616 of
 # 643), and the simulation of the reduced network runs about twice as fast.
 TAU_MAX = 1e-14
+# Couplings below this between two signal nodes are grounded at both ends (flow/rc_reduce.py):
+# at most 10 aF x the swing each, 0.9 % of a DEMUX's capacitance in all, but 8357 of its
+# 13602 capacitors; ecl_demux14's PRBS7 run on the RC netlist then takes 114 s, not 194, and
+# its outputs move by 0.4 mV rms. A sign-off extractor grounds far more (StarRC: 3 fF).
+COUPLING_MIN = 1e-17
 
 STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
          "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
@@ -478,10 +483,13 @@ def main():
                     pair_c[key] = pair_c.get(key, 0.0) + cval * wt
             nodes_all = {x for na, nb, _ in wire_R for x in (na, nb)} | {x for k in pair_c for x in k}
             red_R, red_C, gone = reduce_rc(wire_R, pair_c, nodes_all - inner, TAU_MAX)
+            red_C, grounded = ground_small_couplings(red_C, "sub!", COUPLING_MIN)
             summary["reduction"] = {"tau_max_s": TAU_MAX, "wire_nodes": len(inner), "removed": gone,
-                                    "resistors": len(red_R), "capacitors": len(red_C)}
+                                    "resistors": len(red_R), "capacitors": len(red_C),
+                                    "coupling_min_F": COUPLING_MIN, "couplings_grounded": grounded}
             out.append("* wire and via resistance (flow/rc_netlist.py, klayout.pex RNetExtractor, kit ITF values),")
             out.append("* %d of %d wire nodes removed (flow/rc_reduce.py, tau < %g s)" % (gone, len(inner), TAU_MAX))
+            out.append("* %d couplings below %g F grounded at both ends" % (grounded, COUPLING_MIN))
             out += ["Rw%d %s %s %.6g" % (k, na, nb, r) for k, (na, nb, r) in enumerate(red_R, 1)]
             out.append("* capacitances (kpex CC) spread over the resistance networks")
             out += ["C%d %s %s %.6g" % (k, na, nb, c) for k, ((na, nb), c) in enumerate(red_C.items(), 1)]

@@ -10,6 +10,8 @@ resistance between the remaining nodes is unchanged) and its error at frequency 
 order 2 pi f tau. A node with more than max_degree resistors is kept (its mesh would add
 more elements than it removes). Nodes are visited in sorted order until none is left to
 remove: the same network gives the same result.
+
+Then ground_small_couplings() grounds the couplings too small to matter (below c_min).
 """
 
 
@@ -67,3 +69,21 @@ def _eliminate(G, C, n, nb, gs):
     for a, _ in nb:
         del G[a][n]
     del G[n]
+
+
+def ground_small_couplings(caps, ground, c_min):
+    """A coupling capacitance below c_min between two signal nodes is moved to ground at both
+    ends (each node keeps its total capacitance; only the coupling's Miller part, at most
+    c_min times the swing, is lost): a sign-off extractor's coupling threshold (StarRC's
+    default grounds couplings below 3 fF). The matrix ngspice factors at every time step
+    loses most of its off-diagonal entries. caps: {(a, b): farad}; returns (caps, grounded)."""
+    out, grounded = {}, 0
+    for (a, b), c in sorted(caps.items()):
+        if ground not in (a, b) and c < c_min:
+            grounded += 1
+            for n in (a, b):
+                k = tuple(sorted((n, ground)))
+                out[k] = out.get(k, 0.0) + c
+        else:
+            out[(a, b)] = out.get((a, b), 0.0) + c
+    return dict(sorted(out.items())), grounded

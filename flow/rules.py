@@ -10,6 +10,11 @@ composed cells' power stacks (gen/src/compose.cpp), comes from the kit's parasit
 (libs.tech/parasitics/itf/sg13g2_typ.itf, the values the RC extraction uses): "cut_ohm", the
 resistance of one cut of each via layer at its drawn size (RPV of a via of AREA, scaled to
 the deck's cut size), and "sheet_ohm", each metal's RPSQ.
+
+One router rule comes from the kit's technology LEF (the one OpenROAD reads), not the DRC
+deck: "single_cut_width", per metal, the width above which a wire takes two cuts of the via
+above it (MINIMUMCUT 2 WIDTH). The router lands one cut on a pin, so a LEF pin is never wider
+(gen/src/view_writers.cpp).
 """
 import json
 import os
@@ -18,6 +23,7 @@ import sys
 
 DECKS = "libs.tech/klayout/tech/drc/rule_decks"
 ITF = "libs.tech/parasitics/itf/sg13g2_typ.itf"
+TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 # each via layer's drawn cut size, by the deck's rule name
 CUT_RULE = {"Via1": "V1_a", "Via2": "Vn_a", "Via3": "Vn_a", "Via4": "Vn_a", "TopVia1": "TV1_a", "TopVia2": "TV2_a"}
 OUTPUT = re.compile(r'end\.\(\)\.output\("([A-Za-z0-9_.]+)"')
@@ -54,6 +60,19 @@ def itf_resistance(path, rules):
     return cut, sheet
 
 
+def single_cut_widths(path):
+    """{metal: width in um above which the router needs two cuts} from the tech LEF."""
+    text = open(path).read()
+    widths = {}
+    for name, body in re.findall(r"^LAYER (Metal\d)\n(.*?)^END \1", text, re.S | re.M):
+        m = re.search(r"MINIMUMCUT\s+2\s+WIDTH\s+([\d.]+)", body)
+        if m:
+            widths[name] = float(m.group(1))
+    if "Metal2" not in widths:
+        sys.exit(f"rules: {path} states no MINIMUMCUT for Metal2")
+    return widths
+
+
 def main():
     if len(sys.argv) != 2:
         sys.exit("usage: rules.py OUT.json")
@@ -66,6 +85,9 @@ def main():
         sys.exit(f"rules: no IHP SG13G2 kit at PDK_ROOT={pdk!r} (need {DECKS}/sg13g2_tech_default.json)")
     if not os.path.isfile(itf):
         sys.exit(f"rules: the kit's parasitic tech file {itf} is missing")
+    lef = os.path.join(kit, TECH_LEF)
+    if not os.path.isfile(lef):
+        sys.exit(f"rules: the kit's technology LEF {lef} is missing")
     rules = dict(json.load(open(src))["drc_rules"])
     for name, value in sorted(literal_rules(open(deck).read()).items()):
         rules.setdefault(name, value)
@@ -73,7 +95,8 @@ def main():
     out = sys.argv[1]
     with open(out + ".tmp", "w") as f:
         json.dump({"source": "IHP SG13G2 DRC deck; resistances from " + ITF, "drc_rules": rules,
-                   "cut_ohm": cut, "sheet_ohm": sheet}, f, indent=1, sort_keys=True)
+                   "cut_ohm": cut, "sheet_ohm": sheet, "single_cut_width": single_cut_widths(lef)},
+                  f, indent=1, sort_keys=True)
     os.replace(out + ".tmp", out)
 
 

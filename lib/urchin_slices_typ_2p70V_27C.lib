@@ -72,13 +72,13 @@ library (urchin_slices_typ_2p70V_27C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 5.40;
+      capacitance : 5.59;
     }
     pin (AN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 5.40;
+      capacitance : 5.59;
     }
     pin (Y) {
       direction : output;
@@ -89,31 +89,31 @@ library (urchin_slices_typ_2p70V_27C) {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_rise (delay_5x5) {
-        values ("0.43, 0.56, 0.98, 1.55, 2.36", \
-                "0.43, 0.56, 0.94, 1.50, 2.36", \
+        values ("0.42, 0.56, 0.97, 1.54, 2.35", \
+                "0.43, 0.55, 0.94, 1.49, 2.35", \
                 "0.44, 0.56, 0.93, 1.44, 2.26", \
-                "0.45, 0.57, 0.94, 1.43, 2.20", \
-                "0.47, 0.59, 0.95, 1.44, 2.18");
+                "0.44, 0.57, 0.93, 1.42, 2.19", \
+                "0.46, 0.58, 0.94, 1.43, 2.17");
         }
         cell_fall (delay_5x5) {
-        values ("0.42, 0.55, 0.97, 1.54, 2.35", \
-                "0.42, 0.54, 0.92, 1.48, 2.34", \
-                "0.41, 0.53, 0.90, 1.41, 2.23", \
-                "0.40, 0.52, 0.89, 1.38, 2.15", \
-                "0.39, 0.51, 0.87, 1.36, 2.10");
+        values ("0.41, 0.54, 0.96, 1.53, 2.34", \
+                "0.41, 0.53, 0.92, 1.47, 2.33", \
+                "0.40, 0.52, 0.89, 1.41, 2.22", \
+                "0.39, 0.51, 0.88, 1.37, 2.14", \
+                "0.38, 0.50, 0.86, 1.35, 2.09");
         }
         rise_transition (delay_5x5) {
-        values ("3.96, 3.97, 4.09, 4.55, 5.92", \
+        values ("3.96, 3.97, 4.09, 4.55, 5.91", \
                 "5.98, 5.98, 6.02, 6.23, 6.98", \
-                "10.01, 10.01, 10.01, 10.08, 10.37", \
+                "10.01, 10.01, 10.01, 10.08, 10.36", \
                 "16.00, 16.00, 16.01, 16.04, 16.14", \
                 "24.98, 24.98, 24.98, 24.99, 25.03");
         }
         fall_transition (delay_5x5) {
-        values ("3.96, 3.97, 4.10, 4.56, 5.95", \
-                "5.98, 5.98, 6.02, 6.24, 7.00", \
-                "10.01, 10.01, 10.01, 10.08, 10.37", \
-                "16.00, 16.00, 16.01, 16.04, 16.15", \
+        values ("3.96, 3.97, 4.09, 4.55, 5.92", \
+                "5.98, 5.98, 6.02, 6.23, 6.98", \
+                "10.00, 10.00, 10.01, 10.08, 10.36", \
+                "16.00, 16.00, 16.01, 16.04, 16.14", \
                 "24.99, 24.98, 24.99, 25.00, 25.03");
         }
       }
@@ -127,30 +127,30 @@ library (urchin_slices_typ_2p70V_27C) {
         related_pin : "A";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-        values ("0.42, 0.55, 0.97, 1.54, 2.35", \
-                "0.42, 0.54, 0.92, 1.48, 2.34", \
-                "0.41, 0.53, 0.90, 1.41, 2.23", \
-                "0.40, 0.52, 0.89, 1.38, 2.15", \
-                "0.39, 0.51, 0.87, 1.36, 2.10");
+        values ("0.41, 0.54, 0.96, 1.53, 2.34", \
+                "0.41, 0.53, 0.92, 1.47, 2.33", \
+                "0.40, 0.52, 0.89, 1.41, 2.22", \
+                "0.39, 0.51, 0.88, 1.37, 2.14", \
+                "0.38, 0.50, 0.86, 1.35, 2.09");
         }
         cell_fall (delay_5x5) {
-        values ("0.43, 0.56, 0.98, 1.55, 2.36", \
-                "0.43, 0.56, 0.94, 1.50, 2.36", \
+        values ("0.42, 0.56, 0.97, 1.54, 2.35", \
+                "0.43, 0.55, 0.94, 1.49, 2.35", \
                 "0.44, 0.56, 0.93, 1.44, 2.26", \
-                "0.45, 0.57, 0.94, 1.43, 2.20", \
-                "0.47, 0.59, 0.95, 1.44, 2.18");
+                "0.44, 0.57, 0.93, 1.42, 2.19", \
+                "0.46, 0.58, 0.94, 1.43, 2.17");
         }
         rise_transition (delay_5x5) {
-        values ("3.96, 3.97, 4.10, 4.56, 5.95", \
-                "5.98, 5.98, 6.02, 6.24, 7.00", \
-                "10.01, 10.01, 10.01, 10.08, 10.37", \
-                "16.00, 16.00, 16.01, 16.04, 16.15", \
+        values ("3.96, 3.97, 4.09, 4.55, 5.92", \
+                "5.98, 5.98, 6.02, 6.23, 6.98", \
+                "10.00, 10.00, 10.01, 10.08, 10.36", \
+                "16.00, 16.00, 16.01, 16.04, 16.14", \
                 "24.99, 24.98, 24.99, 25.00, 25.03");
         }
         fall_transition (delay_5x5) {
-        values ("3.96, 3.97, 4.09, 4.55, 5.92", \
+        values ("3.96, 3.97, 4.09, 4.55, 5.91", \
                 "5.98, 5.98, 6.02, 6.23, 6.98", \
-                "10.01, 10.01, 10.01, 10.08, 10.37", \
+                "10.01, 10.01, 10.01, 10.08, 10.36", \
                 "16.00, 16.00, 16.01, 16.04, 16.14", \
                 "24.98, 24.98, 24.98, 24.99, 25.03");
         }
@@ -173,13 +173,13 @@ library (urchin_slices_typ_2p70V_27C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 7.50;
+      capacitance : 7.52;
     }
     pin (AN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 7.50;
+      capacitance : 7.52;
     }
     pin (Y) {
       direction : output;
@@ -190,32 +190,32 @@ library (urchin_slices_typ_2p70V_27C) {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_rise (delay_5x5) {
-        values ("1.95, 2.21, 2.94, 3.83, 5.32", \
-                "2.12, 2.39, 3.15, 4.12, 5.56", \
-                "2.35, 2.65, 3.49, 4.52, 6.02", \
-                "2.56, 2.90, 3.84, 4.96, 6.54", \
-                "2.80, 3.16, 4.20, 5.45, 7.17");
+        values ("1.92, 2.17, 2.89, 3.77, 5.24", \
+                "2.08, 2.35, 3.11, 4.07, 5.49", \
+                "2.30, 2.61, 3.45, 4.47, 5.97", \
+                "2.51, 2.86, 3.79, 4.92, 6.50", \
+                "2.74, 3.11, 4.15, 5.41, 7.12");
         }
         cell_fall (delay_5x5) {
-        values ("1.80, 2.06, 2.78, 3.68, 5.13", \
-                "1.88, 2.16, 2.92, 3.89, 5.32", \
-                "1.95, 2.26, 3.09, 4.12, 5.63", \
-                "1.94, 2.27, 3.21, 4.33, 5.91", \
-                "1.82, 2.18, 3.21, 4.47, 6.18");
+        values ("1.75, 2.01, 2.74, 3.64, 5.07", \
+                "1.83, 2.10, 2.87, 3.84, 5.28", \
+                "1.90, 2.21, 3.05, 4.07, 5.58", \
+                "1.88, 2.22, 3.16, 4.28, 5.86", \
+                "1.76, 2.13, 3.16, 4.42, 6.13");
         }
         rise_transition (delay_5x5) {
-        values ("2.58, 2.78, 3.82, 6.00, 9.26", \
-                "3.24, 3.50, 4.41, 6.20, 9.38", \
-                "4.49, 4.75, 5.67, 7.13, 9.85", \
-                "6.49, 6.70, 7.53, 8.90, 11.23", \
-                "9.58, 9.76, 10.43, 11.60, 13.73");
+        values ("2.48, 2.67, 3.68, 5.87, 9.17", \
+                "3.15, 3.40, 4.27, 6.04, 9.27", \
+                "4.42, 4.67, 5.56, 6.98, 9.70", \
+                "6.43, 6.63, 7.44, 8.77, 11.07", \
+                "9.53, 9.70, 10.36, 11.51, 13.60");
         }
         fall_transition (delay_5x5) {
-        values ("2.55, 2.79, 3.82, 6.00, 9.30", \
-                "3.22, 3.50, 4.42, 6.19, 9.41", \
-                "4.51, 4.75, 5.68, 7.18, 9.85", \
-                "6.50, 6.71, 7.54, 8.93, 11.29", \
-                "9.60, 9.78, 10.45, 11.63, 13.80");
+        values ("2.58, 2.83, 3.81, 5.94, 9.21", \
+                "3.27, 3.52, 4.44, 6.15, 9.34", \
+                "4.53, 4.78, 5.70, 7.19, 9.82", \
+                "6.51, 6.73, 7.54, 8.93, 11.30", \
+                "9.62, 9.79, 10.46, 11.64, 13.79");
         }
       }
     }
@@ -228,32 +228,32 @@ library (urchin_slices_typ_2p70V_27C) {
         related_pin : "A";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-        values ("1.80, 2.06, 2.78, 3.68, 5.13", \
-                "1.88, 2.16, 2.92, 3.89, 5.32", \
-                "1.95, 2.26, 3.09, 4.12, 5.63", \
-                "1.94, 2.27, 3.21, 4.33, 5.91", \
-                "1.82, 2.18, 3.21, 4.47, 6.18");
+        values ("1.75, 2.01, 2.74, 3.64, 5.07", \
+                "1.83, 2.10, 2.87, 3.84, 5.28", \
+                "1.90, 2.21, 3.05, 4.07, 5.58", \
+                "1.88, 2.22, 3.16, 4.28, 5.86", \
+                "1.76, 2.13, 3.16, 4.42, 6.13");
         }
         cell_fall (delay_5x5) {
-        values ("1.95, 2.21, 2.94, 3.83, 5.32", \
-                "2.12, 2.39, 3.15, 4.12, 5.56", \
-                "2.35, 2.65, 3.49, 4.52, 6.02", \
-                "2.56, 2.90, 3.84, 4.96, 6.54", \
-                "2.80, 3.16, 4.20, 5.45, 7.17");
+        values ("1.92, 2.17, 2.89, 3.77, 5.24", \
+                "2.08, 2.35, 3.11, 4.07, 5.49", \
+                "2.30, 2.61, 3.45, 4.47, 5.97", \
+                "2.51, 2.86, 3.79, 4.92, 6.50", \
+                "2.74, 3.11, 4.15, 5.41, 7.12");
         }
         rise_transition (delay_5x5) {
-        values ("2.55, 2.79, 3.82, 6.00, 9.30", \
-                "3.22, 3.50, 4.42, 6.19, 9.41", \
-                "4.51, 4.75, 5.68, 7.18, 9.85", \
-                "6.50, 6.71, 7.54, 8.93, 11.29", \
-                "9.60, 9.78, 10.45, 11.63, 13.80");
+        values ("2.58, 2.83, 3.81, 5.94, 9.21", \
+                "3.27, 3.52, 4.44, 6.15, 9.34", \
+                "4.53, 4.78, 5.70, 7.19, 9.82", \
+                "6.51, 6.73, 7.54, 8.93, 11.30", \
+                "9.62, 9.79, 10.46, 11.64, 13.79");
         }
         fall_transition (delay_5x5) {
-        values ("2.58, 2.78, 3.82, 6.00, 9.26", \
-                "3.24, 3.50, 4.41, 6.20, 9.38", \
-                "4.49, 4.75, 5.67, 7.13, 9.85", \
-                "6.49, 6.70, 7.53, 8.90, 11.23", \
-                "9.58, 9.76, 10.43, 11.60, 13.73");
+        values ("2.48, 2.67, 3.68, 5.87, 9.17", \
+                "3.15, 3.40, 4.27, 6.04, 9.27", \
+                "4.42, 4.67, 5.56, 6.98, 9.70", \
+                "6.43, 6.63, 7.44, 8.77, 11.07", \
+                "9.53, 9.70, 10.36, 11.51, 13.60");
         }
       }
     }
@@ -390,14 +390,14 @@ library (urchin_slices_typ_2p70V_27C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 7.82;
+      capacitance : 7.94;
       clock : true;
     }
     pin (CKN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 7.82;
+      capacitance : 7.94;
     }
     pin (Q) {
       direction : output;
@@ -408,32 +408,32 @@ library (urchin_slices_typ_2p70V_27C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("16.03, 16.27, 16.98, 17.95, 19.44", \
-                "16.14, 16.38, 17.09, 18.05, 19.55", \
-                "16.42, 16.65, 17.36, 18.32, 19.82", \
-                "16.69, 16.92, 17.63, 18.59, 20.08", \
-                "16.90, 17.15, 17.86, 18.81, 20.30");
+        values ("16.22, 16.46, 17.17, 18.13, 19.63", \
+                "16.33, 16.56, 17.27, 18.23, 19.73", \
+                "16.60, 16.84, 17.54, 18.50, 19.99", \
+                "16.88, 17.11, 17.82, 18.78, 20.27", \
+                "17.10, 17.34, 18.06, 19.01, 20.49");
         }
         cell_fall (delay_5x5) {
-        values ("15.93, 16.17, 16.90, 17.87, 19.38", \
-                "16.04, 16.28, 17.00, 17.98, 19.49", \
-                "16.32, 16.56, 17.28, 18.25, 19.75", \
-                "16.59, 16.84, 17.55, 18.52, 20.02", \
-                "16.80, 17.04, 17.77, 18.75, 20.25");
+        values ("16.12, 16.36, 17.08, 18.06, 19.57", \
+                "16.22, 16.47, 17.19, 18.16, 19.67", \
+                "16.50, 16.74, 17.46, 18.43, 19.93", \
+                "16.78, 17.02, 17.74, 18.71, 20.21", \
+                "16.99, 17.24, 17.96, 18.94, 20.44");
         }
         rise_transition (delay_5x5) {
-        values ("7.63, 8.13, 9.66, 11.63, 14.10", \
-                "7.60, 8.11, 9.64, 11.61, 14.07", \
-                "7.57, 8.07, 9.61, 11.57, 14.01", \
-                "7.58, 8.07, 9.58, 11.53, 13.97", \
-                "7.63, 8.10, 9.64, 11.53, 13.94");
+        values ("7.69, 8.18, 9.76, 11.70, 14.14", \
+                "7.72, 8.22, 9.74, 11.68, 14.11", \
+                "7.68, 8.18, 9.70, 11.64, 14.06", \
+                "7.67, 8.15, 9.66, 11.59, 14.00", \
+                "7.73, 8.21, 9.72, 11.58, 13.97");
         }
         fall_transition (delay_5x5) {
-        values ("7.46, 7.97, 9.56, 11.77, 14.98", \
-                "7.44, 7.94, 9.55, 11.76, 14.97", \
-                "7.41, 7.91, 9.52, 11.72, 14.97", \
-                "7.43, 7.93, 9.52, 11.73, 14.95", \
-                "7.56, 8.04, 9.53, 11.72, 14.95");
+        values ("7.62, 8.13, 9.66, 11.85, 15.05", \
+                "7.53, 8.04, 9.63, 11.84, 15.04", \
+                "7.49, 8.00, 9.60, 11.82, 15.04", \
+                "7.52, 8.02, 9.60, 11.81, 15.03", \
+                "7.63, 8.11, 9.59, 11.79, 15.03");
         }
       }
     }
@@ -446,32 +446,32 @@ library (urchin_slices_typ_2p70V_27C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("15.93, 16.17, 16.90, 17.87, 19.38", \
-                "16.04, 16.28, 17.00, 17.98, 19.49", \
-                "16.32, 16.56, 17.28, 18.25, 19.75", \
-                "16.59, 16.84, 17.55, 18.52, 20.02", \
-                "16.80, 17.04, 17.77, 18.75, 20.25");
+        values ("16.12, 16.36, 17.08, 18.06, 19.57", \
+                "16.22, 16.47, 17.19, 18.16, 19.67", \
+                "16.50, 16.74, 17.46, 18.43, 19.93", \
+                "16.78, 17.02, 17.74, 18.71, 20.21", \
+                "16.99, 17.24, 17.96, 18.94, 20.44");
         }
         cell_fall (delay_5x5) {
-        values ("16.03, 16.27, 16.98, 17.95, 19.44", \
-                "16.14, 16.38, 17.09, 18.05, 19.55", \
-                "16.42, 16.65, 17.36, 18.32, 19.82", \
-                "16.69, 16.92, 17.63, 18.59, 20.08", \
-                "16.90, 17.15, 17.86, 18.81, 20.30");
+        values ("16.22, 16.46, 17.17, 18.13, 19.63", \
+                "16.33, 16.56, 17.27, 18.23, 19.73", \
+                "16.60, 16.84, 17.54, 18.50, 19.99", \
+                "16.88, 17.11, 17.82, 18.78, 20.27", \
+                "17.10, 17.34, 18.06, 19.01, 20.49");
         }
         rise_transition (delay_5x5) {
-        values ("7.46, 7.97, 9.56, 11.77, 14.98", \
-                "7.44, 7.94, 9.55, 11.76, 14.97", \
-                "7.41, 7.91, 9.52, 11.72, 14.97", \
-                "7.43, 7.93, 9.52, 11.73, 14.95", \
-                "7.56, 8.04, 9.53, 11.72, 14.95");
+        values ("7.62, 8.13, 9.66, 11.85, 15.05", \
+                "7.53, 8.04, 9.63, 11.84, 15.04", \
+                "7.49, 8.00, 9.60, 11.82, 15.04", \
+                "7.52, 8.02, 9.60, 11.81, 15.03", \
+                "7.63, 8.11, 9.59, 11.79, 15.03");
         }
         fall_transition (delay_5x5) {
-        values ("7.63, 8.13, 9.66, 11.63, 14.10", \
-                "7.60, 8.11, 9.64, 11.61, 14.07", \
-                "7.57, 8.07, 9.61, 11.57, 14.01", \
-                "7.58, 8.07, 9.58, 11.53, 13.97", \
-                "7.63, 8.10, 9.64, 11.53, 13.94");
+        values ("7.69, 8.18, 9.76, 11.70, 14.14", \
+                "7.72, 8.22, 9.74, 11.68, 14.11", \
+                "7.68, 8.18, 9.70, 11.64, 14.06", \
+                "7.67, 8.15, 9.66, 11.59, 14.00", \
+                "7.73, 8.21, 9.72, 11.58, 13.97");
         }
       }
     }
@@ -1056,13 +1056,13 @@ library (urchin_slices_typ_2p70V_27C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 8.99;
+      capacitance : 9.02;
     }
     pin (AN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 8.99;
+      capacitance : 9.02;
     }
     pin (Y) {
       direction : output;
@@ -1073,32 +1073,32 @@ library (urchin_slices_typ_2p70V_27C) {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_rise (delay_5x5) {
-        values ("1.35, 1.39, 1.50, 1.65, 1.86", \
-                "1.48, 1.53, 1.65, 1.82, 2.04", \
-                "1.67, 1.72, 1.86, 2.03, 2.29", \
-                "1.88, 1.93, 2.07, 2.26, 2.54", \
-                "2.17, 2.22, 2.37, 2.56, 2.85");
+        values ("1.35, 1.39, 1.51, 1.65, 1.86", \
+                "1.49, 1.53, 1.66, 1.82, 2.04", \
+                "1.67, 1.72, 1.86, 2.04, 2.29", \
+                "1.88, 1.93, 2.08, 2.27, 2.55", \
+                "2.17, 2.22, 2.37, 2.57, 2.86");
         }
         cell_fall (delay_5x5) {
         values ("1.10, 1.14, 1.26, 1.41, 1.62", \
                 "1.12, 1.16, 1.29, 1.45, 1.67", \
-                "1.06, 1.10, 1.24, 1.42, 1.67", \
-                "0.90, 0.95, 1.09, 1.28, 1.56", \
-                "0.64, 0.69, 0.84, 1.03, 1.32");
+                "1.06, 1.11, 1.24, 1.42, 1.68", \
+                "0.90, 0.95, 1.10, 1.29, 1.56", \
+                "0.65, 0.69, 0.84, 1.04, 1.33");
         }
         rise_transition (delay_5x5) {
-        values ("1.91, 1.92, 2.00, 2.10, 2.25", \
-                "2.47, 2.48, 2.54, 2.65, 2.81", \
-                "3.66, 3.68, 3.72, 3.81, 3.95", \
+        values ("1.92, 1.92, 2.00, 2.11, 2.25", \
+                "2.47, 2.48, 2.54, 2.66, 2.81", \
+                "3.66, 3.68, 3.72, 3.81, 3.96", \
                 "5.61, 5.62, 5.65, 5.71, 5.81", \
                 "8.59, 8.60, 8.63, 8.66, 8.74");
         }
         fall_transition (delay_5x5) {
         values ("1.93, 1.95, 2.01, 2.07, 2.24", \
-                "2.46, 2.49, 2.57, 2.66, 2.81", \
+                "2.47, 2.49, 2.57, 2.66, 2.81", \
                 "3.69, 3.70, 3.75, 3.82, 3.96", \
                 "5.63, 5.64, 5.67, 5.73, 5.83", \
-                "8.63, 8.63, 8.66, 8.69, 8.77");
+                "8.63, 8.64, 8.66, 8.70, 8.77");
         }
       }
     }
@@ -1113,28 +1113,28 @@ library (urchin_slices_typ_2p70V_27C) {
         cell_rise (delay_5x5) {
         values ("1.10, 1.14, 1.26, 1.41, 1.62", \
                 "1.12, 1.16, 1.29, 1.45, 1.67", \
-                "1.06, 1.10, 1.24, 1.42, 1.67", \
-                "0.90, 0.95, 1.09, 1.28, 1.56", \
-                "0.64, 0.69, 0.84, 1.03, 1.32");
+                "1.06, 1.11, 1.24, 1.42, 1.68", \
+                "0.90, 0.95, 1.10, 1.29, 1.56", \
+                "0.65, 0.69, 0.84, 1.04, 1.33");
         }
         cell_fall (delay_5x5) {
-        values ("1.35, 1.39, 1.50, 1.65, 1.86", \
-                "1.48, 1.53, 1.65, 1.82, 2.04", \
-                "1.67, 1.72, 1.86, 2.03, 2.29", \
-                "1.88, 1.93, 2.07, 2.26, 2.54", \
-                "2.17, 2.22, 2.37, 2.56, 2.85");
+        values ("1.35, 1.39, 1.51, 1.65, 1.86", \
+                "1.49, 1.53, 1.66, 1.82, 2.04", \
+                "1.67, 1.72, 1.86, 2.04, 2.29", \
+                "1.88, 1.93, 2.08, 2.27, 2.55", \
+                "2.17, 2.22, 2.37, 2.57, 2.86");
         }
         rise_transition (delay_5x5) {
         values ("1.93, 1.95, 2.01, 2.07, 2.24", \
-                "2.46, 2.49, 2.57, 2.66, 2.81", \
+                "2.47, 2.49, 2.57, 2.66, 2.81", \
                 "3.69, 3.70, 3.75, 3.82, 3.96", \
                 "5.63, 5.64, 5.67, 5.73, 5.83", \
-                "8.63, 8.63, 8.66, 8.69, 8.77");
+                "8.63, 8.64, 8.66, 8.70, 8.77");
         }
         fall_transition (delay_5x5) {
-        values ("1.91, 1.92, 2.00, 2.10, 2.25", \
-                "2.47, 2.48, 2.54, 2.65, 2.81", \
-                "3.66, 3.68, 3.72, 3.81, 3.95", \
+        values ("1.92, 1.92, 2.00, 2.11, 2.25", \
+                "2.47, 2.48, 2.54, 2.66, 2.81", \
+                "3.66, 3.68, 3.72, 3.81, 3.96", \
                 "5.61, 5.62, 5.65, 5.71, 5.81", \
                 "8.59, 8.60, 8.63, 8.66, 8.74");
         }

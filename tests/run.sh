@@ -5,7 +5,9 @@
 # The scripts are independent: they run side by side, as many at a time as there are cores
 # (TEST_JOBS overrides), each into its own log; the verdicts are printed in a fixed order.
 cd "$(dirname "$0")/.." || exit 2
-jobs=${TEST_JOBS:-$(nproc)}
+# (nproc obeys OMP_NUM_THREADS, which make exports as 1 for ngspice: without it the tests ran
+# one at a time)
+jobs=${TEST_JOBS:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 mkdir -p build/tests
 tests=()
 for t in tests/*/t_*.sh tests/*/t_*.py; do [ -e "$t" ] && tests+=("$t"); done

@@ -62,10 +62,14 @@ StrapGeometry strap_geometry(const SliceTemplate& t, const SliceRules& r) {
     throw Error("power straps: the Via4 row does not fit the Metal5 landing (Vn.c1)");
   g.m4_y1 = g.via4_y0 + r.vn_size + endcap;
   g.pad_ext = via / 2 + endcap;
-  // One Metal4 track (on a site centre) between two stacks, Mn.e from either (the stacks'
-  // Metal4 is wide): so that the block can still cross the rail bands.
+  // A Metal4 track (on a site centre) is free d sites from a stack's outer column, Mn.e from
+  // it (the stacks' Metal4 is wide), so a stack blocks k + 2 (d - 1) tracks. Two cells abutting
+  // above and below, at any offset, share at least F - blocked free tracks when each leaves F
+  // free between its stacks: F = blocked + power_stack_shared_tracks, for the block's crossings.
   int d = static_cast<int>((g.pad_ext + r.m3_width / 2 + r.m2_wide_space + t.site_width - 1) / t.site_width);
-  g.gap_sites = 2 * d - 1;
+  const int blocked = t.power_stack_sites + 2 * (d - 1);
+  const int free_tracks = blocked + t.power_stack_shared_tracks;
+  g.gap_sites = free_tracks + 2 * (d - 1);
   return g;
 }
 

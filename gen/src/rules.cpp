@@ -30,7 +30,8 @@ Rules Rules::load(const std::string& path) {
     auto v = kv.second.get_value_optional<double>();  // a few entries are switches, not lengths
     if (v) r.um_[kv.first] = *v;
   }
-  for (auto [key, into] : {std::pair<const char*, std::map<std::string, double>*>{"cut_ohm", &r.cut_ohm_}, {"sheet_ohm", &r.sheet_ohm_}}) {
+  for (auto [key, into] : {std::pair<const char*, std::map<std::string, double>*>{"cut_ohm", &r.cut_ohm_}, {"sheet_ohm", &r.sheet_ohm_},
+                           {"single_cut_width", &r.single_cut_width_}}) {
     auto child = tree.get_child_optional(key);
     if (!child) throw Error("the kit rules file " + path + " has no " + key + " (rerun flow/rules.py: it reads the kit's ITF)");
     for (const auto& kv : *child) (*into)[kv.first] = kv.second.get_value<double>();
@@ -42,6 +43,12 @@ double Rules::cut_ohm(const std::string& via) const {
   auto it = cut_ohm_.find(via);
   if (it == cut_ohm_.end()) throw Error("the kit rules file gives no resistance for a " + via + " cut");
   return it->second;
+}
+
+Coord Rules::single_cut_width(const std::string& metal) const {
+  auto it = single_cut_width_.find(metal);
+  if (it == single_cut_width_.end()) throw Error("the kit rules file gives no single-cut width for " + metal + " (its tech LEF's MINIMUMCUT)");
+  return um_to_nm(it->second);
 }
 
 double Rules::sheet_ohm(const std::string& metal) const {
@@ -115,6 +122,7 @@ SliceRules SliceRules::from(const Rules& r) {
   s.via1_cut_ohm = r.cut_ohm("Via1");
   s.vn_cut_ohm = std::max({r.cut_ohm("Via2"), r.cut_ohm("Via3"), r.cut_ohm("Via4")});
   s.tv1_cut_ohm = r.cut_ohm("TopVia1");
+  s.m2_single_cut_width = r.single_cut_width("Metal2");
   s.sheet_mn = std::max({r.sheet_ohm("Metal2"), r.sheet_ohm("Metal3"), r.sheet_ohm("Metal4"), r.sheet_ohm("Metal5")});
   return s;
 }

@@ -150,18 +150,21 @@ void size_connections(Slice& s, const SliceTemplate& t, const SliceRules& r) {
     const Device& d = *p.dev;
     if (d.model != "rppd" && d.model != "rsil") continue;
     const Coord w = um_to_nm(d.params.count("w") ? d.params.at("w") * 1e6 : 0);
-    const int cuts = static_cast<int>((w + t.resistor_width_per_column - 1) / t.resistor_width_per_column);
+    int cuts = static_cast<int>((w + t.resistor_width_per_column - 1) / t.resistor_width_per_column);
     if (cuts <= 1) continue;
     StubSpec& st = s.stubs[k];
+    // A bar that is a pin stays within the router's single-cut width (the tech LEF's
+    // MINIMUMCUT): the router lands one Via2 on a pin, and OpenROAD left such landings on
+    // ecl_outbuf's 4-column bars as violations it could not repair.
+    const bool pin = s.netlist->has_port(st.net) && !is_rail(st.net) && st.net != t.bias_net;
+    if (pin) cuts = std::min(cuts, static_cast<int>((r.m2_single_cut_width - t.m2_wire) / t.site_width) + 1);
     int own = 0;
     for (const StubSpec& o : s.stubs) own += o.device == st.device;
-    if (own > 1)
-      throw Error(s.name + ": " + d.name + " joins two signal nets and needs " + std::to_string(cuts) +
-                  " Via1 cuts: a floating resistor takes one stub per head");
     // The cuts stand in one row across the head: the head's height takes their endcaps (V1.c1),
-    // its ends V1.c beside the outer ones.
+    // its ends V1.c beside the outer ones. A floating resistor's two stubs rise side by side
+    // over its body (add_resistor), so each widens away from the centre line.
     const Rect head = p.fp->terminal(st.terminal, "Metal1").second.moved(-p.column_anchor_x, 0);
-    const int first = -(cuts - 1) / 2;
+    const int first = own > 1 ? (st.column_offset_up < 0 ? -cuts : 1) : -(cuts - 1) / 2;
     const Coord h = r.via1_size / 2;
     if (head.height() < r.via1_size + 2 * r.via1_endcap || first * t.site_width - h - r.via1_encl < head.x0 ||
         (first + cuts - 1) * t.site_width + h + r.via1_encl > head.x1)
@@ -170,7 +173,8 @@ void size_connections(Slice& s, const SliceTemplate& t, const SliceRules& r) {
                   " um of its width), more than its head holds at the site pitch (V1.c, V1.c1)");
     st.width = cuts;
     st.column_offset_up = st.column_offset_down = first;
-    if (s.netlist->has_port(st.net) && !is_rail(st.net) && st.net != t.bias_net) st.pin = true;
+    if (own > 1) continue;  // both ends are wires: no pin, no emitter on its columns
+    if (pin) st.pin = true;
     std::vector<std::size_t> others;
     for (std::size_t j = 0; j < s.stubs.size(); ++j)
       if (j != k && s.stubs[j].net == st.net && s.stubs[j].end == StubSpec::End::Track) others.push_back(j);

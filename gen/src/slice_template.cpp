@@ -31,11 +31,13 @@ SliceTemplate SliceTemplate::load(const std::string& path) {
     s.tap_pitch_sites = t.get<int>("tap_pitch_sites");
     s.resistor_width_per_column = um_to_nm(t.get<double>("resistor_width_per_column_um"));
     s.power_stack_sites = t.get<int>("power_stack_sites");
+    s.power_stack_shared_tracks = t.get<int>("power_stack_shared_tracks");
   } catch (const pt::ptree_error& e) {
     throw Error("slice template " + path + ": " + e.what());
   }
   if (s.site_width % 480 != 0) throw Error("slice template: the site must be a multiple of 0.48 um");
   if (s.power_stack_sites < 2) throw Error("slice template: power_stack_sites must be at least 2 (a TopVia1 needs the landing)");
+  if (s.power_stack_shared_tracks < 1) throw Error("slice template: power_stack_shared_tracks must be at least 1 (the block crosses the rail bands there)");
   if (s.resistor_width_per_column <= 0) throw Error("slice template: resistor_width_per_column_um must be positive");
   return s;
 }

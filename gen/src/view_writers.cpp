@@ -3,6 +3,7 @@
 #include <sstream>
 #include <vector>
 
+#include "urchin/error.h"
 #include "urchin/writers.h"
 
 #include <boost/polygon/polygon.hpp>
@@ -100,15 +101,33 @@ std::string lef_text(const std::string& cell, const Drawing& d, const SliceTempl
     << "MACRO " << cell << "\n  CLASS CORE ;\n  ORIGIN 0 0 ;\n  FOREIGN " << cell << " 0 0 ;\n"
     << "  SIZE " << um(d.width) << " BY " << um(d.height) << " ;\n  SYMMETRY X ;\n  SITE " << site << " ;\n";
   std::set<std::string> outputs(d.outputs.begin(), d.outputs.end());
+  // A composed cell's pins are reached through a Via2 only (its Metal2 is an abstract), and
+  // the router lands one cut: no such pin is wider than the router's single-cut width (the
+  // tech LEF's MINIMUMCUT). A pin at its termination's bar keeps the bar while it is that
+  // narrow; a wider bar (ecl_outbuf's, 4 columns) is OBS and the net's other Metal2 the pin.
+  // A slice's wide bar stays its pin: the router reaches it on Metal2 and needs no cut.
+  auto narrow = [&](const Rect& x) {
+    return d.abstract_keep == 0 || std::min(x.width(), x.height()) <= r.m2_single_cut_width;
+  };
+  std::set<std::string> at_bar;
+  for (const std::string& pin : d.pins_at_bar) {
+    bool all_narrow = true;
+    for (const Shape& s : d.shapes)
+      if (s.layer == "Metal2" && s.purpose == "pin" && s.net == pin && !narrow(s.r)) all_narrow = false;
+    if (all_narrow) at_bar.insert(pin);
+  }
   for (const std::string& pin : d.pins) {
     o << "  PIN " << pin << "\n    DIRECTION " << (outputs.count(pin) ? "OUTPUT" : "INPUT")
       << " ;\n    USE SIGNAL ;\n";
     std::set<Rect> rects;
     for (const Shape& s : d.shapes)
-      if (s.layer == "Metal2" && s.purpose == "pin" && s.net == pin) rects.insert(s.r);
-    if (!d.pins_at_bar.count(pin))
+      if (s.layer == "Metal2" && s.purpose == "pin" && s.net == pin && narrow(s.r)) rects.insert(s.r);
+    if (!at_bar.count(pin))
       for (const auto& sh : d.device_metal)
-        if (sh.layer == "Metal2" && sh.net == pin) rects.insert(sh.r);
+        if (sh.layer == "Metal2" && sh.net == pin && narrow(sh.r)) rects.insert(sh.r);
+    if (rects.empty())
+      throw Error(cell + ": pin " + pin + " has no Metal2 narrower than " + nm_to_um(r.m2_single_cut_width) +
+                  " um (the router's single-cut width) to be its LEF pin");
     // One PORT per touching group of rectangles (the groups join inside the cell): the
     // router's pin-access search then pairs nearby shapes instead of the whole cell.
     std::vector<Rect> rv(rects.begin(), rects.end());
@@ -158,7 +177,7 @@ std::string lef_text(const std::string& cell, const Drawing& d, const SliceTempl
       for (const Shape& st : d.straps)
         if (st.layer == s.layer && st.r == s.r && st.net == s.net) return;  // a pin (above)
       if (std::string(layer) == "Metal2" && pin_nets.count(s.net) &&
-          (!d.pins_at_bar.count(s.net) || pin_rects.count({s.net, s.r})))
+          (at_bar.count(s.net) ? pin_rects.count({s.net, s.r}) > 0 : narrow(s.r)))
         return;
       const std::string l(layer);
       if ((l == "Metal3" || l == "Metal4" || l == "Metal5") && std::min(s.r.width(), s.r.height()) > r.m2_wide_width) {

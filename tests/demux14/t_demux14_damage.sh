@@ -47,9 +47,10 @@ def shapes(l, d): return [s for s in t.shapes(ly.layer(l, d)).each()]
 lab = [s.text for s in shapes(10, 25) if s.is_text() and s.text.string == 'CKD']
 if not lab: raise SystemExit('no CKD label')
 p = lab[0].trans.disp
-# the label sits on the middle of a pin stub (inside a slice); the composition's Via2s on
-# that stub share its x
-vias = [s.box for s in shapes(29, 0) if s.is_box() and s.box.center().x == p.x]
+# the label sits on the middle of a pin stub (inside a slice); the composition's Via2s
+# stand on that stub (the power stacks' Via2s at the rails may share its x: not these)
+stub = [m.bbox() for m in k.Region(t.begin_shapes_rec(ly.layer(10, 0))).each_merged() if m.bbox().contains(p)]
+vias = [s.box for s in shapes(29, 0) if s.is_box() and any(m.contains(s.box.center()) for m in stub)]
 m3 = [s.box for s in shapes(30, 0) if s.is_box() and any(s.box.contains(v.center()) for v in vias)]
 if not m3: raise SystemExit('no Metal3 trunk on the CKD stub')
 b = max(m3, key=lambda b: b.width())

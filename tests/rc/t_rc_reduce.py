@@ -4,13 +4,15 @@ the kind the RC extraction writes (a rail-like ladder with taps, a mesh, couplin
 second net), the reduced network has the same resistance between every pair of kept nodes
 (exact) and the same admittance matrix at 100 GHz within 1 %; device terminals and pins are
 never removed, a slow node is kept, and the result does not depend on the input order.
-The same comparison fails on a reduction with one resistor changed (the check can fail)."""
+The same comparison fails on a reduction with one resistor changed (the check can fail).
+Grounding the couplings below a threshold keeps each node's total capacitance, grounds only
+couplings below it, and a grounding that drops them instead is caught."""
 import os, random, sys
 import numpy as np
 
 TOP = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(TOP, "flow"))
-from rc_reduce import reduce_rc  # noqa: E402
+from rc_reduce import ground_small_couplings, reduce_rc  # noqa: E402
 
 
 def network():
@@ -93,11 +95,47 @@ def main():
     bad = rel_err(y_matrix(R, C, keep, 0).real, y_matrix(bad_R, red_C, keep, 0).real)
     if bad <= 1e-9:
         fails.append("a damaged reduction (one resistor doubled) passes the DC comparison")
+    fails += grounding_fails(red_C)
     for f in fails:
         print("FAIL " + f)
     if not fails:
         print("ok   reduction exact at DC, within 1 %% at 100 GHz; damaged copy caught (DC error %.2e)" % bad)
     sys.exit(1 if fails else 0)
+
+
+def totals(caps):
+    t = {}
+    for (a, b), c in caps.items():
+        for n in (a, b):
+            t[n] = t.get(n, 0.0) + c
+    return t
+
+
+def grounding_fails(caps, c_min=5e-19):
+    """ground_small_couplings on the reduced network: node totals kept, small couplings gone."""
+    fails = []
+    small = [k for k, c in caps.items() if "0" not in k and c < c_min]
+    out, n = ground_small_couplings(caps, "0", c_min)
+    if not small or n != len(small):
+        fails.append("grounding: %d couplings below %g F, %d grounded" % (len(small), c_min, n))
+    if any("0" not in k and c < c_min for k, c in out.items()):
+        fails.append("grounding: a coupling below the threshold is left")
+    if any(k not in out for k, c in caps.items() if "0" not in k and c >= c_min):
+        fails.append("grounding: a coupling above the threshold was grounded")
+
+    def kept(o):
+        t0, t1 = totals(caps), totals(o)
+        return all(abs(t1.get(x, 0.0) - v) <= 1e-9 * v for x, v in t0.items() if x != "0")
+    if not kept(out):
+        fails.append("grounding changed a node's total capacitance")
+    # the check can fail: couplings dropped instead of grounded change the totals
+    dropped = {k: c for k, c in caps.items() if "0" in k or c >= c_min}
+    if kept(dropped):
+        fails.append("grounding: couplings dropped (not grounded) pass the totals check")
+    if not fails:
+        print("ok   %d of %d couplings below %g F grounded, node totals kept; dropping them is caught"
+              % (n, len([k for k in caps if "0" not in k]), c_min))
+    return fails
 
 
 if __name__ == "__main__":

@@ -25,7 +25,8 @@ struct StrapGeometry {
   Coord tv1_y0;              // TopVia1 row: TV1.d inside the strap
   Coord strap_y0, strap_y1;  // TopMetal1 strap: half TM1.b from the edge, TM1.a wide, over the rail band
   Coord pad_ext;             // a pad reaches this far beyond its outer cut (Vn.c1, M2.c1 ...)
-  int gap_sites;             // free sites between two stacks: one Metal4 track with Mn.e either side
+  int gap_sites;             // sites between two stacks: free Metal4 tracks (Mn.e from either) that
+                             // a stack's blocked span plus power_stack_shared_tracks fits in
 };
 StrapGeometry strap_geometry(const SliceTemplate& t, const SliceRules& r);
 

@@ -18,9 +18,12 @@ class Rules {
   // via layer, one square of a metal, in ohm.
   double cut_ohm(const std::string& via) const;
   double sheet_ohm(const std::string& metal) const;
+  // The router's rule (the kit's tech LEF, MINIMUMCUT 2 WIDTH): a wire of this metal wider
+  // than this takes two cuts of the via above it; in nm.
+  Coord single_cut_width(const std::string& metal) const;
 
  private:
-  std::map<std::string, double> um_, cut_ohm_, sheet_ohm_;
+  std::map<std::string, double> um_, cut_ohm_, sheet_ohm_, single_cut_width_;
 };
 
 // The rules the slice model encodes, each bound to its deck name.
@@ -64,6 +67,7 @@ struct SliceRules {
   // Resistance (kit ITF): one cut of Via1, of Via2..Via4 (the largest), of TopVia1; a square
   // of Metal2..Metal5 (the largest). A composed cell's power stacks report theirs.
   double via1_cut_ohm, vn_cut_ohm, tv1_cut_ohm;
+  Coord m2_single_cut_width;       // tech LEF MINIMUMCUT (Metal2): no LEF pin is wider (the router lands one cut)
   double sheet_mn;
   static SliceRules from(const Rules& r);
 };

@@ -101,7 +101,12 @@ transform, its capacitances moved to its neighbours by conductance): exact at DC
 of order 2 pi f tau (0.6 % at 100 GHz); nearly every wire node is that quick (the DEMUX: 616
 of 643), and its benches run about twice as fast. `tests/rc/t_rc_reduce.py` checks the
 reduction on a rail-like network: every resistance between kept nodes unchanged, the
-admittance at 100 GHz within 1 %, terminals kept, order-independent. Every net joining two devices, or a device and a
+admittance at 100 GHz within 1 %, terminals kept, order-independent. Last, a coupling
+capacitance below 10 aF between two signal nodes is grounded at both ends (each node keeps its
+total; a sign-off extractor's coupling threshold, StarRC's default being 3 fF): 0.9 % of
+ecl_demux14's capacitance but 8357 of its 13602 capacitors, whose PRBS7 run then takes 114 s
+instead of 194 with its outputs 0.4 mV rms from the ungrounded netlist's (`COUPLING_MIN` in
+`flow/rc_netlist.py`, checked in the same test). Every net joining two devices, or a device and a
 pin, rails included, gets its network; `flow/rc_check.py` (run by `make rc`) fails a netlist
 in which one does not. `make sim-rc` runs every bench on the RC netlists at every corner
 (`build/sim-rc/<cell>_<corner>/result.json`, the format of `build/sim-pex`), and
@@ -132,6 +137,8 @@ What the RC netlists still miss:
 - a device terminal's own metal inside the device is one node (the npn's emitter strip
   and its Metal2, a collector bar), and a MIM capacitor is kpex's plain capacitance;
 - the capacitance split is by area nearest each node, not by field solution per segment;
+- a coupling below 10 aF is a capacitance to ground (its Miller part, at most 10 aF times the
+  swing, is lost);
 - a slice's rails are fed at its two side edges only, a composed cell's also at its straps'
   ends: no power grid above them, no package.
 

@@ -63,6 +63,9 @@ naming the resistor. Then:
   back-termination) has that bar alone for its pin (LEF PIN, label); its other Metal2 is OBS:
   the line lands on the resistor, not on a wire before it.
 
+A resistor between two signal nets (ecl_biasref's RS2) has both stubs rising side by side over
+its body, so each widens away from the centre line; its ends are wires, never a pin.
+
 The bar's columns are held in their zone like any stub's (no other net's Metal2 in them).
 In the library: every 8 um resistor (ecl_outbuf's RT, RL1, RL2; the buffers' terminations)
 gets 4 columns, the DEMUX's 3.6 um divided-clock pull-downs 2; every other cell is unchanged
@@ -81,8 +84,11 @@ over the rail (half Mn.e from the edge, so that rows abut), Metal4 rising to a V
 the Metal5 landing under a TopVia1 row (TV1.c, TV1.d). A stack stands wherever its pads keep
 Mn.b/Mn.e from every other shape of the cell (the slices' Metal2 from their LEF, the row's
 Metal3 trunks and pads, Metal4 jogs), scanning from the left; after one, a free stretch
-holds one Metal4 track with Mn.e either side, so that the block can still cross the rail
-bands. The generator prints the stacks per rail, the widest stretch without one, and one
+holds as many Metal4 tracks (Mn.e from either stack) as a stack blocks plus
+`power_stack_shared_tracks` (2), so that two cells abutting above and below, at any offset,
+leave at least two tracks free in common, where the block crosses the rail bands. With one
+free track between stacks, stacks on 8 of every 11 sites, OpenROAD's detailed router could
+not cross the row that ecl_demux14 fills and left shorts on the stacks' Metal4. The generator prints the stacks per rail, the widest stretch without one, and one
 stack's resistance (kit ITF). The straps are the GND and VEE pins on TopMetal1 too (LEF PORT,
 a label each); the stacks' Metal2..Metal5 are OBS, a wide one written larger by Mn.e - Mn.b
 (a router keeps only Mn.b from an obstruction, [block.md](block.md)).

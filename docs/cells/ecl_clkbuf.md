@@ -23,19 +23,19 @@ The kit's CMOS cell of the same function: sg13g2_buf_1 (7.3 um2).
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 1.89 | 5.1 | 753 | - | - | 1.261 | pass |
 | C only | wcs | 1.68 | 4.54 | 779 | - | - | 1.284 | pass |
-| RC | fast | 1.82 | 4.91 | 736 | - | - | 1.277 | pass |
-| RC | fast_vh | 2.15 | 5.8 | 739 | - | - | 1.282 | pass |
-| RC | fast_vl | 1.5 | 4.05 | 731 | - | - | 1.272 | pass |
-| RC | slow | 1.9 | 5.13 | 785 | - | - | 1.205 | pass |
-| RC | slow_vh | 2.16 | 5.83 | 789 | - | - | 1.213 | pass |
-| RC | slow_vl | 1.65 | 4.46 | 780 | - | - | 1.197 | pass |
-| RC | typ | 1.82 | 4.91 | 760 | - | - | 1.253 | pass |
-| RC | typ_vh | 2.11 | 5.7 | 764 | - | - | 1.259 | pass |
-| RC | typ_vl | 1.54 | 4.16 | 755 | - | - | 1.245 | pass |
-| RC | wcs | 1.62 | 4.37 | 785 | - | - | 1.276 | pass |
+| RC | fast | 1.85 | 5.0 | 756 | - | - | 1.28 | pass |
+| RC | fast_vh | 2.18 | 5.89 | 760 | - | - | 1.285 | pass |
+| RC | fast_vl | 1.52 | 4.1 | 751 | - | - | 1.275 | pass |
+| RC | slow | 1.92 | 5.18 | 802 | - | - | 1.209 | pass |
+| RC | slow_vh | 2.18 | 5.89 | 807 | - | - | 1.216 | pass |
+| RC | slow_vl | 1.66 | 4.48 | 797 | - | - | 1.2 | pass |
+| RC | typ | 1.84 | 4.97 | 779 | - | - | 1.256 | pass |
+| RC | typ_vh | 2.13 | 5.75 | 783 | - | - | 1.262 | pass |
+| RC | typ_vl | 1.55 | 4.19 | 773 | - | - | 1.248 | pass |
+| RC | wcs | 1.63 | 4.4 | 803 | - | - | 1.279 | pass |
 
 ## Liberty (typ)
 
-Input capacitance: A 5.94 fF, AN 5.94 fF.
+Input capacitance: A 5.59 fF, AN 5.59 fF.
 
 Sources: `cells/ecl_clkbuf/` (schematic, model, bench); views in `lib/`.

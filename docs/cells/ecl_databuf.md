@@ -21,13 +21,13 @@ The kit's CMOS cell of the same function: sg13g2_buf_1 (7.3 um2).
 
 | extraction | corner | I(VEE) mA | static power mW | swing mVp-p | delay ps | max GHz or Gb/s | worst VCE V | bench |
 |---|---|---|---|---|---|---|---|---|
-| C only | typ | 1.89 | 5.1 | 864 | - | - | 1.06 | pass |
-| C only | wcs | 1.68 | 4.54 | 848 | - | - | 1.08 | pass |
-| RC | slow | 1.85 | 5.0 | 964 | - | - | 1.001 | pass |
-| RC | typ | 1.83 | 4.94 | 952 | - | - | 1.061 | pass |
+| C only | typ | 1.89 | 5.1 | 849 | - | - | 1.06 | pass |
+| C only | wcs | 1.68 | 4.54 | 834 | - | - | 1.08 | pass |
+| RC | slow | 1.85 | 5.0 | 900 | - | - | 1.003 | pass |
+| RC | typ | 1.83 | 4.94 | 868 | - | - | 1.062 | pass |
 
 ## Liberty (typ)
 
-Input capacitance: A 7.44 fF, AN 7.44 fF.
+Input capacitance: A 7.52 fF, AN 7.52 fF.
 
 Sources: `cells/ecl_databuf/` (schematic, model, bench); views in `lib/`.

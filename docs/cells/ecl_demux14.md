@@ -25,9 +25,9 @@ Size: 2247 sites x 40 tracks (1078.56 x 16.8 um, 18119.8 um2), 254 devices.
 
 | extraction | corner | I(VEE) mA | static power mW | swing mVp-p | delay ps | max GHz or Gb/s | worst VCE V | bench |
 |---|---|---|---|---|---|---|---|---|
-| C only | typ | 80.1 | 216.27 | 396 | - | 60.0 | 1.326 | pass |
-| C only | wcs | 70.76 | 191.05 | 361 | - | 50.0 | 1.327 | pass |
-| RC | slow | 20.39 | 55.05 | 0 | - | - | 1.352 | FAIL |
-| RC | typ | 21.31 | 57.54 | 0 | - | - | 1.384 | FAIL |
+| C only | typ | 80.07 | 216.19 | 402 | - | 40.0 | 1.33 | pass |
+| C only | wcs | 70.76 | 191.05 | 366 | - | 40.0 | 1.328 | pass |
+| RC | slow | 47.41 | 128.01 | 155 | - | - | 1.392 | FAIL |
+| RC | typ | 59.34 | 160.22 | 260 | - | - | 1.41 | FAIL |
 
 Sources: `cells/ecl_demux14/` (schematic, model, bench); views in `lib/`.

@@ -20,13 +20,13 @@ Size: 422 sites x 40 tracks (202.56 x 16.8 um, 3403.0 um2), 51 devices.
 
 | extraction | corner | I(VEE) mA | static power mW | swing mVp-p | delay ps | max GHz or Gb/s | worst VCE V | bench |
 |---|---|---|---|---|---|---|---|---|
-| C only | typ | 9.96 | 26.89 | 813 | 15.9 | 85.0 | 1.287 | pass |
-| C only | wcs | 8.84 | 23.87 | 777 | 18.6 | 70.0 | 1.278 | pass |
-| RC | slow | 7.74 | 20.9 | 667 | 25.1 | 50.0 | 1.37 | FAIL |
-| RC | typ | 8.36 | 22.57 | 677 | 19.7 | 70.0 | 1.239 | FAIL |
+| C only | typ | 9.96 | 26.89 | 814 | 16.1 | 80.0 | 1.287 | pass |
+| C only | wcs | 8.84 | 23.87 | 778 | 18.8 | 70.0 | 1.28 | pass |
+| RC | slow | 8.07 | 21.79 | 726 | 25.8 | 50.0 | 1.417 | FAIL |
+| RC | typ | 9.11 | 24.6 | 797 | 19.7 | 70.0 | 1.26 | FAIL |
 
 ## Liberty (typ)
 
-Input capacitance: CK 7.82 fF, CKN 7.82 fF.
+Input capacitance: CK 7.94 fF, CKN 7.94 fF.
 
 Sources: `cells/ecl_div4/` (schematic, model, bench); views in `lib/`.

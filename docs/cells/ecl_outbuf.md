@@ -22,19 +22,19 @@ Size: 99 sites x 40 tracks (47.52 x 16.8 um, 798.3 um2), 8 devices.
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 8.11 | 21.9 | 404 | - | - | 1.061 | pass |
 | C only | wcs | 7.16 | 19.33 | 370 | - | - | 1.073 | pass |
-| RC | fast | 6.03 | 16.28 | 321 | - | - | 1.097 | FAIL |
-| RC | fast_vh | 5.97 | 16.12 | 318 | - | - | 1.097 | FAIL |
-| RC | fast_vl | 6.08 | 16.42 | 324 | - | - | 1.097 | FAIL |
-| RC | slow | 5.4 | 14.58 | 303 | - | - | 0.977 | FAIL |
-| RC | slow_vh | 5.45 | 14.72 | 305 | - | - | 0.978 | FAIL |
-| RC | slow_vl | 5.34 | 14.42 | 299 | - | - | 0.975 | FAIL |
-| RC | typ | 5.88 | 15.88 | 322 | - | - | 1.056 | FAIL |
-| RC | typ_vh | 5.72 | 15.44 | 314 | - | - | 1.052 | FAIL |
-| RC | typ_vl | 5.72 | 15.44 | 313 | - | - | 1.051 | FAIL |
-| RC | wcs | 5.34 | 14.42 | 300 | - | - | 1.066 | FAIL |
+| RC | fast | 6.77 | 18.28 | 340 | - | - | 1.125 | FAIL |
+| RC | fast_vh | 6.61 | 17.85 | 332 | - | - | 1.123 | FAIL |
+| RC | fast_vl | 6.87 | 18.55 | 345 | - | - | 1.124 | pass |
+| RC | slow | 5.99 | 16.17 | 319 | - | - | 1.0 | FAIL |
+| RC | slow_vh | 6.0 | 16.2 | 320 | - | - | 1.0 | FAIL |
+| RC | slow_vl | 5.97 | 16.12 | 318 | - | - | 0.999 | FAIL |
+| RC | typ | 7.12 | 19.22 | 369 | - | - | 1.088 | pass |
+| RC | typ_vh | 6.33 | 17.09 | 329 | - | - | 1.076 | FAIL |
+| RC | typ_vl | 6.45 | 17.42 | 335 | - | - | 1.077 | FAIL |
+| RC | wcs | 6.37 | 17.2 | 340 | - | - | 1.093 | FAIL |
 
 ## Liberty (typ)
 
-Input capacitance: A 8.99 fF, AN 8.99 fF.
+Input capacitance: A 9.02 fF, AN 9.02 fF.
 
 Sources: `cells/ecl_outbuf/` (schematic, model, bench); views in `lib/`.
