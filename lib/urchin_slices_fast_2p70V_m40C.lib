@@ -1,4 +1,4 @@
-/* urchin-slices: ECL/CML cells for IHP SG13G2, fast corner (hbt_bcs, res_bcs), -40 C, VEE -2.70 V, VBIAS from ecl_biasref, -1.540..-1.539 V over the cells.
+/* urchin-slices: ECL/CML cells for IHP SG13G2, fast corner (hbt_bcs, res_bcs), -40 C, VEE -2.70 V, VBIAS from ecl_biasref, -1.536..-1.536 V over the cells.
    Characterised by sim/liberty.py with ngspice on the netlists named per cell; written by
    'sim/liberty.py write'. Differential pairs: times at the zero crossing of the
    difference, transitions 20..80 % of the differential swing. */
@@ -42,7 +42,7 @@ library (urchin_slices_fast_2p70V_m40C) {
   cell (ecl_biasref) {
     area : 475.7760;
     /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 5779.9;
+    cell_leakage_power : 5699.7;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -205,7 +205,7 @@ library (urchin_slices_fast_2p70V_m40C) {
         }
         rise_transition (delay_5x5) {
         values ("2.19, 2.43, 3.29, 5.28, 8.35", \
-                "2.70, 2.97, 3.87, 5.41, 8.44", \
+                "2.70, 2.97, 3.87, 5.40, 8.44", \
                 "3.71, 3.98, 4.90, 6.33, 8.78", \
                 "5.33, 5.55, 6.39, 7.78, 10.08", \
                 "7.85, 8.03, 8.73, 9.95, 12.13");
@@ -250,7 +250,7 @@ library (urchin_slices_fast_2p70V_m40C) {
         }
         fall_transition (delay_5x5) {
         values ("2.19, 2.43, 3.29, 5.28, 8.35", \
-                "2.70, 2.97, 3.87, 5.41, 8.44", \
+                "2.70, 2.97, 3.87, 5.40, 8.44", \
                 "3.71, 3.98, 4.90, 6.33, 8.78", \
                 "5.33, 5.55, 6.39, 7.78, 10.08", \
                 "7.85, 8.03, 8.73, 9.95, 12.13");
@@ -261,7 +261,7 @@ library (urchin_slices_fast_2p70V_m40C) {
   cell (ecl_div2) {
     area : 1483.7760;
     /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 11550.6;
+    cell_leakage_power : 11689.7;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -301,32 +301,32 @@ library (urchin_slices_fast_2p70V_m40C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("5.05, 5.27, 5.94, 6.89, 8.36", \
-                "5.27, 5.48, 6.10, 6.97, 8.37", \
-                "5.60, 5.82, 6.46, 7.32, 8.62", \
-                "5.91, 6.15, 6.84, 7.74, 9.09", \
-                "6.24, 6.52, 7.30, 8.30, 9.73");
+        values ("5.05, 5.27, 5.95, 6.90, 8.37", \
+                "5.28, 5.48, 6.11, 6.98, 8.39", \
+                "5.61, 5.82, 6.46, 7.32, 8.63", \
+                "5.92, 6.15, 6.84, 7.75, 9.10", \
+                "6.25, 6.52, 7.31, 8.31, 9.75");
         }
         cell_fall (delay_5x5) {
-        values ("4.99, 5.21, 5.89, 6.85, 8.32", \
-                "5.21, 5.41, 6.04, 6.92, 8.34", \
-                "5.53, 5.75, 6.39, 7.27, 8.58", \
-                "5.84, 6.08, 6.77, 7.68, 9.04", \
-                "6.16, 6.43, 7.23, 8.23, 9.67");
+        values ("4.99, 5.21, 5.90, 6.86, 8.33", \
+                "5.21, 5.42, 6.05, 6.93, 8.35", \
+                "5.53, 5.75, 6.40, 7.27, 8.59", \
+                "5.84, 6.08, 6.78, 7.69, 9.05", \
+                "6.16, 6.44, 7.24, 8.24, 9.69");
         }
         rise_transition (delay_5x5) {
-        values ("5.88, 6.34, 7.76, 9.69, 12.67", \
-                "5.67, 6.10, 7.49, 9.42, 12.41", \
-                "5.72, 6.07, 7.23, 9.09, 12.06", \
-                "6.26, 6.60, 7.65, 9.15, 11.64", \
-                "7.20, 7.52, 8.50, 9.88, 12.10");
+        values ("5.89, 6.36, 7.77, 9.71, 12.68", \
+                "5.69, 6.12, 7.51, 9.44, 12.42", \
+                "5.74, 6.09, 7.26, 9.11, 12.07", \
+                "6.27, 6.62, 7.67, 9.16, 11.65", \
+                "7.22, 7.55, 8.52, 9.90, 12.11");
         }
         fall_transition (delay_5x5) {
-        values ("6.02, 6.50, 8.02, 10.02, 12.91", \
-                "5.65, 6.10, 7.57, 9.52, 12.35", \
-                "5.50, 5.87, 7.07, 8.94, 11.77", \
-                "6.09, 6.43, 7.52, 9.03, 11.40", \
-                "7.12, 7.44, 8.48, 9.92, 12.18");
+        values ("6.03, 6.52, 8.04, 10.04, 12.92", \
+                "5.67, 6.13, 7.60, 9.54, 12.36", \
+                "5.53, 5.89, 7.10, 8.97, 11.79", \
+                "6.11, 6.45, 7.54, 9.05, 11.42", \
+                "7.14, 7.47, 8.50, 9.94, 12.20");
         }
       }
     }
@@ -340,32 +340,32 @@ library (urchin_slices_fast_2p70V_m40C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("4.99, 5.21, 5.89, 6.85, 8.32", \
-                "5.21, 5.41, 6.04, 6.92, 8.34", \
-                "5.53, 5.75, 6.39, 7.27, 8.58", \
-                "5.84, 6.08, 6.77, 7.68, 9.04", \
-                "6.16, 6.43, 7.23, 8.23, 9.67");
+        values ("4.99, 5.21, 5.90, 6.86, 8.33", \
+                "5.21, 5.42, 6.05, 6.93, 8.35", \
+                "5.53, 5.75, 6.40, 7.27, 8.59", \
+                "5.84, 6.08, 6.78, 7.69, 9.05", \
+                "6.16, 6.44, 7.24, 8.24, 9.69");
         }
         cell_fall (delay_5x5) {
-        values ("5.05, 5.27, 5.94, 6.89, 8.36", \
-                "5.27, 5.48, 6.10, 6.97, 8.37", \
-                "5.60, 5.82, 6.46, 7.32, 8.62", \
-                "5.91, 6.15, 6.84, 7.74, 9.09", \
-                "6.24, 6.52, 7.30, 8.30, 9.73");
+        values ("5.05, 5.27, 5.95, 6.90, 8.37", \
+                "5.28, 5.48, 6.11, 6.98, 8.39", \
+                "5.61, 5.82, 6.46, 7.32, 8.63", \
+                "5.92, 6.15, 6.84, 7.75, 9.10", \
+                "6.25, 6.52, 7.31, 8.31, 9.75");
         }
         rise_transition (delay_5x5) {
-        values ("6.02, 6.50, 8.02, 10.02, 12.91", \
-                "5.65, 6.10, 7.57, 9.52, 12.35", \
-                "5.50, 5.87, 7.07, 8.94, 11.77", \
-                "6.09, 6.43, 7.52, 9.03, 11.40", \
-                "7.12, 7.44, 8.48, 9.92, 12.18");
+        values ("6.03, 6.52, 8.04, 10.04, 12.92", \
+                "5.67, 6.13, 7.60, 9.54, 12.36", \
+                "5.53, 5.89, 7.10, 8.97, 11.79", \
+                "6.11, 6.45, 7.54, 9.05, 11.42", \
+                "7.14, 7.47, 8.50, 9.94, 12.20");
         }
         fall_transition (delay_5x5) {
-        values ("5.88, 6.34, 7.76, 9.69, 12.67", \
-                "5.67, 6.10, 7.49, 9.42, 12.41", \
-                "5.72, 6.07, 7.23, 9.09, 12.06", \
-                "6.26, 6.60, 7.65, 9.15, 11.64", \
-                "7.20, 7.52, 8.50, 9.88, 12.10");
+        values ("5.89, 6.36, 7.77, 9.71, 12.68", \
+                "5.69, 6.12, 7.51, 9.44, 12.42", \
+                "5.74, 6.09, 7.26, 9.11, 12.07", \
+                "6.27, 6.62, 7.67, 9.16, 11.65", \
+                "7.22, 7.55, 8.52, 9.90, 12.11");
         }
       }
     }
@@ -373,7 +373,7 @@ library (urchin_slices_fast_2p70V_m40C) {
   cell (ecl_div4) {
     area : 3403.0080;
     /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 28057.9;
+    cell_leakage_power : 28317.1;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -408,32 +408,32 @@ library (urchin_slices_fast_2p70V_m40C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("12.80, 13.02, 13.67, 14.55, 15.95", \
-                "12.94, 13.15, 13.80, 14.68, 16.07", \
+        values ("12.81, 13.02, 13.67, 14.56, 15.95", \
+                "12.95, 13.16, 13.80, 14.69, 16.07", \
                 "13.20, 13.41, 14.04, 14.92, 16.29", \
-                "13.44, 13.65, 14.28, 15.15, 16.51", \
-                "13.66, 13.87, 14.52, 15.39, 16.74");
+                "13.43, 13.65, 14.28, 15.15, 16.51", \
+                "13.66, 13.87, 14.51, 15.39, 16.74");
         }
         cell_fall (delay_5x5) {
-        values ("12.70, 12.92, 13.58, 14.48, 15.88", \
-                "12.84, 13.06, 13.71, 14.61, 16.00", \
-                "13.10, 13.32, 13.96, 14.84, 16.22", \
-                "13.34, 13.55, 14.21, 15.08, 16.46", \
-                "13.56, 13.78, 14.42, 15.31, 16.69");
+        values ("12.71, 12.93, 13.58, 14.48, 15.89", \
+                "12.85, 13.07, 13.71, 14.61, 16.01", \
+                "13.10, 13.32, 13.96, 14.85, 16.23", \
+                "13.33, 13.55, 14.21, 15.08, 16.46", \
+                "13.55, 13.77, 14.42, 15.30, 16.69");
         }
         rise_transition (delay_5x5) {
-        values ("6.52, 6.97, 8.38, 10.28, 12.91", \
-                "6.46, 6.91, 8.33, 10.23, 12.87", \
-                "6.33, 6.78, 8.19, 10.10, 12.74", \
-                "6.42, 6.87, 8.08, 9.95, 12.60", \
+        values ("6.52, 6.98, 8.39, 10.29, 12.92", \
+                "6.46, 6.92, 8.33, 10.23, 12.87", \
+                "6.34, 6.79, 8.20, 10.10, 12.75", \
+                "6.42, 6.87, 8.09, 9.95, 12.60", \
                 "6.46, 6.90, 8.28, 10.22, 12.54");
         }
         fall_transition (delay_5x5) {
-        values ("6.41, 6.88, 8.33, 10.34, 13.35", \
+        values ("6.41, 6.88, 8.34, 10.34, 13.35", \
                 "6.34, 6.81, 8.27, 10.27, 13.33", \
                 "6.28, 6.74, 8.20, 10.21, 13.26", \
-                "6.14, 6.58, 8.15, 10.16, 13.23", \
-                "6.21, 6.64, 8.00, 9.87, 13.16");
+                "6.15, 6.59, 8.15, 10.15, 13.22", \
+                "6.21, 6.65, 8.00, 9.87, 13.16");
         }
       }
     }
@@ -446,31 +446,31 @@ library (urchin_slices_fast_2p70V_m40C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("12.70, 12.92, 13.58, 14.48, 15.88", \
-                "12.84, 13.06, 13.71, 14.61, 16.00", \
-                "13.10, 13.32, 13.96, 14.84, 16.22", \
-                "13.34, 13.55, 14.21, 15.08, 16.46", \
-                "13.56, 13.78, 14.42, 15.31, 16.69");
+        values ("12.71, 12.93, 13.58, 14.48, 15.89", \
+                "12.85, 13.07, 13.71, 14.61, 16.01", \
+                "13.10, 13.32, 13.96, 14.85, 16.23", \
+                "13.33, 13.55, 14.21, 15.08, 16.46", \
+                "13.55, 13.77, 14.42, 15.30, 16.69");
         }
         cell_fall (delay_5x5) {
-        values ("12.80, 13.02, 13.67, 14.55, 15.95", \
-                "12.94, 13.15, 13.80, 14.68, 16.07", \
+        values ("12.81, 13.02, 13.67, 14.56, 15.95", \
+                "12.95, 13.16, 13.80, 14.69, 16.07", \
                 "13.20, 13.41, 14.04, 14.92, 16.29", \
-                "13.44, 13.65, 14.28, 15.15, 16.51", \
-                "13.66, 13.87, 14.52, 15.39, 16.74");
+                "13.43, 13.65, 14.28, 15.15, 16.51", \
+                "13.66, 13.87, 14.51, 15.39, 16.74");
         }
         rise_transition (delay_5x5) {
-        values ("6.41, 6.88, 8.33, 10.34, 13.35", \
+        values ("6.41, 6.88, 8.34, 10.34, 13.35", \
                 "6.34, 6.81, 8.27, 10.27, 13.33", \
                 "6.28, 6.74, 8.20, 10.21, 13.26", \
-                "6.14, 6.58, 8.15, 10.16, 13.23", \
-                "6.21, 6.64, 8.00, 9.87, 13.16");
+                "6.15, 6.59, 8.15, 10.15, 13.22", \
+                "6.21, 6.65, 8.00, 9.87, 13.16");
         }
         fall_transition (delay_5x5) {
-        values ("6.52, 6.97, 8.38, 10.28, 12.91", \
-                "6.46, 6.91, 8.33, 10.23, 12.87", \
-                "6.33, 6.78, 8.19, 10.10, 12.74", \
-                "6.42, 6.87, 8.08, 9.95, 12.60", \
+        values ("6.52, 6.98, 8.39, 10.29, 12.92", \
+                "6.46, 6.92, 8.33, 10.23, 12.87", \
+                "6.34, 6.79, 8.20, 10.10, 12.75", \
+                "6.42, 6.87, 8.09, 9.95, 12.60", \
                 "6.46, 6.90, 8.28, 10.22, 12.54");
         }
       }
@@ -479,7 +479,7 @@ library (urchin_slices_fast_2p70V_m40C) {
   cell (ecl_dlatch_hi) {
     area : 749.9520;
     /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 5778.8;
+    cell_leakage_power : 5848.5;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -500,7 +500,7 @@ library (urchin_slices_fast_2p70V_m40C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 2.20;
+      capacitance : 2.21;
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
@@ -526,7 +526,7 @@ library (urchin_slices_fast_2p70V_m40C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 2.20;
+      capacitance : 2.21;
     }
     pin (CK) {
       direction : input;
@@ -551,64 +551,64 @@ library (urchin_slices_fast_2p70V_m40C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("3.70, 3.90, 4.51, 5.42, 6.94", \
-                "3.80, 4.02, 4.64, 5.51, 6.88", \
-                "3.81, 4.04, 4.72, 5.61, 6.98", \
-                "3.62, 3.88, 4.63, 5.59, 7.00", \
-                "3.18, 3.49, 4.38, 5.46, 6.96");
+        values ("3.70, 3.90, 4.51, 5.43, 6.95", \
+                "3.80, 4.01, 4.64, 5.51, 6.88", \
+                "3.81, 4.03, 4.71, 5.61, 6.98", \
+                "3.61, 3.87, 4.63, 5.59, 6.99", \
+                "3.16, 3.48, 4.37, 5.45, 6.95");
         }
         cell_fall (delay_5x5) {
-        values ("3.64, 3.84, 4.46, 5.36, 6.87", \
-                "3.74, 3.96, 4.59, 5.45, 6.81", \
-                "3.75, 3.98, 4.66, 5.56, 6.92", \
-                "3.57, 3.83, 4.58, 5.54, 6.95", \
-                "3.14, 3.46, 4.34, 5.42, 6.92");
+        values ("3.64, 3.84, 4.46, 5.36, 6.88", \
+                "3.74, 3.96, 4.59, 5.45, 6.82", \
+                "3.75, 3.97, 4.65, 5.55, 6.92", \
+                "3.56, 3.82, 4.58, 5.54, 6.94", \
+                "3.12, 3.44, 4.33, 5.41, 6.91");
         }
         rise_transition (delay_5x5) {
-        values ("4.26, 4.79, 6.34, 8.40, 11.53", \
-                "4.22, 4.64, 6.16, 8.26, 11.40", \
-                "4.68, 5.06, 6.26, 8.03, 11.21", \
-                "5.28, 5.66, 6.85, 8.53, 11.16", \
-                "6.31, 6.69, 7.86, 9.48, 12.03");
+        values ("4.27, 4.81, 6.35, 8.41, 11.54", \
+                "4.24, 4.66, 6.18, 8.27, 11.41", \
+                "4.70, 5.08, 6.27, 8.05, 11.22", \
+                "5.30, 5.68, 6.87, 8.55, 11.17", \
+                "6.33, 6.72, 7.88, 9.50, 12.04");
         }
         fall_transition (delay_5x5) {
-        values ("4.18, 4.74, 6.29, 8.38, 11.52", \
-                "4.18, 4.60, 6.12, 8.23, 11.39", \
-                "4.66, 5.03, 6.23, 8.00, 11.20", \
-                "5.28, 5.65, 6.84, 8.52, 11.15", \
-                "6.33, 6.71, 7.87, 9.48, 12.02");
+        values ("4.20, 4.75, 6.31, 8.39, 11.53", \
+                "4.20, 4.61, 6.13, 8.24, 11.40", \
+                "4.68, 5.05, 6.25, 8.02, 11.21", \
+                "5.29, 5.67, 6.86, 8.54, 11.16", \
+                "6.36, 6.73, 7.89, 9.50, 12.05");
         }
       }
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
         cell_rise (delay_5x5) {
-        values ("2.76, 2.95, 3.56, 4.44, 5.98", \
-                "3.04, 3.24, 3.87, 4.72, 6.07", \
-                "3.44, 3.66, 4.31, 5.18, 6.52", \
-                "3.89, 4.13, 4.84, 5.74, 7.08", \
-                "4.36, 4.63, 5.43, 6.42, 7.82");
+        values ("2.76, 2.96, 3.57, 4.45, 6.00", \
+                "3.05, 3.25, 3.88, 4.73, 6.09", \
+                "3.45, 3.67, 4.32, 5.19, 6.53", \
+                "3.90, 4.14, 4.84, 5.75, 7.09", \
+                "4.36, 4.64, 5.43, 6.43, 7.84");
         }
         cell_fall (delay_5x5) {
-        values ("2.57, 2.78, 3.38, 4.24, 5.77", \
-                "2.75, 2.97, 3.60, 4.46, 5.78", \
-                "2.98, 3.20, 3.85, 4.72, 6.06", \
-                "3.16, 3.40, 4.10, 5.00, 6.34", \
-                "3.23, 3.50, 4.29, 5.28, 6.68");
+        values ("2.58, 2.78, 3.39, 4.25, 5.78", \
+                "2.76, 2.97, 3.60, 4.46, 5.79", \
+                "2.99, 3.21, 3.85, 4.73, 6.07", \
+                "3.16, 3.41, 4.11, 5.01, 6.35", \
+                "3.23, 3.51, 4.30, 5.28, 6.68");
         }
         rise_transition (delay_5x5) {
-        values ("4.26, 4.82, 6.37, 8.44, 11.54", \
-                "4.34, 4.76, 6.34, 8.41, 11.50", \
-                "5.11, 5.46, 6.60, 8.42, 11.51", \
-                "6.32, 6.63, 7.66, 9.19, 11.69", \
-                "8.34, 8.58, 9.42, 10.74, 12.94");
+        values ("4.28, 4.83, 6.38, 8.44, 11.54", \
+                "4.35, 4.78, 6.35, 8.42, 11.50", \
+                "5.13, 5.48, 6.61, 8.43, 11.51", \
+                "6.34, 6.65, 7.68, 9.21, 11.70", \
+                "8.37, 8.62, 9.45, 10.76, 12.97");
         }
         fall_transition (delay_5x5) {
-        values ("4.12, 4.71, 6.32, 8.42, 11.55", \
-                "4.33, 4.70, 6.25, 8.38, 11.50", \
-                "5.10, 5.45, 6.60, 8.32, 11.44", \
-                "6.28, 6.59, 7.60, 9.12, 11.56", \
-                "8.26, 8.50, 9.32, 10.59, 12.75");
+        values ("4.14, 4.73, 6.33, 8.43, 11.55", \
+                "4.34, 4.71, 6.26, 8.38, 11.50", \
+                "5.12, 5.47, 6.61, 8.33, 11.44", \
+                "6.30, 6.61, 7.62, 9.13, 11.57", \
+                "8.29, 8.54, 9.36, 10.62, 12.77");
         }
       }
     }
@@ -622,64 +622,64 @@ library (urchin_slices_fast_2p70V_m40C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("3.64, 3.84, 4.46, 5.36, 6.87", \
-                "3.74, 3.96, 4.59, 5.45, 6.81", \
-                "3.75, 3.98, 4.66, 5.56, 6.92", \
-                "3.57, 3.83, 4.58, 5.54, 6.95", \
-                "3.14, 3.46, 4.34, 5.42, 6.92");
+        values ("3.64, 3.84, 4.46, 5.36, 6.88", \
+                "3.74, 3.96, 4.59, 5.45, 6.82", \
+                "3.75, 3.97, 4.65, 5.55, 6.92", \
+                "3.56, 3.82, 4.58, 5.54, 6.94", \
+                "3.12, 3.44, 4.33, 5.41, 6.91");
         }
         cell_fall (delay_5x5) {
-        values ("3.70, 3.90, 4.51, 5.42, 6.94", \
-                "3.80, 4.02, 4.64, 5.51, 6.88", \
-                "3.81, 4.04, 4.72, 5.61, 6.98", \
-                "3.62, 3.88, 4.63, 5.59, 7.00", \
-                "3.18, 3.49, 4.38, 5.46, 6.96");
+        values ("3.70, 3.90, 4.51, 5.43, 6.95", \
+                "3.80, 4.01, 4.64, 5.51, 6.88", \
+                "3.81, 4.03, 4.71, 5.61, 6.98", \
+                "3.61, 3.87, 4.63, 5.59, 6.99", \
+                "3.16, 3.48, 4.37, 5.45, 6.95");
         }
         rise_transition (delay_5x5) {
-        values ("4.18, 4.74, 6.29, 8.38, 11.52", \
-                "4.18, 4.60, 6.12, 8.23, 11.39", \
-                "4.66, 5.03, 6.23, 8.00, 11.20", \
-                "5.28, 5.65, 6.84, 8.52, 11.15", \
-                "6.33, 6.71, 7.87, 9.48, 12.02");
+        values ("4.20, 4.75, 6.31, 8.39, 11.53", \
+                "4.20, 4.61, 6.13, 8.24, 11.40", \
+                "4.68, 5.05, 6.25, 8.02, 11.21", \
+                "5.29, 5.67, 6.86, 8.54, 11.16", \
+                "6.36, 6.73, 7.89, 9.50, 12.05");
         }
         fall_transition (delay_5x5) {
-        values ("4.26, 4.79, 6.34, 8.40, 11.53", \
-                "4.22, 4.64, 6.16, 8.26, 11.40", \
-                "4.68, 5.06, 6.26, 8.03, 11.21", \
-                "5.28, 5.66, 6.85, 8.53, 11.16", \
-                "6.31, 6.69, 7.86, 9.48, 12.03");
+        values ("4.27, 4.81, 6.35, 8.41, 11.54", \
+                "4.24, 4.66, 6.18, 8.27, 11.41", \
+                "4.70, 5.08, 6.27, 8.05, 11.22", \
+                "5.30, 5.68, 6.87, 8.55, 11.17", \
+                "6.33, 6.72, 7.88, 9.50, 12.04");
         }
       }
       timing () {
         related_pin : "D";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-        values ("2.57, 2.78, 3.38, 4.24, 5.77", \
-                "2.75, 2.97, 3.60, 4.46, 5.78", \
-                "2.98, 3.20, 3.85, 4.72, 6.06", \
-                "3.16, 3.40, 4.10, 5.00, 6.34", \
-                "3.23, 3.50, 4.29, 5.28, 6.68");
+        values ("2.58, 2.78, 3.39, 4.25, 5.78", \
+                "2.76, 2.97, 3.60, 4.46, 5.79", \
+                "2.99, 3.21, 3.85, 4.73, 6.07", \
+                "3.16, 3.41, 4.11, 5.01, 6.35", \
+                "3.23, 3.51, 4.30, 5.28, 6.68");
         }
         cell_fall (delay_5x5) {
-        values ("2.76, 2.95, 3.56, 4.44, 5.98", \
-                "3.04, 3.24, 3.87, 4.72, 6.07", \
-                "3.44, 3.66, 4.31, 5.18, 6.52", \
-                "3.89, 4.13, 4.84, 5.74, 7.08", \
-                "4.36, 4.63, 5.43, 6.42, 7.82");
+        values ("2.76, 2.96, 3.57, 4.45, 6.00", \
+                "3.05, 3.25, 3.88, 4.73, 6.09", \
+                "3.45, 3.67, 4.32, 5.19, 6.53", \
+                "3.90, 4.14, 4.84, 5.75, 7.09", \
+                "4.36, 4.64, 5.43, 6.43, 7.84");
         }
         rise_transition (delay_5x5) {
-        values ("4.12, 4.71, 6.32, 8.42, 11.55", \
-                "4.33, 4.70, 6.25, 8.38, 11.50", \
-                "5.10, 5.45, 6.60, 8.32, 11.44", \
-                "6.28, 6.59, 7.60, 9.12, 11.56", \
-                "8.26, 8.50, 9.32, 10.59, 12.75");
+        values ("4.14, 4.73, 6.33, 8.43, 11.55", \
+                "4.34, 4.71, 6.26, 8.38, 11.50", \
+                "5.12, 5.47, 6.61, 8.33, 11.44", \
+                "6.30, 6.61, 7.62, 9.13, 11.57", \
+                "8.29, 8.54, 9.36, 10.62, 12.77");
         }
         fall_transition (delay_5x5) {
-        values ("4.26, 4.82, 6.37, 8.44, 11.54", \
-                "4.34, 4.76, 6.34, 8.41, 11.50", \
-                "5.11, 5.46, 6.60, 8.42, 11.51", \
-                "6.32, 6.63, 7.66, 9.19, 11.69", \
-                "8.34, 8.58, 9.42, 10.74, 12.94");
+        values ("4.28, 4.83, 6.38, 8.44, 11.54", \
+                "4.35, 4.78, 6.35, 8.42, 11.50", \
+                "5.13, 5.48, 6.61, 8.43, 11.51", \
+                "6.34, 6.65, 7.68, 9.21, 11.70", \
+                "8.37, 8.62, 9.45, 10.76, 12.97");
         }
       }
     }
@@ -687,7 +687,7 @@ library (urchin_slices_fast_2p70V_m40C) {
   cell (ecl_dlatch_lo) {
     area : 749.9520;
     /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 5777.7;
+    cell_leakage_power : 5847.4;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -761,62 +761,62 @@ library (urchin_slices_fast_2p70V_m40C) {
         cell_rise (delay_5x5) {
         values ("3.66, 3.86, 4.48, 5.39, 6.91", \
                 "3.75, 3.97, 4.60, 5.46, 6.83", \
-                "3.75, 3.98, 4.66, 5.56, 6.92", \
-                "3.54, 3.80, 4.56, 5.52, 6.93", \
-                "3.06, 3.38, 4.28, 5.37, 6.88");
+                "3.75, 3.97, 4.65, 5.55, 6.92", \
+                "3.53, 3.79, 4.55, 5.51, 6.92", \
+                "3.04, 3.37, 4.27, 5.36, 6.87");
         }
         cell_fall (delay_5x5) {
-        values ("3.59, 3.79, 4.41, 5.31, 6.82", \
-                "3.69, 3.90, 4.53, 5.39, 6.75", \
-                "3.68, 3.91, 4.59, 5.48, 6.85", \
-                "3.47, 3.73, 4.49, 5.46, 6.87", \
-                "3.01, 3.33, 4.23, 5.32, 6.83");
+        values ("3.59, 3.79, 4.41, 5.31, 6.83", \
+                "3.68, 3.90, 4.53, 5.39, 6.75", \
+                "3.67, 3.90, 4.58, 5.48, 6.85", \
+                "3.45, 3.72, 4.48, 5.45, 6.86", \
+                "2.99, 3.31, 4.21, 5.31, 6.82");
         }
         rise_transition (delay_5x5) {
-        values ("4.14, 4.69, 6.23, 8.30, 11.45", \
-                "4.11, 4.52, 6.05, 8.15, 11.31", \
-                "4.57, 4.95, 6.15, 7.91, 11.10", \
-                "5.19, 5.56, 6.75, 8.43, 11.05", \
-                "6.20, 6.59, 7.75, 9.37, 11.92");
+        values ("4.16, 4.70, 6.25, 8.32, 11.45", \
+                "4.12, 4.53, 6.07, 8.17, 11.32", \
+                "4.59, 4.97, 6.17, 7.93, 11.11", \
+                "5.20, 5.58, 6.77, 8.45, 11.07", \
+                "6.22, 6.61, 7.78, 9.39, 11.94");
         }
         fall_transition (delay_5x5) {
-        values ("4.06, 4.61, 6.17, 8.26, 11.41", \
-                "4.08, 4.49, 5.98, 8.10, 11.27", \
-                "4.56, 4.93, 6.12, 7.87, 11.06", \
-                "5.18, 5.55, 6.73, 8.40, 11.02", \
-                "6.21, 6.59, 7.75, 9.36, 11.90");
+        values ("4.07, 4.63, 6.18, 8.27, 11.42", \
+                "4.09, 4.50, 6.00, 8.12, 11.28", \
+                "4.57, 4.95, 6.13, 7.89, 11.07", \
+                "5.19, 5.57, 6.75, 8.41, 11.04", \
+                "6.23, 6.62, 7.78, 9.38, 11.92");
         }
       }
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
         cell_rise (delay_5x5) {
-        values ("2.73, 2.93, 3.54, 4.43, 5.96", \
-                "3.00, 3.21, 3.84, 4.70, 6.05", \
-                "3.40, 3.62, 4.27, 5.15, 6.49", \
-                "3.84, 4.08, 4.79, 5.70, 7.04", \
-                "4.29, 4.57, 5.37, 6.37, 7.78");
+        values ("2.74, 2.94, 3.55, 4.44, 5.98", \
+                "3.01, 3.22, 3.85, 4.71, 6.07", \
+                "3.40, 3.63, 4.28, 5.16, 6.50", \
+                "3.84, 4.09, 4.80, 5.71, 7.05", \
+                "4.30, 4.58, 5.38, 6.38, 7.79");
         }
         cell_fall (delay_5x5) {
-        values ("2.55, 2.75, 3.37, 4.23, 5.74", \
-                "2.72, 2.93, 3.57, 4.43, 5.76", \
-                "2.94, 3.16, 3.81, 4.68, 6.03", \
-                "3.11, 3.35, 4.05, 4.95, 6.30", \
-                "3.16, 3.44, 4.23, 5.22, 6.63");
+        values ("2.56, 2.76, 3.38, 4.24, 5.76", \
+                "2.73, 2.94, 3.57, 4.44, 5.77", \
+                "2.94, 3.16, 3.82, 4.69, 6.04", \
+                "3.11, 3.35, 4.06, 4.96, 6.30", \
+                "3.17, 3.44, 4.24, 5.23, 6.63");
         }
         rise_transition (delay_5x5) {
-        values ("4.17, 4.72, 6.28, 8.34, 11.44", \
-                "4.28, 4.69, 6.24, 8.31, 11.39", \
-                "5.05, 5.40, 6.53, 8.32, 11.40", \
-                "6.26, 6.57, 7.59, 9.12, 11.60", \
-                "8.29, 8.53, 9.37, 10.67, 12.87");
+        values ("4.19, 4.74, 6.29, 8.34, 11.44", \
+                "4.29, 4.71, 6.25, 8.32, 11.40", \
+                "5.07, 5.42, 6.54, 8.34, 11.41", \
+                "6.29, 6.59, 7.61, 9.13, 11.61", \
+                "8.32, 8.56, 9.40, 10.70, 12.89");
         }
         fall_transition (delay_5x5) {
-        values ("4.04, 4.61, 6.22, 8.32, 11.43", \
-                "4.28, 4.65, 6.15, 8.27, 11.39", \
-                "5.05, 5.39, 6.54, 8.24, 11.33", \
-                "6.22, 6.53, 7.53, 9.04, 11.48", \
-                "8.20, 8.44, 9.25, 10.51, 12.66");
+        values ("4.06, 4.63, 6.23, 8.32, 11.43", \
+                "4.29, 4.66, 6.17, 8.28, 11.39", \
+                "5.06, 5.41, 6.55, 8.25, 11.33", \
+                "6.24, 6.55, 7.55, 9.06, 11.50", \
+                "8.24, 8.48, 9.28, 10.54, 12.69");
         }
       }
     }
@@ -830,64 +830,64 @@ library (urchin_slices_fast_2p70V_m40C) {
         timing_sense : non_unate;
         timing_type : falling_edge;
         cell_rise (delay_5x5) {
-        values ("3.59, 3.79, 4.41, 5.31, 6.82", \
-                "3.69, 3.90, 4.53, 5.39, 6.75", \
-                "3.68, 3.91, 4.59, 5.48, 6.85", \
-                "3.47, 3.73, 4.49, 5.46, 6.87", \
-                "3.01, 3.33, 4.23, 5.32, 6.83");
+        values ("3.59, 3.79, 4.41, 5.31, 6.83", \
+                "3.68, 3.90, 4.53, 5.39, 6.75", \
+                "3.67, 3.90, 4.58, 5.48, 6.85", \
+                "3.45, 3.72, 4.48, 5.45, 6.86", \
+                "2.99, 3.31, 4.21, 5.31, 6.82");
         }
         cell_fall (delay_5x5) {
         values ("3.66, 3.86, 4.48, 5.39, 6.91", \
                 "3.75, 3.97, 4.60, 5.46, 6.83", \
-                "3.75, 3.98, 4.66, 5.56, 6.92", \
-                "3.54, 3.80, 4.56, 5.52, 6.93", \
-                "3.06, 3.38, 4.28, 5.37, 6.88");
+                "3.75, 3.97, 4.65, 5.55, 6.92", \
+                "3.53, 3.79, 4.55, 5.51, 6.92", \
+                "3.04, 3.37, 4.27, 5.36, 6.87");
         }
         rise_transition (delay_5x5) {
-        values ("4.06, 4.61, 6.17, 8.26, 11.41", \
-                "4.08, 4.49, 5.98, 8.10, 11.27", \
-                "4.56, 4.93, 6.12, 7.87, 11.06", \
-                "5.18, 5.55, 6.73, 8.40, 11.02", \
-                "6.21, 6.59, 7.75, 9.36, 11.90");
+        values ("4.07, 4.63, 6.18, 8.27, 11.42", \
+                "4.09, 4.50, 6.00, 8.12, 11.28", \
+                "4.57, 4.95, 6.13, 7.89, 11.07", \
+                "5.19, 5.57, 6.75, 8.41, 11.04", \
+                "6.23, 6.62, 7.78, 9.38, 11.92");
         }
         fall_transition (delay_5x5) {
-        values ("4.14, 4.69, 6.23, 8.30, 11.45", \
-                "4.11, 4.52, 6.05, 8.15, 11.31", \
-                "4.57, 4.95, 6.15, 7.91, 11.10", \
-                "5.19, 5.56, 6.75, 8.43, 11.05", \
-                "6.20, 6.59, 7.75, 9.37, 11.92");
+        values ("4.16, 4.70, 6.25, 8.32, 11.45", \
+                "4.12, 4.53, 6.07, 8.17, 11.32", \
+                "4.59, 4.97, 6.17, 7.93, 11.11", \
+                "5.20, 5.58, 6.77, 8.45, 11.07", \
+                "6.22, 6.61, 7.78, 9.39, 11.94");
         }
       }
       timing () {
         related_pin : "D";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-        values ("2.55, 2.75, 3.37, 4.23, 5.74", \
-                "2.72, 2.93, 3.57, 4.43, 5.76", \
-                "2.94, 3.16, 3.81, 4.68, 6.03", \
-                "3.11, 3.35, 4.05, 4.95, 6.30", \
-                "3.16, 3.44, 4.23, 5.22, 6.63");
+        values ("2.56, 2.76, 3.38, 4.24, 5.76", \
+                "2.73, 2.94, 3.57, 4.44, 5.77", \
+                "2.94, 3.16, 3.82, 4.69, 6.04", \
+                "3.11, 3.35, 4.06, 4.96, 6.30", \
+                "3.17, 3.44, 4.24, 5.23, 6.63");
         }
         cell_fall (delay_5x5) {
-        values ("2.73, 2.93, 3.54, 4.43, 5.96", \
-                "3.00, 3.21, 3.84, 4.70, 6.05", \
-                "3.40, 3.62, 4.27, 5.15, 6.49", \
-                "3.84, 4.08, 4.79, 5.70, 7.04", \
-                "4.29, 4.57, 5.37, 6.37, 7.78");
+        values ("2.74, 2.94, 3.55, 4.44, 5.98", \
+                "3.01, 3.22, 3.85, 4.71, 6.07", \
+                "3.40, 3.63, 4.28, 5.16, 6.50", \
+                "3.84, 4.09, 4.80, 5.71, 7.05", \
+                "4.30, 4.58, 5.38, 6.38, 7.79");
         }
         rise_transition (delay_5x5) {
-        values ("4.04, 4.61, 6.22, 8.32, 11.43", \
-                "4.28, 4.65, 6.15, 8.27, 11.39", \
-                "5.05, 5.39, 6.54, 8.24, 11.33", \
-                "6.22, 6.53, 7.53, 9.04, 11.48", \
-                "8.20, 8.44, 9.25, 10.51, 12.66");
+        values ("4.06, 4.63, 6.23, 8.32, 11.43", \
+                "4.29, 4.66, 6.17, 8.28, 11.39", \
+                "5.06, 5.41, 6.55, 8.25, 11.33", \
+                "6.24, 6.55, 7.55, 9.06, 11.50", \
+                "8.24, 8.48, 9.28, 10.54, 12.69");
         }
         fall_transition (delay_5x5) {
-        values ("4.17, 4.72, 6.28, 8.34, 11.44", \
-                "4.28, 4.69, 6.24, 8.31, 11.39", \
-                "5.05, 5.40, 6.53, 8.32, 11.40", \
-                "6.26, 6.57, 7.59, 9.12, 11.60", \
-                "8.29, 8.53, 9.37, 10.67, 12.87");
+        values ("4.19, 4.74, 6.29, 8.34, 11.44", \
+                "4.29, 4.71, 6.25, 8.32, 11.40", \
+                "5.07, 5.42, 6.54, 8.34, 11.41", \
+                "6.29, 6.59, 7.61, 9.13, 11.61", \
+                "8.32, 8.56, 9.40, 10.70, 12.89");
         }
       }
     }
@@ -895,7 +895,7 @@ library (urchin_slices_fast_2p70V_m40C) {
   cell (ecl_msdff) {
     area : 1483.7760;
     /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 11550.6;
+    cell_leakage_power : 11689.7;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -916,7 +916,7 @@ library (urchin_slices_fast_2p70V_m40C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 4.29;
+      capacitance : 4.30;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -942,20 +942,20 @@ library (urchin_slices_fast_2p70V_m40C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 4.29;
+      capacitance : 4.30;
     }
     pin (CK) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 9.23;
+      capacitance : 9.24;
       clock : true;
     }
     pin (CKN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 9.23;
+      capacitance : 9.24;
     }
     pin (Q) {
       direction : output;
@@ -967,32 +967,32 @@ library (urchin_slices_fast_2p70V_m40C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("4.11, 4.32, 4.93, 5.82, 7.25", \
-                "4.34, 4.55, 5.15, 5.98, 7.30", \
-                "4.58, 4.80, 5.44, 6.30, 7.61", \
-                "4.72, 4.96, 5.68, 6.61, 7.98", \
-                "4.71, 5.02, 5.88, 6.95, 8.46");
+        values ("4.11, 4.32, 4.94, 5.82, 7.26", \
+                "4.34, 4.55, 5.15, 5.98, 7.31", \
+                "4.58, 4.80, 5.45, 6.31, 7.62", \
+                "4.71, 4.96, 5.68, 6.61, 7.98", \
+                "4.71, 5.02, 5.88, 6.96, 8.46");
         }
         cell_fall (delay_5x5) {
-        values ("4.15, 4.36, 4.97, 5.86, 7.31", \
-                "4.39, 4.59, 5.19, 6.02, 7.35", \
-                "4.63, 4.85, 5.49, 6.35, 7.66", \
-                "4.76, 5.01, 5.73, 6.66, 8.03", \
-                "4.77, 5.07, 5.94, 7.01, 8.51");
+        values ("4.15, 4.35, 4.97, 5.87, 7.32", \
+                "4.38, 4.59, 5.20, 6.03, 7.36", \
+                "4.63, 4.85, 5.49, 6.35, 7.67", \
+                "4.76, 5.01, 5.73, 6.66, 8.04", \
+                "4.76, 5.07, 5.94, 7.01, 8.52");
         }
         rise_transition (delay_5x5) {
-        values ("4.26, 4.68, 6.06, 7.99, 11.11", \
-                "4.30, 4.66, 5.90, 7.83, 10.95", \
-                "4.71, 5.04, 6.08, 7.71, 10.82", \
-                "5.34, 5.69, 6.78, 8.35, 10.95", \
-                "6.27, 6.65, 7.77, 9.38, 11.91");
+        values ("4.27, 4.68, 6.07, 8.00, 11.12", \
+                "4.30, 4.67, 5.92, 7.85, 10.96", \
+                "4.72, 5.05, 6.09, 7.73, 10.83", \
+                "5.36, 5.71, 6.80, 8.36, 10.97", \
+                "6.29, 6.67, 7.80, 9.40, 11.93");
         }
         fall_transition (delay_5x5) {
-        values ("4.23, 4.69, 6.12, 8.09, 11.04", \
-                "4.17, 4.54, 5.76, 7.64, 10.53", \
-                "4.39, 4.72, 5.70, 7.21, 9.98", \
-                "5.03, 5.36, 6.36, 7.80, 10.08", \
-                "6.08, 6.44, 7.49, 8.94, 11.25");
+        values ("4.24, 4.70, 6.14, 8.11, 11.06", \
+                "4.18, 4.55, 5.78, 7.67, 10.55", \
+                "4.40, 4.73, 5.72, 7.24, 10.01", \
+                "5.05, 5.38, 6.38, 7.82, 10.11", \
+                "6.11, 6.46, 7.51, 8.97, 11.27");
         }
       }
     }
@@ -1006,32 +1006,32 @@ library (urchin_slices_fast_2p70V_m40C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("4.15, 4.36, 4.97, 5.86, 7.31", \
-                "4.39, 4.59, 5.19, 6.02, 7.35", \
-                "4.63, 4.85, 5.49, 6.35, 7.66", \
-                "4.76, 5.01, 5.73, 6.66, 8.03", \
-                "4.77, 5.07, 5.94, 7.01, 8.51");
+        values ("4.15, 4.35, 4.97, 5.87, 7.32", \
+                "4.38, 4.59, 5.20, 6.03, 7.36", \
+                "4.63, 4.85, 5.49, 6.35, 7.67", \
+                "4.76, 5.01, 5.73, 6.66, 8.04", \
+                "4.76, 5.07, 5.94, 7.01, 8.52");
         }
         cell_fall (delay_5x5) {
-        values ("4.11, 4.32, 4.93, 5.82, 7.25", \
-                "4.34, 4.55, 5.15, 5.98, 7.30", \
-                "4.58, 4.80, 5.44, 6.30, 7.61", \
-                "4.72, 4.96, 5.68, 6.61, 7.98", \
-                "4.71, 5.02, 5.88, 6.95, 8.46");
+        values ("4.11, 4.32, 4.94, 5.82, 7.26", \
+                "4.34, 4.55, 5.15, 5.98, 7.31", \
+                "4.58, 4.80, 5.45, 6.31, 7.62", \
+                "4.71, 4.96, 5.68, 6.61, 7.98", \
+                "4.71, 5.02, 5.88, 6.96, 8.46");
         }
         rise_transition (delay_5x5) {
-        values ("4.23, 4.69, 6.12, 8.09, 11.04", \
-                "4.17, 4.54, 5.76, 7.64, 10.53", \
-                "4.39, 4.72, 5.70, 7.21, 9.98", \
-                "5.03, 5.36, 6.36, 7.80, 10.08", \
-                "6.08, 6.44, 7.49, 8.94, 11.25");
+        values ("4.24, 4.70, 6.14, 8.11, 11.06", \
+                "4.18, 4.55, 5.78, 7.67, 10.55", \
+                "4.40, 4.73, 5.72, 7.24, 10.01", \
+                "5.05, 5.38, 6.38, 7.82, 10.11", \
+                "6.11, 6.46, 7.51, 8.97, 11.27");
         }
         fall_transition (delay_5x5) {
-        values ("4.26, 4.68, 6.06, 7.99, 11.11", \
-                "4.30, 4.66, 5.90, 7.83, 10.95", \
-                "4.71, 5.04, 6.08, 7.71, 10.82", \
-                "5.34, 5.69, 6.78, 8.35, 10.95", \
-                "6.27, 6.65, 7.77, 9.38, 11.91");
+        values ("4.27, 4.68, 6.07, 8.00, 11.12", \
+                "4.30, 4.67, 5.92, 7.85, 10.96", \
+                "4.72, 5.05, 6.09, 7.73, 10.83", \
+                "5.36, 5.71, 6.80, 8.36, 10.97", \
+                "6.29, 6.67, 7.80, 9.40, 11.93");
         }
       }
     }
@@ -1039,7 +1039,7 @@ library (urchin_slices_fast_2p70V_m40C) {
   cell (ecl_outbuf) {
     area : 798.3360;
     /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 23064.5;
+    cell_leakage_power : 23340.2;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -1056,13 +1056,13 @@ library (urchin_slices_fast_2p70V_m40C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 7.81;
+      capacitance : 7.82;
     }
     pin (AN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 7.81;
+      capacitance : 7.82;
     }
     pin (Y) {
       direction : output;
@@ -1073,32 +1073,32 @@ library (urchin_slices_fast_2p70V_m40C) {
         related_pin : "A";
         timing_sense : positive_unate;
         cell_rise (delay_5x5) {
-        values ("1.08, 1.12, 1.23, 1.37, 1.56", \
-                "1.22, 1.26, 1.37, 1.52, 1.73", \
-                "1.40, 1.44, 1.57, 1.74, 1.98", \
-                "1.62, 1.67, 1.80, 1.99, 2.25", \
-                "1.93, 1.98, 2.12, 2.31, 2.59");
+        values ("1.08, 1.12, 1.24, 1.37, 1.56", \
+                "1.22, 1.26, 1.38, 1.52, 1.74", \
+                "1.40, 1.45, 1.58, 1.74, 1.98", \
+                "1.62, 1.67, 1.81, 1.99, 2.25", \
+                "1.94, 1.99, 2.13, 2.32, 2.59");
         }
         cell_fall (delay_5x5) {
-        values ("0.82, 0.85, 0.96, 1.10, 1.29", \
-                "0.81, 0.85, 0.97, 1.11, 1.32", \
-                "0.72, 0.77, 0.90, 1.06, 1.30", \
-                "0.55, 0.59, 0.73, 0.91, 1.17", \
-                "0.26, 0.31, 0.45, 0.63, 0.91");
+        values ("0.82, 0.86, 0.96, 1.10, 1.30", \
+                "0.81, 0.85, 0.97, 1.11, 1.33", \
+                "0.72, 0.76, 0.90, 1.06, 1.30", \
+                "0.54, 0.59, 0.73, 0.91, 1.17", \
+                "0.25, 0.30, 0.44, 0.63, 0.90");
         }
         rise_transition (delay_5x5) {
-        values ("1.71, 1.74, 1.79, 1.90, 2.09", \
-                "2.13, 2.15, 2.22, 2.32, 2.51", \
-                "3.06, 3.08, 3.12, 3.22, 3.37", \
-                "4.59, 4.60, 4.63, 4.70, 4.82", \
-                "6.99, 6.99, 7.03, 7.07, 7.15");
+        values ("1.71, 1.74, 1.79, 1.90, 2.10", \
+                "2.14, 2.15, 2.22, 2.32, 2.51", \
+                "3.08, 3.09, 3.14, 3.23, 3.39", \
+                "4.62, 4.62, 4.66, 4.73, 4.84", \
+                "7.03, 7.04, 7.07, 7.11, 7.19");
         }
         fall_transition (delay_5x5) {
-        values ("1.70, 1.72, 1.80, 1.91, 2.05", \
-                "2.12, 2.14, 2.22, 2.32, 2.50", \
-                "3.09, 3.11, 3.16, 3.24, 3.37", \
-                "4.63, 4.64, 4.67, 4.73, 4.84", \
-                "7.04, 7.05, 7.07, 7.11, 7.19");
+        values ("1.70, 1.73, 1.80, 1.91, 2.05", \
+                "2.13, 2.15, 2.22, 2.33, 2.51", \
+                "3.11, 3.12, 3.17, 3.25, 3.39", \
+                "4.65, 4.66, 4.70, 4.75, 4.87", \
+                "7.09, 7.09, 7.11, 7.15, 7.23");
         }
       }
     }
@@ -1111,32 +1111,32 @@ library (urchin_slices_fast_2p70V_m40C) {
         related_pin : "A";
         timing_sense : negative_unate;
         cell_rise (delay_5x5) {
-        values ("0.82, 0.85, 0.96, 1.10, 1.29", \
-                "0.81, 0.85, 0.97, 1.11, 1.32", \
-                "0.72, 0.77, 0.90, 1.06, 1.30", \
-                "0.55, 0.59, 0.73, 0.91, 1.17", \
-                "0.26, 0.31, 0.45, 0.63, 0.91");
+        values ("0.82, 0.86, 0.96, 1.10, 1.30", \
+                "0.81, 0.85, 0.97, 1.11, 1.33", \
+                "0.72, 0.76, 0.90, 1.06, 1.30", \
+                "0.54, 0.59, 0.73, 0.91, 1.17", \
+                "0.25, 0.30, 0.44, 0.63, 0.90");
         }
         cell_fall (delay_5x5) {
-        values ("1.08, 1.12, 1.23, 1.37, 1.56", \
-                "1.22, 1.26, 1.37, 1.52, 1.73", \
-                "1.40, 1.44, 1.57, 1.74, 1.98", \
-                "1.62, 1.67, 1.80, 1.99, 2.25", \
-                "1.93, 1.98, 2.12, 2.31, 2.59");
+        values ("1.08, 1.12, 1.24, 1.37, 1.56", \
+                "1.22, 1.26, 1.38, 1.52, 1.74", \
+                "1.40, 1.45, 1.58, 1.74, 1.98", \
+                "1.62, 1.67, 1.81, 1.99, 2.25", \
+                "1.94, 1.99, 2.13, 2.32, 2.59");
         }
         rise_transition (delay_5x5) {
-        values ("1.70, 1.72, 1.80, 1.91, 2.05", \
-                "2.12, 2.14, 2.22, 2.32, 2.50", \
-                "3.09, 3.11, 3.16, 3.24, 3.37", \
-                "4.63, 4.64, 4.67, 4.73, 4.84", \
-                "7.04, 7.05, 7.07, 7.11, 7.19");
+        values ("1.70, 1.73, 1.80, 1.91, 2.05", \
+                "2.13, 2.15, 2.22, 2.33, 2.51", \
+                "3.11, 3.12, 3.17, 3.25, 3.39", \
+                "4.65, 4.66, 4.70, 4.75, 4.87", \
+                "7.09, 7.09, 7.11, 7.15, 7.23");
         }
         fall_transition (delay_5x5) {
-        values ("1.71, 1.74, 1.79, 1.90, 2.09", \
-                "2.13, 2.15, 2.22, 2.32, 2.51", \
-                "3.06, 3.08, 3.12, 3.22, 3.37", \
-                "4.59, 4.60, 4.63, 4.70, 4.82", \
-                "6.99, 6.99, 7.03, 7.07, 7.15");
+        values ("1.71, 1.74, 1.79, 1.90, 2.10", \
+                "2.14, 2.15, 2.22, 2.32, 2.51", \
+                "3.08, 3.09, 3.14, 3.23, 3.39", \
+                "4.62, 4.62, 4.66, 4.73, 4.84", \
+                "7.03, 7.04, 7.07, 7.11, 7.19");
         }
       }
     }
@@ -1144,7 +1144,7 @@ library (urchin_slices_fast_2p70V_m40C) {
   cell (ecl_spare_latch) {
     area : 749.9520;
     /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 5749.7;
+    cell_leakage_power : 5818.5;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -1190,7 +1190,7 @@ library (urchin_slices_fast_2p70V_m40C) {
   cell (ecl_tsdff) {
     area : 2217.6000;
     /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 17319.2;
+    cell_leakage_power : 17527.9;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;
@@ -1243,14 +1243,14 @@ library (urchin_slices_fast_2p70V_m40C) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 16.80;
+      capacitance : 16.81;
       clock : true;
     }
     pin (CKN) {
       direction : input;
       related_power_pin : GND;
       related_ground_pin : VEE;
-      capacitance : 16.80;
+      capacitance : 16.81;
     }
     pin (Q) {
       direction : output;
@@ -1262,32 +1262,32 @@ library (urchin_slices_fast_2p70V_m40C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("4.21, 4.41, 5.03, 5.89, 7.25", \
-                "4.45, 4.66, 5.27, 6.09, 7.38", \
-                "4.73, 4.94, 5.59, 6.44, 7.74", \
-                "4.92, 5.17, 5.88, 6.80, 8.14", \
-                "5.04, 5.33, 6.17, 7.21, 8.67");
+        values ("4.21, 4.41, 5.03, 5.89, 7.26", \
+                "4.45, 4.66, 5.27, 6.10, 7.39", \
+                "4.73, 4.94, 5.59, 6.45, 7.74", \
+                "4.92, 5.17, 5.88, 6.80, 8.15", \
+                "5.03, 5.33, 6.17, 7.22, 8.68");
         }
         cell_fall (delay_5x5) {
-        values ("4.10, 4.30, 4.91, 5.76, 7.13", \
-                "4.35, 4.56, 5.16, 5.97, 7.26", \
-                "4.63, 4.84, 5.49, 6.34, 7.62", \
-                "4.82, 5.07, 5.78, 6.70, 8.04", \
-                "4.93, 5.23, 6.07, 7.12, 8.58");
+        values ("4.10, 4.30, 4.91, 5.76, 7.14", \
+                "4.35, 4.56, 5.16, 5.98, 7.27", \
+                "4.62, 4.84, 5.49, 6.34, 7.63", \
+                "4.82, 5.07, 5.78, 6.70, 8.05", \
+                "4.92, 5.22, 6.07, 7.12, 8.59");
         }
         rise_transition (delay_5x5) {
-        values ("4.32, 4.73, 6.07, 8.03, 10.98", \
-                "4.31, 4.65, 5.82, 7.63, 10.48", \
-                "4.49, 4.80, 5.78, 7.22, 9.85", \
-                "4.98, 5.30, 6.28, 7.68, 9.88", \
-                "5.96, 6.28, 7.25, 8.62, 10.84");
+        values ("4.33, 4.75, 6.09, 8.06, 11.00", \
+                "4.32, 4.66, 5.84, 7.66, 10.51", \
+                "4.51, 4.81, 5.80, 7.25, 9.89", \
+                "5.00, 5.32, 6.31, 7.70, 9.91", \
+                "5.98, 6.30, 7.28, 8.65, 10.86");
         }
         fall_transition (delay_5x5) {
-        values ("4.20, 4.63, 6.02, 7.99, 11.04", \
-                "4.28, 4.63, 5.87, 7.77, 10.79", \
-                "4.66, 4.98, 6.00, 7.57, 10.46", \
-                "5.11, 5.43, 6.47, 7.93, 10.28", \
-                "5.87, 6.20, 7.17, 8.53, 10.71");
+        values ("4.21, 4.64, 6.04, 8.02, 11.06", \
+                "4.29, 4.65, 5.89, 7.80, 10.81", \
+                "4.67, 5.00, 6.02, 7.60, 10.49", \
+                "5.12, 5.45, 6.48, 7.95, 10.30", \
+                "5.89, 6.22, 7.19, 8.55, 10.74");
         }
       }
     }
@@ -1301,32 +1301,32 @@ library (urchin_slices_fast_2p70V_m40C) {
         timing_sense : non_unate;
         timing_type : rising_edge;
         cell_rise (delay_5x5) {
-        values ("4.10, 4.30, 4.91, 5.76, 7.13", \
-                "4.35, 4.56, 5.16, 5.97, 7.26", \
-                "4.63, 4.84, 5.49, 6.34, 7.62", \
-                "4.82, 5.07, 5.78, 6.70, 8.04", \
-                "4.93, 5.23, 6.07, 7.12, 8.58");
+        values ("4.10, 4.30, 4.91, 5.76, 7.14", \
+                "4.35, 4.56, 5.16, 5.98, 7.27", \
+                "4.62, 4.84, 5.49, 6.34, 7.63", \
+                "4.82, 5.07, 5.78, 6.70, 8.05", \
+                "4.92, 5.22, 6.07, 7.12, 8.59");
         }
         cell_fall (delay_5x5) {
-        values ("4.21, 4.41, 5.03, 5.89, 7.25", \
-                "4.45, 4.66, 5.27, 6.09, 7.38", \
-                "4.73, 4.94, 5.59, 6.44, 7.74", \
-                "4.92, 5.17, 5.88, 6.80, 8.14", \
-                "5.04, 5.33, 6.17, 7.21, 8.67");
+        values ("4.21, 4.41, 5.03, 5.89, 7.26", \
+                "4.45, 4.66, 5.27, 6.10, 7.39", \
+                "4.73, 4.94, 5.59, 6.45, 7.74", \
+                "4.92, 5.17, 5.88, 6.80, 8.15", \
+                "5.03, 5.33, 6.17, 7.22, 8.68");
         }
         rise_transition (delay_5x5) {
-        values ("4.20, 4.63, 6.02, 7.99, 11.04", \
-                "4.28, 4.63, 5.87, 7.77, 10.79", \
-                "4.66, 4.98, 6.00, 7.57, 10.46", \
-                "5.11, 5.43, 6.47, 7.93, 10.28", \
-                "5.87, 6.20, 7.17, 8.53, 10.71");
+        values ("4.21, 4.64, 6.04, 8.02, 11.06", \
+                "4.29, 4.65, 5.89, 7.80, 10.81", \
+                "4.67, 5.00, 6.02, 7.60, 10.49", \
+                "5.12, 5.45, 6.48, 7.95, 10.30", \
+                "5.89, 6.22, 7.19, 8.55, 10.74");
         }
         fall_transition (delay_5x5) {
-        values ("4.32, 4.73, 6.07, 8.03, 10.98", \
-                "4.31, 4.65, 5.82, 7.63, 10.48", \
-                "4.49, 4.80, 5.78, 7.22, 9.85", \
-                "4.98, 5.30, 6.28, 7.68, 9.88", \
-                "5.96, 6.28, 7.25, 8.62, 10.84");
+        values ("4.33, 4.75, 6.09, 8.06, 11.00", \
+                "4.32, 4.66, 5.84, 7.66, 10.51", \
+                "4.51, 4.81, 5.80, 7.25, 9.89", \
+                "5.00, 5.32, 6.31, 7.70, 9.91", \
+                "5.98, 6.30, 7.28, 8.65, 10.86");
         }
       }
     }

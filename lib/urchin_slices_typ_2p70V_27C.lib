@@ -42,7 +42,7 @@ library (urchin_slices_typ_2p70V_27C) {
   cell (ecl_biasref) {
     area : 475.7760;
     /* tail and follower currents flow always: static power = |I(VEE)| x |VEE| */
-    cell_leakage_power : 6152.0;
+    cell_leakage_power : 6192.7;
     pg_pin (GND) {
       voltage_name : GND;
       pg_type : primary_power;

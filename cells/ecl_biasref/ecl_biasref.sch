@@ -24,13 +24,13 @@ C {lab_pin.sym} 320 30 0 0 {name=l10 sig_type=std_logic lab=S}
 C {sg13g2_pr/rppd.sym} 480 0 0 0 {name=RS2 w=2.5e-06 l=3.57e-06 model=rppd body=sub! spiceprefix=X b=0 m=1 value=398.4}
 C {lab_pin.sym} 480 -30 0 0 {name=l11 sig_type=std_logic lab=S}
 C {lab_pin.sym} 480 30 0 0 {name=l12 sig_type=std_logic lab=R}
-C {sg13g2_pr/rppd.sym} 640 0 0 0 {name=RO w=2e-06 l=6.3e-07 model=rppd body=sub! spiceprefix=X b=0 m=1 value=116.7}
+C {sg13g2_pr/rppd.sym} 640 0 0 0 {name=RO w=4e-06 l=1.53e-06 model=rppd body=sub! spiceprefix=X b=0 m=1 value=116.8}
 C {lab_pin.sym} 640 -30 0 0 {name=l13 sig_type=std_logic lab=R}
 C {lab_pin.sym} 640 30 0 0 {name=l14 sig_type=std_logic lab=VBIAS}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=REV w=8e-06 l=5e-07 model=rppd body=sub! spiceprefix=X b=0 m=1 value=24.99}
 C {lab_pin.sym} 800 -30 0 0 {name=l15 sig_type=std_logic lab=EV}
 C {lab_pin.sym} 800 30 0 0 {name=l16 sig_type=std_logic lab=VEE}
-C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=RBG w=1.3e-06 l=2.74e-06 model=rppd body=sub! spiceprefix=X b=0 m=1 value=599.3}
+C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=RBG w=1.3e-06 l=2.73e-06 model=rppd body=sub! spiceprefix=X b=0 m=1 value=597.3}
 C {lab_pin.sym} 960 -30 0 0 {name=l17 sig_type=std_logic lab=R}
 C {lab_pin.sym} 960 30 0 0 {name=l18 sig_type=std_logic lab=B}
 C {sg13g2_pr/rppd.sym} 1120 0 0 0 {name=RCT w=5e-07 l=3.48e-06 model=rppd body=sub! spiceprefix=X b=0 m=1 value=1928}

@@ -41,9 +41,13 @@ def schematic(s, cell):
     s.npn("QP", "B", "B", "EP", nx=8)
     s.res("RS1", "GND", "S", dict(w=2.5e-6, l=1.85e-6))     # 220 ohm, supply
     s.res("RS2", "S", "R", dict(w=2.5e-6, l=3.57e-6))       # 400 ohm, supply
-    s.res("RO", "R", "VBIAS", dict(w=2e-6, l=0.63e-6))      # 117 ohm = QV's output resistance at R
+    # RO twice the unit width (its ends two Via1 cuts each): the wiring in series with it
+    # moves VBIAS by its resistance times QV's 1.6 mA (RC-extracted typ tail 1.83 -> 1.99 mA)
+    s.res("RO", "R", "VBIAS", dict(w=4e-6, l=1.53e-6))      # 117 ohm = QV's output resistance at R
     s.res("REV", "EV", "VEE", dict(w=8e-6, l=0.5e-6))       # 25 ohm
-    s.res("RBG", "R", "B", dict(w=1.3e-6, l=2.74e-6))       # 600 ohm: the flat voltage
+    # RBG centres the replica tail of the RC-extracted cell in its window at every corner
+    # (fast 2.25, slow at -5 % VEE with 100 uA drawn 1.74 mA; the window 1.70..2.30)
+    s.res("RBG", "R", "B", dict(w=1.3e-6, l=2.73e-6))       # 595 ohm: the flat voltage
     s.res("RCT", "B", "VEE", dict(w=0.5e-6, l=3.48e-6))     # 1.93 kohm: CTAT
     s.res("RPT", "EP", "VEE", dict(w=0.5e-6, l=1.15e-6))    # 730 ohm: PTAT
     s.ptap("T1")

@@ -68,7 +68,7 @@ referenced to VEE, npn13G2 and rppd only:
   at fast_vl and slow_vh a 10 ns ramp reaches the steady current within 100 ns and a 100 us ramp
   ends on it, VCE <= 1.18 V throughout.
 - **Sizes.** 2 npn13G2, 7 rppd, 1 ptap1; 2.25 mA from VEE (the previous reference: 2.0 mA);
-  59 sites (28.3 um). RBG (w = 1.3 um) and RS2 float in the VEE row between two of the cell's own
+  59 sites (28.3 um). RBG (w = 1.3 um), RO and RS2 float in the VEE row between two of the cell's own
   nets (the generator's floating resistors need heads wide enough for two stubs); RCT and RPT
   stand on VEE at w = 0.5 um (0.50 and 0.26 mA at worst against 0.60 mA Imax).
 - **Output resistance.** VBIAS feeds the bases of every tail of a block: 100 uA of base current
@@ -84,43 +84,17 @@ is four of these and is held to 8 mA +- 15 %; its swing window 340..460 mVp-p is
 +-15 %), unloaded, with 100 uA drawn from VBIAS, and after the VEE ramp; every npn's VCE at every
 instant of the three runs. The damage case shortens RBG (l = 1 um): 0.44 mA, tail_current fails.
 
-Numbers per corner (sim/corners.py; sch = schematic, RC = the RC-extracted ecl_biasref and
-cell; typ and wcs of ecl_outbuf, ecl_dlatch_lo and ecl_div2 are sim/run.py's own benches with
-the ideal VBIAS of -1.57 V, the other corners take VBIAS from an ecl_biasref instance of the
-same extraction; C-only equals the schematic to the printed digit for the reference):
-
-| corner | replica tail mA (sch / RC) | VBIAS - VEE V (sch / RC) | droop mV at 100 uA, tail then (sch / RC) | ecl_outbuf mA, mVpp (sch / C-only) | ecl_outbuf RC | ecl_dlatch_lo mA (sch / RC) | ecl_div2 sch, GHz | worst VCE V |
-|---|---|---|---|---|---|---|---|---|
-| typ | 1.995 / 1.974 | 1.1263 / 1.1233 | 11.2 / 16.7 (1.918 / 1.860 mA) | 8.11, 404 / 8.11, 404 | 5.88, 322 FAIL current,swing_2x50 | 2.02 / 1.85 | pass, 120 | 1.465 |
-| wcs | 1.875 / 1.851 | 1.1445 / 1.1406 | 12.7 / 18.1 (1.796 / 1.738 mA) | 7.16, 370 / 7.16, 370 | 5.34, 300 FAIL current,swing_2x50 | 1.79 / 1.65 | pass, 100 | 1.465 |
-| fast | 2.130 / 2.142 | 1.1607 / 1.1622 | 9.4 / 14.9 (2.058 / 2.028 mA) | 8.55, 409 / 8.55, 409 | 6.03, 321 FAIL current,swing_2x50 | 2.14 / 1.95 | pass, 165 | 1.480 |
-| slow | 1.872 / 1.824 | 1.0651 / 1.0573 | 13.4 / 18.9 (1.789 / 1.707 mA) | 7.41, 380 / 7.41, 380 | 5.40, 303 FAIL current,swing_2x50 | 1.87 / 1.68 | pass, 85 | 1.444 |
-| fast_vl | 2.136 / 2.157 | 1.1638 / 1.1666 | 9.7 / 15.2 (2.062 / 2.041 mA) | 8.56, 409 / 8.56, 410 | 6.08, 324 FAIL current,swing_2x50 | 2.15 / 1.96 | pass, 165 | 1.480 |
-| fast_vh | 2.121 / 2.123 | 1.1571 / 1.1574 | 9.2 / 14.7 (2.050 / 2.010 mA) | 8.52, 408 / 8.52, 408 | 5.97, 318 FAIL current,swing_2x50 | 2.13 / 1.93 | pass, 165 | 1.480 |
-| slow_vl | 1.842 / 1.801 FAIL tail_current_loaded | 1.0623 / 1.0557 | 13.8 / 19.3 (1.758 / 1.683 mA) | 7.28, 374 / 7.28, 374 | 5.34, 299 FAIL current,swing_2x50 | 1.84 / 1.66 | pass, 85 | 1.445 |
-| slow_vh | 1.899 / 1.842 | 1.0672 / 1.0582 | 13.1 / 18.5 (1.817 / 1.727 mA) | 7.52, 386 / 7.52, 386 | 5.45, 305 FAIL current,swing_2x50 | 1.90 / 1.70 | pass, 85 | 1.443 |
-| typ_vl | 1.982 / 1.970 | 1.1266 / 1.1248 | 11.6 / 17.1 (1.903 / 1.853 mA) | 7.92, 394 / 7.92, 394 | 5.72, 313 FAIL current,swing_2x50 | 1.99 / 1.81 | pass, 120 | 1.465 |
-| typ_vh | 2.005 / 1.975 | 1.1254 / 1.1211 | 11.0 / 16.4 (1.929 / 1.862 mA) | 8.02, 399 / 8.02, 399 | 5.72, 314 FAIL current,swing_2x50 | 2.01 / 1.81 | pass, 120 | 1.465 |
-
-Over every corner the schematic replica tail stays within 1.84..2.14 mA (-8 / +7 %): VEE moves
-it -0.7 / +0.5 % at typ, temperature -0.3 % at -40 C and -0.5 % at 125 C (hbt_typ/res_typ),
-the HBT corners +-0.5 %; what remains is rppd's sheet (res_bcs +6.5 %, res_wcs -5.7 %): the
-current is a voltage over RT, whose body follows the sheet and whose heads (35 ohm of 100) do
-not. ecl_outbuf stays within 7.28..8.56 mA and 374..409 mVp-p at the eight corners that take VBIAS
-from the reference (the previous reference: 330 mVp-p at fast_vl, 466 at slow_vh, 9.4 mA at
-fast_vh on the C-only netlists; at wcs the ideal VBIAS gives 7.16 mA, 370 mVp-p). ecl_dlatch_lo and
-ecl_div2 pass at every corner (ecl_div2 85 GHz at slow against its 70 GHz floor).
-
-On the RC netlist (the router's wiring: about 12 ohm on each emitter net, 20..30 ohm on each arm
-of the other nets, a single-cut Via1 being 9 ohm) the replica tail reads 1.80..2.16 mA, VBIAS -
-VEE within 9 mV of the schematic's. That is a balance, not an absence, of wiring effects:
-the wiring of one net alone moves the typ current -10 % (VBIAS: RO's arm adds to RO), +13 %
-(QV's emitter: adds to REV), -6 % (R), +3 % (B), the others under 1 %. The loaded
-replica at slow_vl is 1.683 mA, below the window: the one RC bench of the reference that fails.
-ecl_outbuf fails on its RC netlist at every corner (5.3..6.1 mA, 299..324 mVp-p): its own tail
-emitter wiring (12 ohm to its 25 ohm RT), being fixed separately; it passes on the schematic and
-C-only netlists with this reference. ecl_dlatch_lo passes on RC at every corner, its tail 8..10 %
-below the schematic's (its own tail wiring).
+Numbers per corner are the build's, never typed here: the README's corner table (`make
+readme`, tail current, swing, delay, divider and VBIAS per corner) and `reports/rc_table.md`
+(every RC bench). What they show: the schematic replica tail moves little with VEE and
+temperature; what remains is rppd's sheet (res_bcs, res_wcs): the current is a voltage over RT,
+whose body follows the sheet and whose heads do not. On the RC netlist the wiring in series
+with RO (a single-cut Via1 is 9 ohm; QV's 1.6 mA flows through it) lowered VBIAS - VEE: RO,
+at the unit width, left the RC-extracted typ tail at 1.83 mA and the loaded one at slow, -5 %
+VEE, below the window. RO is now twice the unit width (two Via1 cuts at each end, the same
+117 ohm) and RBG (l = 2.73 um) centres the RC corners in the window. VBIAS's own wiring, pin
+to QV's collector (about 20..30 ohm), still adds to the output resistance (the droop at
+100 uA on the RC netlist is about 1.5 x the schematic's).
 
 ## Output driver (ecl_outbuf)
 

@@ -6,8 +6,8 @@ Resistances from build/rc/<cell>/rc.json (worst resistance between two ports of 
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | ecl_antenna | typ | - | - | - | - | - | 6 | - | - | - | - / 0.1 | 10.1 (A) |
 | ecl_antenna | wcs | - | - | - | - | - | 6 | - | - | - | - / 0.1 | 10.1 (A) |
-| ecl_biasref | typ | - | 2.25 / 2.25 / 2.12 | - | - | 1.099 / 1.099 / 1.06 | 172 | - | - | 11.9 | 0.6 / 1.7 | 63.7 (VBIAS) |
-| ecl_biasref | wcs | - | 2.04 / 2.04 / 1.94 | - | - | 1.113 / 1.113 / 1.072 | 172 | - | - | 11.9 | 0.6 / 1.7 | 63.7 (VBIAS) |
+| ecl_biasref | typ | - | 2.25 / 2.25 / 2.13 | - | - | 1.098 / 1.098 / 1.099 | 169 | - | - | 12.1 | 0.6 / 1.7 | 44.8 (pex_8) |
+| ecl_biasref | wcs | - | 2.04 / 2.04 / 1.94 | - | - | 1.11 / 1.11 / 1.111 | 169 | - | - | 12.1 | 0.6 / 1.7 | 44.8 (pex_8) |
 | ecl_clkbuf | typ | 747 / 753 / 779 | 1.89 / 1.89 / 1.84 | - | - | 1.26 / 1.261 / 1.256 | 88 | - | - | 12.1 | 22.2 / 1.5 | 42.8 (GND) |
 | ecl_clkbuf | wcs | 774 / 779 / 803 | 1.68 / 1.68 / 1.63 | - | - | 1.282 / 1.284 / 1.279 | 88 | - | - | 12.1 | 22.2 / 1.5 | 42.8 (GND) |
 | ecl_databuf | typ | 820 / 849 / 868 | 1.89 / 1.89 / 1.83 | - | - | 1.06 / 1.06 / 1.062 | 66 | - | - | 11.8 | 1.5 / 1.1 | 20.1 (YN) |
@@ -55,16 +55,16 @@ typ/wcs: 27 C, VEE -2.7 V, VBIAS ideal (sim/run.py as for the schematic); the ot
 |---|---|---|---|---|---|---|---|
 | ecl_antenna | typ | - | - | - | - | - | PASS |
 | ecl_antenna | slow | - | - | - | - | - | FAIL antenna_reverse |
-| ecl_biasref | typ | - | 2.12 | - | - | 1.06 | PASS |
-| ecl_biasref | wcs | - | 1.94 | - | - | 1.072 | FAIL tail_current_loaded |
-| ecl_biasref | fast | - | 2.27 | - | - | 1.11 | PASS |
-| ecl_biasref | slow | - | 2.01 | - | - | 0.979 | FAIL tail_current_loaded |
-| ecl_biasref | fast_vl | - | 2.07 | - | - | 1.11 | PASS |
-| ecl_biasref | fast_vh | - | 2.46 | - | - | 1.111 | PASS |
-| ecl_biasref | slow_vl | - | 1.85 | - | - | 0.979 | FAIL startup, tail_current, tail_current_loaded |
-| ecl_biasref | slow_vh | - | 2.17 | - | - | 0.979 | FAIL tail_current_loaded |
-| ecl_biasref | typ_vl | - | 1.94 | - | - | 1.06 | PASS |
-| ecl_biasref | typ_vh | - | 2.3 | - | - | 1.06 | FAIL tail_current_loaded |
+| ecl_biasref | typ | - | 2.13 | - | - | 1.099 | PASS |
+| ecl_biasref | wcs | - | 1.94 | - | - | 1.111 | PASS |
+| ecl_biasref | fast | - | 2.28 | - | - | 1.151 | PASS |
+| ecl_biasref | slow | - | 2.02 | - | - | 1.019 | PASS |
+| ecl_biasref | fast_vl | - | 2.08 | - | - | 1.151 | PASS |
+| ecl_biasref | fast_vh | - | 2.48 | - | - | 1.151 | PASS |
+| ecl_biasref | slow_vl | - | 1.86 | - | - | 1.019 | PASS |
+| ecl_biasref | slow_vh | - | 2.18 | - | - | 1.019 | PASS |
+| ecl_biasref | typ_vl | - | 1.95 | - | - | 1.099 | PASS |
+| ecl_biasref | typ_vh | - | 2.31 | - | - | 1.099 | PASS |
 | ecl_clkbuf | typ | 779 | 1.84 | - | - | 1.256 | PASS |
 | ecl_clkbuf | wcs | 803 | 1.63 | - | - | 1.279 | PASS |
 | ecl_clkbuf | fast | 756 | 1.85 | - | - | 1.28 | PASS |
@@ -81,26 +81,26 @@ typ/wcs: 27 C, VEE -2.7 V, VBIAS ideal (sim/run.py as for the schematic); the ot
 | ecl_decap | slow | - | - | - | - | - | PASS |
 | ecl_div2 | typ | 811 | 3.67 | 7.1 | 80.0 | 1.425 | PASS |
 | ecl_div2 | wcs | 775 | 3.27 | 8.1 | 65.0 | 1.43 | FAIL div_fmax |
-| ecl_div2 | fast | 739 | 3.52 | 5.8 | 100.0 | 1.442 | PASS |
-| ecl_div2 | slow | 729 | 3.11 | 9.3 | 55.0 | 1.414 | FAIL div_fmax |
-| ecl_div2 | fast_vl | 755 | 3.6 | 5.8 | 100.0 | 1.441 | PASS |
-| ecl_div2 | fast_vh | 721 | 3.43 | 5.8 | 100.0 | 1.443 | PASS |
-| ecl_div2 | slow_vl | 728 | 3.1 | 9.3 | 55.0 | 1.413 | FAIL div_fmax |
-| ecl_div2 | slow_vh | 729 | 3.11 | 9.3 | 55.0 | 1.414 | FAIL div_fmax |
-| ecl_div2 | typ_vl | 740 | 3.35 | 7.3 | 80.0 | 1.43 | PASS |
-| ecl_div2 | typ_vh | 724 | 3.28 | 7.2 | 75.0 | 1.432 | FAIL div_fmax |
+| ecl_div2 | fast | 837 | 4.04 | 5.8 | 100.0 | 1.434 | PASS |
+| ecl_div2 | slow | 794 | 3.39 | 9.3 | 60.0 | 1.407 | FAIL div_fmax |
+| ecl_div2 | fast_vl | 842 | 4.05 | 5.9 | 100.0 | 1.433 | PASS |
+| ecl_div2 | fast_vh | 832 | 4.02 | 5.8 | 100.0 | 1.434 | PASS |
+| ecl_div2 | slow_vl | 786 | 3.35 | 9.3 | 60.0 | 1.408 | FAIL div_fmax |
+| ecl_div2 | slow_vh | 802 | 3.42 | 9.3 | 60.0 | 1.407 | FAIL div_fmax |
+| ecl_div2 | typ_vl | 814 | 3.69 | 7.2 | 80.0 | 1.422 | PASS |
+| ecl_div2 | typ_vh | 817 | 3.71 | 7.2 | 80.0 | 1.422 | PASS |
 | ecl_dlatch_hi | typ | 892 | 1.84 | 5.4 | - | 1.431 | PASS |
-| ecl_dlatch_hi | slow | 799 | 1.57 | 7.1 | - | 1.419 | PASS |
+| ecl_dlatch_hi | slow | 865 | 1.71 | 7.1 | - | 1.412 | PASS |
 | ecl_dlatch_lo | typ | 880 | 1.85 | 3.6 | - | 1.444 | PASS |
 | ecl_dlatch_lo | wcs | 837 | 1.65 | 4.1 | - | 1.444 | PASS |
-| ecl_dlatch_lo | fast | 790 | 1.78 | 2.9 | - | 1.457 | PASS |
-| ecl_dlatch_lo | slow | 773 | 1.57 | 4.5 | - | 1.424 | PASS |
-| ecl_dlatch_lo | fast_vl | 807 | 1.82 | 2.9 | - | 1.457 | PASS |
-| ecl_dlatch_lo | fast_vh | 772 | 1.73 | 2.9 | - | 1.458 | PASS |
-| ecl_dlatch_lo | slow_vl | 771 | 1.57 | 4.5 | - | 1.424 | PASS |
-| ecl_dlatch_lo | slow_vh | 773 | 1.57 | 4.5 | - | 1.425 | PASS |
-| ecl_dlatch_lo | typ_vl | 798 | 1.69 | 3.5 | - | 1.445 | PASS |
-| ecl_dlatch_lo | typ_vh | 781 | 1.65 | 3.5 | - | 1.447 | PASS |
+| ecl_dlatch_lo | fast | 896 | 2.04 | 2.9 | - | 1.452 | PASS |
+| ecl_dlatch_lo | slow | 837 | 1.71 | 4.6 | - | 1.417 | PASS |
+| ecl_dlatch_lo | fast_vl | 900 | 2.04 | 3.0 | - | 1.452 | PASS |
+| ecl_dlatch_lo | fast_vh | 892 | 2.03 | 2.9 | - | 1.452 | PASS |
+| ecl_dlatch_lo | slow_vl | 829 | 1.69 | 4.6 | - | 1.417 | PASS |
+| ecl_dlatch_lo | slow_vh | 844 | 1.73 | 4.6 | - | 1.417 | PASS |
+| ecl_dlatch_lo | typ_vl | 874 | 1.86 | 3.6 | - | 1.441 | PASS |
+| ecl_dlatch_lo | typ_vh | 877 | 1.87 | 3.6 | - | 1.441 | PASS |
 | ecl_fill | typ | - | 0.0 | - | - | - | PASS |
 | ecl_fill | slow | - | 0.0 | - | - | - | PASS |
 | ecl_fill2 | typ | - | 0.0 | - | - | - | PASS |
@@ -110,68 +110,48 @@ typ/wcs: 27 C, VEE -2.7 V, VBIAS ideal (sim/run.py as for the schematic); the ot
 | ecl_fill8 | typ | - | 0.0 | - | - | - | PASS |
 | ecl_fill8 | slow | - | 0.0 | - | - | - | PASS |
 | ecl_msdff | typ | 889 | 3.58 | 6.3 | - | 1.426 | PASS |
-| ecl_msdff | slow | 793 | 3.03 | 8.3 | - | 1.407 | PASS |
+| ecl_msdff | slow | 855 | 3.31 | 8.3 | - | 1.402 | PASS |
 | ecl_outbuf | typ | 369 | 7.12 | - | - | 1.088 | PASS |
 | ecl_outbuf | wcs | 340 | 6.37 | - | - | 1.093 | FAIL current |
-| ecl_outbuf | fast | 340 | 6.77 | - | - | 1.125 | FAIL current |
-| ecl_outbuf | slow | 319 | 5.99 | - | - | 1.0 | FAIL current, swing_2x50 |
-| ecl_outbuf | fast_vl | 345 | 6.87 | - | - | 1.124 | PASS |
-| ecl_outbuf | fast_vh | 332 | 6.61 | - | - | 1.123 | FAIL current, swing_2x50 |
-| ecl_outbuf | slow_vl | 318 | 5.97 | - | - | 0.999 | FAIL current, swing_2x50 |
-| ecl_outbuf | slow_vh | 320 | 6.0 | - | - | 1.0 | FAIL current, swing_2x50 |
-| ecl_outbuf | typ_vl | 335 | 6.45 | - | - | 1.077 | FAIL current, swing_2x50 |
-| ecl_outbuf | typ_vh | 329 | 6.33 | - | - | 1.076 | FAIL current, swing_2x50 |
+| ecl_outbuf | fast | 389 | 7.74 | - | - | 1.136 | PASS |
+| ecl_outbuf | slow | 348 | 6.53 | - | - | 1.008 | FAIL current |
+| ecl_outbuf | fast_vl | 373 | 7.45 | - | - | 1.13 | PASS |
+| ecl_outbuf | fast_vh | 387 | 7.72 | - | - | 1.137 | PASS |
+| ecl_outbuf | slow_vl | 343 | 6.44 | - | - | 1.006 | FAIL current |
+| ecl_outbuf | slow_vh | 351 | 6.59 | - | - | 1.01 | FAIL current |
+| ecl_outbuf | typ_vl | 365 | 7.03 | - | - | 1.084 | PASS |
+| ecl_outbuf | typ_vh | 372 | 7.16 | - | - | 1.089 | PASS |
 | ecl_spare_latch | typ | 387 | 1.83 | - | - | 1.489 | PASS |
-| ecl_spare_latch | slow | 353 | 1.56 | - | - | 1.388 | PASS |
+| ecl_spare_latch | slow | 385 | 1.7 | - | - | 1.376 | PASS |
 | ecl_tap | typ | - | - | - | - | - | PASS |
 | ecl_tap | slow | - | - | - | - | - | PASS |
 | ecl_tiebias | typ | - | - | - | - | - | PASS |
 | ecl_tiebias | slow | - | - | - | - | - | PASS |
 | ecl_tsdff | typ | 905 | 5.22 | 7.1 | - | 1.436 | PASS |
-| ecl_tsdff | slow | 772 | 4.39 | 9.0 | - | 1.419 | PASS |
+| ecl_tsdff | slow | 839 | 4.79 | 9.0 | - | 1.417 | PASS |
 | ecl_demux12 | typ | 345 | 30.17 | - | 50.0 | 1.414 | PASS |
-| ecl_demux12 | slow | 280 | 25.31 | - | 45.0 | 1.405 | FAIL swing_2x50 |
+| ecl_demux12 | slow | 308 | 27.16 | - | 45.0 | 1.402 | FAIL swing_2x50 |
 | ecl_demux14 | typ | 260 | 59.34 | - | - | 1.41 | FAIL swing_2x50 |
-| ecl_demux14 | slow | 155 | 47.41 | - | - | 1.392 | FAIL demux_10G_pattern, demux_10G_prbs7, demux_vs_verilog, swing_2x50 |
+| ecl_demux14 | slow | 197 | 50.9 | - | - | 1.39 | FAIL demux_10G_pattern, swing_2x50 |
 | ecl_div4 | typ | 797 | 9.11 | 19.7 | 70.0 | 1.26 | FAIL div_fmax |
-| ecl_div4 | slow | 726 | 8.07 | 25.8 | 50.0 | 1.417 | FAIL div_fmax |
+| ecl_div4 | slow | 787 | 8.58 | 25.3 | 50.0 | 1.259 | FAIL div_fmax |
 
 128 cell/corner pairs not run in this build (sampled).
 
 Failed checks (RC):
 
 - ecl_antenna slow: antenna_reverse: A at GND (diode reverse 2.70 V): -1.79e-09 A (stated < 1 nA)
-- ecl_biasref wcs: tail_current_loaded: 1.627 mA with 100 uA drawn from VBIAS (droop 17.0 mV, 170 ohm)
-- ecl_biasref slow: tail_current_loaded: 1.596 mA with 100 uA drawn from VBIAS (droop 17.8 mV, 178 ohm)
-- ecl_biasref slow_vl: startup: 1.699 mA after VEE ramped from 0 V in 1 us (steady 1.699 mA: within 1 %)
-- ecl_biasref slow_vl: tail_current: replica latch tail 1.699 mA (VBIAS-VEE 1.0390 V; stated 2.00 mA +- 15%)
-- ecl_biasref slow_vl: tail_current_loaded: 1.589 mA with 100 uA drawn from VBIAS (droop 18.2 mV, 182 ohm)
-- ecl_biasref slow_vh: tail_current_loaded: 1.600 mA with 100 uA drawn from VBIAS (droop 17.4 mV, 174 ohm)
-- ecl_biasref typ_vh: tail_current_loaded: 1.699 mA with 100 uA drawn from VBIAS (droop 15.3 mV, 153 ohm)
 - ecl_div2 wcs: div_fmax: max input 65 GHz on the 40..200 step 5 GHz grid (required >= 70 GHz); first fail 70 GHz: period error 46.7%, phase spread 0.086 T, swing 550 mVpp
-- ecl_div2 slow: div_fmax: max input 55 GHz on the 40..200 step 5 GHz grid (required >= 70 GHz); first fail 60 GHz: period error 42.4%, phase spread 0.080 T, swing 418 mVpp
-- ecl_div2 slow_vl: div_fmax: max input 55 GHz on the 40..200 step 5 GHz grid (required >= 70 GHz); first fail 60 GHz: period error 43.5%, phase spread 0.063 T, swing 417 mVpp
-- ecl_div2 slow_vh: div_fmax: max input 55 GHz on the 40..200 step 5 GHz grid (required >= 70 GHz); first fail 60 GHz: period error 7.6%, phase spread 0.021 T, swing 384 mVpp
-- ecl_div2 typ_vh: div_fmax: max input 75 GHz on the 40..200 step 5 GHz grid (required >= 80 GHz); first fail 80 GHz: period error 43.4%, phase spread 0.092 T, swing 496 mVpp
+- ecl_div2 slow: div_fmax: max input 60 GHz on the 40..200 step 5 GHz grid (required >= 70 GHz); first fail 65 GHz: period error 48.5%, phase spread 0.101 T, swing 521 mVpp
+- ecl_div2 slow_vl: div_fmax: max input 60 GHz on the 40..200 step 5 GHz grid (required >= 70 GHz); first fail 65 GHz: period error 48.7%, phase spread 0.111 T, swing 512 mVpp
+- ecl_div2 slow_vh: div_fmax: max input 60 GHz on the 40..200 step 5 GHz grid (required >= 70 GHz); first fail 65 GHz: period error 48.3%, phase spread 0.109 T, swing 530 mVpp
 - ecl_outbuf wcs: current: I(VEE) 6.37 mA (stated 8.0 mA +- 15%)
-- ecl_outbuf fast: current: I(VEE) 6.77 mA (stated 8.0 mA +- 15%)
-- ecl_outbuf slow: current: I(VEE) 5.99 mA (stated 8.0 mA +- 15%)
-- ecl_outbuf slow: swing_2x50: 319 mVpp differential across 2x50 ohm (stated 340..460)
-- ecl_outbuf fast_vh: current: I(VEE) 6.61 mA (stated 8.0 mA +- 15%)
-- ecl_outbuf fast_vh: swing_2x50: 332 mVpp differential across 2x50 ohm (stated 340..460)
-- ecl_outbuf slow_vl: current: I(VEE) 5.97 mA (stated 8.0 mA +- 15%)
-- ecl_outbuf slow_vl: swing_2x50: 318 mVpp differential across 2x50 ohm (stated 340..460)
-- ecl_outbuf slow_vh: current: I(VEE) 6.00 mA (stated 8.0 mA +- 15%)
-- ecl_outbuf slow_vh: swing_2x50: 320 mVpp differential across 2x50 ohm (stated 340..460)
-- ecl_outbuf typ_vl: current: I(VEE) 6.45 mA (stated 8.0 mA +- 15%)
-- ecl_outbuf typ_vl: swing_2x50: 335 mVpp differential across 2x50 ohm (stated 340..460)
-- ecl_outbuf typ_vh: current: I(VEE) 6.33 mA (stated 8.0 mA +- 15%)
-- ecl_outbuf typ_vh: swing_2x50: 329 mVpp differential across 2x50 ohm (stated 340..460)
-- ecl_demux12 slow: swing_2x50: 280 / 284 mVpp differential across 2x50 ohm (stated 340..460), pattern under load intact
+- ecl_outbuf slow: current: I(VEE) 6.53 mA (stated 8.0 mA +- 15%)
+- ecl_outbuf slow_vl: current: I(VEE) 6.44 mA (stated 8.0 mA +- 15%)
+- ecl_outbuf slow_vh: current: I(VEE) 6.59 mA (stated 8.0 mA +- 15%)
+- ecl_demux12 slow: swing_2x50: 308 / 314 mVpp differential across 2x50 ohm (stated 340..460), pattern under load intact
 - ecl_demux14 typ: swing_2x50: 260 / 273 / 300 / 345 mVpp differential across 2x50 ohm (stated 340..460), pattern under load intact
-- ecl_demux14 slow: demux_10G_pattern: 110001.. at 10 Gb/s, eye-centre samples per word: Q1 0100100100100100100100100 Q2 1110110110110110110110110 Q3 0010010010010010010010010 Q4 1011011011011011011011011 (want Q1 100.. Q2 110.. Q3 010.. Q4 011.., one common rotation), locked, delay 0.48 Tb, spread 0.031 Tb
-- ecl_demux14 slow: demux_10G_prbs7: PRBS7 at 10 Gb/s, eye centre, channel positions None (stated {'Q1': 0, 'Q2': 1, 'Q3': 2, 'Q4': 3})
-- ecl_demux14 slow: demux_vs_verilog: 25 words x 4 channels compared at CH1's eye centres, 8 mismatches
-- ecl_demux14 slow: swing_2x50: 198 / 155 / 226 / 262 mVpp differential across 2x50 ohm (stated 340..460), pattern under load BROKEN
+- ecl_demux14 slow: demux_10G_pattern: 110001.. at 10 Gb/s, eye-centre samples per word: Q1 001001001001001001001001 Q2 111111111101101101101101 Q3 100100100100100100100100 Q4 110110110110110110110110 (want Q1 100.. Q2 110.. Q3 010.. Q4 011.., one common rotation), locked, delay 0.50 Tb, spread 0.027 Tb
+- ecl_demux14 slow: swing_2x50: 209 / 197 / 249 / 290 mVpp differential across 2x50 ohm (stated 340..460), pattern under load BROKEN
 - ecl_div4 typ: div_fmax: max input 70 GHz on the 40..200 step 5 GHz grid (required >= 80 GHz); first fail 75 GHz: period error 50.1%, phase spread 0.002 T, swing 730 mVpp
-- ecl_div4 slow: div_fmax: max input 50 GHz on the 40..200 step 5 GHz grid (required >= 70 GHz); first fail 55 GHz: period error 43.7%, phase spread 0.119 T, swing 562 mVpp
+- ecl_div4 slow: div_fmax: max input 50 GHz on the 40..200 step 5 GHz grid (required >= 70 GHz); first fail 55 GHz: period error 35.8%, phase spread 0.356 T, swing 623 mVpp

@@ -2,8 +2,8 @@
 |---|---|---|---|---|---|---|---|---|
 | ecl_antenna | typ | - | - | - | - | - | - | PASS |
 | ecl_antenna | wcs | - | - | - | - | - | - | PASS |
-| ecl_biasref | typ | - | 2.25 / 2.25 | - | - | 1.099 / 1.099 | - | PASS |
-| ecl_biasref | wcs | - | 2.04 / 2.04 | - | - | 1.113 / 1.113 | - | PASS |
+| ecl_biasref | typ | - | 2.25 / 2.25 | - | - | 1.098 / 1.098 | - | PASS |
+| ecl_biasref | wcs | - | 2.04 / 2.04 | - | - | 1.11 / 1.11 | - | PASS |
 | ecl_clkbuf | typ | 747 / 753 | 1.89 / 1.89 | - | - | 1.26 / 1.261 | ok | PASS |
 | ecl_clkbuf | wcs | 774 / 779 | 1.68 / 1.68 | - | - | 1.282 / 1.284 | ok | PASS |
 | ecl_databuf | typ | 820 / 849 | 1.89 / 1.89 | - | - | 1.06 / 1.06 | ok | PASS |

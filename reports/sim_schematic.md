@@ -2,8 +2,8 @@
 |---|---|---|---|---|---|---|---|---|---|
 | ecl_antenna | typ | PASS | ok | - | - | - | - | - | leak_A=-3.03e-10 |
 | ecl_antenna | wcs | PASS | ok | - | - | - | - | - | leak_A=-3.03e-10 |
-| ecl_biasref | typ | PASS | ok | - | 2.25 | - | - | 1.099 | tail_mA=1.995 droop_mV=11.23 vbias_V=-1.5737 |
-| ecl_biasref | wcs | PASS | ok | - | 2.04 | - | - | 1.113 | tail_mA=1.875 droop_mV=12.68 vbias_V=-1.5555 |
+| ecl_biasref | typ | PASS | ok | - | 2.25 | - | - | 1.098 | tail_mA=1.983 droop_mV=11.22 vbias_V=-1.5754 |
+| ecl_biasref | wcs | PASS | ok | - | 2.04 | - | - | 1.11 | tail_mA=1.849 droop_mV=12.71 vbias_V=-1.5597 |
 | ecl_clkbuf | typ | PASS | ok | 747 | 1.89 | - | - | 1.26 | out_mid_V=-1.072 |
 | ecl_clkbuf | wcs | PASS | ok | 774 | 1.68 | - | - | 1.282 | out_mid_V=-1.088 |
 | ecl_databuf | typ | PASS | ok | 820 | 1.89 | - | - | 1.06 | out_mid_V=-0.192 |

@@ -18,18 +18,18 @@ Size: 59 sites x 40 tracks (28.32 x 16.8 um, 475.8 um2), 10 devices.
 
 | extraction | corner | I(VEE) mA | static power mW | swing mVp-p | delay ps | max GHz or Gb/s | worst VCE V | bench |
 |---|---|---|---|---|---|---|---|---|
-| C only | typ | 2.25 | 6.08 | - | - | - | 1.099 | pass |
-| C only | wcs | 2.04 | 5.51 | - | - | - | 1.113 | pass |
-| RC | fast | 2.27 | 6.13 | - | - | - | 1.11 | pass |
-| RC | fast_vh | 2.46 | 6.64 | - | - | - | 1.111 | pass |
-| RC | fast_vl | 2.07 | 5.59 | - | - | - | 1.11 | pass |
-| RC | slow | 2.01 | 5.43 | - | - | - | 0.979 | FAIL |
-| RC | slow_vh | 2.17 | 5.86 | - | - | - | 0.979 | FAIL |
-| RC | slow_vl | 1.85 | 5.0 | - | - | - | 0.979 | FAIL |
-| RC | typ | 2.12 | 5.72 | - | - | - | 1.06 | pass |
-| RC | typ_vh | 2.3 | 6.21 | - | - | - | 1.06 | FAIL |
-| RC | typ_vl | 1.94 | 5.24 | - | - | - | 1.06 | pass |
-| RC | wcs | 1.94 | 5.24 | - | - | - | 1.072 | FAIL |
+| C only | typ | 2.25 | 6.08 | - | - | - | 1.098 | pass |
+| C only | wcs | 2.04 | 5.51 | - | - | - | 1.11 | pass |
+| RC | fast | 2.28 | 6.16 | - | - | - | 1.151 | pass |
+| RC | fast_vh | 2.48 | 6.7 | - | - | - | 1.151 | pass |
+| RC | fast_vl | 2.08 | 5.62 | - | - | - | 1.151 | pass |
+| RC | slow | 2.02 | 5.45 | - | - | - | 1.019 | pass |
+| RC | slow_vh | 2.18 | 5.89 | - | - | - | 1.019 | pass |
+| RC | slow_vl | 1.86 | 5.02 | - | - | - | 1.019 | pass |
+| RC | typ | 2.13 | 5.75 | - | - | - | 1.099 | pass |
+| RC | typ_vh | 2.31 | 6.24 | - | - | - | 1.099 | pass |
+| RC | typ_vl | 1.95 | 5.27 | - | - | - | 1.099 | pass |
+| RC | wcs | 1.94 | 5.24 | - | - | - | 1.111 | pass |
 
 ## Liberty (typ)
 

@@ -25,7 +25,7 @@ Size: 895 sites x 40 tracks (429.6 x 16.8 um, 7217.3 um2), 100 devices.
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 34.98 | 94.45 | 404 | - | 75.0 | 1.331 | pass |
 | C only | wcs | 30.92 | 83.48 | 370 | - | 65.0 | 1.327 | pass |
-| RC | slow | 25.31 | 68.34 | 280 | - | 45.0 | 1.405 | FAIL |
+| RC | slow | 27.16 | 73.33 | 308 | - | 45.0 | 1.402 | FAIL |
 | RC | typ | 30.17 | 81.46 | 345 | - | 50.0 | 1.414 | pass |
 
 Sources: `cells/ecl_demux12/` (schematic, model, bench); views in `lib/`.

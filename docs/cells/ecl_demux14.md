@@ -27,7 +27,7 @@ Size: 2247 sites x 40 tracks (1078.56 x 16.8 um, 18119.8 um2), 254 devices.
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 80.07 | 216.19 | 402 | - | 40.0 | 1.33 | pass |
 | C only | wcs | 70.76 | 191.05 | 366 | - | 40.0 | 1.328 | pass |
-| RC | slow | 47.41 | 128.01 | 155 | - | - | 1.392 | FAIL |
+| RC | slow | 50.9 | 137.43 | 197 | - | - | 1.39 | FAIL |
 | RC | typ | 59.34 | 160.22 | 260 | - | - | 1.41 | FAIL |
 
 Sources: `cells/ecl_demux14/` (schematic, model, bench); views in `lib/`.

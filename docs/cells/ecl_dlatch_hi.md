@@ -25,7 +25,7 @@ The kit's CMOS cell of the same function: sg13g2_dlhq_1 (30.8 um2).
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 2.02 | 5.45 | 899 | 4.9 | - | 1.43 | pass |
 | C only | wcs | 1.79 | 4.83 | 852 | 5.7 | - | 1.431 | pass |
-| RC | slow | 1.57 | 4.24 | 799 | 7.1 | - | 1.419 | pass |
+| RC | slow | 1.71 | 4.62 | 865 | 7.1 | - | 1.412 | pass |
 | RC | typ | 1.84 | 4.97 | 892 | 5.4 | - | 1.431 | pass |
 
 ## Liberty (typ)

@@ -25,7 +25,7 @@ The kit's CMOS cell of the same function: sg13g2_dfrbp_1 (52.6 um2).
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 4.05 | 10.94 | 902 | 5.2 | - | 1.449 | pass |
 | C only | wcs | 3.58 | 9.67 | 854 | 6.1 | - | 1.451 | pass |
-| RC | slow | 3.03 | 8.18 | 793 | 8.3 | - | 1.407 | pass |
+| RC | slow | 3.31 | 8.94 | 855 | 8.3 | - | 1.402 | pass |
 | RC | typ | 3.58 | 9.67 | 889 | 6.3 | - | 1.426 | pass |
 
 ## Liberty (typ)

@@ -23,7 +23,7 @@ The kit's CMOS cell of the same function: sg13g2_dlhq_1 (30.8 um2).
 |---|---|---|---|---|---|---|---|---|
 | C only | typ | 2.02 | 5.45 | 401 | - | - | 1.449 | pass |
 | C only | wcs | 1.78 | 4.81 | 382 | - | - | 1.487 | pass |
-| RC | slow | 1.56 | 4.21 | 353 | - | - | 1.388 | pass |
+| RC | slow | 1.7 | 4.59 | 385 | - | - | 1.376 | pass |
 | RC | typ | 1.83 | 4.94 | 387 | - | - | 1.489 | pass |
 
 ## Liberty (typ)
