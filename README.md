@@ -79,7 +79,7 @@ Figures: schematic level, ngspice, `hbt_typ/res_typ` and `hbt_wcs/res_wcs`, 27 C
 |---|---|---|
 | VEE | -2.7 V | the stack is VBE (clock pair) + VBE (tail, degenerated): tail VCE min 0.54 V typ, 0.54 V wcs over every transient of the latch bench (0.50 V is where the tail starts to saturate) |
 | VBIAS | VEE + 1.13 V: -1.57 V at VEE -2.7 V (ecl_biasref 1.126 V above VEE typ, 1.145 wcs; it moves with VEE by design; typ/wcs benches keep an ideal -1.57 V) | ecl_biasref, referenced to VEE: a VBE (its shunt QV) plus a voltage that holds over VEE and temperature (a PTAT and a CTAT current in one rppd), see [docs/levels.md](docs/levels.md) |
-| tail current | 2.02 mA typ, 1.79 mA wcs (latch I(VEE)); a replica tail on ecl_biasref 1.84..2.14 mA over every corner (VEE +- 5 %, -40..125 C) | that voltage over RT: VEE moves it -0.7 / +0.5 %, temperature -0.5 %, rppd's sheet +6.5 / -5.7 % |
+| tail current | 2.02 mA typ, 1.79 mA wcs (latch I(VEE)); a replica tail on ecl_biasref within 2.0 mA +- 15 % at every corner (VEE +- 5 %, -40..125 C; the corner table below, generated) | that voltage over RT: VEE and temperature move it little, rppd's sheet most ([docs/levels.md](docs/levels.md)) |
 | RT (tail degeneration) | rppd w = 2 um, l = 0.5 um, 100 ohm | 0.2 V drop: mirrors VBIAS without eating headroom; 1.0 mA/um |
 | RL (loads) | rppd w = 2 um, l = 1.27 um, 200 ohm typ | 0.40 V per side at the collectors; 1.0 mA/um |
 | logic swing | 0 / -0.40 V per side; 0.80 Vp-p differential (0.81 typ, 0.78 wcs measured across the 10 GHz latch bench) | D/DN and Q/QN share this level |

@@ -123,10 +123,9 @@ I(VEE) stays the cell's; every check and limit is sim/run.py's, the rate floors 
 typ's and of slow wcs's. CI (2 cores) runs `make sim-rc-sample`: typ and slow on every
 cell, the other seven corners on ecl_dlatch_lo, ecl_div2, ecl_outbuf, ecl_biasref and
 ecl_clkbuf (`RC_CI_CORNERS`, `RC_SAMPLE_CELLS` in `flow/rc.mk`); `make sim-rc` runs all.
-The figure `rc-benches` (tech/targets.json) counts the sampled benches that fail. Times:
-`make rc` about 5 s a cell (the DEMUX 10 s); CI's set (92 benches) 9.5 min on 2 cores
-(17 CPU-min); `make sim-rc`, all 190 benches, about 60 CPU-min (20 min with -j4 on a shared
-8-core machine), the DEMUX 4 min a corner.
+The figure `rc-benches` (tech/targets.json) counts the sampled benches that fail. Each
+bench's CPU time is in `build/sim-rc/<cell>_<corner>/cpu.txt` (ecl_demux14's, the longest,
+about 250 CPU-s a corner), CI's wall time per stage in `reports/ci_time.json`.
 
 What the RC netlists still miss:
 
