@@ -63,13 +63,19 @@ naming the resistor. Then:
   back-termination) has that bar alone for its pin (LEF PIN, label); its other Metal2 is OBS:
   the line lands on the resistor, not on a wire before it.
 
-A resistor between two signal nets (ecl_biasref's RS2) has both stubs rising side by side over
-its body, so each widens away from the centre line; its ends are wires, never a pin.
+A resistor between two signal nets (ecl_biasref's RS2 and RO) has both stubs rising side by
+side over its body, so each widens away from the centre line; its ends are wires, never a pin.
+
+A bar that is a pin stays within the router's single-cut width: the kit's tech LEF states
+`MINIMUMCUT 2 WIDTH 1.4` for Metal2 (read into `build/rules.json` as `single_cut_width` by
+`flow/rules.py`), OpenROAD lands one Via2 on a pin, and it left such landings on 4-column bars
+as violations it could not repair. Such a bar gets at most 3 columns. A composed cell's LEF
+(an abstract, reached through Via2 only) refuses a pin wider than that, in one line.
 
 The bar's columns are held in their zone like any stub's (no other net's Metal2 in them).
-In the library: every 8 um resistor (ecl_outbuf's RT, RL1, RL2; the buffers' terminations)
-gets 4 columns, the DEMUX's 3.6 um divided-clock pull-downs 2; every other cell is unchanged
-(the same bytes). No cell grew.
+In the library: ecl_outbuf's RT (8 um) gets 4 columns, its back-terminations RL1/RL2 and the
+buffers' 50 ohm input terminations (8 um, pins) 3, the DEMUX's 3.6 um divided-clock pull-downs
+and ecl_biasref's RS1, RS2 (2.5 um) and RO (4 um) 2; every other resistor keeps one.
 
 ## Power straps of composed cells
 
