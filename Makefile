@@ -39,7 +39,11 @@ LAYOUT_CELLS := $(SLICE_CELLS) $(COMPOSED_CELLS)
 # what a bench's verdict depends on besides its netlist: the bench code, the decks, the models, the recipes
 BENCH_SRC := $(wildcard $(TOP)/sim/*.py $(TOP)/cells/*/*.sp $(TOP)/cells/*/*.v) $(RECIPES)
 
+include flow/verdict.mk
+
 .SECONDARY:
+# a recipe that fails leaves no target it had begun to write: nothing half-written is ever read
+.DELETE_ON_ERROR:
 .PHONY: all library list-cells list-composed figures release cells drc lvs png array status test check-kit reference readme clean
 all: library
 library: status liberty datasheets
@@ -101,13 +105,13 @@ $(BUILD)/cells/%/gds.stamp: $(BUILD)/cells/%/gen.txt
 # cell's drc.json as flow/drc.py writes it. `flow/drc.py GDS CELL DIR OUT.json` checks one.
 DRC_BATCH := $(BUILD)/drc/drc_batch.json
 $(DRC_BATCH): $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/gds.stamp) flow/drc.py flow/drc_batch.py $(BUILD)/rules.json
-	@mkdir -p $(@D); rm -f $@
-	$(PYTHON_EXE) flow/drc_batch.py $(@D) $(BUILD)/rules.json $(foreach c,$(LAYOUT_CELLS),$(c)=$(BUILD)/cells/$(c)/$(c).gds) || test -f $@
+	@mkdir -p $(@D)
+	$(call VERDICT,$(PYTHON_EXE) flow/drc_batch.py $(@D) $(BUILD)/rules.json $(foreach c,$(LAYOUT_CELLS),$(c)=$(BUILD)/cells/$(c)/$(c).gds))
 $(BUILD)/cells/%/drc.json: $(DRC_BATCH)
-	@test -f $@ || { echo "make: $@ is missing after the DRC of every cell ($(DRC_BATCH))" >&2; exit 1; }
+	@test -s $@ || { echo "make: $@ is missing after the DRC of every cell ($(DRC_BATCH))" >&2; exit 1; }
 
 $(BUILD)/cells/%/lvs.json: $(BUILD)/cells/%/gds.stamp flow/lvs.py
-	rm -f $@; $(PYTHON_EXE) flow/lvs.py $(@D)/$*.gds $(BUILD)/netlist/$*.cdl $* $(@D)/lvs $@ || test -f $@
+	$(call VERDICT,$(PYTHON_EXE) flow/lvs.py $(@D)/$*.gds $(BUILD)/netlist/$*.cdl $* $(@D)/lvs $@)
 
 $(BUILD)/cells/%/png.stamp: $(BUILD)/cells/%/gds.stamp flow/klayout/png.py
 	$(KLAYOUT) -zz -rd gds=$(@D)/$*.gds -rd png=$(@D)/$*.png -r flow/klayout/png.py
@@ -126,9 +130,9 @@ $(ARRAY)/gds.stamp: $(foreach c,$(ARRAY_CELLS),$(BUILD)/cells/$(c)/gds.stamp) fl
 	  -rd netlist=$(@D)/ecl_array.cdl -rd template=tech/template.json -r flow/klayout/array.py
 	@touch $@
 $(ARRAY)/drc.json: $(ARRAY)/gds.stamp flow/drc.py
-	rm -f $@; $(PYTHON_EXE) flow/drc.py $(@D)/ecl_array.gds ecl_array $(@D)/drc $@ || test -f $@
+	$(call VERDICT,$(PYTHON_EXE) flow/drc.py $(@D)/ecl_array.gds ecl_array $(@D)/drc $@)
 $(ARRAY)/lvs.json: $(ARRAY)/gds.stamp flow/lvs.py
-	rm -f $@; $(PYTHON_EXE) flow/lvs.py $(@D)/ecl_array.gds $(@D)/ecl_array.cdl ecl_array $(@D)/lvs $@ || test -f $@
+	$(call VERDICT,$(PYTHON_EXE) flow/lvs.py $(@D)/ecl_array.gds $(@D)/ecl_array.cdl ecl_array $(@D)/lvs $@)
 $(ARRAY)/png.stamp: $(ARRAY)/gds.stamp flow/klayout/png.py
 	$(KLAYOUT) -zz -rd gds=$(@D)/ecl_array.gds -rd png=$(@D)/ecl_array.png -rd width=3000 -r flow/klayout/png.py
 	@touch $@

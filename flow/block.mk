@@ -17,10 +17,10 @@ TECH_LEF      := $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK_LEFS    := $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).lef)
 BLOCK_GDS_STAMPS := $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/gds.stamp)
 BLOCK_SCRIPTS := $(wildcard $(TOP)/flow/openroad/*.tcl $(TOP)/flow/openroad/*.py)
-# Seconds of one step into $(BLOCK_DIR)/time.<step>.
+# Seconds of one step into $(BLOCK_DIR)/time.<step>; the step's exit code is kept.
 BLOCK_TIMED = start=$$EPOCHREALTIME; $(2); rc=$$?; \
   python3 -c "import sys;print(round(float(sys.argv[1])-float(sys.argv[2]),2))" $$EPOCHREALTIME $$start > $(BLOCK_DIR)/time.$(1); \
-  test $$rc -eq 0
+  (exit $$rc)
 # The slice template's numbers for the Tcl flow, from tech/template.json. The rows abut
 # (ROW_GAP=0): the cells keep pSD and EXTBlock half their spacing from the top and bottom
 # edges (SliceRules::edge_keep), so any two cells share a rail.
@@ -43,9 +43,9 @@ $(BLOCK_DIR)/site.lef: $(TOP)/tech/template.json $(TOP)/flow/openroad/site_lef.p
 
 # The cells' LEF against their GDS, and >= 2 on-grid access points per pin, from the LEF.
 $(BLOCK_DIR)/lef_check.json: $(BLOCK_GDS_STAMPS) $(TOP)/flow/openroad/lef_check.py $(TOP)/tech/template.json
-	@mkdir -p $(@D); rm -f $@
-	$(call BLOCK_TIMED,lef_check,$(PYTHON_EXE) $(TOP)/flow/openroad/lef_check.py $(TECH_LEF) $(TOP)/tech/template.json $@ \
-	  $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).lef $(BUILD)/cells/$(c)/$(c).gds)) || test -f $@
+	@mkdir -p $(@D)
+	$(call VERDICT,$(call BLOCK_TIMED,lef_check,$(PYTHON_EXE) $(TOP)/flow/openroad/lef_check.py $(TECH_LEF) $(TOP)/tech/template.json $@ \
+	  $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/$(c).lef $(BUILD)/cells/$(c)/$(c).gds)))
 
 # Floorplan, power grid, placement, routing: build/block/route/.
 $(BLOCK_DIR)/route/$(BLOCK_TOP).def: $(BLOCK_V) $(BLOCK_DIR)/site.lef $(BUILD)/rules.json $(BLOCK_GDS_STAMPS) $(BLOCK_SCRIPTS) | check-openroad
@@ -59,9 +59,8 @@ $(BLOCK_DIR)/route/$(BLOCK_TOP).def: $(BLOCK_V) $(BLOCK_DIR)/site.lef $(BUILD)/r
 
 # Per-pin access points as the router found them.
 $(BLOCK_DIR)/route/pin_access.rpt: $(BLOCK_DIR)/route/$(BLOCK_TOP).def
-	@rm -f $@
-	$(call BLOCK_TIMED,pin_access_report,{ openroad -python -no_splash -exit $(TOP)/flow/openroad/pin_access_report.py \
-	  $(@D)/$(BLOCK_TOP).odb $@ 2 2>&1 | grep -v "swig/python detected a memory leak\|ORD-0039"; test -f $@; })
+	$(call VERDICT,$(call BLOCK_TIMED,pin_access_report,openroad -python -no_splash -exit $(TOP)/flow/openroad/pin_access_report.py \
+	  $(@D)/$(BLOCK_TOP).odb $@ 2 > $(@D)/pin_access.log 2>&1; rc=$$?; grep -v "swig/python detected a memory leak\|ORD-0039" $(@D)/pin_access.log; (exit $$rc)))
 
 # The routed DEF with the cells' GDS in place.
 $(BLOCK_DIR)/$(BLOCK_TOP).gds: $(BLOCK_DIR)/route/$(BLOCK_TOP).def $(TOP)/flow/openroad/merge.py
@@ -78,13 +77,11 @@ $(BLOCK_DIR)/$(BLOCK_TOP).cdl: $(BLOCK_V) $(BLOCK_DIR)/route/$(BLOCK_TOP).def $(
 # thread it did not crash in 8 runs and takes the same time. A run that leaves no report
 # is repeated once; a report, clean or not, is never repeated.
 $(BLOCK_DIR)/drc.json: $(BLOCK_DIR)/$(BLOCK_TOP).gds $(TOP)/flow/drc.py
-	@rm -f $@
-	$(call BLOCK_TIMED,drc,export DRC_THREADS=1; $(PYTHON_EXE) $(TOP)/flow/drc.py $< $(BLOCK_TOP) $(@D)/drc $@ \
-	  || test -f $@ || $(PYTHON_EXE) $(TOP)/flow/drc.py $< $(BLOCK_TOP) $(@D)/drc $@ || test -f $@)
+	$(call VERDICT,$(call BLOCK_TIMED,drc,export DRC_THREADS=1; $(PYTHON_EXE) $(TOP)/flow/drc.py $< $(BLOCK_TOP) $(@D)/drc $@; \
+	  rc=$$?; if [ $$rc -gt 1 ]; then $(PYTHON_EXE) $(TOP)/flow/drc.py $< $(BLOCK_TOP) $(@D)/drc $@; rc=$$?; fi; (exit $$rc)))
 
 $(BLOCK_DIR)/lvs.json: $(BLOCK_DIR)/$(BLOCK_TOP).gds $(BLOCK_DIR)/$(BLOCK_TOP).cdl $(TOP)/flow/lvs.py
-	@rm -f $@
-	$(call BLOCK_TIMED,lvs,$(PYTHON_EXE) $(TOP)/flow/lvs.py $< $(BLOCK_DIR)/$(BLOCK_TOP).cdl $(BLOCK_TOP) $(@D)/lvs $@ || test -f $@)
+	$(call VERDICT,$(call BLOCK_TIMED,lvs,$(PYTHON_EXE) $(TOP)/flow/lvs.py $< $(BLOCK_DIR)/$(BLOCK_TOP).cdl $(BLOCK_TOP) $(@D)/lvs $@))
 
 $(BLOCK_DIR)/png.stamp: $(BLOCK_DIR)/$(BLOCK_TOP).gds $(TOP)/flow/klayout/png.py
 	@mkdir -p $(@D)/.tmp
@@ -94,5 +91,4 @@ $(BLOCK_DIR)/png.stamp: $(BLOCK_DIR)/$(BLOCK_TOP).gds $(TOP)/flow/klayout/png.py
 
 $(BLOCK_DIR)/block.json: $(BLOCK_DIR)/lef_check.json $(BLOCK_DIR)/route/pin_access.rpt $(BLOCK_DIR)/drc.json \
                          $(BLOCK_DIR)/lvs.json $(BLOCK_DIR)/png.stamp $(TOP)/flow/openroad/block_status.py
-	@rm -f $@
-	python3 $(TOP)/flow/openroad/block_status.py $(BLOCK_DIR) $(BLOCK_TOP) || test -f $@
+	$(call VERDICT,python3 $(TOP)/flow/openroad/block_status.py $(BLOCK_DIR) $(BLOCK_TOP))

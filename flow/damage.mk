@@ -17,7 +17,7 @@ DAMAGE_DEPS_f   = $(if $(filter $(1),$(LIB_CELLS)),$(LIB_TYP) $(PEX_DIR)/$(1)/$(
 define DAMAGE_RULE
 $(DAMAGE_DIR)/$(1)/$(2).json: $(BUILD)/cells/$(1)/gds.stamp $(BUILD)/cells/$(1)/drc.json $(BUILD)/cells/$(1)/lvs.json \
     $(BUILD)/netlist/$(1).cdl $(DAMAGE_PY) $(DAMAGE_DEPS_$(2)) $(if $(filter f,$(2)),$(call DAMAGE_DEPS_f,$(1)))
-	@mkdir -p $$(@D)
+	@mkdir -p $$(@D); rm -f $$@
 	python3 $(TOP)/flow/damage_suite.py one --cell $(1) --cls $(2) --out $(DAMAGE_DIR) \
 	  $(if $(filter $(1),$(COMPOSED_CELLS)),--composed)
 endef

@@ -38,6 +38,8 @@ import sys
 import time
 
 TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(TOP, "sim"))
+import verdict  # noqa: E402  (verdict files: removed first, written atomically, read or FAIL)
 BUILD = os.path.join(TOP, "build")
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
@@ -106,13 +108,15 @@ class Suite:
         js = os.path.join(work, f"drc.{tag}.json")
         self.run([PYTHON_EXE, os.path.join(TOP, "flow", "drc.py"), gds, cell, os.path.join(work, f"drc.{tag}"), js]
                  + list(tables), work, f"drc.{tag}.log")
-        return json.load(open(js)) if os.path.exists(js) else None
+        r, why = verdict.read_drc(js, cell)
+        return None if why else r
 
     def lvs(self, cell, gds, work, tag):
         js = os.path.join(work, f"lvs.{tag}.json")
         self.run([PYTHON_EXE, os.path.join(TOP, "flow", "lvs.py"), gds, cdl(cell), cell,
                   os.path.join(work, f"lvs.{tag}"), js], work, f"lvs.{tag}.log")
-        return json.load(open(js)) if os.path.exists(js) else None
+        r, why = verdict.read_lvs(js, cell)
+        return None if why else r
 
     def lvs_class(self, cell, op, work, tag):
         gds, what = self.damage(cell, views(cell, "gds"), op, work, tag)
@@ -263,10 +267,11 @@ class Suite:
         """The undamaged views pass the same checks (make ran DRC and LVS; the LEF check runs here)."""
         problems = []
         d = os.path.join(BUILD, "cells", cell)
-        for f, ok in (("drc.json", lambda r: r["errors"] == 0), ("lvs.json", lambda r: r["result"] == "PASS")):
-            p = os.path.join(d, f)
-            if not os.path.exists(p) or not ok(json.load(open(p))):
-                problems.append(f"{f} missing or not clean")
+        for f, read, ok in (("drc.json", verdict.read_drc, lambda r: r["errors"] == 0),
+                            ("lvs.json", verdict.read_lvs, lambda r: r["result"] == "PASS")):
+            r, why = read(os.path.join(d, f), cell)
+            if why or not ok(r):
+                problems.append(f"{f}: {why or 'not clean'}")
         rc, _ = self.run([PYTHON_EXE, os.path.join(TOP, "flow", "openroad", "lef_check.py"), TECH_LEF,
                           os.path.join(TOP, "tech", "template.json"), os.path.join(work, "lef.json"),
                           views(cell, "lef"), views(cell, "gds")], work, "lef.log")
@@ -389,28 +394,27 @@ def table(cells, results):
 def run_one(cell, cls, out):
     """One class (or the originals, cls "orig") on one cell: DIR/<cell>/<cls>.json."""
     work = os.path.join(out, cell, cls)
+    path = os.path.join(out, cell, cls + ".json")
+    verdict.remove(path)   # this run's result or none: a run that stops leaves no earlier one
     shutil.rmtree(work, ignore_errors=True)
     s = Suite(out)
     try:
         r = s.originals(cell, work) if cls == "orig" else timed(getattr(s, cls), cell, work)
     except Exception as e:  # a crash of the suite itself is an error in the table
         r = [f"{type(e).__name__}: {e}"] if cls == "orig" else error(f"{type(e).__name__}: {e}")
-    path = os.path.join(out, cell, cls + ".json")
-    with open(path + ".tmp", "w") as f:
-        json.dump(r, f, indent=1, sort_keys=True)
-    os.replace(path + ".tmp", path)
+    verdict.write_json(path, r)
 
 
 def write_table(cells, out):
     results, originals, missing = {c: {} for c in cells}, {}, []
     for c in cells:
         for k in ["orig"] + [k for k, _ in CLASSES]:
-            p = os.path.join(out, c, k + ".json")
-            if not os.path.exists(p):
+            r, why = verdict.read_json(os.path.join(out, c, k + ".json"))
+            if why is None and not (isinstance(r, list) if k == "orig" else isinstance(r, dict) and "status" in r):
+                why = f"{k}.json is garbled"
+            if why:
                 missing.append(f"{c} {k}")
-                r = ["no result (make damage-runs)"] if k == "orig" else error("no result (make damage-runs)")
-            else:
-                r = json.load(open(p))
+                r = [f"no result: {why} (make damage-runs)"] if k == "orig" else error(f"no result: {why} (make damage-runs)")
             if k == "orig":
                 originals[c] = r
             else:

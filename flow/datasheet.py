@@ -19,6 +19,7 @@ TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(TOP, "flow"))
 sys.path.insert(0, os.path.join(TOP, "sim"))
 import levels as L  # noqa: E402
+import verdict  # noqa: E402  (a bench's result held against its exit code)
 import status  # noqa: E402
 
 RAILS = {"GND": "0 V, the positive rail", "VEE": f"{L.VEE} V, the negative supply",
@@ -85,16 +86,16 @@ def results(build, cell):
         _RC_SET.extend(make_list("list-sim-rc-sample") or ["-"])
     out = []
     for folder, label in EXTRACTIONS:
-        for p in sorted(glob.glob(os.path.join(build, folder, f"{cell}_*", "result.json"))):
-            if folder == "sim-rc" and os.path.basename(os.path.dirname(p)) not in _RC_SET:
+        # every run folder of the cell, with or without a result: a run that crashed shows FAIL
+        for run in sorted(glob.glob(os.path.join(build, folder, f"{cell}_*", ""))):
+            run = os.path.dirname(run)
+            if folder == "sim-rc" and os.path.basename(run) not in _RC_SET:
                 continue
-            corner = os.path.basename(os.path.dirname(p))[len(cell) + 1:]
-            if "_" in corner and corner.split("_")[0] not in ("typ", "wcs", "bcs", "fast", "slow"):
+            corner = os.path.basename(run)[len(cell) + 1:]
+            if corner not in L.CORNERS:
                 continue  # another cell whose name starts with this one's
-            r = json.load(open(p))
-            if r.get("cell") != cell:
-                continue
-            out.append((label, corner, r.get("figures", {}), r.get("pass", False)))
+            r, why = verdict.read_bench(run, cell, corner)
+            out.append((label, corner, {} if why else r.get("figures", {}), r["pass"]))
     return out
 
 

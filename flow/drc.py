@@ -25,6 +25,10 @@ def main():
     if len(sys.argv) < 5:
         fail("usage: drc.py GDS TOPCELL RUN_DIR OUT.json [TABLE ...]")
     gds, top, run_dir, out = sys.argv[1:5]
+    try:
+        os.remove(out)   # this run's verdict or none: a run that stops leaves no earlier one
+    except FileNotFoundError:
+        pass
     tables = sys.argv[5:]
     kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout")
     deck = os.path.join(kit, "tech", "drc", "run_drc.py")

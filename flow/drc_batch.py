@@ -12,12 +12,25 @@ never borrows another's tap), and the full deck (flow/drc.py, --no_density) runs
 Each cell's tree is copied whole, so every cell of the layout has one owner; the deck
 reports a marker in the cell it found it in, and the marker belongs to that cell's owner
 (one in the layout's top, to the cell whose box grown by half the gap holds it). Each cell
-gets drc.json beside its GDS, in flow/drc.py's format. A marker no cell holds fails the run. Exit 0 when every cell is clean, 1 on violations, 2 when it cannot run.
+gets drc.json beside its GDS, in flow/drc.py's format, and RUN_DIR/drc_batch.json sums them
+up, written last. Every one of them is removed before the run: a run that fails or is
+stopped leaves none, never the previous run's. A marker no cell holds fails the run. Exit 0
+when every cell is clean, 1 on violations, 2 when it cannot run (no verdict written).
 """
 import json
 import os
 import subprocess
 import sys
+
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "sim"))
+import verdict  # noqa: E402  (verdict files: removed first, written atomically)
+
+
+def cell_verdict(gds):
+    """A cell's drc.json, beside its GDS."""
+    return os.path.join(os.path.dirname(os.path.abspath(gds)), "drc.json")
 
 
 def fail(msg, code=2):
@@ -29,12 +42,14 @@ def main():
     if len(sys.argv) < 4:
         fail("usage: drc_batch.py RUN_DIR RULES.json CELL=GDS [CELL=GDS ...]")
     run_dir, rules_path = sys.argv[1], sys.argv[2]
-    pairs = []
-    for a in sys.argv[3:]:
-        cell, _, gds = a.partition("=")
+    pairs = [a.partition("=")[::2] for a in sys.argv[3:]]
+    # every verdict this run gives is its own: the earlier run's are gone before anything can
+    # fail (a cell whose file is missing afterwards reads as not checked, never as clean)
+    verdict.remove(os.path.join(run_dir, "drc_batch.json"), os.path.join(run_dir, "drc_deck.json"),
+                   *[cell_verdict(gds) for cell, gds in pairs if cell and gds])
+    for cell, gds in pairs:
         if not cell or not gds or not os.path.isfile(gds):
-            fail(f"no layout for {a!r}")
-        pairs.append((cell, gds))
+            fail(f"no layout for {cell}={gds!r}")
     try:
         rules = json.load(open(rules_path))["drc_rules"]
         gap_um = 2 * max(float(rules["LU_a"]), float(rules["LU_b"]))
@@ -68,12 +83,11 @@ def main():
         y += b.height() + gap
     spread = os.path.join(run_dir, "drc_batch.gds")
     ly.write(spread)
-    out = os.path.join(run_dir, "drc_batch.json")
-    here = os.path.dirname(os.path.abspath(__file__))
-    subprocess.run([sys.executable, os.path.join(here, "drc.py"), spread, "drc_batch", os.path.join(run_dir, "run"), out],
-                   check=False)
-    if not os.path.isfile(out):
-        fail("the kit's deck left no report (see %s/run/drc.log)" % run_dir)
+    deck_out = os.path.join(run_dir, "drc_deck.json")
+    p = subprocess.run([sys.executable, os.path.join(HERE, "drc.py"), spread, "drc_batch", os.path.join(run_dir, "run"),
+                        deck_out], check=False)
+    if p.returncode not in (0, 1) or not os.path.isfile(deck_out):
+        fail("the kit's deck did not finish (exit %d; see %s/run/drc.log)" % (p.returncode, run_dir))
     db = rdb.ReportDatabase("")
     reports = [f for f in os.listdir(os.path.join(run_dir, "run")) if f.endswith("_full.lyrdb")]
     if len(reports) != 1:
@@ -104,20 +118,20 @@ def main():
             continue
         per[who][rule] = per[who].get(rule, 0) + 1
     if lost:
-        fail("markers outside every cell: " + "; ".join(lost[:5]), 1)
-    bad = 0
+        # a marker that belongs to no cell cannot be judged: no cell gets a verdict
+        fail("markers outside every cell: " + "; ".join(lost[:5]))
+    summary = {}
     for cell, gds in pairs:
         by_rule = dict(sorted(per[cell].items()))
         errors = sum(by_rule.values())
-        bad += errors > 0
-        path = os.path.join(os.path.dirname(os.path.abspath(gds)), "drc.json")
-        with open(path + ".tmp", "w") as f:
-            json.dump({"cell": cell, "errors": errors, "by_rule": by_rule,
-                       "deck": "full (one run over every cell, each %g um from the next)" % gap_um}, f, indent=1)
-        os.replace(path + ".tmp", path)
+        summary[cell] = errors
+        verdict.write_json(cell_verdict(gds), {"cell": cell, "errors": errors, "by_rule": by_rule,
+                                               "deck": "full (one run over every cell, each %g um from the next)" % gap_um})
         rules_s = ", ".join(f"{k} x{v}" for k, v in by_rule.items())
         print(f"{cell}: DRC {errors} error(s)" + (f" ({rules_s})" if rules_s else ""))
-    sys.exit(1 if bad else 0)
+    # the batch's own verdict last: it exists only when every cell's does
+    verdict.write_json(os.path.join(run_dir, "drc_batch.json"), {"cells": summary, "errors": sum(summary.values())})
+    sys.exit(1 if any(summary.values()) else 0)
 
 
 main()

@@ -25,6 +25,7 @@ import sys
 TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(TOP, "sim"))
 import levels as L  # noqa: E402
+import verdict  # noqa: E402  (a bench's result held against its exit code)
 
 
 def die(msg, code=2):
@@ -33,6 +34,7 @@ def die(msg, code=2):
 
 
 DEFAULT_TARGETS = os.path.join(TOP, "tech", "targets.json")
+UNDAMAGED = os.path.join(TOP, "tests", "undamaged.json")
 
 
 def load_targets(path):
@@ -53,10 +55,25 @@ def load_targets(path):
             if cell:
                 r["measure"]["cell"] = cell
         t += rows
+    if os.path.abspath(path) == DEFAULT_TARGETS:
+        t += undamaged_rows()
     ids = [r["id"] for r in t]
     if len(set(ids)) != len(ids):
         die("duplicate target ids: %s" % ", ".join(sorted({i for i in ids if ids.count(i) > 1})))
     return t
+
+
+def undamaged_rows():
+    """tests/undamaged.json: every check the tests run that no test yet feeds a damaged input,
+    as a row of the list (never met while it is listed)."""
+    try:
+        checks = json.load(open(UNDAMAGED))["checks"]
+    except (OSError, ValueError, KeyError) as e:
+        die(f"cannot read {UNDAMAGED}: {e}")
+    return [{"id": "undamaged-" + c["id"], "what": f"a check with no damaged case yet: {c['where']}",
+             "op": "<=", "target": 0, "unit": "checks without a damaged case",
+             "measure": {"kind": "undamaged", "missing": c["missing"]}, "source": "docs/signoff.md"}
+            for c in checks]
 
 
 def limit_of(row):
@@ -71,16 +88,17 @@ def limit_of(row):
 
 
 def bench_figures(build, m):
-    p = os.path.join(build, m["dir"], f"{m['cell']}_{m['corner']}", "result.json")
-    if not os.path.exists(p):
-        return None, f"not measured (no {os.path.relpath(p, build)})"
-    r = json.load(open(p))
-    if not r.get("pass"):
-        bad = sorted(k for k, v in r.get("checks", {}).items() if not v.get("ok"))
+    run = os.path.join(build, m["dir"], f"{m['cell']}_{m['corner']}")
+    r, why = verdict.read_bench(run, m["cell"], m["corner"])
+    if why and not r["checks"]:
+        return None, f"not measured ({os.path.relpath(run, build)}: {why})"
+    if why:
+        return None, f"bench FAILED ({why})"
+    if not r["pass"]:
+        bad = sorted(k for k, v in r["checks"].items() if not v["ok"])
         f = r.get("figures", {})
         seen = ", ".join(f"{k} {f[k]}" for k in (m.get("key"),) if k in f)
-        return None, (f"bench FAILED ({', '.join(bad) or os.path.relpath(p, build)})"
-                      + (f"; measured {seen}" if seen else ""))
+        return None, f"bench FAILED ({', '.join(bad)})" + (f"; measured {seen}" if seen else "")
     return r.get("figures", {}), None
 
 
@@ -144,14 +162,24 @@ def measure(build, row):
         if not pairs:
             return None, f"make {m['list']} names no bench"
         for pc in pairs:
-            p = os.path.join(build, m["dir"], pc, "result.json")
-            try:
-                ok = json.load(open(p)).get("pass")
-            except (OSError, ValueError):
-                ok = None
-            if not ok:
-                bad.append(pc + ("" if ok is False else " (not run)"))
+            corner = max((k for k in L.CORNERS if pc.endswith("_" + k)), key=len, default=None)
+            r, why = verdict.read_bench(os.path.join(build, m["dir"], pc), pc[:-len(corner) - 1] if corner else None,
+                                        corner)
+            if not r["pass"]:
+                bad.append(pc + (f" ({why})" if why else ""))
         return len(bad), (f"{len(pairs)} benches; failing: " + ", ".join(bad)) if bad else f"{len(pairs)} benches"
+    if kind == "straps":
+        # a composed cell's rails with and without its power straps (flow/rc_straps.py, make straps)
+        path = os.path.join(build, "rc", m["cell"], "straps.json")
+        r, why = verdict.read_json(path)
+        if why or not isinstance(r, dict) or r.get("cell") != m["cell"] or not isinstance(r.get("ratio_min"), (int, float)):
+            return None, f"not measured ({os.path.relpath(path, build)}: {why or 'garbled'})"
+        return r["ratio_min"], ", ".join(f"{k} {v['with_straps_ohm']} -> {v['without_straps_ohm']} ohm"
+                                         for k, v in sorted(r["nets"].items()))
+    if kind == "undamaged":
+        # a check that no test has yet shown failing on a damaged input (tests/undamaged.json):
+        # not met until that case exists and the row leaves the list
+        return None, m["missing"]
     if kind == "ci":
         # the last full, passing .ci/run on the stated cores (it copies its record there)
         for p in (os.path.join(TOP, "reports", "ci_time.json"),):
@@ -179,6 +207,8 @@ def judge(row, value):
 
 
 def fmt_target(row):
+    if row["measure"]["kind"] == "undamaged":
+        return "a damaged input it fails on"
     lim = limit_of(row)
     if row["op"] == "within":
         return f"{lim[0]}..{lim[1]} {row['unit']}"

@@ -126,6 +126,10 @@ def main():
     if len(sys.argv) != 6:
         fail("usage: lvs.py GDS NETLIST TOPCELL RUN_DIR OUT.json")
     gds, netlist, top, run_dir, out = sys.argv[1:]
+    try:
+        os.remove(out)   # this run's verdict or none: a run that stops leaves no earlier one
+    except FileNotFoundError:
+        pass
     kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout")
     deck = os.path.join(kit, "tech", "lvs", "run_lvs.py")
     if not os.path.isfile(deck):

@@ -36,11 +36,12 @@ endef
 $(foreach c,$(PEX_CELLS),$(eval $(call PEX_RULE,$(c))))
 pex: $(foreach c,$(PEX_CELLS),$(PEX_DIR)/$(c)/$(c).pex.spice)
 
-# One bench run on an extracted netlist: its exit code and its CPU seconds are kept.
+# One bench run on an extracted netlist: its exit code and its CPU seconds are kept (the exit
+# code and the result removed first, as in sim/sim.mk).
 define SIM_PEX_RULE
 $(SIM_PEX_DIR)/$(1)_$(2)/rc: $(PEX_DIR)/$(1)/$(1).pex.spice $(BENCH_SRC)
-	@mkdir -p $$(@D); \
-	TIMEFORMAT=%U+%S; { time $(SIM_PY) $(TOP)/sim/run.py --cell $(1) --corner $(2) \
+	@rm -f $$@ $$(@D)/result.json; mkdir -p $$(@D); \
+	TIMEFORMAT=%U+%S; { time $(SIM_PY) $(TOP)/sim/run.py --cell $(1) --corner $(2) --extraction c \
 	  --netlist $$< --out $$(@D) > $$(@D)/run.log 2>&1; echo $$$$? > $$@.tmp; } 2> $$(@D)/cpu.txt; \
 	mv $$@.tmp $$@; cat $$(@D)/run.log
 endef

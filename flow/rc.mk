@@ -11,7 +11,6 @@ RC_DIR       := $(BUILD)/rc
 SIM_RC_DIR   := $(BUILD)/sim-rc
 RC_CORNERS   ?= typ wcs fast slow fast_vl fast_vh slow_vl slow_vh typ_vl typ_vh
 RC_CI_CORNERS ?= typ slow
-# Cells whose recipe sweeps no rate on the RC netlists (SWEEP): their benches check function.
 
 .PHONY: rc sim-rc sim-rc-sample rc-report rc-table list-sim-rc-sample
 
@@ -29,14 +28,28 @@ rc: $(foreach c,$(RC_CELLS),$(RC_DIR)/$(c)/$(c).rc.spice)
 RC_BIAS := $(RC_DIR)/$(BIAS_CELL)/$(BIAS_CELL).rc.spice
 define SIM_RC_RULE
 $(SIM_RC_DIR)/$(1)_$(2)/rc: $(RC_DIR)/$(1)/$(1).rc.spice $(RC_BIAS) $(BENCH_SRC)
-	@mkdir -p $$(@D); \
-	TIMEFORMAT=%U+%S; { time $(SIM_PY) $(TOP)/sim/corners.py --cell $(1) --corner $(2) \
-	  --netlist $$< --bias-netlist $(RC_BIAS) --out $$(@D) \
-	  $(if $(filter $(1),$(RC_NO_RATE)),--no-rate) > $$(@D)/run.log 2>&1; \
+	@rm -f $$@ $$(@D)/result.json; mkdir -p $$(@D); \
+	TIMEFORMAT=%U+%S; { time $(SIM_PY) $(TOP)/sim/corners.py --cell $(1) --corner $(2) --extraction rc \
+	  --netlist $$< --bias-netlist $(RC_BIAS) --out $$(@D) > $$(@D)/run.log 2>&1; \
 	  echo $$$$? > $$@.tmp; } 2> $$(@D)/cpu.txt; \
 	mv $$@.tmp $$@; cat $$(@D)/run.log
 endef
 $(foreach c,$(RC_CELLS),$(foreach k,$(RC_CORNERS),$(eval $(call SIM_RC_RULE,$(c),$(k)))))
+
+# A cell whose own targets state a figure of its power straps (STRAPS_CELLS): its rails'
+# resistance with the straps cut away, against build/rc's (flow/rc_straps.py)
+define STRAPS_RULE
+$(RC_DIR)/$(1)/straps.json: $(RC_DIR)/$(1)/$(1).rc.spice $(BUILD)/cells/$(1)/gds.stamp $(TOP)/flow/rc_straps.py \
+    $(TOP)/flow/klayout/damage.py | $(PEX_VENV)/.done check-kit
+	@$$(call VERDICT,python3 $(TOP)/flow/rc_straps.py --cell $(1) --gds $(BUILD)/cells/$(1)/$(1).gds \
+	  --lef $(BUILD)/cells/$(1)/$(1).lef --schematic $(NETLIST_DIR)/$(1).spice --rc-json $(RC_DIR)/$(1)/rc.json \
+	  --kpex $(KPEX) --pex-python $(PEX_VENV)/bin/python --work $(RC_DIR)/$(1)/straps --out $$@)
+endef
+$(foreach c,$(STRAPS_CELLS),$(eval $(call STRAPS_RULE,$(c))))
+.PHONY: straps
+straps: $(foreach c,$(STRAPS_CELLS),$(RC_DIR)/$(c)/straps.json)
+figures: straps
+test: straps
 
 RC_REPORT = $(SIM_PY) $(TOP)/sim/report_rc.py --sch $(SIM_DIR) --pex $(SIM_PEX_DIR) --rcsim $(SIM_RC_DIR) \
 	  --rc $(RC_DIR) --cells "$(RC_CELLS)" --md $(SIM_RC_DIR)/rc_table.md
@@ -45,13 +58,15 @@ SIM_RC_SAMPLE := $(foreach c,$(RC_CELLS),$(foreach k,$(RC_CI_CORNERS),$(SIM_RC_D
                  $(foreach c,$(RC_SAMPLE_CELLS),$(foreach k,$(filter-out $(RC_CI_CORNERS),$(RC_CORNERS)),$(SIM_RC_DIR)/$(c)_$(k)/rc))
 sim-rc: $(SIM_RC_ALL)
 	@$(RC_REPORT) --corners "$(RC_CORNERS)"
+# the sample must have run, each bench with a verdict of its own run; the others are listed as not run
+RC_EXPECT = --expect "$(patsubst $(SIM_RC_DIR)/%/rc,%,$(SIM_RC_SAMPLE))"
 sim-rc-sample: $(SIM_RC_SAMPLE)
-	@$(RC_REPORT) --corners "$(RC_CORNERS)" --partial
+	@$(RC_REPORT) --corners "$(RC_CORNERS)" --partial $(RC_EXPECT)
 rc-report:
-	@$(RC_REPORT) --corners "$(RC_CORNERS)" --partial
+	@$(RC_REPORT) --corners "$(RC_CORNERS)" --partial $(RC_EXPECT)
 # the table of what ran, for the figures and the tests (a failed bench is a figure not met there, not a stop)
 rc-table: rc $(SIM_RC_SAMPLE)
-	@$(RC_REPORT) --corners "$(RC_CORNERS)" --partial --table-only > /dev/null
+	@$(RC_REPORT) --corners "$(RC_CORNERS)" --partial $(RC_EXPECT) --table-only > /dev/null
 list-sim-rc-sample:
 	@echo $(patsubst $(SIM_RC_DIR)/%/rc,%,$(SIM_RC_SAMPLE))
 

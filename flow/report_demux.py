@@ -11,6 +11,7 @@ import argparse, json, math, os, struct, sys, zlib
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "sim"))
 import levels as L  # noqa: E402
+import verdict  # noqa: E402  (a bench's result held against its exit code)
 from eye import crossings  # noqa: E402
 from bench_core import read_wrdata  # noqa: E402
 
@@ -48,10 +49,11 @@ def die(msg):
 
 
 def result(d, cell, corner="typ"):
-    p = os.path.join(d, "%s_%s" % (cell, corner), "result.json")
-    if not os.path.exists(p):
-        die("no result %s (make sim-pex first)" % p)
-    return json.load(open(p))
+    """The bench's verdict (sim/verdict.py); a run without one of its own stops the report."""
+    r, why = verdict.read_bench(os.path.join(d, "%s_%s" % (cell, corner)), cell, corner)
+    if why:
+        die("%s %s in %s: %s (make sim-pex first)" % (cell, corner, d, why))
+    return r
 
 
 def png(path, w, h, pixels):

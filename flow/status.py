@@ -6,7 +6,6 @@ usage: status.py [--md FILE] BUILD_DIR CELL...   (reads BUILD_DIR/cells/<cell>/{
 (`make views` commits it as reports/status.md). Exit 1 when a cell is missing a result or is
 not clean.
 """
-import json
 import os
 import re
 import sys
@@ -16,6 +15,7 @@ GEN = re.compile(r": (\d+) sites x (\d+) tracks \(([\d.]+) x ([\d.]+) um\), (\d+
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "sim"))
 import cells as recipes  # noqa: E402  (each cell's KIT_CMOS: the kit cell of the same function)
+import verdict  # noqa: E402  (a verdict file of its own run, readable, or a FAIL that says why)
 
 
 def kit_cmos(cell):
@@ -41,14 +41,6 @@ def kit_areas():
     except OSError:
         pass
     return areas
-
-
-def read_json(path):
-    try:
-        with open(path) as f:
-            return json.load(f)
-    except (OSError, ValueError):
-        return None
 
 
 def main():
@@ -79,15 +71,20 @@ def main():
             gen = GEN.search(open(os.path.join(d, "gen.txt")).read())
         except OSError:
             pass
-        drc, lvs = read_json(os.path.join(d, "drc.json")), read_json(os.path.join(d, "lvs.json"))
+        # a verdict of this build's own run, readable, or a FAIL that says why (sim/verdict.py)
+        drc, drc_why = verdict.read_drc(os.path.join(d, "drc.json"), c)
+        lvs, lvs_why = verdict.read_lvs(os.path.join(d, "lvs.json"), c)
         size = f"{gen.group(1)} x {gen.group(2)}" if gen else "-"
         area = f"{float(gen.group(3)) * float(gen.group(4)):.1f}" if gen else "-"
         devs = gen.group(5) if gen else "-"
         solve = gen.group(6) if gen else "-"
-        drc_s = str(drc["errors"]) if drc else "-"
-        lvs_s = lvs["result"] if lvs else "-"
-        if (not gen and c != "ecl_array") or not drc or not lvs or drc["errors"] or lvs["result"] != "PASS":
+        drc_s = "-" if drc_why else str(drc["errors"])
+        lvs_s = "-" if lvs_why else lvs["result"]
+        if (not gen and c != "ecl_array") or drc_why or lvs_why or drc["errors"] or lvs["result"] != "PASS":
             bad += 1
+            for why in (drc_why, lvs_why):
+                if why:
+                    sys.stderr.write(f"status: {c}: {why}\n")
         cm = kit_cmos(c)
         cmos = f"{cm} ({kit[cm]:.1f})" if cm in kit else "-"
         print(f"{c:<18} {size:>14} {area:>8} {devs:>7} {drc_s:>5} {lvs_s:>5} {solve:>8}  {cmos:<24}")

@@ -136,7 +136,39 @@ def vcol(w, node):
 
 
 # ------------------------------------------------------------------ ngspice ---
-def run_ngspice(deck_text, rundir, kit, timeout=600):
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (2.5p, 10n, 1meg)."""
+    m = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+    if not m:
+        raise ValueError("not a SPICE number: %r" % text)
+    return float(m.group(1)) * SPICE_SCALE.get(m.group(2) or "", 1.0)
+
+
+def step_limit(deck_text):
+    """The most time points a deck's transient may take (levels.SPICE_POINTS_PER_TSTEP per
+    print step of its .tran, plus levels.SPICE_POINTS_FLOOR), or None for a deck without one
+    (an operating point or an AC sweep is bounded by its own iteration limits and points)."""
+    m = re.search(r"(?mi)^\.tran\s+(\S+)\s+(\S+)", deck_text)
+    if not m:
+        return None
+    tstep, tstop = spice_number(m.group(1)), spice_number(m.group(2))
+    return int(math.ceil(tstop / tstep - 1e-6)) * L.SPICE_POINTS_PER_TSTEP + L.SPICE_POINTS_FLOOR
+
+
+def with_step_limit(deck_text, limit):
+    """The deck with ngspice's own breakpoint 'stop after <limit>' before its first run."""
+    text, n = re.subn(r"(?mi)^(run|tran\b.*)$", lambda m: "stop after %d\n%s" % (limit, m.group(1)), deck_text, count=1)
+    if n != 1:
+        raise ValueError("a deck with a .tran but no run line in its .control section")
+    return text
+
+
+def run_ngspice(deck_text, rundir, kit, limit=None):
+    """Run a deck in rundir: (log, log, None), or (None, log, why) when ngspice failed or
+    stopped at its step limit (a count, never a time: step_limit(deck), or limit)."""
     os.makedirs(rundir, exist_ok=True)
     # the kit's .spiceinit, then one thread: ngspice's OpenMP device loop (2 threads by
     # default) gives the same bytes on one, is no faster on these circuits, and its threads
@@ -145,22 +177,24 @@ def run_ngspice(deck_text, rundir, kit, timeout=600):
     init = open(os.path.join(kit, "libs.tech/ngspice/.spiceinit")).read()
     with open(os.path.join(rundir, ".spiceinit"), "w") as f:
         f.write(init.rstrip("\n") + "\nset num_threads=1\n")
+    limit = limit or step_limit(deck_text)
     deck = os.path.join(rundir, "deck.sp")
     with open(deck, "w") as f:
-        f.write(deck_text)
+        f.write(with_step_limit(deck_text, limit) if limit else deck_text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.path.dirname(kit), OMP_WAIT_POLICY="PASSIVE")
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, env=env, capture_output=True,
-                       text=True, timeout=timeout)
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=rundir, env=env, capture_output=True, text=True)
     log = p.stdout + p.stderr
     with open(os.path.join(rundir, "ngspice.log"), "w") as f:
         f.write(log)
+    if limit and re.search(r"condition met: stop\s+after", log):
+        return None, log, "ngspice stopped at its step limit of %d time points before the end of the transient" % limit
     bad = [l for l in log.splitlines() if re.search(r"(?i)^\s*error|fatal|could not find|timestep too small", l)]
     # A .nodeset is a start hint, not part of the circuit: where the operating point is not
     # found from it (ecl_outbuf with the bias reference at slow_vh), the same deck is run once
     # more from ngspice's own start
     if bad and "operating point could not be simulated" in log and re.search(r"(?m)^\.nodeset", deck_text):
         return run_ngspice(re.sub(r"(?m)^\.nodeset .*$", "* .nodeset dropped: no operating point from it", deck_text),
-                           rundir, kit, timeout)
+                           rundir, kit, limit)
     if p.returncode != 0 or bad:
         return None, log, (bad[:1] or ["ngspice exit %d" % p.returncode])[0]
     return log, log, None
@@ -299,7 +333,12 @@ class Bench:
         # result belongs to these bytes
         self.r = dict(cell=a.cell, corner=a.corner, netlist=os.path.relpath(os.path.abspath(a.netlist), TOP),
                       netlist_sha256=hashlib.sha256(open(a.netlist, "rb").read()).hexdigest(),
-                      checks={}, figures={})
+                      extraction=a.extraction, checks={}, figures={})
+
+    def sweeps_rate(self):
+        """Whether the recipe sweeps the rate on this netlist's extraction (its SWEEP; the
+        C-only netlists always)."""
+        return bool(self.recipe.SWEEP.get(self.a.extraction, True))
 
     def check(self, name, ok, detail=""):
         self.r["checks"][name] = dict(ok=bool(ok), detail=detail)
@@ -318,6 +357,10 @@ class Bench:
 
     def vce(self, w, tag):
         if not self.npns:
+            # a netlist whose npns the reader does not recognise is not a netlist without
+            # them: only benches of cells made of npns watch VCE, so the check fails, naming the cell
+            self.check("vce_" + tag, False, "%s: no npn13G2 read from %s: the VCE limit cannot be checked"
+                       % (self.cell, self.r["netlist"]))
             return
         worst, who = vce_check(w, self.npns)
         f = self.r["figures"]

@@ -211,7 +211,7 @@ def sampled_bench(b):
     ok, info, w = demux_run(b, L.RATE_DEMUX, "func", True)
     if ok is None:
         b.check("demux_sim", False, info)
-        return False
+        return False, None
     want = b.spec["pattern"]["want"]
     b.check("demux_10G_pattern", ok, "CH1 %s CH2 %s (want %s.. / %s..) with each output 50 ohm to GND, "
             "pair phase %s, divider edge parity %s" % (info["ch1"], info["ch2"], "".join(str(p[0]) for p in want),
@@ -235,9 +235,7 @@ def sampled_bench(b):
     b.check("swing_2x50", swing_ok(sw) and swing_ok(swx) and ok,
             "%d / %d mVpp differential across 2x50 ohm (stated %d..%d), pattern under load %s" %
             (sw, swx, L.SWING_50_MV[0], L.SWING_50_MV[1], "intact" if ok else "BROKEN"))
-    if not b.a.no_rate:
-        eye_rate(b)
-    return ok
+    return ok, None
 
 
 def words(info, q):
@@ -263,7 +261,7 @@ def words_bench(b):
         ok, info, w = eye_run(b, L.RATE_DEMUX, "pattern_%d" % sh, pattern=PAT[sh:] + PAT[:sh])
         if ok is None:
             b.check("demux_sim", False, info.get("why"))
-            return False
+            return False, None
         got, align = {}, None
         if all(q in info["_raw"] for q in chans) and info["_rises"]:
             wd = {q: words(info, q) for q in chans}
@@ -324,10 +322,20 @@ def words_bench(b):
         f["model_start_phase_ck_pulses"] = best[0]
         b.check("demux_vs_verilog", smp and not best[1],
                 "%d words x 4 channels compared at CH1's eye centres, %d mismatches" % (len(smp), len(best[1])))
-    if not b.a.no_rate:
-        eye_rate(b, {L.RATE_DEMUX / 1e9: (ok, info)})
-    return ok
+    return ok, {L.RATE_DEMUX / 1e9: (ok, info)}
+
+
+def at_10g(b):
+    """The checks at the paper's 10 Gb/s alone (no rate sweep): (ok, {rate: (ok, info)} of
+    a PRBS7 run already made, or None). tests/sim/t_damage_netlist.py reads a damage to one
+    of these checks with this, in a tenth of the time the sweep adds."""
+    return {"sampled": sampled_bench, "words": words_bench}[b.spec["pattern"]["check"]](b)
 
 
 def bench(b):
-    return {"sampled": sampled_bench, "words": words_bench}[b.spec["pattern"]["check"]](b)
+    """The 10 Gb/s checks, then the top rate on the recipe's grid where the recipe sweeps it
+    for this netlist's extraction (cells/<cell>/recipe.py SWEEP)."""
+    ok, known = at_10g(b)
+    if b.sweeps_rate():
+        eye_rate(b, known)
+    return ok

@@ -12,7 +12,8 @@ A recipe is a Python module with these names (defaults in DEFAULTS):
   KIT_CMOS    the kit's CMOS cell of the same function, or None
   BENCH       dict(kind=..., ...): the bench (sim/bench_*.py) and its parameters
   LIBERTY     dict(kind=..., ...) or None: the Liberty recipe (sim/liberty.py)
-  SWEEP       dict(schematic=True, rc=True): whether the rate is swept at that level
+  SWEEP       dict(schematic=True, rc=True): whether the bench sweeps the rate on that extraction
+              (sim/run.py --extraction; the C-only netlists always)
   RC_SAMPLE   True: CI runs its RC benches at every corner, not only typ and slow
   REPORT      "slice" or "demux" or None: its part in reports/demux_report.md
   BASE        another cell whose recipe this one derives from (a preset): every name it
@@ -169,6 +170,17 @@ def children(cell):
     return sorted(set(c for c in found if os.path.isfile(os.path.join(CELLS_DIR, c, "recipe.py"))))
 
 
+def cell_targets(cell):
+    """The rows of cells/<cell>/targets.json (none when it has no such file)."""
+    p = os.path.join(CELLS_DIR, cell, "targets.json")
+    if not os.path.isfile(p):
+        return []
+    try:
+        return json.load(open(p))["targets"]
+    except (ValueError, KeyError) as e:
+        raise RecipeError("%s: %s" % (p, e))
+
+
 def make_vars():
     """The lists the Makefile and its parts use, one make variable each (read once: every
     $(shell) of its own would cost the make of each test seconds)."""
@@ -176,10 +188,12 @@ def make_vars():
     bias = with_role("bias")
     v = [("ALL_CELLS", names()), ("SLICE_CELLS", select(layout="solved")),
          ("COMPOSED_CELLS", select(layout="composed")), ("BIAS_CELL", [bias]),
-         ("LIB_CELLS", select(liberty=True)), ("SIM_NO_RATE", select(no_sweep="schematic")),
-         ("RC_NO_RATE", select(no_sweep="rc")), ("RC_SAMPLE_CELLS", select(rc_sample=True)),
+         ("LIB_CELLS", select(liberty=True)), ("RC_SAMPLE_CELLS", select(rc_sample=True)),
          ("FILLER_CELLS", select(role="filler")),
          ("LIB_STEMS", [liberty.lib_stem(k) for k in liberty.LIB_CORNERS])]
+    # the cells whose own targets state a figure of their power straps (flow/rc_straps.py)
+    v += [("STRAPS_CELLS", [c for c in names() if any(t.get("measure", {}).get("kind") == "straps"
+                                                      for t in cell_targets(c))])]
     # a composed cell waits for its own slices only (not for every slice of the library)
     v += [("CHILDREN_" + c, children(c)) for c in select(layout="composed")]
     return "# written by sim/cells.py make from cells/*/recipe.py\n" + \

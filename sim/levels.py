@@ -38,6 +38,13 @@ LINE_OHM = 50.0       # ohm, the line an output driver drives from each output; 
 # the same waveforms as ngspice's default solver 1.6x (schematic, C-only) to 2.9x (an RC
 # netlist of 1500 nodes) faster
 SPICE_OPTIONS = ".option method=gear reltol=1e-4 klu"
+# Every ngspice transient is bounded by a count of time points, never by seconds: it stops
+# at SPICE_POINTS_PER_TSTEP per print step of its .tran plus SPICE_POINTS_FLOOR (ngspice's
+# 'stop after'), and a bench that reaches it fails with that reason. The runs take 1 to 3
+# points per print step (read from the waveforms of a full build: make sim, 209 runs; make
+# sim-pex and the RC sample, 455; the Liberty's characterisation, 2043, at most 1.1).
+SPICE_POINTS_PER_TSTEP = 20
+SPICE_POINTS_FLOOR = 2000
 F_LOGIC = 10e9        # Hz clock for the model comparison benches
 N_LOGIC = 24          # clock cycles
 SKIP_CYC = 2          # cycles before the state is defined by the data

@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
-"""Table of bench results per cell and corner; exit 1 if any bench failed or is missing."""
-import argparse, json, os, sys
+"""Table of bench results per cell and corner; exit 1 if any bench failed, is missing, or its
+result is not its own run's (sim/verdict.py)."""
+import argparse, os, sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import verdict  # noqa: E402  (a bench's result held against its exit code)
 
 COLS = [("pass", "pass"), ("func", "func"), ("swing mVpp", "swing_diff_mVpp"), ("I(VEE) mA", "i_vee_mA"),
         ("t CK/D->Q ps", "t_in_to_q_ps"), ("max GHz|Gb/s", "fmax_GHz"), ("worst VCE V", "vce_max"), ("other", "other")]
@@ -34,14 +38,15 @@ def main():
     bad, fails = 0, []
     for c in a.cells.split():
         for k in a.corners.split():
-            p = os.path.join(a.dir, "%s_%s" % (c, k), "result.json")
-            if not os.path.exists(p):
-                lines.append("| %s | %s | MISSING |" % (c, k) + " |" * (len(COLS) - 1))
+            r, why = verdict.read_bench(os.path.join(a.dir, "%s_%s" % (c, k)), c, k)
+            if why and not r.get("checks"):
+                lines.append("| %s | %s | FAIL: %s |" % (c, k, why) + " |" * (len(COLS) - 1))
                 bad += 1
+                fails.append("%s %s: %s" % (c, k, why))
                 continue
-            r = json.load(open(p))
             if not r.get("pass"):
                 bad += 1
+                fails += ["%s %s: %s" % (c, k, why)] if why else []
                 fails += ["%s %s: %s: %s" % (c, k, n, x["detail"]) for n, x in sorted(r["checks"].items()) if not x["ok"]]
             lines.append("| %s | %s | " % (c, k) + " | ".join(row(r)) + " |")
     text = "\n".join(lines) + "\n"

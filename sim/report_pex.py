@@ -2,17 +2,21 @@
 """Schematic vs extracted bench figures per cell and corner (flow/pex.mk, `make sim-pex`).
 The table holds what the benches measured, nothing that varies from run to run: the CPU
 seconds of each bench are printed, not written into it (reports/sim_extracted.md is the
-committed copy, compared with the regenerated one). Exit 1 if any extracted bench failed or
-is missing."""
-import argparse, json, os, sys
+committed copy, compared with the regenerated one). Exit 1 if any extracted bench failed, is
+missing or is not its own run's (sim/verdict.py)."""
+import argparse, os, sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import verdict  # noqa: E402  (a bench's result held against its exit code)
 
 FIG = [("swing mVpp", "swing_diff_mVpp"), ("I(VEE) mA", "i_vee_mA"), ("t CK/D->Q ps", "t_in_to_q_ps"),
        ("max GHz|Gb/s", "fmax_GHz"), ("worst VCE V", "vce_max")]
 
 
 def load(d, cell, corner):
-    p = os.path.join(d, "%s_%s" % (cell, corner), "result.json")
-    return json.load(open(p)) if os.path.exists(p) else None
+    """The bench's verdict (sim/verdict.py): a record with no check when it has none at all."""
+    r, _ = verdict.read_bench(os.path.join(d, "%s_%s" % (cell, corner)), cell, corner)
+    return r
 
 
 def cpu(d, cell, corner):
@@ -38,25 +42,28 @@ def main():
     for c in a.cells.split():
         for k in a.corners.split():
             s, x = load(a.sch, c, k), load(a.pex, c, k)
-            if x is None:
+            if not x["checks"]:
                 bad += 1
-                lines.append("| %s | %s | " % (c, k) + " | ".join("-" for _ in FIG) + " | - | MISSING |")
+                lines.append("| %s | %s | " % (c, k) + " | ".join("-" for _ in FIG) + " | - | FAIL: %s |" % x["verdict_error"])
+                fails.append("%s %s: %s" % (c, k, x["verdict_error"]))
                 continue
             cells = []
             for _, key in FIG:
-                sv = (s or {}).get("figures", {}).get(key, "-")
+                sv = s.get("figures", {}).get(key, "-") if s["checks"] else "-"
                 xv = x["figures"].get(key, "-")
                 cells.append("-" if sv == "-" and xv == "-" else "%s / %s" % (sv, xv))
             vl = [v["ok"] for n, v in x["checks"].items() if "verilog" in n]
             model = "-" if not vl else "ok" if all(vl) else "FAIL"
             nf = sorted(n for n, v in x["checks"].items() if not v["ok"])
-            verdict = "PASS" if x.get("pass") else "FAIL " + ", ".join(nf)
+            why = x.get("verdict_error")
+            word = "PASS" if x.get("pass") else "FAIL " + ", ".join(nf + ([why] if why else []))
             if nf or not x.get("pass"):
                 bad += 1
                 fails += ["%s %s: %s: %s" % (c, k, n, x["checks"][n]["detail"]) for n in nf]
+                fails += ["%s %s: %s" % (c, k, why)] if why else []
             t = cpu(a.pex, c, k)
             total += t or 0
-            lines.append("| %s | %s | %s | %s | %s |" % (c, k, " | ".join(cells), model, verdict))
+            lines.append("| %s | %s | %s | %s | %s |" % (c, k, " | ".join(cells), model, word))
     text = "\n".join(lines) + "\n"
     if fails:
         text += "\nFailed checks (extracted):\n\n" + "\n".join("- " + f for f in fails) + "\n"

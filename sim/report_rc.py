@@ -1,20 +1,25 @@
 #!/usr/bin/env python3
 """Schematic / C-only / RC per cell, the extracted resistances, and the RC benches per corner
 (flow/rc.mk, `make sim-rc`). Reads build/sim, build/sim-pex, build/sim-rc (result.json per
-cell and corner) and build/rc/<cell>/rc.json. Exit 1 if an RC bench failed or (without
---partial) is missing; a bench that did not run is shown as not run, never as passed."""
+cell and corner, held against its exit code: sim/verdict.py) and build/rc/<cell>/rc.json.
+Exit 1 if an RC bench failed or (without --partial; with it, one of --expect) is missing, and
+always when a bench has no verdict of its own run (crashed, stopped, garbled); a bench that
+did not run is shown as not run, never as passed."""
 import argparse, json, os, sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import verdict  # noqa: E402  (a bench's result held against its exit code)
 
 FIG = [("swing mVpp", "swing_diff_mVpp"), ("I(VEE) mA", "i_vee_mA"), ("t CK/D->Q ps", "t_in_to_q_ps"),
        ("max GHz or Gb/s", "fmax_GHz"), ("worst VCE V", "vce_max")]
 
 
 def load(d, cell, corner):
-    p = os.path.join(d, "%s_%s" % (cell, corner), "result.json")
-    try:
-        return json.load(open(p))
-    except (OSError, ValueError):
+    """The bench's verdict (sim/verdict.py), or None when its folder holds no trace of a run."""
+    run = os.path.join(d, "%s_%s" % (cell, corner))
+    if not os.path.isdir(run):
         return None
+    return verdict.read_bench(run, cell, corner)[0]
 
 
 def cpu(d, cell, corner):
@@ -26,7 +31,9 @@ def cpu(d, cell, corner):
 
 
 def fig(r, key):
-    v = (r or {}).get("figures", {}).get(key)
+    if not r or r.get("verdict_error"):
+        return "-"   # no verdict of its own run: no figure either
+    v = r.get("figures", {}).get(key)
     return "-" if v is None else str(v)
 
 
@@ -59,7 +66,11 @@ def main():
     ap.add_argument("--corners", required=True)
     ap.add_argument("--md")
     ap.add_argument("--partial", action="store_true", help="benches not run are listed, not failed")
-    ap.add_argument("--table-only", action="store_true", help="write the table; failed benches do not fail this step")
+    ap.add_argument("--expect", default=None,
+                    help="with --partial: the cell_corner benches that must have run (the sample); one without "
+                         "a verdict of its own run fails")
+    ap.add_argument("--table-only", action="store_true", help="write the table; failed benches do not fail this step "
+                    "(one without a verdict of its own run does)")
     a = ap.parse_args()
     cells, corners = a.cells.split(), a.corners.split()
     out = ["## Schematic / C-only / RC (typ and wcs, 27 C, VEE -2.7 V)", "",
@@ -89,22 +100,28 @@ def main():
             "ecl_biasref.", "",
             "| cell | corner | " + " | ".join(h for h, _ in FIG) + " | verdict |",
             "|" + "---|" * (len(FIG) + 3)]
-    bad, missing, fails, total = 0, 0, [], 0.0
+    expect = set(a.expect.split()) if a.expect is not None else None
+    bad, missing, broken, fails, total = 0, 0, 0, [], 0.0
     for c in cells:
         for k in corners:
             y = load(a.rcsim, c, k)
-            if y is None:
+            must = expect is None or "%s_%s" % (c, k) in expect
+            if y is None and not must:
                 missing += 1
-                if not a.partial:
-                    out.append("| %s | %s | " % (c, k) + " | ".join("-" for _ in FIG) + " | NOT RUN |")
                 continue
+            if y is None:
+                y = verdict.failed("not run (no %s_%s in %s)" % (c, k, a.rcsim))
+            why = y.get("verdict_error")
+            broken += bool(why)
             nf = sorted(n for n, v in y["checks"].items() if not v["ok"])
             if nf or not y.get("pass"):
                 bad += 1
                 fails += ["%s %s: %s: %s" % (c, k, n, y["checks"][n]["detail"]) for n in nf]
+                fails += ["%s %s: %s" % (c, k, why)] if why else []
             total += cpu(a.rcsim, c, k) or 0
             out.append("| %s | %s | %s | %s |" % (c, k, " | ".join(fig(y, key) for _, key in FIG),
-                                                "PASS" if not nf and y.get("pass") else "FAIL " + ", ".join(nf)))
+                                                "PASS" if not nf and y.get("pass") else
+                                                "FAIL " + ", ".join(nf + ([why] if why else []))))
     if a.partial and missing:
         out.append("\n%d cell/corner pairs not run in this build (sampled)." % missing)
     if fails:
@@ -117,6 +134,11 @@ def main():
             f.write(text)
         os.replace(a.md + ".tmp", a.md)
     print("%d RC benches failed, %d not run; CPU time %.0f s (one core, sum of the benches)" % (bad, missing, total))
+    if broken:
+        # a bench that crashed, was stopped or left no verdict of its own run is not a figure
+        # not met: the table is written, and the step fails
+        print("%d RC benches have no verdict of their own run (see the table)" % broken, file=sys.stderr)
+        sys.exit(1)
     sys.exit(0 if a.table_only else 1 if bad or (missing and not a.partial) else 0)
 
 

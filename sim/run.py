@@ -7,7 +7,8 @@ The cell's recipe (cells/<cell>/recipe.py) names its bench kind and parameters; 
 are sim/bench_logic.py, bench_demux.py, bench_buffer.py and bench_dc.py, on what they share
 (sim/bench_core.py: the deck cells/<cell>/tb_<cell>.sp filled with the corner, the netlist to
 simulate, schematic or extracted, the stimulus and the saved vectors; ngspice, Icarus for
-the models). Writes build/sim/<cell>_<corner>/result.json and prints one summary line.
+the models). Writes build/sim/<cell>_<corner>/result.json (removed first: a run that stops leaves none) and
+prints one summary line.
 Exit 0 = every check passed, 1 = a check failed, 2 = bad input.
 """
 import argparse, json, os, sys
@@ -18,7 +19,8 @@ import bench_dc  # noqa: E402
 import bench_demux  # noqa: E402
 import bench_logic  # noqa: E402
 import cells  # noqa: E402
-from bench_core import CORNERS, Bench, die  # noqa: E402
+import verdict  # noqa: E402
+from bench_core import CORNERS, TOP, Bench, die  # noqa: E402
 
 KINDS = {"logic": bench_logic.logic_bench, "divider": bench_logic.div_bench, "demux": bench_demux.bench,
          "buffer": bench_buffer.buffer, "driver": bench_buffer.driver, "bias": bench_dc.bias, "tap": bench_dc.tap,
@@ -26,17 +28,33 @@ KINDS = {"logic": bench_logic.logic_bench, "divider": bench_logic.div_bench, "de
          "spare": bench_dc.spare}
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+EXTRACTIONS = ("schematic", "c", "rc")   # the netlist under test: schematic, C-only or RC-extracted
+
+
+class Args(argparse.ArgumentParser):
+    """Bad arguments are bad input: one line, exit 2."""
+
+    def error(self, message):
+        die(message)
+
+
+def main(argv=None, bench=None):
+    """argv: the command line (sys.argv[1:] when None); bench: a bench function to run in the
+    recipe's kind's place (a test reading the 10 Gb/s checks of a DEMUX alone:
+    bench_demux.at_10g)."""
+    ap = Args(description=__doc__.splitlines()[0])
     ap.add_argument("--cell", required=True)
     ap.add_argument("--netlist", required=True, help="SPICE netlist holding .subckt <cell> (schematic or extracted)")
     ap.add_argument("--corner", required=True)
+    ap.add_argument("--extraction", default="schematic", choices=EXTRACTIONS,
+                    help="what the netlist is: the recipe's SWEEP says whether the rate is swept on it")
     ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", ""))
     ap.add_argument("--out", default=None)
     ap.add_argument("--json", default=None, help="also write the result here")
-    ap.add_argument("--no-rate", action="store_true",
-                    help="DEMUX benches: the 10 Gb/s checks only, no rate sweep (damage tests)")
-    a = ap.parse_args()
+    a = ap.parse_args(argv)
+    # this run's verdict only: an earlier run's result is gone before anything can fail
+    out = a.out or os.path.join(TOP, "build", "sim", "%s_%s" % (a.cell, a.corner))
+    verdict.remove(os.path.join(out, verdict.RESULT_FILE), *([a.json] if a.json else []))
     if a.corner not in CORNERS:
         die("unknown corner '%s' (known: %s)" % (a.corner, ", ".join(sorted(CORNERS))))
     if not a.pdk_root or not os.path.isfile(os.path.join(a.pdk_root, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")):
@@ -52,17 +70,16 @@ def main():
     kind = recipe.BENCH["kind"]
     if kind not in KINDS:
         die("cells/%s/recipe.py: unknown bench kind %r (known: %s)" % (a.cell, kind, ", ".join(sorted(KINDS))))
+    a.out = out
     b = Bench(a)
-    KINDS[kind](b)
+    (bench or KINDS[kind])(b)
     checks = b.r["checks"]
     if not checks:
         b.check("ran", False, "no check ran")
     b.r["pass"] = all(c["ok"] for c in checks.values())
     b.r["func_pass"] = all(c["ok"] for k, c in checks.items() if not k.startswith("vce_"))
-    os.makedirs(b.out, exist_ok=True)
-    for p in [os.path.join(b.out, "result.json")] + ([a.json] if a.json else []):
-        with open(p, "w") as f:
-            json.dump(b.r, f, indent=1, sort_keys=True)
+    for p in [os.path.join(b.out, verdict.RESULT_FILE)] + ([a.json] if a.json else []):
+        verdict.write_json(p, b.r)
     fails = ["%s: %s" % (k, c["detail"]) for k, c in sorted(checks.items()) if not c["ok"]]
     print("%s %s %s %s" % (a.cell, a.corner, "PASS" if b.r["pass"] else "FAIL",
                            json.dumps(b.r["figures"], sort_keys=True)))

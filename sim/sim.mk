@@ -24,16 +24,15 @@ $(NETLIST_DIR)/$(1).spice: $(TOP)/cells/$(1)/$(1).sch $(SIM_SCH_ALL) $(TOP)/sim/
 endef
 $(foreach c,$(SIM_CELLS),$(eval $(call SIM_NETLIST_RULE,$(c))))
 
-# Cells whose recipe sweeps no rate at schematic level (SWEEP): their bench checks function.
-
-# one bench run; its exit code is kept, the summary step decides
+# one bench run; its exit code is kept beside its result (both removed first: a run that
+# crashes or is stopped leaves neither), the summary step and every reader hold them
+# against each other (sim/verdict.py)
 $(SIM_DIR)/%/rc: $(SIM_NETLISTS) $(BENCH_SRC)
 	@cell=$$(echo $* | sed 's/_[a-z]*$$//'); corner=$$(echo $* | sed 's/.*_//'); \
-	mkdir -p $(SIM_DIR)/$*; \
-	$(SIM_PY) $(TOP)/sim/run.py --cell $$cell --corner $$corner \
-	  --netlist $(NETLIST_DIR)/$$cell.spice --out $(SIM_DIR)/$* \
-	  $(if $(filter $(addsuffix _%,$(SIM_NO_RATE)),$*),--no-rate) > $(SIM_DIR)/$*/run.log 2>&1; \
-	echo $$? > $@; cat $(SIM_DIR)/$*/run.log
+	rm -f $@ $(SIM_DIR)/$*/result.json; mkdir -p $(SIM_DIR)/$*; \
+	$(SIM_PY) $(TOP)/sim/run.py --cell $$cell --corner $$corner --extraction schematic \
+	  --netlist $(NETLIST_DIR)/$$cell.spice --out $(SIM_DIR)/$* > $(SIM_DIR)/$*/run.log 2>&1; \
+	echo $$? > $@.tmp; mv $@.tmp $@; cat $(SIM_DIR)/$*/run.log
 
 sim: $(SIM_RESULTS)
 	@$(SIM_PY) $(TOP)/sim/report.py --dir $(SIM_DIR) --cells "$(SIM_CELLS)" --corners "$(SIM_CORNERS)" \

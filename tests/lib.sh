@@ -1,11 +1,18 @@
-# Shared by the test scripts: paths and a few assertions.
+# Shared by the test scripts: paths and a few assertions. A test stops at its first failed
+# step (set -e, and a pipeline fails when any of its commands does): a set-up that fails is
+# a failed test, never one that passes having checked nothing.
+set -eo pipefail
 TOP=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 BUILD=$TOP/build
 GEN=$BUILD/gen/urchin-gen
 : "${PDK_ROOT:=/opt/pdk}" "${PYTHON_EXE:=/opt/eda/bin/python3}"
 export PDK_ROOT PYTHON_EXE KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 export OMP_NUM_THREADS=1 OMP_WAIT_POLICY=PASSIVE  # ngspice's OpenMP threads must not spin (see the Makefile)
-WORK=$BUILD/tests/$(basename "$0" .sh)
+# the test's own work folder, keyed by its path (tests/run.sh gives it as TEST_WORK): two
+# tests of one name in two folders never share one
+_rel=$(cd "$(dirname "$0")" && pwd)/$(basename "$0")
+_rel=${_rel#"$TOP"/tests/}
+WORK=${TEST_WORK:-$BUILD/tests/work/${_rel%.*}}
 rm -rf "$WORK"; mkdir -p "$WORK/.tmp"
 export TMPDIR=$WORK/.tmp  # the kit's PCell library writes fixed-name files there
 
@@ -17,4 +24,9 @@ gen_build() {  # gen_build CELL OUTDIR [extra args]: the generator as make runs 
     --footprints "$BUILD/footprints.json" --template "$TOP/tech/template.json" --out "$out" "$@"
 }
 LATCHES="ecl_dlatch_lo ecl_dlatch_hi"
-CELLS=$(make --no-print-directory -s -C "$TOP" list-cells)
+CELLS=$(make --no-print-directory -s -C "$TOP" list-cells) || die "make list-cells failed"
+[ -n "$CELLS" ] || die "make list-cells names no cell: a loop over them would check nothing"
+need_list() {  # need_list WHAT ITEMS...: a loop over an empty list checks nothing, so it fails
+  local what=$1; shift
+  [ $# -gt 0 ] && [ -n "$*" ] || die "no $what to check: the list is empty"
+}

@@ -4,11 +4,15 @@
 usage: block_status.py BLOCK_DIR TOP
 Reads BLOCK_DIR/route/summary.txt (OpenROAD), pin_access.rpt, lef_check.json, drc.json,
 lvs.json and the step timings (BLOCK_DIR/time.<step>, seconds) and writes
-BLOCK_DIR/block.json.
+BLOCK_DIR/block.json. A result that is missing, garbled or cut short makes the block not
+clean, naming it ("unreadable"), never a pass.
 """
-import json
 import os
+import re
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "sim"))
+import verdict  # noqa: E402  (verdict files: their own run's, readable, or a FAIL that says why)
 
 
 def read_kv(path):
@@ -21,19 +25,42 @@ def read_kv(path):
     return out
 
 
+TRAILER = re.compile(r"^# (\d+) connected signal pins, fewest access points \S+, (\d+) below (\d+)$")
+
+
+def pin_access(rpt):
+    """(rows, fewest, below 2, why): the router's access points per pin; a report that is
+    missing, cut short or unparsed is a problem (why), never a clean one."""
+    try:
+        text = open(rpt).read().splitlines()
+    except OSError:
+        return None, None, None, "no pin access report (%s)" % os.path.basename(rpt)
+    rows = [l.split() for l in text if l.strip() and not l.startswith("#")]
+    tail = TRAILER.match(text[-1]) if text else None
+    if not tail or int(tail.group(1)) != len(rows):
+        return None, None, None, "the pin access report is cut short or garbled (its last line does not count its rows)"
+    try:
+        counts = [int(r[3]) / (int(r[4][1:]) if len(r) > 4 else 1) for r in rows]
+    except (IndexError, ValueError):
+        return None, None, None, "the pin access report holds a line that is not a pin"
+    return len(rows), (min(counts) if counts else None), sum(1 for c in counts if c < 2), None
+
+
 def main():
     d, top = sys.argv[1:3]
+    problems = []
     route = read_kv(os.path.join(d, "route", "summary.txt"))
-    load = lambda name: json.load(open(os.path.join(d, name))) if os.path.isfile(os.path.join(d, name)) else None
-    drc, lvs, lef = load("drc.json"), load("lvs.json"), load("lef_check.json")
-    pa_low, pa_pins, pa_min = None, None, None
-    rpt = os.path.join(d, "route", "pin_access.rpt")
-    if os.path.isfile(rpt):
-        rows = [l.split() for l in open(rpt) if l.strip() and not l.startswith("#")]
-        pa_pins = len(rows)
-        counts = [int(r[3]) / (int(r[4][1:]) if len(r) > 4 else 1) for r in rows]
-        pa_min = min(counts) if counts else None
-        pa_low = sum(1 for c in counts if c < 2)
+    drc, why = verdict.read_drc(os.path.join(d, "drc.json"), top)
+    problems += [why] if why else []
+    lvs, why = verdict.read_lvs(os.path.join(d, "lvs.json"), top)
+    problems += [why] if why else []
+    lef, why = verdict.read_json(os.path.join(d, "lef_check.json"))
+    if why or not isinstance(lef, dict) or not lef or \
+            not all(isinstance(v, dict) and isinstance(v.get("problems"), list) for v in lef.values()):
+        problems.append(why or "lef_check.json is garbled")
+        lef = None
+    pa_pins, pa_min, pa_low, why = pin_access(os.path.join(d, "route", "pin_access.rpt"))
+    problems += [why] if why else []
     times = {}
     for step in ("lef_check", "route", "pin_access_report", "merge", "drc", "lvs", "png"):
         tp = os.path.join(d, f"time.{step}")
@@ -47,21 +74,22 @@ def main():
         "power_grid_failures": int(route["pg_failures_total"]) if "pg_failures_total" in route else None,
         "pin_access": {"signal_pins": pa_pins, "fewest": pa_min, "below_2": pa_low},
         "lef_check": None if lef is None else {c: v["problems"] for c, v in lef.items() if v["problems"]},
-        "drc_errors": None if drc is None else drc["errors"], "drc_by_rule": None if drc is None else drc["by_rule"],
-        "lvs": None if lvs is None else lvs["result"], "lvs_problems": None if lvs is None else lvs["problems"][:5],
+        "drc_errors": drc["errors"], "drc_by_rule": drc["by_rule"],
+        "lvs": lvs["result"], "lvs_problems": lvs["problems"][:5],
+        "unreadable": problems,
         "seconds": times,
     }
-    clean = (s["drt_violations"] == 0 and s["power_grid_failures"] == 0
+    clean = (not problems and s["drt_violations"] == 0 and s["power_grid_failures"] == 0
              and all(v == "OK" for v in s["power_grid"].values())
              and pa_low == 0 and pa_pins and s["lef_check"] == {} and s["drc_errors"] == 0 and s["lvs"] == "PASS")
     s["clean"] = bool(clean)
-    with open(os.path.join(d, "block.json.tmp"), "w") as f:
-        json.dump(s, f, indent=1)
-    os.replace(os.path.join(d, "block.json.tmp"), os.path.join(d, "block.json"))
+    verdict.write_json(os.path.join(d, "block.json"), s)
     print(f"{top}: rows {s['rows']} x {s['core_sites']} sites ({s['cell_sites']} cell sites), "
           f"DRT violations {s['drt_violations']}, power grid {s['power_grid']}, "
           f"pin access fewest {pa_min} over {pa_pins} pins, LEF check "
           f"{'ok' if s['lef_check'] == {} else s['lef_check']}, DRC {s['drc_errors']}, LVS {s['lvs']}")
+    for p in problems:
+        print(f"{top}: not clean: {p}")
     print(f"{top}: seconds " + " ".join(f"{k} {v:.1f}" for k, v in times.items()))
     sys.exit(0 if clean else 1)
 

@@ -197,6 +197,8 @@ def main():
     if len(sys.argv) < 6 or (len(sys.argv) - 4) % 2:
         sys.exit("usage: lef_check.py TECH_LEF TEMPLATE.json OUT.json CELL.lef CELL.gds [...]")
     tech_lef, template, out = sys.argv[1:4]
+    if os.path.exists(out):
+        os.remove(out)   # this run's verdict or none
     t = json.load(open(template))
     tech = tech_numbers(tech_lef)
     site, pitch = nm(t["site_width_um"]), nm(t["m3_track_pitch_um"])

@@ -13,6 +13,7 @@ several, the access points of all its indexes are summed and the pin must reach 
 the number of indexes (stated in the report line as "xN").
 """
 import collections
+import os
 import sys
 
 import odb
@@ -51,11 +52,14 @@ def main():
             lines.append(f"{inst.getName()}/{mterm.getName()} {master} {inst.getOrient()} {n}{tag}")
             if n < need * nidx:
                 low.append(lines[-1])
-    with open(out, "w") as f:
+    # written whole, then renamed: a run that stops leaves no report, never half of one; the
+    # last line counts the rows (flow/openroad/block_status.py holds the two against each other)
+    with open(out + ".tmp", "w") as f:
         f.write("# instance/pin master orientation access_points (from the router's pin_access)\n")
         f.write("\n".join(lines) + "\n")
         f.write(f"# {pins} connected signal pins, fewest access points {least}, "
                 f"{len(low)} below {need}\n")
+    os.replace(out + ".tmp", out)
     print(f"pin access: {pins} connected signal pins, fewest access points {least}, {len(low)} below {need}")
     for line in low:
         print(f"  below {need}: {line}")

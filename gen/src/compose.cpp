@@ -78,9 +78,10 @@ Coord pad_half(const SliceRules& r) {
 class RowModel {
  public:
   // order: empty, z3 chooses the order of the blocks; else the blocks in this order.
+  // rlimit: z3 resource units each check may spend (the optimiser's, the core's solver's).
   RowModel(const std::vector<Block>& blocks, const std::vector<RoutedNet>& nets, const SliceTemplate& t,
-           const SliceRules& r, std::vector<int> order)
-      : b_(blocks), n_(nets), t_(t), r_(r), order_(std::move(order)), opt_(ctx_) {}
+           const SliceRules& r, std::vector<int> order, unsigned rlimit)
+      : b_(blocks), n_(nets), t_(t), r_(r), order_(std::move(order)), rlimit_(rlimit), opt_(ctx_) {}
 
   struct Result {
     bool sat = false;
@@ -89,14 +90,23 @@ class RowModel {
     std::vector<std::vector<int>> choice;  // per net, per end: landing index
     std::vector<std::vector<int>> land;    // per net, per end: the track its via lands on
     std::vector<std::string> core;
+    std::string unknown;  // z3's reason when a check gave up (its resource limit): no answer
+    double units = 0;     // resource units spent
   };
 
   Result solve() {
     build();
     Result res;
+    opt_.set(limit());
+    const double before = units(opt_.statistics());
     z3::check_result cr = opt_.check();
-    if (cr != z3::sat) {
-      res.core = explain();
+    res.units = units(opt_.statistics()) - before;
+    if (cr == z3::unknown) {
+      res.unknown = Z3_optimize_get_reason_unknown(ctx_, opt_);  // (z3++.h has no wrapper)
+      return res;
+    }
+    if (cr == z3::unsat) {
+      explain(res);
       return res;
     }
     z3::model m = opt_.get_model();
@@ -117,6 +127,19 @@ class RowModel {
 
  private:
   z3::expr num(Coord v) { return ctx_.int_val(static_cast<int64_t>(v)); }
+
+  z3::params limit() {
+    z3::params p(ctx_);
+    p.set("rlimit", rlimit_);
+    return p;
+  }
+
+  // The context's resource units so far (z3 counts them per context, across checks).
+  static double units(const z3::stats& st) {
+    for (unsigned i = 0; i < st.size(); ++i)
+      if (st.key(i) == "rlimit count") return st.is_uint(i) ? static_cast<double>(st.uint_value(i)) : st.double_value(i);
+    return 0;
+  }
 
   void add(const std::string& name, const z3::expr& e) {
     cons_.emplace_back(name, e);
@@ -236,9 +259,11 @@ class RowModel {
     opt_.minimize(length);
   }
 
-  // Which constraints cannot hold together: a tracked solver over the same model.
-  std::vector<std::string> explain() {
+  // Which constraints cannot hold together: a tracked solver over the same model, under
+  // the same limit; one that gives up names no core.
+  void explain(Result& res) {
     z3::solver s(ctx_);
+    s.set(limit());
     std::map<std::string, std::string> by_tag;
     int i = 0;
     for (const auto& [name, e] : cons_) {
@@ -246,10 +271,15 @@ class RowModel {
       by_tag[tag] = name;
       s.add(e, tag.c_str());
     }
-    std::vector<std::string> core;
-    if (s.check() == z3::unsat)
-      for (const auto& c : s.unsat_core()) core.push_back(by_tag[c.to_string()]);
-    return core;
+    const double before = units(s.statistics());
+    z3::check_result cr = s.check();
+    res.units += units(s.statistics()) - before;
+    if (cr == z3::unsat)
+      for (const auto& c : s.unsat_core()) res.core.push_back(by_tag[c.to_string()]);
+    else if (cr == z3::unknown)
+      res.unknown = s.reason_unknown();
+    else  // the optimiser's unsat and a plain solver's sat: z3 disagrees with itself
+      throw Error("internal: the row's optimiser found no row, its plain solver one");
   }
 
   const std::vector<Block>& b_;
@@ -257,6 +287,7 @@ class RowModel {
   const SliceTemplate& t_;
   const SliceRules& r_;
   std::vector<int> order_;
+  unsigned rlimit_;
   z3::context ctx_;
   z3::optimize opt_;
   std::vector<z3::expr> pos_, track_, lo_, hi_;
@@ -271,8 +302,21 @@ Macro macro_of_text(const std::string& lef, const std::string& cell) {
 
 }  // namespace
 
+std::string row_limit_message(const std::string& cell, unsigned rlimit, const std::string& reason) {
+  return cell + ": the row's solve reached its resource limit of " + std::to_string(rlimit) +
+         " z3 units (" + reason + "): no row found and none refuted";
+}
+
+std::vector<Shape> check_neighbours(const ComposeResult& res) {
+  std::vector<Shape> below = res.own.device_metal;
+  below.insert(below.end(), res.landing.begin(), res.landing.end());
+  below.insert(below.end(), res.rails.begin(), res.rails.end());
+  return below;
+}
+
 ComposeResult compose_cell(const Composite& c, const std::string& cells_dir, const std::string& out_dir,
-                           const FootprintLib& lib, const SliceTemplate& t, const SliceRules& r) {
+                           const FootprintLib& lib, const SliceTemplate& t, const SliceRules& r, unsigned rlimit) {
+  if (rlimit == 0) throw Error(c.name + ": a row's resource limit of 0 z3 units is none (z3 reads 0 as unlimited)");
   const std::clock_t c0 = std::clock();  // CPU time of this process (the solve), not the wall
   ComposeResult res;
   std::vector<Block> blocks;
@@ -341,9 +385,14 @@ ComposeResult compose_cell(const Composite& c, const std::string& cells_dir, con
     }
     if (glue >= 0 && std::find(fixed.begin(), fixed.end(), glue) == fixed.end()) fixed.push_back(glue);
   }
-  RowModel model(blocks, nets, t, r, fixed);
+  RowModel model(blocks, nets, t, r, fixed, rlimit);
   RowModel::Result sol = model.solve();
   res.seconds = static_cast<double>(std::clock() - c0) / CLOCKS_PER_SEC;
+  res.row_units = sol.units;
+  if (std::getenv("URCHIN_VERBOSE"))
+    std::cerr << c.name << ": the row's solve spent " << static_cast<long long>(sol.units) << " z3 resource units (limit "
+              << rlimit << ")\n";
+  if (!sol.unknown.empty()) throw Error(row_limit_message(c.name, rlimit, sol.unknown));
   if (!sol.sat) {
     res.core = sol.core;
     return res;

@@ -1,18 +1,16 @@
 // urchin-gen: solve, check and write one slice.
 //   urchin-gen specs --netlist F.cdl --cell C
 //   urchin-gen build --netlist F.cdl --cell C --rules R.json --footprints FP.json
-//                    --template T.json --out DIR [--sites N] [--seed S] [--inject-fault m2-space]
+//                    --template T.json --out DIR [--sites N] [--seed S]
 //                    [--cells BUILD/cells]   (with --cells, a cell whose schematic
 //                    instantiates slices is composed of them: a row of their LEF and GDS
 //                    from BUILD/cells, wired on Metal3/Metal4; without, it is solved flat)
 #include <cstdio>
 #include <filesystem>
-#include <fstream>
 #include <iostream>
 #include <map>
 #include <set>
 
-#include "urchin/check.h"
 #include "urchin/compose.h"
 #include "urchin/error.h"
 #include "urchin/slice.h"
@@ -22,8 +20,6 @@ namespace fs = std::filesystem;
 using namespace urchin;
 
 namespace {
-
-const char* kSite = "urchin_slice";
 
 std::map<std::string, std::string> parse_args(int argc, char** argv) {
   std::map<std::string, std::string> a;
@@ -49,32 +45,6 @@ int to_int(const std::string& s, const char* what) {
   } catch (const std::exception&) {
   }
   throw Error(std::string("--") + what + " wants a whole number, not '" + s + "'");
-}
-
-// Write every file under a temporary name first: nothing half-written on failure.
-void write_all(const fs::path& dir, const std::map<std::string, std::string>& files) {
-  fs::create_directories(dir);
-  for (const auto& [name, text] : files) {
-    std::ofstream f(dir / (name + ".tmp"), std::ios::binary);
-    f << text;
-    if (!f) throw Error("cannot write " + (dir / name).string());
-  }
-  for (const auto& [name, text] : files) fs::rename(dir / (name + ".tmp"), dir / name);
-}
-
-// A hand-injected spacing fault (m2-space, m3-space), for the test that the geometry
-// check catches one: a copy of the layer's first wire, 10 nm too close beside it.
-void inject_space_fault(Drawing& d, const std::string& fault, Coord space) {
-  std::string layer = fault == "m2-space" ? "Metal2" : fault == "m3-space" ? "Metal3" : "";
-  if (layer.empty()) throw Error("unknown fault '" + fault + "' (known: m2-space, m3-space)");
-  for (const Shape& s : d.shapes)
-    if (s.layer == layer && s.purpose == "drawing") {
-      // beside the wire: Metal2 runs vertically, Metal3 horizontally
-      Rect f = layer == "Metal2" ? s.r.moved(s.r.width() + space - 10, 0) : s.r.moved(0, s.r.height() + space - 10);
-      d.shapes.push_back({layer, "drawing", f, "INJECTED_FAULT"});
-      return;
-    }
-  throw Error("no " + layer + " wire to inject a fault beside");
 }
 
 int cmd_specs(const std::map<std::string, std::string>& a) {
@@ -107,16 +77,11 @@ int cmd_build(const std::map<std::string, std::string>& a) {
     return 3;
   }
   Drawing d = draw_slice(slice, res.sol, tpl, rules);
-  if (a.count("inject-fault")) inject_space_fault(d, a.at("inject-fault"), rules.m2_space);
-  auto bad = check_geometry(d.shapes, d.device_metal, rules);
-  if (!bad.empty()) {
-    std::cerr << cell << ": geometry check failed, " << bad.size() << " violation(s); first: " << bad.front().message << "\n";
+  CheckedWrite w = check_and_write(cell, d, d, d.device_metal, tpl, rules, need(a, "out"));
+  if (!w.written()) {
+    std::cerr << refusal_line(cell, w.violations) << "\n";
     return 4;
   }
-  fs::path out = need(a, "out");
-  write_all(out, {{cell + ".own.gds", gds_bytes(cell, d)},
-                  {cell + ".place.py", klayout_script(cell, d, cell + ".own.gds", cell + ".gds")},
-                  {cell + ".lef", lef_text(cell, d, tpl, kSite, rules)}});
   char buf[256];
   std::snprintf(buf, sizeof buf, "%s: %d sites x %d tracks (%s x %s um), %zu devices, solved in %.2f s CPU%s\n",
                 cell.c_str(), res.sol.sites, tpl.height_tracks, nm_to_um(d.width).c_str(), nm_to_um(d.height).c_str(),
@@ -143,18 +108,11 @@ int cmd_compose(const std::map<std::string, std::string>& a) {
     std::cerr << line << "\n";
     return 3;
   }
-  if (a.count("inject-fault")) inject_space_fault(res.own, a.at("inject-fault"), rules.m3_space);
-  std::vector<Shape> below = res.own.device_metal;
-  below.insert(below.end(), res.landing.begin(), res.landing.end());
-  below.insert(below.end(), res.rails.begin(), res.rails.end());
-  auto bad = check_geometry(res.own.shapes, below, rules);
-  if (!bad.empty()) {
-    std::cerr << cell << ": geometry check failed, " << bad.size() << " violation(s); first: " << bad.front().message << "\n";
+  CheckedWrite w = check_and_write(cell, res.own, res.view, check_neighbours(res), tpl, rules, out.string());
+  if (!w.written()) {
+    std::cerr << refusal_line(cell, w.violations) << "\n";
     return 4;
   }
-  write_all(out, {{cell + ".own.gds", gds_bytes(cell, res.own)},
-                  {cell + ".place.py", klayout_script(cell, res.own, cell + ".own.gds", cell + ".gds")},
-                  {cell + ".lef", lef_text(cell, res.view, tpl, kSite, rules)}});
   std::string order;
   for (const auto& b : res.order) order += (order.empty() ? "" : " ") + b;
   char buf[512];

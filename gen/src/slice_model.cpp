@@ -21,6 +21,9 @@ constexpr int kWireSteps = 40;              // wire-length descent steps after t
 constexpr int kMaxExtraSites = 200;         // widths tried above the slot chains' bound
 constexpr unsigned kStepRlimit = 10000000;   // z3 resource units per descent step (work, not time)
 constexpr unsigned kProbeRlimit = 60000000; // z3 resource units per width probe
+// A width asked for (--sites): the probes decide every library width within kProbeRlimit; a
+// tracked solve (it names the UNSAT core) gets four times that before it is an error.
+constexpr unsigned kFixedRlimit = 4 * kProbeRlimit;
 constexpr double kGlobalRlimit = 30e6;      // z3 resource units for the descent over the whole model
 constexpr double kDescentRlimit = 200e6;     // z3 resource units for the whole descent (then by neighbourhoods)
 constexpr int kRefusedSteps = 16;            // descent steps that may fail (proven or out of budget) before it stops
@@ -862,7 +865,15 @@ SolveResult Model::solve(const SolveOptions& opt) {
     sites = *opt.sites;
     std::string wname = "cell.width=" + std::to_string(sites);
     sv.add(W_ == sites, wname.c_str());
-    if (sv.check() != z3::sat) {
+    z3::params fixed_budget(ctx_);
+    fixed_budget.set("rlimit", kFixedRlimit);
+    sv.set(fixed_budget);
+    z3::check_result fixed = sv.check();
+    // unknown is no proof: it must not be reported as UNSAT with a core
+    if (fixed == z3::unknown)
+      throw Error(s_.name + ": z3 gave no answer at " + std::to_string(sites) + " sites within its resource limit of " +
+                  std::to_string(kFixedRlimit) + " z3 units (" + sv.reason_unknown() + ")");
+    if (fixed == z3::unsat) {
       for (const auto& c : sv.unsat_core()) {
         std::string name = c.to_string();
         if (name.size() > 1 && name.front() == '|') name = name.substr(1, name.size() - 2);
@@ -880,17 +891,24 @@ SolveResult Model::solve(const SolveOptions& opt) {
     z3::params probe(ctx_);
     probe.set("rlimit", kProbeRlimit);
     sv.set(probe);
+    int gave_up = 0;
     for (sites = lower_bound_; sites <= lower_bound_ + kMaxExtraSites; ++sites) {
       sv.push();
       sv.add(W_ == sites);
       z3::check_result r = sv.check();
       if (r == z3::sat) break;
-      if (r == z3::unknown) res.proven_minimal = false;
+      if (r == z3::unknown) {
+        res.proven_minimal = false;
+        ++gave_up;
+      }
       sv.pop();
       if (verbose()) std::fprintf(stderr, "%s: %d sites %s at %.2f s\n", s_.name.c_str(), sites, r == z3::unsat ? "UNSAT" : "not found", cpu_since(c0));
     }
-    if (sites > lower_bound_ + kMaxExtraSites)
-      throw Error(s_.name + ": no slice up to " + std::to_string(sites - 1) + " sites satisfies the template");
+    if (sites > lower_bound_ + kMaxExtraSites)  // a probe that gave up refuted nothing: said so
+      throw Error(s_.name + ": no slice up to " + std::to_string(sites - 1) + " sites " +
+                  (gave_up ? "found; " + std::to_string(gave_up) + " of those widths were left unanswered at their" +
+                                 " resource limit of " + std::to_string(kProbeRlimit) + " z3 units"
+                           : "satisfies the template"));
   }
   if (verbose()) {
     std::fprintf(stderr, "%s: width %d sites after %.2f s CPU; weights", s_.name.c_str(), sites, cpu_since(c0));

@@ -31,7 +31,7 @@ rc=$(lvs "$gds" "$WORK/swap.cdl" swap)
 [ "$rc" -eq 1 ] || die "LVS did not fail with CH1/CH2 swapped in the schematic (exit $rc)"
 ok "CH1/CH2 swapped in the schematic: LVS fails"
 set +e
-python3 "$TOP/sim/run.py" --cell $cell --corner typ --netlist "$WORK/swap.spice" --out "$WORK/swap.sim" --no-rate > "$WORK/swap.sim.log" 2>&1; rc=$?
+python3 "$TOP/sim/run.py" --cell $cell --corner typ --netlist "$WORK/swap.spice" --out "$WORK/swap.sim" > "$WORK/swap.sim.log" 2>&1; rc=$?
 set -e
 why=$(python3 -c "
 import json; c = json.load(open('$WORK/swap.sim/result.json'))['checks']

@@ -36,8 +36,9 @@ def main():
     for b in bad:
         print("FAIL " + b)
     # the check can fail: a file naming a cell four times
-    tmp = os.path.join(TOP, "build", "tests", "t_cell_names_case.txt")
-    os.makedirs(os.path.dirname(tmp), exist_ok=True)
+    sys.path.insert(0, os.path.join(TOP, "tests"))
+    from testlib import work_dir
+    tmp = os.path.join(work_dir(__file__), "t_cell_names_case.txt")
     open(tmp, "w").write(" ".join([cells[0]] * (LIMIT + 1)) + "\n")
     if not overuse([tmp], cells):
         print("FAIL a file naming %s %d times passed" % (cells[0], LIMIT + 1))

@@ -12,21 +12,23 @@ ok "committed table equals the regenerated one"
 # no build at all: every row measured from the build is printed as not met (the CI time
 # keeps its committed record)
 mkdir -p "$WORK/empty"
-$F unmet --build "$WORK/empty" > "$WORK/empty.txt"
-$F targets > "$WORK/targets.json"
+$F unmet --build "$WORK/empty" > "$WORK/empty.txt" || die "figures.py unmet failed"
+$F targets > "$WORK/targets.json" || die "figures.py targets failed"
 ids=$(python3 -c "import json;print(' '.join(r['id'] for r in json.load(open('$WORK/targets.json'))['targets'] if r['measure']['kind'] != 'ci'))")
+need_list "rows measured from the build" $ids
 for id in $ids; do grep -q "^  NOT MET $id:" "$WORK/empty.txt" || die "with no build, $id is not printed as not met"; done
 ok "no build: all $(echo $ids | wc -w) rows measured from the build are not met"
-# release refuses, naming every row not met
+# release refuses, naming every row not met (the list holds rows that are never met while
+# they are listed: a check without a damaged case)
 set +e; msg=$($F release 2>&1); rc=$?; set -e
-unmet=$($F unmet | grep -c "^  NOT MET " || true)
-if [ "$unmet" -gt 0 ]; then
-  [ "$rc" -eq 1 ] || die "release did not refuse with $unmet rows not met (exit $rc)"
-  for id in $($F unmet | sed -n 's/^  NOT MET \([^:]*\):.*/\1/p'); do
-    grep -q "$id" <<< "$msg" || die "release did not name $id"
-  done
-  ok "release refuses, naming the $unmet rows not met"
-fi
+$F unmet > "$WORK/unmet.txt" || die "figures.py unmet failed"
+unmet=$(grep -c "^  NOT MET " "$WORK/unmet.txt" || true)
+[ "$unmet" -gt 0 ] || die "the list holds no row not met: the refusal cannot be shown"
+[ "$rc" -eq 1 ] || die "release did not refuse with $unmet rows not met (exit $rc)"
+for id in $(sed -n 's/^  NOT MET \([^:]*\):.*/\1/p' "$WORK/unmet.txt"); do
+  grep -q "$id" <<< "$msg" || die "release did not name $id"
+done
+ok "release refuses, naming the $unmet rows not met"
 # release passes on targets that are all met (the met rows of the real list)
 python3 - "$WORK/targets.json" "$WORK/figures.json" "$WORK/met.json" <<'PY'
 import json, sys
@@ -47,7 +49,7 @@ json.dump(t, open(sys.argv[3], "w"))
 print(met[0])
 PY
 id=$(python3 -c "import json;print([r['id'] for r in json.load(open('$WORK/figures.json')) if r['met']][0])")
-$F unmet --targets "$WORK/hard.json" | grep -q "NOT MET $id:" || die "an unreachable target on $id is reported met"
+grep -q "NOT MET $id:" <<< "$($F unmet --targets "$WORK/hard.json")" || die "an unreachable target on $id is reported met"
 set +e; $F compare --targets "$WORK/hard.json" --committed "$TOP/reports/figures.md" > /dev/null 2>&1; rc=$?; set -e
 [ "$rc" -eq 1 ] || die "a table with $id flipped compares equal (exit $rc)"
 ok "an unreachable target is not met and the committed table no longer compares equal"
@@ -59,3 +61,9 @@ grep -q "ecl_div2 area .*target <= 1000 um2" "$WORK/show.txt" || die "show does 
 set +e; $F show --source "issue 0" > /dev/null 2>&1; rc=$?; set -e
 [ "$rc" -eq 2 ] || die "show of a source no row names exits $rc, not 2"
 ok "show prints each issue-14 figure beside its target; an unknown source is an error"
+# every check without a damaged case is a row of the list, and docs/signoff.md counts them as listed
+n=$(python3 -c "import json;print(len(json.load(open('$TOP/tests/undamaged.json'))['checks']))")
+rows=$(grep -c "^| undamaged-" "$TOP/reports/figures.md" || true)
+[ "$rows" -eq "$n" ] || die "tests/undamaged.json lists $n checks, reports/figures.md $rows rows"
+grep -q "\*\*$n checks do not yet\*\*" "$TOP/docs/signoff.md" || die "docs/signoff.md does not say that $n checks have no damaged case yet"
+ok "the $n checks without a damaged case are rows of the list, and docs/signoff.md says so"

@@ -21,10 +21,16 @@ expect_error "collector on VEE" "Q1.C on VEE is not supported" "$GEN" build --ce
 expect_error "composition without its slices" "cannot read LEF" "$GEN" build --cell $dmx --netlist "$BUILD/netlist/$dmx.cdl" "${common[@]}" --out "$WORK/o6" --cells "$WORK/nocells"
 expect_error "composition of a flat cell" "instantiates no subcircuit" "$GEN" build --cell $latch --netlist "$BUILD/netlist/$latch.cdl" "${common[@]}" --out "$WORK/o7" --cells "$BUILD/cells"
 # A template asking a resistor's connection for more Via1 cuts than its head holds (one cut
-# per 0.1 um of width: 80 for an 8 um resistor), and rules without the kit's resistances.
+# per 0.1 um of width: ten per um of the driver's RT, read from its netlist), and rules without
+# the kit's resistances.
 drv=ecl_outbuf
 sed 's/"resistor_width_per_column_um": [0-9.]*/"resistor_width_per_column_um": 0.1/' "$TOP/tech/template.json" > "$WORK/tight.json"
-expect_error "connection beyond its head" "RT (rppd, w 8 um) needs 80 Via1 cuts" "$GEN" build --cell $drv --netlist "$BUILD/netlist/$drv.cdl" \
+rt_w=$(python3 -c "
+import re, sys
+m = re.search(r'^RRT .* w=([0-9.e+-]+)', open(sys.argv[1]).read(), re.M)
+w = float(m.group(1)) * 1e6
+print('%g %d' % (w, round(w / 0.1)))" "$BUILD/netlist/$drv.cdl") || die "no RT width in $drv.cdl"
+expect_error "connection beyond its head" "RT (rppd, w ${rt_w% *} um) needs ${rt_w#* } Via1 cuts" "$GEN" build --cell $drv --netlist "$BUILD/netlist/$drv.cdl" \
   --rules "$BUILD/rules.json" --footprints "$BUILD/footprints.json" --template "$WORK/tight.json" --out "$WORK/o8"
 python3 -c "import json,sys; d=json.load(open(sys.argv[1])); d.pop('cut_ohm'); json.dump(d, open(sys.argv[2], 'w'))" "$BUILD/rules.json" "$WORK/nocut.json"
 expect_error "rules without resistances" "has no cut_ohm" "$GEN" build --cell $drv --netlist "$BUILD/netlist/$drv.cdl" \
@@ -51,9 +57,11 @@ sed 's/"degeneration_columns": [0-9]*/"degeneration_columns": 0/' "$TOP/tech/tem
 grep -q '"degeneration_columns": 0' "$WORK/nodegen.json" || die "the template damage did not apply"
 expect_error "tail connection of no column" "degeneration_columns must be at least 1" "$GEN" build --cell $latch --netlist "$BUILD/netlist/$latch.cdl" \
   --rules "$BUILD/rules.json" --footprints "$BUILD/footprints.json" --template "$WORK/nodegen.json" --out "$WORK/o14"
-expect_error "missing kit (rules)" "no IHP SG13G2 kit" env PDK_ROOT=/nonexistent python3 "$TOP/flow/rules.py" "$WORK/rules.json"
+# a kit root that holds a kit, the made-up nokit, but not IHP SG13G2
+mkdir -p "$WORK/pdk/nokit"
+expect_error "missing kit (rules)" "no IHP SG13G2 kit" env PDK_ROOT="$WORK/pdk" python3 "$TOP/flow/rules.py" "$WORK/rules.json"
 # make adds its own "*** Error" line after ours: the first line must be the reason.
-set +e; env PDK_ROOT=/nonexistent make -s -C "$TOP" check-kit > /dev/null 2> "$WORK/err"; rc=$?; set -e
-[ "$rc" -ne 0 ] && head -1 "$WORK/err" | grep -q "no IHP SG13G2 kit at PDK_ROOT=/nonexistent" || die "make without a kit: $(cat "$WORK/err")"
+set +e; env PDK_ROOT="$WORK/pdk" make -s -C "$TOP" check-kit > /dev/null 2> "$WORK/err"; rc=$?; set -e
+[ "$rc" -ne 0 ] && head -1 "$WORK/err" | grep -q "no IHP SG13G2 kit at PDK_ROOT=$WORK/pdk" || die "make without a kit: $(cat "$WORK/err")"
 ok "missing kit (make): $(head -1 "$WORK/err")"
 for o in o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13 o14 rules.json; do [ ! -e "$WORK/$o" ] || die "$o was written"; done

@@ -1,16 +1,21 @@
 #!/usr/bin/env bash
-# The Boost.Polygon check stops a hand-injected Metal2 spacing fault before anything is written.
+# The Boost.Polygon check stops a damaged copy of a drawing before anything is written: a
+# Metal2 wire one grid step inside Mn.b beside a solved slice's, a Metal3 wire inside M3.b
+# in a composed cell (gen/tests/test_geometry_fault.cpp applies the damage, a deliberate test
+# bug, to copies, through the library call urchin-gen makes); the clean drawings pass and
+# are written. A composed cell's row solve given a few z3 units fails with its limit.
 source "$(dirname "$0")/../lib.sh"
-cell=ecl_dlatch_lo
-set +e; gen_build $cell "$WORK/out" --inject-fault m2-space > /dev/null 2> "$WORK/err"; rc=$?; set -e
-[ "$rc" -eq 4 ] || die "injected fault not caught (exit $rc)"
-grep -q "Mn.b space" "$WORK/err" || die "the message does not name Mn.b: $(cat "$WORK/err")"
-[ ! -e "$WORK/out" ] || die "files were written despite the fault"
-gen_build $cell "$WORK/clean" > /dev/null || die "the same cell without the fault fails"
-ok "fault caught: $(cut -c1-140 "$WORK/err")"
-# The same for a composed cell's Metal3 (gen/src/compose.cpp).
-set +e; gen_build ecl_demux12 "$WORK/comp" --cells "$BUILD/cells" --inject-fault m3-space > /dev/null 2> "$WORK/err3"; rc=$?; set -e
-[ "$rc" -eq 4 ] || die "injected Metal3 fault not caught (exit $rc)"
-grep -q "M3.b space" "$WORK/err3" || die "the message does not name M3.b: $(cat "$WORK/err3")"
-[ ! -e "$WORK/comp" ] || die "files were written despite the Metal3 fault"
-ok "Metal3 fault caught: $(cut -c1-140 "$WORK/err3")"
+slice=ecl_dlatch_lo composed=ecl_demux12   # the cells gen/tests/test_geometry_fault.cpp builds
+set +e
+"$BUILD/gen/test_geometry_fault" "$BUILD/netlist" "$BUILD/rules.json" "$BUILD/footprints.json" \
+  "$TOP/tech/template.json" "$BUILD/cells" "$WORK" > "$WORK/log" 2>&1; rc=$?
+set -e
+[ "$rc" -eq 0 ] || die "test_geometry_fault (exit $rc): $(grep -E '^(FAIL|refused|limit)' "$WORK/log" | head -5)"
+grep -q "^refused: $slice: geometry check failed, .*Mn.b space" "$WORK/log" || die "the slice's refusal does not name Mn.b: $(cat "$WORK/log")"
+grep -q "^refused: $composed: geometry check failed, .*M3.b space" "$WORK/log" || die "the composed cell's refusal does not name M3.b: $(cat "$WORK/log")"
+for d in slice_fault composed_fault composed_limit; do [ ! -e "$WORK/$d" ] || die "files were written into $d"; done
+[ -s "$WORK/slice_clean/$slice.lef" ] && [ -s "$WORK/composed_clean/$composed.lef" ] || die "the clean cells were not written"
+grep -q "^limit: $composed: the row's solve reached its resource limit of 1000 z3 units" "$WORK/log" || die "no limit reached: $(grep '^limit' "$WORK/log")"
+ok "$(grep "^refused: $slice" "$WORK/log" | cut -c10-150)"
+ok "$(grep "^refused: $composed" "$WORK/log" | cut -c10-150)"
+ok "$(grep '^limit' "$WORK/log" | cut -c8-150)"

@@ -34,8 +34,9 @@ def main():
         if not os.path.isfile(f):
             print("FAIL no %s (make pex)" % f)
             sys.exit(1)
-    work = os.path.join(BUILD, "tests", "t_pex_canonical")
-    os.makedirs(work, exist_ok=True)
+    sys.path.insert(0, os.path.join(TOP, "tests"))
+    from testlib import work_dir
+    work = work_dir(__file__)
     text = open(raw).read()
     other, n_nets, n_caps = renumbered(text)
     changed = re.sub(r"(?m)^(C\S* \S+ \S+ )(\S+)$", lambda m: m.group(1) + "9.99f", text, count=1)

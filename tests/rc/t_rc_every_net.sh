@@ -5,13 +5,14 @@
 # Bad input: one line, exit 2.
 source "$(dirname "$0")/../lib.sh"
 n=0
-for c in $(make --no-print-directory -s -C "$TOP" list-cells); do
+for c in $CELLS; do
   f=$BUILD/rc/$c/$c.rc.spice
   [ -f "$f" ] || die "no RC netlist for $c (make rc)"
   python3 "$TOP/flow/rc_check.py" --cell $c "$f" > /dev/null || die "$c: $(python3 "$TOP/flow/rc_check.py" --cell $c "$f" 2>&1)"
   grep -q '^Rw' "$f" && n=$((n + 1))
 done
-ok "every cell's RC netlist holds its nets' resistors ($n cells with wire resistors)"
+[ "$n" -gt 0 ] || die "no RC netlist holds a wire resistor"
+ok "every cell's RC netlist holds its nets' resistors ($n of $(echo $CELLS | wc -w) cells with wire resistors)"
 cell=ecl_dlatch_lo
 f=$BUILD/rc/$cell/$cell.rc.spice
 net=$(awk '/^Rw/ {sub(/_(d|r)[0-9]+$/, "", $2); print $2; exit}' "$f")

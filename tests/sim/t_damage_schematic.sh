@@ -1,10 +1,11 @@
-#!/bin/sh
+#!/usr/bin/env bash
 # Damaging a latch SCHEMATIC makes the benches fail; the good schematic passes the
-# same functional checks and its whole bench (every check, the VCE monitor included). Damages (on a copy under build/tests/sch/):
+# same functional checks and its whole bench (every check, the VCE monitor included). Damages (on a copy in the test's work folder):
 #   swap   D and CK nets in ecl_dlatch_lo.sch  -> ecl_dlatch_lo bench: func_vs_verilog fails
 #   cut    tail source: Q7 collector off ET    -> ecl_div2 bench (two such latches): func and div_fmax fail
-top=$(cd "$(dirname "$0")/../.." && pwd)
-base=$top/build/tests/sch
+source "$(dirname "$0")/../lib.sh"
+top=$TOP
+base=$WORK
 fail=0
 latch=ecl_dlatch_lo div=ecl_div2
 copy() {  # fresh copy of the sources the netlister and the runner read
@@ -13,10 +14,14 @@ copy() {  # fresh copy of the sources the netlister and the runner read
 }
 check() {  # tree, cell, corner, check name, want ok(true|false)
   tree=$1 cell=$2 chk=$3 want=$4
-  for c in $(ls "$tree/cells" | grep '^ecl_'); do "$tree/sim/netlist.sh" "$c" "$tree/build/netlist" || return 1; done
+  local sch
+  sch=$(ls "$tree/cells" | grep '^ecl_') || die "no cell in $tree/cells"
+  for c in $sch; do "$tree/sim/netlist.sh" "$c" "$tree/build/netlist" || die "$c: the copy does not netlist"; done
+  set +e
   python3 "$tree/sim/run.py" --cell "$cell" --corner typ --netlist "$tree/build/netlist/$cell.spice" \
     --out "$tree/build/sim/$cell" >/dev/null 2>&1
   rc=$?
+  set -e
   # a functional check that could not even run (the damaged circuit has no operating
   # point: func_sim failed) counts as failed; a good copy must have run it and passed
   got=$(python3 -c "

@@ -1,12 +1,13 @@
-#!/bin/sh
+#!/usr/bin/env bash
 # The LVS netlists carry the device lines the kit LVS expects: every npn13G2 as a Q line
 # with le/we, every rppd as an R line with w/l and $SUB, cap_cmim as a C line with w/l,
 # and the latch has exactly the devices of the fixed topology. The substrate is the one
 # global net sub! (the kit's name): .GLOBAL sub!, npn S pins, rppd $SUB= and the ptap1
 # substrate terminal all on sub!, and no local SUB net anywhere. The checker is shown to
 # catch a damaged CDL.
-top=$(cd "$(dirname "$0")/../.." && pwd)
-out=$top/build/tests/cdl; mkdir -p "$out"
+source "$(dirname "$0")/../lib.sh"
+top=$TOP
+out=$WORK
 chk() {  # file cell -> 0 if fine
 python3 - "$1" "$2" <<'PY'
 import re, sys
@@ -44,7 +45,8 @@ sys.exit(1 if bad else 0)
 PY
 }
 fail=0
-for c in $(ls "$top/cells" | grep '^ecl_'); do
+sch=$(ls "$top/cells" | grep '^ecl_') || die "no cell folder in $top/cells"
+for c in $sch; do
   "$top/sim/netlist.sh" $c "$out" || { echo "FAIL netlist $c"; fail=1; continue; }
   if chk "$out/$c.cdl" $c >/dev/null; then echo "ok   $c.cdl"; else echo "FAIL $c.cdl"; fail=1; fi
 done

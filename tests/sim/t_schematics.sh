@@ -28,6 +28,7 @@ python3 "$WORK/tree/sim/schgen.py" --out "$WORK/changed" || die "schgen failed o
 changed=0
 for r in "$TOP"/cells/*/recipe.py; do
   c=$(basename "$(dirname "$r")")
+  [ -f "$WORK/changed/$c/$c.sch" ] || die "schgen wrote no $c.sch from the damaged copy"
   cmp -s "$TOP/cells/$c/$c.sch" "$WORK/changed/$c/$c.sch" || changed=$((changed + 1))
 done
 [ "$changed" -gt 0 ] || die "a changed load resistor left every schematic as committed"

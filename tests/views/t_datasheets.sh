@@ -13,7 +13,7 @@ done
 cmp -s "$TOP/docs/cells/README.md" "$BUILD/docs/cells/README.md" || die "docs/cells/README.md differs from the regenerated one"
 ok "$(echo $CELLS | wc -w) datasheets equal the regenerated ones, each with its picture"
 sed 's/| C only | typ | 2.02 |/| C only | typ | 1.02 |/' "$TOP/docs/cells/ecl_dlatch_lo.md" > "$WORK/changed.md"
-! cmp -s "$WORK/changed.md" "$BUILD/docs/cells/ecl_dlatch_lo.md" || die "a datasheet changed by hand compares equal"
+! cmp -s "$WORK/changed.md" "$BUILD/docs/cells/ecl_dlatch_lo.md" || die "a datasheet with one figure changed in a copy compares equal"
 ok "a changed datasheet is caught"
 set +e; python3 "$TOP/flow/datasheet.py" --cells ecl_nosuchcell --out "$WORK/ds" > "$WORK/bad.log" 2>&1; rc=$?; set -e
 [ "$rc" -ne 0 ] && [ ! -f "$WORK/ds/ecl_nosuchcell.md" ] || die "a datasheet of a cell with no build was written (exit $rc)"

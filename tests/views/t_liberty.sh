@@ -6,6 +6,7 @@
 # shows less delay growth with load than its base in every arc at every corner.
 source "$(dirname "$0")/../lib.sh"
 stems=$(python3 "$TOP/sim/liberty.py" names)
+need_list "Liberty corners" $stems
 typ=${stems%% *}   # urchin_slices_typ_...
 corners=$(for s in $stems; do echo "$s" | cut -d_ -f3; done | paste -sd' ')
 [ "$corners" = "typ fast slow" ] || die "Liberty corners are '$corners', not typ fast slow"
@@ -23,6 +24,7 @@ ok "committed Liberty ($corners) and LEF equal the regenerated ones"
 sed '0,/cell_leakage_power : /s/cell_leakage_power : \([0-9]\)/cell_leakage_power : 9\1/' "$TOP/lib/$typ.lib" > "$WORK/changed.lib"
 ! cmp -s "$WORK/changed.lib" "$BUILD/lib/$typ.lib" || die "a changed copy compares equal"
 timed=$(cd "$TOP/sim" && python3 -c "import liberty as l; print(' '.join(c for c, s in l.CELLS.items() if s['kind'] not in ('const', 'supply')))")
+need_list "timed Liberty cells" $timed
 bias=$(python3 "$TOP/sim/cells.py" names --role bias)
 for s in $stems; do
   k=$(echo "$s" | cut -d_ -f3)

@@ -8,6 +8,7 @@ source "$(dirname "$0")/../lib.sh"
 STA=$TOP/flow/sta
 # every corner's Liberty (sim/liberty.py names: typ, fast, slow)
 stems=$(python3 "$TOP/sim/liberty.py" names)
+need_list "Liberty corners" $stems
 typ=${stems%% *}
 sdcs=$(ls "$TOP"/cells/*/*.sdc 2>/dev/null)
 [ -n "$sdcs" ] || die "no cell states its clocks (cells/*/*.sdc)"

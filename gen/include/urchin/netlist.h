@@ -1,5 +1,6 @@
-// The LVS reference netlist of a cell (CDL or SPICE written by xschem from the hand-drawn
-// schematic): the generator takes devices, nets and parameters from it, nothing else.
+// The LVS reference netlist of a cell (CDL or SPICE written by xschem from its schematic,
+// which sim/schgen.py writes from the cell's recipe): the generator takes devices, nets and
+// parameters from it, nothing else.
 #pragma once
 #include <map>
 #include <string>

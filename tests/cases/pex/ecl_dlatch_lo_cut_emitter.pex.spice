@@ -1,4 +1,4 @@
-* tests/cases/pex: the active-low latch as flow/pex_netlist.py wrote it, then damaged by hand: the tail
+* tests/cases/pex: the active-low latch as flow/pex_netlist.py wrote it, with one damage written into this copy: the tail
 * npn XPEX5's emitter cut from RT (XPEX4) and left on a stub pex_99 that only has capacitance.
 * post-layout netlist, klayout-pex 2.5D --mode CC (couplings and substrate caps,
 * no wire resistance), from the latch's GDS; written by flow/pex_netlist.py

@@ -1,0 +1,26 @@
+#!/usr/bin/env bash
+# tests/run.sh keys every log and verdict by the test's path: two tests of one name in two
+# folders, one failing, give "1 passed, 1 failed" and a non-zero exit, each its own log; a
+# test stopped by a signal is a failure; a folder with no test fails the run.
+# Fixtures: tests/cases/harness/{two,stop,none}.
+source "$(dirname "$0")/../lib.sh"
+C=$TOP/tests/cases/harness
+runs() {  # runs NAME ROOT: tests/run.sh on ROOT into WORK/NAME; its exit code in WORK/NAME.rc
+  set +e; TESTS_OUT=$WORK/$1 TEST_JOBS=2 bash "$TOP/tests/run.sh" "$2" > "$WORK/$1.txt" 2>&1; echo $? > "$WORK/$1.rc"; set -e
+}
+runs two "$C/two"
+[ "$(cat "$WORK/two.rc")" -ne 0 ] || die "one failing test of two: run.sh exits 0 ($(tail -1 "$WORK/two.txt"))"
+grep -qx "1 passed, 1 failed" "$WORK/two.txt" || die "two tests named t_same.sh, one failing: $(tail -1 "$WORK/two.txt")"
+grep -q "^PASS $C/two/a/t_same.sh" "$WORK/two.txt" && grep -q "^FAIL $C/two/b/t_same.sh" "$WORK/two.txt" \
+  || die "the verdicts are not each test's own: $(grep -E '^(PASS|FAIL)' "$WORK/two.txt" | tr '\n' ';')"
+grep -q "a/t_same: passes" "$WORK/two/log/a/t_same.sh.log" && grep -q "b/t_same: fails" "$WORK/two/log/b/t_same.sh.log" \
+  || die "the two logs are not each test's own"
+ok "two tests named t_same.sh, one failing: 1 passed, 1 failed, exit $(cat "$WORK/two.rc"), a log each"
+runs stop "$C/stop"
+[ "$(cat "$WORK/stop.rc")" -ne 0 ] && grep -qx "0 passed, 1 failed" "$WORK/stop.txt" \
+  || die "a test stopped by a signal: $(tail -1 "$WORK/stop.txt") (exit $(cat "$WORK/stop.rc"))"
+ok "a test stopped by a signal fails: $(grep '^FAIL' "$WORK/stop.txt")"
+runs none "$C/none"
+[ "$(cat "$WORK/none.rc")" -ne 0 ] || die "a folder with no test: run.sh exits 0"
+grep -q "no test found" "$WORK/none.txt" || die "a folder with no test: $(cat "$WORK/none.txt")"
+ok "a folder with no test fails: $(head -1 "$WORK/none.txt")"

@@ -15,9 +15,15 @@ make          # build the library: generator, laid-out cells (GDS, LEF, PNG), DR
               # and the views in build/lib (Liberty typ/fast/slow, LEF, Verilog, CDL, SPICE)
 make test     # the tests: C++ unit tests, solver honesty, DRC/LVS, the XOR against the kit's cells,
               # the damage suite (every damage class on every cell), schematic and extracted
-              # benches, Liberty/OpenSTA checks, the OpenROAD block (DRC, LVS, PNG), and the
-              # list of figures not yet met (reports/figures.md)
+              # benches, Liberty/OpenSTA checks, the OpenROAD block (DRC, LVS, PNG), the test
+              # harness itself, and the list of figures not yet met (reports/figures.md)
 ```
+
+Every verdict is its own run's: a bench, DRC, LVS or block result is removed before its run
+and written whole at its end, and a crash, a stop or a missing or garbled result reads FAIL,
+never an earlier run's PASS; simulations and solves are bounded by counts (time points, z3
+resource units), never by seconds. Which checks are shown failing on a damaged input, and
+which are not yet (each a row of the list of figures not yet met): [docs/signoff.md](docs/signoff.md).
 
 A fresh machine of the project's kind (Debian 13 with the IHP kit in `$PDK_ROOT`, KLayout,
 xschem, ngspice, Icarus Verilog; see `.ci/run` for what it installs when missing) needs

@@ -6,8 +6,9 @@ including the few the deck writes as literals), `footprint.cpp` reads the kit PC
 footprints and terminals as measured by `flow/klayout/footprints.py` (nothing typed in),
 `netlist.cpp` reads the cell's CDL, `slice.cpp` sorts devices into rows, `slice_model.cpp`
 is the SMT model (one function per rule family), `slice_layout.cpp` draws the solution,
-`check.cpp` re-measures it with Boost.Polygon, and `gds_writer.cpp`/`view_writers.cpp`
-write the views. `macro.cpp` reads a laid-out cell back from its LEF and `compose.cpp`
+`check.cpp` re-measures it with Boost.Polygon, `gds_writer.cpp`/`view_writers.cpp`
+write the views, and `cell_files.cpp` writes a cell's files only once its drawing passes
+that check. `macro.cpp` reads a laid-out cell back from its LEF and `compose.cpp`
 builds a row of them (the composed cells).
 
 ## Adding a cell
@@ -246,8 +247,20 @@ a label each); the stacks' Metal2..Metal5 are OBS, a wide one written larger by 
   generator prints the unsat core in one line, exits 3 and writes nothing:
   `ecl_dlatch_lo: UNSAT at 53 sites; unsat core (6): cell.left(pSD.b)[top slot 0] cell.right(pSD.b)[top slot 3] cell.width=53 npn.pitch(Act.b)[top slot 0,1] ...`
 - Every solution is re-checked with Boost.Polygon (width, spacing between merged shapes,
-  via enclosure and endcaps, Metal2 area) before any file is written; a hand-injected
-  Metal2 spacing fault (`--inject-fault m2-space`) is caught (exit 4, nothing written).
+  via enclosure and endcaps, Metal2 area) before any file is written (exit 4, nothing
+  written). tests/gen/t_geometry_check_catches_fault.sh shows it: its C++ program
+  (gen/tests/test_geometry_fault.cpp) damages a copy of a solved ecl_dlatch_lo, a Metal2
+  wire one grid step inside Mn.b beside its first, and of a composed ecl_demux12, a Metal3
+  wire inside M3.b, and the library's check-then-write call that urchin-gen makes refuses
+  each, naming the rule, and writes nothing; the clean drawings pass and are written. The
+  generator itself has no switch that damages a drawing.
+- A composed cell's row solve is bounded in z3 resource units (`kRowRlimit`, compose.h:
+  about 10x the most a composition of the library spends); one that reaches the bound
+  fails with one line giving the limit (exit 1, nothing written), never reads as a row or
+  as an unsat core.
+- A width asked for (`--sites`, the tests' proofs one site below the optimum) is solved within
+  `kFixedRlimit` z3 units (four times a width probe's); z3 giving no answer there is an error
+  with the limit, never an UNSAT with a core.
 - A fixed z3 seed, sorted iteration and wire-length descents bounded in z3 resource units
   (counted, not timed): the same source gives the same bytes (GDS, script, LEF). The "solved
   in" time in gen.txt is the solve's CPU seconds (the process's, `std::clock`), not the wall:

@@ -1,6 +1,18 @@
 # Sign-off that cannot be fooled
 
-Every check in `make test` is shown to fail on a damaged input and to pass on the original:
+The rule: every check in `make test` is shown to fail on a damaged, garbled or just-past-its-limit
+input and to pass on the original, and a check that cannot run fails. Where the library stands
+(listed by reading every test file and the flows they call, issue 18): the checks in
+[Checks with a damaged input](#checks-with-a-damaged-input) have one; **81 checks do not yet**.
+Each of those is a row `undamaged-<id>` of the list of figures not yet met (`reports/figures.md`,
+from `tests/undamaged.json`, which says for each what damaged case is missing), printed by CI at
+the end of every run; `make release` refuses while any is listed. Among them: every check of
+`tests/block/t_block_flow.sh`, of `tests/gen/t_determinism.sh` and of `tests/sim/t_corners.sh`,
+the format, pin-line and `$` checks of `tests/pex/t_drop_in.sh`, and OpenSTA's exit status,
+endpoints, VIOLATED paths and CK->Q comparison in `tests/views/t_sta.sh` (its "no warning" check
+has a damaged Liberty).
+
+The checks described below are the ones the suite shows failing:
 
 - **XOR against the kit** (`flow/klayout/kit_xor.py`, `tests/flow/t_kit_xor.sh`): every cell,
   flattened, against every cell of the kit's `sg13g2_stdcell` and `sg13g2_io` GDS (130 cells)
@@ -53,11 +65,85 @@ Every check in `make test` is shown to fail on a damaged input and to pass on th
   values aside, and their verdicts: a solve time measured under a parallel build's load is
   that machine's, ecl_tsdff's 8.7 s on 2 cores and 10.1 in an 8-job build), CI prints the rows not met at the end of every run, and `make release`
   refuses, naming them, while any row is not met.
+- **Verdicts of their own run** (`sim/verdict.py`, `flow/verdict.mk`): every verdict file (a
+  bench's `result.json` and the exit code make keeps beside it, each cell's `drc.json` and
+  `lvs.json`, the DRC batch's, the block's `lef_check.json`, `pin_access.rpt`, `drc.json`,
+  `lvs.json` and `block.json`, a damage run's result, a cell's `straps.json`) is removed before
+  its run and written whole at its end. A make rule keeps it only when its check exits 0 or 1
+  having written it (`$(call VERDICT,...)`); a crash, a stop or a tool that could not run leaves
+  none and stops make. Every reader (the bench tables, `flow/figures.py`, the README's corner
+  table, the datasheets, the DEMUX report, `flow/status.py`, the block's status, the damage
+  table) holds a bench's result against its exit code, and a missing, garbled, foreign or
+  inconsistent file reads FAIL with the reason. `tests/unit/t_verdict.py` feeds the reader each
+  kind of bad file; `tests/harness/t_verdicts_own_run.sh` runs the rule on a kept, a crashed and
+  a killed check, a bench through its real make rule with a planted crash over an earlier PASS,
+  the DRC batch with a planted crash over earlier clean cells, and the block's last step through
+  its real make rule on a copy with its router summary garbled (and its status on copies with
+  the pin access report cut short, LVS's verdict missing and DRC's garbled).
+- **Limits by count, never by seconds**: every ngspice transient stops at
+  `levels.SPICE_POINTS_PER_TSTEP` time points per print step plus `SPICE_POINTS_FLOOR` (ngspice's
+  own `stop after`), and a bench that reaches it fails with that reason
+  (`tests/sim/t_step_limit.py`); an operating point or an AC sweep is bounded by ngspice's
+  iteration limits and its points. The generator's solves are bounded by z3 resource units
+  (slices: `gen/src/slice_model.cpp`; composed cells: `gen/src/compose.cpp`), and a solve that
+  reaches its limit fails with that reason ([generator.md](generator.md)).
+- **VCE monitor**: a netlist in which the bench reads no npn13G2 fails the VCE check, naming the
+  cell and the netlist (`tests/unit/t_vce_no_npn.py`), rather than passing having checked nothing.
+- **Planted bugs** live in copies only: a patch in `tests/cases/harness/` (its first lines say it
+  is a deliberate test bug) that a test applies to a copy of `sim/` or `flow/`, or a C++ test that
+  damages a copy of a drawing (`gen/tests/`); the product has no fault switch.
 - **Tests** (`tests/run.sh`, the README's `make test` after the build) run side by side, as
   many at a time as there are cores, the longest first, each into its own log; the
-  verdicts print in a fixed order.
+  verdicts print in a fixed order. Every log, exit code and work folder is keyed by the test's
+  path (`build/tests/log/<folder>/<test>.log`, `build/tests/work/<folder>/<test>/`), so two
+  tests of one name never share one; a test stopped by a signal fails, and a run that finds no
+  test fails (`tests/harness/t_run_keys.sh`). `tests/lib.sh` stops a test at its first failed
+  step (`set -e`, `pipefail`) and fails when the cell list comes out empty; `need_list` fails a
+  loop over an empty list (`tests/harness/t_lib_stops.sh`).
 - **CI** (`.ci/run`) uses every core it is given (`CI_CORES=2` pins it to two), prints the wall time of each stage
   (install; build: one make of the library, the schematic benches, the RC benches and the
   block, so that its jobs fill the cores to the end; test) and writes `build/ci_time.json`; a full
   passing run on 2 cores is copied to `reports/ci_time.json`, the figure the 60-minute target
   reads. Each test script's wall time is printed beside its verdict.
+
+## Checks with a damaged input
+
+Each check below has a case in the suite that feeds it a damaged, garbled or just-past-its-limit
+input and asserts that it fails (the file named, or the damage suite's table).
+
+| test | checks shown failing on a damaged input |
+|---|---|
+| `tests/block/t_lef_check_catches_damage.sh` | the LEF check: pin off its metal, pin on another net's metal, an OBS dropped, too few access points |
+| `tests/demux14/t_demux14_damage.sh` | ecl_demux14's LVS (channels swapped, divided clock cut); its PRBS7 check (channels swapped) |
+| `tests/flow/t_cell_names.py` | no file outside `cells/` names a cell more than three times |
+| `tests/flow/t_cells_drc_lvs_clean.sh` | the status table's DRC verdict |
+| `tests/flow/t_damage_suite.sh` | classes a1, a2 (DRC), b, c, d, g (LVS), e (LEF check), f (Liberty re-simulation) on every cell; a missing result fails the table; an undamaged copy reads NOT CAUGHT; device-less LVS with a pin text off its line |
+| `tests/flow/t_drc_catches_damage.sh` | the kit DRC on a Metal1 sliver; the batch gives the markers to the damaged cell only |
+| `tests/flow/t_figures.sh` | the committed table against a changed one; no build: every row not met; an unreachable target not met; `show` of an unknown source |
+| `tests/flow/t_kit_xor.sh` | renamed, mirrored and moved kit cells are flagged; one box added or moved is not |
+| `tests/flow/t_lef_pins.py` | a signal pin moved off its track |
+| `tests/flow/t_lvs_catches_swapped_d_ck.sh`, `t_lvs_substrate_exception.sh` | D/CK swapped; the substrate pin exception without `.GLOBAL sub!` |
+| `tests/flow/t_new_cell.sh` | a broken recipe stops make with its own words |
+| `tests/flow/t_readme_corners.sh`, `t_readme_template.sh` | the README's generated tables against changed copies |
+| `tests/gen/t_bad_input.sh`, `t_companions.sh`, `t_unsat_below_optimum.sh` | bad inputs refused with one line; one site below the optimum is UNSAT, naming the rule |
+| `tests/gen/t_ctest.sh` | the Boost.Polygon check and the netlist reader (their C++ cases) |
+| `tests/gen/t_geometry_check_catches_fault.sh` | a Metal2 fault in a copy of a slice's drawing, a Metal3 fault in a composed cell's: refused, rule named, nothing written |
+| `tests/harness/t_run_keys.sh`, `t_lib_stops.sh`, `t_verdicts_own_run.sh` | the test runner, the tests' shared set-up, every verdict file's own run (above) |
+| `tests/pex/t_damaged_layout.sh` | tail cut (LVS, extraction), D/CK swapped (LVS, bench), D/DN swapped (bench) |
+| `tests/pex/t_drop_in.sh`, `t_emitter_connected.sh`, `t_pex_canonical.py` | missing kpex or kit; each emitter cut in turn; renumbered nets give the same bytes, a changed capacitance does not |
+| `tests/rc/t_rc_bad_input.sh`, `t_rc_every_net.sh`, `t_rc_narrowed_wire.sh`, `t_rc_ports.py`, `t_rc_reduce.py` | bad inputs; one net's resistors deleted, a C-only netlist; one track narrowed; a port grown by a track; a resistor doubled, couplings dropped |
+| `tests/rc/t_rc_straps.sh` | the straps cut (the figure's own damaged copy) |
+| `tests/sim/t_bad_input.sh`, `t_corners.sh` (bad input), `t_step_limit.py` | bad inputs, a wrong kit (`nokit`); a transient stopped at its step limit |
+| `tests/sim/t_damage_netlist.py`, `t_damage_schematic.sh` | each bench check named in `tests/cases/damage/` on its damaged netlist; D/CK swapped and the tail cut in a schematic |
+| `tests/sim/t_eye.py` | lock with a skipped edge or a wander; decoding an inverted or mis-strided channel |
+| `tests/sim/t_netlist_cdl.sh` | `.GLOBAL sub!`, a local SUB, npn and rppd and ptap1 lines |
+| `tests/sim/t_schematics.sh` | a changed load resistor changes the schematics; drives with their bases' emitters |
+| `tests/unit/t_verdict.py`, `t_vce_no_npn.py` | every kind of bad verdict file; no npn read, VCE 10 mV over the limit |
+| `tests/views/t_datasheets.sh`, `t_lib_views.sh`, `t_liberty.sh`, `t_reports.sh`, `t_sta.sh` | a changed datasheet, report and Liberty; power pins without the define; the latch's LVS against the library CDL; a halved CK->Q table; a drive with its base's tables; a Liberty with a brace missing |
+
+## Checks without a damaged input yet
+
+The rows `undamaged-*` of `reports/figures.md`, one per check, from `tests/undamaged.json`
+(the block flow's checks, the determinism comparisons, the corner decks, the
+drop-in format, the STA checks, the damage table's verdicts, the reduction's counts, several
+view comparisons, and the make gates no test feeds a failing input).
