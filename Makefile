@@ -170,11 +170,12 @@ readme: rc-table
 # (make views refreshes it); CI prints the rows not met at the end of every run.
 figures: status sim-pex
 	python3 flow/figures.py table
-# The speed, area and solve-time figures (issue 14) beside their targets, from one build:
-# every cell laid out (areas, solve times) and the RC benches CI runs (typ and slow).
+# The speed, area and solve-time figures (docs/specification.md: Speed, Area, Generator) beside
+# their targets, from one build: every cell laid out (areas, solve times) and the RC benches CI
+# runs (typ and slow).
 .PHONY: bench
 bench: status rc-table
-	@python3 flow/figures.py show --source "issue 14"
+	@python3 flow/figures.py show --source Speed --source Area --source Generator
 # No release while any figure is not met; then the views and reports, packed.
 release: figures liberty
 	python3 flow/figures.py release

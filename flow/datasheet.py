@@ -9,7 +9,6 @@ the kit's CMOS cell of the same function (flow/status.py). Writes nothing it did
 a figure the build has not measured is a dash.
 """
 import argparse
-import glob
 import json
 import os
 import re
@@ -76,25 +75,25 @@ def make_list(target):
                           capture_output=True, text=True).stdout.split()
 
 
-_RC_SET = []
+_RUNS = {}   # extraction folder -> the cell_corner runs make makes there
 
 
 def results(build, cell):
-    """[(extraction label, corner, figures, pass)] of every extracted bench of the cell: the
-    C-only ones, and the RC ones of the set `make test` runs (never leftovers of other runs)."""
-    if not _RC_SET:
-        _RC_SET.extend(make_list("list-sim-rc-sample") or ["-"])
+    """[(extraction label, corner, figures, pass)] of every extracted bench make runs for the
+    cell (`make list-sim-pex`, `make list-sim-rc-sample`): one that did not run, crashed or was
+    stopped shows FAIL, never a gap, and no leftover of another run is read."""
+    if not _RUNS:
+        _RUNS.update({"sim-pex": make_list("list-sim-pex"), "sim-rc": make_list("list-sim-rc-sample")})
+        for folder, runs in _RUNS.items():
+            if not runs:
+                sys.exit(f"datasheet: make names no bench run in {folder}")
     out = []
     for folder, label in EXTRACTIONS:
-        # every run folder of the cell, with or without a result: a run that crashed shows FAIL
-        for run in sorted(glob.glob(os.path.join(build, folder, f"{cell}_*", ""))):
-            run = os.path.dirname(run)
-            if folder == "sim-rc" and os.path.basename(run) not in _RC_SET:
-                continue
-            corner = os.path.basename(run)[len(cell) + 1:]
-            if corner not in L.CORNERS:
-                continue  # another cell whose name starts with this one's
-            r, why = verdict.read_bench(run, cell, corner)
+        for name in sorted(_RUNS[folder]):
+            corner = name[len(cell) + 1:]
+            if not name.startswith(cell + "_") or corner not in L.CORNERS:
+                continue  # another cell's, or one whose name starts with this one's
+            r, why = verdict.read_bench(os.path.join(build, folder, name), cell, corner)
             out.append((label, corner, {} if why else r.get("figures", {}), r["pass"]))
     return out
 

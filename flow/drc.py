@@ -10,10 +10,12 @@ holding a rule reports a damaged copy (a subset of the deck reporting it means t
 deck does), about seven times faster than the full deck on a small cell.
 """
 import glob
-import json
 import os
 import subprocess
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "sim"))
+import verdict  # noqa: E402  (verdict files: removed first, written whole)
 
 
 def fail(msg, code=2):
@@ -25,10 +27,7 @@ def main():
     if len(sys.argv) < 5:
         fail("usage: drc.py GDS TOPCELL RUN_DIR OUT.json [TABLE ...]")
     gds, top, run_dir, out = sys.argv[1:5]
-    try:
-        os.remove(out)   # this run's verdict or none: a run that stops leaves no earlier one
-    except FileNotFoundError:
-        pass
+    verdict.remove(out)   # this run's verdict or none: a run that stops leaves no earlier one
     tables = sys.argv[5:]
     kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout")
     deck = os.path.join(kit, "tech", "drc", "run_drc.py")
@@ -73,10 +72,8 @@ def main():
         name = db.category_by_id(item.category_id()).name()
         by_rule[name] = by_rule.get(name, 0) + 1
     errors = sum(by_rule.values())
-    with open(out + ".tmp", "w") as f:
-        json.dump({"cell": top, "errors": errors, "by_rule": dict(sorted(by_rule.items())),
-                   "deck": "tables " + " ".join(tables) if tables else "full"}, f, indent=1)
-    os.replace(out + ".tmp", out)
+    verdict.write_json(out, {"cell": top, "errors": errors, "by_rule": dict(sorted(by_rule.items())),
+                             "deck": "tables " + " ".join(tables) if tables else "full"})
     rules = ", ".join(f"{k} x{v}" for k, v in sorted(by_rule.items()))
     print(f"{top}: DRC {errors} error(s)" + (f" ({rules})" if rules else ""))
     sys.exit(1 if errors else 0)

@@ -10,8 +10,11 @@ usage: figures.py table   [--build B] [--md F] [--json F]   write the table (bui
                                                             regenerated one (volatile values and
                                                             their verdicts aside)
        figures.py targets                                   every target, library and cells, as one list
-       figures.py show    [--build B] [--source S]          every row (or those whose source names S), one
-                                                            line each: figure, target, measured, met
+       figures.py show    [--build B] [--source S ...]      every row (or those whose source is section S of
+                                                            docs/specification.md), one line each: figure,
+                                                            target, measured, met
+The library's own list is held against docs/specification.md (--spec): every row cites a
+section of it, and that section's table states the row's id with the same target.
 A measurement that does not exist yet (a cell not built, an extraction not written) is a row
 not met, never a skipped one. Measurements are read from the build, never typed here.
 """
@@ -34,6 +37,11 @@ def die(msg, code=2):
 
 
 DEFAULT_TARGETS = os.path.join(TOP, "tech", "targets.json")
+SPEC = os.path.join(TOP, "docs", "specification.md")
+SOURCE = re.compile(r"docs/specification\.md \((.+)\)")
+# rows that state no figure of their own (their section says what they are): a check without
+# a damaged case, a finding in a file the project does not write
+UNSTATED = ("undamaged", "finding")
 UNDAMAGED = os.path.join(TOP, "tests", "undamaged.json")
 
 
@@ -72,8 +80,47 @@ def undamaged_rows():
         die(f"cannot read {UNDAMAGED}: {e}")
     return [{"id": "undamaged-" + c["id"], "what": f"a check with no damaged case yet: {c['where']}",
              "op": "<=", "target": 0, "unit": "checks without a damaged case",
-             "measure": {"kind": "undamaged", "missing": c["missing"]}, "source": "docs/signoff.md"}
+             "measure": {"kind": "undamaged", "missing": c["missing"]}, "source": "docs/specification.md (Checks)"}
             for c in checks]
+
+
+def section_of(source):
+    """The section of docs/specification.md a row's source names, or None."""
+    m = SOURCE.fullmatch(source)
+    return m.group(1) if m else None
+
+
+def spec_tables(path):
+    """docs/specification.md: {section title: {row id: target as the list prints it}}."""
+    try:
+        text = open(path).read()
+    except OSError as e:
+        die(f"cannot read the specification {path}: {e}")
+    out, sec = {}, None
+    for line in text.splitlines():
+        if line.startswith("## "):
+            sec = line[3:].strip()
+            out[sec] = {}
+        elif sec and line.startswith("| ") and not line.startswith("| id |"):
+            cells = [c.strip() for c in line.strip().strip("|").split("|")]
+            if len(cells) >= 3:
+                out[sec][cells[0]] = cells[1]
+    return out
+
+
+def check_sources(targets, spec_path):
+    """Every row cites a section of the specification, and that section states the row's id
+    with the same target; a row the specification does not state is refused."""
+    spec = spec_tables(spec_path)
+    bad = []
+    for t in targets:
+        sec = section_of(t["source"])
+        if sec not in spec:
+            bad.append(f"{t['id']}: its source {t['source']!r} is no section of {os.path.basename(spec_path)}")
+        elif t["measure"]["kind"] not in UNSTATED and spec[sec].get(t["id"]) != fmt_target(t):
+            bad.append(f"{t['id']}: section {sec} states {spec[sec].get(t['id'])!r}, the row {fmt_target(t)!r}")
+    if bad:
+        die("the targets do not follow the specification: " + "; ".join(bad))
 
 
 def limit_of(row):
@@ -176,6 +223,9 @@ def measure(build, row):
             return None, f"not measured ({os.path.relpath(path, build)}: {why or 'garbled'})"
         return r["ratio_min"], ", ".join(f"{k} {v['with_straps_ohm']} -> {v['without_straps_ohm']} ohm"
                                          for k, v in sorted(r["nets"].items()))
+    if kind == "finding":
+        # a finding in a file the project does not write: not met until resolved where it comes from
+        return None, m["finding"]
     if kind == "undamaged":
         # a check that no test has yet shown failing on a damaged input (tests/undamaged.json):
         # not met until that case exists and the row leaves the list
@@ -209,6 +259,8 @@ def judge(row, value):
 def fmt_target(row):
     if row["measure"]["kind"] == "undamaged":
         return "a damaged input it fails on"
+    if row["measure"]["kind"] == "finding":
+        return "resolved"
     lim = limit_of(row)
     if row["op"] == "within":
         return f"{lim[0]}..{lim[1]} {row['unit']}"
@@ -254,17 +306,22 @@ def parse_md(text):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cmd", choices=("table", "unmet", "release", "compare", "targets", "show"))
-    ap.add_argument("--source", help="show: only the rows whose source names this (\"issue 14\")")
+    ap.add_argument("--source", action="append", default=[],
+                    help="show: only the rows whose source names this section (\"Speed\"; repeatable)")
+    ap.add_argument("--spec", default=SPEC, help="the specification the library's targets are held against")
     ap.add_argument("--build", default=os.path.join(TOP, "build"))
     ap.add_argument("--targets", default=DEFAULT_TARGETS)
     ap.add_argument("--md")
     ap.add_argument("--json")
     ap.add_argument("--committed")
     a = ap.parse_args()
+    targets = load_targets(a.targets)
+    if os.path.abspath(a.targets) == DEFAULT_TARGETS:
+        check_sources(targets, a.spec)   # the library's own list follows its specification
     if a.cmd == "targets":
-        print(json.dumps({"targets": load_targets(a.targets)}, indent=1))
+        print(json.dumps({"targets": targets}, indent=1))
         return
-    rs = rows(a.build, load_targets(a.targets))
+    rs = rows(a.build, targets)
     unmet = [r for r in rs if not r["met"]]
     if a.cmd == "table":
         md = a.md or os.path.join(a.build, "figures", "figures.md")
@@ -280,10 +337,9 @@ def main():
             print(f"  NOT MET {r['id']}: {r['what']}: target {r['target']}, measured {r['measured']}"
                   + (f" ({r['note']})" if r["note"] else ""))
     elif a.cmd == "show":
-        picked = [r for r in rs if not a.source or a.source in r["source"] or
-                  (a.source.startswith("issue ") and re.search(r"issues? [\d, ]*\b%s\b" % re.escape(a.source.split()[1]), r["source"]))]
+        picked = [r for r in rs if not a.source or section_of(r["source"]) in a.source]
         if not picked:
-            die(f"no figure whose source names {a.source!r}")
+            die(f"no figure whose source names {', '.join(a.source)}")
         w = max(len(r["what"]) for r in picked)
         for r in picked:
             print(f"{r['what']:<{w}}  target {r['target']:<14} measured {r['measured']:<14} {'met' if r['met'] else 'NOT MET'}"

@@ -6,11 +6,13 @@ run_lvs.py exits 0 even when the netlists differ, so the verdict is read from th
 lvsdb cross-reference: every circuit, net, device and pin must match, and a pin on
 one side only is a failure. Exit 0 on PASS, 1 on FAIL, 2 when LVS could not run.
 """
-import json
 import os
 import re
 import subprocess
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "sim"))
+import verdict as verdict_file  # noqa: E402  (verdict files: removed first, written whole)
 
 
 def fail(msg, code=2):
@@ -126,10 +128,7 @@ def main():
     if len(sys.argv) != 6:
         fail("usage: lvs.py GDS NETLIST TOPCELL RUN_DIR OUT.json")
     gds, netlist, top, run_dir, out = sys.argv[1:]
-    try:
-        os.remove(out)   # this run's verdict or none: a run that stops leaves no earlier one
-    except FileNotFoundError:
-        pass
+    verdict_file.remove(out)   # this run's verdict or none: a run that stops leaves no earlier one
     kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "klayout")
     deck = os.path.join(kit, "tech", "lvs", "run_lvs.py")
     if not os.path.isfile(deck):
@@ -162,9 +161,7 @@ def main():
             problems.append("the layout's extracted netlist is missing or holds devices")
         problems += wiring_pin_problems(gds, top, schematic_pins(netlist, top))
     result = "PASS" if not problems else "FAIL"
-    with open(out + ".tmp", "w") as f:
-        json.dump({"cell": top, "result": result, "problems": problems[:50]}, f, indent=1)
-    os.replace(out + ".tmp", out)
+    verdict_file.write_json(out, {"cell": top, "result": result, "problems": problems[:50]})
     print(f"{top}: LVS {result}" + (f" ({len(problems)} problem(s); first: {problems[0]})" if problems else ""))
     sys.exit(0 if not problems else 1)
 

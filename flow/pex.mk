@@ -48,6 +48,9 @@ endef
 $(foreach c,$(PEX_CELLS),$(foreach k,$(SIM_CORNERS),$(eval $(call SIM_PEX_RULE,$(c),$(k)))))
 
 SIM_PEX_RESULTS := $(foreach c,$(PEX_CELLS),$(foreach k,$(SIM_CORNERS),$(SIM_PEX_DIR)/$(c)_$(k)/rc))
+.PHONY: list-sim-pex
+list-sim-pex:
+	@echo $(patsubst $(SIM_PEX_DIR)/%/rc,%,$(SIM_PEX_RESULTS))
 sim-pex: $(SIM_PEX_RESULTS)
 	@$(SIM_PY) $(TOP)/sim/report_pex.py --sch $(SIM_DIR) --pex $(SIM_PEX_DIR) --cells "$(PEX_CELLS)" \
 	  --corners "$(SIM_CORNERS)" --md $(SIM_PEX_DIR)/sim_extracted.md

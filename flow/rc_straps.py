@@ -23,38 +23,19 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "sim"))
 import verdict  # noqa: E402  (written whole, removed first)
+sys.path.insert(0, os.path.join(HERE, "openroad"))
+import lef_check  # noqa: E402  (its LEF reader)
 
 NETS = ("GND", "VEE")
 STRAP_METALS = ("TopMetal1", "TopMetal2")
-# what is cut, in this order: the TopMetal2 straps, the TopVia2 rows under them, the TopMetal1 straps
-CUT_LAYERS = ((134, 0), (133, 0), (126, 0))
+# what is cut, in this order (the kit's layer names): the TopMetal2 straps, the TopVia2 rows
+# under them, the TopMetal1 straps
+CUT_LAYERS = ("TopMetal2", "TopVia2", "TopMetal1")
 
 
 def die(msg):
     sys.stderr.write("rc_straps: %s\n" % msg)
     sys.exit(2)
-
-
-def lef_ports(lef, net):
-    """The metals of a LEF pin's ports."""
-    metals, inside = set(), False
-    for line in open(lef):
-        t = line.split()
-        if t[:2] == ["PIN", net]:
-            inside = True
-        elif inside and t[:2] == ["END", net]:
-            break
-        elif inside and t[:1] == ["LAYER"]:
-            metals.add(t[1])
-    return metals
-
-
-def lef_size(lef):
-    for line in open(lef):
-        t = line.split()
-        if t[:1] == ["SIZE"]:
-            return t[1], t[3]
-    die("%s: no SIZE" % lef)
 
 
 def run(cmd, what, env=None):
@@ -72,6 +53,13 @@ def median_pin_ohm(rc_json, net):
         die("%s: no terminal resistances of %s (%s)" % (rc_json, net, why or "no pin_ohm"))
 
 
+def ratio_min(nets):
+    """The figure: the smaller of the nets' ratios (the rail the straps carry least), None
+    when any net has none."""
+    ratios = [n["ratio"] for n in nets.values()]
+    return None if not ratios or None in ratios else min(ratios)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     for k in ("cell", "gds", "lef", "schematic", "rc-json", "kpex", "pex-python", "work", "out"):
@@ -81,19 +69,20 @@ def main():
     for f in (a.gds, a.lef, a.schematic, a.rc_json, a.kpex, a.pex_python):
         if not os.path.exists(f):
             die("no %s" % f)
+    macro = lef_check.parse_lef(a.lef)
     for net in NETS:
-        missing = [m for m in STRAP_METALS if m not in lef_ports(a.lef, net)]
+        missing = [m for m in STRAP_METALS if m not in macro["pins"].get(net, {}).get("rects", {})]
         if missing:
             die("%s: %s has no %s port (its strap)" % (a.lef, net, " or ".join(missing)))
     os.makedirs(a.work, exist_ok=True)
-    w, h = lef_size(a.lef)
+    w, h = ("%g" % (v * lef_check.DBU) for v in macro["size"])
     # the kit LVS (inside kpex) names its database after the GDS up to the first dot
     src, cut = a.gds, None
-    for i, (layer, dt) in enumerate(CUT_LAYERS):
+    for i, layer in enumerate(CUT_LAYERS):
         cut = os.path.join(a.work, "%s.nostrap%d.gds" % (a.cell, i))
         run([os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3"), os.path.join(HERE, "klayout", "damage.py"),
-             "gds=" + src, "out=" + cut, "cell=" + a.cell, "op=cut-box:%d,%d,0,0,%s,%s" % (layer, dt, w, h)],
-            "cutting layer %d/%d" % (layer, dt))
+             "gds=" + src, "out=" + cut, "cell=" + a.cell, "op=cut-box:%s,0,0,%s,%s" % (layer, w, h)],
+            "cutting %s" % layer)
         src = cut
     pex = os.path.join(a.work, "nostrap.pex.spice")
     run([sys.executable, os.path.join(HERE, "pex_netlist.py"), "--cell", a.cell, "--gds", cut, "--schematic", a.schematic,
@@ -108,8 +97,7 @@ def main():
         with_, without = median_pin_ohm(a.rc_json, net), median_pin_ohm(nostrap, net)
         nets[net] = {"with_straps_ohm": round(with_, 3), "without_straps_ohm": round(without, 3),
                      "ratio": round(without / with_, 2) if with_ > 0 else None}
-    ratios = [n["ratio"] for n in nets.values()]
-    out = {"cell": a.cell, "nets": nets, "ratio_min": None if None in ratios else min(ratios),
+    out = {"cell": a.cell, "nets": nets, "ratio_min": ratio_min(nets),
            "how": "median resistance from the rail's feed to its device terminals, straps cut / straps kept"}
     verdict.write_json(a.out, out)
     print("%s: straps carry the supply: %s" % (a.cell, ", ".join(

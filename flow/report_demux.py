@@ -39,7 +39,9 @@ def composition(netlists, cell):
     return parts, followers
 
 
-# The reference paper (docs/reference/000_*.txt): a 1:4 DEMUX in a 2 x 8 um2 SiGe HBT process.
+# The reference paper, "10Gbps Demultiplexer using SiGe HBT", section III and its Table 2 (the
+# 1:4 DEMUX's design results): a 1:4 DEMUX in a 2 x 8 um2 SiGe HBT process.
+PAPER_CITE = '"10Gbps Demultiplexer using SiGe HBT", section III, Table 2'
 PAPER = dict(rate="10 Gb/s", swing_in="800 mVp-p", swing_out="400 mVp-p", power="1.40 W", rise_fall="37 / 36 ps")
 
 
@@ -180,7 +182,7 @@ def main():
         o.append("| %s | %s | %g | %s | %s |" % (c, q, g, name, "%s / %s" % rf if rf[0] else "-"))
     # the paper's is a 1:4: beside it, the DEMUX with the most channels
     big = max(demux, key=lambda r: len(r.BENCH["order"])).name
-    o += ["", "## Beside the paper (docs/reference/000_*.txt, a 1:4 DEMUX)", "",
+    o += ["", "## Beside the paper (%s: a 1:4 DEMUX)" % PAPER_CITE, "",
           "| figure | paper | %s (extracted, typ) |" % big, "|---|---|---|"]
     f14 = result(a.pex, big)["figures"]
     rf = [x[4] for x in eyes if x[0] == big and x[2] == 10 and x[4][0]]

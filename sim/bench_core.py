@@ -136,15 +136,13 @@ def vcol(w, node):
 
 
 # ------------------------------------------------------------------ ngspice ---
-SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    """A SPICE number with its scale suffix (2.5p, 10n, 1meg)."""
-    m = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.lower())
+def si(text):
+    """'1.5m' -> 1.5e-3, '12u' -> 1.2e-05, '1.2e-05' -> 1.2e-05."""
+    m = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkgt])?", text.strip().lower())
     if not m:
-        raise ValueError("not a SPICE number: %r" % text)
-    return float(m.group(1)) * SPICE_SCALE.get(m.group(2) or "", 1.0)
+        die("not a number: %r" % text, 1)
+    return float(m.group(1)) * {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
+                                 "meg": 1e6, "g": 1e9, "t": 1e12}[m.group(2)]
 
 
 def step_limit(deck_text):
@@ -154,12 +152,14 @@ def step_limit(deck_text):
     m = re.search(r"(?mi)^\.tran\s+(\S+)\s+(\S+)", deck_text)
     if not m:
         return None
-    tstep, tstop = spice_number(m.group(1)), spice_number(m.group(2))
+    tstep, tstop = si(m.group(1)), si(m.group(2))
     return int(math.ceil(tstop / tstep - 1e-6)) * L.SPICE_POINTS_PER_TSTEP + L.SPICE_POINTS_FLOOR
 
 
 def with_step_limit(deck_text, limit):
-    """The deck with ngspice's own breakpoint 'stop after <limit>' before its first run."""
+    """The deck with ngspice's own breakpoint 'stop after <limit>' before its first run: a
+    transient that reaches its limit-th time point stops there (and fails), even if that
+    point is its last; one of limit - 1 points runs to its end."""
     text, n = re.subn(r"(?mi)^(run|tran\b.*)$", lambda m: "stop after %d\n%s" % (limit, m.group(1)), deck_text, count=1)
     if n != 1:
         raise ValueError("a deck with a .tran but no run line in its .control section")
@@ -187,7 +187,7 @@ def run_ngspice(deck_text, rundir, kit, limit=None):
     with open(os.path.join(rundir, "ngspice.log"), "w") as f:
         f.write(log)
     if limit and re.search(r"condition met: stop\s+after", log):
-        return None, log, "ngspice stopped at its step limit of %d time points before the end of the transient" % limit
+        return None, log, "ngspice reached its step limit of %d time points (the transient stops there)" % limit
     bad = [l for l in log.splitlines() if re.search(r"(?i)^\s*error|fatal|could not find|timestep too small", l)]
     # A .nodeset is a start hint, not part of the circuit: where the operating point is not
     # found from it (ecl_outbuf with the bias reference at slow_vh), the same deck is run once

@@ -3,19 +3,9 @@ them by the recipe's BENCH kind: bias, tap, decap, open, tie, antenna, spare).""
 import json
 import math
 import os
-import re
 
 import levels as L
-from bench_core import die
-
-
-def si(text):
-    """'1.5m' -> 1.5e-3, '12u' -> 1.2e-05, '1.2e-05' -> 1.2e-05."""
-    m = re.fullmatch(r"([-+0-9.eE]+?)(meg|[fpnumkgt])?", text.strip().lower())
-    if not m:
-        die("not a number: %r" % text, 1)
-    return float(m.group(1)) * {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-                                 "meg": 1e6, "g": 1e9, "t": 1e12}[m.group(2)]
+from bench_core import die, si
 
 
 def drawn_cap(b):

@@ -41,8 +41,9 @@ SPICE_OPTIONS = ".option method=gear reltol=1e-4 klu"
 # Every ngspice transient is bounded by a count of time points, never by seconds: it stops
 # at SPICE_POINTS_PER_TSTEP per print step of its .tran plus SPICE_POINTS_FLOOR (ngspice's
 # 'stop after'), and a bench that reaches it fails with that reason. The runs take 1 to 3
-# points per print step (read from the waveforms of a full build: make sim, 209 runs; make
-# sim-pex and the RC sample, 455; the Liberty's characterisation, 2043, at most 1.1).
+# points per print step (read from the waveforms of a full make of commit b2ab1c1: make sim,
+# 209 runs; make sim-pex and the RC sample, 455; the Liberty's characterisation, 2043, at
+# most 1.1).
 SPICE_POINTS_PER_TSTEP = 20
 SPICE_POINTS_FLOOR = 2000
 F_LOGIC = 10e9        # Hz clock for the model comparison benches

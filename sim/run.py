@@ -31,6 +31,14 @@ KINDS = {"logic": bench_logic.logic_bench, "divider": bench_logic.div_bench, "de
 EXTRACTIONS = ("schematic", "c", "rc")   # the netlist under test: schematic, C-only or RC-extracted
 
 
+def extraction_of(netlist):
+    """What a netlist is, from the header flow/pex_netlist.py and flow/rc_netlist.py write: rc,
+    c (C-only), or schematic (any other netlist)."""
+    with open(netlist) as f:
+        head = "".join(f.readline() for _ in range(5))
+    return "rc" if "post-layout RC netlist" in head else "c" if "post-layout netlist" in head else "schematic"
+
+
 class Args(argparse.ArgumentParser):
     """Bad arguments are bad input: one line, exit 2."""
 
@@ -46,8 +54,9 @@ def main(argv=None, bench=None):
     ap.add_argument("--cell", required=True)
     ap.add_argument("--netlist", required=True, help="SPICE netlist holding .subckt <cell> (schematic or extracted)")
     ap.add_argument("--corner", required=True)
-    ap.add_argument("--extraction", default="schematic", choices=EXTRACTIONS,
-                    help="what the netlist is: the recipe's SWEEP says whether the rate is swept on it")
+    ap.add_argument("--extraction", default=None, choices=EXTRACTIONS,
+                    help="what the netlist is (read from its header when not given, and held against it): the "
+                         "recipe's SWEEP says whether the rate is swept on it")
     ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", ""))
     ap.add_argument("--out", default=None)
     ap.add_argument("--json", default=None, help="also write the result here")
@@ -61,6 +70,10 @@ def main(argv=None, bench=None):
         die("kit not found: no ihp-sg13g2/libs.tech/ngspice/.spiceinit under PDK_ROOT '%s'" % a.pdk_root)
     if not os.path.isfile(a.netlist):
         die("netlist not found: %s" % a.netlist)
+    said = extraction_of(a.netlist)
+    if a.extraction and a.extraction != said:
+        die("--extraction %s, but %s is a %s netlist (its header)" % (a.extraction, a.netlist, said))
+    a.extraction = said
     try:
         recipe = cells.load(a.cell)
     except cells.RecipeError as e:

@@ -14,3 +14,22 @@ def work_dir(test_file):
     shutil.rmtree(work, ignore_errors=True)
     os.makedirs(work)
     return work
+
+
+class Checks:
+    """A test's assertions, each printed as ok or FAIL; done() exits 1 when any failed."""
+
+    def __init__(self):
+        self.fails = []
+
+    def ok(self, what, ok, detail=""):
+        print("%s %s%s" % ("ok  " if ok else "FAIL", what, (": %s" % (detail,)) if detail != "" else ""))
+        if not ok:
+            self.fails.append(what)
+
+    def equal(self, what, got, want):
+        self.ok(what, got == want, got)
+
+    def done(self):
+        import sys
+        sys.exit(1 if self.fails else 0)

@@ -6,6 +6,7 @@ klayout -zz -rd gds=IN -rd out=OUT -rd cell=TOP -rd op=OP -r damage.py
   op=move-label:A,DX,DY  move pin text A by DX,DY (um)
   op=add-box:L,D,X0,Y0,X1,Y1  draw a box on layer L/D (um), e.g. a wire too near another
   op=cut-box:L,D,X0,Y0,X1,Y1  erase a box from the top cell's own shapes on L/D (um): a cut wire
+  op=cut-box:NAME,X0,Y0,X1,Y1 the same on the kit's layer NAME (TopMetal1, TopVia2 ...)
   op=squeeze:METAL,SPACE  (flattens) move one METAL shape towards its nearest neighbour of
                           another net until their gap is SPACE less two grid steps
   op=drop-via             (flattens) remove the only cut(s) joining one node: the first cut
@@ -102,8 +103,14 @@ def add_box(ly, top, arg):
 
 
 def cut_box(ly, top, arg):
-    lay, dt, *xy = arg.split(",")
-    li = ly.find_layer(int(lay), int(dt))
+    parts = arg.split(",")
+    if parts[0].isdigit():   # L,D,X0,Y0,X1,Y1
+        lay, dt, *xy = parts
+        li = ly.find_layer(int(lay), int(dt))
+    else:                    # NAME,X0,Y0,X1,Y1: the kit's layer by name
+        name, *xy = parts
+        lay, dt = name, "drawing"
+        li = layer(ly, name)
     if li is None:
         die(f"no layer {lay}/{dt}")
     box = kdb.DBox(*[float(v) for v in xy]).to_itype(ly.dbu)

@@ -24,6 +24,9 @@ import sys
 
 import klayout.db as kdb
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))), "sim"))
+import verdict  # noqa: E402  (verdict files: removed first, written whole)
+
 DBU = 0.001
 GDS = {"Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
        "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
@@ -197,8 +200,7 @@ def main():
     if len(sys.argv) < 6 or (len(sys.argv) - 4) % 2:
         sys.exit("usage: lef_check.py TECH_LEF TEMPLATE.json OUT.json CELL.lef CELL.gds [...]")
     tech_lef, template, out = sys.argv[1:4]
-    if os.path.exists(out):
-        os.remove(out)   # this run's verdict or none
+    verdict.remove(out)   # this run's verdict or none
     t = json.load(open(template))
     tech = tech_numbers(tech_lef)
     site, pitch = nm(t["site_width_um"]), nm(t["m3_track_pitch_um"])
@@ -213,10 +215,9 @@ def main():
         print(f"{cell}: {'ok' if not problems else 'FAIL'}  access points {aps or '-'}")
         for p in problems[:10]:
             print(f"  {p}")
-    with open(out + ".tmp", "w") as f:
-        json.dump(result, f, indent=1)
-    os.replace(out + ".tmp", out)
+    verdict.write_json(out, result)
     sys.exit(1 if bad else 0)
 
 
-main()
+if __name__ == "__main__":
+    main()

@@ -21,9 +21,7 @@ constexpr int kWireSteps = 40;              // wire-length descent steps after t
 constexpr int kMaxExtraSites = 200;         // widths tried above the slot chains' bound
 constexpr unsigned kStepRlimit = 10000000;   // z3 resource units per descent step (work, not time)
 constexpr unsigned kProbeRlimit = 60000000; // z3 resource units per width probe
-// A width asked for (--sites): the probes decide every library width within kProbeRlimit; a
-// tracked solve (it names the UNSAT core) gets four times that before it is an error.
-constexpr unsigned kFixedRlimit = 4 * kProbeRlimit;
+static_assert(kFixedRlimit == 4 * kProbeRlimit, "a fixed width's solve gets four width probes' budget (slice.h)");
 constexpr double kGlobalRlimit = 30e6;      // z3 resource units for the descent over the whole model
 constexpr double kDescentRlimit = 200e6;     // z3 resource units for the whole descent (then by neighbourhoods)
 constexpr int kRefusedSteps = 16;            // descent steps that may fail (proven or out of budget) before it stops
@@ -865,14 +863,15 @@ SolveResult Model::solve(const SolveOptions& opt) {
     sites = *opt.sites;
     std::string wname = "cell.width=" + std::to_string(sites);
     sv.add(W_ == sites, wname.c_str());
+    if (opt.fixed_rlimit == 0) throw Error("a fixed width's resource limit must be above 0 (z3 reads 0 as none)");
     z3::params fixed_budget(ctx_);
-    fixed_budget.set("rlimit", kFixedRlimit);
+    fixed_budget.set("rlimit", opt.fixed_rlimit);
     sv.set(fixed_budget);
     z3::check_result fixed = sv.check();
     // unknown is no proof: it must not be reported as UNSAT with a core
     if (fixed == z3::unknown)
       throw Error(s_.name + ": z3 gave no answer at " + std::to_string(sites) + " sites within its resource limit of " +
-                  std::to_string(kFixedRlimit) + " z3 units (" + sv.reason_unknown() + ")");
+                  std::to_string(opt.fixed_rlimit) + " z3 units (" + sv.reason_unknown() + ")");
     if (fixed == z3::unsat) {
       for (const auto& c : sv.unsat_core()) {
         std::string name = c.to_string();

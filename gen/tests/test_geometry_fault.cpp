@@ -1,6 +1,7 @@
 // The geometry check stops a damaged drawing before anything is written, through the
 // library calls urchin-gen makes (check_and_write), for a solved slice and a composed cell;
-// and a composed cell's row solve that reaches its resource limit fails with the reason.
+// and a composed cell's row solve, or a slice's fixed-width solve, that reaches its resource
+// limit fails with the reason.
 // It needs the build's inputs, so tests/gen/t_geometry_check_catches_fault.sh runs it:
 //   test_geometry_fault NETLIST_DIR RULES_JSON FOOTPRINTS_JSON TEMPLATE_JSON CELLS_DIR WORK_DIR
 #include <cstdio>
@@ -110,23 +111,53 @@ void composed_case(const Inputs& in) {
   damage_refused(cell, bad, res.view, check_neighbours(res), "M3.b", in, fresh(in, "composed_fault"));
 }
 
+// The message of the Error a call throws, or what it returned instead (a limit must be an error).
+template <typename F>
+std::string error_of(F call) {
+  try {
+    return "no error: " + call();
+  } catch (const Error& e) {
+    return e.what();
+  }
+}
+
 // A row's solve given a few z3 units fails with the reason, never a row or an unsat core.
 void row_limit_case(const Inputs& in) {
   const std::string cell = "ecl_demux12";
   constexpr unsigned kTiny = 1000;  // far below any row's need (the measured ones: compose.h)
   Composite comp = read_composite(in.cdl(cell), cell);
   const std::string dir = fresh(in, "composed_limit");
-  std::string what = "no error";
-  try {
+  const std::string what = error_of([&] {
     ComposeResult res = compose_cell(comp, in.cells, dir, in.lib, in.tpl, in.rules, kTiny);
-    what = res.sat ? "a row" : "an unsat core";
-  } catch (const Error& e) {
-    what = e.what();
-  }
+    return std::string(res.sat ? "a row" : "an unsat core");
+  });
   std::printf("limit: %s\n", what.c_str());
   expect(what.find("resource limit of " + std::to_string(kTiny) + " z3 units") != std::string::npos,
          cell + ": a row's solve of " + std::to_string(kTiny) + " z3 units fails with its limit");
   expect(!fs::exists(dir), cell + ": nothing written at the limit");
+}
+
+// A width asked for: solved within its stated budget at the latch's own width; given a few z3
+// units it fails with the reason, never an UNSAT with a core.
+void fixed_width_limit_case(const Inputs& in) {
+  const std::string cell = "ecl_dlatch_lo";
+  Subckt sc = read_subckt(in.cdl(cell), cell);   // the slice refers to it: it must outlive the solves
+  Slice slice = Slice::classify(sc, in.lib, in.tpl, in.rules);
+  const int sites = solve_slice(slice, in.tpl, in.rules, {}).sol.sites;
+  SolveOptions at_width;
+  at_width.sites = sites;
+  expect(solve_slice(slice, in.tpl, in.rules, at_width).sat,
+         cell + ": its own width (" + std::to_string(sites) + " sites) solves within " + std::to_string(kFixedRlimit) + " z3 units");
+  constexpr unsigned kTiny = 1000;
+  SolveOptions starved = at_width;
+  starved.fixed_rlimit = kTiny;
+  const std::string what = error_of([&] {
+    SolveResult r = solve_slice(slice, in.tpl, in.rules, starved);
+    return std::string(r.sat ? "a solution" : "an UNSAT with a core");
+  });
+  std::printf("fixed: %s\n", what.c_str());
+  expect(what.find("resource limit of " + std::to_string(kTiny) + " z3 units") != std::string::npos,
+         cell + ": a fixed width given " + std::to_string(kTiny) + " z3 units fails with its limit");
 }
 
 }  // namespace
@@ -142,6 +173,7 @@ int main(int argc, char** argv) {
     slice_case(in);
     composed_case(in);
     row_limit_case(in);
+    fixed_width_limit_case(in);
   } catch (const std::exception& e) {
     expect(false, std::string("error: ") + e.what());
   }

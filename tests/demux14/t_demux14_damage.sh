@@ -11,6 +11,12 @@ cdl=$BUILD/netlist/$cell.cdl
 [ -f "$gds" ] && [ -f "$cdl" ] || die "no $cell layout or netlist (make first)"
 lvs() { set +e; "$PYTHON_EXE" "$TOP/flow/lvs.py" "$1" "$2" $cell "$WORK/$3.lvs" "$WORK/$3.lvs.json" > "$WORK/$3.lvs.log" 2>&1; echo $?; set -e; }
 [ "$(lvs "$gds" "$cdl" good)" -eq 0 ] || die "the original does not pass LVS"
+# the original netlist passes the bench's PRBS7 check (make sim's run, its verdict its own)
+python3 - "$TOP/sim" "$BUILD/sim/${cell}_typ" $cell <<'PY' || die "the original netlist does not pass its PRBS7 check"
+import sys; sys.path.insert(0, sys.argv[1]); import verdict
+r, why = verdict.read_bench(sys.argv[2], sys.argv[3], "typ")
+assert not why and r["checks"]["demux_10G_prbs7"]["ok"], why or r["checks"]["demux_10G_prbs7"]
+PY
 
 # (1) channels 1 and 2 swapped in the schematic netlists (CDL for LVS, SPICE for the bench)
 swap() { python3 - "$1" "$2" <<'PY'

@@ -53,17 +53,45 @@ grep -q "NOT MET $id:" <<< "$($F unmet --targets "$WORK/hard.json")" || die "an 
 set +e; $F compare --targets "$WORK/hard.json" --committed "$TOP/reports/figures.md" > /dev/null 2>&1; rc=$?; set -e
 [ "$rc" -eq 1 ] || die "a table with $id flipped compares equal (exit $rc)"
 ok "an unreachable target is not met and the committed table no longer compares equal"
-# make bench's view: issue 14's rows, one line each beside the target; an unknown source exits 2
-$F show --source "issue 14" > "$WORK/show.txt" || die "figures.py show failed"
-n=$(python3 -c "import json;print(sum(1 for r in json.load(open('$WORK/figures.json')) if '14' in r['source']))")
-[ "$(wc -l < "$WORK/show.txt")" -eq "$n" ] || die "show printed $(wc -l < "$WORK/show.txt") lines for $n rows of issue 14"
+# make bench's view: the Speed, Area and Generator sections' rows, one line each beside the
+# target; a section no row cites exits 2
+$F show --source Speed --source Area --source Generator > "$WORK/show.txt" || die "figures.py show failed"
+n=$(python3 -c "import json;print(sum(1 for r in json.load(open('$WORK/figures.json')) if r['source'].endswith(('(Speed)', '(Area)', '(Generator)'))))")
+[ "$n" -gt 0 ] || die "no row cites Speed, Area or Generator"
+[ "$(wc -l < "$WORK/show.txt")" -eq "$n" ] || die "show printed $(wc -l < "$WORK/show.txt") lines for $n rows"
 grep -q "ecl_div2 area .*target <= 1000 um2" "$WORK/show.txt" || die "show does not print the divider's area beside its target"
-set +e; $F show --source "issue 0" > /dev/null 2>&1; rc=$?; set -e
-[ "$rc" -eq 2 ] || die "show of a source no row names exits $rc, not 2"
-ok "show prints each issue-14 figure beside its target; an unknown source is an error"
-# every check without a damaged case is a row of the list, and docs/signoff.md counts them as listed
+set +e; $F show --source "No such section" > /dev/null 2>&1; rc=$?; set -e
+[ "$rc" -eq 2 ] || die "show of a section no row cites exits $rc, not 2"
+ok "show prints each Speed, Area and Generator figure beside its target; an unknown section is an error"
+# every row follows docs/specification.md: a copy stating one target otherwise, a copy without
+# one row, and a row citing anything but a section of it are each refused
+spec=$TOP/docs/specification.md
+sed 's/^| demux12-energy | <= 1.0 pJ\/bit |/| demux12-energy | <= 1.1 pJ\/bit |/' "$spec" > "$WORK/spec_changed.md"
+! cmp -s "$spec" "$WORK/spec_changed.md" || die "the specification damage did not apply"
+grep -v '^| area-latch |' "$spec" > "$WORK/spec_short.md"
+for damaged in spec_changed spec_short; do
+  set +e; msg=$($F targets --spec "$WORK/$damaged.md" 2>&1 >/dev/null); rc=$?; set -e
+  [ "$rc" -eq 2 ] && grep -q "do not follow the specification" <<< "$msg" || die "$damaged: exit $rc ($msg)"
+done
+$F targets > /dev/null || die "the library's targets do not follow its specification"
+python3 - "$TOP/tech/targets.json" "$WORK/issue_targets.json" <<'PY'
+import json, sys
+t = json.load(open(sys.argv[1]))
+t["targets"][0]["source"] = "issue 12"
+json.dump(t, open(sys.argv[2], "w"))
+PY
+set +e; msg=$(python3 -c "
+import sys; sys.path.insert(0, '$TOP/flow'); import figures, json
+figures.check_sources(json.load(open('$WORK/issue_targets.json'))['targets'], '$spec')" 2>&1); rc=$?; set -e
+[ "$rc" -eq 2 ] && grep -q "is no section of specification.md" <<< "$msg" || die "a row citing an issue: exit $rc ($msg)"
+ok "a changed target, a missing row and a row citing an issue are refused; the library's rows follow the specification"
+# every check without a damaged case is a row of the list, and docs/signoff.md counts them as
+# listed; a copy of it stating one more is caught
 n=$(python3 -c "import json;print(len(json.load(open('$TOP/tests/undamaged.json'))['checks']))")
 rows=$(grep -c "^| undamaged-" "$TOP/reports/figures.md" || true)
 [ "$rows" -eq "$n" ] || die "tests/undamaged.json lists $n checks, reports/figures.md $rows rows"
-grep -q "\*\*$n checks do not yet\*\*" "$TOP/docs/signoff.md" || die "docs/signoff.md does not say that $n checks have no damaged case yet"
-ok "the $n checks without a damaged case are rows of the list, and docs/signoff.md says so"
+states() { grep -q "\*\*$2 checks do not yet\*\*" "$1"; }
+states "$TOP/docs/signoff.md" "$n" || die "docs/signoff.md does not say that $n checks have no damaged case yet"
+sed "s/\*\*$n checks do not yet\*\*/**$((n + 1)) checks do not yet**/" "$TOP/docs/signoff.md" > "$WORK/signoff.md"
+! states "$WORK/signoff.md" "$n" || die "a signoff.md stating $((n + 1)) checks reads as stating $n"
+ok "the $n checks without a damaged case are rows of the list, and docs/signoff.md says so (a copy saying $((n + 1)) is caught)"

@@ -3,7 +3,8 @@
 # Metal2 wire one grid step inside Mn.b beside a solved slice's, a Metal3 wire inside M3.b
 # in a composed cell (gen/tests/test_geometry_fault.cpp applies the damage, a deliberate test
 # bug, to copies, through the library call urchin-gen makes); the clean drawings pass and
-# are written. A composed cell's row solve given a few z3 units fails with its limit.
+# are written. A composed cell's row solve, and the latch's solve at its own width, given a
+# few z3 units fail with their limits; at its stated budget the latch's width solves.
 source "$(dirname "$0")/../lib.sh"
 slice=ecl_dlatch_lo composed=ecl_demux12   # the cells gen/tests/test_geometry_fault.cpp builds
 set +e
@@ -18,4 +19,7 @@ for d in slice_fault composed_fault composed_limit; do [ ! -e "$WORK/$d" ] || di
 grep -q "^limit: $composed: the row's solve reached its resource limit of 1000 z3 units" "$WORK/log" || die "no limit reached: $(grep '^limit' "$WORK/log")"
 ok "$(grep "^refused: $slice" "$WORK/log" | cut -c10-150)"
 ok "$(grep "^refused: $composed" "$WORK/log" | cut -c10-150)"
+grep -q "^fixed: $slice: z3 gave no answer at [0-9]* sites within its resource limit of 1000 z3 units" "$WORK/log" \
+  || die "no fixed-width limit reached: $(grep '^fixed' "$WORK/log")"
 ok "$(grep '^limit' "$WORK/log" | cut -c8-150)"
+ok "$(grep '^fixed' "$WORK/log" | cut -c8-150)"

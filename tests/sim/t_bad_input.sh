@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # Bad input stops the bench runner with one clear line on stderr and exit code 2, and
 # nothing written: an unknown corner, a missing kit (PDK_ROOT holding only the made-up kit
-# nokit), a missing netlist, an unknown cell, an unknown extraction.
+# nokit), a missing netlist, an unknown cell, an unknown extraction, and an extraction the
+# netlist's own header does not state (a schematic netlist called RC-extracted).
 source "$(dirname "$0")/../lib.sh"
 out=$WORK
 mkdir -p "$out/pdk/nokit"   # a kit root that holds a kit, but not IHP SG13G2
@@ -24,6 +25,7 @@ expect missing_kit env PDK_ROOT="$out/pdk" python3 "$TOP/sim/run.py" --cell $cel
 expect missing_netlist run $cell "$out/none.spice" typ missing_netlist
 expect no_recipe run nosuch_cell "$nl" typ no_recipe
 expect bad_extraction run $cell "$nl" typ bad_extraction --extraction pex
+expect extraction_not_the_netlists run $cell "$nl" typ extraction_not_the_netlists --extraction rc
 expect netlist_missing_kit env PDK_ROOT="$out/pdk" "$TOP/sim/netlist.sh" $cell "$out/netlist_missing_kit.run"
 # and the good call does not stop there (it runs and prints its summary on stdout)
 set +e; run $cell "$nl" typ good >"$out/good.out" 2>&1; set -e

@@ -83,4 +83,6 @@ grep -q "^    return nx$" "$WORK/tree1/sim/circuits.py" || die "the drive damage
 python3 "$WORK/tree1/sim/schgen.py" --out "$WORK/nodrive" || die "schgen failed on the damaged copy"
 ! python3 "$WORK/drives.py" "$TOP" "$WORK/nodrive" > "$WORK/nodrive.log" 2>&1 \
   || die "drives with their bases' emitters passed the drive check"
+grep -q "^AssertionError: ('[a-z0-9_]*', '[A-Z0-9]*', '[0-9]*', '[0-9]*')$" "$WORK/nodrive.log" \
+  || die "the drive check failed otherwise than on an npn's emitters: $(tail -1 "$WORK/nodrive.log")"
 ok "drives with their bases' emitters fail the check: $(tail -1 "$WORK/nodrive.log")"

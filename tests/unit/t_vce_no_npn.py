@@ -6,12 +6,12 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from testlib import TOP  # noqa: E402
+from testlib import Checks, TOP  # noqa: E402
 sys.path.insert(0, os.path.join(TOP, "sim"))
 import bench_core  # noqa: E402
 import levels as L  # noqa: E402
 
-fails = []
+check = Checks()
 
 
 def bench(npns):
@@ -22,24 +22,18 @@ def bench(npns):
     return b
 
 
-def expect(what, ok):
-    print("%s %s" % ("ok  " if ok else "FAIL", what))
-    if not ok:
-        fails.append(what)
-
-
 w = {"time": [0.0, 1e-12], "v(c)": [0.0, 0.0], "v(e)": [-L.VCE_LIMIT + 0.01, -L.VCE_LIMIT - 0.01]}
 b = bench([])
 b.vce(w, "func")
 c = b.r["checks"].get("vce_func")
-expect("no npn read: the check fails (%s)" % (c or {}).get("detail"), c is not None and not c["ok"])
-expect("no npn read: the detail names the cell and the netlist",
+check.ok("no npn read: the check fails (%s)" % (c or {}).get("detail"), c is not None and not c["ok"])
+check.ok("no npn read: the detail names the cell and the netlist",
        c is not None and "ecl_x" in c["detail"] and "ecl_x.pex.spice" in c["detail"])
 b = bench([("xdut.q1", "c", "e")])
 b.vce({"time": w["time"], "v(c)": w["v(c)"], "v(e)": [-L.VCE_LIMIT + 0.01] * 2}, "func")
-expect("VCE 10 mV under the limit passes", b.r["checks"]["vce_func"]["ok"])
+check.ok("VCE 10 mV under the limit passes", b.r["checks"]["vce_func"]["ok"])
 b = bench([("xdut.q1", "c", "e")])
 b.vce(w, "func")
-expect("VCE 10 mV over the limit, at one instant, fails naming the device",
+check.ok("VCE 10 mV over the limit, at one instant, fails naming the device",
        not b.r["checks"]["vce_func"]["ok"] and "xdut.q1" in b.r["checks"]["vce_func"]["detail"])
-sys.exit(1 if fails else 0)
+check.done()

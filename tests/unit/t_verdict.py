@@ -12,18 +12,12 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from testlib import TOP, work_dir  # noqa: E402
+from testlib import Checks, TOP, work_dir  # noqa: E402
 sys.path.insert(0, os.path.join(TOP, "sim"))
 import verdict  # noqa: E402
 
 WORK = work_dir(__file__)
-fails = []
-
-
-def expect(what, got, want):
-    print("%s %s: %s" % ("ok  " if got == want else "FAIL", what, got))
-    if got != want:
-        fails.append(what)
+check = Checks()
 
 
 def bench_dir(name, result=None, rc=None, raw=None):
@@ -48,51 +42,51 @@ def reads(d, **kw):
     return r["pass"], why is None
 
 
-expect("a passing bench reads PASS", reads(bench_dir("pass", result(True), "0\n")), (True, True))
-expect("a failing bench reads FAIL, as its own verdict", reads(bench_dir("fail", result(False), "1\n")), (False, True))
-expect("an earlier PASS without this run's exit code reads FAIL", reads(bench_dir("norc", result(True))), (False, False))
-expect("a crash (exit 137) beside an earlier PASS reads FAIL", reads(bench_dir("crash", result(True), "137\n")),
+check.equal("a passing bench reads PASS", reads(bench_dir("pass", result(True), "0\n")), (True, True))
+check.equal("a failing bench reads FAIL, as its own verdict", reads(bench_dir("fail", result(False), "1\n")), (False, True))
+check.equal("an earlier PASS without this run's exit code reads FAIL", reads(bench_dir("norc", result(True))), (False, False))
+check.equal("a crash (exit 137) beside an earlier PASS reads FAIL", reads(bench_dir("crash", result(True), "137\n")),
        (False, False))
-expect("a crash that left no result reads FAIL", reads(bench_dir("gone", None, "137\n")), (False, False))
-expect("exit 0 beside a FAIL result reads FAIL", reads(bench_dir("dis0", result(False), "0\n")), (False, False))
-expect("exit 1 beside a PASS result reads FAIL", reads(bench_dir("dis1", result(True), "1\n")), (False, False))
-expect("a garbled exit code reads FAIL", reads(bench_dir("rcx", result(True), "zero\n")), (False, False))
-expect("a cut-short result reads FAIL", reads(bench_dir("cut", None, "0\n", raw=json.dumps(result(True))[:40])),
+check.equal("a crash that left no result reads FAIL", reads(bench_dir("gone", None, "137\n")), (False, False))
+check.equal("exit 0 beside a FAIL result reads FAIL", reads(bench_dir("dis0", result(False), "0\n")), (False, False))
+check.equal("exit 1 beside a PASS result reads FAIL", reads(bench_dir("dis1", result(True), "1\n")), (False, False))
+check.equal("a garbled exit code reads FAIL", reads(bench_dir("rcx", result(True), "zero\n")), (False, False))
+check.equal("a cut-short result reads FAIL", reads(bench_dir("cut", None, "0\n", raw=json.dumps(result(True))[:40])),
        (False, False))
 bad = result(True)
 bad["checks"]["vce_func"]["ok"] = False
-expect("a PASS whose checks do not all pass reads FAIL", reads(bench_dir("liar", bad, "0\n")), (False, False))
+check.equal("a PASS whose checks do not all pass reads FAIL", reads(bench_dir("liar", bad, "0\n")), (False, False))
 empty = dict(result(True), checks={})
-expect("a result with no check reads FAIL", reads(bench_dir("empty", empty, "0\n")), (False, False))
-expect("another cell's result reads FAIL", reads(bench_dir("foreign", result(True, cell="ecl_y"), "0\n")),
+check.equal("a result with no check reads FAIL", reads(bench_dir("empty", empty, "0\n")), (False, False))
+check.equal("another cell's result reads FAIL", reads(bench_dir("foreign", result(True, cell="ecl_y"), "0\n")),
        (False, False))
-expect("another corner's result reads FAIL", reads(bench_dir("corner", result(True, corner="wcs"), "0\n")),
+check.equal("another corner's result reads FAIL", reads(bench_dir("corner", result(True, corner="wcs"), "0\n")),
        (False, False))
-expect("a run whose caller read its exit code itself", reads(bench_dir("own", result(True)), need_rc=False),
+check.equal("a run whose caller read its exit code itself", reads(bench_dir("own", result(True)), need_rc=False),
        (True, True))
 r, why = verdict.read_bench(os.path.join(WORK, "crash"), "ecl_x", "typ")
-expect("the crash's reason names its exit code", "137" in (why or ""), True)
+check.equal("the crash's reason names its exit code", "137" in (why or ""), True)
 
 drc = os.path.join(WORK, "drc.json")
 verdict.write_json(drc, {"cell": "ecl_x", "errors": 0, "by_rule": {}})
-expect("a clean drc.json reads clean", verdict.read_drc(drc, "ecl_x")[0]["errors"], 0)
+check.equal("a clean drc.json reads clean", verdict.read_drc(drc, "ecl_x")[0]["errors"], 0)
 verdict.write_json(drc, {"cell": "ecl_x", "errors": 0, "by_rule": {"M1.b": 2}})
-expect("a drc.json whose count disagrees with its rules reads FAIL", verdict.read_drc(drc, "ecl_x")[0]["errors"], None)
+check.equal("a drc.json whose count disagrees with its rules reads FAIL", verdict.read_drc(drc, "ecl_x")[0]["errors"], None)
 open(drc, "w").write('{"cell": "ecl_x", "err')
-expect("a cut-short drc.json reads FAIL", verdict.read_drc(drc, "ecl_x")[0]["errors"], None)
+check.equal("a cut-short drc.json reads FAIL", verdict.read_drc(drc, "ecl_x")[0]["errors"], None)
 os.remove(drc)
-expect("a missing drc.json reads FAIL", verdict.read_drc(drc, "ecl_x")[0]["errors"], None)
+check.equal("a missing drc.json reads FAIL", verdict.read_drc(drc, "ecl_x")[0]["errors"], None)
 verdict.write_json(drc, {"cell": "ecl_y", "errors": 0, "by_rule": {}})
-expect("another cell's drc.json reads FAIL", verdict.read_drc(drc, "ecl_x")[0]["errors"], None)
+check.equal("another cell's drc.json reads FAIL", verdict.read_drc(drc, "ecl_x")[0]["errors"], None)
 
 lvs = os.path.join(WORK, "lvs.json")
 verdict.write_json(lvs, {"cell": "ecl_x", "result": "PASS", "problems": []})
-expect("a PASS lvs.json reads PASS", verdict.read_lvs(lvs, "ecl_x")[0]["result"], "PASS")
+check.equal("a PASS lvs.json reads PASS", verdict.read_lvs(lvs, "ecl_x")[0]["result"], "PASS")
 verdict.write_json(lvs, {"cell": "ecl_x", "result": "PASS", "problems": ["net X mismatch"]})
-expect("a PASS lvs.json with a problem reads FAIL", verdict.read_lvs(lvs, "ecl_x")[0]["result"], "FAIL")
+check.equal("a PASS lvs.json with a problem reads FAIL", verdict.read_lvs(lvs, "ecl_x")[0]["result"], "FAIL")
 verdict.write_json(lvs, {"cell": "ecl_x", "result": "MAYBE", "problems": []})
-expect("an lvs.json with another word reads FAIL", verdict.read_lvs(lvs, "ecl_x")[0]["result"], "FAIL")
+check.equal("an lvs.json with another word reads FAIL", verdict.read_lvs(lvs, "ecl_x")[0]["result"], "FAIL")
 os.remove(lvs)
-expect("a missing lvs.json reads FAIL", verdict.read_lvs(lvs, "ecl_x")[0]["result"], "FAIL")
-expect("write_json leaves no temporary file", sorted(f for f in os.listdir(WORK) if ".tmp" in f), [])
-sys.exit(1 if fails else 0)
+check.equal("a missing lvs.json reads FAIL", verdict.read_lvs(lvs, "ecl_x")[0]["result"], "FAIL")
+check.equal("write_json leaves no temporary file", sorted(f for f in os.listdir(WORK) if ".tmp" in f), [])
+check.done()

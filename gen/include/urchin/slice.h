@@ -90,9 +90,15 @@ struct Solution {
   Coord row_y_of(Row r) const { return r == Row::Top ? row_y[0] : row_y[1]; }
 };
 
+// A width asked for (--sites): the width probes decide every library width within their
+// budget (slice_model.cpp kProbeRlimit); a tracked solve (it names the UNSAT core) gets four
+// times that in z3 resource units before it is an error.
+constexpr unsigned kFixedRlimit = 240000000;
+
 struct SolveOptions {
   std::optional<int> sites;  // fix the width instead of minimising it
   unsigned seed = 0;
+  unsigned fixed_rlimit = kFixedRlimit;  // z3 units for a fixed width's solve (a test gives fewer)
 };
 
 struct SolveResult {

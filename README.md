@@ -43,8 +43,8 @@ regenerated views, datasheets and reports over the committed ones in `lib/`, `do
 and `reports/`; the tests compare each committed copy with the regenerated one),
 `make reference` (copies the reference papers from `../shared/reference/` into
 `docs/reference/`), `make readme` (regenerates the template table below from
-`tech/template.json`), `make bench` (issue 14's speed, area and solve-time figures beside their targets,
-from one build).
+`tech/template.json`), `make bench` (the speed, area and solve-time figures beside their targets, from one build).
+What the library promises, each figure with its reason: [docs/specification.md](docs/specification.md).
 
 ## Where a cell's story lives
 

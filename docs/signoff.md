@@ -3,7 +3,7 @@
 The rule: every check in `make test` is shown to fail on a damaged, garbled or just-past-its-limit
 input and to pass on the original, and a check that cannot run fails. Where the library stands
 (listed by reading every test file and the flows they call, issue 18): the checks in
-[Checks with a damaged input](#checks-with-a-damaged-input) have one; **81 checks do not yet**.
+[Checks with a damaged input](#checks-with-a-damaged-input) have one; **84 checks do not yet**.
 Each of those is a row `undamaged-<id>` of the list of figures not yet met (`reports/figures.md`,
 from `tests/undamaged.json`, which says for each what damaged case is missing), printed by CI at
 the end of every run; `make release` refuses while any is listed. Among them: every check of
@@ -116,29 +116,29 @@ input and asserts that it fails (the file named, or the damage suite's table).
 | `tests/block/t_lef_check_catches_damage.sh` | the LEF check: pin off its metal, pin on another net's metal, an OBS dropped, too few access points |
 | `tests/demux14/t_demux14_damage.sh` | ecl_demux14's LVS (channels swapped, divided clock cut); its PRBS7 check (channels swapped) |
 | `tests/flow/t_cell_names.py` | no file outside `cells/` names a cell more than three times |
-| `tests/flow/t_cells_drc_lvs_clean.sh` | the status table's DRC verdict |
+| `tests/flow/t_cells_drc_lvs_clean.sh` | the status table's DRC and LVS verdicts (one DRC error, a failed LVS) |
 | `tests/flow/t_damage_suite.sh` | classes a1, a2 (DRC), b, c, d, g (LVS), e (LEF check), f (Liberty re-simulation) on every cell; a missing result fails the table; an undamaged copy reads NOT CAUGHT; device-less LVS with a pin text off its line |
 | `tests/flow/t_drc_catches_damage.sh` | the kit DRC on a Metal1 sliver; the batch gives the markers to the damaged cell only |
-| `tests/flow/t_figures.sh` | the committed table against a changed one; no build: every row not met; an unreachable target not met; `show` of an unknown source |
+| `tests/flow/t_figures.sh` | the committed table against a changed one; no build: every row not met; an unreachable target not met; `show` of an unknown section; a specification stating a target otherwise or missing a row, a row citing no section of it; a signoff.md miscounting these rows |
 | `tests/flow/t_kit_xor.sh` | renamed, mirrored and moved kit cells are flagged; one box added or moved is not |
 | `tests/flow/t_lef_pins.py` | a signal pin moved off its track |
-| `tests/flow/t_lvs_catches_swapped_d_ck.sh`, `t_lvs_substrate_exception.sh` | D/CK swapped; the substrate pin exception without `.GLOBAL sub!` |
+| `tests/flow/t_lvs_catches_swapped_d_ck.sh`, `t_lvs_substrate_exception.sh` | D/CK swapped; the substrate pin exception without `.GLOBAL sub!` (the failure names the substrate) |
 | `tests/flow/t_new_cell.sh` | a broken recipe stops make with its own words |
-| `tests/flow/t_readme_corners.sh`, `t_readme_template.sh` | the README's generated tables against changed copies |
+| `tests/flow/t_readme_corners.sh`, `t_readme_template.sh` | the README's generated tables against changed copies (the template's failure says why) |
 | `tests/gen/t_bad_input.sh`, `t_companions.sh`, `t_unsat_below_optimum.sh` | bad inputs refused with one line; one site below the optimum is UNSAT, naming the rule |
 | `tests/gen/t_ctest.sh` | the Boost.Polygon check and the netlist reader (their C++ cases) |
-| `tests/gen/t_geometry_check_catches_fault.sh` | a Metal2 fault in a copy of a slice's drawing, a Metal3 fault in a composed cell's: refused, rule named, nothing written |
+| `tests/gen/t_geometry_check_catches_fault.sh` | a Metal2 fault in a copy of a slice's drawing, a Metal3 fault in a composed cell's: refused, rule named, nothing written; a composed row's and a fixed width's solve starved of z3 units fail with their limits |
 | `tests/harness/t_run_keys.sh`, `t_lib_stops.sh`, `t_verdicts_own_run.sh` | the test runner, the tests' shared set-up, every verdict file's own run (above) |
 | `tests/pex/t_damaged_layout.sh` | tail cut (LVS, extraction), D/CK swapped (LVS, bench), D/DN swapped (bench) |
 | `tests/pex/t_drop_in.sh`, `t_emitter_connected.sh`, `t_pex_canonical.py` | missing kpex or kit; each emitter cut in turn; renumbered nets give the same bytes, a changed capacitance does not |
 | `tests/rc/t_rc_bad_input.sh`, `t_rc_every_net.sh`, `t_rc_narrowed_wire.sh`, `t_rc_ports.py`, `t_rc_reduce.py` | bad inputs; one net's resistors deleted, a C-only netlist; one track narrowed; a port grown by a track; a resistor doubled, couplings dropped |
 | `tests/rc/t_rc_straps.sh` | the straps cut (the figure's own damaged copy) |
-| `tests/sim/t_bad_input.sh`, `t_corners.sh` (bad input), `t_step_limit.py` | bad inputs, a wrong kit (`nokit`); a transient stopped at its step limit |
+| `tests/sim/t_bad_input.sh`, `t_corners.sh` (bad input), `t_step_limit.py` | bad inputs, a wrong kit (`nokit`), an extraction the netlist's header does not state; a transient at exactly its step limit fails, one point under it passes |
 | `tests/sim/t_damage_netlist.py`, `t_damage_schematic.sh` | each bench check named in `tests/cases/damage/` on its damaged netlist; D/CK swapped and the tail cut in a schematic |
 | `tests/sim/t_eye.py` | lock with a skipped edge or a wander; decoding an inverted or mis-strided channel |
 | `tests/sim/t_netlist_cdl.sh` | `.GLOBAL sub!`, a local SUB, npn and rppd and ptap1 lines |
 | `tests/sim/t_schematics.sh` | a changed load resistor changes the schematics; drives with their bases' emitters |
-| `tests/unit/t_verdict.py`, `t_vce_no_npn.py` | every kind of bad verdict file; no npn read, VCE 10 mV over the limit |
+| `tests/unit/t_verdict.py`, `t_vce_no_npn.py`, `t_bench_readers.py`, `t_extremes_verdicts.py` | every kind of bad verdict file; no npn read, VCE 10 mV over the limit; a crashed bench in the C-only and RC tables (a failed check only listed); the straps figure 3.99x and 4.00x, its least rail in either order; the fewest access points in either order, a report cut short |
 | `tests/views/t_datasheets.sh`, `t_lib_views.sh`, `t_liberty.sh`, `t_reports.sh`, `t_sta.sh` | a changed datasheet, report and Liberty; power pins without the define; the latch's LVS against the library CDL; a halved CK->Q table; a drive with its base's tables; a Liberty with a brace missing |
 
 ## Checks without a damaged input yet
