@@ -55,7 +55,7 @@ of its slices (each measured alone), and the divide chain is the followers and t
 | ecl_demux14 | Q3 | 60 | ecl_demux14_Q3_60G.png | - |
 | ecl_demux14 | Q4 | 60 | ecl_demux14_Q4_60G.png | - |
 
-## Beside the paper (docs/reference/000_*.txt, a 1:4 DEMUX)
+## Beside the paper ("10Gbps Demultiplexer using SiGe HBT", section III, Table 2: a 1:4 DEMUX)
 
 | figure | paper | ecl_demux14 (extracted, typ) |
 |---|---|---|
