@@ -140,6 +140,9 @@ array: $(ARRAY)/drc.json $(ARRAY)/lvs.json $(ARRAY)/png.stamp
 
 list-cells:
 	@echo $(LAYOUT_CELLS)
+# any make variable, for the scripts that hold a list against the specification (make print-RC_CORNERS)
+print-%:
+	@echo $($*)
 list-composed:
 	@echo $(COMPOSED_CELLS)
 
@@ -147,12 +150,16 @@ status: drc lvs png array
 	@python3 flow/status.py --md $(BUILD)/status.md $(BUILD) $(LAYOUT_CELLS) ecl_array
 
 # --- docs --------------------------------------------------------------------------------
-# The reference papers, copied by command with their index: never retyped.
+# The reference documents, copied by command with their index, each file named after its
+# own English title: never retyped, cited by title and section. The folder is replaced whole,
+# so a document renamed or withdrawn there leaves here too (tests/flow/t_reference.sh).
+REFERENCE_SRC ?= $(TOP)/../shared/reference
 reference:
-	mkdir -p docs/reference
-	cp -p ../shared/reference/* docs/reference/
+	@test -f $(REFERENCE_SRC)/INDEX.md || { echo "make: no reference folder with an INDEX.md at $(REFERENCE_SRC)" >&2; exit 2; }
+	rm -rf docs/reference.tmp && cp -rp $(REFERENCE_SRC) docs/reference.tmp
+	rm -rf docs/reference && mv docs/reference.tmp docs/reference
 
-# The DEMUX report against the paper and its eye diagrams (build/report/); `make views`
+# The DEMUX report beside "10Gbps Demultiplexer using SiGe HBT" (section III, Table 2) and its eye diagrams (build/report/); `make views`
 # copies the report to reports/ (committed, compared with the regenerated one by the tests).
 .PHONY: report
 report: sim-pex
@@ -178,7 +185,7 @@ bench: status rc-table
 	@python3 flow/figures.py show --source Speed --source Area --source Generator
 # No release while any figure is not met; then the views and reports, packed.
 release: figures liberty
-	python3 flow/figures.py release
+	python3 flow/figures.py release --build $(BUILD)
 	mkdir -p $(BUILD)/release
 	tar --sort=name --mtime=@0 --owner=0 --group=0 -czf $(BUILD)/release/urchin_slices.tar.gz lib reports README.md docs
 

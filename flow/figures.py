@@ -14,7 +14,11 @@ usage: figures.py table   [--build B] [--md F] [--json F]   write the table (bui
                                                             docs/specification.md), one line each: figure,
                                                             target, measured, met
 The library's own list is held against docs/specification.md (--spec): every row cites a
-section of it, and that section's table states the row's id with the same target.
+section of it, and that section's table states the row's id with the same target. Beside the
+targets files, the list holds a row for each cell, view, damage class and corner/extraction
+pair the specification promises (met when built), each check without a damaged case
+(--undamaged, tests/undamaged.json) and each listed failing test case (--misses,
+tests/misses.json; the test run's records in --miss-dir, BUILD/tests/misses).
 A measurement that does not exist yet (a cell not built, an extraction not written) is a row
 not met, never a skipped one. Measurements are read from the build, never typed here.
 """
@@ -29,6 +33,8 @@ TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(TOP, "sim"))
 import levels as L  # noqa: E402
 import verdict  # noqa: E402  (a bench's result held against its exit code)
+sys.path.insert(0, os.path.join(TOP, "flow"))
+import spec  # noqa: E402  (docs/specification.md's tables)
 
 
 def die(msg, code=2):
@@ -43,9 +49,17 @@ SOURCE = re.compile(r"docs/specification\.md \((.+)\)")
 # a damaged case, a finding in a file the project does not write
 UNSTATED = ("undamaged", "finding")
 UNDAMAGED = os.path.join(TOP, "tests", "undamaged.json")
+MISSES = os.path.join(TOP, "tests", "misses.json")
+MISS_DIR = None   # where the test run records its listed misses (build/tests/misses unless --miss-dir)
+# rows made from the specification's own tables (Cells, Views, Damage classes, Corners and
+# extraction) and from the listed failing test cases: each is built (met) or not
+PROMISED = ("cell", "view", "damage", "corner", "miss")
+PROMISE_TARGET = {"cell": "laid out, DRC and LVS clean", "view": "written for every cell it covers",
+                  "damage": "caught on every cell, or n/a with a reason", "corner": "every cell's bench passes",
+                  "miss": "the case passes"}
 
 
-def load_targets(path):
+def load_targets(path, spec=SPEC, undamaged=UNDAMAGED, misses=MISSES):
     """The library's targets (tech/targets.json) and every cell's own (cells/<cell>/targets.json,
     each row measuring that cell), in that order; another path is read as the whole list (as
     `figures.py targets` prints it)."""
@@ -64,24 +78,65 @@ def load_targets(path):
                 r["measure"]["cell"] = cell
         t += rows
     if os.path.abspath(path) == DEFAULT_TARGETS:
-        t += undamaged_rows()
+        t += undamaged_rows(undamaged) + promised_rows(spec) + miss_rows(misses)
     ids = [r["id"] for r in t]
     if len(set(ids)) != len(ids):
         die("duplicate target ids: %s" % ", ".join(sorted({i for i in ids if ids.count(i) > 1})))
     return t
 
 
-def undamaged_rows():
+def undamaged_rows(path):
     """tests/undamaged.json: every check the tests run that no test yet feeds a damaged input,
     as a row of the list (never met while it is listed)."""
     try:
-        checks = json.load(open(UNDAMAGED))["checks"]
-    except (OSError, ValueError, KeyError) as e:
-        die(f"cannot read {UNDAMAGED}: {e}")
+        checks = json.load(open(path))["checks"]
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        die(f"cannot read {path}: {e}")
     return [{"id": "undamaged-" + c["id"], "what": f"a check with no damaged case yet: {c['where']}",
              "op": "<=", "target": 0, "unit": "checks without a damaged case",
              "measure": {"kind": "undamaged", "missing": c["missing"]}, "source": "docs/specification.md (Checks)"}
             for c in checks]
+
+
+def promised_rows(spec_path):
+    """The cells, views, damage classes and corner/extraction pairs docs/specification.md
+    promises, one row each: met when built (measure), never skipped."""
+    try:
+        sp = spec.tables(spec_path)
+        cells = spec.table(sp, "Cells", "cell")
+        views = spec.table(sp, "Views", "view")
+        damages = spec.table(sp, "Damage classes", "class")
+        corners = spec.table(sp, "Corners and extraction", "corner")
+    except spec.SpecError as e:
+        die(str(e))
+    src = "docs/specification.md (%s)"
+    out = [{"id": f"cell-{c}", "what": f"cell {c}: {r['what']}", "measure": {"kind": "cell", "cell": c},
+            "source": src % "Cells"} for c, r in cells.items()]
+    out += [{"id": f"view-{v}", "what": f"view {v}: {r['what']}", "measure": {"kind": "view", "view": v},
+             "source": src % "Views"} for v, r in views.items()]
+    out += [{"id": f"damage-{k}", "what": f"damage class {k}, {r['damage']}, on every cell",
+             "measure": {"kind": "damage", "cls": k}, "source": src % "Damage classes"} for k, r in damages.items()]
+    for k, r in corners.items():
+        for col, ext in (("schematic", "schematic"), ("C only", "c"), ("RC", "rc")):
+            if r.get(col, "-") != "-":
+                out.append({"id": f"corner-{k}-{ext}", "what": f"every cell's bench at {k} on the {col} netlists"
+                            + (" (CI: the sample cells)" if r[col] == "sample in CI" else ""),
+                            "measure": {"kind": "corner", "corner": k, "extraction": ext}, "source": src % "Corners and extraction"})
+    for r in out:
+        r.update(op="<=", target=0, unit="missing")
+    return out
+
+
+def miss_rows(path):
+    """tests/misses.json: every test case that fails and is listed, a row never met."""
+    try:
+        ms = json.load(open(path))["misses"]
+        out = [{"id": "miss-" + m["id"], "what": f"a failing test case, listed: {m['test']}: {m['case']}",
+                "op": "<=", "target": 0, "unit": "missing", "measure": {"kind": "miss", "miss": m["id"], "why": m["why"]},
+                "source": "docs/specification.md (Checks)"} for m in ms]
+    except (OSError, ValueError, KeyError, TypeError) as e:
+        die(f"cannot read {path}: {e}")
+    return out
 
 
 def section_of(source):
@@ -117,7 +172,7 @@ def check_sources(targets, spec_path):
         sec = section_of(t["source"])
         if sec not in spec:
             bad.append(f"{t['id']}: its source {t['source']!r} is no section of {os.path.basename(spec_path)}")
-        elif t["measure"]["kind"] not in UNSTATED and spec[sec].get(t["id"]) != fmt_target(t):
+        elif t["measure"]["kind"] not in UNSTATED + PROMISED and spec[sec].get(t["id"]) != fmt_target(t):
             bad.append(f"{t['id']}: section {sec} states {spec[sec].get(t['id'])!r}, the row {fmt_target(t)!r}")
     if bad:
         die("the targets do not follow the specification: " + "; ".join(bad))
@@ -161,6 +216,190 @@ def gen_line(build, cell):
 def make_list(target):
     return subprocess.run(["make", "-s", "--no-print-directory", "-C", TOP, target],
                           capture_output=True, text=True).stdout.split()
+
+
+# --- what the specification promises, built or not -------------------------------------------
+
+def make_var(name):
+    return make_list(f"print-{name}")
+
+
+def missing(items, why):
+    """(count of items not built, note naming the first few): 0 and '' when all are built."""
+    if not items:
+        return 0, ""
+    return len(items), why + ": " + ", ".join(items[:6]) + (f" and {len(items) - 6} more" if len(items) > 6 else "")
+
+
+def cell_built(build, cell):
+    if cell not in make_list("list-cells"):
+        return None, f"not built: no cells/{cell}/ in the library"
+    d = os.path.join(build, "cells", cell)
+    drc, drc_why = verdict.read_drc(os.path.join(d, "drc.json"), cell)
+    lvs, lvs_why = verdict.read_lvs(os.path.join(d, "lvs.json"), cell)
+    faults = ([] if gen_line(build, cell) else ["not laid out"]) + \
+        ([drc_why] if drc_why else [f"{drc['errors']} DRC errors"] if drc["errors"] else []) + \
+        ([lvs_why] if lvs_why else [f"LVS {lvs['result']}"] if lvs["result"] != "PASS" else [])
+    return len(faults), "; ".join(faults)
+
+
+def text_of(path):
+    try:
+        return open(path).read()
+    except OSError:
+        return None
+
+
+def lib_files(build):
+    """{corner: the Liberty file's text or None} for sim/liberty.py's corners, by the make list."""
+    out = {}
+    for stem in make_var("LIB_STEMS"):
+        out[stem.split("_")[2]] = (stem, text_of(os.path.join(build, "lib", stem + ".lib")))
+    return out
+
+
+def lib_cells(text):
+    """{cell: its Liberty group's text} of a Liberty file."""
+    out, name, buf, depth = {}, None, [], 0
+    for line in text.splitlines():
+        m = re.match(r"\s{2}cell \((\w+)\) \{", line)
+        if m and name is None:
+            name, buf, depth = m.group(1), [], 0
+        if name is not None:
+            buf.append(line)
+            depth += line.count("{") - line.count("}")
+            if depth == 0:
+                out[name], name = "\n".join(buf), None
+    return out
+
+
+def view_files(build, path_of, cells):
+    return missing([c for c in cells if not os.path.isfile(path_of(c)) or os.path.getsize(path_of(c)) == 0],
+                   "not written for")
+
+
+def view_in(build, path, pattern, cells):
+    text = text_of(os.path.join(build, path))
+    if text is None:
+        return None, f"no {path}"
+    return missing([c for c in cells if not re.search(pattern % re.escape(c), text, re.M)], f"not in {path}")
+
+
+def view_liberty(build, corner):
+    libs = lib_files(build)
+    if corner not in libs:
+        return None, f"no Liberty corner {corner} in sim/liberty.py"
+    stem, text = libs[corner]
+    if text is None:
+        return None, f"no lib/{stem}.lib"
+    have = lib_cells(text)
+    return missing([c for c in make_var("LIB_CELLS") if c not in have], f"not in {stem}.lib")
+
+
+def view_liberty_rc(build):
+    """Every Liberty characterised on the RC-extracted netlists (each cell's record names its netlist)."""
+    bad = []
+    for corner in lib_files(build):
+        for c in make_var("LIB_CELLS"):
+            r, why = verdict.read_json(os.path.join(build, "lib", "json", f"{c}_{corner}.json"))
+            if why or not isinstance(r, dict) or not str(r.get("netlist", "")).endswith(".rc.spice"):
+                bad.append(f"{c} {corner}" + (f" ({why})" if why else f" on {os.path.basename(str(r.get('netlist')))}"))
+    return missing(bad, "not on an RC netlist")
+
+
+def view_liberty_groups(build, test, what):
+    """Every cell group of every Liberty for which test(cell text) holds."""
+    bad = []
+    for corner, (stem, text) in lib_files(build).items():
+        if text is None:
+            bad.append(f"no {stem}.lib")
+            continue
+        bad += [f"{c} {corner}" for c, g in lib_cells(text).items() if not test(c, g)]
+    return missing(bad, what)
+
+
+def outputs_limited(cell, group):
+    outs = len(re.findall(r"direction : output;", group))
+    return outs == len(re.findall(r"max_capacitance :", group)) == len(re.findall(r"max_transition :", group))
+
+
+def constraints_tabled(cell, group):
+    return not re.search(r"timing_type : (setup|hold)_\w+;\s*\w+_constraint \(scalar\)", group)
+
+
+def physical_in_liberty(build):
+    phys = sorted(set(make_list("list-cells")) - set(make_var("LIB_CELLS")) - set(make_list("list-composed")))
+    bad = []
+    for corner, (stem, text) in lib_files(build).items():
+        have = lib_cells(text) if text else {}
+        bad += [f"{c} {corner}" for c in phys if c not in have]
+    return missing(bad, "not in the Liberty")
+
+
+def layout_cells():
+    return make_list("list-cells")
+
+
+VIEWS = {
+    "gds": lambda b: view_files(b, lambda c: os.path.join(b, "cells", c, c + ".gds"), layout_cells()),
+    "lef": lambda b: view_in(b, "lib/urchin_slices.lef", r"^MACRO %s$", layout_cells()),
+    "png": lambda b: view_files(b, lambda c: os.path.join(b, "docs", "cells", "img", c + ".png"), layout_cells()),
+    "datasheet": lambda b: view_files(b, lambda c: os.path.join(b, "docs", "cells", c + ".md"), layout_cells()),
+    "verilog": lambda b: view_in(b, "lib/urchin_slices.v", r"^module %s\b", layout_cells()),
+    "cdl": lambda b: view_in(b, "lib/urchin_slices.cdl", r"^\.subckt %s ", layout_cells()),
+    "spice": lambda b: view_in(b, "lib/urchin_slices.spice", r"^\.subckt %s ", layout_cells()),
+    "liberty-typ": lambda b: view_liberty(b, "typ"),
+    "liberty-fast": lambda b: view_liberty(b, "fast"),
+    "liberty-slow": lambda b: view_liberty(b, "slow"),
+    "liberty-rc": view_liberty_rc,
+    "liberty-limits": lambda b: view_liberty_groups(b, outputs_limited, "an output pin without max_capacitance and max_transition"),
+    "liberty-constraint-tables": lambda b: view_liberty_groups(b, constraints_tabled, "setup or hold a scalar"),
+    "liberty-physical-cells": physical_in_liberty,
+}
+
+
+def damage_class(build, cls):
+    """Every laid-out cell's result of one damage class in the suite's table (build/damage/damage.json)."""
+    r, why = verdict.read_json(os.path.join(build, "damage", "damage.json"))
+    if why or not isinstance(r, dict) or not isinstance(r.get("cells"), dict):
+        return None, f"not measured (build/damage/damage.json: {why or 'garbled'})"
+    bad = []
+    for c in layout_cells():
+        res = r["cells"].get(c, {}).get(cls)
+        if not isinstance(res, dict):
+            bad.append(f"{c} not run")
+        elif res.get("status") == "n/a" and not res.get("by"):
+            bad.append(f"{c} n/a without a reason")
+        elif res.get("status") not in ("caught", "n/a"):
+            bad.append(f"{c} {res.get('status')}")
+    if len(bad) == len(layout_cells()) and all(b.endswith("not run") for b in bad):
+        return None, "not built: the damage suite has no such class"
+    return missing(bad, "not caught")
+
+
+CORNER_RUNS = {"schematic": ("sim", "SIM_CELLS"), "c": ("sim-pex", "PEX_CELLS"), "rc": ("sim-rc", "RC_CELLS")}
+
+
+def corner_runs(build, corner, extraction):
+    d, cells_var = CORNER_RUNS[extraction]
+    cells = make_var(cells_var)
+    if not cells:
+        return None, f"make print-{cells_var} names no cell"
+    bad = []
+    for c in cells:
+        r, why = verdict.read_bench(os.path.join(build, d, f"{c}_{corner}"), c, corner)
+        if not r["pass"]:
+            bad.append(c + (" (not run)" if why and not r["checks"] else " (FAIL)"))
+    return missing(bad, f"of {len(cells)} cells, not passing")
+
+
+def miss_state(build, m):
+    """A listed failing test case: its record from this build's test run (tests/run.sh)."""
+    path = os.path.join(MISS_DIR or os.path.join(build, "tests", "misses"), m["miss"] + ".json")
+    r, why = verdict.read_json(path)
+    if why or not isinstance(r, dict) or r.get("id") != m["miss"]:
+        return None, f"not run in this build ({os.path.relpath(path, build)}: {why or 'garbled'}); {m['why']}"
+    return None, f"fails as listed: {r.get('failure', '?')}; {m['why']}"
 
 
 def measure(build, row):
@@ -230,6 +469,18 @@ def measure(build, row):
         # a check that no test has yet shown failing on a damaged input (tests/undamaged.json):
         # not met until that case exists and the row leaves the list
         return None, m["missing"]
+    if kind == "cell":
+        return cell_built(build, m["cell"])
+    if kind == "view":
+        if m["view"] not in VIEWS:
+            return None, "no check of this view in flow/figures.py"
+        return VIEWS[m["view"]](build)
+    if kind == "damage":
+        return damage_class(build, m["cls"])
+    if kind == "corner":
+        return corner_runs(build, m["corner"], m["extraction"])
+    if kind == "miss":
+        return miss_state(build, m)
     if kind == "ci":
         # the last full, passing .ci/run on the stated cores (it copies its record there)
         for p in (os.path.join(TOP, "reports", "ci_time.json"),):
@@ -261,6 +512,8 @@ def fmt_target(row):
         return "a damaged input it fails on"
     if row["measure"]["kind"] == "finding":
         return "resolved"
+    if row["measure"]["kind"] in PROMISED:
+        return PROMISE_TARGET[row["measure"]["kind"]]
     lim = limit_of(row)
     if row["op"] == "within":
         return f"{lim[0]}..{lim[1]} {row['unit']}"
@@ -271,8 +524,11 @@ def rows(build, targets):
     out = []
     for t in targets:
         v, note = measure(build, t)
+        shown = "-" if v is None else f"{v} {t['unit']}"
+        if t["measure"]["kind"] in PROMISED and v == 0:
+            shown = "built"
         out.append({"id": t["id"], "what": t["what"], "target": fmt_target(t),
-                    "measured": "-" if v is None else f"{v} {t['unit']}", "note": note,
+                    "measured": shown, "note": note,
                     "met": judge(t, v), "source": t["source"], "volatile": bool(t.get("volatile"))})
     return out
 
@@ -310,12 +566,17 @@ def main():
                     help="show: only the rows whose source names this section (\"Speed\"; repeatable)")
     ap.add_argument("--spec", default=SPEC, help="the specification the library's targets are held against")
     ap.add_argument("--build", default=os.path.join(TOP, "build"))
+    ap.add_argument("--undamaged", default=UNDAMAGED, help="the checks without a damaged case")
+    ap.add_argument("--misses", default=MISSES, help="the listed failing test cases")
+    ap.add_argument("--miss-dir", help="the test run's records of them (BUILD/tests/misses)")
     ap.add_argument("--targets", default=DEFAULT_TARGETS)
     ap.add_argument("--md")
     ap.add_argument("--json")
     ap.add_argument("--committed")
     a = ap.parse_args()
-    targets = load_targets(a.targets)
+    global MISS_DIR
+    MISS_DIR = a.miss_dir
+    targets = load_targets(a.targets, a.spec, a.undamaged, a.misses)
     if os.path.abspath(a.targets) == DEFAULT_TARGETS:
         check_sources(targets, a.spec)   # the library's own list follows its specification
     if a.cmd == "targets":

@@ -2,7 +2,7 @@
 run drives the real load (each output 50 ohm to GND). The recipe's BENCH states the channels'
 positions within a word (order), the word clock (clock: pins and ratio), the rate grid, and
 the pattern check:
-  sampled  the paper's periodic pattern, each output sampled 1.5 bit periods after the CK
+  sampled  the periodic pattern of "10Gbps Demultiplexer using SiGe HBT" (section III, Fig. 6), each output sampled 1.5 bit periods after the CK
            edge that each divided-clock edge follows, against the stated (CH1, CH2) pairs;
            the model at the same samples; swing across 2 x 50 ohm, current, VCE
   words    a periodic pattern read at the channels' eye centres word by word against the
@@ -22,7 +22,7 @@ def demux_run(b, rate, tag, compare, load50=True, shift=None):
     """One DEMUX transient. The divider's start phase is whatever the operating point
     gives (as on silicon); the alignment is found from the divided clock: CH1 (MS_DFF)
     takes the bits at the CKD rising edges, so the pattern is started such that those
-    are its even bits (the paper's CH1 = 011...). shift=None: find it (two passes)."""
+    are its even bits (CH1 = 011... in "10Gbps Demultiplexer using SiGe HBT", section III, Fig. 6). shift=None: find it (two passes)."""
     Tb = 1.0 / rate
     nbits = L.N_DEMUX_BITS
     tstop = nbits * Tb
@@ -250,7 +250,7 @@ def words_bench(b):
     f = b.r["figures"]
     chans = sorted(b.spec["order"])
     PAT, WANT = b.spec["pattern"]["bits"], b.spec["pattern"]["want"]
-    # (1) the paper's kind of pattern: 110001... -> CH1 100.., CH2 110.., CH3 010.., CH4 011..
+    # (1) the kind of pattern of "10Gbps Demultiplexer using SiGe HBT" (section III, Fig. 7): 110001... -> CH1 100.., CH2 110.., CH3 010.., CH4 011..
     # The dividers start where the operating point leaves them (as on silicon): the word
     # boundary falls on an even or odd pattern bit. Started one bit later when the first
     # run shows the channels one position off (the alignment is reported). Two starts are
@@ -326,7 +326,7 @@ def words_bench(b):
 
 
 def at_10g(b):
-    """The checks at the paper's 10 Gb/s alone (no rate sweep): (ok, {rate: (ok, info)} of
+    """The checks at 10 Gb/s alone (the rate of "10Gbps Demultiplexer using SiGe HBT", section III) (no rate sweep): (ok, {rate: (ok, info)} of
     a PRBS7 run already made, or None). tests/sim/t_damage_netlist.py reads a damage to one
     of these checks with this, in a tenth of the time the sweep adds."""
     return {"sampled": sampled_bench, "words": words_bench}[b.spec["pattern"]["check"]](b)

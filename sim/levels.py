@@ -1,5 +1,6 @@
-"""Supply, signal levels, limits and bench settings: the one place they are typed.
-README.md (Supply and levels) states the same numbers; docs/levels.md says why."""
+"""Supply, signal levels, limits and bench settings, as the benches read them. Each limit is
+stated with its reason in docs/specification.md (Supply and levels, Corners and extraction);
+tests/unit/t_spec_values.py (flow/spec.py check) fails when a value here differs from it."""
 VEE = -2.7            # V, single negative supply, GND = 0
 VBIAS = -1.57         # V, the ideal tail base bias of run.py's own corners (ecl_biasref gives it at typ)
 VBIAS_TOL = 0.05      # V, the spread of ecl_biasref's VBIAS over the cells of one Liberty corner
@@ -22,14 +23,14 @@ CORNERS = {
 VCE_LIMIT = 1.60      # V, npn13G2 BVceo target / model vce_max: every npn, every instant
 # signal levels (single-ended; differential swing 2x): D/DN at the CML collector (Q/QN)
 # level, CK/CKN one follower step lower, buffer inputs at the 50 ohm terminations
-SWING_IN = 0.40       # V per side -> 800 mVp-p differential, as in the paper
+SWING_IN = 0.40       # V per side -> 800 mVp-p differential, as in "10Gbps Demultiplexer using SiGe HBT" (section III, Table 2)
 D_CM = -0.20          # V, mid of 0 / -0.4 (CML collector level)
 CK_CM = -1.08         # V, one VBE below D/DN (ecl_clkbuf output)
 IN_CM = -0.20         # V, 0 / -0.4 at the 50 ohm terminations of the buffers
 TERM_TOL = 0.04      # V, input swing with the 50 ohm source and termination
 LEVEL_TOL = 0.10      # V, buffer output mid level vs the level the slices expect
 MIN_INTERNAL_SWING = 0.30   # V differential p-p, divider "locked" needs at least this
-SWING_50_MV = (340, 460)    # mVp-p differential across 2 x 50 ohm (stated 400 nominal in supply.md)
+SWING_50_MV = (340, 460)    # mVp-p differential across 2 x 50 ohm (docs/specification.md, Supply and levels)
 LINE_OHM = 50.0       # ohm, the line an output driver drives from each output; a drive N
                       # (ecl_outbuf_N) drives N of them in parallel: LINE_OHM / N, the same swing
 # bench settings

@@ -30,3 +30,19 @@ need_list() {  # need_list WHAT ITEMS...: a loop over an empty list checks nothi
   local what=$1; shift
   [ $# -gt 0 ] && [ -n "$*" ] || die "no $what to check: the list is empty"
 }
+# A test case that fails and is listed in tests/misses.json (a listed miss): run in every run,
+# its failure recorded in MISS_DIR/<id>.json, a row of the list of figures not yet met
+# (flow/figures.py miss-<id>); the test goes on. A case listed for another test, or not
+# listed, stops the test; so does a listed case that passes (it must become a check).
+MISSES_FILE=${MISSES_FILE:-$TOP/tests/misses.json}
+MISS_DIR=${MISS_DIR:-$BUILD/tests/misses}
+listed_miss() {  # listed_miss ID CMD...: CMD is the check, exit 0 when the case holds
+  local id=$1 out rc; shift
+  [ $# -gt 0 ] || die "listed_miss $id: no check given"
+  python3 "$TOP/tests/misses.py" listed "$MISSES_FILE" "$id" "tests/$_rel" || die "listed_miss $id: see above"
+  rm -f "$MISS_DIR/$id.json"
+  set +e; out=$("$@" 2>&1); rc=$?; set -e
+  [ "$rc" -ne 0 ] || die "listed miss $id passes now: make it a check of this test and take it out of $MISSES_FILE"
+  python3 "$TOP/tests/misses.py" record "$MISS_DIR" "$id" "tests/$_rel" "$(tail -n 1 <<< "$out")" || die "listed_miss $id: cannot record it"
+  echo "MISS (listed) $id: $(tail -n 1 <<< "$out")"
+}

@@ -29,6 +29,8 @@ if [ "$root" = tests ]; then
   for t in "${order[@]}"; do [ -e "$t" ] || { echo "FAIL $t (named in tests/run.sh, missing)"; exit 1; }; done
 fi
 for t in "${tests[@]}"; do [[ " ${order[*]} " == *" $t "* ]] || order+=("$t"); done
+# the listed misses' records (tests/lib.sh listed_miss) are this run's: a full run starts without any
+[ "$root" != tests ] || rm -rf build/tests/misses
 key() { local k=${1#"$root"/}; echo "${k%.*}"; }      # gen/t_bad_input for tests/gen/t_bad_input.sh
 log_of() { echo "$out/log/$(key "$1").${1##*.}.log"; }  # .../gen/t_bad_input.sh.log
 one() {  # one TEST: run it, record its exit code and seconds (written whole, then renamed)

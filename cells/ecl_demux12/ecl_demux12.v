@@ -1,4 +1,4 @@
-// ecl_demux12: 1:2 DEMUX (paper Fig. 1a): MS_TFF halves the full-rate clock; MS_DFF
+// ecl_demux12: 1:2 DEMUX ("10Gbps Demultiplexer using SiGe HBT", section II.1, Fig. 1(a)): MS_TFF halves the full-rate clock; MS_DFF
 // (CH1 = Q1) and TS_DFF (CH2 = Q2) both update at the rising edge of the divided clock
 // CKD (outputs through ecl_outbuf 50 ohm drivers): Q1 gets the bit present at that edge, Q2 the bit sampled half a divided period
 // earlier (falling edge). CKD/CKDN is the divided clock (a level-shifted copy of the

@@ -1,4 +1,4 @@
-* tb_ecl_demux12: 1:2 DEMUX: paper pattern, 2x50 ohm swing, highest rate
+* tb_ecl_demux12: 1:2 DEMUX: the pattern of "10Gbps Demultiplexer using SiGe HBT" (section III, Fig. 6), 2x50 ohm swing, highest rate
 * Template filled by sim/run.py: corner sections, the netlist under test (schematic
 * or extracted), the sources, the transient and the saved vectors.
 .lib cornerHBT.lib {{HBT}}

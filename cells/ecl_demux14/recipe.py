@@ -1,4 +1,4 @@
-"""1:4 DEMUX (paper Fig. 1(c)), flattened to slices: a first 1:2 stage (ecl_msdff and
+"""1:4 DEMUX ("10Gbps Demultiplexer using SiGe HBT", section II.1, Fig. 1(c)), flattened to slices: a first 1:2 stage (ecl_msdff and
 ecl_tsdff, as ecl_demux12) on CK/2, two 1:2 stages on CK/4, four ecl_outbuf. The divide chain:
 ecl_div2 on CK, followers to the clock level (CKH = CK/2), a second ecl_div2 clocked on CKH's
 falling edge (its CK on CKHN), followers (CKD = CK/4). The second stages thus sample the first
@@ -9,7 +9,7 @@ from circuits import POWER, RF_CKD, clock_follower
 
 PINS = "D DN CK CKN Q1 Q1N Q2 Q2N Q3 Q3N Q4 Q4N CKD CKDN VBIAS GND VEE"
 LAYOUT = "composed"
-# The issue's pattern 110001... gives CH1 100.., CH2 110.., CH3 010.., CH4 011.. at the
+# The pattern of "10Gbps Demultiplexer using SiGe HBT" (section III, Fig. 7), 110001..., gives CH1 100.., CH2 110.., CH3 010.., CH4 011.. at the
 # channels' eye centres, word by word; the rate on a 10 Gb/s grid (a 1:4 run is four times
 # the bits of a 1:2 on twice the devices).
 BENCH = dict(kind="demux", order={"Q1": 0, "Q2": 1, "Q3": 2, "Q4": 3}, clock=["CKD", "CKDN", 4],

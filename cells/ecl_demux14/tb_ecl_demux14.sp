@@ -1,4 +1,4 @@
-* tb_ecl_demux14: 1:4 DEMUX: paper pattern, PRBS7, 2x50 ohm swing, highest rate
+* tb_ecl_demux14: 1:4 DEMUX: the pattern of "10Gbps Demultiplexer using SiGe HBT" (section III, Fig. 7), PRBS7, 2x50 ohm swing, highest rate
 * Template filled by sim/run.py: corner sections, the netlist under test (schematic
 * or extracted), the sources, the transient and the saved vectors.
 .lib cornerHBT.lib {{HBT}}

@@ -1,4 +1,4 @@
-"""Master-slave toggle divider (the paper's MS_TFF): the slave's QN fed back to the master's
+"""Master-slave toggle divider (the MS_TFF of "10Gbps Demultiplexer using SiGe HBT", section II.2.3, Fig. 5): the slave's QN fed back to the master's
 D; Q toggles at each rising edge of CK. Its start state is pinned at its own pins (Q low),
 as the model starts."""
 from circuits import lat

@@ -1,4 +1,4 @@
-"""Divide-by-4: two toggle stages in cascade (the paper's divide chain of the 1:4 DEMUX). The
+"""Divide-by-4: two toggle stages in cascade (the divide chain of the 1:4 DEMUX of "10Gbps Demultiplexer using SiGe HBT", section II.2.3). The
 first stage's outputs H/HN sit at the collector level (0 / -0.4 V); the second stage's clock
 pair wants one VBE lower: one emitter-follower step (as ecl_demux12's divided clock), the
 pull-down of a clock follower (RF), driving two latches. The inner stage has no pin to pin

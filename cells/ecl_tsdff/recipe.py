@@ -1,4 +1,4 @@
-"""Tristage D flip-flop (the paper's TS_DFF): three latches; samples D at the falling edge
+"""Tristage D flip-flop (the TS_DFF of "10Gbps Demultiplexer using SiGe HBT", section II.2, Fig. 4): three latches; samples D at the falling edge
 of CK and shows it at the next rising edge."""
 from circuits import LATCH_PINS, lat
 

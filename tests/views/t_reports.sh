@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # The committed reports equal the ones this build regenerated (make views copies them):
-# the schematic and extracted bench tables, the RC table, the DEMUX report against the
-# paper and the status table. A copy with one figure changed is reported as differing (the
+# the schematic and extracted bench tables, the RC table, the DEMUX report beside
+# "10Gbps Demultiplexer using SiGe HBT" (section III, Table 2) and the status table. A copy with one figure changed is reported as differing (the
 # check can fail).
 source "$(dirname "$0")/../lib.sh"
 pairs="sim_schematic.md:$BUILD/sim/sim_schematic.md sim_extracted.md:$BUILD/sim-pex/sim_extracted.md

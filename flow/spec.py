@@ -1,0 +1,269 @@
+#!/usr/bin/env python3
+"""docs/specification.md, read: its tables, and the values the code uses held against them.
+
+usage: spec.py check [--spec F] [--build B]   exit 1 naming every constant of the code (sim/levels.py,
+                                              the bias cell's window, sim/liberty.py and the Liberty
+                                              headers, flow/sta/demux.tcl, the Makefiles' corner
+                                              lists, the kit's ITF, the cells, views and damage
+                                              classes) that differs from the specification's table
+       spec.py table SECTION [--spec F]       one section's tables as JSON
+
+The specification is the one place a limit is stated with its reason; the code keeps its own
+constants (they are read by every bench) and this check fails when the two disagree. A table
+or row the check needs and does not find is a failure, never a pass.
+"""
+import argparse
+import glob
+import json
+import os
+import re
+import subprocess
+import sys
+
+TOP = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPEC = os.path.join(TOP, "docs", "specification.md")
+NUM = re.compile(r"-?\d+(?:\.\d+)?")
+
+
+class SpecError(Exception):
+    pass
+
+
+def tables(path):
+    """{section: [table, ...]}, a table a list of {header: cell} rows, in the page's order."""
+    try:
+        text = open(path).read()
+    except OSError as e:
+        raise SpecError(f"cannot read the specification {path}: {e}")
+    out, sec, head = {}, None, None
+    for line in text.splitlines():
+        if line.startswith("## "):
+            sec, head = line[3:].strip(), None
+            out[sec] = []
+        elif sec and line.startswith("|"):
+            cells = [c.strip() for c in line.strip().strip("|").split("|")]
+            if head is None:
+                head = cells
+                out[sec].append([])
+            elif set("".join(cells)) <= set("-: "):
+                continue
+            elif len(cells) != len(head):
+                raise SpecError(f"section {sec}: a row of {len(cells)} cells under a header of {len(head)}: {line}")
+            else:
+                out[sec][-1].append(dict(zip(head, cells)))
+        else:
+            head = None
+    return out
+
+
+def table(spec, section, key, index=0):
+    """The rows of a section's table keyed by its column `key`; a missing table is an error."""
+    if section not in spec:
+        raise SpecError(f"the specification has no section {section!r}")
+    if len(spec[section]) <= index:
+        raise SpecError(f"section {section!r} has no table {index + 1}")
+    rows = spec[section][index]
+    if not rows or key not in rows[0]:
+        raise SpecError(f"section {section!r}: table {index + 1} has no column {key!r}")
+    return {r[key]: r for r in rows}
+
+
+def numbers(text):
+    return [float(x) for x in NUM.findall(text)]
+
+
+def flat(v):
+    if isinstance(v, dict):
+        return [x for k in sorted(v) for x in flat(v[k])]
+    if isinstance(v, (list, tuple)):
+        return [x for y in v for x in flat(y)]
+    return [v]
+
+
+def same_numbers(stated, value, scale=1.0):
+    """The numbers a table cell states equal the constant's (flattened), in order."""
+    want = [float(x) * scale for x in flat(value) if isinstance(x, (int, float))]
+    got = numbers(stated)
+    return len(want) == len(got) and all(abs(a - b) <= 1e-9 * max(1.0, abs(a)) for a, b in zip(want, got))
+
+
+def make_var(name):
+    r = subprocess.run(["make", "-s", "--no-print-directory", "-C", TOP, f"print-{name}"],
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        raise SpecError(f"make print-{name} failed: {r.stderr.strip().splitlines()[-1:] or r.returncode}")
+    return r.stdout.split()
+
+
+def code_values():
+    """What the code uses, read from the code itself."""
+    sys.path.insert(0, os.path.join(TOP, "sim"))
+    sys.path.insert(0, os.path.join(TOP, "flow"))
+    import levels as L
+    import cells
+    import liberty
+    import damage_suite
+    bias = cells.with_role("bias")
+    sta = open(os.path.join(TOP, "flow", "sta", "demux.tcl")).read()
+    sta_vals = {}
+    for cmd in ("set_clock_transition", "set_input_transition", "set_load"):
+        m = re.search(r"^%s (\S+) " % cmd, sta, re.M)
+        sta_vals[cmd] = float(m.group(1)) if m else None
+    return dict(levels=L, bias=cells.load(bias).BENCH if bias else None, liberty=liberty, sta=sta_vals,
+                damage=dict(damage_suite.CLASSES), cells=cells.names(),
+                sim_corners=make_var("SIM_CORNERS"), rc_corners=make_var("RC_CORNERS"),
+                rc_ci_corners=make_var("RC_CI_CORNERS"))
+
+
+def lib_headers(lib_dir):
+    """{file: {attribute: value}} of every committed Liberty's library-level attributes."""
+    out = {}
+    for f in sorted(glob.glob(os.path.join(lib_dir, "*.lib"))):
+        attrs = {}
+        for line in open(f):
+            m = re.match(r"\s{2}(\w+) : ([^;]+);", line)
+            if m:
+                attrs.setdefault(m.group(1), m.group(2).strip())
+            if line.startswith("  cell ("):
+                break
+        out[os.path.basename(f)] = attrs
+    if not out:
+        raise SpecError(f"no Liberty in {lib_dir}")
+    return out
+
+
+def check(spec_path, code, kit_itf_dir, lib_dir, views):
+    """Every disagreement between the specification and the code, one line each."""
+    spec = tables(spec_path)
+    bad = []
+    L = code["levels"]
+    # supply and levels: each constant of sim/levels.py the table names
+    sup = table(spec, "Supply and levels", "constant")
+    for name, row in sup.items():
+        if not hasattr(L, name):
+            bad.append(f"Supply and levels: sim/levels.py has no {name}")
+        elif not same_numbers(row["value"], getattr(L, name)):
+            bad.append(f"Supply and levels: {name} is {getattr(L, name)!r} in sim/levels.py, {row['value']!r} here")
+    for name in ("VEE", "VBIAS", "VCE_LIMIT", "SWING_50_MV", "SWING_IN", "D_CM", "CK_CM", "EYE_MIN_MV"):
+        if name not in sup:
+            bad.append(f"Supply and levels: no row for {name}")
+    # the tail current's window: the bias cell's bench
+    tail = table(spec, "Tail current", "constant")
+    if code["bias"] is None:
+        bad.append("Tail current: no cell with ROLE bias")
+    else:
+        for k in ("tail_mA", "tol"):
+            if k not in tail:
+                bad.append(f"Tail current: no row for {k}")
+            elif not same_numbers(tail[k]["value"], code["bias"].get(k)):
+                bad.append(f"Tail current: {k} is {code['bias'].get(k)!r} in the bias cell's BENCH, {tail[k]['value']!r} here")
+    # corners: models, temperature, VEE factor, floors, and where each runs
+    cor = table(spec, "Corners and extraction", "corner")
+    lib_corners = list(code["liberty"].LIB_CORNERS)
+    if list(cor) != list(L.CORNERS):
+        bad.append(f"Corners and extraction: the corners {list(cor)} differ from sim/levels.py's {list(L.CORNERS)}")
+    for k, row in cor.items():
+        if k not in L.CORNERS:
+            continue
+        hbt, res, cap, temp, f, floors = L.CORNERS[k]
+        if [w.strip() for w in row["models (HBT / RES / CAP)"].split("/")] != [hbt, res, cap]:
+            bad.append(f"Corners and extraction: {k} models {row['models (HBT / RES / CAP)']!r}, sim/levels.py {hbt}/{res}/{cap}")
+        if not same_numbers(row["temperature"], temp) or not same_numbers(row["VEE"], f) or row["rate floors"] != floors:
+            bad.append(f"Corners and extraction: {k} {row['temperature']}, {row['VEE']}, floors {row['rate floors']}; "
+                       f"sim/levels.py {temp} C, {f} x VEE, floors {floors}")
+        runs = {"schematic": ("yes" if k in code["sim_corners"] else "-"),
+                "C only": ("yes" if k in code["sim_corners"] else "-"),
+                "RC": ("every cell in CI" if k in code["rc_ci_corners"] else
+                       "sample in CI" if k in code["rc_corners"] else "-"),
+                "Liberty": ("yes" if k in lib_corners else "-")}
+        for col, want in runs.items():
+            if row.get(col) != want:
+                bad.append(f"Corners and extraction: {k} {col} says {row.get(col)!r}, the Makefiles and sim/liberty.py {want!r}")
+    ext = table(spec, "Corners and extraction", "extraction", 1)
+    itf = sorted(os.path.basename(p) for p in glob.glob(os.path.join(kit_itf_dir, "*.itf")))
+    if "ITF" not in ext or ext["ITF"]["value"] != ", ".join(itf):
+        bad.append(f"Corners and extraction: the kit's ITF files are {', '.join(itf) or 'none'}, "
+                   f"the specification says {ext.get('ITF', {}).get('value')!r}")
+    # Liberty and STA
+    lib = table(spec, "Liberty and STA", "constant")
+    lv = code["liberty"]
+    pairs = {"LIB_CORNERS": (", ".join(lv.LIB_CORNERS), None), "SLEWS_PS": (None, lv.SLEWS_PS),
+             "LOADS_FF": (None, lv.LOADS_FF), "PERIOD": (None, lv.PERIOD * 1e12)}
+    for name, (words, nums) in pairs.items():
+        if name not in lib:
+            bad.append(f"Liberty and STA: no row for {name}")
+        elif words is not None and lib[name]["value"] != words:
+            bad.append(f"Liberty and STA: {name} is {words!r} in sim/liberty.py, {lib[name]['value']!r} here")
+        elif nums is not None and not same_numbers(lib[name]["value"], nums):
+            bad.append(f"Liberty and STA: {name} is {nums!r} in sim/liberty.py, {lib[name]['value']!r} here")
+    heads = lib_headers(lib_dir)
+    for name, attrs in (("default_max_transition", ("default_max_transition",)),
+                        ("input_threshold_pct", ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                                                 "output_threshold_pct_rise", "output_threshold_pct_fall")),
+                        ("slew_threshold_pct", ("slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_rise"))):
+        if name not in lib:
+            bad.append(f"Liberty and STA: no row for {name}")
+            continue
+        for f, h in heads.items():
+            vals = [float(h[a]) if a in h else None for a in attrs]
+            if None in vals:
+                bad.append(f"Liberty and STA: {f} states no {', '.join(a for a in attrs if a not in h)}")
+            elif name == "slew_threshold_pct" and not same_numbers(lib[name]["value"], vals):
+                bad.append(f"Liberty and STA: {f} slews {vals}, {lib[name]['value']!r} here")
+            elif name != "slew_threshold_pct" and any(not same_numbers(lib[name]["value"], v) for v in vals):
+                bad.append(f"Liberty and STA: {f} {attrs[0]} {vals}, {lib[name]['value']!r} here")
+    for cmd, v in code["sta"].items():
+        if cmd not in lib:
+            bad.append(f"Liberty and STA: no row for {cmd}")
+        elif v is None or not same_numbers(lib[cmd]["value"], v):
+            bad.append(f"Liberty and STA: flow/sta/demux.tcl {cmd} {v}, {lib[cmd]['value']!r} here")
+    # cells: every cell of the library is one the specification promises
+    promised = table(spec, "Cells", "cell")
+    for c in code["cells"]:
+        if c not in promised:
+            bad.append(f"Cells: {c} is a cell of the library (cells/{c}/) the specification does not state")
+    # views: each has a check of its own in flow/figures.py, and no check lacks its row
+    vs = table(spec, "Views", "view")
+    for v in sorted(set(vs) ^ set(views)):
+        bad.append(f"Views: {v} is " + ("stated here with no check in flow/figures.py" if v in vs else
+                                        "checked by flow/figures.py and not stated here"))
+    # damage classes: the suite's, by the same name
+    dmg = table(spec, "Damage classes", "class")
+    for k, name in code["damage"].items():
+        if k not in dmg or dmg[k]["damage"] != name:
+            bad.append(f"Damage classes: the suite's class {k} ({name}) is stated here as {dmg.get(k, {}).get('damage')!r}")
+    return bad
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cmd", choices=("check", "table"))
+    ap.add_argument("section", nargs="?")
+    ap.add_argument("--spec", default=SPEC)
+    ap.add_argument("--lib", default=os.path.join(TOP, "lib"), help="the Liberty files whose headers are held")
+    ap.add_argument("--itf", default=os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
+                                                  "parasitics", "itf"))
+    a = ap.parse_args()
+    try:
+        if a.cmd == "table":
+            spec = tables(a.spec)
+            if a.section not in spec:
+                raise SpecError(f"the specification has no section {a.section!r}")
+            print(json.dumps(spec[a.section], indent=1))
+            return
+        if not os.path.isdir(a.itf):
+            raise SpecError(f"no ITF folder {a.itf} (PDK_ROOT)")
+        sys.path.insert(0, os.path.join(TOP, "flow"))
+        import figures
+        bad = check(a.spec, code_values(), a.itf, a.lib, figures.VIEWS)
+    except SpecError as e:
+        sys.stderr.write(f"spec: {e}\n")
+        sys.exit(2)
+    if bad:
+        sys.stderr.write("spec: the code differs from the specification:\n" + "".join(f"  {b}\n" for b in bad))
+        sys.exit(1)
+    print(f"spec: the code's constants, corners, Liberty, cells, views and damage classes follow {os.path.relpath(a.spec, TOP)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,19 +1,110 @@
 # Specification
 
 What the library promises, each figure with its reason. Every row of the list of figures not
-yet met (`reports/figures.md`, from `tech/targets.json` and `cells/*/targets.json`) cites one
-section of this page as its source, and `flow/figures.py` holds each row against the table of
-that section: a row whose id or target this page does not state is refused (tests/flow/t_figures.sh
-shows it on a changed copy). This page holds the figures the list judges; the supply, levels,
-Liberty, corners and extraction pairings are written into it with issue 19.
+yet met (`reports/figures.md`, from `tech/targets.json`, `cells/*/targets.json` and the tables
+of this page) cites one section of this page as its source, and `flow/figures.py` holds each
+row against the table of that section: a row whose id or target this page does not state is
+refused (tests/flow/t_figures.sh shows it on a changed copy). The constants the benches,
+the Liberty and the flows use (sim/levels.py, sim/liberty.py, the corner lists of the
+Makefiles, the bias cell's current window, the STA constraints, the kit's ITF) are the
+values of the tables below; tests/unit/t_spec_values.py holds each against its table and
+fails when one differs. The cells, views, corners and damage classes this page promises are
+rows of the list too, met only when built and clean; so is every listed failing test case
+(tests/misses.json), every check without a damaged case (tests/undamaged.json) and every
+finding in a file the project does not write.
 
-Each table: the row's id in the list, its target as the list prints it, and why.
+## Supply and levels
+
+One negative supply, GND = 0 V on top. Each row: the constant of `sim/levels.py` that holds
+the value (read by every bench), the value, and why.
+
+| constant | value | why |
+|---|---|---|
+| VEE | -2.7 V | the series-gated latch stacks the data pair at the collector level, the clock pair one VBE lower and the degenerated tail under it: 2.7 V holds that stack with the tail out of saturation (the tail's least VCE in the latch bench: README, Supply and levels) |
+| VBIAS | -1.57 V | the ideal tail base bias of the typ and wcs benches: VEE + 1.13 V, the level ecl_biasref gives at typ (one VBE plus RT's 0.2 V drop above VEE) |
+| VBIAS_TOL | 0.05 V | a Liberty corner states one VBIAS: the bias reference's output as each cell loads it must agree over the cells within 50 mV, or that one figure misstates a cell |
+| SWING_IN | 0.40 V | per side, 800 mVp-p differential at the 50 ohm inputs: the input swing of "10Gbps Demultiplexer using SiGe HBT" (section III, Table 2) |
+| D_CM | -0.20 V | D/DN at the CML collector level (0 / -0.4 V): a latch's Q/QN drive the next latch's D/DN directly, with no follower |
+| CK_CM | -1.08 V | CK/CKN one VBE below D/DN (the ecl_clkbuf follower's output), the level of the series-gated clock pair |
+| IN_CM | -0.20 V | the buffers' inputs, 0 / -0.4 V at their 50 ohm terminations |
+| TERM_TOL | 0.04 V | the input swing with the 50 ohm source and termination may differ from the driven swing by this (a 10 % divider error) |
+| LEVEL_TOL | 0.10 V | a buffer's output mid level within this of the level the slices expect: a quarter of the 0.4 V swing per side |
+| MIN_INTERNAL_SWING | 0.30 V | differential p-p a divider's outputs must keep to count as locked: below it the next latch no longer switches fully |
+| SWING_50_MV | 340..460 mVp-p | differential across 2 x 50 ohm: the 400 mVp-p of "10Gbps Demultiplexer using SiGe HBT" (section III, Table 2) within +-15 %, the tail current's window |
+| LINE_OHM | 50 ohm | the line an output driver drives from each output; drive N drives N of them in parallel |
+| VCE_LIMIT | 1.60 V | every npn13G2, every instant of every transient: the highest VCE the kit states (BVceo target, the model's vce_max; docs/levels.md) |
+| EYE_MIN_MV | 40.0 mV | the least eye height a rate passes with, at the 50 ohm loads: 10 % of the stated 400 mVp-p |
+
+## Tail current
+
+Every tail is an npn13G2 with its base on VBIAS and RT to VEE; the bias reference holds the
+current, and its replica tail is the library's measure of it (cells/ecl_biasref/recipe.py,
+`BENCH` tail_mA and tol, checked at every corner by its bench).
+
+| constant | value | why |
+|---|---|---|
+| tail_mA | 2.0 mA | a latch's tail: 2 mA x 200 ohm gives the 0.40 V swing per side at 1 mA per um of rppd width (within its Imax of 1.2 mA/um) |
+| tol | 0.15 | the window +-15 % at every corner (VEE +-5 %, -40..125 C): ecl_outbuf's tail is four of these, so the output swing's window (SWING_50_MV) is the same +-15 % |
+
+## Corners and extraction
+
+The corners are the kit's model sections (cornerHBT.lib, cornerRES.lib, cornerCAP.lib), a
+temperature and VEE as a factor of its nominal value (`sim/levels.py` CORNERS), and the corner
+whose rate floors apply. Each row also says on which netlists the corner runs: the schematic
+(`make sim`, SIM_CORNERS), the C-only extraction (`make sim-pex`, SIM_CORNERS), the RC
+extraction (`make sim-rc`, RC_CORNERS; CI runs RC_CI_CORNERS on every cell and the others on
+the sample cells RC_SAMPLE_CELLS) and the Liberty (`sim/liberty.py` LIB_CORNERS).
+
+| corner | models (HBT / RES / CAP) | temperature | VEE | rate floors | schematic | C only | RC | Liberty |
+|---|---|---|---|---|---|---|---|---|
+| typ | hbt_typ / res_typ / cap_typ | 27 C | 1.00 x VEE | typ | yes | yes | every cell in CI | yes |
+| wcs | hbt_wcs / res_wcs / cap_wcs | 27 C | 1.00 x VEE | wcs | yes | yes | sample in CI | - |
+| fast | hbt_bcs / res_bcs / cap_bcs | -40 C | 1.00 x VEE | typ | - | - | sample in CI | yes |
+| slow | hbt_wcs / res_wcs / cap_wcs | 125 C | 1.00 x VEE | wcs | - | - | every cell in CI | yes |
+| fast_vl | hbt_bcs / res_bcs / cap_bcs | -40 C | 0.95 x VEE | typ | - | - | sample in CI | - |
+| fast_vh | hbt_bcs / res_bcs / cap_bcs | -40 C | 1.05 x VEE | typ | - | - | sample in CI | - |
+| slow_vl | hbt_wcs / res_wcs / cap_wcs | 125 C | 0.95 x VEE | wcs | - | - | sample in CI | - |
+| slow_vh | hbt_wcs / res_wcs / cap_wcs | 125 C | 1.05 x VEE | wcs | - | - | sample in CI | - |
+| typ_vl | hbt_typ / res_typ / cap_typ | 27 C | 0.95 x VEE | typ | - | - | sample in CI | - |
+| typ_vh | hbt_typ / res_typ / cap_typ | 27 C | 1.05 x VEE | typ | - | - | sample in CI | - |
+
+Why these: typ and wcs are the kit's model corners at room temperature, where the figures of
+"10Gbps Demultiplexer using SiGe HBT" (section III, Table 2) are compared; fast (cold, bcs) and slow (hot, wcs) bound delay and rate; the
+VEE +-5 % corners bound headroom (cold, the magnitude of VEE low: the tail nearest
+saturation) and VCE (hot, the magnitude of VEE high). The library promises every cell at every corner on its RC-extracted netlist: a
+corner not run on every cell is a row of the list (`corner-<corner>-rc`).
+
+The extraction each corner uses:
+
+| extraction | item | value | why |
+|---|---|---|---|
+| ITF | the kit's parasitic technology files | sg13g2_typ.itf | the kit ships a typical ITF only (`$PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf`): every corner's extraction has the typical wire and via capacitance and resistance, and only the device models move with the corner |
+| C only | kpex (klayout-pex), capacitance of every net | typical ITF, every corner | the netlists of `make sim-pex` and of the Liberty today |
+| RC | flow/rc_netlist.py, the wire and via resistance on the C-only netlist | typical ITF, every corner | the netlists of `make sim-rc` and the rate and current figures marked RC-extracted |
+
+## Liberty and STA
+
+Each row: the constant of `sim/liberty.py` (or the Liberty header, or `flow/sta/demux.tcl`)
+that holds the value, the value, and why.
+
+| constant | value | why |
+|---|---|---|
+| LIB_CORNERS | typ, fast, slow | the kit's own Liberty corners: typical, and the two that bound a block's setup (slow) and hold (fast) |
+| SLEWS_PS | 4.0, 6.0, 10.0, 16.0, 25.0 ps | input transition, 20..80 % of the differential swing: from a slice driving a slice (4 ps) to a long block wire (25 ps) |
+| LOADS_FF | 2.0, 4.0, 10.0, 18.0, 30.0 fF | per output leg, to GND: one slice input (2 fF) to a fan-out of several slices and their wires |
+| PERIOD | 100 ps | the clocked benches run at 10 GHz, the rate of "10Gbps Demultiplexer using SiGe HBT" (section III), at every Liberty corner |
+| default_max_transition | 50.0 ps | twice the largest slew of the tables: beyond it a delay would be extrapolated too far |
+| input_threshold_pct | 50 % | the differential crossing: a CML edge is judged where its two legs cross |
+| slew_threshold_pct | 20..80 % | the part of a CML edge that is not the tail's current limit |
+| set_clock_transition | 10 ps | the composed cells' OpenSTA run: the middle slew of the tables |
+| set_input_transition | 10 ps | the same for D, DN and CKN |
+| set_load | 10 fF | the middle load of the tables on every output |
 
 ## Levels
 
 | id | target | why |
 |---|---|---|
-| swing-demux12-typ | 340..460 mVp-p | the 400 mVp-p differential output across 2 x 50 ohm of the reference paper ("10Gbps Demultiplexer using SiGe HBT", section III, Table 2), within +-15 %, the spread of the tail current the bias reference holds at every corner (README, Supply and levels) |
+| swing-demux12-typ | 340..460 mVp-p | the 400 mVp-p differential output across 2 x 50 ohm of "10Gbps Demultiplexer using SiGe HBT" (section III, Table 2), within +-15 %, the spread of the tail current the bias reference holds at every corner (README, Supply and levels) |
 | swing-demux12-wcs | 340..460 mVp-p | the same window at the wcs models |
 
 ## Speed
@@ -24,7 +115,7 @@ hbt_wcs (16 % lower); a static CML divide-by-2 is bound near fT/3 (about 117 GHz
 
 | id | target | why |
 |---|---|---|
-| demux12-10g-typ | >= 10 Gb/s | the reference paper's bit rate ("10Gbps Demultiplexer using SiGe HBT", section III) |
+| demux12-10g-typ | >= 10 Gb/s | the bit rate of "10Gbps Demultiplexer using SiGe HBT" (section III) |
 | demux12-10g-wcs | >= 10 Gb/s | the same at the wcs models |
 | div2-c-typ | >= 80.0 GHz | the divider of a 1:2 DEMUX at 80 Gb/s, on the C-only netlist (sim/levels.py DIV_MIN_GHZ holds the bench to it) |
 | div2-c-wcs | >= 70.0 GHz | the same at wcs, 12.5 % under typ, about the fall of fT (sim/levels.py DIV_MIN_GHZ) |
@@ -39,7 +130,7 @@ hbt_wcs (16 % lower); a static CML divide-by-2 is bound near fT/3 (about 117 GHz
 
 | id | target | why |
 |---|---|---|
-| demux12-energy | <= 1.0 pJ/bit | at the 100 Gb/s of its RC floor (Speed) the 1:2 DEMUX dissipates at most 100 mW, its output drivers included; the reference paper's 1:4 spends 140 pJ/bit (1.40 W at 10 Gb/s, section III, Table 2) |
+| demux12-energy | <= 1.0 pJ/bit | at the 100 Gb/s of its RC floor (Speed) the 1:2 DEMUX dissipates at most 100 mW, its output drivers included; the 1:4 DEMUX of "10Gbps Demultiplexer using SiGe HBT" spends 140 pJ/bit (1.40 W at 10 Gb/s, section III, Table 2) |
 
 ## Area
 
@@ -73,6 +164,93 @@ hbt_wcs (16 % lower); a static CML divide-by-2 is bound near fT/3 (about 117 GHz
 |---|---|---|
 | ci-time | <= 3600 s | CI (`.ci/run`) ends within the hour on 2 cores, the smallest machine of the project's kind |
 
+## Cells
+
+The cells the library promises: the slices and companions of the 1:2 and 1:4 DEMUX
+trees of "10Gbps Demultiplexer using SiGe HBT" (section II, Fig. 1), their drives 2, and the
+logic gates a DEMUX's neighbours need. A cell is built when it is laid out, DRC- and
+LVS-clean; each row is a row of the list (`cell-<cell>`), not met until then.
+
+| cell | what | why |
+|---|---|---|
+| ecl_dlatch_lo | D-latch, transparent while CK is low | the DEMUX's latches |
+| ecl_dlatch_hi | D-latch, transparent while CK is high | the other phase of the DEMUX's latches |
+| ecl_msdff | master-slave D flip-flop | the DEMUX's upper channel |
+| ecl_tsdff | tristage D flip-flop (master-slave-slave) | the DEMUX's lower channel, retimed to the upper's edge |
+| ecl_div2 | toggle divide-by-2 | the DEMUX's divided clock |
+| ecl_div4 | divide-by-4 (two divide-by-2) | the 1:4 DEMUX's clocks |
+| ecl_databuf | 50 ohm data input buffer | the DEMUX's data input |
+| ecl_clkbuf | 50 ohm clock input buffer and follower | the DEMUX's clock input at the clock level |
+| ecl_outbuf | 50 ohm output driver | the DEMUX's outputs |
+| ecl_biasref | tail-bias reference | VBIAS for every tail |
+| ecl_demux12 | 1:2 DEMUX | the first stage of the tree of "10Gbps Demultiplexer using SiGe HBT" (section II.1, Fig. 1(a)) |
+| ecl_demux14 | 1:4 DEMUX | the tree of "10Gbps Demultiplexer using SiGe HBT" (section II.1, Fig. 1(c)) |
+| ecl_spare_latch | latch held in a fixed state (transparent, D high) | placed unused, wired in by a metal fix |
+| ecl_tiebias | VBIAS tie-off | a block's VBIAS where no reference is placed |
+| ecl_decap | decoupling capacitor | supply decoupling in a row |
+| ecl_antenna | antenna diode | the router's antenna repair |
+| ecl_tap | substrate tap | the substrate tie of a row |
+| ecl_fill | filler, 1 site | row fill |
+| ecl_fill2 | filler, 2 sites | row fill |
+| ecl_fill4 | filler, 4 sites | row fill |
+| ecl_fill8 | filler, 8 sites | row fill |
+| ecl_dlatch_lo_2 | drive 2 of ecl_dlatch_lo | twice the load at the same speed |
+| ecl_dlatch_hi_2 | drive 2 of ecl_dlatch_hi | the same |
+| ecl_msdff_2 | drive 2 of ecl_msdff | the same |
+| ecl_tsdff_2 | drive 2 of ecl_tsdff | the same |
+| ecl_div2_2 | drive 2 of ecl_div2 | the same |
+| ecl_databuf_2 | drive 2 of ecl_databuf | the same |
+| ecl_clkbuf_2 | drive 2 of ecl_clkbuf | the same |
+| ecl_outbuf_2 | drive 2 of ecl_outbuf | two 50 ohm lines per output |
+| ecl_and2 | CML AND2 | logic beside the DEMUX (framing, enables) |
+| ecl_and2_2 | drive 2 of ecl_and2 | the same |
+| ecl_xor2 | CML XOR2 | parity and phase detection beside the DEMUX |
+| ecl_xor2_2 | drive 2 of ecl_xor2 | the same |
+| ecl_mux2 | CML MUX2 | selecting between channels |
+| ecl_mux2_2 | drive 2 of ecl_mux2 | the same |
+
+## Views
+
+The views the library promises of its cells. A view is built when the build wrote it for
+every cell it applies to; each row is a row of the list (`view-<view>`).
+
+| view | what | why |
+|---|---|---|
+| gds | the layout of every laid-out cell (build/cells/<cell>/<cell>.gds) | the block's GDS merge |
+| lef | every laid-out cell's macro in lib/urchin_slices.lef, with the SITE | placement and routing |
+| png | a picture of every laid-out cell (docs/cells/img) | the datasheets |
+| datasheet | docs/cells/<cell>.md for every laid-out cell | the cell's figures for a user |
+| verilog | every laid-out cell in lib/urchin_slices.v | simulation and the block's netlist |
+| cdl | every laid-out cell in lib/urchin_slices.cdl | the block's LVS |
+| spice | every laid-out cell in lib/urchin_slices.spice | simulation of a block |
+| liberty-typ | every logic cell in the typ Liberty | timing at typ |
+| liberty-fast | every logic cell in the fast Liberty | hold |
+| liberty-slow | every logic cell in the slow Liberty | setup |
+| liberty-rc | every Liberty characterised on the RC-extracted netlists | the wiring's resistance slows the latches: timing must count it |
+| liberty-limits | max_capacitance and max_transition on every output pin of every Liberty | a block's tools keep each output inside the swing and VCE the cell was shown to hold |
+| liberty-constraint-tables | setup and hold as tables over data and clock transition, not scalars | a constraint moves with the edges' slews |
+| liberty-physical-cells | the physical-only cells (fillers, tap, decap, antenna) in every Liberty, without timing | a block's tools find every cell they place |
+
+## Damage classes
+
+The damages the damage suite (`flow/damage_suite.py`, `make damage-runs`) makes on every cell
+in every run; each must be caught by the check named, or say why it cannot apply. A class is
+built when the suite's table holds it for every cell with none not caught; each row is a row
+of the list (`damage-<class>`).
+
+| class | damage | why |
+|---|---|---|
+| a1 | spacing, shape moved | DRC sees a shape moved past a spacing rule |
+| a2 | spacing, rule lowered | the generator and DRC see a rule the generator was given too small |
+| b | lone via removed | LVS sees a net split by a missing cut |
+| c | inputs swapped | LVS sees two signal pins exchanged |
+| d | inner node cut | LVS sees an inner net cut in two |
+| e | LEF pin moved | the LEF check sees a pin off its net's metal |
+| f | Liberty delay halved | the re-simulation sees a Liberty delay that is not the cell's |
+| g | rails shorted | LVS sees GND, VEE or VBIAS shorted |
+| h | W/L past tolerance | LVS alone sees a device's W or L moved just past the tolerance the LVS setup applies |
+| i | ports swapped | LVS alone sees two ports of different function exchanged in the cell's `.subckt` line, through a parent that instantiates it by position |
+
 ## Checks
 
 Every check the tests run is shown failing on a damaged, garbled or just-past-its-limit input
@@ -80,3 +258,9 @@ Every check the tests run is shown failing on a damaged, garbled or just-past-it
 (`tests/undamaged.json`), never met while it is listed. A finding in a file the project does
 not write (a copied reference, the kit) is a row too, met once it is resolved where the file
 comes from.
+
+A test case that fails and is not yet fixed is a listed miss (tests/misses.json): the test
+still runs it in every run and records that it fails (tests/lib.sh `listed_miss`,
+tests/testlib.py `Checks.listed_miss`); each is a row of the list (`miss-<id>`), never met
+while it is listed, and a listed miss that passes stops the test until it becomes a check.
+`make release` refuses while the list holds any row.
