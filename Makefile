@@ -159,10 +159,17 @@ report: sim-pex
 	python3 flow/report_demux.py --pex $(SIM_PEX_DIR) --out $(BUILD)/report/demux_report.md --png $(BUILD)/report
 
 # The README's template section is generated from tech/template.json, its corner table
-# from the RC benches.
-readme: rc-table
+# from the RC benches, and every figure marked in README.md and docs/*.md (the specification
+# states limits, not measurements: it has none) from the file of the run that makes it
+# (flow/doc_figures.py: the benches, the status table, the Liberty, the list of figures, or
+# the source a design value is typed in). `make views` runs it; tests/flow/t_doc_figures.sh
+# fails on a figure that differs from its run's.
+DOC_FIGURE_FILES := README.md $(filter-out docs/specification.md,$(sort $(wildcard docs/*.md)))
+readme: rc-table figures liberty sim
 	python3 flow/template_doc.py --write README.md
 	python3 flow/corners_doc.py --write README.md --rcsim $(SIM_RC_DIR)
+	python3 flow/doc_figures.py --write $(DOC_FIGURE_FILES) --build $(BUILD)
+views: readme
 
 # --- figures and release ---------------------------------------------------------------------
 # The targets the library states (tech/targets.json) beside what the build measured; a

@@ -13,7 +13,7 @@ per supply before and after routing; the router's pin-access data per pin
 (`flow/openroad/pin_access_report.py`, read from the routed database: pin access is
 `detailed_route`'s own first step, with `-min_access_points 2`; a separate `pin_access`
 command before it is not reused by the router, which analysed every pin twice and took
-the block's route from 131 s to 350 s). The cells' GDS are merged into the routed DEF
+the block's route from 131 s to 350 s (make block, commit 63e2744)). The cells' GDS are merged into the routed DEF
 (`flow/openroad/merge.py`, the kit's layer map), and the kit's full DRC and LVS run on it,
 the reference being the Verilog turned into CDL with the cells' schematics
 (`flow/openroad/v2cdl.py`). `flow/openroad/lef_check.py` checks every cell LEF against its

@@ -20,7 +20,7 @@ instead every instance's signal pins carry top-level texts named as the netlist 
 their nets (`r<row>_<instance>_<pin>`), and the rails and bias lines labels of their own.
 With every net named, the kit's flat comparison never has to tell identical instances
 apart by search: with three copies of ecl_demux14 and unnamed pins it had not finished
-after ten minutes; named, the array's LVS takes about 20 s.
+after ten minutes; named, the array's LVS takes about 20 s (make array, commit 63e2744).
 
 `ecl_demux12` is **composed**, not solved flat (a flat model of its 61 npn13G2 found no
 width within its probe budget): it is a row of its laid-out slices (ecl_div2, ecl_msdff,
@@ -52,13 +52,13 @@ extracted).
 `ecl_demux14` (the 1:4 DEMUX, paper Fig. 1(c)) is **flattened to slices**, not nested: its
 schematic instantiates the slices themselves (two ecl_div2, three ecl_msdff, three
 ecl_tsdff, four ecl_outbuf) and its own four followers, so it is one level of composition
-like ecl_demux12, with one LEF macro (2247 sites, 254 devices). A row of more than eight
+like ecl_demux12, with one LEF macro (<!-- fig:status:ecl_demux14:sites:%s -->1312<!-- /fig --> sites, <!-- fig:status:ecl_demux14:devices:%s -->254<!-- /fig --> devices). A row of more than eight
 blocks is too many orders for z3's optimiser (a free order ran 15 minutes): such a row
 follows the schematic's instance order, the glue after the first child that shares a net
 with it (`kFreeOrder` in `compose.cpp`); z3 still chooses every track and landing. With the
 order given, every end's position is known to within its stubs, and the spacing constraints
 between two wires that can never come near each other are left out of the model (they
-always hold): the solve took 140 s with them and takes about 25 s without. The divide chain: ecl_div2 on CK, followers (CKH = CK/2, the first 1:2
+always hold): the solve took 140 s with them and about 25 s without (make cells, commit 63e2744). The divide chain: ecl_div2 on CK, followers (CKH = CK/2, the first 1:2
 stage's clock), a second ecl_div2 clocked on CKHN (it toggles at CKH's falling edge),
 followers (CKD = CK/4, the two second-stage 1:2 pairs' clock and the word-clock output).
 Clocked on CKH's falling edge, the second stage samples the first stage's outputs one bit
@@ -67,9 +67,9 @@ bits b0 (earliest) .. b3, CH1 (Q1) = b0, CH2 = b1, CH3 = b2, CH4 = b3.
 
 ## Companion cells
 
-- `ecl_decap`: one cap_cmim (w 11.76 um, l 14.44 um: 257 fF by the kit's area and
-  perimeter specs; 256.8 fF typ / 282.3 fF wcs from the bench's AC sweep, 1 MHz..10 GHz,
-  checked within 15 % of the drawn value; 12.76 um and 227 fF in the 40-track slice) between GND (top plate, TopMetal1) and VEE
+- `ecl_decap`: one cap_cmim (w 11.76 um, l 14.44 um: <!-- fig:bench:sim:ecl_decap:typ:decap_drawn_fF:%.0f -->257<!-- /fig --> fF by the kit's area and
+  perimeter specs; <!-- fig:bench:sim:ecl_decap:typ:decap_fF:%.1f -->256.8<!-- /fig --> fF typ / <!-- fig:bench:sim:ecl_decap:wcs:decap_fF:%.1f -->282.3<!-- /fig --> fF wcs from the bench's AC sweep, <!-- fig:recipe:ecl_decap:BENCH['sweep'][1]:%g:1e-06 -->1<!-- /fig --> MHz..<!-- fig:recipe:ecl_decap:BENCH['sweep'][2]:%g:1e-09 -->10<!-- /fig --> GHz,
+  checked within <!-- fig:recipe:ecl_decap:BENCH['tol']:%.0f:100 -->15<!-- /fig --> % of the drawn value) between GND (top plate, TopMetal1) and VEE
   (bottom plate, Metal5). The generator draws its connection to the rails: on each rail a
   row of stacked Via1..Via4 under Metal2..Metal4 pads; the bottom plate reaches down to the
   VEE pads on Metal5; on the GND side a Metal5 island rises from the rail's pads to a
@@ -78,18 +78,20 @@ bits b0 (earliest) .. b3, CH1 (Q1) = b0, CH2 = b1, CH3 = b2, CH4 = b3.
   Mn_f_w, Mn.f less that half, so that two decaps abut in any orientation. The cap is as
   tall as these stacks allow (a taller one is refused, naming the height it may reach) and
   a decap holds no other device. Its LEF carries Metal3..TopMetal1 as obstructions.
+
+  In the 40-track slice the cap was 12.76 um long, 227 fF (make sim, commit 68d29ed).
 - `ecl_antenna`: a dpantenna (a p+ diffusion in an n-well, 0.78 x 0.78 um) with its anode
   (pin d0) on the signal pin A, a Metal2 stub, and its cathode the well, which an ntap1
   standing on it in the same column ties to GND (their wells abut; the well is a net with no
   metal, which the RC extraction leaves without wiring); the cell's own ptap1 ties the
-  substrate to VEE. A CML signal is 0 / -0.4 V: the diode stands at most the swing in
+  substrate to VEE. A CML signal is 0 / -<!-- fig:swing-in-v -->0.4<!-- /fig --> V: the diode stands at most the swing in
   reverse. The kit's substrate diode (dantenna, n+ in the p substrate at VEE) stood the whole
   supply, 2.3 to 2.7 V, and its model leaks 1.8 nA at 125 C whatever its size (the soft
-  breakdown of its corner term), against the stated 1 nA. The well and the tap's buried layer
+  breakdown of its corner term), against the stated 1 nA (make sim-rc, commit ef2e1f4). The well and the tap's buried layer
   keep half their same-net spacing (NW.b, NBL.b) from the cell's edges, and a cell with a well
   holds nothing else but substrate ties. The dpantenna's Metal1 ends flush with its contacts
   (M1.c1); the generator adds the endcap all round. Bench: the leakage with A at either CML
-  level, the worse one (stated < 1 nA; reports/rc_table.md has it at every corner).
+  level, the worse one (stated < <!-- fig:recipe:ecl_antenna:BENCH['leak_A']:%g:1e+09 -->1<!-- /fig --> nA; reports/rc_table.md has it at every corner).
 - `ecl_fill`, `ecl_fill2`, `ecl_fill4`, `ecl_fill8`: no devices, the three rails (GND,
   VEE, VBIAS) across; the generator takes a filler's width from its name (`<cell>_fill<N>`
   is N sites; one site less is UNSAT, naming `cell.width>=N(filler)`).

@@ -19,18 +19,18 @@ an npn13G2 emitter left unconnected, as Magic 8.3 leaves it with the kit's tech,
 wire. `make sim-pex` runs the schematic benches (`sim/run.py`, both corners, every check
 unchanged) on these netlists; `sim/report_pex.py` writes the schematic / extracted table
 (`build/sim-pex/sim_extracted.md`, copy in `reports/sim_extracted.md`). A cell joins by
-being laid out (`LAYOUT_CELLS`) and having a bench: the DEMUX needs nothing else.
+being laid out (`LAYOUT_CELLS`) and having a bench: the DEMUX needs nothing else (make sim-rc-sample, commit 21febf8).
 
 Results (`reports/sim_extracted.md`, schematic / extracted): every logic cell matches its
-Verilog model at both corners; ecl_div2 toggles up to 120 / 90 GHz at typ and 100 / 75 GHz
-at wcs, ecl_div4 up to 115 / 85 GHz typ and 95 / 70 GHz wcs (its first stage carries the
+Verilog model at both corners; ecl_div2 toggles up to <!-- fig:bench:sim:ecl_div2:typ:fmax_GHz:%.0f -->120<!-- /fig --> / <!-- fig:bench:sim-pex:ecl_div2:typ:fmax_GHz:%.0f -->95<!-- /fig --> GHz at typ and <!-- fig:bench:sim:ecl_div2:wcs:fmax_GHz:%.0f -->100<!-- /fig --> / <!-- fig:bench:sim-pex:ecl_div2:wcs:fmax_GHz:%.0f -->80<!-- /fig --> GHz
+at wcs, ecl_div4 up to <!-- fig:bench:sim:ecl_div4:typ:fmax_GHz:%.0f -->115<!-- /fig --> / <!-- fig:bench:sim-pex:ecl_div4:typ:fmax_GHz:%.0f -->85<!-- /fig --> GHz typ and <!-- fig:bench:sim:ecl_div4:wcs:fmax_GHz:%.0f -->95<!-- /fig --> / <!-- fig:bench:sim-pex:ecl_div4:wcs:fmax_GHz:%.0f -->70<!-- /fig --> GHz wcs (its first stage carries the
 followers' bases); the 1:2 DEMUX passes the paper's pattern at 10 Gb/s at both corners
-with 404 / 370 mVp-p across 2 x 50 ohm and no npn above 1.6 V. The extracted divider's gap
+with <!-- fig:bench:sim-pex:ecl_demux12:typ:swing_diff_mVpp:%d -->428<!-- /fig --> / <!-- fig:bench:sim-pex:ecl_demux12:wcs:swing_diff_mVpp:%d -->391<!-- /fig --> mVp-p (extracted, typ / wcs) across 2 x 50 ohm and no npn above 1.6 V. The extracted divider's gap
 to the schematic is the wiring: the slice model keeps two
 switching nets off neighbouring tracks and off the tracks beside the bias line
 (`coupling_rules()` in `gen/src/slice_model.cpp`), which took the extracted divider from
 70 to 90 GHz at the same widths; what remains in the DEMUX is mostly the divided clock
-crossing the row on Metal3 (about 65 fF per line).
+crossing the row on Metal3 (about 65 fF per line) (make sim-pex, commit 8a17fa2).
 
 **Rates are measured as a lab measures them** (`sim/eye.py`, `eye_run()` in `sim/run.py`):
 PRBS7 into D, each output loaded by 50 ohm, and each channel sampled at the centre of its
@@ -50,12 +50,12 @@ failure; nothing is bisected. `result.json` keeps `rate_max_eye_Gbps` (also `fma
 the grid, the first failing point, the eye at the top rate and every run's eyes
 (`eye_sweep`); ecl_demux12 also keeps `rate_max_fixed_phase_Gbps`, the same runs sampled
 at a fixed 1.5 bit periods after the CK edge that each divided-clock edge follows (the
-former rule; what a capture clocked off the divided clock would see).
+former rule; what a capture clocked off the divided clock would see) (make sim-pex, commit 054b970).
 
 | DEMUX (eye centre, Gb/s) | schematic typ / wcs | extracted typ / wcs | extracted fixed phase typ / wcs |
 |---|---|---|---|
-| ecl_demux12 | 110 / 90 | 80 / 65 | 55 / 45 |
-| ecl_demux14 | not swept (function at 10 Gb/s only) | 60 / 50 | - |
+| ecl_demux12 | <!-- fig:bench:sim:ecl_demux12:typ:rate_max_eye_Gbps:%.0f -->110<!-- /fig --> / <!-- fig:bench:sim:ecl_demux12:wcs:rate_max_eye_Gbps:%.0f -->90<!-- /fig --> | <!-- fig:bench:sim-pex:ecl_demux12:typ:rate_max_eye_Gbps:%.0f -->80<!-- /fig --> / <!-- fig:bench:sim-pex:ecl_demux12:wcs:rate_max_eye_Gbps:%.0f -->70<!-- /fig --> | <!-- fig:bench:sim-pex:ecl_demux12:typ:rate_max_fixed_phase_Gbps:%.0f -->60<!-- /fig --> / <!-- fig:bench:sim-pex:ecl_demux12:wcs:rate_max_fixed_phase_Gbps:%.0f -->50<!-- /fig --> |
+| ecl_demux14 | not swept (function at 10 Gb/s only) | <!-- fig:bench:sim-pex:ecl_demux14:typ:rate_max_eye_Gbps:%.0f -->60<!-- /fig --> / <!-- fig:bench:sim-pex:ecl_demux14:wcs:rate_max_eye_Gbps:%.0f -->60<!-- /fig --> | - |
 
 ecl_demux14 at 10 Gb/s, both corners, schematic and extracted: the 110001... pattern gives
 CH1 100.., CH2 110.., CH3 010.., CH4 011.. (the dividers start where the operating point
@@ -63,11 +63,11 @@ leaves them; the bench starts the pattern one bit later when the word boundary d
 fall where the stated outputs need it, and reports the shift and the rotation; with a 6-bit
 pattern and a 4-bit word only the parity of the start matters), PRBS7
 decodes on all four channels in their order, the Verilog model agrees at CH1's eye centres,
-the swing is 401 / 365 mVp-p (typ / wcs, extracted) across 2 x 50 ohm, and no npn exceeds
-1.33 V. Extracted, its second stage fails first (CH4 at 70 Gb/s typ with every data phase):
+the swing is <!-- fig:bench:sim-pex:ecl_demux14:typ:swing_diff_mVpp:%d -->427<!-- /fig --> / <!-- fig:bench:sim-pex:ecl_demux14:wcs:swing_diff_mVpp:%d -->388<!-- /fig --> mVp-p (typ / wcs, extracted) across 2 x 50 ohm, and no npn exceeds
+<!-- fig:benchmax:sim-pex:ecl_demux14:typ+wcs:vce_max:%.2f -->1.34<!-- /fig --> V. Extracted, it fails first at <!-- fig:bench:sim-pex:ecl_demux14:typ:rate_first_fail_Gbps:%.0f -->70<!-- /fig --> Gb/s typ (its second stage, CH4, with every data phase):
 the second 1:2 pairs sample the first stage's outputs on CKD, which arrives after a
 divider, a follower and a millimetre of Metal3, late in the first stage's two-bit window.
-The issue's targets (80 Gb/s typ, 64 Gb/s wcs extracted) are not met.
+The issue's targets (80 Gb/s typ, 64 Gb/s wcs extracted) are not met (make sim-pex, commit 054b970).
 
 What the extraction has: every device with its drawn parameters (npn13G2 le/we/Nx, rppd
 w/l), the coupling capacitance between nets and each net's capacitance to the substrate
@@ -76,7 +76,7 @@ w/l), the coupling capacitance between nets and each net's capacitance to the su
 - wire and via resistance (mode CC; kpex's R and RC modes fail on layouts holding an npn):
   the C-only netlists have none; the RC netlists (next section) add it;
 - the contact heads of the resistors are the model's (`postsim=0`), the ptap1 keeps the
-  kit's default 262.8 ohm, and the npn model scales with Nx only (le/we are carried, unused);
+  kit's default 262.8 ohm, and the npn model scales with Nx only (le/we are carried, unused); (make pex, commit 6da3639)
 - anything outside the cell: the neighbours in a row, the rails' resistance, the package;
 - kpex runs its own copy of the IHP LVS deck on the system `klayout` to find devices and
   nets and compares nothing: the kit's LVS (`make lvs`) is what ties a layout to its
@@ -118,7 +118,7 @@ in which one does not. `make sim-rc` runs every bench on the RC netlists at ever
 (`build/sim-rc/<cell>_<corner>/result.json`, the format of `build/sim-pex`), and
 `sim/report_rc.py` writes `build/sim-rc/rc_table.md` (copy `reports/rc_table.md`): schematic /
 C-only / RC per cell at typ and wcs with the tail, emitter and worst net resistances, then
-every RC bench per corner.
+every RC bench per corner (make rc, commit d368b2f).
 
 Corners (`sim/corners.py`, which runs `sim/run.py` unchanged): `typ` and `wcs` as before
 (27 C, VEE -2.7 V, ideal VBIAS); `fast` (hbt_bcs/res_bcs/cap_bcs, -40 C), `slow`
@@ -131,7 +131,7 @@ cell, the other seven corners on ecl_dlatch_lo, ecl_div2, ecl_outbuf, ecl_biasre
 ecl_clkbuf (`RC_CI_CORNERS`, `RC_SAMPLE_CELLS` in `flow/rc.mk`); `make sim-rc` runs all.
 The figure `rc-benches` (tech/targets.json) counts the sampled benches that fail. Each
 bench's CPU time is in `build/sim-rc/<cell>_<corner>/cpu.txt` (ecl_demux14's, the longest,
-about 250 CPU-s a corner), CI's wall time per stage in `reports/ci_time.json`.
+about 250 CPU-s a corner), CI's wall time per stage in `reports/ci_time.json` (make sim-rc-sample, commit d368b2f).
 
 What the RC netlists still miss: the list is in the README ("What the extraction still misses").
 
@@ -145,17 +145,17 @@ through 12 ohm; ecl_demux12, fed along its 0.42 um rail halves from the row's tw
 (31 ohm to its farthest VEE terminal, 42 to GND), drew 18 mA of its 35 (133 / 234 mVp-p).
 The generator now sizes a resistor's connection by its width and gives composed cells power
 straps ([generator.md](generator.md)). Since then (`make sim-rc-sample`: typ and slow on every
-cell, every corner on the sampled five; `reports/rc_table.md`):
+cell, every corner on the sampled five; `reports/rc_table.md`) (make sim-rc-sample, commit 5f53da7):
 
 | RC netlist | typ before / after | slow before / after |
 |---|---|---|
-| ecl_outbuf I(VEE), swing | 5.88 mA, 322 mVp-p / 7.17 mA, 369 mVp-p | 6.25 mA, 350 / 7.48 mA, 396 |
-| ecl_outbuf tail emitter to RT | 12.0 ohm / 2.9 ohm (four columns, as four unit tails) | |
-| ecl_databuf, ecl_clkbuf termination swing | 445, 445 mV / 414, 414 mV | 457, 458 / 428, 430 |
-| pin to termination resistor | 10.7-11.7 ohm / 2.4 ohm | |
-| ecl_demux12 I(VEE), swing (Q1 / Q2), top rate | 17.6 mA, 133 / 234 mVp-p, 40 Gb/s / 30.6 mA, 350 / 362 mVp-p, 55 Gb/s | 18.5, 154 / 255, 30 / 30.6, 362 / 374, 50 |
-| ecl_demux12 rails to the farthest terminal, GND / VEE | 41.9 / 27.9 ohm / 22.5 / 2.3 ohm | |
-| ecl_div4 I(VEE), top rate | 8.36 mA, 70 GHz / 9.14 mA, 70 GHz | 8.68, 55 / 9.50, 55 |
+| ecl_outbuf I(VEE), swing | 5.88 mA, 322 mVp-p / 7.17 mA, 369 mVp-p | 6.25 mA, 350 / 7.48 mA, 396 (make sim-rc-sample, commit 5f53da7) |
+| ecl_outbuf tail emitter to RT | 12.0 ohm / 2.9 ohm (four columns, as four unit tails) | (make sim-rc-sample, commit 4ce47b4) |
+| ecl_databuf, ecl_clkbuf termination swing | 445, 445 mV / 414, 414 mV | 457, 458 / 428, 430 (make sim-rc-sample, commit 5f53da7) |
+| pin to termination resistor | 10.7-11.7 ohm / 2.4 ohm | (make sim-rc-sample, commit 4ce47b4) |
+| ecl_demux12 I(VEE), swing (Q1 / Q2), top rate | 17.6 mA, 133 / 234 mVp-p, 40 Gb/s / 30.6 mA, 350 / 362 mVp-p, 55 Gb/s | 18.5, 154 / 255, 30 / 30.6, 362 / 374, 50 (make sim-rc-sample, commit 4ce47b4) |
+| ecl_demux12 rails to the farthest terminal, GND / VEE | 41.9 / 27.9 ohm / 22.5 / 2.3 ohm | (make sim-rc-sample, commit 4ce47b4) |
+| ecl_div4 I(VEE), top rate | 8.36 mA, 70 GHz / 9.14 mA, 70 GHz | 8.68, 55 / 9.50, 55 (make sim-rc-sample, commit 5f53da7) |
 
 (Resistances: each rail and tail network solved exactly, as `flow/rc_netlist.py` now does; its
 former pseudo-inverse was off by up to an ohm on nets whose wires span 0.004 to 9 ohm.) The
@@ -180,7 +180,7 @@ its own bench failed at every VEE corner and ecl_outbuf left its window even on 
 netlists (330 mVp-p at fast_vl, 466 at slow_vh, 9.4 mA at fast_vh). With the new reference
 ecl_outbuf keeps 7.28..8.56 mA and 374..409 mVp-p on the C-only netlists at every corner that
 takes VBIAS from it, and the RC reference holds a replica tail within 1.80..2.16 mA; its
-loaded bench (100 uA drawn from VBIAS) fails at slow_vl (1.683 mA).
+loaded bench (100 uA drawn from VBIAS) fails at slow_vl (1.683 mA) (make sim-rc-sample, commit 4ce47b4).
 
 Second pass: the ports, and the wiring of the high-current paths. A port used to be the
 net's Metal1 anywhere inside the device's box (its terminals' bounding box, the substrate
@@ -200,7 +200,7 @@ RT 2.8 -> 1.3 ohm), and such an npn's collector and emitter stubs get a column p
 (four: ecl_outbuf's tail node 32 -> 10.6 ohm, its pair's emitter node 26 -> 11, each output
 to its load 14 -> 6); ecl_outbuf's RT is now RT/4 less the 2.4 ohm its laid-out wiring adds
 (23.0 ohm, cells/ecl_outbuf/recipe.py), so that the extracted tail, not the schematic's, is
-four replica tails. ecl_outbuf on its RC netlist, mA and mVp-p across 2 x 50 ohm:
+four replica tails. ecl_outbuf on its RC netlist, mA and mVp-p across 2 x 50 ohm (make sim-rc-sample, commit 68d29ed):
 
 | corner | typ | typ_vl | typ_vh | wcs | fast | fast_vl | fast_vh | slow | slow_vl | slow_vh |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -220,4 +220,4 @@ rails add to the droop. Measured on its RC netlist at slow, outputs in mVp-p: 28
 it was; VBIAS wiring zeroed 290..299, rail wiring zeroed 300..309, two references in
 parallel 309..324, three 317..335. A .nodeset on the reference's output (sim/corners.py)
 is a start hint only: where ngspice finds no operating point from it (ecl_outbuf with the
-reference at slow_vh), sim/bench_core.py runs the deck once more without it.
+reference at slow_vh), sim/bench_core.py runs the deck once more without it (make sim-rc-sample, commit 9873eb6).

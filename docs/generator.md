@@ -57,7 +57,7 @@ copy of the sources and builds it through DRC and LVS.
 
 One row of npn13G2 made a latch 93 sites wide (750 um2): seven npn at the rings' merged pitch
 of 13 sites. Two rows put the four upper-level npn of a latch over its three lower-level ones.
-From the bottom of a slice (`tech/template.json`: 44 tracks, the bias line on track 5):
+From the bottom of a slice (`tech/template.json`: 44 tracks, the bias line on track 5) (make cells, commit 240ab1e):
 
 | band | what is there |
 |---|---|
@@ -76,8 +76,8 @@ pair, a diode-connected pull-down), whose base is on the bias net (a tail), or w
 is degenerated to VEE (its emitter's one other terminal a resistor to VEE: ecl_biasref's
 shunt and its diode); every other npn goes to the top row (`assign_rows` in
 `gen/src/slice.cpp`). The rule reads the circuit, costs the solver nothing and gives every
-latch four npn over three: ecl_dlatch_lo is 54 sites (the top row's four npn at the rings'
-pitch), ecl_div2 and ecl_msdff 106 (eight over six). Letting z3 choose the rows was not
+latch four npn over three: ecl_dlatch_lo is <!-- fig:status:ecl_dlatch_lo:sites:%s -->54<!-- /fig --> sites (the top row's four npn at the rings'
+pitch), ecl_div2 <!-- fig:status:ecl_div2:sites:%s -->106<!-- /fig --> (eight over six). Letting z3 choose the rows was not
 needed: the rule's rows are as narrow as the top row's slot chain, which is the width's
 lower bound. Each row is a chain of slots (as the single row was); the rows' heights are
 solved (in 5 nm grid steps). A flattened cell keeps each instance's npn together in both
@@ -93,7 +93,7 @@ at VEE -5 %; now 2 ohm). A top-row collector on GND rises straight to the rail, 
 base on the bias line drops straight to it; the other row reaches a line through its track.
 A net on more than one channel crosses a row on a Metal2 feedthrough clear of that row's
 emitter strips (a net on U and L also takes an M track). Metal2 verticals of different nets
-never share a column within a zone (a channel and the halves of the rows beside it).
+never share a column within a zone (a channel and the halves of the rows beside it) (make sim-rc-sample, commit 68d29ed).
 
 **The height, from rules.** The rows' vertical pitch is the horizontal one's rule: each ring
 Act.b clear of the other row's TRANS, 6.22 um (the rings overlap and merge). Rings and pSD
@@ -110,8 +110,7 @@ every cell keeps its width. At 43 tracks (18.06 um) the latches still fit in 54 
 ecl_div2 widens from 106 to 135 sites (every probe below ran out of its budget, 40 CPU-s)
 and ecl_outbuf from 51 to 70: 44 is the least height at which every cell keeps its width.
 (The issue's estimate of 43 tracks left out the pSD.b between the loads' implant and the top
-row's, 0.9 um of TRANS from the loads' poly being the smaller rule.) A latch is 54 x 0.48 x
-18.48 = 479 um2 (750 before), ecl_div2 106 sites, 940 um2 (1484), ecl_outbuf 51 sites (99).
+row's, 0.9 um of TRANS from the loads' poly being the smaller rule.) Now a latch is <!-- fig:status:ecl_dlatch_lo:sites:%s -->54<!-- /fig --> sites, <!-- fig:status:ecl_dlatch_lo:um2:%.0f -->479<!-- /fig --> um2, ecl_div2 <!-- fig:status:ecl_div2:sites:%s -->106<!-- /fig --> sites, <!-- fig:status:ecl_div2:um2:%.0f -->940<!-- /fig --> um2, ecl_outbuf <!-- fig:status:ecl_outbuf:sites:%s -->54<!-- /fig --> sites (make status) (make cells, commit 68d29ed).
 
 **Band devices beside the rows.** A band device and an npn keep npnG2.d1 (GatPoly), npnG2.d2
 (SalBlock), npnG2.e (Cont) from TRANS and pSD.b, Act.b between implants and actives, above
@@ -129,7 +128,7 @@ band head on the bias net drops straight onto the bias line: ecl_biasref's RO, w
 the reference's output, so that QV's 1.6 mA runs from there to QV's collector on the line
 and its track, and no wiring sits between RO and the point where VBIAS is taken (through a
 track it lowered the reference's RC-extracted tail to 1.80 mA typ; on the line every RC
-corner of the reference passes again, VBIAS -1.568 V typ as before).
+corner of the reference passes again, VBIAS -1.568 V typ as before) (make sim-rc-sample, commit 09599be).
 
 **Pins.** A signal pin needs at least 3 Metal3 crossings (1.26 um of Metal2). Where none of
 its net's stubs is that long (terminals close to their tracks, as a bottom-row base over an
@@ -145,7 +144,8 @@ by neighbourhoods, each instance's columns free and the rest held (each row with
 for a flat cell), then the routing alone with every column held, in rounds while one finds a
 shorter wire. z3's older simplex arithmetic (`arith.solver` 2, set on this solver only)
 finds the first model of ecl_tsdff in about 1.5 s instead of 11 s. Before: ecl_tsdff 14.8
-CPU-s, ecl_div2 12.2; now the slowest slice is about 6 CPU-s.
+CPU-s, ecl_div2 12.2. The slowest slice now: the list of figures, row solve-time
+(`reports/figures.md`; a CPU time is the machine's, so no doc retypes it) (make status, commit 240ab1e).
 
 **The descent's objective** weighs each net's Metal1 span by what its wire costs: its
 capacitance per um is the same on every 0.24 um track of the 0.42 um grid, so the weight is
@@ -154,7 +154,7 @@ latch's cross-coupled pair (each net the base of an npn whose collector is the o
 regenerative loop) 8; switching emitters and bases (driven through 1/gm) 2; quiet nets (the
 bias line, the rails) 1; a tail's own nets 8, for their resistance, which carries the whole
 tail current: the degenerated emitter's adds to the degeneration and lowers the current, the
-tail node's (the tail's collector) comes out of the tail's VCE headroom.
+tail node's (the tail's collector) comes out of the tail's VCE headroom (make cells, commit 68d29ed).
 
 ## Connections sized by their current
 
@@ -167,7 +167,7 @@ column, with one Via1 cut at each end, per `resistor_width_per_column_um` of the
 width (`tech/template.json`: 2 um, the library's unit resistor, a latch's RT and RL, which
 keep their one column). The columns are one Metal2 bar from the head (its cuts in one row
 across it) to the net's track; a head too short for them stops the generator with one line
-naming the resistor. Then:
+naming the resistor. Then (make sim-rc-sample, commit 5f53da7):
 
 - an npn emitter that is the net's only other terminal (a tail onto its degeneration
   resistor) leaves its emitter strip on the same columns (`StubSpec::with`, the model's
@@ -183,7 +183,7 @@ naming the resistor. Then:
   `degeneration_columns` (2) columns instead: three Via1 junctions are in series with RT
   (9 ohm a cut, the kit's ITF), and with two cuts each ecl_div2's tail-to-RT resistance went
   from 20.4 to 11.0 ohm, its RC-extracted supply current from 3.52 to 3.71 mA (3.67 in the
-  one-row cell, 4.05 C-only). A pull-down whose head holds one cut keeps one;
+  one-row cell, 4.05 C-only). A pull-down whose head holds one cut keeps one; (make sim-rc-sample, commit 09599be)
 - a port net whose resistor gets more than one column (a 50 ohm termination, ecl_outbuf's
   back-termination) has that bar alone for its pin (LEF PIN, label); its other Metal2 is OBS:
   the line lands on the resistor, not on a wire before it.
@@ -210,14 +210,14 @@ Two more rules for the npns of many emitters (`npn_columns_from_nx`, 4, in
   cuts as the head and the emitter strip hold, not one per unit of width: the bar's cuts
   are the one junction in series with a degeneration of a quarter of the unit's or less
   (ecl_outbuf: 4 cuts, 2.25 ohm against its 25 ohm RT, lowered the tail by 9 %; 12 cuts
-  now). The bar starts at the strip's left end; its right end stays free for the base's stub;
+  now). The bar starts at the strip's left end; its right end stays free for the base's stub; (make sim-rc-sample, commit 9873eb6)
 - its collector and emitter stubs get a column per emitter (at most `npn_columns_max`, 4),
   one Via1 cut in each at both ends: the collector's columns right of its via column, an
   emitter going up left of the collector's; the base, a hundredth of the current, keeps
   one. ecl_outbuf's tail node (its tail's collector to the diode's emitter, 8 mA through
   three junctions) went from 32 to 10.6 ohm, 0.26 V of its tail's VCE to 0.09, and the cell
   from 51 to 54 sites. Two emitters keep one column: a drive 2's extracted benches pass
-  with it, and two-column stubs slowed ecl_tsdff_2's solve threefold.
+  with it, and two-column stubs slowed ecl_tsdff_2's solve threefold (make sim-rc-sample, commit 9873eb6).
 
 ## Power straps of composed cells
 
@@ -239,7 +239,7 @@ free track between stacks, stacks on 8 of every 11 sites, OpenROAD's detailed ro
 not cross the row that ecl_demux14 fills and left shorts on the stacks' Metal4. The generator prints the stacks per rail, the widest stretch without one, and one
 stack's resistance (kit ITF). The straps are the GND and VEE pins on TopMetal1 too (LEF PORT,
 a label each); the stacks' Metal2..Metal5 are OBS, a wide one written larger by Mn.e - Mn.b
-(a router keeps only Mn.b from an obstruction, [block.md](block.md)).
+(a router keeps only Mn.b from an obstruction, [block.md](block.md)) (make sim-pex, commit 4ce47b4).
 
 ## The generator's honesty
 

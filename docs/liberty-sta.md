@@ -7,7 +7,7 @@ names its own (corner, supply, temperature):
 
 | file (`lib/`) | models | temperature | VEE | VBIAS |
 |---|---|---|---|---|
-| `urchin_slices_typ_2p70V_27C.lib` | hbt_typ, res_typ | 27 C | -2.7 V | ideal -1.57 V, as `sim/run.py` |
+| `urchin_slices_typ_2p70V_27C.lib` | hbt_typ, res_typ | 27 C | -2.7 V | ideal <!-- fig:vbias-ideal -->-1.57<!-- /fig --> V, as `sim/run.py` |
 | `urchin_slices_fast_2p70V_m40C.lib` | hbt_bcs, res_bcs | -40 C | -2.7 V | from an ecl_biasref instance, as `sim/corners.py` |
 | `urchin_slices_slow_2p70V_125C.lib` | hbt_wcs, res_wcs | 125 C | -2.7 V | from an ecl_biasref instance, as `sim/corners.py` |
 
@@ -21,26 +21,26 @@ header comment gives its range over the cells). At fast and slow an ideal VBIAS 
 keep the ideal source at their output. `sim/liberty.py names` prints the file names. The
 three corners take about 3.3 times the CPU of the two 3 x 3 corners before (about 290 against
 90 CPU-seconds for `make -j6 liberty` on this machine); the setup/hold benches stop 10 ps
-after the instant they read, with the same numbers as a full-length run.
+after the instant they read, with the same numbers as a full-length run (make liberty, commit 7dcfe1b).
 It also writes `build/lib/urchin_slices.lef`: our SITE (`urchin_slice`, 0.48 x 18.48 um, from the template)
 and every laid-out cell's macro. It also writes the netlist views `build/lib/urchin_slices.v` (every cell's Verilog model, its power pins GND/VEE/VBIAS behind `ifdef USE_POWER_PINS`, connected through in composed cells), `urchin_slices.cdl` (the LVS netlists) and `urchin_slices.spice` (the simulation netlists), each subcircuit once (`flow/lib_views.py`). The committed copies in `lib/` must be byte-equal to these
 (`make views` refreshes them; `tests/views/t_liberty.sh` fails otherwise). How a differential cell becomes Liberty:
 
 - a pair (D/DN, CK/CKN, A/AN in; Q/QN, Y/YN out) is driven and measured as one signal, the
   difference of its two nodes; every delay is taken where the difference crosses zero (the
-  library's 50 % thresholds) and every transition between 20 % and 80 % of the differential
-  swing. The true pin carries the function and the arcs; the complement input is a pin with
+  library's mid-swing thresholds) and every transition between 20 and 80 percent of the
+  differential swing (`sim/liberty.py`). The true pin carries the function and the arcs; the complement input is a pin with
   its own capacitance and no arcs; the complement output has the mirrored arcs (QN's
   cell_rise is Q's cell_fall) and function `IQN` / `!A`;
-- NLDM tables, 5 x 5, over input transition (4, 6, 10, 16, 25 ps) and load (2, 4, 10, 18,
-  30 fF on each output leg to GND; ecl_outbuf also drives its 50 ohm loads); setup and hold
-  as scalars by bisection (about 0.6 ps) for rising and falling data, with the tables'
-  middle transition and load (10 ps, 10 fF), as the flip-flops' data edge in their table
-  benches; input capacitance from an AC run at
-  1 GHz; `cell_leakage_power` is the static power |I(VEE)| x |VEE|, because the tails and
-  followers burn their current always (a latch: 5.5 mW);
-- pg_pins GND (primary_power, 0 V), VEE (primary_ground, -2.7 V) and, where the cell uses
-  it, VBIAS (internal_power, -1.57 V typ);
+- NLDM tables, 5 x 5, over input transition (<!-- fig:lib:ecl_dlatch_lo:typ:slews_ps:%g -->4, 6, 10, 16, 25<!-- /fig --> ps) and load (<!-- fig:lib:ecl_dlatch_lo:typ:loads_ff:%g -->2, 4, 10, 18, 30<!-- /fig --> fF on each output leg to
+  GND; ecl_outbuf also drives its 50 ohm loads); setup and hold as scalars by bisection
+  (`BISECT` steps) for rising and falling data, with the tables' middle transition and load
+  (<!-- fig:libmid:ecl_dlatch_lo:typ:slews_ps:%g -->10<!-- /fig --> ps, <!-- fig:libmid:ecl_dlatch_lo:typ:loads_ff:%g -->10<!-- /fig --> fF), as the flip-flops' data edge in their table benches; input capacitance
+  from an AC run (`sim/liberty.py`); `cell_leakage_power` is the static power
+  |I(VEE)| x |VEE|, because the tails and followers burn their current always (a latch:
+  <!-- fig:lib:ecl_dlatch_lo:typ:static_power_uW:%.1f:0.001 -->5.5<!-- /fig --> mW);
+- pg_pins GND (primary_power), VEE (primary_ground, -2.7 V) and, where the cell uses
+  it, VBIAS (internal_power, <!-- fig:vbias-ideal -->-1.57<!-- /fig --> V typ);
 - the tristage flip-flop samples D on the falling edge and shows it at the next rising
   edge: its Liberty is a flip-flop clocked on `!CK` (setup/hold falling) whose Q arc is
   `rising_edge`. The composed cells have no Liberty of their own: OpenSTA times each as a netlist of library
@@ -54,20 +54,20 @@ and every laid-out cell's macro. It also writes the netlist views `build/lib/urc
 - a drive (`<cell>_2`, README Drive strengths) is characterised with its base's recipe on its
   own extracted netlist; ecl_outbuf_2 drives two 50 ohm lines per output, so each output leg
   is loaded by 25 ohm (`levels.LINE_OHM` / DRIVE) beside the table's capacitance. A drive 2
-  presents about twice its base's input capacitance (ecl_dlatch_lo_2 D 8.2 fF, CK 5.0 fF;
-  ecl_dlatch_lo 4.3, 2.7 at typ) and its delay grows about half as fast with load
-  (ecl_dlatch_lo_2 CK->Q +1.8 ps from 2 to 30 fF per leg, ecl_dlatch_lo +3.5 ps; ecl_clkbuf_2
-  +0.9 ps, ecl_clkbuf +1.8 ps). `tests/views/t_liberty.sh` checks, at every corner, that every
-  arc of every drive grows less with load than its base's (middle transition, 2 to 30 fF),
+  presents about twice its base's input capacitance (ecl_dlatch_lo_2 D <!-- fig:lib:ecl_dlatch_lo_2:typ:pin_cap_fF/D:%.2f -->7.72<!-- /fig --> fF, CK <!-- fig:lib:ecl_dlatch_lo_2:typ:pin_cap_fF/CK:%.2f -->4.72<!-- /fig --> fF;
+  ecl_dlatch_lo <!-- fig:lib:ecl_dlatch_lo:typ:pin_cap_fF/D:%.2f -->4.19<!-- /fig -->, <!-- fig:lib:ecl_dlatch_lo:typ:pin_cap_fF/CK:%.2f -->2.45<!-- /fig --> at typ) and its delay grows about half as fast with load
+  (ecl_dlatch_lo_2 CK->Q +<!-- fig:libgrow:ecl_dlatch_lo_2:typ:tables/CK/rise:%.1f -->1.8<!-- /fig --> ps from the least to the largest load per leg, ecl_dlatch_lo
+  +<!-- fig:libgrow:ecl_dlatch_lo:typ:tables/CK/rise:%.1f -->3.5<!-- /fig --> ps; ecl_clkbuf_2 +<!-- fig:libgrow:ecl_clkbuf_2:typ:tables/A/rise:%.1f -->0.9<!-- /fig --> ps, ecl_clkbuf +<!-- fig:libgrow:ecl_clkbuf:typ:tables/A/rise:%.1f -->1.8<!-- /fig --> ps). `tests/views/t_liberty.sh` checks, at every corner, that every
+  arc of every drive grows less with load than its base's (middle transition, least to largest load),
   and that a copy whose drive-2 latch carries its base's tables fails;
 - ecl_div4 holds two state bits, which one Liberty `ff` group cannot state: its Q/QN carry
   the CK->Q arcs (`rising_edge`) and no `function`.
 
 `tests/views/t_liberty.sh` checks that each corner's committed file equals the regenerated
-one, re-simulates one arc per timed cell at each corner off the table's grid (7 ps, 5 fF)
-and checks it against the table's lookup within 10 %; a copy with the latch's CK->Q table
+one, re-simulates one arc per timed cell at each corner off the table's grid and checks it
+against the table's lookup (`tests/views/t_liberty.sh` states the point and the tolerance); a copy with the latch's CK->Q table
 halved fails it. `tests/views/t_sta.sh` reads the three libraries in OpenSTA (no warning
 allowed), times every composed cell with an `.sdc` at 10 Gb/s at every corner (each of its
 flip-flops an endpoint, no path violated), and
 compares OpenSTA's clock-to-Q of the latch with ngspice on the extracted netlist (5.20 ps
-against 5.22 ps typ, 7 ps and 5 fF).
+against 5.22 ps typ, 7 ps and 5 fF) (make sta, commit 7dcfe1b).

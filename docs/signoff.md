@@ -45,7 +45,7 @@ The checks described below are the ones the suite shows failing:
   (`DRC (tables metal1): M1.b`). Sign-off DRC (`make drc`, the array, the block) is always the full deck.
   `make drc` runs it once over every cell (`flow/drc_batch.py`): each cell's tree copied into
   one layout, each cell 2 x LU.a from the next (no cell borrows another's tap), and each
-  marker given to the cell it was found in; the deck's start-up, about 14 s a run, had been
+  marker given to the cell it was found in; the deck's start-up, about 14 s a run (make drc, commit 6422603), had been
   most of the time the library's DRC took run by run. `tests/flow/t_drc_catches_damage.sh`
   shows a damaged latch run with two clean cells gets the markers and they none.
   A class that cannot apply says why in the table (a filler has no inputs and no inner node;
@@ -63,7 +63,7 @@ The checks described below are the ones the suite shows failing:
   (an RC extraction not written, a cell not built) is not met. `make figures` regenerates
   the table, `make views` copies it to `reports/`, a test checks the committed copy (timing
   values aside, and their verdicts: a solve time measured under a parallel build's load is
-  that machine's, ecl_tsdff's 8.7 s on 2 cores and 10.1 in an 8-job build), CI prints the rows not met at the end of every run, and `make release`
+  that machine's: ecl_tsdff's 8.7 s on 2 cores and 10.1 in an 8-job build (make status, commit 21febf8)), CI prints the rows not met at the end of every run, and `make release`
   refuses, naming them, while any row is not met.
 - **Verdicts of their own run** (`sim/verdict.py`, `flow/verdict.mk`): every verdict file (a
   bench's `result.json` and the exit code make keeps beside it, each cell's `drc.json` and
@@ -124,6 +124,7 @@ input and asserts that it fails (the file named, or the damage suite's table).
 | `tests/flow/t_lef_pins.py` | a signal pin moved off its track |
 | `tests/flow/t_lvs_catches_swapped_d_ck.sh`, `t_lvs_substrate_exception.sh` | D/CK swapped; the substrate pin exception without `.GLOBAL sub!` (the failure names the substrate) |
 | `tests/flow/t_new_cell.sh` | a broken recipe stops make with its own words |
+| `tests/flow/t_doc_figures.sh` | the figures of README.md and docs/*.md against their runs: a copy with one figure changed, a build missing the bench a figure reads, a garbled result and a garbled status row, an unmarked figure planted in a copy, run tags naming a commit or a make target that does not exist, an unknown figure key |
 | `tests/flow/t_readme_corners.sh`, `t_readme_template.sh` | the README's generated tables against changed copies (the template's failure says why) |
 | `tests/gen/t_bad_input.sh`, `t_companions.sh`, `t_unsat_below_optimum.sh` | bad inputs refused with one line; one site below the optimum is UNSAT, naming the rule |
 | `tests/gen/t_ctest.sh` | the Boost.Polygon check and the netlist reader (their C++ cases) |
@@ -138,7 +139,7 @@ input and asserts that it fails (the file named, or the damage suite's table).
 | `tests/sim/t_eye.py` | lock with a skipped edge or a wander; decoding an inverted or mis-strided channel |
 | `tests/sim/t_netlist_cdl.sh` | `.GLOBAL sub!`, a local SUB, npn and rppd and ptap1 lines |
 | `tests/sim/t_schematics.sh` | a changed load resistor changes the schematics; drives with their bases' emitters |
-| `tests/unit/t_verdict.py`, `t_vce_no_npn.py`, `t_bench_readers.py`, `t_extremes_verdicts.py` | every kind of bad verdict file; no npn read, VCE 10 mV over the limit; a crashed bench in the C-only and RC tables (a failed check only listed); the straps figure 3.99x and 4.00x, its least rail in either order; the fewest access points in either order, a report cut short |
+| `tests/unit/t_verdict.py`, `t_vce_no_npn.py`, `t_bench_readers.py`, `t_extremes_verdicts.py` | every kind of bad verdict file; no npn read, VCE just over the limit; a crashed bench in the C-only and RC tables (a failed check only listed); the straps figure 3.99x and 4.00x, its least rail in either order; the fewest access points in either order, a report cut short |
 | `tests/views/t_datasheets.sh`, `t_lib_views.sh`, `t_liberty.sh`, `t_reports.sh`, `t_sta.sh` | a changed datasheet, report and Liberty; power pins without the define; the latch's LVS against the library CDL; a halved CK->Q table; a drive with its base's tables; a Liberty with a brace missing |
 
 ## Checks without a damaged input yet
