@@ -38,10 +38,10 @@ Other targets: `make netlist` (schematics to `build/netlist/<cell>.spice` and `.
 `make sim` (schematic-level benches, see below), `make pex` / `make sim-pex` (post-layout
 extraction and the same benches on it, [docs/extraction.md](docs/extraction.md)), `make report` (`build/report/demux_report.md` from the extracted benches: per slice and
 per DEMUX rate, swing, current, power, energy per bit, the followers' share of the divide
-chain, the paper's figures beside ours; eye diagrams beside it), `make views` (copies the
+chain, the figures of "10Gbps Demultiplexer using SiGe HBT" (section III, Table 2) beside ours; eye diagrams beside it), `make views` (copies the
 regenerated views, datasheets and reports over the committed ones in `lib/`, `docs/cells/`
 and `reports/`; the tests compare each committed copy with the regenerated one),
-`make reference` (copies the reference papers from `../shared/reference/` into
+`make reference` (copies the reference documents, named by their titles, from `../shared/reference/` into
 `docs/reference/`), `make readme` (regenerates the template table below from
 `tech/template.json`, the corner table from the RC benches, and every figure marked
 `<!-- fig:KEY -->` in README.md and docs/*.md from the file of the run that makes it,
@@ -97,7 +97,7 @@ Figures: schematic level, ngspice, `hbt_typ/res_typ` and `hbt_wcs/res_wcs`, 27 C
 | logic swing | 0 / -<!-- fig:swing-in-v2 -->0.40<!-- /fig --> V per side; <!-- fig:swing-in-vpp -->0.80<!-- /fig --> Vp-p differential (<!-- fig:bench:sim:ecl_dlatch_lo:typ:swing_diff_mVpp:%.2f:0.001 -->0.90<!-- /fig --> typ, <!-- fig:bench:sim:ecl_dlatch_lo:wcs:swing_diff_mVpp:%.2f:0.001 -->0.86<!-- /fig --> wcs measured across the latch bench) | D/DN and Q/QN share this level |
 | CK/CKN level | <!-- fig:ck-hi -->-0.88<!-- /fig --> / <!-- fig:ck-lo -->-1.28<!-- /fig --> V (mid <!-- fig:bench:sim:ecl_clkbuf:typ:out_mid_V:%.2f -->-1.07<!-- /fig --> typ, <!-- fig:bench:sim:ecl_clkbuf:wcs:out_mid_V:%.2f -->-1.09<!-- /fig --> wcs at the ecl_clkbuf output) | one follower step below D/DN |
 | follower current | <!-- fig:bench:sim:ecl_clkbuf:typ:i_vee_mA:%.2f:0.5 -->0.94<!-- /fig --> mA typ, <!-- fig:bench:sim:ecl_clkbuf:wcs:i_vee_mA:%.2f:0.5 -->0.84<!-- /fig --> mA wcs per follower (clkbuf I(VEE) <!-- fig:bench:sim:ecl_clkbuf:typ:i_vee_mA:%.2f -->1.89<!-- /fig --> / <!-- fig:bench:sim:ecl_clkbuf:wcs:i_vee_mA:%.2f -->1.68<!-- /fig --> mA for two) | pull-down = diode-connected npn + rppd w = <!-- fig:rf-w -->1.2<!-- /fig --> um, l = <!-- fig:rf-l -->3.44<!-- /fig --> um (<!-- fig:r-rf -->~800<!-- /fig --> ohm) to VEE |
-| buffer inputs (A/AN) | 0 / -<!-- fig:swing-in-v -->0.4<!-- /fig --> V at the 50 ohm terminations | 800 mVp-p differential, as in the paper; rppd w = <!-- fig:rterm-w -->8<!-- /fig --> um (<!-- fig:term-ma -->8<!-- /fig --> mA at -<!-- fig:swing-in-v -->0.4<!-- /fig --> V) |
+| buffer inputs (A/AN) | 0 / -<!-- fig:swing-in-v -->0.4<!-- /fig --> V at the 50 ohm terminations | 800 mVp-p differential, as in "10Gbps Demultiplexer using SiGe HBT" (section III, Table 2); rppd w = <!-- fig:rterm-w -->8<!-- /fig --> um (<!-- fig:term-ma -->8<!-- /fig --> mA at -<!-- fig:swing-in-v -->0.4<!-- /fig --> V) |
 | current per latch | <!-- fig:bench:sim:ecl_dlatch_lo:typ:i_vee_mA:%.2f -->2.02<!-- /fig --> mA typ, <!-- fig:bench:sim:ecl_dlatch_lo:wcs:i_vee_mA:%.2f -->1.79<!-- /fig --> mA wcs | tail only |
 | output swing across 2 x 50 ohm | **400 mVp-p differential nominal; bench window <!-- fig:swing50-lo -->340<!-- /fig -->..<!-- fig:swing50-hi -->460<!-- /fig -->** (schematic: ecl_outbuf <!-- fig:bench:sim:ecl_outbuf:typ:swing_diff_mVpp:%d -->428<!-- /fig --> typ / <!-- fig:bench:sim:ecl_outbuf:wcs:swing_diff_mVpp:%d -->391<!-- /fig --> wcs, DEMUX CH1/CH2 <!-- fig:bench:sim:ecl_demux12:typ:swing_diff_mVpp:%d -->428<!-- /fig --> / <!-- fig:bench:sim:ecl_demux12:wcs:swing_diff_mVpp:%d -->391<!-- /fig -->; RC-extracted ecl_outbuf <!-- fig:bench:sim-rc:ecl_outbuf:typ:swing_diff_mVpp:%d -->409<!-- /fig --> / <!-- fig:bench:sim-rc:ecl_outbuf:wcs:swing_diff_mVpp:%d -->375<!-- /fig -->, the corner table below) | ecl_outbuf: <!-- fig:recipe:ecl_outbuf:BENCH['current_mA']:%g -->8<!-- /fig --> mA into 50 ohm back-termination || 50 ohm load: 2 x <!-- fig:recipe:ecl_outbuf:BENCH['current_mA']:%g -->8<!-- /fig --> mA x 25 ohm; its RT sized for the wiring the RC extraction finds in series with it, so that the laid-out tail is <!-- fig:recipe:ecl_outbuf:BENCH['current_mA']:%g -->8<!-- /fig --> mA (the schematic's <!-- fig:bench:sim:ecl_outbuf:typ:i_vee_mA:%.1f -->8.6<!-- /fig -->) |
 | VCE limit | **1.6 V, every npn, every instant** | see [docs/levels.md](docs/levels.md) |

@@ -49,7 +49,7 @@ schematic fails LVS and the PRBS7 check; the divided clock cut in the layout fai
 schematic-level bench checks its function at 10 Gb/s (no rate sweep: its rate is judged
 extracted).
 
-`ecl_demux14` (the 1:4 DEMUX, paper Fig. 1(c)) is **flattened to slices**, not nested: its
+`ecl_demux14` (the 1:4 DEMUX of "10Gbps Demultiplexer using SiGe HBT", section II.1, Fig. 1(c)) is **flattened to slices**, not nested: its
 schematic instantiates the slices themselves (two ecl_div2, three ecl_msdff, three
 ecl_tsdff, four ecl_outbuf) and its own four followers, so it is one level of composition
 like ecl_demux12, with one LEF macro (<!-- fig:status:ecl_demux14:sites:%s -->1312<!-- /fig --> sites, <!-- fig:status:ecl_demux14:devices:%s -->254<!-- /fig --> devices). A row of more than eight

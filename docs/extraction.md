@@ -24,7 +24,7 @@ being laid out (`LAYOUT_CELLS`) and having a bench: the DEMUX needs nothing else
 Results (`reports/sim_extracted.md`, schematic / extracted): every logic cell matches its
 Verilog model at both corners; ecl_div2 toggles up to <!-- fig:bench:sim:ecl_div2:typ:fmax_GHz:%.0f -->120<!-- /fig --> / <!-- fig:bench:sim-pex:ecl_div2:typ:fmax_GHz:%.0f -->95<!-- /fig --> GHz at typ and <!-- fig:bench:sim:ecl_div2:wcs:fmax_GHz:%.0f -->100<!-- /fig --> / <!-- fig:bench:sim-pex:ecl_div2:wcs:fmax_GHz:%.0f -->80<!-- /fig --> GHz
 at wcs, ecl_div4 up to <!-- fig:bench:sim:ecl_div4:typ:fmax_GHz:%.0f -->115<!-- /fig --> / <!-- fig:bench:sim-pex:ecl_div4:typ:fmax_GHz:%.0f -->85<!-- /fig --> GHz typ and <!-- fig:bench:sim:ecl_div4:wcs:fmax_GHz:%.0f -->95<!-- /fig --> / <!-- fig:bench:sim-pex:ecl_div4:wcs:fmax_GHz:%.0f -->70<!-- /fig --> GHz wcs (its first stage carries the
-followers' bases); the 1:2 DEMUX passes the paper's pattern at 10 Gb/s at both corners
+followers' bases); the 1:2 DEMUX passes the pattern of "10Gbps Demultiplexer using SiGe HBT" (section III, Fig. 6) at 10 Gb/s at both corners
 with <!-- fig:bench:sim-pex:ecl_demux12:typ:swing_diff_mVpp:%d -->428<!-- /fig --> / <!-- fig:bench:sim-pex:ecl_demux12:wcs:swing_diff_mVpp:%d -->391<!-- /fig --> mVp-p (extracted, typ / wcs) across 2 x 50 ohm and no npn above 1.6 V. The extracted divider's gap
 to the schematic is the wiring: the slice model keeps two
 switching nets off neighbouring tracks and off the tracks beside the bias line

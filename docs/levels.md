@@ -79,7 +79,7 @@ referenced to VEE, npn13G2 and rppd only (make sim, commit 5d62d11):
 
 The bench (tb_ecl_biasref.sp, sim/run.py) checks what the reference is for, a replica latch
 tail on VBIAS (npn13G2 Nx=1, RT rppd w=2 l=0.5 um to VEE, its collector two VBE below GND where
-a latch tail's collector sits): 2.0 mA +- 15 % (sim/levels.py TAIL_MA/TAIL_TOL: ecl_outbuf's tail
+a latch tail's collector sits): 2.0 mA +- 15 % (docs/specification.md, Tail current; cells/ecl_biasref/recipe.py BENCH: ecl_outbuf's tail
 is four of these and is held to 8 mA +- 15 %; its swing window 340..460 mVp-p is the same
 +-15 %), unloaded, with 100 uA drawn from VBIAS, and after the VEE ramp; every npn's VCE at every
 instant of the three runs. The damage case shortens RBG (l = 1 um): 0.44 mA, tail_current fails (make sim, commit 5d62d11).

@@ -59,7 +59,11 @@ The checks described below are the ones the suite shows failing:
   (damage class g) and one with a pin text off its line fail.
 - **Figures not yet met** (`tech/targets.json`, `flow/figures.py`, committed
   `reports/figures.md`): every speed, swing, energy, area and time target the library states,
-  with the value the build measured and whether it is met. A target with no measurement yet
+  with the value the build measured and whether it is met; beside them a row for every cell,
+  view, damage class and corner/extraction pair `docs/specification.md` promises (met once
+  built and clean), every listed failing test case (`tests/misses.json`, recorded by
+  `tests/lib.sh` `listed_miss` in every run), every check without a damaged case and every
+  finding in a file the project does not write. A target with no measurement yet
   (an RC extraction not written, a cell not built) is not met. `make figures` regenerates
   the table, `make views` copies it to `reports/`, a test checks the committed copy (timing
   values aside, and their verdicts: a solve time measured under a parallel build's load is
@@ -130,6 +134,10 @@ input and asserts that it fails (the file named, or the damage suite's table).
 | `tests/gen/t_ctest.sh` | the Boost.Polygon check and the netlist reader (their C++ cases) |
 | `tests/gen/t_geometry_check_catches_fault.sh` | a Metal2 fault in a copy of a slice's drawing, a Metal3 fault in a composed cell's: refused, rule named, nothing written; a composed row's and a fixed width's solve starved of z3 units fail with their limits |
 | `tests/harness/t_run_keys.sh`, `t_lib_stops.sh`, `t_verdicts_own_run.sh` | the test runner, the tests' shared set-up, every verdict file's own run (above) |
+| `tests/harness/t_listed_miss.sh` | a listed miss that passes, one not listed and one listed for another test each stop their test; an unrecorded listed miss is still a row not met |
+| `tests/flow/t_release.sh` | one unmet row of each kind planted in a copy (a figure past its target, a cell, view, corner and damage class promised and not built, a listed miss, a check without a damaged case, a finding): `make release` refuses naming each, CI's last command prints each |
+| `tests/unit/t_spec_values.py` | each table of the specification changed in a copy (a level, one bound of a window, a dropped row, the tail window, a corner's models, temperature, VEE or runs, the ITF, the Liberty's grid, thresholds and limit, the STA constraints, a cell, a view, a damage class); a kit with another ITF; a Liberty with another threshold; no page, no section, a garbled row |
+| `tests/flow/t_reference.sh` | a reference folder with a stale file; "the paper" and a reference file's name planted in copies |
 | `tests/pex/t_damaged_layout.sh` | tail cut (LVS, extraction), D/CK swapped (LVS, bench), D/DN swapped (bench) |
 | `tests/pex/t_drop_in.sh`, `t_emitter_connected.sh`, `t_pex_canonical.py` | missing kpex or kit; each emitter cut in turn; renumbered nets give the same bytes, a changed capacitance does not |
 | `tests/rc/t_rc_bad_input.sh`, `t_rc_every_net.sh`, `t_rc_narrowed_wire.sh`, `t_rc_ports.py`, `t_rc_reduce.py` | bad inputs; one net's resistors deleted, a C-only netlist; one track narrowed; a port grown by a track; a resistor doubled, couplings dropped |

@@ -110,8 +110,8 @@ that holds the value, the value, and why.
 ## Speed
 
 A 1:2 DEMUX is clocked at its bit rate: its divide-by-2 toggles at that rate, so the DEMUX's
-floors follow the divider's. npn13G2's simulated peak fT is 352 GHz at hbt_typ and 294 GHz at
-hbt_wcs (16 % lower); a static CML divide-by-2 is bound near fT/3 (about 117 GHz typ).
+floors follow the divider's. npn13G2 reaches a transition frequency fT of up to 350 GHz (the kit's README); a static CML
+divide-by-2 is bound near fT/3, about 117 GHz, and the wcs models' lower fT lowers that bound.
 
 | id | target | why |
 |---|---|---|
@@ -119,8 +119,8 @@ hbt_wcs (16 % lower); a static CML divide-by-2 is bound near fT/3 (about 117 GHz
 | demux12-10g-wcs | >= 10 Gb/s | the same at the wcs models |
 | div2-c-typ | >= 80.0 GHz | the divider of a 1:2 DEMUX at 80 Gb/s, on the C-only netlist (sim/levels.py DIV_MIN_GHZ holds the bench to it) |
 | div2-c-wcs | >= 70.0 GHz | the same at wcs, 12.5 % under typ, about the fall of fT (sim/levels.py DIV_MIN_GHZ) |
-| div2-rc-typ | >= 110 GHz | within 6 % of the fT/3 bound, with the wiring's resistance counted (RC-extracted) |
-| div2-rc-slow | >= 90 GHz | 18 % under typ: the 16 % fall of fT at the wcs models, and a little more for 125 C |
+| div2-rc-typ | >= 110 GHz | within 6 % of the 117 GHz fT/3 bound, with the wiring's resistance counted (RC-extracted) |
+| div2-rc-slow | >= 90 GHz | 18 % under typ: the fall of fT at the wcs models, and a little more for 125 C |
 | demux12-rc-typ | >= 100 Gb/s | 10 % under its divider's 110 GHz, for the divider's load in place (the divided-clock route, the followers) |
 | demux12-rc-slow | >= 80 Gb/s | 11 % under its divider's 90 GHz at slow |
 | demux14-typ | >= 80 Gb/s | its first stage is a 1:2 DEMUX at the full rate: the 1:4 keeps the 1:2's C-only rate, 80 Gb/s |
@@ -136,8 +136,8 @@ hbt_wcs (16 % lower); a static CML divide-by-2 is bound near fT/3 (about 117 GHz
 
 | id | target | why |
 |---|---|---|
-| area-latch | <= 500 um2 | a latch in two rows of npns, two-thirds of the 750 um2 the one-row template took |
-| area-div2 | <= 1000 um2 | two latches and their feedback, two-thirds of the one-row template's 1484 um2 |
+| area-latch | <= 500 um2 | a latch in two rows of npns, two-thirds of the 750 um2 the one-row template took (make status, commit fb2c04f) |
+| area-div2 | <= 1000 um2 | two latches and their feedback, two-thirds of the one-row template's 1484 um2 (make status, commit fb2c04f) |
 
 ## Power straps
 
