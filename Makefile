@@ -64,6 +64,12 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
+# The plots of `make report` and `make datasheets` (flow/plots.py) need matplotlib: in the same
+# venv, by their own stamp (requirements.txt's rebuilds the generator and every cell).
+$(VENV)/.plot: requirements-plot.txt | $(VENV)/.done
+	$(VENV)/bin/pip install -q -r requirements-plot.txt
+	touch $@
+
 GEN_SRC := $(wildcard gen/src/*.cpp gen/include/urchin/*.h gen/tests/*.cpp) gen/CMakeLists.txt
 $(GEN): $(VENV)/.done $(GEN_SRC)
 	cmake -S gen -B $(BUILD)/gen -DCMAKE_BUILD_TYPE=Release \
@@ -152,11 +158,11 @@ reference:
 	mkdir -p docs/reference
 	cp -p ../shared/reference/* docs/reference/
 
-# The DEMUX report against the paper and its eye diagrams (build/report/); `make views`
-# copies the report to reports/ (committed, compared with the regenerated one by the tests).
+# The DEMUX report against the paper, its eye diagrams and rate sweeps (build/report/*.png);
+# `make views` copies the report to reports/ (committed, compared with the regenerated one by the tests).
 .PHONY: report
-report: sim-pex
-	python3 flow/report_demux.py --pex $(SIM_PEX_DIR) --out $(BUILD)/report/demux_report.md --png $(BUILD)/report
+report: sim-pex $(VENV)/.plot
+	$(PY) flow/report_demux.py --pex $(SIM_PEX_DIR) --out $(BUILD)/report/demux_report.md --png $(BUILD)/report
 
 # The README's template section is generated from tech/template.json, its corner table
 # from the RC benches.

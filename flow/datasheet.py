@@ -6,7 +6,10 @@ Reads, per cell: its Verilog model's heading (the function), its CDL pins, the g
 size line, every bench result of the extracted netlists (build/sim-pex, and any other
 build/sim-*/ extraction the build wrote), the Liberty characterisation (build/lib/json) and
 the kit's CMOS cell of the same function (flow/status.py). Writes nothing it did not read:
-a figure the build has not measured is a dash.
+a figure the build has not measured is a dash. Plots (flow/plots.py, into DIR/img/): a DEMUX's
+eye at its top rate and its rate sweep, a slice's bench transient where its extracted bench
+kept a wave; each with axes, units, rate, corner and extraction. Needs matplotlib (.venv).
+Writes nothing unless every page and plot was made.
 """
 import argparse
 import json
@@ -20,6 +23,8 @@ sys.path.insert(0, os.path.join(TOP, "sim"))
 import levels as L  # noqa: E402
 import verdict  # noqa: E402  (a bench's result held against its exit code)
 import status  # noqa: E402
+import cells as recipes  # noqa: E402  (a cell's bench kind)
+import plots  # noqa: E402  (flow/plots.py)
 
 RAILS = {"GND": "0 V, the positive rail", "VEE": f"{L.VEE} V, the negative supply",
          "VBIAS": f"{L.VBIAS} V, the tails' bias line (the bias reference)"}
@@ -98,6 +103,47 @@ def results(build, cell):
     return out
 
 
+def plot_pngs(build, cell):
+    """[(caption, file name, PNG bytes)] of the cell's plots from its extracted benches
+    (build/sim-pex): a DEMUX's eye at its top rate at typ (the channel with the lowest eye
+    there) and its eye height against rate at typ and wcs; another cell's typ bench
+    transient when the bench kept its wave (func/wave.txt). A bench without a verdict of its
+    own gives no plot and a line saying why; a garbled wave stops the datasheets."""
+    folder, corners = "sim-pex", ("typ", "wcs")
+    rs = {}
+    for corner in corners:
+        r, why = verdict.read_bench(os.path.join(build, folder, f"{cell}_{corner}"), cell, corner)
+        rs[corner] = (None if why else r, why)
+    typ, why = rs["typ"]
+    out = []
+    try:
+        if recipes.load(cell).BENCH.get("kind") == "demux":
+            if typ is None:
+                return [(f"No eye diagram: the typ bench has no verdict ({why}).", None, None)]
+            rate = typ["figures"].get("rate_max_eye_Gbps")
+            if rate:
+                ch = typ["eye_sweep"]["%g" % rate]["channels"]
+                q = min(sorted(ch), key=lambda k: ch[k]["eye_height_mV"])
+                out.append((f"Eye of {q} (the channel with the lowest eye) at {rate:g} Gb/s, the top rate at typ, "
+                            f"{plots.extraction_label(typ['extraction'])}:", f"{cell}_eye.png",
+                            plots.png_bytes(*plots.demux_eye(os.path.join(build, folder, f"{cell}_typ"), rate, q, typ))))
+            else:
+                out.append(("No eye diagram: no rate passes at typ.", None, None))
+            done = [r for r, _ in rs.values() if r is not None]
+            out.append((f"Eye height against bit rate ({', '.join(r['corner'] for r in done)}):", f"{cell}_sweep.png",
+                        plots.png_bytes(*plots.sweep(cell, done))))
+        elif typ is not None and os.path.exists(os.path.join(build, folder, f"{cell}_typ", "func", "wave.txt")):
+            w = plots.read_wave(os.path.join(build, folder, f"{cell}_typ", "func", "wave.txt"), [])
+            out.append((f"The typ bench's transient, {plots.extraction_label(typ['extraction'])}:",
+                        f"{cell}_wave.png", plots.png_bytes(*plots.transient(
+                            w, cell=cell, corner="typ", extraction=typ["extraction"]))))
+    except plots.PlotError as e:
+        die(f"{cell}: {e}")
+    except (KeyError, TypeError) as e:
+        die(f"{cell}: the typ bench's result lacks {e}")
+    return out
+
+
 def fmt(v, unit=""):
     return "-" if v is None else f"{v}{unit}"
 
@@ -131,6 +177,16 @@ def datasheet(build, cell):
                          f"{'pass' if ok else 'FAIL'} |")
     else:
         lines += ["No extracted bench."]
+    pngs = {}
+    figs = plot_pngs(build, cell)
+    if figs:
+        lines += ["", "## Waveforms (ngspice on the extracted netlist)", ""]
+        for caption, name, data in figs:
+            lines += [caption, ""]
+            if name:
+                lines += [f"![{name[:-4]}](img/{name})", ""]
+                pngs[name] = data
+        lines.pop()
     lib = os.path.join(build, "lib", "json", f"{cell}_typ.json")
     if os.path.exists(lib):
         j = json.load(open(lib))
@@ -141,7 +197,7 @@ def datasheet(build, cell):
             lines += ["Setup " + ", ".join(f"{e} {v} ps" for e, v in sorted(cons['setup'].items())) +
                       "; hold " + ", ".join(f"{e} {v} ps" for e, v in sorted(cons['hold'].items())) + "."]
     lines += ["", f"Sources: `cells/{cell}/` (schematic, model, bench); views in `lib/`.", ""]
-    return "\n".join(lines)
+    return "\n".join(lines), pngs
 
 
 def main():
@@ -160,8 +216,9 @@ def main():
     os.makedirs(a.out, exist_ok=True)
     index = ["# Cell datasheets", "", "Generated by `make datasheets` (flow/datasheet.py) from the build's measurements.",
              "", "| cell | function |", "|---|---|"]
+    plots.write_all({os.path.join(a.out, "img", n): b for c in cells for n, b in pages[c][1].items()})
     for c in cells:
-        text = pages[c]
+        text = pages[c][0]
         open(os.path.join(a.out, f"{c}.md.tmp"), "w").write(text)
         os.replace(os.path.join(a.out, f"{c}.md.tmp"), os.path.join(a.out, f"{c}.md"))
         index.append(f"| [{c}]({c}.md) | {function_of(c)} |")

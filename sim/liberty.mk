@@ -40,10 +40,11 @@ $(LIB_DIR)/urchin_slices.v: $(SIM_NETLISTS) $(wildcard $(TOP)/cells/*/*.v) $(TOP
 	python3 $(TOP)/flow/lib_views.py --cells "$(SIM_CELLS)" --netlists $(NETLIST_DIR) --out $(@D)
 $(LIB_DIR)/urchin_slices.cdl $(LIB_DIR)/urchin_slices.spice: $(LIB_DIR)/urchin_slices.v ;
 
-# Datasheets: one page per cell from the build's measurements, with the cell's picture.
+# Datasheets: one page per cell from the build's measurements, with the cell's picture and
+# its benches' plots (img/<cell>_eye.png, _sweep.png, _wave.png; matplotlib in the venv).
 DOC_DIR := $(BUILD)/docs/cells
-datasheets: liberty sim-pex $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/png.stamp)
-	python3 $(TOP)/flow/datasheet.py --cells "$(LAYOUT_CELLS)" --out $(DOC_DIR)
+datasheets: liberty sim-pex $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/png.stamp) $(VENV)/.plot
+	$(PY) $(TOP)/flow/datasheet.py --cells "$(LAYOUT_CELLS)" --out $(DOC_DIR)
 	@mkdir -p $(DOC_DIR)/img
 	for c in $(LAYOUT_CELLS); do \
 	  mkdir -p $(BUILD)/cells/$$c/.tmp; TMPDIR=$(BUILD)/cells/$$c/.tmp klayout -zz -rd gds=$(BUILD)/cells/$$c/$$c.gds \

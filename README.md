@@ -38,7 +38,8 @@ Other targets: `make netlist` (schematics to `build/netlist/<cell>.spice` and `.
 `make sim` (schematic-level benches, see below), `make pex` / `make sim-pex` (post-layout
 extraction and the same benches on it, [docs/extraction.md](docs/extraction.md)), `make report` (`build/report/demux_report.md` from the extracted benches: per slice and
 per DEMUX rate, swing, current, power, energy per bit, the followers' share of the divide
-chain, the paper's figures beside ours; eye diagrams beside it), `make views` (copies the
+chain, the paper's figures beside ours; eye diagrams and the rate sweep as PNGs beside it, each with axes, units, rate,
+corner and extraction, drawn by `flow/plots.py` with matplotlib from `requirements-plot.txt`, which make installs into `.venv`), `make views` (copies the
 regenerated views, datasheets and reports over the committed ones in `lib/`, `docs/cells/`
 and `reports/`; the tests compare each committed copy with the regenerated one),
 `make reference` (copies the reference papers from `../shared/reference/` into
@@ -60,7 +61,7 @@ Everything about a cell is in its folder `cells/<cell>/`; adding a cell is addin
 | its figures' targets, its clocks for OpenSTA (composed cells) | `cells/<cell>/targets.json`, `cells/<cell>/<cell>.sdc` |
 | layout | the generator reads devices, nets and parameters from the schematic's CDL netlist; rows and routing are solved ([docs/generator.md](docs/generator.md)); views and results in `build/cells/<cell>/` |
 | damage cases of its benches (test inputs) | `tests/cases/damage/<cell>.txt` |
-| datasheet (function, pins, picture, size, measured current, swing, delay and rate per extraction and corner, Liberty figures, the kit's CMOS cell beside it) | `docs/cells/<cell>.md`, indexed in `docs/cells/README.md`, written by `make datasheets` (`flow/datasheet.py`), refreshed by `make views` |
+| datasheet (function, pins, picture, size, measured current, swing, delay and rate per extraction and corner, a DEMUX's eye and rate sweep or a slice's bench transient, Liberty figures, the kit's CMOS cell beside it) | `docs/cells/<cell>.md`, indexed in `docs/cells/README.md`, written by `make datasheets` (`flow/datasheet.py`), refreshed by `make views` |
 
 ## Supply and levels
 

@@ -38,7 +38,11 @@ power: |I(VEE)| x 2.7 V (the tails and followers draw their current always).
 Energy per bit: power / the top rate. The followers' current is the DEMUX's I(VEE) less that
 of its slices (each measured alone), and the divide chain is the followers and the dividers.
 
-## Eye diagrams (build/report/, two unit intervals, +-300 mV)
+## Eye diagrams (build/report/)
+
+Each PNG: differential output (mV) against time (ps) over two unit intervals, the traces
+after settling, the eye centre and the least eye height a rate passes with (40 mV) marked;
+its title names the cell, channel, rate, corner (typ) and extraction.
 
 | cell | channel | rate Gb/s | PNG | 20-80 % rise / fall ps at 10 Gb/s |
 |---|---|---|---|---|
@@ -54,6 +58,16 @@ of its slices (each measured alone), and the divide chain is the followers and t
 | ecl_demux14 | Q2 | 60 | ecl_demux14_Q2_60G.png | - |
 | ecl_demux14 | Q3 | 60 | ecl_demux14_Q3_60G.png | - |
 | ecl_demux14 | Q4 | 60 | ecl_demux14_Q4_60G.png | - |
+
+## Rate sweep (build/report/)
+
+Each PNG: the least eye height over the channels (mV) against bit rate (Gb/s), typ and wcs,
+passing rates dotted, failing ones crossed, the 40 mV line.
+
+| cell | extraction | highest passing rate Gb/s (typ / wcs) | PNG |
+|---|---|---|---|
+| ecl_demux12 | C-only extraction (kpex) | 80.0 / 70.0 | ecl_demux12_sweep.png |
+| ecl_demux14 | C-only extraction (kpex) | 60.0 / 60.0 | ecl_demux14_sweep.png |
 
 ## Beside the paper ("10Gbps Demultiplexer using SiGe HBT", section III, Table 2: a 1:4 DEMUX)
 

@@ -34,6 +34,12 @@ The kit's CMOS cell of the same function: sg13g2_buf_1 (7.3 um2).
 | RC | typ_vl | 1.5 | 4.05 | 775 | - | - | 1.248 | pass |
 | RC | wcs | 1.59 | 4.29 | 805 | - | - | 1.278 | pass |
 
+## Waveforms (ngspice on the extracted netlist)
+
+The typ bench's transient, C-only extraction (kpex):
+
+![ecl_clkbuf_wave](img/ecl_clkbuf_wave.png)
+
 ## Liberty (typ)
 
 Input capacitance: A 5.72 fF, AN 5.72 fF.

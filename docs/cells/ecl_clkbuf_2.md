@@ -26,6 +26,12 @@ The kit's CMOS cell of the same function: sg13g2_buf_2 (9.1 um2).
 | RC | slow | 3.64 | 9.83 | 800 | - | - | 1.189 | pass |
 | RC | typ | 3.47 | 9.37 | 777 | - | - | 1.237 | pass |
 
+## Waveforms (ngspice on the extracted netlist)
+
+The typ bench's transient, C-only extraction (kpex):
+
+![ecl_clkbuf_2_wave](img/ecl_clkbuf_2_wave.png)
+
 ## Liberty (typ)
 
 Input capacitance: A 8.42 fF, AN 8.42 fF.

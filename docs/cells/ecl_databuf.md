@@ -26,6 +26,12 @@ The kit's CMOS cell of the same function: sg13g2_buf_1 (7.3 um2).
 | RC | slow | 1.8 | 4.86 | 850 | - | - | 1.01 | pass |
 | RC | typ | 1.78 | 4.81 | 817 | - | - | 1.071 | pass |
 
+## Waveforms (ngspice on the extracted netlist)
+
+The typ bench's transient, C-only extraction (kpex):
+
+![ecl_databuf_wave](img/ecl_databuf_wave.png)
+
 ## Liberty (typ)
 
 Input capacitance: A 7.3 fF, AN 7.3 fF.

@@ -26,6 +26,12 @@ The kit's CMOS cell of the same function: sg13g2_buf_2 (9.1 um2).
 | RC | slow | 3.38 | 9.13 | 815 | - | - | 1.017 | pass |
 | RC | typ | 3.31 | 8.94 | 777 | - | - | 1.079 | pass |
 
+## Waveforms (ngspice on the extracted netlist)
+
+The typ bench's transient, C-only extraction (kpex):
+
+![ecl_databuf_2_wave](img/ecl_databuf_2_wave.png)
+
 ## Liberty (typ)
 
 Input capacitance: A 11.63 fF, AN 11.63 fF.

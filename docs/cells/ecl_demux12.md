@@ -28,4 +28,14 @@ Size: 524 sites x 44 tracks (251.52 x 18.48 um, 4648.1 um2), 100 devices.
 | RC | slow | 28.65 | 77.36 | 349 | - | 50.0 | 1.389 | pass |
 | RC | typ | 32.28 | 87.16 | 392 | - | 65.0 | 1.405 | pass |
 
+## Waveforms (ngspice on the extracted netlist)
+
+Eye of Q1 (the channel with the lowest eye) at 80 Gb/s, the top rate at typ, C-only extraction (kpex):
+
+![ecl_demux12_eye](img/ecl_demux12_eye.png)
+
+Eye height against bit rate (typ, wcs):
+
+![ecl_demux12_sweep](img/ecl_demux12_sweep.png)
+
 Sources: `cells/ecl_demux12/` (schematic, model, bench); views in `lib/`.

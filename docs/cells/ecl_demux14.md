@@ -30,4 +30,14 @@ Size: 1312 sites x 44 tracks (629.76 x 18.48 um, 11638.0 um2), 254 devices.
 | RC | slow | 58.74 | 158.6 | 279 | - | - | 1.39 | FAIL |
 | RC | typ | 71.36 | 192.67 | 377 | - | - | 1.317 | pass |
 
+## Waveforms (ngspice on the extracted netlist)
+
+Eye of Q1 (the channel with the lowest eye) at 60 Gb/s, the top rate at typ, C-only extraction (kpex):
+
+![ecl_demux14_eye](img/ecl_demux14_eye.png)
+
+Eye height against bit rate (typ, wcs):
+
+![ecl_demux14_sweep](img/ecl_demux14_sweep.png)
+
 Sources: `cells/ecl_demux14/` (schematic, model, bench); views in `lib/`.

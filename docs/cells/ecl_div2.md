@@ -33,6 +33,12 @@ Size: 106 sites x 44 tracks (50.88 x 18.48 um, 940.3 um2), 22 devices.
 | RC | typ_vl | 3.58 | 9.67 | 807 | 6.8 | 75.0 | 1.419 | FAIL |
 | RC | wcs | 3.19 | 8.61 | 771 | 7.7 | 65.0 | 1.423 | FAIL |
 
+## Waveforms (ngspice on the extracted netlist)
+
+The typ bench's transient, C-only extraction (kpex):
+
+![ecl_div2_wave](img/ecl_div2_wave.png)
+
 ## Liberty (typ)
 
 Input capacitance: CK 6.03 fF, CKN 6.03 fF.

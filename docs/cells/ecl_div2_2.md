@@ -25,6 +25,12 @@ Size: 131 sites x 44 tracks (62.88 x 18.48 um, 1162.0 um2), 22 devices.
 | RC | slow | 6.46 | 17.44 | 745 | 9.4 | 50.0 | 1.398 | FAIL |
 | RC | typ | 7.1 | 19.17 | 792 | 7.2 | 70.0 | 1.418 | FAIL |
 
+## Waveforms (ngspice on the extracted netlist)
+
+The typ bench's transient, C-only extraction (kpex):
+
+![ecl_div2_2_wave](img/ecl_div2_2_wave.png)
+
 ## Liberty (typ)
 
 Input capacitance: CK 11.09 fF, CKN 11.09 fF.

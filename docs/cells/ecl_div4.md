@@ -25,6 +25,12 @@ Size: 250 sites x 44 tracks (120 x 18.48 um, 2217.6 um2), 51 devices.
 | RC | slow | 8.37 | 22.6 | 777 | 24.4 | 50.0 | 1.249 | FAIL |
 | RC | typ | 8.89 | 24.0 | 796 | 18.9 | 65.0 | 1.273 | FAIL |
 
+## Waveforms (ngspice on the extracted netlist)
+
+The typ bench's transient, C-only extraction (kpex):
+
+![ecl_div4_wave](img/ecl_div4_wave.png)
+
 ## Liberty (typ)
 
 Input capacitance: CK 6.29 fF, CKN 6.29 fF.

@@ -28,6 +28,12 @@ The kit's CMOS cell of the same function: sg13g2_dlhq_1 (30.8 um2).
 | RC | slow | 1.76 | 4.75 | 885 | 7.1 | - | 1.401 | pass |
 | RC | typ | 1.92 | 5.18 | 935 | 5.5 | - | 1.419 | pass |
 
+## Waveforms (ngspice on the extracted netlist)
+
+The typ bench's transient, C-only extraction (kpex):
+
+![ecl_dlatch_hi_wave](img/ecl_dlatch_hi_wave.png)
+
 ## Liberty (typ)
 
 Input capacitance: CK 0.39 fF, CKN 0.39 fF, D 2.7 fF, DN 2.7 fF.

@@ -28,6 +28,12 @@ The kit's CMOS cell of the same function: sg13g2_dlhq_1 (30.8 um2).
 | RC | slow | 3.35 | 9.05 | 821 | 7.1 | - | 1.384 | pass |
 | RC | typ | 3.64 | 9.83 | 846 | 5.4 | - | 1.398 | pass |
 
+## Waveforms (ngspice on the extracted netlist)
+
+The typ bench's transient, C-only extraction (kpex):
+
+![ecl_dlatch_hi_2_wave](img/ecl_dlatch_hi_2_wave.png)
+
 ## Liberty (typ)
 
 Input capacitance: CK 0.59 fF, CKN 0.59 fF, D 5.12 fF, DN 5.12 fF.

@@ -36,6 +36,12 @@ The kit's CMOS cell of the same function: sg13g2_dlhq_1 (30.8 um2).
 | RC | typ_vl | 1.92 | 5.18 | 903 | 3.9 | - | 1.409 | pass |
 | RC | wcs | 1.7 | 4.59 | 856 | 4.4 | - | 1.416 | pass |
 
+## Waveforms (ngspice on the extracted netlist)
+
+The typ bench's transient, C-only extraction (kpex):
+
+![ecl_dlatch_lo_wave](img/ecl_dlatch_lo_wave.png)
+
 ## Liberty (typ)
 
 Input capacitance: CK 2.45 fF, CKN 2.45 fF, D 4.19 fF, DN 4.19 fF.

@@ -28,6 +28,12 @@ The kit's CMOS cell of the same function: sg13g2_dlhq_1 (30.8 um2).
 | RC | slow | 3.35 | 9.05 | 801 | 5.2 | - | 1.385 | pass |
 | RC | typ | 3.64 | 9.83 | 849 | 4.3 | - | 1.407 | pass |
 
+## Waveforms (ngspice on the extracted netlist)
+
+The typ bench's transient, C-only extraction (kpex):
+
+![ecl_dlatch_lo_2_wave](img/ecl_dlatch_lo_2_wave.png)
+
 ## Liberty (typ)
 
 Input capacitance: CK 4.72 fF, CKN 4.72 fF, D 7.72 fF, DN 7.72 fF.

@@ -28,6 +28,12 @@ The kit's CMOS cell of the same function: sg13g2_dfrbp_1 (52.6 um2).
 | RC | slow | 3.39 | 9.15 | 868 | 7.8 | - | 1.391 | pass |
 | RC | typ | 3.69 | 9.96 | 930 | 5.9 | - | 1.41 | pass |
 
+## Waveforms (ngspice on the extracted netlist)
+
+The typ bench's transient, C-only extraction (kpex):
+
+![ecl_msdff_wave](img/ecl_msdff_wave.png)
+
 ## Liberty (typ)
 
 Input capacitance: CK 7.08 fF, CKN 7.08 fF, D 4.17 fF, DN 4.17 fF.

@@ -28,6 +28,12 @@ The kit's CMOS cell of the same function: sg13g2_dfrbp_2 (54.4 um2).
 | RC | slow | 6.39 | 17.25 | 782 | 8.4 | - | 1.377 | pass |
 | RC | typ | 7.01 | 18.93 | 830 | 6.3 | - | 1.4 | pass |
 
+## Waveforms (ngspice on the extracted netlist)
+
+The typ bench's transient, C-only extraction (kpex):
+
+![ecl_msdff_2_wave](img/ecl_msdff_2_wave.png)
+
 ## Liberty (typ)
 
 Input capacitance: CK 9.84 fF, CKN 9.84 fF, D 7.97 fF, DN 7.97 fF.

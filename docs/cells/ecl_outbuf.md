@@ -33,6 +33,12 @@ Size: 54 sites x 44 tracks (25.92 x 18.48 um, 479.0 um2), 8 devices.
 | RC | typ_vl | 7.83 | 21.14 | 405 | - | - | 1.074 | pass |
 | RC | wcs | 7.03 | 18.98 | 375 | - | - | 1.087 | pass |
 
+## Waveforms (ngspice on the extracted netlist)
+
+The typ bench's transient, C-only extraction (kpex):
+
+![ecl_outbuf_wave](img/ecl_outbuf_wave.png)
+
 ## Liberty (typ)
 
 Input capacitance: A 9.03 fF, AN 9.03 fF.

@@ -25,6 +25,12 @@ Size: 83 sites x 44 tracks (39.84 x 18.48 um, 736.2 um2), 8 devices.
 | RC | slow | 12.84 | 34.67 | 353 | - | - | 1.023 | FAIL |
 | RC | typ | 14.02 | 37.85 | 378 | - | - | 1.1 | pass |
 
+## Waveforms (ngspice on the extracted netlist)
+
+The typ bench's transient, C-only extraction (kpex):
+
+![ecl_outbuf_2_wave](img/ecl_outbuf_2_wave.png)
+
 ## Liberty (typ)
 
 Input capacitance: A 17.93 fF, AN 17.93 fF.

@@ -26,6 +26,12 @@ Size: 158 sites x 44 tracks (75.84 x 18.48 um, 1401.5 um2), 33 devices.
 | RC | slow | 5.01 | 13.53 | 861 | 8.3 | - | 1.404 | pass |
 | RC | typ | 5.5 | 14.85 | 933 | 6.4 | - | 1.422 | pass |
 
+## Waveforms (ngspice on the extracted netlist)
+
+The typ bench's transient, C-only extraction (kpex):
+
+![ecl_tsdff_wave](img/ecl_tsdff_wave.png)
+
 ## Liberty (typ)
 
 Input capacitance: CK 10.23 fF, CKN 10.23 fF, D 2.6 fF, DN 2.6 fF.

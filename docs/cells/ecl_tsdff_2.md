@@ -26,6 +26,12 @@ Size: 195 sites x 44 tracks (93.6 x 18.48 um, 1729.7 um2), 33 devices.
 | RC | slow | 9.44 | 25.49 | 777 | 8.7 | - | 1.39 | pass |
 | RC | typ | 10.47 | 28.27 | 838 | 6.7 | - | 1.41 | pass |
 
+## Waveforms (ngspice on the extracted netlist)
+
+The typ bench's transient, C-only extraction (kpex):
+
+![ecl_tsdff_2_wave](img/ecl_tsdff_2_wave.png)
+
 ## Liberty (typ)
 
 Input capacitance: CK 14.0 fF, CKN 14.0 fF, D 5.17 fF, DN 5.17 fF.
