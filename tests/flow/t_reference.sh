@@ -13,9 +13,9 @@ ok "docs/reference equals the shared reference folder"
 mkdir -p "$WORK/stale" && cp -rp "$SRC"/. "$WORK/stale/" && echo planted > "$WORK/stale/000_0000000000000000.txt"
 ! same "$WORK/stale" || die "a reference folder with one more file compares equal"
 ok "a folder with a stale file is caught"
-# the project's own text files: tracked, outside the copied folder
-files() { git -C "$TOP" ls-files -- . ':!docs/reference' | while read -r f; do [ -f "$TOP/$f" ] && grep -Iq . "$TOP/$f" && echo "$f"; done; }
-names=$(cd "$TOP/docs/reference" && ls)
+# the project's own text files: tracked, outside the copied folder (and this test, which plants them)
+files() { git -C "$TOP" ls-files -- . ':!docs/reference' ':!tests/flow/t_reference.sh' | while read -r f; do [ -f "$TOP/$f" ] && grep -Iq . "$TOP/$f" && echo "$f"; done; }
+names=$(cd "$TOP/docs/reference" && ls -- *.txt)
 need_list "reference files" $names
 lint() {  # lint ROOT FILE...: the lines that name a reference file or say "paper" instead of citing a title
   local root=$1; shift

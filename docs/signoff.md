@@ -137,7 +137,7 @@ input and asserts that it fails (the file named, or the damage suite's table).
 | `tests/harness/t_listed_miss.sh` | a listed miss that passes, one not listed and one listed for another test each stop their test; an unrecorded listed miss is still a row not met |
 | `tests/flow/t_release.sh` | one unmet row of each kind planted in a copy (a figure past its target, a cell, view, corner and damage class promised and not built, a listed miss, a check without a damaged case, a finding): `make release` refuses naming each, CI's last command prints each |
 | `tests/unit/t_spec_values.py` | each table of the specification changed in a copy (a level, one bound of a window, a dropped row, the tail window, a corner's models, temperature, VEE or runs, the ITF, the Liberty's grid, thresholds and limit, the STA constraints, a cell, a view, a damage class); a kit with another ITF; a Liberty with another threshold; no page, no section, a garbled row |
-| `tests/flow/t_reference.sh` | a reference folder with a stale file; "the paper" and a reference file's name planted in copies |
+| `tests/flow/t_reference.sh` | a reference folder with a stale file; a citation by file name and one without the document's title, planted in copies |
 | `tests/pex/t_damaged_layout.sh` | tail cut (LVS, extraction), D/CK swapped (LVS, bench), D/DN swapped (bench) |
 | `tests/pex/t_drop_in.sh`, `t_emitter_connected.sh`, `t_pex_canonical.py` | missing kpex or kit; each emitter cut in turn; renumbered nets give the same bytes, a changed capacitance does not |
 | `tests/rc/t_rc_bad_input.sh`, `t_rc_every_net.sh`, `t_rc_narrowed_wire.sh`, `t_rc_ports.py`, `t_rc_reduce.py` | bad inputs; one net's resistors deleted, a C-only netlist; one track narrowed; a port grown by a track; a resistor doubled, couplings dropped |
