@@ -34,7 +34,7 @@ except ImportError as e:   # the plots need the venv's matplotlib (make installs
 SIZE_IN, DPI = (6.4, 3.6), 100          # 640 x 360 px
 # what the netlist under a bench is, as sim/run.py records it in result.json ("extraction",
 # read from the netlist's header): the words a picture gives it
-EXTRACTION = {"schematic": "schematic netlist", "c": "C-only extraction (kpex)", "rc": "RC extraction (kpex)"}
+EXTRACTION = {"schematic": "schematic netlist", "c": "C-only extraction (kpex)", "rc": "RC extraction (kpex capacitance, flow/rc_netlist.py resistance)"}
 
 
 class PlotError(Exception):
