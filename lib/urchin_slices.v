@@ -94,7 +94,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-// ecl_demux12: 1:2 DEMUX (paper Fig. 1a): MS_TFF halves the full-rate clock; MS_DFF
+// ecl_demux12: 1:2 DEMUX ("10Gbps Demultiplexer using SiGe HBT", section II.1, Fig. 1(a)): MS_TFF halves the full-rate clock; MS_DFF
 // (CH1 = Q1) and TS_DFF (CH2 = Q2) both update at the rising edge of the divided clock
 // CKD (outputs through ecl_outbuf 50 ohm drivers): Q1 gets the bit present at that edge, Q2 the bit sampled half a divided period
 // earlier (falling edge). CKD/CKDN is the divided clock (a level-shifted copy of the
@@ -136,7 +136,7 @@ endmodule
 `endcelldefine
 
 `celldefine
-// ecl_demux14: 1:4 DEMUX (paper Fig. 1(c)). A first 1:2 stage (MS_DFF -> O1, TS_DFF -> O2)
+// ecl_demux14: 1:4 DEMUX ("10Gbps Demultiplexer using SiGe HBT", section II.1, Fig. 1(c)). A first 1:2 stage (MS_DFF -> O1, TS_DFF -> O2)
 // on CKH = CK/2; two 1:2 stages on CKD = CK/4, whose divider toggles at the falling edge
 // of CKH (its CK pin on CKHN); four ecl_outbuf 50 ohm drivers. Of a word of four input
 // bits b0 (earliest) .. b3, CH1 (Q1) = b0, CH2 = b1, CH3 = b2, CH4 = b3, all four moving at

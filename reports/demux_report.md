@@ -69,9 +69,9 @@ passing rates dotted, failing ones crossed, the 40 mV line.
 | ecl_demux12 | C-only extraction (kpex) | 80.0 / 70.0 | ecl_demux12_sweep.png |
 | ecl_demux14 | C-only extraction (kpex) | 60.0 / 60.0 | ecl_demux14_sweep.png |
 
-## Beside the paper ("10Gbps Demultiplexer using SiGe HBT", section III, Table 2: a 1:4 DEMUX)
+## Beside "10Gbps Demultiplexer using SiGe HBT", section III, Table 2 (a 1:4 DEMUX)
 
-| figure | paper | ecl_demux14 (extracted, typ) |
+| figure | "10Gbps Demultiplexer using SiGe HBT" | ecl_demux14 (extracted, typ) |
 |---|---|---|
 | bit rate | 10 Gb/s | 10 Gb/s passes; top rate 60.0 Gb/s |
 | input swing | 800 mVp-p | 800 mVp-p differential |

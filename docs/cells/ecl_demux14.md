@@ -1,6 +1,6 @@
 # ecl_demux14
 
-1:4 DEMUX (paper Fig. 1(c)).
+1:4 DEMUX ("10Gbps Demultiplexer using SiGe HBT", section II.1, Fig. 1(c)).
 
 ![ecl_demux14](img/ecl_demux14.png)
 
