@@ -34,6 +34,10 @@ VPY = os.path.join(TOP, ".venv", "bin", "python")
 CASES = os.path.join(TOP, "tests", "cases", "plots")
 sys.path.insert(0, os.path.join(TOP, "sim"))
 import levels as L  # noqa: E402
+import cells  # noqa: E402
+# the DEMUX the synthetic benches are drawn as: the first of the library's (a label, and the
+# cell whose recipe the report reads)
+DEMUX = next(r.name for r in cells.recipes() if r.REPORT == "demux")
 
 
 def corner_words(c):
@@ -65,7 +69,7 @@ def write_wave(path, cols):
 
 
 def demux_run(folder, rate=80.0):
-    """A synthetic ecl_demux12 typ bench folder: result.json with an eye sweep, and the wave of
+    """A synthetic typ bench folder of the DEMUX DEMUX names: result.json with an eye sweep, and the wave of
     its top rate (eye_<rate>_0/wave.txt): Q1 and Q2, each one bit per 2 Tb."""
     tb = 1e-9 / rate
     rnd = random.Random(7)
@@ -84,7 +88,7 @@ def demux_run(folder, rate=80.0):
     sweep = {"%g" % g: dict(channels=ch, data_phase_Tb=0.0, lock="locked, delay 0.20 Tb", why=None)
              for g in (rate - 10, rate)}
     sweep["%g" % (rate + 5)] = dict(channels=bad, data_phase_Tb=0.0, lock="divided clock not locked", why=None)
-    r = {"cell": "ecl_demux12", "corner": "typ", "extraction": "c", "eye_sweep": sweep, "pass": True,
+    r = {"cell": DEMUX, "corner": "typ", "extraction": "c", "eye_sweep": sweep, "pass": True,
          "figures": dict(rate_max_eye_Gbps=rate), "checks": {"x": {"ok": True}}}
     with open(os.path.join(folder, "result.json"), "w") as f:
         json.dump(r, f)
@@ -155,17 +159,17 @@ def figure_problems(what, fig, meta, png, units, words):
 def check_labels(tree, work):
     plots = load_plots(tree)
     out = []
-    run = os.path.join(work, "ecl_demux12_typ")
+    run = os.path.join(work, DEMUX + "_typ")
     r = demux_run(run)
     fig, meta = plots.demux_eye(run, 80.0, "Q1")
     out += figure_problems("eye", fig, meta, plots.png_bytes(fig, meta), ("ps", "mV"),
-                           ["ecl_demux12", "Q1", "80 Gb/s", "C-only"] + corner_words("typ"))
+                           [DEMUX, "Q1", "80 Gb/s", "C-only"] + corner_words("typ"))
     wcs = dict(r, corner="wcs", figures=dict(rate_max_eye_Gbps=70.0))
     wcs["eye_sweep"] = {g: s for g, s in r["eye_sweep"].items() if g != "80"}
     wcs["eye_sweep"]["80"] = r["eye_sweep"]["85"]
-    fig, meta = plots.sweep("ecl_demux12", [r, wcs])
+    fig, meta = plots.sweep(DEMUX, [r, wcs])
     out += figure_problems("rate sweep", fig, meta, plots.png_bytes(fig, meta), ("Gb/s", "mV"),
-                           ["ecl_demux12", "80 Gb/s", "70 Gb/s", "C-only"] + corner_words("typ") + corner_words("wcs"))
+                           [DEMUX, "80 Gb/s", "70 Gb/s", "C-only"] + corner_words("typ") + corner_words("wcs"))
     fig, meta = plots.transient(slice_wave(), cell="ecl_dlatch_lo", corner="typ", extraction="c")
     out += figure_problems("transient", fig, meta, plots.png_bytes(fig, meta), ("ps", "mV"),
                            ["ecl_dlatch_lo", "10 GHz", "C-only"] + corner_words("typ"))
@@ -189,7 +193,7 @@ def garble(path, how):
 def check_bad_wave(tree, work):
     out = []
     for how in ("number", "cut", "header", "missing"):
-        run = os.path.join(work, how, "ecl_demux12_typ")
+        run = os.path.join(work, how, DEMUX + "_typ")
         demux_run(run)
         wave = os.path.join(run, "eye_80_0", "wave.txt")
         if how == "missing":
@@ -253,7 +257,7 @@ sys.stdout.buffer.write(plots.png_bytes(fig, meta))
 
 
 def check_determinism(tree, work):
-    run = os.path.join(work, "ecl_demux12_typ")
+    run = os.path.join(work, DEMUX + "_typ")
     demux_run(run)
     got = []
     for _ in range(2):
