@@ -69,6 +69,10 @@ Everything about a cell is in its folder `cells/<cell>/`; adding a cell is addin
 
 ## Supply and levels
 
+The limits and levels, each with its reason: [docs/specification.md](docs/specification.md)
+(Supply and levels, Tail current, Corners and extraction); the table below is how they are
+met.
+
 One negative supply, GND on top, **VEE = -2.7 V**. Every slice is a CML
 (current-mode logic) series-gated current switch: the **data pair and the hold pair on
 the upper level, driven at the collector level** (0 / -<!-- fig:swing-in-v -->0.4<!-- /fig --> V), the **clock pair one VBE

@@ -4,11 +4,12 @@ What the library promises, each figure with its reason. Every row of the list of
 yet met (`reports/figures.md`, from `tech/targets.json`, `cells/*/targets.json` and the tables
 of this page) cites one section of this page as its source, and `flow/figures.py` holds each
 row against the table of that section: a row whose id or target this page does not state is
-refused (tests/flow/t_figures.sh shows it on a changed copy). The constants the benches,
-the Liberty and the flows use (sim/levels.py, sim/liberty.py, the corner lists of the
-Makefiles, the bias cell's current window, the STA constraints, the kit's ITF) are the
-values of the tables below; tests/unit/t_spec_values.py holds each against its table and
-fails when one differs. The cells, views, corners and damage classes this page promises are
+refused (tests/flow/t_figures.sh shows it on a changed copy). The limits and levels the
+benches, the Liberty and the flows use (in sim/levels.py, sim/liberty.py, the corner lists of
+the Makefiles, the bias cell's recipe, flow/sta/demux.tcl, and the kit's ITF folder) are the
+values of the tables below: flow/spec.py reads each from the code and tests/unit/t_spec_values.py
+fails when one differs from its table. Bench settings that are no limit (time steps, bit
+counts, rate grids) stay in sim/levels.py with their reasons. The cells, views, corners and damage classes this page promises are
 rows of the list too, met only when built and clean; so is every listed failing test case
 (tests/misses.json), every check without a damaged case (tests/undamaged.json) and every
 finding in a file the project does not write.
