@@ -111,16 +111,31 @@ def diff_sources(name, nname, events, cm, amp, tr, tstop):
 
 # ------------------------------------------------------------- waveforms ----
 def read_wrdata(path):
-    """wrdata with wr_singlescale + wr_vecnames: header line, then columns."""
-    with open(path) as f:
+    """wrdata with wr_singlescale + wr_vecnames: header line, then columns. A wave that cannot
+    be read, has no header or no row, or a row that is cut short or does not read stops the
+    bench (exit 2, naming the line): a garbled wave is never read as a shorter one."""
+    try:
+        f = open(path)
+    except OSError as e:
+        die("cannot read the simulation output %s: %s" % (path, e.strerror or e))
+    with f:
         head = f.readline().split()
+        if not head:
+            die("%s: no header line (an empty simulation output)" % path)
         cols = [[] for _ in head]
-        for line in f:
+        for n, line in enumerate(f, 2):
             v = line.split()
-            if len(v) != len(head):
+            if not v:
                 continue
-            for i, x in enumerate(v):
-                cols[i].append(float(x))
+            if len(v) != len(head):
+                die("%s:%d: %d columns under a header of %d" % (path, n, len(v), len(head)))
+            try:
+                for i, x in enumerate(v):
+                    cols[i].append(float(x))
+            except ValueError:
+                die("%s:%d: a value that does not read: %s" % (path, n, line.strip()[:80]))
+    if not cols[0]:
+        die("%s: a header and no row" % path)
     return {h: c for h, c in zip(head, cols)}
 
 

@@ -346,10 +346,16 @@ def fmt_table(rows, ind):
 
 
 def lef_area(lef_dir, cell):
-    for line in open(os.path.join(lef_dir, cell, cell + ".lef")):
-        t = line.split()
-        if len(t) >= 4 and t[0] == "SIZE":
-            return float(t[1]) * float(t[3])
+    path = os.path.join(lef_dir, cell, cell + ".lef")
+    try:
+        for line in open(path):
+            t = line.split()
+            if len(t) >= 4 and t[0] == "SIZE":
+                return float(t[1]) * float(t[3])
+    except OSError as e:
+        die("cannot read %s: %s" % (path, e.strerror or e))
+    except ValueError:
+        die("%s: a SIZE line that does not read" % path)
     die("no SIZE in %s LEF" % cell)
 
 
@@ -480,21 +486,31 @@ def library_text(corner, results, lef_dir):
 
 
 def lib_table(lib_path, cell, pin, related, group):
-    """(index_1, index_2, rows) of one table of one timing arc in a Liberty file."""
-    text = open(lib_path).read()
+    """(index_1, index_2, rows) of one table of one timing arc in a Liberty file. A file that
+    cannot be read, is not whole (empty, its braces unbalanced) or lacks the table stops with
+    exit 2: a garbled Liberty is never read as an arc that failed or passed."""
+    try:
+        text = open(lib_path).read()
+    except OSError as e:
+        die("cannot read the Liberty %s: %s" % (lib_path, e.strerror or e))
+    if not text.strip() or text.count("{") != text.count("}"):
+        die("%s: not a whole Liberty (empty, or its braces do not balance)" % lib_path)
 
     def numbers(t):
         return [float(x) for x in t.replace("\\\n", "").replace('"', "").replace(",", " ").split()]
 
-    tpl = text.index("lu_table_template (")
-    i1 = numbers(text[text.index("index_1 (", tpl) + 9:text.index(");", text.index("index_1 (", tpl))])
-    i2 = numbers(text[text.index("index_2 (", tpl) + 9:text.index(");", text.index("index_2 (", tpl))])
-    c = text.index("cell (%s)" % cell)
-    p = text.index("pin (%s)" % pin, c)
-    g = text.index(group + " (", text.index('related_pin : "%s"' % related, p))
-    flat = numbers(text[text.index("values (", g) + 8:text.index(");", g)])
-    if len(flat) != len(i1) * len(i2):
-        die("%s: %s table of %s has %d values for a %dx%d template" % (lib_path, group, cell, len(flat), len(i1), len(i2)), 1)
+    try:
+        tpl = text.index("lu_table_template (")
+        i1 = numbers(text[text.index("index_1 (", tpl) + 9:text.index(");", text.index("index_1 (", tpl))])
+        i2 = numbers(text[text.index("index_2 (", tpl) + 9:text.index(");", text.index("index_2 (", tpl))])
+        c = text.index("cell (%s)" % cell)
+        p = text.index("pin (%s)" % pin, c)
+        g = text.index(group + " (", text.index('related_pin : "%s"' % related, p))
+        flat = numbers(text[text.index("values (", g) + 8:text.index(");", g)])
+    except ValueError as e:   # a part not found (str.index) or a number that does not read
+        die("%s: no readable %s table of %s pin %s from %s (%s)" % (lib_path, group, cell, pin, related, e))
+    if len(flat) != len(i1) * len(i2) or not i1 or not i2:
+        die("%s: %s table of %s has %d values for a %dx%d template" % (lib_path, group, cell, len(flat), len(i1), len(i2)))
     return i1, i2, [flat[k * len(i2):(k + 1) * len(i2)] for k in range(len(i1))]
 
 
@@ -547,8 +563,14 @@ def main():
             f = os.path.join(a.json_dir, "%s_%s.json" % (cell, a.corner))
             if not os.path.exists(f):
                 die("no characterisation result %s" % f)
-            results.append(json.load(open(f)))
-        text = library_text(a.corner, results, a.lef_dir)
+            try:
+                results.append(json.load(open(f)))
+            except (OSError, ValueError) as e:
+                die("cannot read the characterisation result %s: %s" % (f, e))
+        try:
+            text = library_text(a.corner, results, a.lef_dir)
+        except (KeyError, TypeError, ValueError, AttributeError) as e:
+            die("a characterisation result in %s lacks or garbles %s (make liberty)" % (a.json_dir, e))
         open(a.out + ".tmp", "w").write(text)
         os.replace(a.out + ".tmp", a.out)
         print("liberty: %s, %d cells" % (a.out, len(results)))
