@@ -67,7 +67,10 @@ def main():
     boxes, owner, y = {}, {}, 0
     for cell, gds in pairs:
         src = kdb.Layout()
-        src.read(gds)
+        try:
+            src.read(gds)
+        except RuntimeError as e:  # an empty, cut-short or garbled file: no layout to check
+            fail(f"cannot read {gds}: {str(e).splitlines()[0]}")
         if src.cell(cell) is None:
             fail(f"{cell}: no cell of that name in {gds}")
         if abs(src.dbu - ly.dbu) > 1e-12:

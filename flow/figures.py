@@ -73,7 +73,10 @@ def load_targets(path, spec=SPEC, undamaged=UNDAMAGED, misses=MISSES):
             rows = json.load(open(f))["targets"]
         except (OSError, ValueError, KeyError) as e:
             die(f"cannot read the targets {f}: {e}")
-        for r in rows:
+        for i, r in enumerate(rows if isinstance(rows, list) else [rows]):
+            why = row_problem(r)
+            if why:
+                die(f"cannot read the targets {f}: row {i + 1} ({r.get('id', '?') if isinstance(r, dict) else r!r}) {why}")
             if cell:
                 r["measure"]["cell"] = cell
         t += rows
@@ -85,17 +88,33 @@ def load_targets(path, spec=SPEC, undamaged=UNDAMAGED, misses=MISSES):
     return t
 
 
+def row_problem(r):
+    """Why a row of a targets file cannot be judged (a key missing or of the wrong kind), or None."""
+    if not isinstance(r, dict):
+        return "is not an object"
+    for k in ("id", "what", "unit", "op", "source"):
+        if not isinstance(r.get(k), str):
+            return f"has no {k}"
+    if not isinstance(r.get("measure"), dict) or not isinstance(r["measure"].get("kind"), str):
+        return "has no measure kind"
+    if r["op"] not in (">=", "<=", "within"):
+        return f"has the unknown op {r['op']!r}"
+    if ("target" in r) == ("limit" in r):
+        return "states neither or both of target and limit"
+    return None
+
+
 def undamaged_rows(path):
     """tests/undamaged.json: every check the tests run that no test yet feeds a damaged input,
     as a row of the list (never met while it is listed)."""
     try:
         checks = json.load(open(path))["checks"]
+        return [{"id": "undamaged-" + c["id"], "what": f"a check with no damaged case yet: {c['where']}",
+                 "op": "<=", "target": 0, "unit": "checks without a damaged case",
+                 "measure": {"kind": "undamaged", "missing": c["missing"]}, "source": "docs/specification.md (Checks)"}
+                for c in checks]
     except (OSError, ValueError, KeyError, TypeError) as e:
-        die(f"cannot read {path}: {e}")
-    return [{"id": "undamaged-" + c["id"], "what": f"a check with no damaged case yet: {c['where']}",
-             "op": "<=", "target": 0, "unit": "checks without a damaged case",
-             "measure": {"kind": "undamaged", "missing": c["missing"]}, "source": "docs/specification.md (Checks)"}
-            for c in checks]
+        die(f"cannot read {path}: {type(e).__name__} {e}")
 
 
 def promised_rows(spec_path):
@@ -273,6 +292,12 @@ def lib_cells(text):
     return out
 
 
+def lib_whole(text):
+    """A Liberty file read whole: its braces balance and it ends closing its library group
+    (a file cut short between two cell groups still holds the cells before the cut)."""
+    return text.count("{") == text.count("}") and text.rstrip().endswith("}")
+
+
 def view_files(build, path_of, cells):
     return missing([c for c in cells if not os.path.isfile(path_of(c)) or os.path.getsize(path_of(c)) == 0],
                    "not written for")
@@ -292,6 +317,8 @@ def view_liberty(build, corner):
     stem, text = libs[corner]
     if text is None:
         return None, f"no lib/{stem}.lib"
+    if not lib_whole(text):
+        return None, f"lib/{stem}.lib is cut short or garbled (its braces do not close the library)"
     have = lib_cells(text)
     return missing([c for c in make_var("LIB_CELLS") if c not in have], f"not in {stem}.lib")
 
@@ -311,8 +338,8 @@ def view_liberty_groups(build, test, what):
     """Every cell group of every Liberty for which test(cell text) holds."""
     bad = []
     for corner, (stem, text) in lib_files(build).items():
-        if text is None:
-            bad.append(f"no {stem}.lib")
+        if text is None or not lib_whole(text):
+            bad.append(f"{stem}.lib " + ("missing" if text is None else "cut short or garbled"))
             continue
         bad += [f"{c} {corner}" for c, g in lib_cells(text).items() if not test(c, g)]
     return missing(bad, what)
@@ -331,7 +358,7 @@ def physical_in_liberty(build):
     phys = sorted(set(make_list("list-cells")) - set(make_var("LIB_CELLS")) - set(make_list("list-composed")))
     bad = []
     for corner, (stem, text) in lib_files(build).items():
-        have = lib_cells(text) if text else {}
+        have = lib_cells(text) if text and lib_whole(text) else {}
         bad += [f"{c} {corner}" for c in phys if c not in have]
     return missing(bad, "not in the Liberty")
 

@@ -4,7 +4,10 @@
 usage: lvs.py GDS NETLIST TOPCELL RUN_DIR OUT.json   (run with $PYTHON_EXE)
 run_lvs.py exits 0 even when the netlists differ, so the verdict is read from the
 lvsdb cross-reference: every circuit, net, device and pin must match, and a pin on
-one side only is a failure. Exit 0 on PASS, 1 on FAIL, 2 when LVS could not run.
+one side only is a failure. Exit 0 on PASS, 1 on FAIL, 2 when LVS could not run: a GDS or
+netlist missing or unreadable, or a netlist without .subckt TOPCELL or with a .subckt its
+.ends never closes (a file cut short, which the kit's reader would take as whole), said in
+one line on stderr, with no OUT.json.
 """
 import os
 import re
@@ -31,6 +34,35 @@ def globals_of(netlist):
         if t and t[0].lower() == ".global":
             out.update(n.lower() for n in t[1:])
     return out
+
+
+def netlist_problem(path, top):
+    """Why the schematic netlist cannot be compared, or None: every .subckt closed by its
+    .ends, .subckt top among them (the kit's reader takes a .subckt cut short as whole)."""
+    try:
+        text = open(path).read()
+    except (OSError, UnicodeDecodeError) as e:
+        return f"cannot read {path}: {e}"
+    inside, found = None, False
+    for n, line in enumerate(text.splitlines(), 1):
+        t = line.split()
+        if not t:
+            continue
+        k = t[0].lower()
+        if k == ".subckt":
+            name = t[1] if len(t) > 1 else "?"
+            if inside is not None:
+                return f"{path}:{n}: .subckt {name} inside .subckt {inside} (its .ends lost)"
+            inside, found = name, found or name == top
+        elif k == ".ends":
+            if inside is None:
+                return f"{path}:{n}: .ends outside any .subckt"
+            inside = None
+    if not found:
+        return f"{path}: no .subckt {top}"
+    if inside is not None:
+        return f"{path}: .subckt {inside} is not closed by .ends (cut short)"
+    return None
 
 
 def verdict(lvsdb_path, global_nets=()):
@@ -136,6 +168,9 @@ def main():
     for f in (gds, netlist):
         if not os.path.isfile(f):
             fail(f"no file {f}")
+    why = netlist_problem(netlist, top)
+    if why:
+        fail(why)
     os.makedirs(run_dir, exist_ok=True)
     db = os.path.join(run_dir, f"{top}.lvsdb")
     if os.path.exists(db):

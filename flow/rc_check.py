@@ -8,7 +8,10 @@ reach each of its terminals through wire resistors (Rw*): a terminal node (<net>
 joined to the rest of its net by no resistor, or a net whose terminals sit on one bare node
 (no resistance at all), fails. The substrate (.GLOBAL nets), 0 and the nets rc_netlist.py
 names as having no metal (a well joining a diode to its tap) are exempt.
-Exit 0 = every net holds its resistors, 1 = a net does not, 2 = bad input.
+Exit 0 = every net holds its resistors, 1 = a net does not, 2 = bad input: no such file,
+no .subckt of the cell, a .subckt not closed by .ends (a file cut short), or a line of it that
+is no element this netlist holds (X device, Rw wire resistor, C capacitor, each with its
+nodes and a value that reads), said in one line on stderr.
 """
 import argparse, os, re, sys
 
@@ -18,6 +21,14 @@ def die(msg, code=2):
     sys.exit(code)
 
 
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumkgt])?", re.I)
+
+
+def number(text):
+    """A SPICE value: 9.72292, 1.2e-16, 0.0501768f."""
+    return NUMBER.fullmatch(text) is not None
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--cell", required=True)
@@ -25,7 +36,7 @@ def main():
     a = ap.parse_args()
     if not os.path.isfile(a.netlist):
         die("no netlist %s" % a.netlist)
-    lines, ports, glob, inside = [], None, {"0"}, False
+    lines, ports, glob, inside, other, closed = [], None, {"0"}, False, False, False
     for raw in open(a.netlist):
         s = raw.rstrip("\n")
         if s.startswith("+") and lines:
@@ -40,21 +51,34 @@ def main():
         if not t or t[0].startswith("*"):
             continue
         k = t[0].lower()
-        if k == ".subckt" and len(t) > 1 and t[1] == a.cell:
-            ports, inside = t[2:], True
-        elif k == ".ends":
-            inside = False
-        elif k == ".global":
+        if k == ".subckt" and not inside and not other:
+            if len(t) > 1 and t[1] == a.cell:
+                if ports is not None:
+                    die("%s: a second .subckt %s" % (a.netlist, a.cell))
+                ports, inside = t[2:], True
+            else:
+                other = True      # another cell's .subckt: not judged here
+        elif k == ".ends" and (inside or other):
+            closed, inside, other = closed or inside, False, False
+        elif other:
+            continue
+        elif k == ".global" and not inside:
             glob |= set(t[1:])
-        elif inside and k.startswith("x"):
+        elif inside and k.startswith("x") and len([x for x in t[1:] if "=" not in x]) >= 2:
             for n in [x for x in t[1:] if "=" not in x][:-1]:
                 terms.setdefault(n, set()).add(t[0])
         elif inside and k.startswith("rw"):
-            if len(t) != 4:
+            if len(t) != 4 or not number(t[3]):
                 die("bad resistor line: %s" % s)
             res.append((t[1], t[2]))
+        elif inside and k.startswith("c") and len(t) == 4 and number(t[3]):
+            continue
+        else:
+            die("%s: a line it cannot read%s: %s" % (a.netlist, " in .subckt %s" % a.cell if inside else "", s[:80]))
     if ports is None:
         die("%s has no .subckt %s" % (a.netlist, a.cell))
+    if not closed:
+        die("%s: .subckt %s is not closed by .ends (cut short)" % (a.netlist, a.cell))
     parent = {}
 
     def find(x):

@@ -19,7 +19,8 @@ orientation gets the full XOR. A cell of ours with nothing on the three layers c
 judged and stops the check (exit 2).
 
 Exit 0: no match; 1: at least one of our cells matches a kit cell (named with the
-orientation); 2: the check could not run.
+orientation); 2: the check could not run (a missing, empty, cut-short or garbled GDS among
+them). OUT.json is removed first and written whole at the end: a run that stops leaves none.
 """
 import json
 import os
@@ -117,6 +118,9 @@ def parse_args(argv):
 
 def main():
     out, ours = parse_args(sys.argv[1:])
+    # this run's verdict or none: a run that stops (exit 2) leaves no earlier run's PASS behind
+    if os.path.exists(out):
+        os.remove(out)
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
     layers = kit_layers(kit)
     lnums = [layers[n] for n in LAYER_NAMES]

@@ -14,8 +14,10 @@ For each cell:
   across, Metal3 tracks along, from the template) where a Via2 cut fits inside the pin
   with the tech LEF's Via2 enclosure, and the Via2's Metal2 pad keeps the Metal2 minimum
   spacing from every other-net shape of the LEF (other pins and OBS).
-Exit 0 when every cell passes, 1 otherwise. Numbers come from the tech LEF and the
-template, none typed here.
+Exit 0 when every cell passes, 1 otherwise, 2 when the check cannot run: a missing,
+empty, cut-short or garbled LEF, GDS, tech LEF or template (a LEF line that is no statement
+of the cell LEF's grammar, a PIN without USE, no SIZE, no END LIBRARY), said in one line on
+stderr, with no OUT.json. Numbers come from the tech LEF and the template, none typed here.
 """
 import json
 import os
@@ -36,58 +38,154 @@ TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "TopMetal1": (126, 25)}
 COVERED = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 
 
+def fail(msg, code=2):
+    """The check cannot run: one line on stderr, exit 2, no verdict."""
+    sys.stderr.write(f"lef_check: {msg}\n")
+    sys.exit(code)
+
+
 def nm(v):
     return int(round(float(v) / DBU))
 
 
+def read_text(path, what):
+    try:
+        text = open(path).read()
+    except (OSError, UnicodeDecodeError) as e:
+        fail(f"cannot read the {what} {path}: {getattr(e, 'strerror', None) or e}")
+    if not text.strip():
+        fail(f"the {what} {path} is empty")
+    return text
+
+
 def tech_numbers(path):
-    text = open(path).read()
-    via2 = re.search(r"^LAYER Via2\n(.*?)^END Via2", text, re.S | re.M).group(1)
-    m2 = re.search(r"^LAYER Metal2\n(.*?)^END Metal2", text, re.S | re.M).group(1)
-    cut = float(re.search(r"WIDTH\s+([\d.]+)", via2).group(1))
-    enc = [float(v) for v in re.search(r"ENCLOSURE\s+([\d.]+)\s+([\d.]+)", via2).groups()]
-    space = float(re.search(r"WIDTH 0\.00\s+([\d.]+)", m2).group(1))
-    # The Metal2 pads of the default Via2 definitions (the router picks one of them).
-    pads = []
-    for body in re.findall(r"^Via\s+Via2_\w+ DEFAULT\n(.*?)END Via2_", text, re.S | re.M):
-        m = re.search(r"LAYER Metal2 ;\s*RECT (\S+) (\S+) (\S+) (\S+) ;", body)
-        box = tuple(nm(v) for v in m.groups())
-        if box not in pads:
-            pads.append(box)
+    text = read_text(path, "tech LEF")
+    if not re.search(r"^END LIBRARY\s*$", text, re.M):
+        fail(f"{path}: cut short (no END LIBRARY)")
+
+    def find(pattern, within, what, flags=0):
+        m = re.search(pattern, within, flags)
+        if m is None:
+            fail(f"{path}: no {what} (not the kit's tech LEF, or cut short)")
+        return m
+    try:
+        via2 = find(r"^LAYER Via2\n(.*?)^END Via2", text, "LAYER Via2", re.S | re.M).group(1)
+        m2 = find(r"^LAYER Metal2\n(.*?)^END Metal2", text, "LAYER Metal2", re.S | re.M).group(1)
+        cut = float(find(r"WIDTH\s+([\d.]+)", via2, "Via2 WIDTH").group(1))
+        enc = [float(v) for v in find(r"ENCLOSURE\s+([\d.]+)\s+([\d.]+)", via2, "Via2 ENCLOSURE").groups()]
+        space = float(find(r"WIDTH 0\.00\s+([\d.]+)", m2, "Metal2 spacing table").group(1))
+        # The Metal2 pads of the default Via2 definitions (the router picks one of them).
+        pads = []
+        for body in re.findall(r"^Via\s+Via2_\w+ DEFAULT\n(.*?)END Via2_", text, re.S | re.M):
+            m = find(r"LAYER Metal2 ;\s*RECT (\S+) (\S+) (\S+) (\S+) ;", body, "Metal2 pad of a default Via2")
+            box = tuple(nm(v) for v in m.groups())
+            if box not in pads:
+                pads.append(box)
+    except ValueError as e:
+        fail(f"{path}: a number that does not read ({e})")
+    if not pads:
+        fail(f"{path}: no default Via2 (not the kit's tech LEF, or cut short)")
     return {"cut": nm(cut), "enc": (nm(enc[0]), nm(enc[1])), "m2_space": nm(space), "pads": pads}
 
 
+# A cell LEF's grammar (what the generator writes): the statements each block may hold.
+LEF_HEAD = ("VERSION", "BUSBITCHARS", "DIVIDERCHAR")
+MACRO_STATEMENTS = ("CLASS", "ORIGIN", "FOREIGN", "SYMMETRY", "SITE")
+PIN_STATEMENTS = ("DIRECTION", "SHAPE")
+
+
 def parse_lef(path):
-    """MACRO name, size, pins {name: {use, layer rects}}, obs {layer: [boxes]}."""
-    text = open(path).read()
-    macro = {"name": re.search(r"^MACRO (\S+)", text, re.M).group(1), "pins": {}, "obs": {}}
-    w, h = re.search(r"SIZE (\S+) BY (\S+) ;", text).groups()
-    macro["size"] = (nm(w), nm(h))
+    """MACRO name, size, pins {name: {use, layer rects}}, obs {layer: [boxes]}.
 
-    def rects(body):
-        out, layer = {}, None
-        for line in body.splitlines():
-            t = line.split()
-            if t[:1] == ["LAYER"]:
+    Read line by line against a cell LEF's grammar: a line that is no statement of the block
+    it stands in, a number that does not read, a PIN without USE, a MACRO without SIZE or
+    without PIN, or a file that ends inside a block or before END LIBRARY stops the check
+    (fail, exit 2): a LEF the check cannot read whole is never judged on the part it read."""
+    text = read_text(path, "LEF")
+    macro, state, pin, layer, library_ended = None, "top", None, None, False
+    for n, line in enumerate(text.splitlines(), 1):
+        t = line.split()
+        if not t or t[0].startswith("#"):
+            continue
+
+        def bad(why):
+            fail(f"{path}:{n}: {why}: {line.strip()[:60]!r}")
+        if library_ended:
+            bad("text after END LIBRARY")
+        k = t[0]
+        if state == "top":
+            if k in LEF_HEAD and t[-1] == ";":
+                continue
+            if k == "MACRO" and len(t) == 2 and macro is None:
+                macro, state = {"name": t[1], "pins": {}, "obs": {}, "size": None}, "macro"
+            elif t == ["END", "LIBRARY"] and macro is not None:
+                library_ended = True
+            else:
+                bad("not a statement of a cell LEF here")
+        elif state == "macro":
+            if k == "SIZE" and len(t) == 5 and t[2] == "BY" and t[4] == ";":
+                try:
+                    macro["size"] = (nm(t[1]), nm(t[3]))
+                except ValueError:
+                    bad("a size that does not read")
+            elif k in MACRO_STATEMENTS and len(t) > 1 and t[-1] == ";":
+                pass
+            elif k == "PIN" and len(t) == 2 and t[1] not in macro["pins"]:
+                pin, state = {"name": t[1], "use": None, "rects": {}}, "pin"
+            elif t == ["OBS"] and not macro["obs"]:
+                state, layer = "obs", None
+            elif t == ["END", macro["name"]]:
+                state = "top"
+            else:
+                bad(f"not a statement of MACRO {macro['name']}")
+        elif state == "pin":
+            if k == "USE" and len(t) == 3 and t[2] == ";":
+                pin["use"] = t[1]
+            elif k in PIN_STATEMENTS and len(t) == 3 and t[2] == ";":
+                pass
+            elif t == ["PORT"]:
+                state, layer = "port", None
+            elif t == ["END", pin["name"]]:
+                if pin["use"] is None:
+                    bad(f"PIN {pin['name']} has no USE")
+                macro["pins"][pin["name"]] = {"use": pin["use"], "rects": pin["rects"]}
+                state = "macro"
+            else:
+                bad(f"not a statement of PIN {pin['name']}")
+        else:  # a PORT of a pin, or the OBS
+            shapes = pin["rects"] if state == "port" else macro["obs"]
+            if k == "LAYER" and len(t) == 3 and t[2] == ";":
                 layer = t[1]
-            elif t[:1] == ["RECT"]:
-                out.setdefault(layer, []).append(kdb.Box(*(nm(v) for v in t[1:5])))
-        return out
-
-    for pm in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1\s*$", text, re.S | re.M):
-        body = pm.group(2)
-        use = re.search(r"USE (\S+) ;", body).group(1)
-        macro["pins"][pm.group(1)] = {"use": use, "rects": rects(body)}
-    om = re.search(r"^  OBS\n(.*?)^  END\s*$", text, re.S | re.M)
-    macro["obs"] = rects(om.group(1)) if om else {}
+            elif k == "RECT" and len(t) == 6 and t[5] == ";" and layer is not None:
+                try:
+                    shapes.setdefault(layer, []).append(kdb.Box(*(nm(v) for v in t[1:5])))
+                except ValueError:
+                    bad("a rectangle that does not read")
+            elif t == ["END"]:
+                state = "pin" if state == "port" else "macro"
+            else:
+                bad("not a statement of a %s" % ("PORT" if state == "port" else "OBS"))
+    if macro is None:
+        fail(f"{path}: no MACRO")
+    if not library_ended:
+        fail(f"{path}: cut short (it ends inside {state if state != 'top' else 'the library'}, before END LIBRARY)")
+    if macro["size"] is None:
+        fail(f"{path}: MACRO {macro['name']} has no SIZE")
+    if not macro["pins"]:
+        fail(f"{path}: MACRO {macro['name']} has no PIN")
     return macro
 
 
 def gds_nets(gds, cell):
     """Per pin name: the metal of the net carrying that text, per layer; and all metal."""
     ly = kdb.Layout()
-    ly.read(gds)
+    try:
+        ly.read(gds)
+    except RuntimeError as e:  # missing, empty, cut short or garbled
+        fail(f"cannot read {gds}: {str(e).splitlines()[0]}")
     top = ly.cell(cell)
+    if top is None:
+        fail(f"no cell {cell} in {gds} (the LEF's MACRO)")
     # All metal, taken before the extraction (which leaves the layout's layers empty here).
     metal = {k: kdb.Region(kdb.RecursiveShapeIterator(ly, top, ly.layer(*GDS[k]))) for k in COVERED}
     for k in metal:
@@ -116,7 +214,7 @@ def gds_nets(gds, cell):
             continue
         nets[net.name] = {k: l2n.shapes_of_net(net, regs[k], True) for k in COVERED}
     if metal["Metal1"].is_empty():  # every cell has its rails
-        raise SystemExit(f"lef_check: {cell}: no Metal1 read from {gds}")
+        fail(f"{cell}: no Metal1 read from {gds}")
     return nets, metal
 
 
@@ -198,12 +296,18 @@ def check_cell(lef, gds, tech, grid):
 
 def main():
     if len(sys.argv) < 6 or (len(sys.argv) - 4) % 2:
-        sys.exit("usage: lef_check.py TECH_LEF TEMPLATE.json OUT.json CELL.lef CELL.gds [...]")
+        fail("usage: lef_check.py TECH_LEF TEMPLATE.json OUT.json CELL.lef CELL.gds [...]")
     tech_lef, template, out = sys.argv[1:4]
     verdict.remove(out)   # this run's verdict or none
-    t = json.load(open(template))
+    for f in [tech_lef, template] + sys.argv[4:]:
+        if not os.path.isfile(f):
+            fail(f"no file {f}")
+    try:
+        t = json.loads(read_text(template, "template"))
+        site, pitch = nm(t["site_width_um"]), nm(t["m3_track_pitch_um"])
+    except (ValueError, KeyError, TypeError) as e:
+        fail(f"cannot read the site width and Metal3 pitch from {template}: {type(e).__name__} {e}")
     tech = tech_numbers(tech_lef)
-    site, pitch = nm(t["site_width_um"]), nm(t["m3_track_pitch_um"])
     grid = (site // 2, site, pitch // 2, pitch)  # Metal2 tracks on site centres; Metal3 tracks
     result, bad = {}, 0
     args = sys.argv[4:]

@@ -4,6 +4,7 @@
 #  2. pin D moved onto DN's metal (another net)                           -> caught
 #  3. the Metal2 OBS dropped (metal the router would not know about)      -> caught
 #  4. pin D cut to one Metal3 track (fewer than 2 access points)          -> caught
+#  5. pin D given a Metal3 shape over its stub (net D has no Metal3)      -> caught
 # and the undamaged LEF passes.
 source "$(dirname "$0")/../lib.sh"
 cell=ecl_dlatch_lo
@@ -46,6 +47,11 @@ mid = round(((stub[1] + stub[3]) / 2) / 0.42 - 0.5) * 0.42 + 0.21
 short = "RECT %.3f %.3f %.3f %.3f ;" % (stub[0], mid - 0.2, stub[2], mid + 0.2)
 body = re.sub(r"(\s*RECT .*;\n)+", "\n        " + short + "\n", d, count=1)
 open(f"{work}/short.lef", "w").write(t.replace(d, body))
+# 5. a Metal3 rectangle on pin D, over its first Metal2 rectangle: no Metal3 of net D there
+r = rects(d)[0]
+m3 = d.replace("    END\n", "      LAYER Metal3 ;\n        RECT %.3f %.3f %.3f %.3f ;\n    END\n" % r, 1)
+assert m3 != d
+open(f"{work}/metal3.lef", "w").write(t.replace(d, m3))
 PY
 ! check "$WORK/moved.lef" moved || die "pin moved off its shape passed"
 grep -q "D: LEF rect .* is not on net D's metal" "$WORK/moved.out" || die "moved pin not named"
@@ -59,3 +65,6 @@ ok "missing OBS caught"
 ! check "$WORK/short.lef" short || die "pin with one access point passed"
 grep -q "D: [01] access point(s), at least 2 needed" "$WORK/short.out" || die "too few access points not named"
 ok "pin with fewer than 2 access points caught"
+! check "$WORK/metal3.lef" metal3 || die "a pin shape on a layer its net has no metal on passed"
+grep -q "D: no Metal3 metal of net D in the GDS" "$WORK/metal3.out" || die "a pin shape on a layer without its net's metal not named"
+ok "a pin shape on a layer without its net's metal caught"
