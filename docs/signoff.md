@@ -3,7 +3,7 @@
 The rule: every check in `make test` is shown to fail on a damaged, garbled or just-past-its-limit
 input and to pass on the original, and a check that cannot run fails. Where the library stands
 (listed by reading every test file and the flows they call, issue 18): the checks in
-[Checks with a damaged input](#checks-with-a-damaged-input) have one; **83 checks do not yet**.
+[Checks with a damaged input](#checks-with-a-damaged-input) have one; **76 checks do not yet**.
 Each of those is a row `undamaged-<id>` of the list of figures not yet met (`reports/figures.md`,
 from `tests/undamaged.json`, which says for each what damaged case is missing), printed by CI at
 the end of every run; `make release` refuses while any is listed. Among them: every check of
@@ -138,6 +138,8 @@ input and asserts that it fails (the file named, or the damage suite's table).
 | `tests/flow/t_release.sh` | one unmet row of each kind planted in a copy (a figure past its target, a cell, view, corner and damage class promised and not built, a listed miss, a check without a damaged case, a finding): `make release` refuses naming each, CI's last command prints each |
 | `tests/unit/t_spec_values.py` | each table of the specification changed in a copy (a level, one bound of a window, a dropped row, the tail window, a corner's models, temperature, VEE or runs, the ITF, the Liberty's grid, thresholds and limit, the STA constraints, a cell, a view, a damage class); a kit with another ITF; a Liberty with another threshold; no page, no section, a garbled row |
 | `tests/flow/t_reference.sh` | a reference folder with a stale file; a citation by file name and one without the document's title, planted in copies |
+| `tests/unit/t_limits_sim.py`, `t_limits_flow.py`, `t_limits_xor.py` (`tests/limits.py`, `tests/cases/limits/*.patch`) | every gate's limit just inside and just past it, on each side, by the gate's own code on synthetic records: VCE, the swing window, the tail-current window and start-up match, the Liberty re-simulation tolerance, the divider's and the DEMUX clock's lock, the eye height, OpenSTA against ngspice, pin access (both readers), the XOR against the kit, the list's `<=`, `>=` and within rows (area, solve time, CI time and its cores); each test fails on a copy with that gate's comparison reversed |
+| `tests/flow/t_garbled_inputs.sh`, `tests/unit/t_garbled_readers.py`, `t_garbled_sim_readers.py` | `flow/drc.py`, `drc_batch.py`, `lvs.py`, `klayout/kit_xor.py`, the LEF check, `rc_check.py`, `figures.py`, the bench, DRC and LVS verdict readers, the Liberty readers and writer and the wave reader, each on a missing, empty, cut-short and garbled input (and a missing section where it reads sections): exit 2 with one line, no verdict left |
 | `tests/pex/t_damaged_layout.sh` | tail cut (LVS, extraction), D/CK swapped (LVS, bench), D/DN swapped (bench) |
 | `tests/pex/t_drop_in.sh`, `t_emitter_connected.sh`, `t_pex_canonical.py` | missing kpex or kit; each emitter cut in turn; renumbered nets give the same bytes, a changed capacitance does not |
 | `tests/rc/t_rc_bad_input.sh`, `t_rc_every_net.sh`, `t_rc_narrowed_wire.sh`, `t_rc_ports.py`, `t_rc_reduce.py` | bad inputs; one net's resistors deleted, a C-only netlist; one track narrowed; a port grown by a track; a resistor doubled, couplings dropped |
