@@ -5,12 +5,14 @@
 #   damage       damage-runs, then the table (build/damage/damage.md, .json); exit 1 when a
 #                damage is not caught or an original is not clean (tests/flow/t_damage_suite.sh)
 DAMAGE_DIR     := $(BUILD)/damage
-DAMAGE_CLASSES := orig a1 a2 b c d e f g
+DAMAGE_CLASSES := orig a1 a2 b c d e f g h i
 DAMAGE_PY      := $(TOP)/flow/damage_suite.py $(TOP)/flow/klayout/damage.py $(TOP)/flow/drc.py $(TOP)/flow/lvs.py \
                   $(TOP)/flow/openroad/lef_check.py
 LIB_TYP        := $(LIB_DIR)/$(firstword $(foreach s,$(LIB_STEMS),$(if $(filter typ,$(word 3,$(subst _, ,$(s)))),$(s)))).lib
 # What each class reads besides the cell's views: a2 rebuilds the cell with the generator, f
-# re-simulates a Liberty arc of the typical file on the extracted netlist.
+# re-simulates a Liberty arc of the typical file on the extracted netlist; h reads the kit's
+# LVS deck for its tolerances, and i runs LVS twice (three times on a composed cell), the
+# undamaged wrapper being its control.
 DAMAGE_DEPS_a2 := $(GEN) $(BUILD)/rules.json $(BUILD)/footprints.json $(TOP)/tech/template.json
 DAMAGE_DEPS_f   = $(if $(filter $(1),$(LIB_CELLS)),$(LIB_TYP) $(PEX_DIR)/$(1)/$(1).pex.spice $(TOP)/sim/liberty.py)
 

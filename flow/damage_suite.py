@@ -22,7 +22,24 @@ Each class makes a damaged copy of a cell's views and runs the check that must f
   f  Liberty delay halved   the CK->Q (A->Y) cell_rise table the re-simulation checks, halved
                             -> the re-simulation fails
   g  rails shorted          a Metal1 strap across GND, VBIAS and VEE -> LVS fails
-A class that cannot apply to a cell says why (a filler has no inputs). The originals are
+  h  W/L past tolerance     in a copy of the reference netlist (build/netlist/<cell>.cdl), one
+                            device's W or L (rppd w/l, npn13G2 we/le per emitter, cap_cmim w/l,
+                            dpantenna w/l: the first such device of the cell, or of a child it
+                            places once) moved to the smallest value at the CDL's 6
+                            significant digits past the tolerance the kit's LVS deck applies
+                            to what it compares (read from the deck: the device class's
+                            EqualDeviceParameters and any tolerance() call; none is an exact
+                            compare, and KLayout rounds at 1.02e-6)            -> LVS fails
+  i  ports swapped          two ports of different function (D/CK, A/Y, CK/Q, else GND/VEE)
+                            exchanged in the cell's .subckt line, seen through a parent that
+                            instantiates the cell by position: <cell>_wrap, the cell's GDS
+                            placed once with its pin texts copied up, against a reference
+                            placing X1 in the original order. The undamaged wrapper must pass
+                            LVS (the class's control). A composed cell also gets a child's
+                            .subckt line swapped in its own reference.        -> LVS fails
+                            (LVS of the lone cell pairs its pins by topology and name and never
+                            sees the order: tests/flow/t_lvs_damage_classes.sh)
+A class that cannot apply to a cell says why (a filler has no inputs, no device to resize). The originals are
 clean (make's DRC/LVS results and the LEF check, rerun here on the undamaged views: K = orig).
 `one` writes DIR/<cell>/<class>.json (exit 0 whatever the verdict, 2 when it cannot run);
 `table` writes DIR/damage.json and DIR/damage.md from them and exits 1 when any damage is not
@@ -30,6 +47,7 @@ caught, any original is not clean or any result is missing, 2 when it cannot run
 """
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -47,7 +65,8 @@ TECH_LEF = os.path.join(KIT, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.l
 
 CLASSES = [("a1", "spacing, shape moved"), ("a2", "spacing, rule lowered"), ("b", "lone via removed"),
            ("c", "inputs swapped"), ("d", "inner node cut"), ("e", "LEF pin moved"),
-           ("f", "Liberty delay halved"), ("g", "rails shorted")]
+           ("f", "Liberty delay halved"), ("g", "rails shorted"), ("h", "W/L past tolerance"),
+           ("i", "ports swapped")]
 # Solver spacing constants and the kit DRC rules that police them, in the order tried.
 # Constants the model takes the larger of (pSD_b and EXTB_b set the edge keep) go together.
 # An edge keep only shows between neighbours: those are checked on the cell abutted on four
@@ -98,8 +117,9 @@ class Suite:
             f.write(p.stdout)
         return p.returncode, p.stdout.strip()
 
-    def damage(self, cell, gds, op, work, tag):
-        out = os.path.join(work, f"{cell}.{tag}.gds")  # the kit LVS names its files up to the first dot
+    def damage(self, cell, gds, op, work, tag, name=None):
+        # the kit LVS names its files up to the first dot: NAME is the top cell LVS will read
+        out = os.path.join(work, f"{name or cell}.{tag}.gds")
         rc, text = self.run([PYTHON_EXE, os.path.join(TOP, "flow", "klayout", "damage.py"),
                              f"gds={gds}", f"out={out}", f"cell={cell}", f"op={op}"], work, f"damage.{tag}.log")
         return (out, text.splitlines()[-1] if text else "") if rc == 0 else (None, text.splitlines()[-1] if text else "")
@@ -111,11 +131,12 @@ class Suite:
         r, why = verdict.read_drc(js, cell)
         return None if why else r
 
-    def lvs(self, cell, gds, work, tag):
+    def lvs(self, cell, gds, work, tag, netlist=None, top=None):
         js = os.path.join(work, f"lvs.{tag}.json")
-        self.run([PYTHON_EXE, os.path.join(TOP, "flow", "lvs.py"), gds, cdl(cell), cell,
+        top = top or cell
+        self.run([PYTHON_EXE, os.path.join(TOP, "flow", "lvs.py"), gds, netlist or cdl(cell), top,
                   os.path.join(work, f"lvs.{tag}"), js], work, f"lvs.{tag}.log")
-        r, why = verdict.read_lvs(js, cell)
+        r, why = verdict.read_lvs(js, top)
         return None if why else r
 
     def lvs_class(self, cell, op, work, tag):
@@ -126,9 +147,7 @@ class Suite:
         if r is None:
             return error(f"LVS did not run on the damaged copy ({what})")
         if r["result"] == "FAIL":
-            order = ("net ", "device ", "one net", "pin ", "layout pin", "a label")
-            named = sorted(r["problems"], key=lambda p: next((i for i, k in enumerate(order) if p.startswith(k)), 9))
-            return caught(f"LVS: {named[0]}", what)
+            return caught(f"LVS: {first_problem(r)}", what)
         return missed(f"LVS PASS on the damaged copy ({what})")
 
     # --- classes -----------------------------------------------------------------------
@@ -262,6 +281,103 @@ class Suite:
     def g(self, cell, work):
         return self.lvs_class(cell, "short-rails", work, "g")
 
+    def h(self, cell, work):
+        net = Cdl(cdl(cell))
+        dev = net.sized_device(cell)
+        if dev is None:
+            models = sorted(net.models(cell))
+            if not models:
+                return na("no device to resize: a filler is metal only")
+            if any(m in SIZES for m in models):
+                return na("every device with a W or L is in a child placed more than once: one device "
+                          "cannot be resized alone in the reference")
+            return na(f"no device with a W or L the deck compares ({', '.join(SIZES)}): its devices are "
+                      f"{', '.join(models)}, which the kit deck compares by area and perimeter alone")
+        try:
+            cls, where, compared = deck_compare(dev["model"])
+            past, inside, quantity, moved = just_past(dev, compared)
+        except DeckError as e:
+            return error(f"the kit's LVS deck cannot be read: {e}")
+        os.makedirs(work, exist_ok=True)
+        bad = os.path.join(work, f"{cell}.h.cdl")
+        key, old = dev["key"], dev["token"]
+        open(bad, "w").write(net.with_token(dev["line"], old, f"{key}={fmt6(past)}"))
+        abs_, rel = compared[quantity]
+        if abs_ == 0 and rel == 0:
+            sized = ", ".join(k for k in compared if k in quantities(dev["model"], dev["dims"]))
+            tol = (f"the kit deck's {cls} ({where}) compares {sized} with no tolerance (exact, "
+                   f"KLayout's compare allowing {ROUNDING:g} relative for rounding), so one step of the CDL's "
+                   f"6 significant digits above it")
+        else:
+            tol = (f"the kit deck's {cls} ({where}) compares {quantity} within " +
+                   (f"{abs_:g} + " if abs_ else "") + f"{rel:g} x the mean; {quantity} moves {moved:+.4%}, just past" +
+                   (f"; {key}={fmt6(inside)} stays inside" if inside else ""))
+        inside_of = f" in {dev['subckt']}" if dev["subckt"] != cell else ""
+        what = (f"{dev['name']} ({dev['model']}{inside_of}) {old} -> {key}={fmt6(past)} "
+                f"({(past - dev['value']) / dev['value']:+.3g}): {tol}")
+        r = self.lvs(cell, views(cell, "gds"), work, "h", netlist=bad)
+        if r is None:
+            return error(f"LVS did not run on the damaged netlist ({what})")
+        if r["result"] == "FAIL":
+            # the damaged device by name (its parameters, or unpaired when it is alone on its nets)
+            named = [p for p in r["problems"] if "parameters differ" in p] + \
+                    [p for p in r["problems"] if p.startswith(f"device {dev['name'][1:]} ")]
+            return caught(f"LVS: {(named or [first_problem(r, ('device ', 'net '))])[0]}", what)
+        return missed(f"LVS PASS on the damaged netlist ({what})")
+
+    def i(self, cell, work):
+        net = Cdl(cdl(cell))
+        ports = net.ports(cell)
+        if not net.models(cell):
+            return na("no device: its ports join nothing inside it, so their order has no function (the kit "
+                      "LVS compares no circuit for a cell without devices)")
+        pair = port_pair(ports)
+        if pair is None:
+            return na(f"fewer than two ports of different function ({' '.join(ports)})")
+        wrap = f"{cell}_wrap"
+        gds, made = self.damage(cell, views(cell, "gds"), "wrap", work, "i", name=wrap)
+        if gds is None:
+            return error(f"could not make the wrapper: {made}")
+        os.makedirs(work, exist_ok=True)
+        parent = f".subckt {wrap} {' '.join(ports)}\nX1 {' '.join(ports)} {cell}\n.ends\n"
+        ok_cdl, bad_cdl = os.path.join(work, f"{wrap}.cdl"), os.path.join(work, f"{wrap}.i.cdl")
+        open(ok_cdl, "w").write(parent + net.text)
+        open(bad_cdl, "w").write(parent + net.with_ports_swapped(cell, pair))
+        r0 = self.lvs(cell, gds, work, "i_control", netlist=ok_cdl, top=wrap)
+        if r0 is None or r0["result"] != "PASS":
+            return error(f"the undamaged wrapper {wrap} " +
+                         ("could not be checked" if r0 is None else f"fails LVS: {first_problem(r0)}"))
+        what = [f"{pair[0]} and {pair[1]} exchanged in .subckt {cell}, seen through {wrap} (X1 by position in "
+                f"the original order; the undamaged wrapper passes LVS)"]
+        by, miss = [], []
+        pins_first = ("layout pin", "pin ", "device ", "net ")
+        r = self.lvs(cell, gds, work, "i", netlist=bad_cdl, top=wrap)
+        if r is None:
+            return error(f"LVS did not run on the wrapper ({what[0]})")
+        if r["result"] == "FAIL":
+            by.append(f"LVS (wrapper): {first_problem(r, pins_first)}")
+        else:
+            miss.append(f"LVS PASS through the wrapper ({what[0]})")
+        if composed(cell):
+            child = next((k for k in net.children(cell) if port_pair(net.ports(k))), None)
+            if child is None:
+                return error(f"a composed cell with no child whose ports can be swapped ({cell})")
+            cpair = port_pair(net.ports(child))
+            bad2 = os.path.join(work, f"{cell}.i_child.cdl")
+            open(bad2, "w").write(net.with_ports_swapped(child, cpair))
+            cwhat = f"{cpair[0]} and {cpair[1]} exchanged in child {child}'s .subckt line in {cell}'s own reference"
+            what.append(cwhat)
+            r2 = self.lvs(cell, views(cell, "gds"), work, "i_child", netlist=bad2)
+            if r2 is None:
+                return error(f"LVS did not run on the composed cell's reference ({cwhat})")
+            if r2["result"] == "FAIL":
+                by.append(f"LVS (child {child}): {first_problem(r2, pins_first)}")
+            else:
+                miss.append(f"LVS PASS ({cwhat})")
+        out = caught("; ".join(by), "; ".join(what)) if not miss else missed("; ".join(miss))
+        out["control"] = f"{wrap}: LVS PASS"
+        return out
+
     # --- originals ---------------------------------------------------------------------
     def originals(self, cell, work):
         """The undamaged views pass the same checks (make ran DRC and LVS; the LEF check runs here)."""
@@ -315,6 +431,228 @@ def signal_pins(cell):
     return []
 
 
+# --- h and i: the reference netlist and the kit's LVS deck ----------------------------------
+LVS_DECK = os.path.join(KIT, "libs.tech", "klayout", "tech", "lvs")
+# The device class the kit deck makes for each model the cells use, on both sides: its
+# schematic reader (rule_decks/custom_reader.lvs create_resistor, create_bjt,
+# create_capacitor, create_diode) and its extractors. Checked against the deck's text.
+DECK_CLASS = {"rppd": "DeviceCustomRes", "npn13G2": "CustomBJT4", "cap_cmim": "DeviceCustomMIM",
+              "dpantenna": "EnDiode"}
+# Each model's W and L as the CDL writes them (npn13G2: per emitter; Nx is the emitter count).
+SIZES = {"rppd": ("w", "l"), "npn13G2": ("we", "le"), "cap_cmim": ("w", "l"), "dpantenna": ("w", "l")}
+# Models whose class the reader gives area and perimeter from W and L (custom_reader.lvs
+# map_capacitor_params, map_diode_params: A = W*L, P = 2*(W+L)).
+AREA_FROM_WL = ("cap_cmim", "dpantenna")
+# A class without a compare delegate (no tolerance) is compared by KLayout's default, exact
+# but for rounding: a relative step of 1.02e-6 is seen, one of 1.000002e-6 is not (measured
+# with klayout.db 0.30.12's NetlistComparer; tests/flow/t_lvs_damage_classes.sh shows it
+# through the kit's LVS: 5.6e-7 relative passes, 1.1e-6 fails).
+ROUNDING = 1.02e-6
+# Port pairs of different function whose exchange class i tries, in this order.
+PORT_SWAPS = [("D", "CK"), ("A", "Y"), ("CK", "Q"), ("GND", "VEE")]
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class DeckError(Exception):
+    pass
+
+
+def spice_number(tok):
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", tok.strip().lower())
+    if not m:
+        raise DeckError(f"not a number: {tok}")
+    return float(m.group(1)) * SPICE_SCALE.get(m.group(2), 1.0)
+
+
+def fmt6(v):
+    return "%.6g" % v
+
+
+class Cdl:
+    """A cell's reference netlist (build/netlist/<cell>.cdl), continuation lines joined."""
+
+    def __init__(self, path):
+        self.text = re.sub(r"\n\+", " ", open(path).read())
+        self.lines = self.text.split("\n")
+        self.subs, cur = {}, None
+        for n, line in enumerate(self.lines):
+            t = line.split()
+            if not t or t[0].startswith("*"):
+                continue
+            if t[0].lower() == ".subckt" and len(t) > 1:
+                cur = t[1]
+                self.subs[cur] = {"head": n, "ports": [p for p in t[2:] if "=" not in p], "body": []}
+            elif t[0].lower() == ".ends":
+                cur = None
+            elif cur and not t[0].startswith("."):
+                self.subs[cur]["body"].append((n, t))
+
+    def ports(self, sub):
+        if sub not in self.subs:
+            raise DeckError(f"no .subckt {sub} in the reference netlist")
+        return self.subs[sub]["ports"]
+
+    def children(self, sub):
+        """The subcircuits SUB instantiates, in the order of their first instance."""
+        out = []
+        for _n, t in self.subs[sub]["body"]:
+            if t[0][0] in "xX" and t[-1] in self.subs and t[-1] not in out:
+                out.append(t[-1])
+        return out
+
+    def counts(self, top):
+        """How many times each subcircuit is placed in TOP, flattened."""
+        n = {top: 1}
+
+        def walk(sub, k):
+            for _l, t in self.subs[sub]["body"]:
+                if t[0][0] in "xX" and t[-1] in self.subs:
+                    n[t[-1]] = n.get(t[-1], 0) + k
+                    walk(t[-1], k)
+        walk(top, 1)
+        return n
+
+    def order(self, top):
+        seen = [top]
+        for s in seen:
+            seen += [c for c in self.children(s) if c not in seen]
+        return seen
+
+    @staticmethod
+    def model(t):
+        return next((m for m in (tok.strip("$[]") for tok in t[1:]) if m in DECK_CLASS or m in ("ptap1", "ntap1")),
+                    t[-1] if "=" not in t[-1] else "?")
+
+    def models(self, top):
+        return {self.model(t) for s in self.order(top) for _n, t in self.subs[s]["body"] if t[0][0] not in "xX"}
+
+    def sized_device(self, top):
+        """The first device (netlist order, the cell's own lines first, then each child placed
+        once) of a model with a W and L: its line, name, model, first W/L key and value."""
+        counts = self.counts(top)
+        for s in self.order(top):
+            if counts.get(s) != 1:
+                continue
+            for n, t in self.subs[s]["body"]:
+                model = self.model(t)
+                if t[0][0] in "xX" or model not in SIZES:
+                    continue
+                kv = [(tok.split("=", 1)[0], tok) for tok in t if "=" in tok and not tok.startswith("$")]
+                dims = {k.lower(): spice_number(tok.split("=", 1)[1]) for k, tok in kv if k.lower() in SIZES[model]}
+                key, token = next((k, tok) for k, tok in kv if k.lower() in SIZES[model])
+                if set(dims) != set(SIZES[model]):
+                    continue
+                return {"subckt": s, "line": n, "name": t[0], "model": model, "key": key, "token": token,
+                        "value": dims[key.lower()], "dims": dims}
+        return None
+
+    def with_token(self, line, old, new):
+        lines = list(self.lines)
+        t = lines[line].split()
+        t[t.index(old)] = new
+        lines[line] = " ".join(t)
+        return "\n".join(lines)
+
+    def with_ports_swapped(self, sub, pair):
+        lines = list(self.lines)
+        t = lines[self.subs[sub]["head"]].split()
+        a, b = t.index(pair[0], 2), t.index(pair[1], 2)
+        t[a], t[b] = t[b], t[a]
+        lines[self.subs[sub]["head"]] = " ".join(t)
+        return "\n".join(lines)
+
+
+def port_pair(ports):
+    return next((p for p in PORT_SWAPS if p[0] in ports and p[1] in ports), None)
+
+
+def deck_compare(model):
+    """How the kit's LVS deck compares MODEL: (class, its deck file, {parameter: (absolute,
+    relative) tolerance}). A class with a compare delegate (EqualDeviceParameters) compares
+    those parameters alone, within their tolerances; one without compares its primary
+    parameters exactly (0, 0). The deck's tolerance() calls override; an equal_parameters set
+    outside the class is not read here and stops the class."""
+    files = [os.path.join(LVS_DECK, "sg13g2.lvs")] + [os.path.join(LVS_DECK, "rule_decks", f) for f in
+                                                     sorted(os.listdir(os.path.join(LVS_DECK, "rule_decks")))
+                                                     if f.endswith(".lvs")] if os.path.isdir(LVS_DECK) else []
+    if not files or not os.path.isfile(files[0]):
+        raise DeckError(f"no LVS deck in {LVS_DECK}")
+    deck = {os.path.relpath(f, LVS_DECK): open(f).read() for f in files}
+    cls = DECK_CLASS[model]
+    if f"{cls}.new" not in deck.get(os.path.join("rule_decks", "custom_reader.lvs"), ""):
+        raise DeckError(f"its schematic reader (rule_decks/custom_reader.lvs) makes no {cls} for {model}")
+    found = [(f, m.group(0)) for f, t in deck.items() for m in re.finditer(rf"^class {cls} <.*?^end\b", t, re.S | re.M)]
+    if len(found) != 1:
+        raise DeckError(f"class {cls} is defined {len(found)} times")
+    where, body = found[0]
+    primary = {}
+    for names in re.findall(r"add_parameters\(([^)]*)\)", body):
+        primary.update({n: True for n in re.findall(r"'(\w+)'", names)})
+    for n, flag in re.findall(r"DeviceParameterDefinition(?:::|\.)new\('(\w+)'(?:[^)]*?,\s*(true|false))?\s*\)", body):
+        primary[n] = flag != "false"
+    for n, flag in re.findall(r"enable_parameter\('(\w+)',\s*(true|false)\)", body):
+        primary[n] = flag == "true"
+    num = r"([-+]?[\d.]+(?:[eE][-+]?\d+)?)"
+    tol = {n: (float(a), float(r)) for n, a, r in
+           re.findall(rf"EqualDeviceParameters(?:::|\.)new\(parameter_id\('(\w+)'\),\s*{num},\s*{num}\)", body)}
+    compared = tol or {n: (0.0, 0.0) for n, p in primary.items() if p}
+    for f, t in deck.items():
+        if re.search(rf"device_class_by_name\(\s*['\"]{model}['\"]\s*\)\.equal_parameters", t, re.I):
+            raise DeckError(f"{f} sets a compare delegate for {model} outside its class")
+        for m in re.finditer(r"^\s*tolerance\s*\(?\s*['\"](\w+)['\"]\s*,\s*['\"](\w+)['\"](.*)$", t, re.M):
+            if m.group(1).lower() != model.lower():
+                continue
+            named = dict(re.findall(rf":(absolute|relative)\s*=>\s*{num}", m.group(3)))
+            pos = re.findall(num, m.group(3)) if not named else []
+            if not named and not pos:
+                raise DeckError(f"{f}: tolerance() for {model} not read: {m.group(0).strip()}")
+            compared[m.group(2)] = (float(named.get("absolute", pos[0] if pos else 0)),
+                                    float(named.get("relative", pos[1] if len(pos) > 1 else 0)))
+            where += f", {f}"
+    if not compared:
+        raise DeckError(f"class {cls} compares no parameter")
+    return cls, os.path.join("libs.tech/klayout/tech/lvs", where), compared
+
+
+def quantities(model, dims):
+    """The parameters the deck's reader gives a device from its W and L (um, um2)."""
+    q = {k: v * 1e6 for k, v in dims.items()}
+    if model in AREA_FROM_WL:
+        q["A"] = dims["w"] * dims["l"] * 1e12
+        q["P"] = 2 * (dims["w"] + dims["l"]) * 1e6
+    return q
+
+
+def seen(a, b, tol):
+    """KLayout's compare: a and b differ past an (absolute, relative) tolerance, the relative
+    part of their mean; exact but for rounding when both are 0."""
+    absolute, relative = tol
+    if absolute == 0 and relative == 0:
+        return abs(b - a) >= ROUNDING * abs(a)
+    return abs(b - a) > absolute + relative * (abs(a) + abs(b)) / 2
+
+
+def just_past(dev, compared):
+    """The smallest value of the device's W or L at the CDL's 6 significant digits above the
+    reference one that moves a compared parameter past the deck's tolerance: (that value, the
+    one below it if it is still above the reference, the parameter, its relative move)."""
+    model, key, v0 = dev["model"], dev["key"].lower(), dev["value"]
+    q0 = quantities(model, dev["dims"])
+    keys = [k for k in compared if k in q0]
+    if not keys:
+        raise DeckError(f"the deck compares none of {', '.join(q0)} for {model} ({', '.join(compared)})")
+    ulp = 10.0 ** (math.floor(math.log10(v0)) - 5)
+    m0 = round(v0 / ulp)
+    for m in range(m0 + 1, 2 * m0):
+        v = float(fmt6(m * ulp))
+        q = quantities(model, dict(dev["dims"], **{key: v}))
+        hit = [k for k in keys if seen(q0[k], q[k], compared[k])]
+        if hit:
+            prev = float(fmt6((m - 1) * ulp))
+            return v, (prev if m - 1 > m0 else None), hit[0], (q[hit[0]] - q0[hit[0]]) / q0[hit[0]]
+    raise DeckError(f"no {key} up to twice {v0:g} is past the deck's tolerance")
+
+
 def same_file(a, b):
     return os.path.exists(b) and open(a, "rb").read() == open(b, "rb").read()
 
@@ -346,6 +684,11 @@ def halve(text, cell, pin, related):
     a, b = text.index("values (", g), text.index(");", g)
     half = re.sub(r"\d+\.\d+", lambda m: "%.2f" % (float(m.group(0)) / 2), text[a:b])
     return text[:a] + half + text[b:]
+
+
+def first_problem(r, order=("net ", "device ", "one net", "pin ", "layout pin", "a label")):
+    """The LVS problem that names the damage best (by default a net, a device, then a pin)."""
+    return sorted(r["problems"], key=lambda p: next((i for i, k in enumerate(order) if p.startswith(k)), 9))[0]
 
 
 def caught(by, what):
@@ -452,6 +795,7 @@ def main():
     tab.add_argument("--cells")
     tab.add_argument("--out", default=os.path.join(BUILD, "damage"))
     a = ap.parse_args()
+    a.out = os.path.abspath(a.out)  # the checks run in their own work folders
     for need in (os.path.join(BUILD, "rules.json"), os.path.join(BUILD, "gen", "urchin-gen")):
         if not os.path.exists(need):
             sys.exit(f"damage_suite: {need} is missing (run make first)")

@@ -3,8 +3,10 @@
 
 usage: lvs.py GDS NETLIST TOPCELL RUN_DIR OUT.json   (run with $PYTHON_EXE)
 run_lvs.py exits 0 even when the netlists differ, so the verdict is read from the
-lvsdb cross-reference: every circuit, net, device and pin must match, and a pin on
-one side only is a failure. Exit 0 on PASS, 1 on FAIL, 2 when LVS could not run.
+lvsdb cross-reference: every circuit, net, device and pin must match, a pin on one
+side only is a failure, and so is a device KLayout pairs whose parameters differ (its
+warning; named with both values, damage class h). Exit 0 on PASS, 1 on FAIL, 2 when LVS
+could not run.
 """
 import os
 import re
@@ -73,12 +75,27 @@ def verdict(lvsdb_path, global_nets=()):
                 net = np_.first() or np_.second()
                 problems.append(f"net {net.name if net else '?'} mismatch")
         for dp in xref.each_device_pair(cp):
-            if dp.status() not in ok:
-                dev = dp.first() or dp.second()
+            a, b = dp.first(), dp.second()
+            if dp.status() == kdb.NetlistCrossReference.MatchWithWarning and a is not None and b is not None:
+                # a device paired by its terminals whose parameters differ (W, L past the
+                # deck's tolerance): KLayout's warning, a failure here
+                problems.append(f"device {b.expanded_name()} parameters differ ({parameter_diff(a, b)})")
+            elif dp.status() not in ok:
+                dev = a or b
                 problems.append(f"device {dev.expanded_name() if dev else '?'} mismatch")
     if circuits == 0:
         problems.append("no circuits compared")
     return problems
+
+
+def parameter_diff(a, b):
+    """The parameters of two paired devices that differ, layout value then schematic value."""
+    out = []
+    for pd in b.device_class().parameter_definitions():
+        pa, pb = a.parameter(pd.name), b.parameter(pd.name)
+        if pa != pb:
+            out.append(f"{pd.name} {pa:.9g} / {pb:.9g}")
+    return ", ".join(out[:3]) or "parameters"
 
 
 def device_lines(path, subckt=None):

@@ -18,6 +18,10 @@ klayout -zz -rd gds=IN -rd out=OUT -rd cell=TOP -rd op=OP -r damage.py
                           it that are farthest apart with no cut between them (a wire made
                           narrower where its current flows)
   op=short-rails          a Metal1 strap over the cell's full height near its left edge
+  op=wrap                 not a damage: the cell placed once (R0, at the origin) in a new top
+                          cell TOP_wrap that carries a copy of each of the cell's pin texts
+                          at its place, so that the wrapper's pins are the cell's ports (the
+                          layout side of a parent that instantiates the cell: damage class i)
   op=abut                 not a damage: the cell between its neighbours as rows place it, in a
                           new top cell TOP_abut (R0 and MY beside it, MX above and below it,
                           rails shared), so that a spacing kept for abutment is checked
@@ -331,10 +335,21 @@ def abut(ly, top, _arg):
     return f"{top.name} abutted on four sides in {cluster.name}"
 
 
+def wrap(ly, top, _arg):
+    texts = text_shapes(ly, top)
+    if not texts:
+        die("no pin text to carry up to a wrapper")
+    w = ly.create_cell(top.name + "_wrap")
+    w.insert(kdb.CellInstArray(top.cell_index(), kdb.Trans()))
+    for s in texts:
+        w.shapes(s.layer).insert(s.text)
+    return f"{top.name} placed once in {w.name} with its {len(texts)} pin texts"
+
+
 OPS = {"swap-labels": swap_labels, "move-label": move_label, "add-box": add_box, "cut-box": cut_box,
        "squeeze": squeeze, "drop-via": drop_via, "cut-inner": cut_inner, "short-rails": short_rails,
        "narrow": narrow,
-       "abut": abut}
+       "abut": abut, "wrap": wrap}
 
 
 def main():

@@ -64,6 +64,8 @@ CASES = [
     ("view-dropped", "| cdl | every laid-out cell in lib/urchin_slices.cdl | the block's LVS |\n", "", "cdl"),
     ("view-unchecked", "| gds |", "| planted-view | a view | no check |\n| gds |", "planted-view"),
     ("damage-renamed", "| c | inputs swapped |", "| c | outputs swapped |", "class c"),
+    ("damage-h-renamed", "| h | W/L past tolerance |", "| h | W/L off |", "class h"),
+    ("damage-i-renamed", "| i | ports swapped |", "| i | pins swapped |", "class i"),
 ]
 for name, old, new, word in CASES:
     rc, out = run(planted(name, old, new))

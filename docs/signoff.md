@@ -37,6 +37,8 @@ The checks described below are the ones the suite shows failing:
   | e | one LEF pin moved 0.5 um off its shape | the LEF check naming the pin |
   | f | the CK->Q (A->Y) cell_rise table halved | the Liberty re-simulation |
   | g | a Metal1 strap across GND, VBIAS and VEE | LVS |
+  | h | in a copy of the reference netlist (`build/netlist/<cell>.cdl`), one device's W or L (the cell's first rppd w/l, npn13G2 we/le, cap_cmim w/l or dpantenna w/l; a child's placed once when the cell has none of its own) moved to the smallest value at the CDL's 6 significant digits past the tolerance the kit's LVS deck applies, read from the deck (the device class's `EqualDeviceParameters` and any `tolerance()` call): none for rppd, npn13G2 and cap_cmim, an exact compare but for KLayout's rounding (1.02e-6 relative), so one 6-digit step (QQ1 le 900e-9 -> 9.00001e-07); a relative 0.01 of the mean of A and P for dpantenna (ecl_antenna's l 0.78u -> 7.8784e-07, the first 6-digit l whose A = w*l is past it) | LVS alone (`device Q1 parameters differ (le 0.9 / 0.900001)`) |
+  | i | two ports of different function (D/CK, A/Y, CK/Q, else GND/VEE) exchanged in the cell's `.subckt` line, seen through a parent that instantiates the cell by position: `<cell>_wrap`, the cell's GDS placed once with its pin texts copied up (`damage.py op=wrap`), against a reference placing X1 in the original order; the undamaged wrapper must pass LVS (the class's control). A composed cell also gets a child's `.subckt` line swapped in its own reference (ecl_div2's CK/Q) | LVS alone (`layout pin CK matched to schematic pin D`) |
   A damaged copy is checked with the kit deck's table that holds the rule concerned
   (`flow/drc.py GDS CELL DIR OUT.json metal1`: metal1 for M1.b, metaln for M2..M5, activ,
   via1, vian, topvia1, topmetal1): a subset of the sign-off deck reporting the rule means the
@@ -48,8 +50,18 @@ The checks described below are the ones the suite shows failing:
   marker given to the cell it was found in; the deck's start-up, about 14 s a run (make drc, commit 6422603), had been
   most of the time the library's DRC took run by run. `tests/flow/t_drc_catches_damage.sh`
   shows a damaged latch run with two clean cells gets the markers and they none.
-  A class that cannot apply says why in the table (a filler has no inputs and no inner node;
-  composed cells have no Liberty view of their own); a class that applies and is not caught,
+  LVS of a lone cell pairs its pins by topology and name, so a swapped `.subckt` line passes
+  there: `tests/flow/t_lvs_damage_classes.sh` shows it on ecl_dlatch_lo beside the steps of h and
+  i (le and RRT's l one step past fail; a change below KLayout's rounding passes, the deck's
+  tolerance being zero; ecl_antenna's diode l just inside its relative 0.01 passes and just past fails; the
+  wrapper passes undamaged and fails with D/CK or GND/VEE swapped), and that the deck reader
+  follows a deck given a tolerance and stops on one without the class. `flow/lvs.py` names a
+  device KLayout pairs but whose parameters differ (KLayout's warning, a failure of the
+  verdict). h is one LVS run a cell, i two (three on a composed cell); the table's run prints
+  each class's seconds summed over the cells.
+  A class that cannot apply says why in the table (a filler has no inputs, no inner node and
+  no device to resize or whose ports it could order; ecl_tap's only device, ptap1, has no W or
+  L; composed cells have no Liberty view of their own); a class that applies and is not caught,
   or any original that is not clean, fails the test. The suite also shows that its own
   verdict can fail (an undamaged copy is reported NOT CAUGHT).
 - **LVS of cells without devices** (`flow/lvs.py`): KLayout compares no circuit there, so the
@@ -121,7 +133,8 @@ input and asserts that it fails (the file named, or the damage suite's table).
 | `tests/demux14/t_demux14_damage.sh` | ecl_demux14's LVS (channels swapped, divided clock cut); its PRBS7 check (channels swapped) |
 | `tests/flow/t_cell_names.py` | no file outside `cells/` names a cell more than three times |
 | `tests/flow/t_cells_drc_lvs_clean.sh` | the status table's DRC and LVS verdicts (one DRC error, a failed LVS) |
-| `tests/flow/t_damage_suite.sh` | classes a1, a2 (DRC), b, c, d, g (LVS), e (LEF check), f (Liberty re-simulation) on every cell; a missing result fails the table; an undamaged copy reads NOT CAUGHT; device-less LVS with a pin text off its line |
+| `tests/flow/t_damage_suite.sh` | classes a1, a2 (DRC), b, c, d, g, h, i (LVS), e (LEF check), f (Liberty re-simulation) on every cell; a missing result fails the table; an undamaged copy reads NOT CAUGHT; device-less LVS with a pin text off its line |
+| `tests/flow/t_lvs_damage_classes.sh` | LVS of ecl_dlatch_lo with QQ1's le and RRT's l one 6-digit step past the deck's tolerance (zero), of ecl_antenna with its diode's l just past the deck's relative 0.01 on A (just inside passes); a one-instance wrapper with D/CK or GND/VEE swapped in the latch's `.subckt` line (the undamaged wrapper passes; the lone cell, which LVS alone cannot judge, passes: stated); the deck reader on a deck given a relative tolerance of 0.05 on le and on one without the class |
 | `tests/flow/t_drc_catches_damage.sh` | the kit DRC on a Metal1 sliver; the batch gives the markers to the damaged cell only |
 | `tests/flow/t_figures.sh` | the committed table against a changed one; no build: every row not met; an unreachable target not met; `show` of an unknown section; a specification stating a target otherwise or missing a row, a row citing no section of it; a signoff.md miscounting these rows |
 | `tests/flow/t_kit_xor.sh` | renamed, mirrored and moved kit cells are flagged; one box added or moved is not |
