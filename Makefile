@@ -189,7 +189,8 @@ views: readme
 # The targets the library states (tech/targets.json) beside what the build measured; a
 # target with no measurement yet is not met. reports/figures.md is the committed copy
 # (make views refreshes it); CI prints the rows not met at the end of every run.
-figures: status sim-pex
+# The rows read what these make: the cells' verdicts, every bench set, the views, the damage runs.
+figures: status sim sim-pex rc-table liberty datasheets damage-runs
 	python3 flow/figures.py table
 # The speed, area and solve-time figures (docs/specification.md: Speed, Area, Generator) beside
 # their targets, from one build: every cell laid out (areas, solve times) and the RC benches CI

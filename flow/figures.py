@@ -23,6 +23,7 @@ A measurement that does not exist yet (a cell not built, an extraction not writt
 not met, never a skipped one. Measurements are read from the build, never typed here.
 """
 import argparse
+import functools
 import json
 import os
 import re
@@ -232,9 +233,15 @@ def gen_line(build, cell):
     return m
 
 
+@functools.lru_cache(maxsize=None)
+def _make_words(target):
+    # each make run parses the whole Makefile: a list is asked once per run of this script
+    return tuple(subprocess.run(["make", "-s", "--no-print-directory", "-C", TOP, target],
+                                capture_output=True, text=True).stdout.split())
+
+
 def make_list(target):
-    return subprocess.run(["make", "-s", "--no-print-directory", "-C", TOP, target],
-                          capture_output=True, text=True).stdout.split()
+    return list(_make_words(target))
 
 
 # --- what the specification promises, built or not -------------------------------------------
@@ -386,21 +393,20 @@ VIEWS = {
 
 
 def damage_class(build, cls):
-    """Every laid-out cell's result of one damage class in the suite's table (build/damage/damage.json)."""
-    r, why = verdict.read_json(os.path.join(build, "damage", "damage.json"))
-    if why or not isinstance(r, dict) or not isinstance(r.get("cells"), dict):
-        return None, f"not measured (build/damage/damage.json: {why or 'garbled'})"
+    """Every laid-out cell's result of one damage class, as its run wrote it
+    (build/damage/<cell>/<cls>.json, make damage-runs), never the table a later step writes."""
+    import damage_suite
+    if cls not in dict(damage_suite.CLASSES):
+        return None, f"not built: the damage suite (flow/damage_suite.py) has no class {cls}"
     bad = []
     for c in layout_cells():
-        res = r["cells"].get(c, {}).get(cls)
-        if not isinstance(res, dict):
-            bad.append(f"{c} not run")
+        res, why = verdict.read_json(os.path.join(build, "damage", c, cls + ".json"))
+        if why or not isinstance(res, dict):
+            bad.append(f"{c} not run ({why or 'garbled'})")
         elif res.get("status") == "n/a" and not res.get("by"):
             bad.append(f"{c} n/a without a reason")
         elif res.get("status") not in ("caught", "n/a"):
             bad.append(f"{c} {res.get('status')}")
-    if len(bad) == len(layout_cells()) and all(b.endswith("not run") for b in bad):
-        return None, "not built: the damage suite has no such class"
     return missing(bad, "not caught")
 
 

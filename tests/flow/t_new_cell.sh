@@ -19,8 +19,11 @@ listed=$(make -s --no-print-directory -C "$tree" list-cells)
 [[ " $listed " == *" $new "* ]] || die "make does not list the new cell: $listed"
 [[ " $CELLS " != *" $new "* ]] || die "the throw-away cell is in the real library"
 ok "make lists $new from its folder"
-# old: the generator, its venv and the kit rules are the build's
+# old: the generator, its venv and the kit rules are the build's; the library's other cells
+# are the build's too (make's cell list narrowed to the new cell on its command line, so the
+# DRC of every cell runs on it alone: the whole library's took 87 s of this test's 276)
 make -s --no-print-directory -C "$tree" -o "$tree/build/gen/urchin-gen" -o "$tree/.venv/.done" -o "$tree/build/rules.json" \
+  SLICE_CELLS=$new COMPOSED_CELLS= \
   "$tree/build/cells/$new/drc.json" "$tree/build/cells/$new/lvs.json" > "$WORK/make.log" 2>&1 \
   || die "make could not build the new cell: $(tail -5 "$WORK/make.log")"
 python3 - "$tree/build/cells/$new" <<'PY' || die "the new cell is not DRC and LVS clean"
