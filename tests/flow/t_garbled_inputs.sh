@@ -10,6 +10,7 @@
 # is never closed (its .ends lost), which the kit's reader takes as whole: it passed.
 source "$(dirname "$0")/../lib.sh"
 cell=ecl_dlatch_lo
+other=ecl_tap   # a second, small cell: another cell's layout where this one's is wanted
 GDS=$BUILD/cells/$cell/$cell.gds
 LEF=$BUILD/cells/$cell/$cell.lef
 CDL=$BUILD/netlist/$cell.cdl
@@ -71,7 +72,7 @@ heavy() {
   lvs lvs_missing_cdl "$GDS" "$I/none.cdl"
   lvs lvs_empty_gds "$I/empty.gds" "$CDL"
   lvs lvs_garbled_gds "$I/garbled.gds" "$CDL"
-  lvs lvs_gds_without_cell "$BUILD/cells/ecl_tap/ecl_tap.gds" "$CDL"
+  lvs lvs_gds_without_cell "$BUILD/cells/$other/$other.gds" "$CDL"
   lvs lvs_empty_cdl "$GDS" "$I/empty.cdl"
   lvs lvs_garbled_cdl "$GDS" "$I/garbled.cdl"
   lvs lvs_garbage_line_cdl "$GDS" "$I/garbage_line.cdl"
@@ -85,14 +86,14 @@ heavy_pid=$!
 
 # flow/drc_batch.py RUN_DIR RULES.json CELL=GDS ...: a clean cell beside the damaged one; no
 # cell keeps a drc.json and the batch writes no summary
-mkdir -p "$C/batch/ecl_tap" "$C/batch/x"
-cp "$BUILD/cells/ecl_tap/ecl_tap.gds" "$C/batch/ecl_tap/"
+mkdir -p "$C/batch/$other" "$C/batch/x"
+cp "$BUILD/cells/$other/$other.gds" "$C/batch/$other/"
 batch() {  # batch TAG GDS-OF-x [RULES]
   local tag=$1 src=$2 rules=${3:-$BUILD/rules.json}
   rm -f "$C/batch/x/x.gds"; [ ! -e "$src" ] || cp "$src" "$C/batch/x/x.gds"
-  plant "$C/batch/ecl_tap/drc.json" "$C/batch/x/drc.json" "$C/batch/run/drc_batch.json"
-  run_case "$tag" "$PYTHON_EXE" "$TOP/flow/drc_batch.py" "$C/batch/run" "$rules" ecl_tap="$C/batch/ecl_tap/ecl_tap.gds" x="$C/batch/x/x.gds"
-  judge "$tag" 2 drc_batch "$4" "$C/batch/ecl_tap/drc.json" "$C/batch/x/drc.json" "$C/batch/run/drc_batch.json"
+  plant "$C/batch/$other/drc.json" "$C/batch/x/drc.json" "$C/batch/run/drc_batch.json"
+  run_case "$tag" "$PYTHON_EXE" "$TOP/flow/drc_batch.py" "$C/batch/run" "$rules" "$other=$C/batch/$other/$other.gds" x="$C/batch/x/x.gds"
+  judge "$tag" 2 drc_batch "$4" "$C/batch/$other/drc.json" "$C/batch/x/drc.json" "$C/batch/run/drc_batch.json"
 }
 batch batch_missing_gds "$I/none.gds" "" "no layout for x"
 batch batch_empty_gds "$I/empty.gds" "" "cannot read"
@@ -106,7 +107,7 @@ sed '2a garbled line' "$R" > "$I/garbled_rules.json"
 python3 -c "import json,sys; d=json.load(open(sys.argv[1])); d['drc_rules'].pop('LU_a'); json.dump(d, open(sys.argv[2], 'w'))" "$R" "$I/no_lu_rules.json"
 python3 -c "import json,sys; d=json.load(open(sys.argv[1])); d.pop('drc_rules'); json.dump(d, open(sys.argv[2], 'w'))" "$R" "$I/no_drc_rules.json"
 batch batch_missing_rules "$GDS" "$I/none.json" "cannot read LU.a/LU.b"
-for r in empty cut garbled no_lu no_drc; do batch batch_${r}_rules "$BUILD/cells/ecl_tap/ecl_tap.gds" "$I/${r}_rules.json" "cannot read LU.a/LU.b"; done
+for r in empty cut garbled no_lu no_drc; do batch batch_${r}_rules "$BUILD/cells/$other/$other.gds" "$I/${r}_rules.json" "cannot read LU.a/LU.b"; done
 
 # flow/klayout/kit_xor.py OUT.json GDS[:TOPCELL]
 "$PYTHON_EXE" - "$I/no_layers.gds" <<'PY' || die "cannot write a GDS without the three layers"
@@ -153,7 +154,7 @@ lef lef_missing_gds "no file" "$LEF" "$I/none.gds"
 lef lef_empty_gds "cannot read" "$LEF" "$I/empty.gds"
 lef lef_cut_gds "cannot read" "$LEF" "$I/cut.gds"
 lef lef_garbled_gds "cannot read" "$LEF" "$I/garbled.gds"
-lef lef_gds_without_cell "no cell $cell in" "$LEF" "$BUILD/cells/ecl_tap/ecl_tap.gds"
+lef lef_gds_without_cell "no cell $cell in" "$LEF" "$BUILD/cells/$other/$other.gds"
 : > "$I/empty_tech.lef"
 head -c $(( $(wc -c < "$TECH_LEF") / 2 )) "$TECH_LEF" > "$I/cut_tech.lef"
 sed '/^LAYER Via2$/,/^END Via2$/d' "$TECH_LEF" > "$I/no_via2_tech.lef"

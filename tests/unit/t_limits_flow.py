@@ -16,7 +16,7 @@ wrong verdict (tests/limits.py):
 - the list of figures (flow/figures.py measure and judge) on its own rows: `>=` (the 1:2
   DEMUX's rate, 10 Gb/s; ecl_div2's, DIV_MIN_GHZ.typ) 0.01 under fails, at the target passes;
   `within` (the 1:2 DEMUX's swing, SWING_50_MV) 1 mV outside either bound fails, each bound
-  passes; `<=` the area (ecl_dlatch_lo 500 um2, ecl_div2 1000 um2) 0.1 um2 over fails, at the
+  passes; `<=` the area (the latch's 500 um2, the divider's 1000 um2) 0.1 um2 over fails, at the
   target passes; the solve time (10 s, the slowest slice) 10.01 s on one slice among slices
   at 1 s fails, 10.00 s passes; the CI time (3600 s on 2 cores) 3601 s fails, 3600 s passes,
   and a run on 3 cores is not measured while one on 1 core is."""
@@ -177,11 +177,13 @@ def cases(tree, work):
         b = fresh(rid)
         gen_txt(b, cell, w_um, h_um, "1.00")
         return met(rid, b)
-    for rid, cell, w_um, h_um, want in (("area-latch", "ecl_dlatch_lo", "24.99", "20.00", True),
-                                        ("area-latch", "ecl_dlatch_lo", "25.00", "20.00", True),
-                                        ("area-latch", "ecl_dlatch_lo", "50.01", "10.00", False),
-                                        ("area-div2", "ecl_div2", "50.00", "20.00", True),
-                                        ("area-div2", "ecl_div2", "100.01", "10.00", False)):
+    # each area row's cell, from its own targets (cells/<cell>/targets.json)
+    cell_of = {t["id"]: t["measure"]["cell"] for t in figures.load_targets(figures.DEFAULT_TARGETS)
+               if t["measure"]["kind"] == "area"}
+    for rid, w_um, h_um, want in (("area-latch", "24.99", "20.00", True), ("area-latch", "25.00", "20.00", True),
+                                  ("area-latch", "50.01", "10.00", False), ("area-div2", "50.00", "20.00", True),
+                                  ("area-div2", "100.01", "10.00", False)):
+        cell = cell_of[rid]
         out.append(("figures <=: %s at %s x %s um" % (rid, w_um, h_um), want) + area(rid, cell, w_um, h_um))
     composed = set(figures.make_list("list-composed"))
     slices = [c for c in figures.make_list("list-cells") if c not in composed]
