@@ -110,9 +110,73 @@ def code_values():
         m = re.search(r"^%s (\S+) " % cmd, sta, re.M)
         sta_vals[cmd] = float(m.group(1)) if m else None
     return dict(levels=L, bias=cells.load(bias).BENCH if bias else None, liberty=liberty, sta=sta_vals,
+                clocks=sdc_clocks(), derates=derates(), period=sta_period(), ck=ck_clock(sta), rules=bench_rules(),
                 damage=dict(damage_suite.CLASSES), cells=cells.names(),
                 sim_corners=make_var("SIM_CORNERS"), rc_corners=make_var("RC_CORNERS"),
                 rc_ci_corners=make_var("RC_CI_CORNERS"))
+
+
+GEN_CLOCK = re.compile(r"^create_generated_clock -name (\S+) -source \[get_(port|pin)s (\S+)\]"
+                       r"(?: -master_clock (\S+))? (?:-divide_by (\d+)|-edges \{([\d ]+)\}) \[get_pins (\S+)\]\s*$")
+
+
+def sdc_clocks():
+    """Every generated clock of cells/*/*.sdc: {(clock, cell): (source, relation, pin)}; a
+    create_generated_clock line that does not read is an error."""
+    out = {}
+    for f in sorted(glob.glob(os.path.join(TOP, "cells", "*", "*.sdc"))):
+        cell = os.path.splitext(os.path.basename(f))[0]
+        for line in open(f):
+            if not line.startswith("create_"):
+                continue
+            m = GEN_CLOCK.match(line)
+            if not m:
+                raise SpecError(f"{os.path.relpath(f, TOP)}: a clock line that does not read: {line.strip()}")
+            name, kind, src, master, div, edges, pin = m.groups()
+            source = f"{kind} {src}" + (f", master {master}" if master else "")
+            rel = f"divide_by {div}" if div else "edges " + " ".join(edges.split())
+            out[(name, cell)] = (source, rel, pin)
+    return out
+
+
+def derates():
+    """Every set_timing_derate in the STA scripts and the SDC files."""
+    files = glob.glob(os.path.join(TOP, "flow", "sta", "*.tcl")) + glob.glob(os.path.join(TOP, "cells", "*", "*.sdc"))
+    return [f"{os.path.relpath(f, TOP)}: {line.strip()}" for f in sorted(files) for line in open(f)
+            if re.match(r"\s*set_timing_derate\b", line)]
+
+
+def sta_period():
+    """The PERIOD (ps) tests/views/t_sta.sh times the composed cells at: one value, or None."""
+    vals = set(re.findall(r"\bPERIOD=(\d+(?:\.\d+)?)", open(os.path.join(TOP, "tests", "views", "t_sta.sh")).read()))
+    return float(vals.pop()) if len(vals) == 1 else None
+
+
+def ck_clock(sta):
+    """flow/sta/demux.tcl's full-rate clock: (period expression, waveform or 'default')."""
+    m = re.search(r"^create_clock -name CK -period (\S+)( -waveform \{[^}]*\})? \[get_ports CK\]", sta, re.M)
+    return (m.group(1), (m.group(2) or "").strip() or "default") if m else None
+
+
+BENCH_SETS = {"sim/sim.mk": None, "flow/pex.mk": None, "flow/rc.mk": None, "sim/liberty.mk": None}
+
+
+def bench_rules():
+    """{file: (the netlist suffixes its bench (or characterisation) rules read, the --extraction
+    values they pass)}: the first prerequisite of each rule writing a bench's exit code or a
+    Liberty characterisation, and the --netlist a rule passes."""
+    out = {}
+    for f in BENCH_SETS:
+        text = open(os.path.join(TOP, f)).read()
+        nets = set()
+        for m in re.finditer(r"^\$\((?:SIM_DIR|SIM_PEX_DIR|SIM_RC_DIR|LIB_DIR)\)/\S*(?:/rc|\.json): (\S+)", text, re.M):
+            dep = m.group(1)
+            if dep == "$(SIM_NETLISTS)":   # the schematic benches: the netlist the rule passes
+                nets |= set(re.findall(r"--netlist \$\(NETLIST_DIR\)/\S*?(\.spice)\b", text))
+            else:
+                nets |= set(re.findall(r"(\.(?:pex\.|rc\.)?spice)$", dep))
+        out[f] = (nets, set(re.findall(r"--extraction (\w+)", text)))
+    return out
 
 
 def lib_headers(lib_dir):
@@ -217,6 +281,52 @@ def check(spec_path, code, kit_itf_dir, lib_dir, views):
             bad.append(f"Liberty and STA: no row for {cmd}")
         elif v is None or not same_numbers(lib[cmd]["value"], v):
             bad.append(f"Liberty and STA: flow/sta/demux.tcl {cmd} {v}, {lib[cmd]['value']!r} here")
+    # the full-rate clock, the derates and the generated clocks
+    for name, want in (("CK period", code["period"]), ("CK waveform", None), ("derates", None)):
+        if name not in lib:
+            bad.append(f"Liberty and STA: no row for {name}")
+    if "CK period" in lib and (code["period"] is None or not same_numbers(lib["CK period"]["value"], code["period"])
+                               or not code["ck"] or code["ck"][0] != "$env(PERIOD)"):
+        bad.append(f"Liberty and STA: tests/views/t_sta.sh times at PERIOD {code['period']} (flow/sta/demux.tcl: "
+                   f"{code['ck']}), {lib['CK period']['value']!r} here")
+    if "CK waveform" in lib and (not code["ck"] or lib["CK waveform"]["value"] != code["ck"][1]):
+        bad.append(f"Liberty and STA: flow/sta/demux.tcl's CK waveform is {code['ck'] and code['ck'][1]!r}, "
+                   f"{lib['CK waveform']['value']!r} here")
+    if "derates" in lib and lib["derates"]["value"] != ("none" if not code["derates"] else "; ".join(code["derates"])):
+        bad.append(f"Liberty and STA: derates here {lib['derates']['value']!r}, in the scripts: {code['derates'] or 'none'}")
+    clk = {(r["clock"], r["cell"]): r for r in spec["Liberty and STA"][1]} if len(spec["Liberty and STA"]) > 1 else None
+    if clk is None or (clk and "relation" not in next(iter(clk.values()))):
+        bad.append("Liberty and STA: no table of the generated clocks")
+    else:
+        for key in sorted(set(clk) | set(code["clocks"])):
+            if key not in code["clocks"]:
+                bad.append(f"Liberty and STA: clock {key[0]} of {key[1]} is stated here and in no SDC")
+            elif key not in clk:
+                bad.append(f"Liberty and STA: clock {key[0]} of {key[1]} is in its SDC and not stated here")
+            else:
+                r, (src, rel, pin) = clk[key], code["clocks"][key]
+                if (r["source"], r["relation"], r["pin"]) != (src, rel, pin):
+                    bad.append(f"Liberty and STA: clock {key[0]} of {key[1]}: SDC {src}, {rel}, {pin}; here "
+                               f"{r['source']}, {r['relation']}, {r['pin']}")
+    # the netlist each bench set and the Liberty read, and at which corners
+    sets = table(spec, "Corners and extraction", "set", 2)
+    corner_var = {"SIM_CORNERS": code["sim_corners"], "RC_CORNERS": code["rc_corners"], "LIB_CORNERS": lib_corners}
+    for f, (nets, exts) in code["rules"].items():
+        row = next((r for r in sets.values() if r["file"] == f), None)
+        if row is None:
+            bad.append(f"Corners and extraction: no row for the bench set of {f}")
+            continue
+        if nets != {row["netlist"]}:
+            bad.append(f"Corners and extraction: {f} reads {sorted(nets) or 'no netlist'}, {row['netlist']!r} here")
+        if exts and exts != {row["extraction"]}:
+            bad.append(f"Corners and extraction: {f} passes --extraction {sorted(exts)}, {row['extraction']!r} here")
+        if not exts and row["extraction"] != {".pex.spice": "c", ".rc.spice": "rc", ".spice": "schematic"}.get(row["netlist"]):
+            bad.append(f"Corners and extraction: {f} reads {row['netlist']}, which is not a {row['extraction']!r} netlist")
+        if row["corners"] not in corner_var:
+            bad.append(f"Corners and extraction: {row['set']} runs at {row['corners']!r}, no corner list of the code")
+        elif f == "sim/liberty.mk" and row["corners"] != "LIB_CORNERS" or f in ("sim/sim.mk", "flow/pex.mk") and \
+                row["corners"] != "SIM_CORNERS" or f == "flow/rc.mk" and row["corners"] != "RC_CORNERS":
+            bad.append(f"Corners and extraction: {f} runs at its own corner list, {row['corners']!r} here")
     # cells: every cell of the library is one the specification promises
     promised = table(spec, "Cells", "cell")
     for c in code["cells"]:

@@ -66,6 +66,16 @@ CASES = [
     ("damage-renamed", "| c | inputs swapped |", "| c | outputs swapped |", "class c"),
     ("damage-h-renamed", "| h | W/L past tolerance |", "| h | W/L off |", "class h"),
     ("damage-i-renamed", "| i | ports swapped |", "| i | pins swapped |", "class i"),
+    ("sdc-period", "| CK period | 100 ps |", "| CK period | 50 ps |", "PERIOD"),
+    ("sdc-waveform", "| CK waveform | default |", "| CK waveform | {0 30} |", "waveform"),
+    ("derate", "| derates | none |", "| derates | 0.95 late |", "derates"),
+    ("sdc-divide", "| CKD | ecl_demux12 | port CK | divide_by 2 | xt/Q |", "| CKD | ecl_demux12 | port CK | divide_by 4 | xt/Q |", "CKD of ecl_demux12"),
+    ("sdc-edges", "| edges 2 4 6 | xv2/Q |", "| edges 1 3 5 | xv2/Q |", "CKD of ecl_demux14"),
+    ("sdc-source", "| CKH | ecl_demux14 | port CK |", "| CKH | ecl_demux14 | port CKN |", "CKH of ecl_demux14"),
+    ("sdc-dropped", "| CKH | ecl_demux14 | port CK | divide_by 2 | xv1/Q |", "| CKX | ecl_demux14 | port CK | divide_by 2 | xv1/Q |", "CKH of ecl_demux14"),
+    ("pair-rc-extraction", "| RC benches | flow/rc.mk | .rc.spice | rc |", "| RC benches | flow/rc.mk | .rc.spice | c |", "flow/rc.mk"),
+    ("pair-liberty-netlist", "| Liberty | sim/liberty.mk | .pex.spice |", "| Liberty | sim/liberty.mk | .rc.spice |", "sim/liberty.mk"),
+    ("pair-c-corners", "| C-only benches | flow/pex.mk | .pex.spice | c | SIM_CORNERS |", "| C-only benches | flow/pex.mk | .pex.spice | c | RC_CORNERS |", "flow/pex.mk"),
 ]
 for name, old, new, word in CASES:
     rc, out = run(planted(name, old, new))
@@ -88,6 +98,37 @@ for f in sorted(os.listdir(os.path.join(TOP, "lib"))):
         open(os.path.join(lib, f), "w").write(s)
 rc, out = run(lib=lib)
 c.ok("a Liberty with another threshold fails naming it", rc == 1 and "input_threshold_pct" in out, out.strip().splitlines()[-1])
+
+# the code's side in copies of the project: a derate added to the STA script, a generated
+# clock's ratio changed in an SDC, the period the STA test times at changed
+def tree_copy(name, path, old, new):
+    t = os.path.join(WORK, name)
+    os.makedirs(t)
+    for d in ("Makefile", "flow", "sim", "cells", "tech", "tests", "lib", "docs"):
+        src = os.path.join(TOP, d)
+        if os.path.isdir(src):
+            shutil.copytree(src, os.path.join(t, d), symlinks=True)
+        else:
+            shutil.copy2(src, os.path.join(t, d))
+    os.symlink(os.path.join(TOP, "build"), os.path.join(t, "build"))
+    f = os.path.join(t, path)
+    text = open(f).read()
+    c.ok(f"{name}: the text to change is in {path} once", text.count(old) == 1, old)
+    open(f, "w").write(text.replace(old, new))
+    r = subprocess.run([sys.executable, os.path.join(t, "flow", "spec.py"), "check", "--itf", ITF],
+                       capture_output=True, text=True)
+    return r.returncode, r.stdout + r.stderr
+
+
+STA_RUN = 'PERIOD=100 CELL=$cell NETLIST=$net SDC=$sdc sta -no_init -exit "$STA/demux.tcl" > "$out"'
+for name, path, old, new, word in (
+        ("code-derate", "flow/sta/demux.tcl", "set_propagated_clock [all_clocks]\n",
+         "set_propagated_clock [all_clocks]\nset_timing_derate -late 1.05\n", "set_timing_derate"),
+        ("code-divide", "cells/ecl_demux12/ecl_demux12.sdc", "-divide_by 2", "-divide_by 4", "divide_by 4"),
+        ("code-period", "tests/views/t_sta.sh", STA_RUN, STA_RUN.replace("PERIOD=100", "PERIOD=50"), "PERIOD")):
+    rc, out = tree_copy(name, path, old, new)
+    c.ok(f"{name}: a copy of the project with {path} changed fails naming {word}", rc == 1 and word in out,
+         out.strip().splitlines()[-1] if out.strip() else rc)
 
 # a check that cannot run fails: no page, no section, a garbled row, no Liberty
 for name, spec, kw in (("no page", os.path.join(WORK, "none.md"), {}),

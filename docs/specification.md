@@ -83,6 +83,15 @@ The extraction each corner uses:
 | C only | kpex (klayout-pex), capacitance of every net | typical ITF, every corner | the netlists of `make sim-pex` and of the Liberty today |
 | RC | flow/rc_netlist.py, the wire and via resistance on the C-only netlist | typical ITF, every corner | the netlists of `make sim-rc` and the rate and current figures marked RC-extracted |
 
+The netlist each bench set and the Liberty read, at which corners (the make rule in its file):
+
+| set | file | netlist | extraction | corners | why |
+|---|---|---|---|---|---|
+| schematic benches | sim/sim.mk | .spice | schematic | SIM_CORNERS | the circuit alone, the reference the extractions are compared with |
+| C-only benches | flow/pex.mk | .pex.spice | c | SIM_CORNERS | the layout's capacitance; the rates the datasheets and the DEMUX report give |
+| RC benches | flow/rc.mk | .rc.spice | rc | RC_CORNERS | the layout's capacitance and resistance at every corner |
+| Liberty | sim/liberty.mk | .pex.spice | c | LIB_CORNERS | the C-only netlists today; the Liberty on the RC netlists is a view not built yet (Views, liberty-rc) |
+
 ## Liberty and STA
 
 Each row: the constant of `sim/liberty.py` (or the Liberty header, or `flow/sta/demux.tcl`)
@@ -100,6 +109,19 @@ that holds the value, the value, and why.
 | set_clock_transition | 10 ps | the composed cells' OpenSTA run: the middle slew of the tables |
 | set_input_transition | 10 ps | the same for D, DN and CKN |
 | set_load | 10 fF | the middle load of the tables on every output |
+| CK period | 100 ps | the composed cells are timed at 10 Gb/s (tests/views/t_sta.sh PERIOD), the rate of "10Gbps Demultiplexer using SiGe HBT" (section III) |
+| CK waveform | default | rising at 0 and falling at half the period: a clock of 50 % duty, as the benches drive it |
+| derates | none | the Liberty corners carry the spread (typ, fast, slow); no set_timing_derate is applied on top of them |
+
+The generated clocks the composed cells state (cells/<cell>/<cell>.sdc), one row each; the
+composed cells timed as netlists of library cells are those with an SDC (the other composed
+cell, ecl_div4, is a cell of the Liberty).
+
+| clock | cell | source | relation | pin | why |
+|---|---|---|---|---|---|
+| CKD | ecl_demux12 | port CK | divide_by 2 | xt/Q | the divided clock of a 1:2 DEMUX is the full-rate clock halved by its toggle divider |
+| CKH | ecl_demux14 | port CK | divide_by 2 | xv1/Q | the 1:4 DEMUX's first divider halves the full-rate clock |
+| CKD | ecl_demux14 | pin xv1/Q, master CKH | edges 2 4 6 | xv2/Q | the second divider toggles at CKH's falling edges: CK/4 |
 
 ## Levels
 
