@@ -32,10 +32,10 @@ def patched_files(patch):
     return out
 
 
-def patched_tree(work, patch):
+def patched_tree(work, patch, cases_dir=CASES):
     """A copy of TOP in which each top-level folder the patch touches is copied and every other
-    entry is linked (read only), with the patch applied to the copy."""
-    path = os.path.join(CASES, patch)
+    entry is linked (read only), with the patch (in cases_dir) applied to the copy."""
+    path = os.path.join(cases_dir, patch)
     if shutil.which("patch") is None:
         raise SystemExit("FAIL: patch is not installed (.ci/run installs it)")
     tree = os.path.join(work, "tree_" + patch[:-len(".patch")])
@@ -77,8 +77,9 @@ def run_cases(test_file, tree, work):
     return {c["name"]: c for c in json.loads(line[0][len("CASES "):])}, None
 
 
-def run(test_file, cases, planted):
-    """planted: [(patch, [names of the cases whose verdict it must reverse])]."""
+def run(test_file, cases, planted, cases_dir=CASES):
+    """planted: [(patch, [names of the cases whose verdict it must reverse])], the patches in
+    cases_dir (tests/cases/limits unless given: the extremes' tests name tests/cases/extremes)."""
     child(cases)
     work = work_dir(test_file)
     check = Checks()
@@ -91,7 +92,7 @@ def run(test_file, cases, planted):
                  ", ".join(n for n in names if n not in (got or {})))
         w = os.path.join(work, "planted", patch[:-len(".patch")])
         os.makedirs(w)
-        rev, why = run_cases(test_file, patched_tree(w, patch), os.path.join(w, "run"))
+        rev, why = run_cases(test_file, patched_tree(w, patch, cases_dir), os.path.join(w, "run"))
         if rev is None:
             check.ok("%s: the cases run on the patched copy" % patch, False, why)
             continue
