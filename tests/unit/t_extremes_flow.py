@@ -22,7 +22,7 @@ give the wrong answer:
 - flow/report_demux.py edge_times: the 20..80 % rise and fall times from the nearest crossings
   of the other level, with farther ones (ringing) beside them (report_demux_rise.patch,
   report_demux_fall.patch); main: the DEMUX with the most channels that the report sets beside
-  the paper's 1:4, read out of main() as rc_netlist's (report_demux_big.patch);
+  the reference's 1:4 ("10Gbps Demultiplexer using SiGe HBT"), read out of main() as rc_netlist's (report_demux_big.patch);
 - flow/doc_figures.py most: the largest of several figures (doc_figures_most.patch)."""
 import ast
 import json
@@ -141,8 +141,10 @@ def cases(tree, work):
     case("sweep_points: every rate passes", sweep(at[:2], 20.0), ([(10.0, 62.0, True), (20.0, 41.0, True)], 20.0))
 
     # --- datasheet: the channel with the lowest eye at the top rate
+    D14 = "ecl_demux14"   # a DEMUX of four channels (a name only: the records are synthetic)
+
     def datasheet_eye(chans):
-        typ = dict(cell="ecl_demux14", corner="typ", extraction="pex",
+        typ = dict(cell=D14, corner="typ", extraction="pex",
                    figures=dict(rate_max_eye_Gbps=40.0),
                    eye_sweep={"40": dict(channels={q: dict(eye_height_mV=h) for q, h in chans})})
         datasheet.verdict.read_bench = lambda run_dir, cell=None, corner=None, need_rc=True: (typ, None)
@@ -150,8 +152,8 @@ def cases(tree, work):
         datasheet.plots.sweep = lambda cell, results: ("figure", "sweep")
         datasheet.plots.png_bytes = lambda fig, meta: meta
         datasheet.plots.extraction_label = lambda code: "extracted"
-        figs = datasheet.plot_pngs(work, "ecl_demux14")
-        eye = [(cap.split(" (")[0], data) for cap, name, data in figs if name == "ecl_demux14_eye.png"]
+        figs = datasheet.plot_pngs(work, D14)
+        eye = [(cap.split(" (")[0], data) for cap, name, data in figs if name == D14 + "_eye.png"]
         return eye
     # the datasheet goes through the channels by name: the lowest is Q1 (first) or Q4 (last)
     for label, c, q in (("the lowest first (Q1)", [("Q1", 45.5), ("Q2", 60.0), ("Q3", 70.0), ("Q4", 52.0)], "Q1"),
@@ -185,11 +187,11 @@ def cases(tree, work):
     # --- report_demux main: the DEMUX with the most channels
     code = statement(os.path.join(tree, "flow", "report_demux.py"), "main", "big")
     rec = lambda name, n: types.SimpleNamespace(name=name, BENCH=dict(order={"Q%d" % i: i for i in range(n)}))
-    ds = [rec("ecl_demux14", 4), rec("ecl_demux12", 2), rec("ecl_demux13", 3)]
+    ds = [rec(D14, 4), rec("ecl_demux12", 2), rec("ecl_demux13", 3)]
     for label, demux in (("the largest first", ds), ("the largest last", ds[::-1])):
         ns = {"demux": demux}
         exec(code, ns)
-        case("report_demux: the DEMUX set beside the paper's 1:4, %s" % label, ns["big"], "ecl_demux14")
+        case("report_demux: the DEMUX set beside the 1:4 DEMUX of the reference, %s" % label, ns["big"], D14)
 
     # --- doc_figures.most: the largest of several figures
     class reader:
@@ -226,8 +228,8 @@ PLANTED = [
                                     "datasheet: the eye shown is the lowest channel's, the lowest last (Q4)"]),
     ("report_demux_rise.patch", ["report_demux edge_times: rise and fall beside ringing after the rise and a dip before the fall"]),
     ("report_demux_fall.patch", ["report_demux edge_times: rise and fall beside ringing after the rise and a dip before the fall"]),
-    ("report_demux_big.patch", ["report_demux: the DEMUX set beside the paper's 1:4, the largest first",
-                                "report_demux: the DEMUX set beside the paper's 1:4, the largest last"]),
+    ("report_demux_big.patch", ["report_demux: the DEMUX set beside the 1:4 DEMUX of the reference, the largest first",
+                                "report_demux: the DEMUX set beside the 1:4 DEMUX of the reference, the largest last"]),
     ("doc_figures_most.patch", ["doc_figures most, the largest first", "doc_figures most, the largest last"]),
 ]
 

@@ -266,10 +266,11 @@ def cases(tree, work):
     case("decap spread, the extremes last", decap([101.0, 99.0, 100.0, 110.0, 90.0]), (100.0, 0.2, "90.0..110.0"))
 
     # --- the input buffer: the input swing from A's extremes, the output mid level and swing from Y's
-    bspec = cells.load("ecl_databuf").BENCH if cells.load("ecl_databuf").BENCH.get("kind") == "buffer" else None
+    buf = "ecl_databuf"   # the data input buffer, whose bench is the buffer bench
+    bspec = cells.load(buf).BENCH if cells.load(buf).BENCH.get("kind") == "buffer" else None
 
     def buffer(a_levels, y_levels):
-        b = bench(cell="ecl_databuf", spec=bspec)
+        b = bench(cell=buf, spec=bspec)
         n = len(a_levels)
         T = 1.0 / L.F_LOGIC
         ts = [T * (1 + k / (n - 1)) + (1e-15 if k == 0 else 0.0) for k in range(n)]
@@ -286,7 +287,7 @@ def cases(tree, work):
         case("buffer levels, the extremes first", buffer(a[2:] + a[:2], y[3:] + y[:3]), (400, -1.0, 600))
         case("buffer levels, the extremes last", buffer(a[::-1], y[::-1]), (400, -1.0, 600))
     else:
-        out.append(("ecl_databuf's bench is a buffer bench", True, False, cells.load("ecl_databuf").BENCH))
+        out.append(("%s's bench is a buffer bench" % buf, True, False, cells.load(buf).BENCH))
 
     # --- the output driver: the differential peak-to-peak, Y's highest and lowest level
     def driver(y_levels):
@@ -357,14 +358,17 @@ def cases(tree, work):
          (True, 3, 470, 20.0))
 
     # --- the divider's lock: the worst period error over the cycles, Q's swing
+    DIV = "ecl_div2"
+
     def div(k0, hi_at, lo_at):
         """ecl_div2 at 80 GHz: Q toggles every input period T (its period 2 T), one falling edge
         (number k0) late by 3 % of 2 T; Q at 0.2 V high and -0.2 V low but for the high
         half-period hi_at at 0.25 V and the low one lo_at at -0.22 V."""
         fin = 80e9
         Tn = 1.0 / fin
-        nn = cells.load("ecl_div2").BENCH["ratio"]
-        b = bench(cell="ecl_div2", spec=cells.load("ecl_div2").BENCH)
+        spec = cells.load(DIV).BENCH
+        nn = spec["ratio"]
+        b = bench(cell=DIV, spec=spec)
         tstop = L.N_DIVRATE * nn // 2 * Tn
         ts = [k * 0.05e-12 for k in range(int(round(tstop / 0.05e-12)) + 1)]
         pts, lvl, k = [(0.0, -0.2)], -0.2, 0

@@ -33,6 +33,9 @@ WORK = work_dir(__file__)
 check = Checks()
 NETS = ("GND", "VEE", "VBIAS")
 TOPCELL = "ecl_block"
+# the block's cells in these synthetic records (names only), and the one made bad
+BLOCK_CELLS = ("ecl_dlatch_lo", "ecl_msdff", "ecl_div2")
+BAD = BLOCK_CELLS[1]
 n = [0]
 
 flow_sh = os.path.join(TOP, "tests", "block", "t_block_flow.sh")
@@ -82,8 +85,8 @@ def block(pg=None, total=None, drop=(), lef=None):
     verdict.write_json(os.path.join(d, "drc.json"), {"cell": TOPCELL, "errors": 0, "by_rule": {}})
     verdict.write_json(os.path.join(d, "lvs.json"), {"cell": TOPCELL, "result": "PASS", "problems": []})
     verdict.write_json(os.path.join(d, "lef_check.json"),
-                       lef or {"ecl_dlatch_lo": {"problems": []}, "ecl_msdff": {"problems": []}, "ecl_div2": {"problems": []}})
-    pins = ["x%d/D ecl_msdff R0 %d" % (i, p) for i, p in enumerate((2, 3, 4))]
+                       lef or {c: {"problems": []} for c in BLOCK_CELLS})
+    pins = ["x%d/D %s R0 %d" % (i, BAD, p) for i, p in enumerate((2, 3, 4))]
     open(os.path.join(d, "route", "pin_access.rpt"), "w").write(
         "\n".join(["# instance/pin master orientation access_points (from the router's pin_access)"] + pins +
                   ["# 3 connected signal pins, fewest access points 2, 0 below 2"]) + "\n")
@@ -142,11 +145,10 @@ code, s, said, rc, tsaid = block(drop=("pg_failures_total",))
 check.ok("pg_failures_total missing: block_status not clean", code == 1 and not s["clean"], "exit %s" % code)
 
 # the LEF check over the block's cells: one cell with a problem among cells without
-lef = {"ecl_dlatch_lo": {"problems": []}, "ecl_msdff": {"problems": ["pin D: no shape on Metal2"]},
-       "ecl_div2": {"problems": []}}
+lef = {c: {"problems": ["pin D: no shape on Metal2"] if c == BAD else []} for c in BLOCK_CELLS}
 code, s, said, rc, tsaid = block(lef=lef)
 check.ok("LEF check: one cell with a problem among clean ones: block_status not clean, naming it alone",
-         code == 1 and not s["clean"] and s["lef_check"] == {"ecl_msdff": ["pin D: no shape on Metal2"]}, s["lef_check"])
-check.ok("LEF check: t_block_flow.sh's reading fails naming ecl_msdff",
-         rc == 1 and len(bad_lines(tsaid)) == 1 and "ecl_msdff" in bad_lines(tsaid)[0], bad_lines(tsaid))
+         code == 1 and not s["clean"] and s["lef_check"] == {BAD: ["pin D: no shape on Metal2"]}, s["lef_check"])
+check.ok("LEF check: t_block_flow.sh's reading fails naming %s" % BAD,
+         rc == 1 and len(bad_lines(tsaid)) == 1 and BAD in bad_lines(tsaid)[0], bad_lines(tsaid))
 check.done()

@@ -32,6 +32,7 @@ import verdict  # noqa: E402
 WORK = work_dir(__file__)
 check = Checks()
 CELLS = ["ecl_dlatch_lo", "ecl_msdff", "ecl_div2"]
+MID, LAST = CELLS[1], CELLS[2]   # the cells made bad (names only: the records are synthetic)
 CORNERS = ["typ", "wcs", "fast", "slow", "fast_vh", "slow_vl"]
 assert all(k in L.CORNERS for k in CORNERS)
 n = [0]
@@ -110,13 +111,13 @@ check.ok("all good: figures rc-benches met (0 failing)", met and v == 0, "%s: %s
 check.ok("all good: every corner row met", all(m for m, _ in by_corner.values()), by_corner)
 
 # --- one bench just past a limit, each side and each term; the limits themselves pass
-CASES = [("swing low", ("ecl_msdff", "fast"), dict(swing=L.SWING_50_MV[0] - 1), "swing_2x50", False),
-         ("swing at the floor", ("ecl_msdff", "fast"), dict(swing=L.SWING_50_MV[0]), "swing_2x50", True),
-         ("swing high", ("ecl_div2", "slow"), dict(swing=L.SWING_50_MV[1] + 1), "swing_2x50", False),
-         ("swing at the ceiling", ("ecl_div2", "slow"), dict(swing=L.SWING_50_MV[1]), "swing_2x50", True),
+CASES = [("swing low", (MID, "fast"), dict(swing=L.SWING_50_MV[0] - 1), "swing_2x50", False),
+         ("swing at the floor", (MID, "fast"), dict(swing=L.SWING_50_MV[0]), "swing_2x50", True),
+         ("swing high", (LAST, "slow"), dict(swing=L.SWING_50_MV[1] + 1), "swing_2x50", False),
+         ("swing at the ceiling", (LAST, "slow"), dict(swing=L.SWING_50_MV[1]), "swing_2x50", True),
          ("VCE past the limit", ("ecl_dlatch_lo", "wcs"), dict(vce=round(L.VCE_LIMIT + 0.001, 3)), "vce_func", False),
          ("VCE at the limit", ("ecl_dlatch_lo", "wcs"), dict(vce=L.VCE_LIMIT), "vce_func", True),
-         ("swing low at fast_vh (fast passes)", ("ecl_div2", "fast_vh"), dict(swing=L.SWING_50_MV[0] - 1), "swing_2x50",
+         ("swing low at fast_vh (fast passes)", (LAST, "fast_vh"), dict(swing=L.SWING_50_MV[0] - 1), "swing_2x50",
           False)]
 for what, (cell, corner), kw, chk, want in CASES:
     b = tree({(cell, corner): kw})
@@ -145,12 +146,12 @@ for what, (cell, corner), kw, chk, want in CASES:
              {k: x[1] for k, x in by_corner.items() if k != corner and not x[0]})
 
 # --- a bench that did not run among the others
-b = tree(missing=("ecl_msdff", "slow_vl"))
+b = tree(missing=(MID, "slow_vl"))
 rc, out = report(b)
-check.ok("one bench not run (ecl_msdff slow_vl): report_rc fails naming it",
-         rc == 1 and "ecl_msdff slow_vl: not run" in out, "exit %d: %s" % (rc, [l for l in out.splitlines() if "not run" in l][:2]))
+check.ok("one bench not run (%s slow_vl): report_rc fails naming it" % MID,
+         rc == 1 and MID + " slow_vl: not run" in out, "exit %d: %s" % (rc, [l for l in out.splitlines() if "not run" in l][:2]))
 (v, met, note), by_corner = figures_of(b)
-check.ok("one bench not run: figures rc-benches not met, naming it", not met and v == 1 and "ecl_msdff_slow_vl" in note, note)
-check.ok("one bench not run: the slow_vl corner row not met, naming ecl_msdff",
-         not by_corner["slow_vl"][0] and "ecl_msdff (not run)" in by_corner["slow_vl"][1], by_corner["slow_vl"][1])
+check.ok("one bench not run: figures rc-benches not met, naming it", not met and v == 1 and MID + "_slow_vl" in note, note)
+check.ok("one bench not run: the slow_vl corner row not met, naming " + MID,
+         not by_corner["slow_vl"][0] and MID + " (not run)" in by_corner["slow_vl"][1], by_corner["slow_vl"][1])
 check.done()

@@ -6,6 +6,7 @@ table is changed in a copy of docs/specification.md (a value, one number of seve
 dropped, a word) and the check must fail naming it; a Liberty header and a kit ITF folder
 that differ from the page fail it too; a missing page, section or a garbled row stops it
 (exit 2), never passes."""
+import glob
 import os
 import shutil
 import subprocess
@@ -19,6 +20,8 @@ SPEC = os.path.join(TOP, "docs", "specification.md")
 ITF = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "parasitics", "itf")
 TEXT = open(SPEC).read()
 c = Checks()
+# the composed cells timed by OpenSTA, from their SDC files: the 1:2 DEMUX and the 1:4
+D12, D14 = sorted(os.path.splitext(os.path.basename(p))[0] for p in glob.glob(os.path.join(TOP, "cells", "*", "*.sdc")))
 
 
 def run(spec=SPEC, lib=os.path.join(TOP, "lib"), itf=ITF):
@@ -69,10 +72,10 @@ CASES = [
     ("sdc-period", "| CK period | 100 ps |", "| CK period | 50 ps |", "PERIOD"),
     ("sdc-waveform", "| CK waveform | default |", "| CK waveform | {0 30} |", "waveform"),
     ("derate", "| derates | none |", "| derates | 0.95 late |", "derates"),
-    ("sdc-divide", "| CKD | ecl_demux12 | port CK | divide_by 2 | xt/Q |", "| CKD | ecl_demux12 | port CK | divide_by 4 | xt/Q |", "CKD of ecl_demux12"),
-    ("sdc-edges", "| edges 2 4 6 | xv2/Q |", "| edges 1 3 5 | xv2/Q |", "CKD of ecl_demux14"),
-    ("sdc-source", "| CKH | ecl_demux14 | port CK |", "| CKH | ecl_demux14 | port CKN |", "CKH of ecl_demux14"),
-    ("sdc-dropped", "| CKH | ecl_demux14 | port CK | divide_by 2 | xv1/Q |", "| CKX | ecl_demux14 | port CK | divide_by 2 | xv1/Q |", "CKH of ecl_demux14"),
+    ("sdc-divide", f"| CKD | {D12} | port CK | divide_by 2 | xt/Q |", f"| CKD | {D12} | port CK | divide_by 4 | xt/Q |", f"CKD of {D12}"),
+    ("sdc-edges", "| edges 2 4 6 | xv2/Q |", "| edges 1 3 5 | xv2/Q |", f"CKD of {D14}"),
+    ("sdc-source", f"| CKH | {D14} | port CK |", f"| CKH | {D14} | port CKN |", f"CKH of {D14}"),
+    ("sdc-dropped", f"| CKH | {D14} | port CK | divide_by 2 | xv1/Q |", f"| CKX | {D14} | port CK | divide_by 2 | xv1/Q |", f"CKH of {D14}"),
     ("pair-rc-extraction", "| RC benches | flow/rc.mk | .rc.spice | rc |", "| RC benches | flow/rc.mk | .rc.spice | c |", "flow/rc.mk"),
     ("pair-liberty-netlist", "| Liberty | sim/liberty.mk | .pex.spice |", "| Liberty | sim/liberty.mk | .rc.spice |", "sim/liberty.mk"),
     ("pair-c-corners", "| C-only benches | flow/pex.mk | .pex.spice | c | SIM_CORNERS |", "| C-only benches | flow/pex.mk | .pex.spice | c | RC_CORNERS |", "flow/pex.mk"),
@@ -124,7 +127,7 @@ STA_RUN = 'PERIOD=100 CELL=$cell NETLIST=$net SDC=$sdc sta -no_init -exit "$STA/
 for name, path, old, new, word in (
         ("code-derate", "flow/sta/demux.tcl", "set_propagated_clock [all_clocks]\n",
          "set_propagated_clock [all_clocks]\nset_timing_derate -late 1.05\n", "set_timing_derate"),
-        ("code-divide", "cells/ecl_demux12/ecl_demux12.sdc", "-divide_by 2", "-divide_by 4", "divide_by 4"),
+        ("code-divide", f"cells/{D12}/{D12}.sdc", "-divide_by 2", "-divide_by 4", "divide_by 4"),
         ("code-period", "tests/views/t_sta.sh", STA_RUN, STA_RUN.replace("PERIOD=100", "PERIOD=50"), "PERIOD")):
     rc, out = tree_copy(name, path, old, new)
     c.ok(f"{name}: a copy of the project with {path} changed fails naming {word}", rc == 1 and word in out,
