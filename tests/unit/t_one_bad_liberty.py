@@ -99,6 +99,15 @@ for corner in liberty.LIB_CORNERS:
             check.ok("%s: VBIAS %s: stops naming the corner and %s V" % (corner, what, bad),
                      code == 2 and err.startswith("liberty: %s: VBIAS over the cells" % corner) and repr(bad) in err, err)
 
+    # one cell whose VBIAS came from the other source (an ideal VBIAS where the corner takes the
+    # bias reference's, or the reverse) must stop the write: it is left out of the VBIAS check
+    # today, so a stale record enters the Liberty (a listed miss, tests/misses.json)
+    rs = results(corner, vbias={CELLS[1]: -1.0}, vbias_from_biasref=(CELLS[1], not from_ref))
+    code, text, err = write(corner, rs)
+    check.listed_miss(__file__, "liberty-vbias-source", code == 2 and CELLS[1] in err,
+                      "%s: %s with VBIAS from the other source (-1.0 V among -1.57 V): %s" % (
+                          corner, CELLS[1], "written" if code == 0 else err))
+
 # --- t_liberty.sh's drive check over the three corners
 sh = os.path.join(TOP, "tests", "views", "t_liberty.sh")
 found = re.findall(r"""^cat > "\$WORK/drives.py" <<'PY'\n(.*?)^PY$""", open(sh).read(), re.M | re.S)

@@ -74,6 +74,8 @@ def report(bad=None, arg=None):
     for ff, clk in FFS.items():
         if bad == "no path" and ff == arg:
             continue
+        if bad == "wrong clock" and ff == arg:   # its paths timed by the other divided clock
+            clk = "CKH" if clk == "CKD" else "CKD"
         start, sclk = ("D", "CK") if clk == "CKH" else ("xa1", "CKH")
         for kind in ("min", "max"):
             slack = 40.0
@@ -120,4 +122,8 @@ for i, (what, bad, arg, want) in enumerate(CASES):
             check.ok("%s at %s: passes" % (what, k), rc == 0, said)
         else:
             check.ok("%s at %s: fails naming it" % (what, k), rc == 1 and said.startswith(want % k), said)
+# an endpoint timed by the wrong divided clock (xb1 on CKH, not CKD) must fail: t_sta.sh reads
+# which endpoints have paths, not which clock times them (a listed miss, tests/misses.json)
+rc, said = run(CORNERS[0], report("wrong clock", "xb1"))
+check.listed_miss(__file__, "sta-endpoint-clock", rc == 1, "xb1's paths on CKH at %s: exit %d, %s" % (CORNERS[0], rc, said))
 check.done()
