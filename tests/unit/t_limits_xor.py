@@ -6,7 +6,8 @@ copy of the kit's sg13g2_inv_1 written under the work folder: the copy itself (f
 sg13g2_inv_1 in R0, the orientation it was copied in); the copy
 with a 1 x 1 dbu square of Metal1 moved from inside a wire to free space (same areas and box:
 the full XOR has to find the 2 dbu2, passes: the other two layers match); the copy with a
-1 x 1 dbu square added (passes); the copy beside a cell of ours (the run fails: one cell
+1 x 1 dbu square added on Metal1, on Activ alone and on GatPoly alone (each passes: one layer
+differs while the other two match); the copy beside a cell of ours (the run fails: one cell
 matches while the other does not). Then again with the comparison reversed in a copy
 (tests/cases/limits/xor.patch, a deliberate test bug), where the cases must give the wrong
 verdict (tests/limits.py). Needs the kit ($PDK_ROOT) and klayout's Python ($PYTHON_EXE)."""
@@ -37,7 +38,33 @@ top.copy_tree(ly.cell(cell))
 top.flatten(True)
 for ci in [x.cell_index() for x in new.each_cell() if x.cell_index() != top.cell_index()]:
     new.delete_cell(ci)
-if op in ("move1", "add1"):
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}   # the kit's layer map (sg13g2.map)
+if ":" in op:
+    # one layer alone changed: a 1 x 1 dbu square of it added in its free space inside the box
+    # (add1:L), or moved there from inside one of its shapes (move1:L: the same area and box,
+    # so only the full XOR can see it)
+    kind, name = op.split(":")
+    lay = new.layer(*LAYERS[name])
+    reg = db.Region(top.shapes(lay)); reg.merge()
+    box = db.Box()
+    for l in LAYERS.values():
+        box += db.Region(top.shapes(new.layer(*l))).bbox()
+    free = (db.Region(box) - reg.sized(3)).sized(-3)
+    p = min(pt for poly in free.each() for pt in poly.each_point_hull())
+    add = db.Box(p.x, p.y, p.x + 1, p.y + 1)
+    assert box.contains(add.p1) and box.contains(add.p2) and (reg & db.Region(add)).is_empty()
+    area = reg.area()
+    grown = reg + db.Region(add)
+    if kind == "move1":
+        q = min(pt for poly in reg.sized(-3).each() for pt in poly.each_point_hull())
+        cut = db.Box(q.x, q.y, q.x + 1, q.y + 1)
+        assert (db.Region(cut) - reg).is_empty()
+        grown -= db.Region(cut)
+    grown.merge()
+    assert grown.area() == area + (0 if kind == "move1" else 1), (grown.area(), area)
+    top.shapes(lay).clear()
+    top.shapes(lay).insert(grown)
+elif op in ("move1", "add1"):
     m1 = new.layer(8, 0)
     metal = db.Region(top.shapes(m1)); metal.merge()
     box = db.Box()
@@ -68,9 +95,10 @@ def cases(tree, work):
     mk = os.path.join(work, "mk.py")
     open(mk, "w").write(MAKE)
     gds = {}
-    for op in ("copy", "move1", "add1"):
-        gds[op] = os.path.join(work, "ecl_inv_%s.gds" % op)
-        p = subprocess.run([PYTHON_EXE, mk, STD, "sg13g2_inv_1", op, gds[op], "ecl_inv_" + op], capture_output=True, text=True)
+    for op in ("copy", "move1", "add1", "add1:Activ", "add1:GatPoly", "move1:Activ", "move1:GatPoly"):
+        tag = op.replace(":", "_")
+        gds[op] = os.path.join(work, "ecl_inv_%s.gds" % tag)
+        p = subprocess.run([PYTHON_EXE, mk, STD, "sg13g2_inv_1", op, gds[op], "ecl_inv_" + tag], capture_output=True, text=True)
         if p.returncode:
             raise SystemExit("cannot make the copy %s: %s" % (op, (p.stdout + p.stderr)[-400:]))
 
@@ -99,16 +127,28 @@ def cases(tree, work):
            ("xor: the copy with 1 dbu2 of Metal1 moved (XOR 2 dbu2 on Metal1, the others equal)", True) +
            xor("move1", gds["move1"]),
            ("xor: the copy with 1 dbu2 of Metal1 added", True) + xor("add1", gds["add1"]),
+           # one layer bad, the other two equal to the kit's: each layer is judged on its own
+           ("xor: the copy with 1 dbu2 of Activ added (GatPoly and Metal1 equal)", True) +
+           xor("add1_Activ", gds["add1:Activ"]),
+           ("xor: the copy with 1 dbu2 of GatPoly added (Activ and Metal1 equal)", True) +
+           xor("add1_GatPoly", gds["add1:GatPoly"]),
+           ("xor: the copy with 1 dbu2 of Activ moved (the same areas and box; GatPoly and Metal1 equal)", True) +
+           xor("move1_Activ", gds["move1:Activ"]),
+           ("xor: the copy with 1 dbu2 of GatPoly moved (the same areas and box; Activ and Metal1 equal)", True) +
+           xor("move1_GatPoly", gds["move1:GatPoly"]),
            ("xor: the copy beside %s (one cell matches, one does not)" % OURS, False) +
            xor("pair", ours + ":" + OURS, gds["copy"])]
     # the moved square leaves the areas and the box as they were: the pre-filter cannot rule the
     # kit cell out, and the full XOR (all four orientations) judged it
-    out.append(("xor: the moved copy went through the full XOR", True, full["move1"] >= 4, "%d full XOR" % full["move1"]))
+    for k in ("move1", "move1_Activ", "move1_GatPoly"):
+        out.append(("xor: the copy %s went through the full XOR" % k, True, full[k] >= 4, "%d full XOR" % full[k]))
     return out
 
 
 PLANTED = [("xor.patch", ["xor: a copy of sg13g2_inv_1 (XOR area 0), flagged in R0 as it was copied",
-                          "xor: the copy with 1 dbu2 of Metal1 moved (XOR 2 dbu2 on Metal1, the others equal)"])]
+                          "xor: the copy with 1 dbu2 of Metal1 moved (XOR 2 dbu2 on Metal1, the others equal)",
+                          "xor: the copy with 1 dbu2 of Activ moved (the same areas and box; GatPoly and Metal1 equal)",
+                          "xor: the copy with 1 dbu2 of GatPoly moved (the same areas and box; Activ and Metal1 equal)"])]
 
 if __name__ == "__main__":
     limits.run(__file__, cases, PLANTED)
