@@ -153,7 +153,9 @@ def miss_rows(path):
         ms = json.load(open(path))["misses"]
         out = [{"id": "miss-" + m["id"], "what": f"a failing test case, listed: {m['test']}: {m['case']}",
                 "op": "<=", "target": 0, "unit": "missing", "measure": {"kind": "miss", "miss": m["id"], "why": m["why"]},
-                "source": "docs/specification.md (Checks)"} for m in ms]
+                "source": "docs/specification.md (Checks)",
+                # what it says is the test run's (recorded, or not run yet); never met either way
+                "volatile": True} for m in ms]
     except (OSError, ValueError, KeyError, TypeError) as e:
         die(f"cannot read {path}: {e}")
     return out
