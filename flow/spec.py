@@ -141,7 +141,10 @@ def sdc_clocks():
 
 def derates():
     """Every set_timing_derate in the STA scripts and the SDC files."""
-    files = glob.glob(os.path.join(TOP, "flow", "sta", "*.tcl")) + glob.glob(os.path.join(TOP, "cells", "*", "*.sdc"))
+    tcl, sdc = glob.glob(os.path.join(TOP, "flow", "sta", "*.tcl")), glob.glob(os.path.join(TOP, "cells", "*", "*.sdc"))
+    if not tcl or not sdc:   # no script to read is no proof that none derates
+        raise SpecError("no STA script (flow/sta/*.tcl) or no SDC file (cells/*/*.sdc) to read the derates from")
+    files = tcl + sdc
     return [f"{os.path.relpath(f, TOP)}: {line.strip()}" for f in sorted(files) for line in open(f)
             if re.match(r"\s*set_timing_derate\b", line)]
 
@@ -366,7 +369,7 @@ def main():
         sys.path.insert(0, os.path.join(TOP, "flow"))
         import figures
         bad = check(a.spec, code_values(), a.itf, a.lib, figures.VIEWS)
-    except SpecError as e:
+    except (SpecError, OSError) as e:   # a file the check reads is missing: it cannot run
         sys.stderr.write(f"spec: {e}\n")
         sys.exit(2)
     if bad:

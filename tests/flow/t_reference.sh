@@ -10,7 +10,7 @@ SRC=${REFERENCE_SRC:-$TOP/../shared/reference}
 same() { diff -r "$1" "$TOP/docs/reference" > "$WORK/diff.txt" 2>&1; }
 same "$SRC" || die "docs/reference differs from $SRC (make reference, then commit): $(head -3 "$WORK/diff.txt")"
 ok "docs/reference equals the shared reference folder"
-mkdir -p "$WORK/stale" && cp -rp "$SRC"/. "$WORK/stale/" && echo planted > "$WORK/stale/000_0000000000000000.txt"
+mkdir -p "$WORK/stale" && cp -rp "$SRC"/. "$WORK/stale/" && echo planted > "$WORK/stale/a-document-withdrawn-from-the-shared-folder.txt"
 ! same "$WORK/stale" || die "a reference folder with one more file compares equal"
 ok "a folder with a stale file is caught"
 # the project's own text files: tracked, outside the copied folder (and this test, which plants them)

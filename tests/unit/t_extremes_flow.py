@@ -163,15 +163,11 @@ def cases(tree, work):
     # --- report_demux.edge_times: the nearest crossings of the other level
     ps, dt = 1e-12, 0.25e-12
 
+    from synthetic import pwl
+
     def wave(pts, tstop):
         ts = [k * dt for k in range(int(round(tstop / dt)) + 1)]
-        ys, j = [], 0
-        for t in ts:
-            while j < len(pts) - 2 and t > pts[j + 1][0]:
-                j += 1
-            (t0, y0), (t1, y1) = pts[j], pts[j + 1]
-            ys.append(y0 if t <= t0 else y1 if t >= t1 else y0 + (y1 - y0) * (t - t0) / (t1 - t0))
-        return ts, ys
+        return ts, pwl(pts, ts)
     pts = [(0.0, -0.2)]
     for k in range(3):
         p = 400 * ps * k

@@ -315,14 +315,7 @@ def cases(tree, work):
     T = 1.0 / L.F_LOGIC
     lps = 1e-12
 
-    def pwl(pts, ts):
-        ys, j = [], 0
-        for t in ts:
-            while j < len(pts) - 2 and t > pts[j + 1][0]:
-                j += 1
-            (t0, y0), (t1, y1) = pts[j], pts[j + 1]
-            ys.append(y0 if t <= t0 else y1 if t >= t1 else y0 + (y1 - y0) * (t - t0) / (t1 - t0))
-        return ys
+    from synthetic import pwl
 
     def logic(good, q_levels):
         """ecl_div4's logic bench (its start phase free) on a Q that moves 20 ps after each CK

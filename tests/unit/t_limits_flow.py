@@ -28,25 +28,11 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import limits  # noqa: E402
+from synthetic import inline_script  # noqa: E402
 
 
 def script(code, args):
-    """A test's inline Python (python3 -c CODE, or python3 - ARGS <<'PY' ... PY) run as its shell
-    runs it, in this process: (exit code, what it printed)."""
-    argv, stdout = sys.argv, sys.stdout
-    sys.argv, sys.stdout = ["-"] + list(args), io.StringIO()
-    try:
-        exec(compile(code, "<inline>", "exec"), {"__name__": "__main__"})
-        rc = 0
-    except SystemExit as e:
-        rc = 0 if e.code is None else e.code if isinstance(e.code, int) else 1
-    except Exception as e:  # noqa: BLE001 - python3 exits 1 on an uncaught error, naming it
-        rc = 1
-        print("%s: %s" % (type(e).__name__, e))
-    finally:
-        said = sys.stdout.getvalue()
-        sys.argv, sys.stdout = argv, stdout
-    return rc, said
+    return inline_script(code, args, '<inline>')
 
 
 def cases(tree, work):

@@ -29,21 +29,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 import limits  # noqa: E402
-
-
-def wave(ts, v0, edges, tr):
-    """Samples at ts of a level v0 that moves to each edges[i] = (time, level), linearly over tr
-    centred on the time (the edges sorted, more than tr apart)."""
-    out, j, cur = [], 0, v0
-    for t in ts:
-        while j < len(edges) and t >= edges[j][0] + tr / 2:
-            cur = edges[j][1]
-            j += 1
-        if j < len(edges) and t > edges[j][0] - tr / 2:
-            out.append(cur + (edges[j][1] - cur) * (t - (edges[j][0] - tr / 2)) / tr)
-        else:
-            out.append(cur)
-    return out
+from synthetic import edge_wave as wave  # noqa: E402
 
 
 def grid(tstop, dt):

@@ -24,6 +24,11 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from testlib import Checks, TOP, work_dir  # noqa: E402
+from synthetic import inline_script  # noqa: E402
+
+
+def script(code, args):
+    return inline_script(code, args, '<t_block_flow.sh>')
 for d in ("sim", "flow/openroad"):
     sys.path.insert(0, os.path.join(TOP, d))
 import block_status  # noqa: E402
@@ -44,25 +49,6 @@ found = re.findall(r"""^python3 - "\$B" <<'PY' \|\| die "block results not clean
 if len(found) != 1:
     raise SystemExit("FAIL: %s: %d readings of block.json found, want 1" % (flow_sh, len(found)))
 FLOW_CHECK = found[0]
-
-
-def script(code, args):
-    """The test's inline Python run as its shell runs it (python3 - ARGS <<'PY'), in this
-    process: (exit code, what it printed)."""
-    argv, stdout = sys.argv, sys.stdout
-    sys.argv, sys.stdout = ["-"] + list(args), io.StringIO()
-    try:
-        exec(compile(code, "<t_block_flow.sh>", "exec"), {"__name__": "__main__"})
-        rc = 0
-    except SystemExit as e:
-        rc = 0 if e.code is None else e.code if isinstance(e.code, int) else 1
-    except Exception as e:  # noqa: BLE001 - python3 exits 1 on an uncaught error
-        rc = 1
-        print("%s: %s" % (type(e).__name__, e))
-    finally:
-        said = sys.stdout.getvalue()
-        sys.argv, sys.stdout = argv, stdout
-    return rc, said
 
 
 def block(pg=None, total=None, drop=(), lef=None):

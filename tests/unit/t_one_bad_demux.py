@@ -27,6 +27,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from testlib import Checks, TOP, work_dir  # noqa: E402
+from synthetic import edge_wave as wave  # noqa: E402
 sys.path.insert(0, os.path.join(TOP, "sim"))
 import bench_core  # noqa: E402
 import bench_demux  # noqa: E402
@@ -45,20 +46,6 @@ assert N == 4 and RATIO == 4, (CHANS, RATIO)
 RATE = L.RATE_DEMUX
 TB = 1.0 / RATE
 DT = 2e-12
-
-
-def wave(ts, v0, edges, tr):
-    """Samples at ts of a level v0 that moves to each edges[i] = (time, level), linearly over tr."""
-    out, j, cur = [], 0, v0
-    for t in ts:
-        while j < len(edges) and t >= edges[j][0] + tr / 2:
-            cur = edges[j][1]
-            j += 1
-        if j < len(edges) and t > edges[j][0] - tr / 2:
-            out.append(cur + (edges[j][1] - cur) * (t - (edges[j][0] - tr / 2)) / tr)
-        else:
-            out.append(cur)
-    return out
 
 
 def bench(heights=None, pos=None, flip=None):

@@ -104,7 +104,8 @@ c.ok("a Liberty with another threshold fails naming it", rc == 1 and "input_thre
 
 # the code's side in copies of the project: a derate added to the STA script, a generated
 # clock's ratio changed in an SDC, the period the STA test times at changed
-def tree_copy(name, path, old, new):
+def project_copy(name):
+    """A copy of the project's sources under the work folder, the build beside it (a link)."""
     t = os.path.join(WORK, name)
     os.makedirs(t)
     for d in ("Makefile", "flow", "sim", "cells", "tech", "tests", "lib", "docs"):
@@ -114,6 +115,11 @@ def tree_copy(name, path, old, new):
         else:
             shutil.copy2(src, os.path.join(t, d))
     os.symlink(os.path.join(TOP, "build"), os.path.join(t, "build"))
+    return t
+
+
+def tree_copy(name, path, old, new):
+    t = project_copy(name)
     f = os.path.join(t, path)
     text = open(f).read()
     c.ok(f"{name}: the text to change is in {path} once", text.count(old) == 1, old)
@@ -132,6 +138,14 @@ for name, path, old, new, word in (
     rc, out = tree_copy(name, path, old, new)
     c.ok(f"{name}: a copy of the project with {path} changed fails naming {word}", rc == 1 and word in out,
          out.strip().splitlines()[-1] if out.strip() else rc)
+# a copy without the STA script (nothing to read the derates, the clock or the period from)
+# and one without the Makefile of a bench set: the check cannot run, exit 2, never "none"
+for name, path in (("no-sta-script", "flow/sta/demux.tcl"), ("no-rc-rules", "flow/rc.mk")):
+    t = project_copy(name)
+    os.remove(os.path.join(t, path))
+    r = subprocess.run([sys.executable, os.path.join(t, "flow", "spec.py"), "check", "--itf", ITF], capture_output=True, text=True)
+    c.ok(f"{name}: a copy of the project without {path}: exit 2, one line", r.returncode == 2 and
+         len(r.stderr.strip().splitlines()) == 1, (r.stdout + r.stderr).strip()[-200:])
 
 # a check that cannot run fails: no page, no section, a garbled row, no Liberty
 for name, spec, kw in (("no page", os.path.join(WORK, "none.md"), {}),
