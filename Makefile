@@ -53,6 +53,7 @@ include flow/pex.mk
 include flow/rc.mk
 include sim/liberty.mk
 include flow/damage.mk
+include flow/em.mk
 
 check-kit:
 	@test -f $(KIT)/libs.tech/klayout/tech/drc/run_drc.py || { echo "make: no IHP SG13G2 kit at PDK_ROOT=$(PDK_ROOT)" >&2; exit 2; }

@@ -148,6 +148,27 @@ def fmt(v, unit=""):
     return "-" if v is None else f"{v}{unit}"
 
 
+def em_section(build, cell):
+    """The cell's electromigration check (build/em/<cell>/em.json, flow/em_check.py): its worst
+    ratio, per group, and its five worst items."""
+    import em_table
+    r, why = em_table.read(build, cell)
+    lines = ["", "## Electromigration (DC current against the kit's limits)", ""]
+    if why:
+        return lines + [f"Not checked ({why})."]
+    lim = r["limits"]
+    lines += [f"Worst ratio **{r['ratio']:.3f}** (limit 1.0) over {len(r['states'])} input and stored states at "
+              f"{', '.join(r['corners'])}, against {lim['source']} ({lim['lifetime_years']} years at "
+              f"{lim['temperature_C']:g} C) and the devices' own ratings (`make em`, flow/em_check.py).", "",
+              "| group | items | over the limit | worst ratio | worst item |", "|---|---|---|---|---|"]
+    for label, key in (("own wiring (rails aside)", "wiring"), ("rails and straps", "rail"), ("devices", "device"),
+                       ("the kit PCells' own metal and contacts (apart)", "pcell")):
+        w = r["worst_" + key]
+        lines.append(f"| {label} | {r['counts'][key]} | {r['over'][key]} | {'%.3f' % w['ratio'] if w else '-'} | "
+                     f"{em_table.describe(w) if w else '-'} |")
+    return lines
+
+
 def datasheet(build, cell):
     gen = status.GEN.search(open(os.path.join(build, "cells", cell, "gen.txt")).read()) \
         if os.path.exists(os.path.join(build, "cells", cell, "gen.txt")) else None
@@ -206,6 +227,7 @@ def datasheet(build, cell):
         if lim:
             lines += [f"Outputs: max_capacitance {lim['max_capacitance_fF']:g} fF per leg ({lim['bound']}), "
                       f"max_transition {lim['max_transition_ps']:g} ps."]
+    lines += em_section(build, cell)
     lines += ["", f"Sources: `cells/{cell}/` (schematic, model, bench); views in `lib/`.", ""]
     return "\n".join(lines), pngs
 

@@ -82,7 +82,7 @@ def load_targets(path, spec=SPEC, undamaged=UNDAMAGED, misses=MISSES):
                 r["measure"]["cell"] = cell
         t += rows
     if os.path.abspath(path) == DEFAULT_TARGETS:
-        t += undamaged_rows(undamaged) + promised_rows(spec) + miss_rows(misses)
+        t += undamaged_rows(undamaged) + promised_rows(spec) + em_rows(spec) + miss_rows(misses)
     ids = [r["id"] for r in t]
     if len(set(ids)) != len(ids):
         die("duplicate target ids: %s" % ", ".join(sorted({i for i in ids if ids.count(i) > 1})))
@@ -147,6 +147,38 @@ def promised_rows(spec_path):
     return out
 
 
+# every promised cell's worst electromigration ratio (docs/specification.md, Electromigration:
+# one row "em-<cell>" states the target of them all)
+EM_ROW = "em-<cell>"
+
+
+def em_rows(spec_path):
+    """A row per cell docs/specification.md promises (Cells): its worst ratio of DC current to
+    the kit's limit over its wiring, rails and devices (flow/em_check.py, make em)."""
+    try:
+        cells = spec.table(spec.tables(spec_path), "Cells", "cell")
+    except spec.SpecError as e:
+        die(str(e))
+    return [{"id": f"em-{c}", "what": f"{c}: worst electromigration ratio, wiring, rails and devices, typ and slow",
+             "op": "<=", "target": 1.0, "unit": "ratio", "measure": {"kind": "em", "cell": c},
+             "source": "docs/specification.md (Electromigration)"} for c in cells]
+
+
+def em_ratio(build, cell):
+    """(worst ratio, where) of a cell's electromigration check (build/em/<cell>/em.json)."""
+    import em_table
+    if cell not in layout_cells():
+        return None, f"not measured ({cell} not built)"
+    r, why = em_table.read(build, cell)
+    if why:
+        return None, f"not measured ({why})"
+    parts = [em_table.describe(r["worst"])]
+    for k, label in (("worst_wiring", "own wiring"), ("worst_rail", "rails"), ("worst_device", "devices")):
+        if r.get(k):
+            parts.append(f"{label} {r[k]['ratio']:.3f}")
+    return r["ratio"], "; ".join(parts)
+
+
 def miss_rows(path):
     """tests/misses.json: every test case that fails and is listed, a row never met."""
     try:
@@ -194,10 +226,15 @@ def check_sources(targets, spec_path):
         sec = section_of(t["source"])
         if sec not in spec:
             bad.append(f"{t['id']}: its source {t['source']!r} is no section of {os.path.basename(spec_path)}")
-        elif t["measure"]["kind"] not in UNSTATED + PROMISED and spec[sec].get(t["id"]) != fmt_target(t):
-            bad.append(f"{t['id']}: section {sec} states {spec[sec].get(t['id'])!r}, the row {fmt_target(t)!r}")
+        elif t["measure"]["kind"] not in UNSTATED + PROMISED and spec[sec].get(stated_id(t)) != fmt_target(t):
+            bad.append(f"{t['id']}: section {sec} states {spec[sec].get(stated_id(t))!r}, the row {fmt_target(t)!r}")
     if bad:
         die("the targets do not follow the specification: " + "; ".join(bad))
+
+
+def stated_id(row):
+    """The id the specification states a row's target under (one row for every cell's em-<cell>)."""
+    return EM_ROW if row["measure"]["kind"] == "em" else row["id"]
 
 
 def limit_of(row):
@@ -509,6 +546,8 @@ def measure(build, row):
         # a check that no test has yet shown failing on a damaged input (tests/undamaged.json):
         # not met until that case exists and the row leaves the list
         return None, m["missing"]
+    if kind == "em":
+        return em_ratio(build, m["cell"])
     if kind == "cell":
         return cell_built(build, m["cell"])
     if kind == "view":

@@ -113,7 +113,21 @@ def code_values():
                 clocks=sdc_clocks(), derates=derates(), period=sta_period(), ck=ck_clock(sta), rules=bench_rules(),
                 damage=dict(damage_suite.CLASSES), cells=cells.names(),
                 sim_corners=make_var("SIM_CORNERS"), rc_corners=make_var("RC_CORNERS"),
-                rc_ci_corners=make_var("RC_CI_CORNERS"))
+                rc_ci_corners=make_var("RC_CI_CORNERS"), em=em_values())
+
+
+def em_values():
+    """The electromigration check's constants: its corners (flow/em.mk), the states' stimulus
+    (sim/em_currents.py) and the mesh and floor (flow/em_check.py, flow/em_ports.py), each read
+    from its file's assignment (the check's modules need scipy, which this Python may lack)."""
+    out = {"EM_CORNERS": make_var("EM_CORNERS")}
+    for f, names in (("sim/em_currents.py", ("ORDER", "MIN_VECTORS", "HOLD_PS")),
+                     ("flow/em_check.py", ("MAX_TILE_UM",)), ("flow/em_ports.py", ("I_FLOOR",))):
+        text = open(os.path.join(TOP, f)).read()
+        for n in names:
+            m = re.search(r"^%s = ([-+0-9.eE]+)\b" % n, text, re.M)
+            out[n] = float(m.group(1)) if m else None
+    return out
 
 
 GEN_CLOCK = re.compile(r"^create_generated_clock -name (\S+) -source \[get_(port|pin)s (\S+)\]"
@@ -333,6 +347,16 @@ def check(spec_path, code, kit_itf_dir, lib_dir, views):
         elif f == "sim/liberty.mk" and row["corners"] != "LIB_CORNERS" or f in ("sim/sim.mk", "flow/pex.mk") and \
                 row["corners"] != "SIM_CORNERS" or f == "flow/rc.mk" and row["corners"] != "RC_CORNERS":
             bad.append(f"Corners and extraction: {f} runs at its own corner list, {row['corners']!r} here")
+    # electromigration: the check's corners and counts
+    em = table(spec, "Electromigration", "constant")
+    for name, value in code["em"].items():
+        if name not in em:
+            bad.append(f"Electromigration: no row for {name}")
+        elif name == "EM_CORNERS":
+            if [w.strip() for w in em[name]["value"].split(",")] != value:
+                bad.append(f"Electromigration: EM_CORNERS is {value} in flow/em.mk, {em[name]['value']!r} here")
+        elif value is None or not same_numbers(em[name]["value"], value, 1e9 if name == "I_FLOOR" else 1.0):
+            bad.append(f"Electromigration: {name} is {value!r} in the code, {em[name]['value']!r} here")
     # cells: every cell of the library is one the specification promises
     promised = table(spec, "Cells", "cell")
     for c in code["cells"]:

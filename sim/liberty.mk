@@ -52,9 +52,9 @@ datasheets: liberty sim-pex $(foreach c,$(LAYOUT_CELLS),$(BUILD)/cells/$(c)/png.
 
 .PHONY: liberty views datasheets
 liberty: $(LIB_FILES) $(LIB_DIR)/urchin_slices.lef $(LIB_NETLIST_VIEWS)
-views: liberty figures datasheets sim report status
+views: liberty figures datasheets sim report status em
 	mkdir -p $(TOP)/lib $(TOP)/docs/cells/img
-	cp $(SIM_DIR)/sim_schematic.md $(SIM_PEX_DIR)/sim_extracted.md $(BUILD)/report/demux_report.md $(TOP)/reports/
+	cp $(SIM_DIR)/sim_schematic.md $(SIM_PEX_DIR)/sim_extracted.md $(BUILD)/report/demux_report.md $(EM_DIR)/em.md $(TOP)/reports/
 	cp $(DOC_DIR)/*.md $(TOP)/docs/cells/
 	cp $(DOC_DIR)/img/*.png $(TOP)/docs/cells/img/
 	cp $(BUILD)/figures/figures.md $(TOP)/reports/figures.md

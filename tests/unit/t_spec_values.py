@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """The specification and the code agree (flow/spec.py check): the constants of sim/levels.py,
 the bias cell's current window, the corners and where each runs, the kit's ITF, the Liberty's
-grid and header, the OpenSTA constraints, the cells, views and damage classes. Each kind of
+grid and header, the OpenSTA constraints, the electromigration check's corners and counts, the
+cells, views and damage classes. Each kind of
 table is changed in a copy of docs/specification.md (a value, one number of several, a row
 dropped, a word) and the check must fail naming it; a Liberty header and a kit ITF folder
 that differ from the page fail it too; a missing page, section or a garbled row stops it
@@ -81,6 +82,12 @@ CASES = [
     ("liberty-histories", "| setup/hold histories | long, running |", "| setup/hold histories | long |", "setup/hold histories"),
     ("liberty-top-clock", "| CK_TOP_PS | 25 ps |", "| CK_TOP_PS | 50 ps |", "CK_TOP_PS"),
     ("liberty-max-load", "| MAX_LOAD_FF | 30.0 fF |", "| MAX_LOAD_FF | 18.0 fF |", "MAX_LOAD_FF"),
+    ("em-corners", "| EM_CORNERS | typ, slow |", "| EM_CORNERS | typ |", "EM_CORNERS"),
+    ("em-hold", "| HOLD_PS | 300 ps |", "| HOLD_PS | 200 ps |", "HOLD_PS"),
+    ("em-order", "| ORDER | 3 |", "| ORDER | 2 |", "ORDER"),
+    ("em-tile", "| MAX_TILE_UM | 0.5 um |", "| MAX_TILE_UM | 1.0 um |", "MAX_TILE_UM"),
+    ("em-floor", "| I_FLOOR | 1 nA |", "| I_FLOOR | 10 nA |", "I_FLOOR"),
+    ("em-vectors-dropped", "| MIN_VECTORS | 32 |", "| MIN_VECTOR | 32 |", "MIN_VECTORS"),
     ("pair-c-corners", "| C-only benches | flow/pex.mk | .pex.spice | c | SIM_CORNERS |", "| C-only benches | flow/pex.mk | .pex.spice | c | RC_CORNERS |", "flow/pex.mk"),
 ]
 for name, old, new, word in CASES:

@@ -48,7 +48,9 @@ and `reports/`; the tests compare each committed copy with the regenerated one),
 `<!-- fig:KEY -->` in README.md and docs/*.md from the file of the run that makes it,
 `flow/doc_figures.py`; a figure no build remakes names its run instead, as "(make TARGET,
 commit HASH)": the make target that measured it and the commit that recorded it;
-`tests/flow/t_doc_figures.sh` holds both against the build and the history), `make bench` (the speed, area and solve-time figures beside their targets, from one build).
+`tests/flow/t_doc_figures.sh` holds both against the build and the history), `make bench` (the speed, area and solve-time figures beside their targets, from one build). `make em` (every wire, via, contact and device of every cell against the kit's DC current
+limits, SG13G2 Process Specification section 2.15, in every input and stored state at typ and
+slow; build/em/<cell>/em.md worst first, build/em/em.md every cell; [docs/signoff.md](docs/signoff.md), Electromigration).
 What the library promises, each figure with its reason: [docs/specification.md](docs/specification.md).
 
 ## Where a cell's story lives

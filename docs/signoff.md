@@ -126,6 +126,41 @@ The checks described below are the ones the suite shows failing:
   passing run on 2 cores is copied to `reports/ci_time.json`, the figure the 60-minute target
   reads. Each test script's wall time is printed beside its verdict.
 
+## Electromigration
+
+`make em` (flow/em.mk; part of CI's build and of `make test`) holds every wire, via and contact of
+every laid-out cell to the kit's DC current limits (docs/specification.md, Electromigration):
+
+1. `flow/em_limits.py` reads the limits from the kit's own SG13G2 Process Specification (section
+   2.15 "Maximum Current Densities", 11 years at 105 C; pdftotext) and the npn's ICmax (section
+   3.1) and the rppd PCell's Imax per um (its technology file) into build/em_limits.json; a row
+   it cannot read stops it.
+2. `sim/em_currents.py` runs each cell's RC-extracted netlist at typ and slow through every
+   input and stored state (a de Bruijn sequence over its input vectors, each held HOLD_PS:
+   docs/specification.md, Electromigration) with a probe source on every device terminal, and keeps every terminal's current at the
+   end of every hold, once settled.
+3. `flow/em_ports.py` places each device's current where it enters the wiring, from kpex's
+   layout database (the RC netlist's device ids): over the device's contacts on that net and an
+   npn's emitter windows, by area. A contact bar counts as its area over one drawn contact's
+   (Cnt_a squared). It also writes the devices' own ratings (npn Ic against ICmax x Nx, rppd
+   current against Imax x w).
+4. `flow/em_check.py` takes the cell's metal stack from its GDS, tiles every polygon (the
+   lines of its vertices, the cuts on it, the injection boxes and the kit devices' own metal;
+   tiles of at most 0.5 um), joins the tiles by sheet resistance and each cut by its resistance
+   (the kit's ITF), feeds each rail at both side edges of the cell and a strap at its ends (its
+   own current only), any other pin at its text, and solves every net in every state. A wire
+   is judged by its cross-sections (each grid line across a polygon: the magnitudes of the
+   currents crossing it, against the kit's limit for that width), a via array by its worst cut.
+   The kit PCells' own metal and cuts are listed apart. The cell's ratio is the worst over its
+   own wiring, rails and straps and its devices' ratings; build/em/<cell>/em.md lists them worst
+   first, build/em/em.md every cell, and each cell's datasheet and its row `em-<cell>` of the
+   list show it.
+
+What it does not see: the current a row's rails carry for the cells beside it (a block's power
+grid: the block's), AC currents (the DC state that loads an element most is judged; a switching
+pair's average is lower), and temperatures above the 105 C the kit states its limits at (the
+slow corner's currents at 125 C are held to them as stated: the kit gives no derating).
+
 ## Checks with a damaged input
 
 Each check below has a case in the suite that feeds it a damaged, garbled or just-past-its-limit
@@ -137,6 +172,10 @@ input and asserts that it fails (the file named, or the damage suite's table).
 | `tests/block/t_lef_check_net_names.sh` | the LEF check reads every net a pin's name sits on: a second GND label on an internal node of ecl_dlatch_lo, and ecl_div4's Metal1 GND label moved onto a slice's internal node (the rail keeps its TopMetal1 label), each fail naming GND on two nets |
 | `tests/flow/t_lvs_fallback.sh` | LVS of a layout without devices: a filler in a one-instance wrapper passes; the wrapper with one device in its child's subcircuit, or instantiating a subcircuit the netlist does not define, fails; the device count through the hierarchy |
 | `tests/demux14/t_demux14_damage.sh` | ecl_demux14's LVS (channels swapped, divided clock cut); its PRBS7 check (channels swapped) |
+| `tests/em/t_em_hand.py` | the electromigration check on layouts counted by hand: a wire at exactly its limit (thin and wide rows of Metal1 and Metal2) passes, one grid step narrower or with a thousandth more current fails; two and four symmetric Via1 cuts at exactly the per-cut limit each pass, one cut fewer fails; a resistor head's two cuts carry half each; a rail fed at both edges splits (L - a) / L and a / L, the larger judged, on either side of its middle; a strapped rail piece passes and fails with one via level of its stack removed; one layer over among layers within fails naming it; two states in both orders; a missing or garbled GDS, ports or limits file stops it |
+| `tests/sim/t_em_currents.py` | the terminal currents: KCL on the VEE net in every state; every pair transistor of a latch and of both latches of a divider on and off (its stored and toggle states reached); a cut device line, a netlist cut short, a missing file, no `.subckt`, an unknown corner, a corner without its bias netlist: each stops it; same inputs, same bytes |
+| `tests/em/t_em_limits.py` | the kit's limits: a row removed, a number garbled, the heading's temperature, the section's end or the ICmax row removed, a width range that does not meet its wide row: each stops it |
+| `tests/em/t_em_cells.py` | every cell's result, row and datasheet; an rppd head's contacts counted in the GDS; a rail's feeds against its devices' draw; one cut removed from ecl_outbuf's worst array, one via level from ecl_div4's power stack: each raises what it carries; em_ports on a device missing from the currents and a cut currents file |
 | `tests/flow/t_cell_names.py` | no file outside `cells/` names a cell more than three times |
 | `tests/flow/t_cells_drc_lvs_clean.sh` | the status table's DRC and LVS verdicts (one DRC error, a failed LVS) |
 | `tests/flow/t_damage_suite.sh` | classes a1, a2 (DRC), b, c, d, g, h, i (LVS), e (LEF check), f (Liberty re-simulation) on every cell; a missing result fails the table; an undamaged copy reads NOT CAUGHT; device-less LVS with a pin text off its line |

@@ -178,6 +178,30 @@ divide-by-2 is bound near fT/3, about 117 GHz, and the wcs models' lower fT lowe
 | straps-demux12 | >= 4 x | a composed cell's straps carry its supply: with them cut away, the median resistance from its rails' feed to its device terminals rises at least fourfold (docs/generator.md, Power straps of composed cells) |
 | straps-div4 | >= 4 x | the same for the 1:4 divider |
 
+## Electromigration
+
+Every wire, via and contact of every cell carries its DC current within the kit's limits
+(SG13G2 Process Specification, section 2.15 "Maximum Current Densities", for 11 years at
+105 C; `flow/em_limits.py` reads them from the kit's own copy of it into
+build/em_limits.json), and every device within its own rating where the kit gives one
+(npn13G2: NPN13G2_ICMAX per emitter, the same specification, section 3.1; rppd: the PCell's
+rppdG2_ipspec per um of width). A CML tail carries its current for the circuit's whole life,
+so the DC current of the state that loads an element most is the one held to the limit. How
+the check counts (`make em`, flow/em_check.py; docs/signoff.md, Electromigration):
+
+| constant | value | why |
+|---|---|---|
+| EM_CORNERS | typ, slow | typ, where the library's figures are stated; slow (hbt_wcs/res_wcs, 125 C, VBIAS from the bias reference) the hottest corner the library runs: the kit states its limits at 105 C only and gives no derating, so they are applied as stated at both |
+| ORDER | 3 | the input vectors run as a de Bruijn sequence of this order: every run of three vectors, so up to three latches in series (a tristage flip-flop) reach every stored state with every input |
+| MIN_VECTORS | 32 | at least this many vectors: eight rising edges of one clock pair, a divide-by-4's whole cycle twice |
+| HOLD_PS | 300 ps | each vector is held this long and every terminal's current read at its end, once settled to 1 % (a CML tail's self-heating is the same in every state: its current is at its DC value throughout) |
+| MAX_TILE_UM | 0.5 um | the largest tile of the wiring's mesh: a cross-section's current does not depend on it, its spread over a via array and along a rail little below it |
+| I_FLOOR | 1 nA | a terminal whose current stays below this in every state (a tap's, a diode's leakage, a capacitor at DC) gets no injection |
+
+| id | target | why |
+|---|---|---|
+| em-<cell> | <= 1.0 ratio | each promised cell's worst ratio of DC current to its limit over its own wiring, its rails and straps (each fed as its neighbours in a row feed it, with its own current only) and its devices' ratings, in every input and stored state at EM_CORNERS: a wire's cross-section against the kit's limit for its width, each cut against the limit per cut, each device against its rating. The kit PCells' own metal and contacts are reported apart (the kit rates its devices by their own ratings) |
+
 ## Benches
 
 | id | target | why |

@@ -35,4 +35,15 @@ Size: 59 sites x 44 tracks (28.32 x 18.48 um, 523.4 um2), 10 devices.
 
 Input capacitance (each pin in its worse input state): -.
 
+## Electromigration (DC current against the kit's limits)
+
+Worst ratio **5.959** (limit 1.0) over 6 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+
+| group | items | over the limit | worst ratio | worst item |
+|---|---|---|---|---|
+| own wiring (rails aside) | 165 | 43 | 5.959 | wire Metal1 0.24 um, 2.145 mA of 0.360 |
+| rails and straps | 24 | 8 | 4.683 | rail Metal1 0.42 um, 1.967 mA of 0.420 |
+| devices | 9 | 0 | 0.779 | XPEX3 rppd (w=0.5 um): 0.468 mA of 0.600 |
+| the kit PCells' own metal and contacts (apart) | 95 | 9 | 3.951 | wire Metal1 0.30 um, 1.423 mA of 0.360 |
+
 Sources: `cells/ecl_biasref/` (schematic, model, bench); views in `lib/`.

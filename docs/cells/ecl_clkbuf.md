@@ -45,4 +45,15 @@ The typ bench's transient, C-only extraction (kpex):
 Input capacitance (each pin in its worse input state): A 5.51 fF, AN 5.48 fF.
 Outputs: max_capacitance 30 fF per leg (the tables' largest load), max_transition 25 ps.
 
+## Electromigration (DC current against the kit's limits)
+
+Worst ratio **15.518** (limit 1.0) over 66 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+
+| group | items | over the limit | worst ratio | worst item |
+|---|---|---|---|---|
+| own wiring (rails aside) | 200 | 49 | 6.186 | Via1, 3 cut(s), 2.474 mA in one of 0.400 |
+| rails and straps | 14 | 11 | 15.518 | rail Metal1 0.42 um, 6.518 mA of 0.420 |
+| devices | 8 | 0 | 0.787 | XPEX2 rppd (w=1.2 um): 1.134 mA of 1.440 |
+| the kit PCells' own metal and contacts (apart) | 88 | 10 | 8.783 | wire Metal1 0.30 um, 3.162 mA of 0.360 |
+
 Sources: `cells/ecl_clkbuf/` (schematic, model, bench); views in `lib/`.

@@ -37,4 +37,15 @@ The typ bench's transient, C-only extraction (kpex):
 Input capacitance (each pin in its worse input state): A 8.32 fF, AN 7.93 fF.
 Outputs: max_capacitance 30 fF per leg (the tables' largest load), max_transition 25 ps.
 
+## Electromigration (DC current against the kit's limits)
+
+Worst ratio **18.804** (limit 1.0) over 66 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+
+| group | items | over the limit | worst ratio | worst item |
+|---|---|---|---|---|
+| own wiring (rails aside) | 186 | 80 | 6.213 | wire Metal1 0.24 um, 2.237 mA of 0.360 |
+| rails and straps | 16 | 11 | 18.804 | rail Metal1 0.42 um, 7.898 mA of 0.420 |
+| devices | 8 | 0 | 0.777 | XPEX2 rppd (w=2.4 um): 2.237 mA of 2.880 |
+| the kit PCells' own metal and contacts (apart) | 103 | 10 | 8.743 | wire Metal1 0.30 um, 3.148 mA of 0.360 |
+
 Sources: `cells/ecl_clkbuf_2/` (schematic, model, bench); views in `lib/`.

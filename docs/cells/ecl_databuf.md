@@ -37,4 +37,15 @@ The typ bench's transient, C-only extraction (kpex):
 Input capacitance (each pin in its worse input state): A 7.85 fF, AN 8.11 fF.
 Outputs: max_capacitance 30 fF per leg (the tables' largest load), max_transition 25 ps.
 
+## Electromigration (DC current against the kit's limits)
+
+Worst ratio **16.276** (limit 1.0) over 66 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+
+| group | items | over the limit | worst ratio | worst item |
+|---|---|---|---|---|
+| own wiring (rails aside) | 162 | 59 | 6.174 | Via1, 3 cut(s), 2.470 mA in one of 0.400 |
+| rails and straps | 16 | 13 | 16.276 | rail Metal1 0.42 um, 6.836 mA of 0.420 |
+| devices | 8 | 0 | 0.770 | XPEX9 rppd (w=8 um): 7.394 mA of 9.600 |
+| the kit PCells' own metal and contacts (apart) | 79 | 10 | 8.767 | wire Metal1 0.30 um, 3.156 mA of 0.360 |
+
 Sources: `cells/ecl_databuf/` (schematic, model, bench); views in `lib/`.

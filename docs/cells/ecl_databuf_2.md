@@ -37,4 +37,15 @@ The typ bench's transient, C-only extraction (kpex):
 Input capacitance (each pin in its worse input state): A 12.49 fF, AN 12.61 fF.
 Outputs: max_capacitance 30 fF per leg (the tables' largest load), max_transition 25 ps.
 
+## Electromigration (DC current against the kit's limits)
+
+Worst ratio **18.138** (limit 1.0) over 66 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+
+| group | items | over the limit | worst ratio | worst item |
+|---|---|---|---|---|
+| own wiring (rails aside) | 142 | 51 | 9.708 | wire Metal1 0.24 um, 3.495 mA of 0.360 |
+| rails and straps | 16 | 12 | 18.138 | rail Metal1 0.42 um, 7.618 mA of 0.420 |
+| devices | 8 | 0 | 0.768 | XPEX9 rppd (w=8 um): 7.377 mA of 9.600 |
+| the kit PCells' own metal and contacts (apart) | 87 | 11 | 8.747 | wire Metal1 0.30 um, 3.149 mA of 0.360 |
+
 Sources: `cells/ecl_databuf_2/` (schematic, model, bench); views in `lib/`.

@@ -40,4 +40,15 @@ Eye height against bit rate (typ, wcs):
 
 ![ecl_demux14_sweep](img/ecl_demux14_sweep.png)
 
+## Electromigration (DC current against the kit's limits)
+
+Worst ratio **21.285** (limit 1.0) over 134 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+
+| group | items | over the limit | worst ratio | worst item |
+|---|---|---|---|---|
+| own wiring (rails aside) | 6537 | 1611 | 21.285 | wire Metal1 0.24 um, 7.663 mA of 0.360 |
+| rails and straps | 471 | 183 | 9.608 | rail Metal1 0.42 um, 4.036 mA of 0.420 |
+| devices | 230 | 0 | 0.761 | XPEX7 npn13G2 Ic (Nx=1): 2.663 mA of 3.500 |
+| the kit PCells' own metal and contacts (apart) | 2748 | 260 | 13.033 | wire Metal1 0.44 um, 5.735 mA of 0.440 |
+
 Sources: `cells/ecl_demux14/` (schematic, model, bench); views in `lib/`.

@@ -44,4 +44,15 @@ The typ bench's transient, C-only extraction (kpex):
 Input capacitance (each pin in its worse input state): CK 10.38 fF, CKN 10.03 fF.
 Outputs: max_capacitance 30 fF per leg (the tables' largest load), max_transition 25 ps.
 
+## Electromigration (DC current against the kit's limits)
+
+Worst ratio **5.275** (limit 1.0) over 66 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+
+| group | items | over the limit | worst ratio | worst item |
+|---|---|---|---|---|
+| own wiring (rails aside) | 490 | 156 | 4.968 | wire Metal1 0.24 um, 1.788 mA of 0.360 |
+| rails and straps | 24 | 17 | 5.275 | rail Metal1 0.42 um, 2.216 mA of 0.420 |
+| devices | 20 | 0 | 0.745 | XPEX7 rppd (w=2 um): 1.788 mA of 2.400 |
+| the kit PCells' own metal and contacts (apart) | 230 | 22 | 3.636 | wire Metal1 0.24 um, 1.309 mA of 0.360 |
+
 Sources: `cells/ecl_div2/` (schematic, model, bench); views in `lib/`.

@@ -36,4 +36,15 @@ The typ bench's transient, C-only extraction (kpex):
 Input capacitance (each pin in its worse input state): CK 19.44 fF, CKN 20.01 fF.
 Outputs: max_capacitance 30 fF per leg (the tables' largest load), max_transition 25 ps.
 
+## Electromigration (DC current against the kit's limits)
+
+Worst ratio **11.673** (limit 1.0) over 66 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+
+| group | items | over the limit | worst ratio | worst item |
+|---|---|---|---|---|
+| own wiring (rails aside) | 450 | 132 | 9.977 | wire Metal1 0.24 um, 3.592 mA of 0.360 |
+| rails and straps | 24 | 18 | 11.673 | rail Metal1 0.42 um, 4.902 mA of 0.420 |
+| devices | 20 | 0 | 0.750 | XPEX8 rppd (w=4 um): 3.599 mA of 4.800 |
+| the kit PCells' own metal and contacts (apart) | 274 | 29 | 7.148 | wire Metal1 0.44 um, 3.145 mA of 0.440 |
+
 Sources: `cells/ecl_div2_2/` (schematic, model, bench); views in `lib/`.

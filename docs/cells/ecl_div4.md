@@ -36,4 +36,15 @@ The typ bench's transient, C-only extraction (kpex):
 Input capacitance (each pin in its worse input state): CK 10.64 fF, CKN 10.17 fF.
 Outputs: max_capacitance 30 fF per leg (the tables' largest load), max_transition 25 ps.
 
+## Electromigration (DC current against the kit's limits)
+
+Worst ratio **4.971** (limit 1.0) over 66 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+
+| group | items | over the limit | worst ratio | worst item |
+|---|---|---|---|---|
+| own wiring (rails aside) | 1384 | 357 | 4.971 | wire Metal1 0.24 um, 1.789 mA of 0.360 |
+| rails and straps | 100 | 35 | 3.931 | rail Metal1 0.42 um, 1.651 mA of 0.420 |
+| devices | 46 | 0 | 0.780 | XPEX3 rppd (w=1.2 um): 1.124 mA of 1.440 |
+| the kit PCells' own metal and contacts (apart) | 531 | 50 | 3.638 | wire Metal1 0.24 um, 1.310 mA of 0.360 |
+
 Sources: `cells/ecl_div4/` (schematic, model, bench); views in `lib/`.

@@ -48,4 +48,15 @@ Input capacitance (each pin in its worse input state): CK 4.59 fF, CKN 4.53 fF, 
 Setup rise 3.25 ps, fall 2.5 ps; hold rise -1.75 ps, fall -1.0 ps (data and clock transition 10 ps, the worse of the clock histories; tables over 4, 10, 25 ps in the Liberty).
 Outputs: max_capacitance 30 fF per leg (the tables' largest load), max_transition 25 ps.
 
+## Electromigration (DC current against the kit's limits)
+
+Worst ratio **5.310** (limit 1.0) over 134 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+
+| group | items | over the limit | worst ratio | worst item |
+|---|---|---|---|---|
+| own wiring (rails aside) | 220 | 73 | 5.310 | wire Metal1 0.24 um, 1.912 mA of 0.360 |
+| rails and straps | 15 | 10 | 3.107 | rail Metal1 0.42 um, 1.305 mA of 0.420 |
+| devices | 10 | 0 | 0.798 | XPEX4 rppd (w=2 um): 1.915 mA of 2.400 |
+| the kit PCells' own metal and contacts (apart) | 113 | 11 | 3.894 | wire Metal1 0.24 um, 1.402 mA of 0.360 |
+
 Sources: `cells/ecl_dlatch_lo/` (schematic, model, bench); views in `lib/`.

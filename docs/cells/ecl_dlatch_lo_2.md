@@ -40,4 +40,15 @@ Input capacitance (each pin in its worse input state): CK 8.87 fF, CKN 8.89 fF, 
 Setup rise 0.75 ps, fall 3.5 ps; hold rise 1.0 ps, fall -2.0 ps (data and clock transition 10 ps, the worse of the clock histories; tables over 4, 10, 25 ps in the Liberty).
 Outputs: max_capacitance 30 fF per leg (the tables' largest load), max_transition 25 ps.
 
+## Electromigration (DC current against the kit's limits)
+
+Worst ratio **10.101** (limit 1.0) over 134 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+
+| group | items | over the limit | worst ratio | worst item |
+|---|---|---|---|---|
+| own wiring (rails aside) | 207 | 70 | 10.101 | wire Metal1 0.24 um, 3.636 mA of 0.360 |
+| rails and straps | 15 | 10 | 5.956 | rail Metal1 0.42 um, 2.502 mA of 0.420 |
+| devices | 10 | 0 | 0.759 | XPEX4 rppd (w=4 um): 3.643 mA of 4.800 |
+| the kit PCells' own metal and contacts (apart) | 144 | 13 | 7.250 | wire Metal1 0.44 um, 3.190 mA of 0.440 |
+
 Sources: `cells/ecl_dlatch_lo_2/` (schematic, model, bench); views in `lib/`.

@@ -29,4 +29,15 @@ The kit's CMOS cell of the same function: sg13g2_fill_2 (3.6 um2).
 
 Input capacitance (each pin in its worse input state): -.
 
+## Electromigration (DC current against the kit's limits)
+
+Worst ratio **0.000** (limit 1.0) over 2 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+
+| group | items | over the limit | worst ratio | worst item |
+|---|---|---|---|---|
+| own wiring (rails aside) | 0 | 0 | - | - |
+| rails and straps | 0 | 0 | - | - |
+| devices | 0 | 0 | - | - |
+| the kit PCells' own metal and contacts (apart) | 0 | 0 | - | - |
+
 Sources: `cells/ecl_fill2/` (schematic, model, bench); views in `lib/`.

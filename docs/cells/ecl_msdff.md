@@ -40,4 +40,15 @@ Input capacitance (each pin in its worse input state): CK 11.42 fF, CKN 11.92 fF
 Setup rise 2.5 ps, fall 2.25 ps; hold rise -1.0 ps, fall 0.0 ps (data and clock transition 10 ps, the worse of the clock histories; tables over 4, 10, 25 ps in the Liberty).
 Outputs: max_capacitance 30 fF per leg (the tables' largest load), max_transition 25 ps.
 
+## Electromigration (DC current against the kit's limits)
+
+Worst ratio **5.687** (limit 1.0) over 134 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+
+| group | items | over the limit | worst ratio | worst item |
+|---|---|---|---|---|
+| own wiring (rails aside) | 468 | 143 | 5.256 | wire Metal1 0.24 um, 1.892 mA of 0.360 |
+| rails and straps | 24 | 16 | 5.687 | rail Metal1 0.42 um, 2.389 mA of 0.420 |
+| devices | 20 | 0 | 0.790 | XPEX8 rppd (w=2 um): 1.896 mA of 2.400 |
+| the kit PCells' own metal and contacts (apart) | 230 | 21 | 3.854 | wire Metal1 0.24 um, 1.388 mA of 0.360 |
+
 Sources: `cells/ecl_msdff/` (schematic, model, bench); views in `lib/`.

@@ -44,4 +44,15 @@ The typ bench's transient, C-only extraction (kpex):
 Input capacitance (each pin in its worse input state): A 18.43 fF, AN 18.62 fF.
 Outputs: max_capacitance 30 fF per leg (the tables' largest load), max_transition 25 ps.
 
+## Electromigration (DC current against the kit's limits)
+
+Worst ratio **21.987** (limit 1.0) over 66 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+
+| group | items | over the limit | worst ratio | worst item |
+|---|---|---|---|---|
+| own wiring (rails aside) | 86 | 33 | 21.987 | wire Metal1 0.24 um, 7.915 mA of 0.360 |
+| rails and straps | 15 | 10 | 14.775 | rail Metal1 0.42 um, 6.205 mA of 0.420 |
+| devices | 7 | 0 | 0.760 | XPEX4 rppd (w=8.7 um): 7.931 mA of 10.440 |
+| the kit PCells' own metal and contacts (apart) | 107 | 15 | 13.463 | wire Metal1 0.44 um, 5.924 mA of 0.440 |
+
 Sources: `cells/ecl_outbuf/` (schematic, model, bench); views in `lib/`.

@@ -31,4 +31,15 @@ The kit's CMOS cell of the same function: sg13g2_dlhq_1 (30.8 um2).
 Input capacitance (each pin in its worse input state): -.
 Outputs: max_capacitance 30 fF per leg (a constant output: no edge for a load to slow), max_transition 25 ps.
 
+## Electromigration (DC current against the kit's limits)
+
+Worst ratio **5.292** (limit 1.0) over 2 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+
+| group | items | over the limit | worst ratio | worst item |
+|---|---|---|---|---|
+| own wiring (rails aside) | 237 | 42 | 5.292 | wire Metal1 0.24 um, 1.905 mA of 0.360 |
+| rails and straps | 17 | 6 | 3.602 | rail Metal1 0.42 um, 1.513 mA of 0.420 |
+| devices | 10 | 0 | 0.795 | XPEX4 rppd (w=2 um): 1.909 mA of 2.400 |
+| the kit PCells' own metal and contacts (apart) | 90 | 6 | 3.881 | wire Metal1 0.24 um, 1.397 mA of 0.360 |
+
 Sources: `cells/ecl_spare_latch/` (schematic, model, bench); views in `lib/`.

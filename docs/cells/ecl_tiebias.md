@@ -29,4 +29,15 @@ The kit's CMOS cell of the same function: sg13g2_tielo (7.3 um2).
 
 Input capacitance (each pin in its worse input state): -.
 
+## Electromigration (DC current against the kit's limits)
+
+Worst ratio **0.025** (limit 1.0) over 2 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+
+| group | items | over the limit | worst ratio | worst item |
+|---|---|---|---|---|
+| own wiring (rails aside) | 9 | 0 | 0.025 | Via1, 1 cut(s), 0.010 mA in one of 0.400 |
+| rails and straps | 7 | 0 | 0.025 | Via1, 1 cut(s), 0.010 mA in one of 0.400 |
+| devices | 1 | 0 | 0.017 | XPEX2 rppd (w=0.5 um): 0.010 mA of 0.600 |
+| the kit PCells' own metal and contacts (apart) | 9 | 0 | 0.020 | rail Metal1 0.46 um, 0.009 mA of 0.460 |
+
 Sources: `cells/ecl_tiebias/` (schematic, model, bench); views in `lib/`.

@@ -38,4 +38,15 @@ Input capacitance (each pin in its worse input state): CK 18.8 fF, CKN 17.4 fF, 
 Setup rise 2.25 ps, fall 2.75 ps; hold rise 0.0 ps, fall -1.25 ps (data and clock transition 10 ps, the worse of the clock histories; tables over 4, 10, 25 ps in the Liberty).
 Outputs: max_capacitance 30 fF per leg (the tables' largest load), max_transition 25 ps.
 
+## Electromigration (DC current against the kit's limits)
+
+Worst ratio **7.714** (limit 1.0) over 134 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+
+| group | items | over the limit | worst ratio | worst item |
+|---|---|---|---|---|
+| own wiring (rails aside) | 691 | 208 | 5.147 | wire Metal1 0.24 um, 1.853 mA of 0.360 |
+| rails and straps | 33 | 26 | 7.714 | rail Metal1 0.42 um, 3.240 mA of 0.420 |
+| devices | 30 | 0 | 0.773 | XPEX11 rppd (w=2 um): 1.856 mA of 2.400 |
+| the kit PCells' own metal and contacts (apart) | 345 | 38 | 3.774 | wire Metal1 0.24 um, 1.359 mA of 0.360 |
+
 Sources: `cells/ecl_tsdff/` (schematic, model, bench); views in `lib/`.
