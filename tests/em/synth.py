@@ -66,9 +66,31 @@ def limits(folder):
     return out
 
 
+_CHECK = None
+
+
+def em_check():
+    """flow/em_check.py as a module, loaded once (a process per case spent most of the test's
+    time starting Python, klayout and scipy)."""
+    global _CHECK
+    if _CHECK is None:
+        import importlib.util
+        spec = importlib.util.spec_from_file_location("em_check", os.path.join(TOP, "flow", "em_check.py"))
+        _CHECK = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(_CHECK)
+    return _CHECK
+
+
 def run_check(gds, cell, ports, lim, out):
-    """(exit code, stderr, the check's JSON or None)."""
-    p = subprocess.run([VPY, os.path.join(TOP, "flow", "em_check.py"), "--gds", gds, "--cell", cell,
-                        "--ports", ports, "--limits", lim, "--rules", RULES, "--out", out], capture_output=True, text=True)
-    r = json.load(open(out)) if p.returncode == 0 and os.path.isfile(out) else None
-    return p.returncode, p.stderr.strip(), r
+    """(exit code, stderr, the check's JSON or None): the check's own entry, check(), in this
+    process, its exit code from its sys.exit and its words from stderr."""
+    import argparse, contextlib, io
+    err, code = io.StringIO(), 0
+    args = argparse.Namespace(gds=gds, cell=cell, ports=ports, limits=lim, rules=RULES, out=out, md=None)
+    with contextlib.redirect_stderr(err), contextlib.redirect_stdout(io.StringIO()):
+        try:
+            em_check().check(args)
+        except SystemExit as e:
+            code = e.code if isinstance(e.code, int) else 1
+    r = json.load(open(out)) if code == 0 and os.path.isfile(out) else None
+    return code, err.getvalue().strip(), r

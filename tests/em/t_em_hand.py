@@ -244,13 +244,21 @@ good = bar("good", "Metal1", 0.5, [0.2e-3])
 gds, ports = good.write(os.path.join(WORK, "garbled"))
 
 
-def stops(what, gds_=gds, ports_=ports, lim_=LIM, rules_=synth.RULES):
+def stops(what, gds_=gds, ports_=ports, lim_=LIM, rules_=synth.RULES, process=False):
+    """The check on one bad input stops: exit 2, one line, no result (in this process, or as
+    make runs it, in a process of its own)."""
     out = os.path.join(WORK, "garbled", "em_%s.json" % what.replace(" ", "_"))
-    p = subprocess.run([VPY, os.path.join(TOP, "flow", "em_check.py"), "--gds", gds_, "--cell", "good", "--ports", ports_,
-                        "--limits", lim_, "--rules", rules_, "--out", out], capture_output=True, text=True)
-    lines = p.stderr.strip().splitlines()
-    C.ok(f"{what}: stops with one line, exit 2, no result", p.returncode == 2 and len(lines) == 1 and not os.path.exists(out),
-         "exit %d: %s" % (p.returncode, p.stderr.strip()[-200:]))
+    if process:
+        p = subprocess.run([VPY, os.path.join(TOP, "flow", "em_check.py"), "--gds", gds_, "--cell", "good", "--ports",
+                            ports_, "--limits", lim_, "--rules", rules_, "--out", out], capture_output=True, text=True)
+        code, err = p.returncode, p.stderr.strip()
+    else:
+        saved = synth.RULES
+        synth.RULES = rules_
+        code, err, _ = synth.run_check(gds_, "good", ports_, lim_, out)
+        synth.RULES = saved
+    C.ok(f"{what}: stops with one line, exit 2, no result", code == 2 and len(err.splitlines()) == 1 and not os.path.exists(out),
+         "exit %d: %s" % (code, err[-200:]))
 
 
 def garbled(name, text):
@@ -260,7 +268,7 @@ def garbled(name, text):
     return path
 
 
-stops("a missing GDS", gds_=os.path.join(WORK, "nothing.gds"))
+stops("a missing GDS (the check in a process of its own)", gds_=os.path.join(WORK, "nothing.gds"), process=True)
 stops("a missing ports file", ports_=os.path.join(WORK, "nothing.json"))
 ptext = open(ports).read()
 stops("a ports file cut short", ports_=garbled("cut.json", ptext[: len(ptext) // 2]))
@@ -279,10 +287,6 @@ del R2["cut_ohm"]["Via2"]
 stops("rules without Via2's resistance", rules_=garbled("rules.json", json.dumps(R2)))
 P = json.load(open(ports))
 P["ports"][0]["boxes"] = [[50, 50, 51, 51]]
-p = subprocess.run([VPY, os.path.join(TOP, "flow", "em_check.py"), "--gds", gds, "--cell", "good", "--ports",
-                    garbled("off.json", json.dumps(P)), "--limits", LIM, "--rules", synth.RULES,
-                    "--out", os.path.join(WORK, "garbled", "off_em.json")],
-                   capture_output=True, text=True)
-C.ok("a port on no metal: exit 1, no result", p.returncode == 1 and not os.path.exists(os.path.join(WORK, "garbled", "off_em.json")),
-     p.stderr.strip())
+code, err, _ = synth.run_check(gds, "good", garbled("off.json", json.dumps(P)), LIM, os.path.join(WORK, "garbled", "off_em.json"))
+C.ok("a port on no metal: exit 1, no result", code == 1 and not os.path.exists(os.path.join(WORK, "garbled", "off_em.json")), err)
 C.done()
