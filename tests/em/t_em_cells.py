@@ -13,7 +13,8 @@
   its worst rail segment raises that rail's worst ratio (the damage a random draw left
   uncaught before this check);
 - garbled inputs of flow/em_ports.py (a device missing from the currents, a cut currents file)
-  stop it with no file.
+  stop it with no file; a result missing, cut short or without its ratio is "not checked" in the
+  table (exit 1) and "not measured", so not met, in the list; the row is met at 1.0, not at 1.0001.
 """
 import json
 import os
@@ -211,6 +212,35 @@ else:
     C.ok("%s, the Via2 level of its %s stack at x %.1f um removed (%d cuts): its worst %s rail segment carries more"
          % (DIVIDER, wr["net"], (near["box"][0] + near["box"][2]) / 2, n, wr["net"]),
          n > 0 and after is not None and after["ratio"] > wr["ratio"], (wr["ratio"], after and after["ratio"], err))
+
+# --- the table and the list on a missing or garbled result: never a pass, never a zero ------------------
+import em_table  # noqa: E402
+fake = os.path.join(WORK, "build")
+os.makedirs(os.path.join(fake, "em", LATCH), exist_ok=True)
+good = json.load(open(os.path.join(EM, LATCH, "em.json")))
+for tag, text in (("missing", None), ("cut short", json.dumps(good)[:500]), ("without its ratio",
+                  json.dumps({k: v for k, v in good.items() if k != "ratio"}))):
+    path = os.path.join(fake, "em", LATCH, "em.json")
+    if os.path.exists(path):
+        os.remove(path)
+    if text is not None:
+        open(path, "w").write(text)
+    r, why = em_table.read(fake, LATCH)
+    C.ok(f"em_table reads a result {tag} as not checked", r is None and why, why)
+    out = os.path.join(WORK, "table.md")
+    p = subprocess.run([sys.executable, os.path.join(TOP, "flow", "em_table.py"), "--build", fake, "--out", out, LATCH],
+                       capture_output=True, text=True)
+    C.ok(f"the table with a result {tag}: exit 1, the cell's row says not checked",
+         p.returncode == 1 and os.path.isfile(out) and "not checked" in open(out).read(), p.stderr.strip())
+    sys.argv = ["figures"]
+    import figures  # noqa: E402
+    v, note = figures.em_ratio(fake, LATCH)
+    C.ok(f"the list's row with a result {tag}: not measured, so not met", v is None and "not measured" in note, note)
+
+# the row's verdict at its limit: a ratio of exactly 1.0 is met, one just past it is not
+row = [r_ for r_ in figures.em_rows(figures.SPEC) if r_["id"] == "em-" + LATCH]
+C.ok("em-%s: 1.0 met, 1.0001 not met" % LATCH, len(row) == 1 and figures.judge(row[0], 1.0) and not figures.judge(row[0], 1.0001),
+     row)
 
 # --- em_ports on garbled input -----------------------------------------------------------------------------
 cur = os.path.join(EM, LATCH, "currents_typ.json")

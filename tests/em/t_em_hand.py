@@ -2,8 +2,9 @@
 """The electromigration check (flow/em_check.py) on layouts whose currents are counted by hand,
 each just inside and just past its limit, of each kind, and on garbled input:
 
-- a straight wire at exactly its limit passes and one grid step narrower fails, on the thin
-  and the wide row of Metal1 and Metal2, and with its current one part in a thousand higher;
+- a straight wire at exactly its limit passes, on the thin and the wide row of Metal1 and
+  Metal2, and fails with its current one part in a thousand higher; on the wide rows (whose
+  limit is per um) one grid step narrower fails too;
 - a via array whose cuts share the current evenly (two and four cuts placed symmetrically
   about the current's path) at exactly the per-cut limit passes; one cut fewer fails;
 - a resistor head's cuts: the current entering a head through two symmetric Via1 cuts is
