@@ -39,7 +39,9 @@ balance, a non-Manhattan shape), 2 = bad input. Nothing is half-written.
 """
 import argparse, bisect, json, math, os, sys
 
-# appended, not first: flow/klayout/array.py would shadow the standard library's array (scipy imports it)
+# flow/ itself (a script's folder, but not when the tests load it as a module), and flow/klayout
+# appended, not first: its array.py would shadow the standard library's array (scipy imports it)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.append(os.path.join(os.path.dirname(os.path.abspath(__file__)), "klayout"))
 
 
@@ -57,6 +59,7 @@ except ImportError as e:
     die("needs klayout, numpy and scipy (run it with .venv-pex/bin/python): %s" % e)
 
 import wiring  # noqa: E402  (the kit's layer map and the stack's nets)
+from pex_netlist import write  # noqa: E402  (whole or not at all: a temporary file, then renamed)
 
 # The largest tile side: a wire is resolved to at least this across its length, a wide
 # rail or strap across its width (the current of a cross-section does not depend on it; its
@@ -72,8 +75,19 @@ METALS = [n for n in STACK if "Via" not in n]
 VIAS = [n for n in STACK if "Via" in n]
 # a pin's text joins the tiles it touches through this (S): far above any tile's (~10 S)
 SHORT_S = 1e6
-# ratios are reported to this many places; the verdict compares the rounded value
+# A ratio is written to PLACES places, rounded up: never down onto the limit (1.00002 is
+# 1.0001, not met). Before that, digits below the solver's precision are dropped (a sparse LU
+# on these networks agrees to about 1e-12): a wire at exactly its limit reads 1.0.
 PLACES = 4
+NOISE_PLACES = 9
+
+
+def ratio_of(current, limit):
+    """current / limit, rounded up to PLACES places (the solver's noise dropped first)."""
+    if limit <= 0:
+        return float("inf")
+    q = round(current / limit * 10 ** PLACES, NOISE_PLACES - PLACES)
+    return math.ceil(q) / 10 ** PLACES
 
 
 def resistances(rules, path):
@@ -428,7 +442,7 @@ def check(a):
         pcell.append(dict(it, kind="contact"))
     devices = [dict(it, kind="device") for it in P["devices"]]
     for e in elements + pcell + devices:
-        e["ratio"] = round(e["current_mA"] / e["limit_mA"], PLACES) if e["limit_mA"] > 0 else float("inf")
+        e["ratio"] = ratio_of(e["current_mA"], e["limit_mA"])
     key = lambda e: (-e["ratio"], e.get("net", ""), e.get("layer", ""), str(e.get("box", e.get("id"))))
     elements.sort(key=key); pcell.sort(key=key); devices.sort(key=key)
     rails = [e for e in elements if e["rail"]]
@@ -593,8 +607,8 @@ def check_net(W, net, name, pins, ports, dev_reg, rs, rv, lim, cut_lim, cbox, db
     for m in METALS:
         for g in grids[m]:
             for e in chords(g, I):
-                e.update(net=name, rail=id(g) in fed, current_mA=round(e.pop("current_A") * 1e3, 5),
-                         limit_mA=round(wire_limit_mA(lim, m, e["width_um"]), 5))
+                e.update(net=name, rail=id(g) in fed, current_mA=e.pop("current_A") * 1e3,
+                         limit_mA=wire_limit_mA(lim, m, e["width_um"]))
                 (pc if e.pop("device") else wires).append(e)
     # via arrays: the cuts joining the same two polygons
     Ic = np.array([np.abs(I[up].sum(axis=0)) for _, _, up, _, _, _ in mesh.cuts]).reshape(len(mesh.cuts), S)
@@ -609,8 +623,8 @@ def check_net(W, net, name, pins, ports, dev_reg, rs, rv, lim, cut_lim, cbox, db
         for k in ks:
             bb += mesh.cuts[k][1]
         e = dict(kind="via", layer=v, cuts=len(ks), net=name, state=int(st),
-                 current_mA=round(float(sub[kk, st]) * 1e3, 5), limit_mA=cut_lim[v],
-                 array_mA=round(float(sub.sum(axis=0).max()) * 1e3, 5),
+                 current_mA=float(sub[kk, st]) * 1e3, limit_mA=cut_lim[v],
+                 array_mA=float(sub.sum(axis=0).max()) * 1e3,
                  rail=i0 in fed or i1 in fed,
                  box=[round(x * dbu, 3) for x in (bb.left, bb.bottom, bb.right, bb.top)])
         (pc if dev else wires).append(e)
@@ -659,13 +673,6 @@ def report_md(r):
     for e in r["pcell"][:15]:
         lines.append("| %.3f | %s | %s |" % (e["ratio"], describe(e), r["states"][e["state"]] if isinstance(e["state"], int) else e["state"]))
     return "\n".join(lines) + "\n"
-
-
-def write(path, text):
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    with open(path + ".tmp", "w") as f:
-        f.write(text)
-    os.replace(path + ".tmp", path)
 
 
 def main():

@@ -185,7 +185,7 @@ def main():
                 worst = max(range(S), key=lambda s: abs(i_net[s]))
                 bb = cont.bbox()
                 contacts.append({"id": pid + " contacts", "device": did, "cuts": cont.count(), "equivalent": round(eq, 3),
-                                 "current_mA": round(abs(i_net[worst]) * 1e3 / eq, 5), "limit_mA": cont_mA,
+                                 "current_mA": abs(i_net[worst]) * 1e3 / eq, "limit_mA": cont_mA,
                                  "state": worst, "net": net.expanded_name(),
                                  "box": [round(v * dbu, 3) for v in (bb.left, bb.bottom, bb.right, bb.top)]})
         # the device's own rating, where the kit gives one
@@ -195,13 +195,13 @@ def main():
             worst = max(range(S), key=lambda s: abs(ic[s]))
             nx = float(params.get("Nx", 1.0)) * float(params.get("m", 1.0))
             ratings.append({"id": "XPEX%s npn13G2 Ic (Nx=%g)" % (did, nx), "device": did, "what": "NPN13G2_ICMAX x Nx",
-                            "current_mA": round(abs(ic[worst]) * 1e3, 5), "limit_mA": round(icmax * nx, 5), "state": worst})
+                            "current_mA": abs(ic[worst]) * 1e3, "limit_mA": icmax * nx, "state": worst})
         elif cls.lower() == "rppd":
             ir = cur[tdefs[0].id()]
             worst = max(range(S), key=lambda s: abs(ir[s]))
             w = float(params.get("w", 0.0)) * float(params.get("m", 1.0))
             ratings.append({"id": "XPEX%s rppd (w=%g um)" % (did, w), "device": did, "what": "rppdG2_ipspec x w",
-                            "current_mA": round(abs(ir[worst]) * 1e3, 5), "limit_mA": round(rppd_mA_um * w, 5), "state": worst})
+                            "current_mA": abs(ir[worst]) * 1e3, "limit_mA": rppd_mA_um * w, "state": worst})
     extra = sorted(set(devs) - seen)
     if extra:
         die("device(s) %s of the currents are not in the layout" % ", ".join(extra), 1)

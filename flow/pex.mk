@@ -17,12 +17,11 @@ SIM_PEX_DIR := $(BUILD)/sim-pex
 check-pex:
 	@test -x $(PEX_PYTHON) || { echo "make: PEX_PYTHON=$(PEX_PYTHON) is not a Python 3.12 (klayout-pex needs one)" >&2; exit 2; }
 
-# uv installs in seconds what pip takes minutes for; pip stays the fallback.
+# Only the pinned packages the project imports (requirements-pex.txt), with pip, the venv's own.
 $(PEX_VENV)/.done: requirements-pex.txt | check-pex
 	rm -rf $(PEX_VENV)
 	$(PEX_PYTHON) -m venv $(PEX_VENV)
-	( $(PEX_VENV)/bin/pip install -q uv && $(PEX_VENV)/bin/uv pip install -q --python $(PEX_VENV)/bin/python -r requirements-pex.txt ) \
-	  || $(PEX_VENV)/bin/pip install -q -r requirements-pex.txt
+	$(PEX_VENV)/bin/pip install -q -r requirements-pex.txt
 	@test -x $(KPEX) || { echo "make: kpex missing from $(PEX_VENV) after the install" >&2; exit 2; }
 	touch $@
 

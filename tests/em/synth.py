@@ -1,4 +1,5 @@
-"""Small layouts whose currents can be counted by hand, for the electromigration check's tests
+"""Small layouts whose currents follow in closed form from their geometry (symmetry, a uniform
+conductor), for the electromigration check's tests
 (flow/em_check.py): each writes a GDS of one cell (the kit's layers, from its layer map), the
 ports file the check reads (flow/em_ports.py's format: an injection box and its current in
 each state), and nothing else. Run under .venv-pex/bin/python (klayout.db)."""

@@ -125,6 +125,9 @@ for at in (0, len(cur0["states"]) - 1):
     item = [d for d in (got or {}).get("devices", []) if d["device"] == npn_id]
     C.ok("npn %s's collector at 3 mA in state %d alone: its rating item reads 3 mA there" % (npn_id, at),
          len(item) == 1 and abs(item[0]["current_mA"] - 3.0) < 1e-9 and item[0]["state"] == at, item or err)
+    cont = [x for x in (got or {}).get("contacts", []) if x["device"] == npn_id and x["id"].endswith(" C contacts")]
+    C.ok("its collector contacts read 3 mA over their count there", len(cont) == 1 and cont[0]["state"] == at and
+         abs(cont[0]["current_mA"] * cont[0]["equivalent"] - 3.0) < 1e-2, cont)
 
 # --- KCL: what a rail's feeds supply is what its devices draw ------------------------------------------
 r = result(LATCH)

@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
-"""The electromigration check (flow/em_check.py) on layouts whose currents are counted by hand,
-each just inside and just past its limit, of each kind, and on garbled input:
+"""The electromigration check (flow/em_check.py) on layouts whose currents follow in closed form
+from their geometry (symmetry, a uniform conductor), each just inside and just past its limit,
+of each kind, and on garbled input:
 
 - a straight wire at exactly its limit passes, on the thin and the wide row of Metal1 and
-  Metal2, and fails with its current one part in a thousand higher; on the wide rows (whose
-  limit is per um) one grid step narrower fails too;
+  Metal2, and fails with its current one part in a thousand higher, and with 0.002 % more (the
+  ratio rounded up); on the wide rows (whose limit is per um) one grid step narrower fails too;
+- a device at exactly its rating passes, just past it fails the cell; a PCell contact over
+  its limit is listed apart and does not judge the cell;
 - a via array whose cuts share the current evenly (two and four cuts placed symmetrically
-  about the current's path) at exactly the per-cut limit passes; one cut fewer fails;
+  about the current's path) at exactly the per-cut limit passes; 0.1 % more current, or one
+  cut fewer, fails;
 - a resistor head's cuts: the current entering a head through two symmetric Via1 cuts is
   half in each;
 - a rail fed at both side edges with the current leaving at a between them (length L) splits
@@ -83,6 +87,9 @@ for metal, w, row in (("Metal1", 0.30, "thin"), ("Metal1", 0.50, "wide"), ("Meta
     rc, err, r = run(bar("more_" + tag, metal, w, [lim * 1.001]), "more_" + tag)
     C.ok(f"{metal} {w} um with 0.1 % more current fails", rc == 0 and r and r["ratio"] > 1.0,
          r and r["ratio"] if rc == 0 else err)
+    rc, err, r = run(bar("hair_" + tag, metal, w, [lim * 1.00002]), "hair_" + tag)
+    C.ok(f"{metal} {w} um with 0.002 % more current fails (its ratio rounded up, never onto the limit)",
+         rc == 0 and r and r["ratio"] > 1.0, r and r["ratio"] if rc == 0 else err)
 # the thin row holds up to its width range: a Metal1 wire just wider than it is judged per um
 rc, err, r = run(bar("thin_edge", "Metal1", 0.365, [0.36e-3]), "thin_edge")
 C.ok("Metal1 0.365 um carries 0.36 mA within the wide row (0.365 mA)", rc == 0 and r and abs(r["worst"]["limit_mA"] - 0.365) < 1e-9,
@@ -112,6 +119,9 @@ for n in (2, 4):
     C.ok(f"{n} symmetric Via1 cuts at {n} x {cut_mA} mA: each carries exactly its limit and passes",
          rc == 0 and len(via) == 1 and via[0]["cuts"] == n and abs(via[0]["current_mA"] - cut_mA) < 1e-6 and r["ratio"] <= 1.0,
          via or err)
+    rc, err, r = run(via_pad("via%d_more" % n, n, n * cut_mA * 1e-3 * 1.001), "via%d_more" % n)
+    C.ok(f"{n} symmetric Via1 cuts with 0.1 % more current fail", rc == 0 and r and r["ratio"] > 1.0,
+         r and r["worst"] if rc == 0 else err)
     rc, err, r = run(via_pad("via%d_less" % n, n, n * cut_mA * 1e-3, drop=(0,)), "via%d_less" % n)
     C.ok(f"the same current through one cut fewer ({n - 1}) fails", rc == 0 and r and r["ratio"] > 1.0,
          r and r["worst"] if rc == 0 else err)
@@ -139,6 +149,30 @@ for mirror in (False, True):
     C.ok("an uneven two-cut array (current leaving at the %s end): its worst cut carries more than half" %
          ("left" if mirror else "right"), worst[-1] is not None and worst[-1] > 0.3 + 1e-4, via or err)
 C.ok("the mirrored arrays report the same worst cut", None not in worst and abs(worst[0] - worst[1]) < 1e-6, worst)
+
+
+# --- devices judged by their own rating, the kit PCells' contacts listed apart ---------------------
+def rated(name, dev_mA, cont_mA):
+    """A wire well within its limit, with one device item (3.5 mA rated) and one contact item
+    (0.3 mA rated) as flow/em_ports.py writes them."""
+    c = bar(name, "Metal1", 0.5, [0.1e-3])
+    dev = [{"id": "D1 npn13G2 Ic (Nx=1)", "device": "D1", "what": "NPN13G2_ICMAX x Nx", "current_mA": dev_mA,
+            "limit_mA": 3.5, "state": 0}]
+    cont = [{"id": "D1 contacts", "device": "D1", "cuts": 1, "equivalent": 1.0, "current_mA": cont_mA, "limit_mA": 0.3,
+             "state": 0, "net": "A", "box": [0, 0, 0.16, 0.16]}]
+    return run(c, name, contacts=cont, devices=dev)
+
+
+rc, err, r = rated("rated_at", 3.5, 0.1)
+C.ok("a device at exactly its rating passes", rc == 0 and r and r["ratio"] <= 1.0 and r["worst_device"]["ratio"] == 1.0,
+     r and r["worst_device"] if rc == 0 else err)
+rc, err, r = rated("rated_past", 3.5 * 1.00002, 0.1)
+C.ok("a device just past its rating fails the cell", rc == 0 and r and r["ratio"] > 1.0 and r["worst"]["kind"] == "device",
+     r and r["worst"] if rc == 0 else err)
+rc, err, r = rated("contact_past", 1.0, 0.6)
+C.ok("a PCell contact over its limit is listed apart, over, and does not judge the cell",
+     rc == 0 and r and r["ratio"] <= 1.0 and r["over"]["pcell"] == 1 and r["worst_pcell"]["kind"] == "contact",
+     r and r["worst_pcell"] if rc == 0 else err)
 
 
 # --- a resistor head's cuts -------------------------------------------------------------------

@@ -67,7 +67,7 @@ the swing is <!-- fig:bench:sim-pex:ecl_demux14:typ:swing_diff_mVpp:%d -->427<!-
 <!-- fig:benchmax:sim-pex:ecl_demux14:typ+wcs:vce_max:%.2f -->1.34<!-- /fig --> V. Extracted, it fails first at <!-- fig:bench:sim-pex:ecl_demux14:typ:rate_first_fail_Gbps:%.0f -->70<!-- /fig --> Gb/s typ (its second stage, CH4, with every data phase):
 the second 1:2 pairs sample the first stage's outputs on CKD, which arrives after a
 divider, a follower and a millimetre of Metal3, late in the first stage's two-bit window.
-The issue's targets (80 Gb/s typ, 64 Gb/s wcs extracted) are not met (make sim-pex, commit 054b970).
+The specification's floors for it (docs/specification.md, Speed: demux14-typ, demux14-wcs) are not met (make sim-pex, commit 054b970).
 
 What the extraction has: every device with its drawn parameters (npn13G2 le/we/Nx, rppd
 w/l), the coupling capacitance between nets and each net's capacitance to the substrate

@@ -53,7 +53,7 @@ npn13G2 stay together, in schematic order, in both rows. `tests/flow/t_new_cell.
 throw-away cell (a folder holding only `tests/cases/new_cell/ecl_tmp_latch/recipe.py`) to a
 copy of the sources and builds it through DRC and LVS.
 
-## The two-row slice (issue 14)
+## The two-row slice
 
 One row of npn13G2 made a latch 93 sites wide (750 um2): seven npn at the rings' merged pitch
 of 13 sites. Two rows put the four upper-level npn of a latch over its three lower-level ones.
@@ -109,7 +109,7 @@ bottom row at 5.515 um, H >= 5.515 + 6.22 + 6.735 = 18.47 um: 44 tracks (18.48 u
 every cell keeps its width. At 43 tracks (18.06 um) the latches still fit in 54 sites, but
 ecl_div2 widens from 106 to 135 sites (every probe below ran out of its budget, 40 CPU-s)
 and ecl_outbuf from 51 to 70: 44 is the least height at which every cell keeps its width.
-(The issue's estimate of 43 tracks left out the pSD.b between the loads' implant and the top
+(An estimate of 43 tracks, made before the rule was read, left out the pSD.b between the loads' implant and the top
 row's, 0.9 um of TRANS from the loads' poly being the smaller rule.) Now a latch is <!-- fig:status:ecl_dlatch_lo:sites:%s -->54<!-- /fig --> sites, <!-- fig:status:ecl_dlatch_lo:um2:%.0f -->479<!-- /fig --> um2, ecl_div2 <!-- fig:status:ecl_div2:sites:%s -->106<!-- /fig --> sites, <!-- fig:status:ecl_div2:um2:%.0f -->940<!-- /fig --> um2, ecl_outbuf <!-- fig:status:ecl_outbuf:sites:%s -->54<!-- /fig --> sites (make status) (make cells, commit 68d29ed).
 
 **Band devices beside the rows.** A band device and an npn keep npnG2.d1 (GatPoly), npnG2.d2

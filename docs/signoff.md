@@ -172,7 +172,7 @@ input and asserts that it fails (the file named, or the damage suite's table).
 | `tests/block/t_lef_check_net_names.sh` | the LEF check reads every net a pin's name sits on: a second GND label on an internal node of ecl_dlatch_lo, and ecl_div4's Metal1 GND label moved onto a slice's internal node (the rail keeps its TopMetal1 label), each fail naming GND on two nets |
 | `tests/flow/t_lvs_fallback.sh` | LVS of a layout without devices: a filler in a one-instance wrapper passes; the wrapper with one device in its child's subcircuit, or instantiating a subcircuit the netlist does not define, fails; the device count through the hierarchy |
 | `tests/demux14/t_demux14_damage.sh` | ecl_demux14's LVS (channels swapped, divided clock cut); its PRBS7 check (channels swapped) |
-| `tests/em/t_em_hand.py` | the electromigration check on layouts counted by hand: a wire at exactly its limit (thin and wide rows of Metal1 and Metal2) passes, with a thousandth more current fails, and on a wide row one grid step narrower fails; two and four symmetric Via1 cuts at exactly the per-cut limit each pass, one cut fewer fails; a resistor head's two cuts carry half each; a rail fed at both edges splits (L - a) / L and a / L, the larger judged, on either side of its middle; a strapped rail piece passes and fails with one via level of its stack removed; one layer over among layers within fails naming it; two states in both orders; a missing or garbled GDS, ports or limits file stops it |
+| `tests/em/t_em_hand.py` | the electromigration check on layouts whose currents follow in closed form from their geometry: a wire at exactly its limit (thin and wide rows of Metal1 and Metal2) passes, with a thousandth or two parts in a hundred thousand more current fails (the ratio rounded up), and on a wide row one grid step narrower fails; two and four symmetric Via1 cuts at exactly the per-cut limit each pass, a thousandth more current or one cut fewer fails; a device at exactly its rating passes and just past it fails; a PCell contact over its limit is listed apart; a resistor head's two cuts carry half each; a rail fed at both edges splits (L - a) / L and a / L, the larger judged, on either side of its middle; a strapped rail piece passes and fails with one via level of its stack removed; one layer over among layers within fails naming it; two states in both orders; a missing or garbled GDS, ports or limits file stops it |
 | `tests/sim/t_em_currents.py` | the terminal currents: KCL on the VEE net in every state; every pair transistor of a latch and of both latches of a divider on and off (its stored and toggle states reached); a cut device line, a netlist cut short, a missing file, no `.subckt`, an unknown corner, a corner without its bias netlist: each stops it; same inputs, same bytes |
 | `tests/em/t_em_limits.py` | the kit's limits: a row removed, a number garbled, the heading's temperature, the section's end or the ICmax row removed, a width range that does not meet its wide row: each stops it |
 | `tests/em/t_em_cells.py` | every cell's result, row and datasheet; an rppd head's contacts counted in the GDS; a rail's feeds against its devices' draw; one cut removed from ecl_outbuf's worst array, one via level from ecl_div4's power stack: each raises what it carries; a device rating's largest state first and last; em_ports on a device missing from the currents and a cut currents file; a result missing, cut short or without its ratio: not checked in the table, not measured in the list; the row met at 1.0 and not at 1.0001 |

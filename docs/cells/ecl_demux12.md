@@ -40,11 +40,11 @@ Eye height against bit rate (typ, wcs):
 
 ## Electromigration (DC current against the kit's limits)
 
-Worst ratio **21.467** (limit 1.0) over 134 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
+Worst ratio **21.468** (limit 1.0) over 134 input and stored states at typ, slow, against SG13G2 Process Specification, section 2.15 "Maximum Current Densities" (11 years at 105 C) and the devices' own ratings (`make em`, flow/em_check.py).
 
 | group | items | over the limit | worst ratio | worst item |
 |---|---|---|---|---|
-| own wiring (rails aside) | 2535 | 629 | 21.467 | wire Metal1 0.24 um, 7.728 mA of 0.360 |
+| own wiring (rails aside) | 2535 | 629 | 21.468 | wire Metal1 0.24 um, 7.728 mA of 0.360 |
 | rails and straps | 197 | 79 | 9.005 | rail Metal1 0.42 um, 3.782 mA of 0.420 |
 | devices | 90 | 0 | 0.779 | XPEX55 rppd (w=2 um): 1.871 mA of 2.400 |
 | the kit PCells' own metal and contacts (apart) | 1090 | 106 | 13.144 | wire Metal1 0.44 um, 5.784 mA of 0.440 |

@@ -43,7 +43,7 @@ Worst ratio **11.673** (limit 1.0) over 66 input and stored states at typ, slow,
 | group | items | over the limit | worst ratio | worst item |
 |---|---|---|---|---|
 | own wiring (rails aside) | 450 | 132 | 9.977 | wire Metal1 0.24 um, 3.592 mA of 0.360 |
-| rails and straps | 24 | 18 | 11.673 | rail Metal1 0.42 um, 4.902 mA of 0.420 |
+| rails and straps | 24 | 18 | 11.673 | rail Metal1 0.42 um, 4.903 mA of 0.420 |
 | devices | 20 | 0 | 0.750 | XPEX8 rppd (w=4 um): 3.599 mA of 4.800 |
 | the kit PCells' own metal and contacts (apart) | 274 | 29 | 7.148 | wire Metal1 0.44 um, 3.145 mA of 0.440 |
 

@@ -44,7 +44,7 @@ Worst ratio **4.971** (limit 1.0) over 66 input and stored states at typ, slow, 
 |---|---|---|---|---|
 | own wiring (rails aside) | 1384 | 357 | 4.971 | wire Metal1 0.24 um, 1.789 mA of 0.360 |
 | rails and straps | 100 | 35 | 3.931 | rail Metal1 0.42 um, 1.651 mA of 0.420 |
-| devices | 46 | 0 | 0.780 | XPEX3 rppd (w=1.2 um): 1.124 mA of 1.440 |
+| devices | 46 | 0 | 0.781 | XPEX3 rppd (w=1.2 um): 1.124 mA of 1.440 |
 | the kit PCells' own metal and contacts (apart) | 531 | 50 | 3.638 | wire Metal1 0.24 um, 1.310 mA of 0.360 |
 
 Sources: `cells/ecl_div4/` (schematic, model, bench); views in `lib/`.

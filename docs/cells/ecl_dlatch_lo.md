@@ -55,7 +55,7 @@ Worst ratio **5.310** (limit 1.0) over 134 input and stored states at typ, slow,
 | group | items | over the limit | worst ratio | worst item |
 |---|---|---|---|---|
 | own wiring (rails aside) | 220 | 73 | 5.310 | wire Metal1 0.24 um, 1.912 mA of 0.360 |
-| rails and straps | 15 | 10 | 3.107 | rail Metal1 0.42 um, 1.305 mA of 0.420 |
+| rails and straps | 15 | 10 | 3.108 | rail Metal1 0.42 um, 1.305 mA of 0.420 |
 | devices | 10 | 0 | 0.798 | XPEX4 rppd (w=2 um): 1.915 mA of 2.400 |
 | the kit PCells' own metal and contacts (apart) | 113 | 11 | 3.894 | wire Metal1 0.24 um, 1.402 mA of 0.360 |
 

@@ -46,7 +46,7 @@ Worst ratio **7.714** (limit 1.0) over 134 input and stored states at typ, slow,
 |---|---|---|---|---|
 | own wiring (rails aside) | 691 | 208 | 5.147 | wire Metal1 0.24 um, 1.853 mA of 0.360 |
 | rails and straps | 33 | 26 | 7.714 | rail Metal1 0.42 um, 3.240 mA of 0.420 |
-| devices | 30 | 0 | 0.773 | XPEX11 rppd (w=2 um): 1.856 mA of 2.400 |
+| devices | 30 | 0 | 0.774 | XPEX11 rppd (w=2 um): 1.856 mA of 2.400 |
 | the kit PCells' own metal and contacts (apart) | 345 | 38 | 3.774 | wire Metal1 0.24 um, 1.359 mA of 0.360 |
 
 Sources: `cells/ecl_tsdff/` (schematic, model, bench); views in `lib/`.
