@@ -74,17 +74,17 @@ for damaged in spec_changed spec_short; do
   [ "$rc" -eq 2 ] && grep -q "do not follow the specification" <<< "$msg" || die "$damaged: exit $rc ($msg)"
 done
 $F targets > /dev/null || die "the library's targets do not follow its specification"
-python3 - "$TOP/tech/targets.json" "$WORK/issue_targets.json" <<'PY'
+python3 - "$TOP/tech/targets.json" "$WORK/foreign_targets.json" <<'PY'
 import json, sys
 t = json.load(open(sys.argv[1]))
-t["targets"][0]["source"] = "issue 12"
+t["targets"][0]["source"] = "notes.md, section 12"
 json.dump(t, open(sys.argv[2], "w"))
 PY
 set +e; msg=$(python3 -c "
 import sys; sys.path.insert(0, '$TOP/flow'); import figures, json
-figures.check_sources(json.load(open('$WORK/issue_targets.json'))['targets'], '$spec')" 2>&1); rc=$?; set -e
-[ "$rc" -eq 2 ] && grep -q "is no section of specification.md" <<< "$msg" || die "a row citing an issue: exit $rc ($msg)"
-ok "a changed target, a missing row and a row citing an issue are refused; the library's rows follow the specification"
+figures.check_sources(json.load(open('$WORK/foreign_targets.json'))['targets'], '$spec')" 2>&1); rc=$?; set -e
+[ "$rc" -eq 2 ] && grep -q "is no section of specification.md" <<< "$msg" || die "a row citing another file than the specification: exit $rc ($msg)"
+ok "a changed target, a missing row and a row citing another file than the specification are refused; the library's rows follow the specification"
 # every check without a damaged case is a row of the list, and docs/signoff.md counts them as
 # listed; a copy of it stating one more is caught
 n=$(python3 -c "import json;print(len(json.load(open('$TOP/tests/undamaged.json'))['checks']))")

@@ -12,7 +12,7 @@
 #  - the one-instance wrapper: undamaged it passes; D/CK or GND/VEE swapped in the cell's
 #    .subckt line fails through it;
 #  - the same swapped .subckt line on the lone cell passes LVS: the kit LVS pairs a lone cell's
-#    pins by topology and name, so the port order is never seen alone (issue 20). That is a
+#    pins by topology and name, so the port order is never seen alone (docs/specification.md, Damage classes, class i). That is a
 #    limit of LVS alone, asserted as what is true, and the reason class i needs its wrapper.
 source "$(dirname "$0")/../lib.sh"
 cell=ecl_dlatch_lo
@@ -132,4 +132,4 @@ ok "i: GND/VEE swapped in the .subckt line fails LVS through the wrapper"
 # to see the port order: make it a check and say so in docs/signoff.md)
 expect 0 lone_dck "$gds" "$WORK/lone_dck.cdl" $cell
 expect 0 lone_gv "$gds" "$WORK/lone_gv.cdl" $cell
-ok "i: limit of LVS alone, as issue 20 states: the same swapped .subckt lines on the lone cell pass (pins paired by name)"
+ok "i: limit of LVS alone, as the specification's damage class i states: the same swapped .subckt lines on the lone cell pass (pins paired by name)"

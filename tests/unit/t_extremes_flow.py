@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The extremes the flow's reports, datasheets, figures and views take (issue 21, extremes in
+"""The extremes the flow's reports, datasheets, figures and views take (docs/specification.md, Checks: extremes in
 both orders), each by its own code on synthetic files or records (no build, no make, no
 KLayout, no matplotlib: the plots module is imported over a stand-in for matplotlib, and no
 figure is drawn), the extreme given first and last, with the item that holds it where the

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The extremes the Liberty writer (sim/liberty.py) judges or writes (issue 21, extremes in both
+"""The extremes the Liberty writer (sim/liberty.py) judges or writes (docs/specification.md, Checks: extremes in both
 orders), taken by its own code on synthetic records and waveforms (no simulation, no build), the
 extreme given first and last; then again on a copy with min and max exchanged
 (tests/cases/extremes/*.patch, deliberate test bugs; tests/limits.py), where the cases must give

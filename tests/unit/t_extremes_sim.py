@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The benches' worst, least and greatest values (issue 21, extremes in both orders), each
+"""The benches' worst, least and greatest values (docs/specification.md, Checks: extremes in both orders), each
 taken by the bench's own code on synthetic waveforms or stubbed runs (no simulation, no
 build), on unequal inputs given with the extreme first and with it last; the value and,
 where the bench names it, the item holding it (the npn, the channel, the level). Then again

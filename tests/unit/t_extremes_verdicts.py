@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The least values issue 18's checks judge, on unequal inputs in both orders, and their
+"""The least values the checks of docs/signoff.md judge, on unequal inputs in both orders, and their
 limits just past on each side (no build needed):
 - flow/rc_straps.py ratio_min: the straps figure is the smaller of the GND and VEE ratios,
   whichever rail has it; the list judges 3.99x not met and 4.00x met against the floor of

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The benches' limits (issue 20), each judged by the gate's own code on synthetic records or
+"""The benches' limits (docs/specification.md, Checks: a case just past each limit), each judged by the gate's own code on synthetic records or
 waveforms (no simulation, no build), just inside and just past the limit on each side, with the
 limit itself on the side the code puts it; then again with the gate's comparison reversed in a
 copy (tests/cases/limits/*.patch, deliberate test bugs), where the just-past cases must give the

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The XOR against the kit (flow/klayout/kit_xor.py, issue 20) at its limit: a cell is a kit
+"""The XOR against the kit (flow/klayout/kit_xor.py; docs/specification.md, Checks) at its limit: a cell is a kit
 cell's copy when the XOR of Activ, GatPoly and Metal1 is empty (area 0, the limit, fails the
 gate) and not one when it holds one database unit (1 nm x 1 nm) more (passes). Cases, each a
 copy of the kit's sg13g2_inv_1 written under the work folder: the copy itself (fails, naming

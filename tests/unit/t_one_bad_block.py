@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""One bad power net among good ones (issue 21, deliverable 2): the block's power grid, judged
+"""One bad power net among good ones (docs/specification.md, Checks: one bad item among good ones): the block's power grid, judged
 by flow/openroad/block_status.py (block.json's clean, the step's exit) and by
 tests/block/t_block_flow.sh's own reading of the block's results (read from that file and run
 as it is written there, as tests/unit/t_limits_flow.py does). No build, no router: the

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""One bad result among good ones (issue 21, deliverable 2): the damage table, judged by
+"""One bad result among good ones (docs/specification.md, Checks: one bad item among good ones): the damage table, judged by
 flow/damage_suite.py write_table (make damage: exit 1 when any damage is not caught, any
 original is not clean or any result is missing) and by flow/figures.py's damage rows (kind
 "damage", one class over every laid-out cell, make's list given here). No build, no DRC or

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""One bad channel among good ones (issue 21, deliverable 2): ecl_demux14's four channels,
+"""One bad channel among good ones (docs/specification.md, Checks: one bad item among good ones): ecl_demux14's four channels,
 judged by sim/bench_demux.py (eye_run: each channel decoded at its eye centre, at its stated
 position in the word, its eye at least EYE_MIN_MV high; words_bench, the 1:4's checks at
 10 Gb/s: the 110001.. words, each channel's swing across 2 x 50 ohm in SWING_50_MV, PRBS7 at
@@ -20,7 +20,7 @@ the same way). For each channel in turn, the others right, just past the limit:
   at 400 fails swing_2x50, naming the values per channel; 340 and 460 pass;
 - through words_bench, the PRBS7 check fails for a wrong bit, a wrong position (the 110001..
   words fail too) and a low eye on one channel; its detail names the position, not the bit or
-  the eye (written down in issue 21's report, not changed here).
+  the eye (written down in docs/signoff.md, not changed here).
 The all-good control passes every check."""
 import os
 import sys

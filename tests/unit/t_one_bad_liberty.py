@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""One bad item among good ones over the Liberty's corners (issue 21, deliverable 2), no build,
+"""One bad item among good ones over the Liberty's corners (docs/specification.md, Checks: one bad item among good ones), no build,
 no characterisation:
 - sim/liberty.py library_text (`liberty.py write`), per corner typ, fast and slow, over the
   cells' characterisation results: one cell among several characterised on another grid (one

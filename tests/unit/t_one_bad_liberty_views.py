@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""One bad cell among good ones in one corner's Liberty (issue 21, deliverable 2): flow/figures.py's
+"""One bad cell among good ones in one corner's Liberty (docs/specification.md, Checks: one bad item among good ones): flow/figures.py's
 Liberty rows (the Views section: liberty-typ, -fast, -slow, -rc, -limits, -constraint-tables,
 -physical-cells), each judged over every cell of every corner, on synthetic Liberty files and
 characterisation records written here in build/lib (no build; make's lists are given). For one

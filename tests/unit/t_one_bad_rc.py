@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""One bad bench among good ones (issue 21, deliverable 2): the RC benches over cells and
+"""One bad bench among good ones (docs/specification.md, Checks: one bad item among good ones): the RC benches over cells and
 corners, judged by sim/report_rc.py (make sim-rc's table and verdict) and by flow/figures.py's
 rows over them (kind "benches": the rc-benches row over make's sample list; kind "corner":
 one corner's every cell). No build: each bench's result.json and exit code are written here,

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""One bad item among good ones in OpenSTA's reports (issue 21, deliverable 2): the checks
+"""One bad item among good ones in OpenSTA's reports (docs/specification.md, Checks: one bad item among good ones): the checks
 tests/views/t_sta.sh makes on each composed cell's report at each Liberty corner (no warning
 or error; a timed path to every flip-flop; no path VIOLATED), read from that file and run as
 they are written there (bash, with its die and ok), on synthetic reports of ecl_demux14 in
@@ -10,7 +10,7 @@ item bad in one corner's report (each corner in turn), the others good:
   end at another instance whose name starts with its own): fails naming the flip-flop, the
   cell and the corner;
 - one path VIOLATED (slack -0.01) among paths MET, on a CKH path and on a CKD path, min and
-  max: fails naming the cell and the corner (not the path: written down in issue 21's report);
+  max: fails naming the cell and the corner (not the path: written down in docs/signoff.md);
   a slack of 0.00 MET passes;
 - one warning line: fails naming the cell and the corner;
 the other corners' reports pass; the all-good control passes at every corner."""

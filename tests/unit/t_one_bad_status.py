@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""One bad cell among clean ones (issue 21, deliverable 2): the status table over cells
+"""One bad cell among clean ones (docs/specification.md, Checks: one bad item among good ones): the status table over cells
 (flow/status.py, make status; exit 1 when a cell is missing a result or is not clean). No
 build: each cell's gen.txt, drc.json and lvs.json are written here. For each term of a cell's
 verdict, one cell just past it among clean cells, once first, once in the middle and once

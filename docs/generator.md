@@ -135,8 +135,8 @@ its net's stubs is that long (terminals close to their tracks, as a bottom-row b
 L track), the drawing carries one stub on past its track, away from its terminal, in its own
 column and zone; a termination whose bar is the pin carries its bar.
 
-**Where the solve time goes** (CPU seconds, `std::clock`, on this 8-core machine with the
-build loaded; `URCHIN_VERBOSE=1` prints every step): the width is the slot chains' bound for
+**Where the solve time goes** (CPU seconds, `std::clock`, as `make cells` runs the
+generator beside the rest of the build; `URCHIN_VERBOSE=1` prints every step): the width is the slot chains' bound for
 every cell and its first model takes 0.04 s (a latch) to 1.5-2.5 s (ecl_div2, ecl_tsdff);
 one site less is refuted by the chains at once. The rest is the wire-length descent, a fixed
 budget of z3 resource units (200M, about 2-4 s): a descent over the whole model (30M), then

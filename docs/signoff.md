@@ -2,7 +2,7 @@
 
 The rule: every check in `make test` is shown to fail on a damaged, garbled or just-past-its-limit
 input and to pass on the original, and a check that cannot run fails. Where the library stands
-(listed by reading every test file and the flows they call, issue 18): the checks in
+(listed by reading every test file and the flows they call): the checks in
 [Checks with a damaged input](#checks-with-a-damaged-input) have one; **76 checks do not yet**.
 Each of those is a row `undamaged-<id>` of the list of figures not yet met (`reports/figures.md`,
 from `tests/undamaged.json`, which says for each what damaged case is missing), printed by CI at
